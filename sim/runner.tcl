@@ -1,0 +1,376 @@
+# The one simulation runner of Beam-Trim: every bench goes through here.
+#   xschem bench (.sch) -> batch netlist -> deck with corner/temp/supply/seed -> ngspice -> RESULT lines
+#   -> rows of the one results format:
+#   bench view corner temp vdd run seed quantity value unit
+#
+# A bench's .control block reports each figure as   echo RESULT <quantity> <value> <unit> [run]
+# and may use the placeholders __CORNER__ __TEMP__ __VDD__ __SEED__ __RUNS__ __VIEW__, which the runner fills.
+# The runner never trusts ngspice's exit code: a run passes only when no error pattern is in the log and
+# every quantity the bench registry promises is present (for every run of a Monte Carlo bench).
+
+package require Tcl 8.6
+package provide beamtrim::runner 1.0
+
+namespace eval ::runner {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable build [file join $root build]
+    variable columns {bench view corner temp vdd run seed quantity value unit}
+    # ngspice prints these and may still exit 0
+    variable error_patterns {
+        {(?i)^\s*error[: ]}
+        {(?i)\merror on line\M}
+        {(?i)timestep too small}
+        {(?i)singular matrix}
+        {(?i)gmin stepping failed}
+        {(?i)source stepping failed}
+        {(?i)simulation\(s\) aborted}
+        {(?i)no convergence}
+        {(?i)could not find a valid modelname}
+        {(?i)unknown subckt}
+        {(?i)cannot open}
+        {(?i)^\s*fatal}
+        {(?i)measure .* failed}
+        {(?i)no such vector}
+        {(?i)is not a valid}
+    }
+}
+
+proc ::runner::fail {msg} {
+    return -code error -errorcode BEAMTRIM $msg
+}
+
+# --- kit -----------------------------------------------------------------------------------------------
+
+proc ::runner::pdk_dir {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        fail "PDK_ROOT is not set: point it at the folder that holds sky130A"
+    }
+    set pdk [expr {[info exists env(PDK)] && $env(PDK) ne "" ? $env(PDK) : "sky130A"}]
+    if {$pdk ne "sky130A"} { fail "PDK is $pdk: Beam-Trim uses sky130A only" }
+    set dir [file join $env(PDK_ROOT) $pdk]
+    foreach f {libs.tech/combined/sky130.lib.spice libs.tech/ngspice/spinit libs.tech/xschem/xschemrc} {
+        if {![file exists [file join $dir $f]]} { fail "PDK missing: $dir/$f not found" }
+    }
+    return $dir
+}
+
+proc ::runner::model_lib {} { file join [pdk_dir] libs.tech combined sky130.lib.spice }
+
+# --- data: corners and bench registry --------------------------------------------------------------------
+
+proc ::runner::read_tsv {file} {
+    if {![file exists $file]} { fail "no such file: $file" }
+    set fh [open $file r]
+    set rows {}
+    set head {}
+    while {[gets $fh line] >= 0} {
+        if {[string match "#*" $line] || [string trim $line] eq ""} continue
+        set f [split $line \t]
+        if {$head eq ""} { set head $f; continue }
+        set d {}
+        foreach k $head v $f { if {$k ne ""} { dict set d $k $v } }
+        lappend rows $d
+    }
+    close $fh
+    return $rows
+}
+
+proc ::runner::corner_set {name} {
+    variable root
+    set out {}
+    foreach r [read_tsv [file join $root spec corners.tsv]] {
+        if {[dict get $r set] eq $name} { lappend out [dict remove $r note set] }
+    }
+    if {![llength $out]} { fail "unknown corner set '$name' (spec/corners.tsv)" }
+    return $out
+}
+
+proc ::runner::known_corners {} {
+    return {tt ss ff sf fs ll hh hl lh tt_mm ss_mm ff_mm sf_mm fs_mm ll_mm hh_mm hl_mm lh_mm mc}
+}
+
+proc ::runner::check_corner {corner temp vdd} {
+    if {$corner ni [known_corners]} { fail "unknown corner '$corner' (known: [known_corners])" }
+    if {![string is double -strict $temp] || $temp < -55 || $temp > 150} { fail "bad temperature '$temp'" }
+    if {![string is double -strict $vdd] || $vdd < 1.0 || $vdd > 2.0} { fail "bad supply '$vdd' V for 1.8 V devices" }
+}
+
+# sim/benches.tsv: bench, schematic (relative to the project), quantities promised per run, runs (CI), runs (full)
+proc ::runner::bench_info {name} {
+    variable root
+    global env
+    set reg [expr {[info exists env(BEAMTRIM_BENCHES)] ? $env(BEAMTRIM_BENCHES) : [file join $root sim benches.tsv]}]
+    foreach r [read_tsv $reg] {
+        if {[dict get $r bench] eq $name} {
+            dict set r schematic [file join $root [dict get $r schematic]]
+            foreach k {runs_ci runs_full} { if {![dict exists $r $k] || [dict get $r $k] eq ""} { dict set r $k 1 } }
+            foreach k {set_ci set_full} { if {![dict exists $r $k] || [dict get $r $k] eq ""} { dict set r $k [expr {$k eq "set_ci" ? "ci" : "full"}] } }
+            return $r
+        }
+    }
+    fail "unknown bench '$name' (sim/benches.tsv)"
+}
+
+# --- netlist -----------------------------------------------------------------------------------------------
+
+# Each netlist gets its own HOME: xschem rewrites ~/.xschem/recent_files on every run.
+proc ::runner::netlist {sch outdir {subckt 0}} {
+    variable root
+    if {![file exists $sch]} { fail "no such schematic: $sch" }
+    set rc [file join [pdk_dir] libs.tech xschem xschemrc]
+    file mkdir $outdir
+    set name [file rootname [file tail $sch]].spice
+    set out [file join $outdir $name]
+    file delete -force $out
+    set home [file join $outdir .xschem_home]
+    file mkdir $home
+    set tcl "append XSCHEM_LIBRARY_PATH :[file join $root xschem]"
+    if {$subckt} { append tcl "; set top_is_subckt 1" }
+    set cmd [list env HOME=$home xschem -n -s -q -x --rcfile $rc --tcl $tcl -o $outdir -N $name $sch]
+    set rcode [catch {exec {*}$cmd 2>@1} log]
+    if {$rcode || ![file exists $out] || [regexp -line {(?i)^.*(error|not found|can.t open).*$} $log bad]} {
+        set why [expr {[info exists bad] ? [string trim $bad] : [lindex [split [string trim $log] \n] end]}]
+        fail "xschem netlist error for [file tail $sch]: $why"
+    }
+    # a symbol xschem cannot find still netlists; its instance line is left as a comment or empty
+    set fh [open $out r]; set text [read $fh]; close $fh
+    if {[regexp -line {^\*\*.*(symbol not found|missing)} $text bad]} {
+        fail "xschem netlist error for [file tail $sch]: $bad"
+    }
+    return $out
+}
+
+# --- deck ----------------------------------------------------------------------------------------------------
+
+proc ::runner::deck {netlist opts} {
+    set fh [open $netlist r]; set text [read $fh]; close $fh
+    set map [list __CORNER__ [dict get $opts corner] __TEMP__ [dict get $opts temp] \
+                 __VDD__ [dict get $opts vdd] __SEED__ [dict get $opts seed] \
+                 __RUNS__ [dict get $opts runs] __VIEW__ [dict get $opts view]]
+    set text [string map $map $text]
+    set lines [split $text \n]
+    # models and conditions go right after the title line so every instance sees them
+    set head [list [lindex $lines 0] \
+                  "* beam-trim runner: corner [dict get $opts corner] temp [dict get $opts temp] vdd [dict get $opts vdd] seed [dict get $opts seed]" \
+                  ".lib [model_lib] [dict get $opts corner]" \
+                  ".temp [dict get $opts temp]" \
+                  ".param vdd=[dict get $opts vdd]"]
+    foreach inc [dict get $opts includes] { lappend head ".include $inc" }
+    # run-time parameters override the bench's defaults: ngspice keeps the last .param of a name
+    set body [lrange $lines 1 end]
+    set tail {}
+    foreach {k v} [dict get $opts params] { lappend tail ".param $k=$v" }
+    set endat [lsearch -regexp $body {^\s*\.end\s*$}]
+    if {$endat < 0} { set endat [llength $body] }
+    set body [concat [lrange $body 0 $endat-1] $tail [lrange $body $endat end]]
+    return [join [concat $head $body] \n]
+}
+
+proc ::runner::workdir {bench opts} {
+    variable build
+    set tag [join [list [dict get $opts view] [dict get $opts corner] [dict get $opts temp] [dict get $opts vdd] s[dict get $opts seed]] _]
+    set dir [file join $build sim $bench $tag]
+    file mkdir $dir
+    file copy -force [file join [pdk_dir] libs.tech ngspice spinit] [file join $dir .spiceinit]
+    return $dir
+}
+
+# --- parse ---------------------------------------------------------------------------------------------------
+
+# Returns a list of {quantity value unit run}; raises on ngspice errors or missing quantities.
+proc ::runner::parse_log {bench log expect runs} {
+    variable error_patterns
+    foreach line [split $log \n] {
+        foreach p $error_patterns {
+            if {[regexp $p $line]} { fail "ngspice error in $bench: [string trim $line]" }
+        }
+    }
+    set rows {}
+    foreach line [split $log \n] {
+        if {![regexp {^RESULT\s+(\S+)\s+(\S+)\s+(\S+)(?:\s+(\S+))?\s*$} $line -> q v u r]} continue
+        if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+            fail "ngspice gave no number for $q in $bench: '$v'"
+        }
+        if {$r eq ""} { set r 0 }
+        lappend rows [list $q $v $u $r]
+    }
+    foreach q $expect {
+        if {$q eq ""} continue
+        for {set r 0} {$r < $runs} {incr r} {
+            set found 0
+            foreach row $rows {
+                if {([lindex $row 0] eq $q || [string match "$q:*" [lindex $row 0]]) && [lindex $row 3] == $r} { set found 1; break }
+            }
+            if {!$found} { fail "measurement '$q' missing from $bench output (run $r)" }
+        }
+    }
+    return $rows
+}
+
+# --- run -----------------------------------------------------------------------------------------------------
+
+proc ::runner::defaults {} {
+    dict create view schematic corner tt temp 27 vdd 1.80 seed 1 runs 1 includes {} params {} timeout 1800
+}
+
+# Prepare one job: netlist (once per bench/view), deck, work folder. Returns a job dict.
+proc ::runner::prepare {bench args} {
+    variable build
+    set opts [dict merge [defaults] $args]
+    check_corner [dict get $opts corner] [dict get $opts temp] [dict get $opts vdd]
+    set info [bench_info $bench]
+    if {[dict exists $opts netlist]} {
+        set net [dict get $opts netlist]
+    } else {
+        set net [netlist [dict get $info schematic] [file join $build netlist $bench]]
+    }
+    set dir [workdir $bench $opts]
+    set deckfile [file join $dir deck.spice]
+    set fh [open $deckfile w]; puts $fh [deck $net $opts]; close $fh
+    set expect [split [dict get $info quantities] ,]
+    return [dict create bench $bench opts $opts dir $dir deck $deckfile expect $expect]
+}
+
+proc ::runner::rows_of {job results} {
+    set o [dict get $job opts]
+    set out {}
+    foreach r $results {
+        lassign $r q v u run
+        lappend out [list [dict get $job bench] [dict get $o view] [dict get $o corner] [dict get $o temp] \
+                         [dict get $o vdd] $run [dict get $o seed] $q $v $u]
+    }
+    return $out
+}
+
+# Run one prepared job in the foreground.
+proc ::runner::run_job {job} {
+    set dir [dict get $job dir]
+    set rc [catch {exec sh -c "cd [list $dir] && ngspice -b deck.spice" 2>@1} log]
+    set fh [open [file join $dir ngspice.log] w]; puts $fh $log; close $fh
+    set res [parse_log [dict get $job bench] $log [dict get $job expect] [dict get $job opts runs]]
+    if {$rc && ![llength $res]} { fail "ngspice failed on [dict get $job bench]: [lindex [split $log \n] end]" }
+    return [rows_of $job $res]
+}
+
+proc ::runner::nproc {} {
+    if {[catch {exec nproc} n]} { set n 2 }
+    return $n
+}
+
+# Run prepared jobs in parallel (up to nproc), printing progress. Returns {rows errors}.
+proc ::runner::run_parallel {jobs {label sim}} {
+    variable pending
+    variable done 0
+    variable out {}
+    variable errs {}
+    set total [llength $jobs]
+    set t0 [clock milliseconds]
+    set queue $jobs
+    set running 0
+    set max [nproc]
+    set ::runner::wake 0
+    while {[llength $queue] || $running} {
+        while {[llength $queue] && $running < $max} {
+            set job [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set dir [dict get $job dir]
+            set ch [open "|sh -c {cd [list $dir] && exec ngspice -b deck.spice 2>&1}" r]
+            fconfigure $ch -blocking 0
+            set pending($ch) [list $job ""]
+            fileevent $ch readable [list ::runner::collect $ch]
+            incr running
+        }
+        vwait ::runner::wake
+        set running [array size pending]
+        set el [expr {([clock milliseconds]-$t0)/1000.0}]
+        puts stderr [format "  %s: %d/%d runs done, %.1f s elapsed" $label $done $total $el]
+    }
+    return [list $out $errs]
+}
+
+proc ::runner::collect {ch} {
+    variable pending
+    variable done
+    variable out
+    variable errs
+    lassign $pending($ch) job buf
+    append buf [read $ch]
+    if {![eof $ch]} { set pending($ch) [list $job $buf]; return }
+    fconfigure $ch -blocking 1
+    catch {close $ch}
+    unset pending($ch)
+    set fh [open [file join [dict get $job dir] ngspice.log] w]; puts $fh $buf; close $fh
+    if {[catch {parse_log [dict get $job bench] $buf [dict get $job expect] [dict get $job opts runs]} res]} {
+        set o [dict get $job opts]
+        lappend errs "[dict get $job bench] [dict get $o corner] [dict get $o temp] [dict get $o vdd]: $res"
+    } else {
+        lappend out {*}[rows_of $job $res]
+    }
+    incr done
+    set ::runner::wake 1
+}
+
+# --- results -------------------------------------------------------------------------------------------------
+
+proc ::runner::write_results {file rows} {
+    variable columns
+    file mkdir [file dirname $file]
+    set fh [open $file w]
+    puts $fh [join $columns \t]
+    foreach r $rows { puts $fh [join $r \t] }
+    close $fh
+}
+
+proc ::runner::read_results {file} { read_tsv $file }
+
+# --- a kept-loaded ngspice for many small analyses (trim search) -------------------------------------------
+
+# Opens ngspice in pipe mode on a deck; the models load once. Returns the channel.
+proc ::runner::session_open {deckfile} {
+    set dir [file dirname $deckfile]
+    set ch [open "|sh -c {cd [list $dir] && exec ngspice -p [list [file tail $deckfile]] 2>&1}" r+]
+    fconfigure $ch -buffering line -blocking 1
+    session_cmd $ch ""
+    return $ch
+}
+
+# Sends commands, returns what ngspice printed up to a marker; raises on ngspice errors.
+proc ::runner::session_cmd {ch cmds} {
+    variable error_patterns
+    set mark "__BT_DONE_[clock clicks]__"
+    foreach c [split $cmds \n] { if {[string trim $c] ne ""} { puts $ch $c } }
+    puts $ch "echo $mark"
+    flush $ch
+    set buf {}
+    while {1} {
+        if {[gets $ch line] < 0} {
+            if {[eof $ch]} { fail "ngspice session ended: [join [lrange $buf end-3 end] { | }]" }
+            continue
+        }
+        if {[string first $mark $line] >= 0 && ![string match "*echo $mark*" $line]} break
+        lappend buf $line
+    }
+    foreach line $buf {
+        foreach p $error_patterns {
+            if {[regexp $p $line]} { fail "ngspice error in session: [string trim $line]" }
+        }
+    }
+    return [join $buf \n]
+}
+
+proc ::runner::session_close {ch} {
+    catch { puts $ch "quit"; flush $ch }
+    catch {close $ch}
+}
+
+# RESULT lines from a session's output, as {quantity value unit run}.
+proc ::runner::session_results {text} {
+    set rows {}
+    foreach line [split $text \n] {
+        if {[regexp {RESULT\s+(\S+)\s+(\S+)\s+(\S+)(?:\s+(\S+))?} $line -> q v u r]} {
+            lappend rows [list $q $v $u [expr {$r eq "" ? 0 : $r}]]
+        }
+    }
+    return $rows
+}
