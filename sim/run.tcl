@@ -10,7 +10,7 @@ proc usage {} {
     exit 2
 }
 
-set o [dict create -set "" -corner "" -temp 27 -vdd 1.80 -view schematic -seed 1 -runs "" -mode ci -out "" -registry "" -param ""]
+set o [dict create -set "" -corner "" -temp 27 -vdd 1.80 -view schematic -seed 1 -runs "" -mode ci -out "" -registry "" -param "" -timeout 1800]
 if {[llength $argv] % 2} usage
 foreach {k v} $argv {
     if {![dict exists $o $k] && $k ne "-bench"} { puts stderr "run.tcl: unknown option $k"; exit 2 }
@@ -40,11 +40,14 @@ if {[catch {
         set corner [dict get $c corner]
         if {$mm && ![string match *_mm $corner]} { append corner _mm }
         lappend jobs [runner::prepare $bench view [dict get $o -view] corner $corner temp [dict get $c temp] \
-                          vdd [dict get $c vdd] seed [dict get $o -seed] runs $runs netlist $net \
+                          vdd [dict get $c vdd] seed [dict get $o -seed] runs $runs netlist $net timeout [dict get $o -timeout] \
                           params [string map {= " " , " "} [dict get $o -param]]]
     }
     lassign [runner::run_parallel $jobs $bench] rows errs
-    if {[llength $errs]} { error [join $errs \n] }
+    if {[llength $errs]} {
+        set more [expr {[llength $errs] > 1 ? " (and [expr {[llength $errs] - 1}] more run(s) failed)" : ""}]
+        error "[lindex $errs 0]$more"
+    }
 } msg]} {
     puts stderr "run.tcl: $msg"
     set out [dict get $o -out]

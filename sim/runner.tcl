@@ -16,6 +16,15 @@ namespace eval ::runner {
     variable build [file join $root build]
     variable columns {bench view corner temp vdd run seed quantity value unit}
     # ngspice prints these and may still exit 0
+    # non-convergence is named as such, ahead of the generic error lines it usually brings
+    variable convergence_patterns {
+        {(?i)timestep too small}
+        {(?i)gmin stepping failed}
+        {(?i)source stepping failed}
+        {(?i)no convergence}
+        {(?i)iteration limit reached}
+        {(?i)simulation\(s\) aborted}
+    }
     variable error_patterns {
         {(?i)^\s*error[: ]}
         {(?i)\merror on line\M}
@@ -109,7 +118,7 @@ proc ::runner::bench_info {name} {
             return $r
         }
     }
-    fail "unknown bench '$name' (sim/benches.tsv)"
+    fail "unknown bench '$name' (registry [file tail [file dirname $reg]]/[file tail $reg])"
 }
 
 # --- netlist -----------------------------------------------------------------------------------------------
@@ -135,7 +144,7 @@ proc ::runner::netlist {sch outdir {subckt 0}} {
     }
     # a symbol xschem cannot find still netlists; its instance line is left as a comment or empty
     set fh [open $out r]; set text [read $fh]; close $fh
-    if {[regexp -line {^\*\*.*(symbol not found|missing)} $text bad]} {
+    if {[regexp -line {(?i)^\*.*(IS MISSING|symbol not found)} $text bad]} {
         fail "xschem netlist error for [file tail $sch]: $bad"
     }
     return $out
@@ -181,6 +190,13 @@ proc ::runner::workdir {bench opts} {
 # Returns a list of {quantity value unit run}; raises on ngspice errors or missing quantities.
 proc ::runner::parse_log {bench log expect runs} {
     variable error_patterns
+    variable convergence_patterns
+    foreach line [split $log \n] {
+        foreach p $convergence_patterns {
+            if {[regexp $p $line]} { fail "ngspice did not converge in $bench: [string trim $line]" }
+        }
+    }
+    if {[regexp {BEAMTRIM_TIMEOUT} $log]} { fail "ngspice timed out in $bench" }
     foreach line [split $log \n] {
         foreach p $error_patterns {
             if {[regexp $p $line]} { fail "ngspice error in $bench: [string trim $line]" }
@@ -246,7 +262,8 @@ proc ::runner::rows_of {job results} {
 # Run one prepared job in the foreground.
 proc ::runner::run_job {job} {
     set dir [dict get $job dir]
-    set rc [catch {exec sh -c "cd [list $dir] && ngspice -b deck.spice" 2>@1} log]
+    set t [dict get $job opts timeout]
+    set rc [catch {exec sh -c "cd [list $dir] && timeout $t ngspice -b deck.spice; \[ \$? = 124 \] && echo BEAMTRIM_TIMEOUT; true" 2>@1} log]
     set fh [open [file join $dir ngspice.log] w]; puts $fh $log; close $fh
     set res [parse_log [dict get $job bench] $log [dict get $job expect] [dict get $job opts runs]]
     if {$rc && ![llength $res]} { fail "ngspice failed on [dict get $job bench]: [lindex [split $log \n] end]" }
@@ -275,7 +292,8 @@ proc ::runner::run_parallel {jobs {label sim}} {
             set job [lindex $queue 0]
             set queue [lrange $queue 1 end]
             set dir [dict get $job dir]
-            set ch [open "|sh -c {cd [list $dir] && exec ngspice -b deck.spice 2>&1}" r]
+            set t [dict get $job opts timeout]
+            set ch [open "|sh -c {cd [list $dir] && timeout $t ngspice -b deck.spice 2>&1; \[ \$? = 124 \] && echo BEAMTRIM_TIMEOUT; true}" r]
             fconfigure $ch -blocking 0
             set pending($ch) [list $job ""]
             fileevent $ch readable [list ::runner::collect $ch]
@@ -368,7 +386,7 @@ proc ::runner::session_close {ch} {
 proc ::runner::session_results {text} {
     set rows {}
     foreach line [split $text \n] {
-        if {[regexp {RESULT\s+(\S+)\s+(\S+)\s+(\S+)(?:\s+(\S+))?} $line -> q v u r]} {
+        if {[regexp {^RESULT\s+(\S+)\s+(\S+)\s+(\S+)(?:\s+(\S+))?} $line -> q v u r]} {
             lappend rows [list $q $v $u [expr {$r eq "" ? 0 : $r}]]
         }
     }

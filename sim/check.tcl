@@ -1,0 +1,107 @@
+#!/usr/bin/env tclsh
+# make check: hold every measured figure against the spec table.
+#   tclsh sim/check.tcl ?-results DIR? ?-spec FILE? ?-out FILE? ?-corners ci|full?
+# One line per row, view and corner: value (worst case over runs and cases), project limit, brief figure,
+# margin, PASS/FAIL. A row with no measurement is FAIL (missing). Exit 1 if any line is not PASS.
+source [file join [file dirname [info script]] runner.tcl]
+
+set o [dict create -results [file join $runner::build results] -spec [file join $runner::root spec channel_spec.tsv] \
+           -out [file join $runner::build check.tsv] -corners ci]
+foreach {k v} $argv {
+    if {![dict exists $o $k]} { puts stderr "check.tcl: unknown option $k"; exit 2 }
+    dict set o $k $v
+}
+
+proc fmt {v} {
+    if {$v eq ""} { return "-" }
+    if {![string is double -strict $v]} { return $v }
+    return [format %.4g $v]
+}
+
+proc bound {lo hi} {
+    if {$lo ne "" && $hi ne ""} { return "$lo..$hi" }
+    if {$lo ne ""} { return ">=$lo" }
+    if {$hi ne ""} { return "<=$hi" }
+    return "-"
+}
+
+# margin > 0 passes; for a two-sided limit it is the distance to the nearer bound
+proc margin {v lo hi} {
+    set m {}
+    if {$hi ne ""} { lappend m [expr {$hi - $v}] }
+    if {$lo ne ""} { lappend m [expr {$v - $lo}] }
+    if {![llength $m]} { return 0 }
+    return [tcl::mathfunc::min {*}$m]
+}
+
+proc same {a b} { expr {[string is double -strict $a] && [string is double -strict $b] ? abs($a - $b) < 1e-6 : $a eq $b} }
+
+if {[catch {
+    set spec [runner::read_tsv [dict get $o -spec]]
+    set results {}
+    foreach f [lsort [glob -nocomplain -directory [dict get $o -results] *.tsv]] {
+        lappend results {*}[runner::read_tsv $f]
+    }
+} msg]} {
+    puts stderr "check.tcl: $msg"
+    exit 2
+}
+
+set lines {}
+set nfail 0
+foreach row $spec {
+    set id [dict get $row id]
+    set lo [dict get $row limit_min]
+    set hi [dict get $row limit_max]
+    set corners {}
+    if {[dict get $row corners] eq "none"} {
+        set corners [list [dict create corner - temp - vdd -]]
+    } else {
+        foreach s [split [dict get $row corners] +] {
+            if {$s eq "ci" && [dict get $o -corners] eq "full"} { set s full }
+            lappend corners {*}[runner::corner_set $s]
+        }
+    }
+    foreach view [split [dict get $row views] ,] {
+        foreach c $corners {
+            set worst ""; set wm ""; set wcase ""; set n 0
+            foreach r $results {
+                set q [dict get $r quantity]
+                if {$q ne $id && ![string match "$id:*" $q]} continue
+                if {[dict get $r view] ne $view} continue
+                set rc [regsub {_mm$} [dict get $r corner] {}]
+                if {$rc ne [dict get $c corner] || ![same [dict get $r temp] [dict get $c temp]] || ![same [dict get $r vdd] [dict get $c vdd]]} continue
+                set v [dict get $r value]
+                if {![string is double -strict $v]} continue
+                incr n
+                set m [margin $v $lo $hi]
+                if {$wm eq "" || $m < $wm} {
+                    set wm $m; set worst $v
+                    set wcase "[dict get $r bench] $q run [dict get $r run] seed [dict get $r seed]"
+                }
+            }
+            if {$n == 0} {
+                set verdict FAIL; set note "missing: no measurement"
+            } else {
+                set verdict [expr {$wm >= 0 ? "PASS" : "FAIL"}]
+                set note "worst of $n: $wcase"
+            }
+            if {$verdict ne "PASS"} { incr nfail }
+            lappend lines [list $id $view [dict get $c corner] [dict get $c temp] [dict get $c vdd] [fmt $worst] \
+                               [dict get $row unit] [bound $lo $hi] [bound [dict get $row brief_min] [dict get $row brief_max]] \
+                               [fmt $wm] $verdict $note]
+        }
+    }
+}
+
+set head {id view corner temp vdd value unit limit brief margin verdict note}
+set fh [open [dict get $o -out] w]
+puts $fh [join $head \t]
+foreach l $lines { puts $fh [join $l \t] }
+close $fh
+
+set fmtline "%-19s %-10s %-6s %5s %5s %11s %-7s %-10s %-10s %11s %-5s %s"
+puts [format $fmtline {*}$head]
+foreach l $lines { puts [format $fmtline {*}$l] }
+puts "check: [expr {[llength $lines] - $nfail}] PASS, $nfail FAIL of [llength $lines] (table: [file tail [dict get $o -out]])"
+exit [expr {$nfail ? 1 : 0}]
