@@ -1,0 +1,57 @@
+# Beam-Trim sign-off flow. The targets below are a stable interface: CI and reviewers call them.
+#   make          install what is missing, then the main job (channel datasheet; until the channel exists,
+#                 the hand analysis and its report)
+#   make test     everything CI runs; ends with "N passed, N failed"
+# Sign-off steps: hand sim full check layout drc lvs pex faults views datasheet test
+SHELL   := /bin/bash
+TCLSH   ?= tclsh
+export PDK_ROOT ?= /opt/pdk
+export PDK      ?= sky130A
+BUILD   := build
+
+.PHONY: all setup hand sim full check layout drc lvs pex faults views datasheet test bench-runner clean
+
+all: setup hand
+
+setup:
+	@$(TCLSH) sim/setup.tcl
+
+# Milestone 1: device data from the kit, ENC budget, the choice of input device, limits confirmed/revised
+hand: setup
+	$(TCLSH) analysis/hand.tcl
+
+# Short benches at the CI corners (and their Monte Carlo short forms)
+sim: setup
+	@$(TCLSH) sim/signoff.tcl sim ci
+
+# Full corner set {tt,ss,ff,sf,fs} x {-40,27,85} x {1.71,1.80,1.89}, more MC runs
+full: setup
+	@$(TCLSH) sim/signoff.tcl sim full
+
+check:
+	@$(TCLSH) sim/check.tcl
+
+layout:
+	@$(TCLSH) sim/pending.tcl layout 6 "the Magic Tcl layout generators"
+drc:
+	@$(TCLSH) sim/pending.tcl drc 6 "KLayout full-deck and Magic drc(full) runs"
+lvs:
+	@$(TCLSH) sim/pending.tcl lvs 6 "netgen LVS of every own cell"
+pex:
+	@$(TCLSH) sim/pending.tcl pex 7 "extraction and the extracted-view benches"
+faults:
+	@$(TCLSH) sim/pending.tcl faults 8 "the planted-fault suite"
+views:
+	@$(TCLSH) sim/pending.tcl views 9 "symbol, LEF and Verilog-A hand-over views"
+datasheet:
+	@$(TCLSH) sim/pending.tcl datasheet 9 "the CACE datasheet and doc/datasheet.md"
+
+test: setup
+	@$(TCLSH) tests/run_all.tcl
+
+# Benchmark, not a test: time per op, fresh ngspice against a kept-loaded one
+bench-runner: setup
+	@$(TCLSH) sim/bench_session.tcl
+
+clean:
+	rm -rf $(BUILD)/sim $(BUILD)/netlist $(BUILD)/results $(BUILD)/hand $(BUILD)/check.tsv

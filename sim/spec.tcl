@@ -1,0 +1,50 @@
+# The spec table against the customer's brief: every brief row present, brief figures unchanged,
+# a reason wherever the project's limit differs, and the limits as frozen at the hand-analysis milestone.
+source [file join [file dirname [info script]] runner.tcl]
+
+namespace eval ::spec {}
+
+proc ::spec::brief_file {} { file normalize [file join $::runner::root .. shared spec brief.tsv] }
+
+# Returns a list of problems (empty when the table is sound).
+proc ::spec::validate {specfile brieffile {frozenfile ""}} {
+    set problems {}
+    set spec [runner::read_tsv $specfile]
+    set byid [dict create]
+    foreach r $spec { dict set byid [dict get $r id] $r }
+    foreach b [runner::read_tsv $brieffile] {
+        set id [dict get $b id]
+        if {![dict exists $byid $id]} { lappend problems "brief row '$id' missing from the spec table"; continue }
+        set r [dict get $byid $id]
+        foreach {bk sk} {min brief_min max brief_max unit unit quantity quantity conditions brief_conditions} {
+            if {[dict get $b $bk] ne [dict get $r $sk]} {
+                lappend problems "row '$id': $sk is '[dict get $r $sk]' but the brief says '[dict get $b $bk]'"
+            }
+        }
+        foreach {lk bk} {limit_min brief_min limit_max brief_max} {
+            if {[dict get $r $lk] ne [dict get $r $bk] && [string trim [dict get $r limit_reason]] eq ""} {
+                lappend problems "row '$id': $lk differs from the brief without a limit_reason"
+            }
+        }
+        foreach k {bench views corners} {
+            if {[string trim [dict get $r $k]] eq ""} { lappend problems "row '$id': no $k" }
+        }
+        if {[dict get $r corners] ne "none"} {
+            foreach s [split [dict get $r corners] +] {
+                if {[catch {runner::corner_set $s}]} { lappend problems "row '$id': unknown corner set '$s'" }
+            }
+        }
+    }
+    if {$frozenfile ne ""} {
+        foreach f [runner::read_tsv $frozenfile] {
+            set id [dict get $f id]
+            if {![dict exists $byid $id]} continue
+            foreach k {limit_min limit_max} {
+                if {[dict get $f $k] ne [dict get $byid $id $k]} {
+                    lappend problems "row '$id': $k changed after the hand-analysis milestone ([dict get $f $k] -> [dict get $byid $id $k])"
+                }
+            }
+        }
+    }
+    return $problems
+}

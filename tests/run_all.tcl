@@ -1,0 +1,52 @@
+#!/usr/bin/env tclsh
+# make test: every tcltest file under tests/, then the sign-off steps. Steps whose content arrives with a
+# later issue are PENDING and counted neither passed nor failed. Ends with the line "N passed, N failed".
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set tclsh [info nameofexecutable]
+set passed 0; set failed 0; set pending {}
+set t0 [clock seconds]
+
+foreach f [lsort [glob -directory tests test_*.tcl]] {
+    set s [clock seconds]
+    catch {exec $tclsh $f 2>@1} out
+    set el [expr {[clock seconds] - $s}]
+    if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p sk fl]} {
+        incr passed $p; incr failed $fl
+        puts [format "%-34s %3d passed %3d failed %3d skipped  (%d s)" [file tail $f] $p $fl $sk $el]
+        if {$fl} {
+            foreach line [split $out \n] { if {[regexp {^(==== |---- )} $line]} { puts "    $line" } }
+        }
+    } else {
+        incr failed
+        puts [format "%-34s crashed (%d s): %s" [file tail $f] $el [lindex [split [string trim $out] \n] end]]
+    }
+}
+
+# sign-off steps as make targets
+set sim_pending 0
+foreach step {sim layout drc lvs pex faults views datasheet check} {
+    if {$step eq "check" && $sim_pending} {
+        lappend pending "check (no channel benches yet; every spec row reads FAIL missing)"
+        puts [format "%-34s PENDING until the channel benches exist" "make check"]
+        continue
+    }
+    set s [clock seconds]
+    set rc [catch {exec make -s $step 2>@1} out]
+    set el [expr {[clock seconds] - $s}]
+    if {[string match "*PENDING - nothing to run yet*" $out]} {
+        if {$step eq "sim"} { set sim_pending 1 }
+        lappend pending $step
+        puts [format "%-34s PENDING: %s" "make $step" [string trim [lindex [split [string trim $out] \n] end]]]
+    } elseif {$rc} {
+        incr failed
+        puts [format "%-34s FAILED (%d s): %s" "make $step" $el [lindex [split [string trim $out] \n] end]]
+    } else {
+        incr passed
+        puts [format "%-34s passed (%d s)" "make $step" $el]
+    }
+}
+puts "pending (not counted): [expr {[llength $pending] ? [join $pending {, }] : {none}}]"
+puts "total time [expr {[clock seconds] - $t0}] s"
+puts "$passed passed, $failed failed"
+exit [expr {$failed ? 1 : 0}]

@@ -1,0 +1,103 @@
+# The runner: a good bench gives its figures at every CI corner; each planted bad input gives one clear line,
+# a non-zero exit and no figures.
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+set tclsh [info nameofexecutable]
+set reg [file join $root tests cases benches.tsv]
+set out [file join $root build tests runner]
+file mkdir $out
+
+# runs sim/run.tcl; returns {exitcode last-stderr-line results-file-exists}
+proc run {name args} {
+    global tclsh root reg out
+    set res [file join $out $name.tsv]
+    file delete -force $res
+    set rc [catch {exec $tclsh [file join $root sim run.tcl] -registry $reg -out $res {*}$args 2>@1} log]
+    set lines {}
+    foreach l [split $log \n] { if {[string match run.tcl:* $l]} { lappend lines $l } }
+    return [list [expr {$rc ? 1 : 0}] [join $lines " | "] [file exists $res]]
+}
+
+proc one_line {msg} { expr {[llength [split $msg |]] == 1} }
+
+test good-bench {the divider gives 0.5 V with corner, temperature and seed filled at all three CI corners} -body {
+    lassign [run good -bench good_divider -seed 7] rc msg exists
+    source [file join $root sim runner.tcl]
+    set rows [runner::read_tsv [file join $out good.tsv]]
+    set seen {}
+    foreach r $rows {
+        switch [dict get $r quantity] {
+            vb   { if {abs([dict get $r value] - 0.5) > 1e-6} { return "vb [dict get $r value]" } }
+            seed { if {[dict get $r value] != 7} { return "seed not filled" } }
+            temp { if {[dict get $r value] != [dict get $r temp]} { return "temp placeholder wrong" } }
+        }
+        lappend seen [dict get $r corner]/[dict get $r temp]/[dict get $r vdd]
+    }
+    list $rc $exists [lsort -unique $seen]
+} -result {0 1 {ff/85/1.89 ss/-40/1.71 tt/27/1.80}}
+
+test unknown-corner {an unknown corner is refused before anything runs} -body {
+    lassign [run c -bench good_divider -corner xx -temp 27 -vdd 1.8] rc msg exists
+    list $rc [string match "*unknown corner 'xx'*" $msg] [one_line $msg] $exists
+} -result {1 1 1 0}
+
+test unknown-bench {an unknown bench is refused} -body {
+    lassign [run b -bench no_such_bench] rc msg exists
+    list $rc [string match "*unknown bench 'no_such_bench'*" $msg] [one_line $msg] $exists
+} -result {1 1 1 0}
+
+test pdk-missing {a missing kit is named} -body {
+    set keep $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) /nonexistent/pdk
+    lassign [run p -bench good_divider] rc msg exists
+    set ::env(PDK_ROOT) $keep
+    list $rc [string match "*PDK missing*" $msg] [one_line $msg] $exists
+} -result {1 1 1 0}
+
+test xschem-error {a schematic with a missing symbol stops at the netlist} -body {
+    lassign [run x -bench missing_symbol] rc msg exists
+    list $rc [string match "*xschem netlist error*no_such_block*" $msg] [one_line $msg] $exists
+} -result {1 1 1 0}
+
+test ngspice-error {an unknown device model is an ngspice error even if ngspice exits 0} -body {
+    lassign [run e -bench ngspice_error -corner tt -temp 27 -vdd 1.8] rc msg exists
+    list $rc [string match "*ngspice error*no_such_device*" $msg] [one_line $msg] $exists
+} -result {1 1 1 0}
+
+test non-convergence {an operating point that does not exist is reported as non-convergence} -body {
+    lassign [run n -bench nonconvergence -corner tt -temp 27 -vdd 1.8] rc msg exists
+    list $rc [string match "*did not converge*" $msg] [one_line $msg] $exists
+} -result {1 1 1 0}
+
+test missing-measurement {a promised figure that the bench does not print is named} -body {
+    lassign [run m -bench missing_measurement -corner tt -temp 27 -vdd 1.8] rc msg exists
+    list $rc [string match "*measurement 'vdiv_gain' missing*" $msg] [one_line $msg] $exists
+} -result {1 1 1 0}
+
+test stale-results-removed {a failed run leaves no earlier figures behind} -body {
+    set res [file join $out stale.tsv]
+    set fh [open $res w]; puts $fh "old"; close $fh
+    catch {exec $tclsh [file join $root sim run.tcl] -registry $reg -out $res -bench nonconvergence -corner tt -temp 27 -vdd 1.8 2>@1}
+    file exists $res
+} -result 0
+
+test parse-no-trust-exit-code {an error line fails the parse even with every figure present} -body {
+    source [file join $root sim runner.tcl]
+    catch {runner::parse_log b "Error: unknown subckt: x1\nRESULT vb 0.5 V" vb 1} msg
+    set msg
+} -match glob -result "ngspice error in b:*"
+
+test parse-nan {a NaN figure is refused} -body {
+    source [file join $root sim runner.tcl]
+    catch {runner::parse_log b "RESULT vb nan V" vb 1} msg
+    set msg
+} -match glob -result "*no number*"
+
+test parse-mc-runs {a Monte Carlo bench must report every run} -body {
+    source [file join $root sim runner.tcl]
+    catch {runner::parse_log b "RESULT vb 0.5 V 0\nRESULT vb 0.5 V 2" vb 3} msg
+    set msg
+} -match glob -result "*missing*(run 1)"
+
+cleanupTests

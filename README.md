@@ -1,0 +1,58 @@
+# Beam-Trim
+
+The FBCM23 fast-timing detector channel (CERN, 65 nm) ported to SKY130 (sky130A) at 1.8 V, with its threshold
+trim DACs: transimpedance preamp, booster, switchable RC filter, leading-edge discriminator, two per-channel and
+one global 8-bit current-steering DAC. Signed off over corners and mismatch, in DRC and LVS, and after extraction.
+
+## Two commands on a fresh machine
+
+    make            # installs what is missing, then the main job
+    make test       # everything CI runs (.ci/run calls it); ends with "N passed, N failed"
+
+`make` runs `make setup` (Debian tcllib and gnuplot-nox by apt-get when root, CACE into build/venv from PyPI,
+and a one-line error for each of ngspice, xschem, magic, netgen, klayout, openvaf or $PDK_ROOT/sky130A that is
+missing), then the main job: characterise the channel at the typical corner and write its datasheet. Until the
+channel exists (issue 3) the main job is the hand analysis, which writes doc/hand_analysis.md.
+`PDK_ROOT` defaults to /opt/pdk.
+
+Packages: the brief's gnuplot is Debian's `gnuplot-nox` (pngcairo terminal), tcllib is Debian's `tcllib`,
+CACE is PyPI's `cace` 2.13. All are served here; none had to be replaced.
+
+## Sign-off steps (stable make targets)
+
+| target | what it does |
+|---|---|
+| hand | device data from the kit at tt/27 C and ss/-40 C, ENC budget for CR-RC3, input device choice, limits confirmed or revised once, cross-check against `.noise` |
+| sim | short benches at the CI corners (tt/27/1.80, ss/-40/1.71, ff/85/1.89; sf, fs at 27 C for mismatch and headroom rows) |
+| full | all corners {tt,ss,ff,sf,fs} x {-40,27,85} x {1.71,1.80,1.89}, more Monte Carlo runs |
+| check | every spec row per corner and view: value, project limit, brief figure, margin, PASS/FAIL; missing = FAIL; also build/check.tsv |
+| layout, drc, lvs, pex, faults, views, datasheet | later issues (6 to 9); each says PENDING until then, and `make test` counts it neither passed nor failed |
+| test | the tcltest files in tests/, then each sign-off step; prints `N passed, N failed` |
+| bench-runner | benchmark: time per `op` with a fresh ngspice against one kept loaded on a pipe |
+
+`make check` is held back (PENDING) in `make test` while `make sim` has no channel bench to run: until then it
+can only print FAIL (missing) for every row, which is the truth but not a test result.
+
+## Layout of the repository
+
+- spec/channel_spec.tsv: the specification table (every brief row, brief figures, project limits and reasons,
+  bench, views, corner sets); spec/corners.tsv: the corner sets, as data.
+- analysis/: hand analysis in Tcl (enc_model.tcl: CR-RC^n noise theory and the Rice formula).
+- xschem/: schematics, symbols and benches; xschem/analysis/ holds the device-characterisation benches.
+- sim/: the one runner (runner.tcl, run.tcl), make check (check.tcl), set-up, sign-off glue.
+- tests/: tcltest files; tests/cases/ holds the inputs the project wrote (planted faults, bench registry for
+  the runner's own tests); tests/fixtures/ holds files taken from elsewhere.
+- doc/: hand analysis report, port record, later the datasheet. build/ (ignored) holds every generated file.
+
+## The runner
+
+    tclsh sim/run.tcl -bench NAME [-mode ci|full] [-set ci|skew|full] [-corner C -temp T -vdd V]
+                      [-seed N] [-runs N] [-param k=v,...] [-view schematic|extracted] [-out FILE]
+
+It netlists the xschem bench in batch with the kit's xschemrc, writes the kit's spinit as .spiceinit, puts the
+corner's model section, temperature and supply in front of the netlist, runs ngspice (parallel up to `nproc`,
+with progress), and collects the `echo RESULT quantity value unit [run]` lines of the bench into one results
+format: `bench view corner temp vdd run seed quantity value unit` (build/results/BENCH.VIEW.tsv). Any ngspice
+error line, non-convergence, NaN or a promised figure that is missing stops it with one line and exit 1, and no
+figure is written; ngspice's exit code is not trusted. `runner::session_open` keeps one ngspice loaded on a
+pipe for the many small analyses of the trim search.
