@@ -118,23 +118,31 @@ proc ::devices::device {sweep corner L type W ID} {
                 ft [dict get $p ft] vstar [dict get $p vstar] a0 [dict get $p a0] idw [expr {$ID/$W}]]
 }
 
-# Density at which the device reaches a given V* = 2 ID/gm (searching from weak to strong inversion).
+# Density at which the device reaches a given V* = 2 ID/gm, searching upward from the point of lowest V*
+# (peak gm/ID); the very-low-current end of the sweep is not used.
 proc ::devices::idw_for_vstar {sweep corner L type vstar} {
-    set prev {}
-    foreach p [dict get $sweep [list $corner $L $type]] {
-        if {[dict get $p vstar] >= $vstar && $prev ne ""} {
+    set pts [dict get $sweep [list $corner $L $type]]
+    set i0 0; set vmin 1e9
+    for {set i 0} {$i < [llength $pts]} {incr i} {
+        set v [dict get [lindex $pts $i] vstar]
+        if {$v < $vmin} { set vmin $v; set i0 $i }
+    }
+    for {set i [expr {$i0+1}]} {$i < [llength $pts]} {incr i} {
+        set p [lindex $pts $i]; set prev [lindex $pts $i-1]
+        if {[dict get $p vstar] >= $vstar} {
             set v0 [dict get $prev vstar]; set v1 [dict get $p vstar]
             set a [expr {($vstar-$v0)/($v1-$v0)}]
             return [expr {exp(log([dict get $prev idw]) + $a*(log([dict get $p idw])-log([dict get $prev idw])))}]
         }
-        set prev $p
     }
-    return -code error "V* $vstar not reached for $type L=$L at $corner"
+    return -code error "V* $vstar V not reached by $type L=$L at $corner within the swept |VGS|"
 }
 
 # ---- noise ---------------------------------------------------------------------------------------------
 
-# biases: list of dicts {corner temp vdd L vgsn vgsp vds}; one job each (nfet and pfet run in the same deck).
+# biases: list of dicts {corner temp vdd L vgsn vgsp vds ?ft_nfet ft_pfet?}; one job each (nfet and pfet in one deck).
+# ft_<type>: the fit uses only decade points up to the device's fT (above it the gate-referred bench spectrum
+# is shaped by Cgd feed-through, not by the device's noise).
 proc ::devices::noise_jobs {biases {seedbase 200}} {
     variable sweep_w; variable sweep_nf
     set net [runner::netlist [dict get [runner::bench_info device_noise] schematic] \
@@ -153,7 +161,10 @@ proc ::devices::noise_jobs {biases {seedbase 200}} {
 # Fit Sv(f) = Sw + Kf/f^ef to the decade points.  ef from the two lowest decades (flicker-dominated),
 # then Sw and Kf by linear least squares on all points with ef fixed; two passes so the white floor
 # is removed from the slope estimate.
-proc ::devices::fit_psd {freqs svs} {
+proc ::devices::fit_psd {freqs svs {fmax 1e99}} {
+    set ff {}; set ss {}
+    foreach f $freqs sv $svs { if {$f <= $fmax} { lappend ff $f; lappend ss $sv } }
+    if {[llength $ff] >= 4} { set freqs $ff; set svs $ss }
     set f0 [lindex $freqs 0]; set f1 [lindex $freqs 1]
     set Sw 0.0
     for {set pass 0} {$pass < 3} {incr pass} {
@@ -205,7 +216,8 @@ proc ::devices::parse_noise {rows} {
             set ks [lsort -integer [dict keys [dict get $d sv]]]
             set fs {}; set svs {}
             foreach k $ks { lappend fs [dict get $d sv_f $k]; lappend svs [dict get $d sv $k] }
-            set fit [fit_psd $fs $svs]
+            set fmax [expr {[dict exists $b ft_$type] ? [dict get $b ft_$type] : 1e99}]
+            set fit [fit_psd $fs $svs $fmax]
             set T [kelvin [dict get $b temp]]
             set gm [dict get $d gm]
             set id [expr {abs([dict get $d id])}]

@@ -11,6 +11,9 @@
 package require Tcl 8.6
 package provide beamtrim::runner 1.0
 
+# ngspice here is built with OpenMP: parallel decks each spawning threads oversubscribe the cores
+set ::env(OMP_NUM_THREADS) 1
+
 namespace eval ::runner {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable build [file join $root build]
@@ -179,6 +182,10 @@ proc ::runner::deck {netlist opts} {
 proc ::runner::workdir {bench opts} {
     variable build
     set tag [join [list [dict get $opts view] [dict get $opts corner] [dict get $opts temp] [dict get $opts vdd] s[dict get $opts seed]] _]
+    # jobs that differ only in parameters must not share a deck
+    if {[llength [dict get $opts params]]} {
+        append tag _p[format %08x [expr {[zlib crc32 [dict get $opts params]] & 0xffffffff}]]
+    }
     set dir [file join $build sim $bench $tag]
     file mkdir $dir
     file copy -force [file join [pdk_dir] libs.tech ngspice spinit] [file join $dir .spiceinit]
@@ -271,7 +278,8 @@ proc ::runner::run_job {job} {
 }
 
 proc ::runner::nproc {} {
-    if {[catch {exec nproc} n]} { set n 2 }
+    # GNU nproc honours OMP_NUM_THREADS, which the runner sets to 1 for its children
+    if {[catch {exec env -u OMP_NUM_THREADS nproc} n]} { set n 2 }
     return $n
 }
 

@@ -128,7 +128,7 @@ let on2 = onoise_spectrum^2
 let tot = integ(on2)
 let vrms = sqrt(tot[length(tot)-1])
 echo RESULT xc_vrms $&vrms V
-tran 5p 40n
+tran 10p 30n
 let vmax = vecmax(v(out))
 let vmin = vecmin(v(out))
 echo RESULT xc_vpk_max $&vmax V
