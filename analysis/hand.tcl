@@ -789,7 +789,8 @@ proc ::hand::main {} {
 
     tick "cross-check"
     # -- limits -------------------------------------------------------------------------------------------
-    set brief [runner::read_tsv [file join $::hand::root .. shared spec brief.tsv]]
+    # the customer brief as kept in tests/fixtures (a test holds it equal to ../shared/spec/brief.tsv)
+    set brief [runner::read_tsv [file join $::hand::root tests fixtures brief.tsv]]
     set ebt [dict get $bd $tt $rfw]; set ebs [dict get $bd $ss $rfw]
     set encw [expr {max([dict get $ebt total], [dict get $ebs total])}]
     set o_t [dict get $off $tt]; set o_s [dict get $off $ss]

@@ -4,7 +4,10 @@ source [file join [file dirname [info script]] runner.tcl]
 
 namespace eval ::spec {}
 
-proc ::spec::brief_file {} { file normalize [file join $::runner::root .. shared spec brief.tsv] }
+# The brief is copied into tests/fixtures so a clean clone carries it; shared_brief is the customer's original,
+# present on the project's machines, which a test holds the copy equal to.
+proc ::spec::brief_file {} { file join $::runner::root tests fixtures brief.tsv }
+proc ::spec::shared_brief {} { file normalize [file join $::runner::root .. shared spec brief.tsv] }
 
 # Returns a list of problems (empty when the table is sound).
 proc ::spec::validate {specfile brieffile {frozenfile ""}} {

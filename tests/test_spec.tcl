@@ -8,6 +8,7 @@ set specf [file join $root spec channel_spec.tsv]
 set brief [spec::brief_file]
 set frozen [file join $root tests cases frozen_limits.tsv]
 set tmp [file join $root build tests spec]
+testConstraint sharedBrief [file exists [spec::shared_brief]]
 file mkdir $tmp
 
 # a copy of the spec table with one line changed by a Tcl command on its fields
@@ -26,6 +27,13 @@ proc planted {name script} {
 }
 
 test brief-present {the brief is where the project expects it} -body { file exists $brief } -result 1
+
+test brief-fixture-current {the fixture copy equals the customer's brief where that is present} -constraints sharedBrief -body {
+    set a [open $brief r]; set b [open [spec::shared_brief] r]
+    set eq [expr {[read $a] eq [read $b]}]
+    close $a; close $b
+    set eq
+} -result 1
 
 test spec-sound {every brief row, figures unchanged, limits as frozen} -body {
     spec::validate $specf $brief $frozen
