@@ -6,7 +6,7 @@
 source [file join [file dirname [info script]] runner.tcl]
 
 set o [dict create -results [file join $runner::build results] -spec [file join $runner::root spec channel_spec.tsv] \
-           -out [file join $runner::build check.tsv] -corners ci]
+           -out [file join $runner::build check.tsv] -corners ci -pending-unregistered 0]
 foreach {k v} $argv {
     if {![dict exists $o $k]} { puts stderr "check.tcl: unknown option $k"; exit 2 }
     dict set o $k $v
@@ -47,8 +47,12 @@ if {[catch {
     exit 2
 }
 
+# for make test only: a row whose bench is not in the registry yet (a later issue) is PENDING, not PASS
+set registered {}
+foreach r [runner::read_tsv [file join $runner::root sim benches.tsv]] { lappend registered [dict get $r bench] }
 set lines {}
 set nfail 0
+set npend 0
 foreach row $spec {
     set id [dict get $row id]
     set lo [dict get $row limit_min]
@@ -80,13 +84,18 @@ foreach row $spec {
                     set wcase "[dict get $r bench] $q run [dict get $r run] seed [dict get $r seed]"
                 }
             }
-            if {$n == 0} {
+            if {$n == 0 && [dict get $o -pending-unregistered] && [dict get $row bench] ni $registered} {
+                set verdict PENDING; set note "bench [dict get $row bench] not written yet"
+            } elseif {$n == 0 && [dict get $o -pending-unregistered] && $view eq "extracted" && ![file exists [file join $runner::root verify pex.tcl]]} {
+                set verdict PENDING; set note "no extraction flow yet (verify/pex.tcl)"
+            } elseif {$n == 0} {
                 set verdict FAIL; set note "missing: no measurement"
             } else {
                 set verdict [expr {$wm >= 0 ? "PASS" : "FAIL"}]
                 set note "worst of $n: $wcase"
             }
-            if {$verdict ne "PASS"} { incr nfail }
+            if {$verdict eq "FAIL"} { incr nfail }
+            if {$verdict eq "PENDING"} { incr npend }
             lappend lines [list $id $view [dict get $c corner] [dict get $c temp] [dict get $c vdd] [fmt $worst] \
                                [dict get $row unit] [bound $lo $hi] [bound [dict get $row brief_min] [dict get $row brief_max]] \
                                [fmt $wm] $verdict $note]
@@ -103,5 +112,5 @@ close $fh
 set fmtline "%-19s %-10s %-6s %5s %5s %11s %-7s %-10s %-10s %11s %-5s %s"
 puts [format $fmtline {*}$head]
 foreach l $lines { puts [format $fmtline {*}$l] }
-puts "check: [expr {[llength $lines] - $nfail}] PASS, $nfail FAIL of [llength $lines] (table: [file tail [dict get $o -out]])"
+puts "check: [expr {[llength $lines] - $nfail - $npend}] PASS, $nfail FAIL, $npend PENDING of [llength $lines] (table: [file tail [dict get $o -out]])"
 exit [expr {$nfail ? 1 : 0}]

@@ -10,6 +10,7 @@
 
 package require Tcl 8.6
 package provide beamtrim::runner 1.0
+source [file join [file dirname [info script]] derive.tcl]
 
 # ngspice here is built with OpenMP: parallel decks each spawning threads oversubscribe the cores
 set ::env(OMP_NUM_THREADS) 1
@@ -20,23 +21,18 @@ namespace eval ::runner {
     variable columns {bench view corner temp vdd run seed quantity value unit}
     # ngspice prints these and may still exit 0
     # non-convergence is named as such, ahead of the generic error lines it usually brings
+    # only final failures: ngspice reports a failed dynamic gmin step and then often succeeds by another method
     variable convergence_patterns {
         {(?i)timestep too small}
-        {(?i)gmin stepping failed}
-        {(?i)source stepping failed}
-        {(?i)no convergence}
-        {(?i)iteration limit reached}
+        {(?i)DC solution failed}
         {(?i)simulation\(s\) aborted}
+        {(?i)transient solution failed}
+        {(?i)no convergence}
     }
     variable error_patterns {
         {(?i)^\s*error[: ]}
         {(?i)\merror on line\M}
-        {(?i)timestep too small}
         {(?i)singular matrix}
-        {(?i)gmin stepping failed}
-        {(?i)source stepping failed}
-        {(?i)simulation\(s\) aborted}
-        {(?i)no convergence}
         {(?i)could not find a valid modelname}
         {(?i)unknown subckt}
         {(?i)cannot open}
@@ -272,7 +268,7 @@ proc ::runner::run_job {job} {
     set t [dict get $job opts timeout]
     set rc [catch {exec sh -c "cd [list $dir] && timeout $t ngspice -b deck.spice; \[ \$? = 124 \] && echo BEAMTRIM_TIMEOUT; true" 2>@1} log]
     set fh [open [file join $dir ngspice.log] w]; puts $fh $log; close $fh
-    set res [parse_log [dict get $job bench] $log [dict get $job expect] [dict get $job opts runs]]
+    set res [derive::apply [dict get $job bench] [parse_log [dict get $job bench] $log [dict get $job expect] [dict get $job opts runs]]]
     if {$rc && ![llength $res]} { fail "ngspice failed on [dict get $job bench]: [lindex [split $log \n] end]" }
     return [rows_of $job $res]
 }
@@ -327,7 +323,7 @@ proc ::runner::collect {ch} {
     catch {close $ch}
     unset pending($ch)
     set fh [open [file join [dict get $job dir] ngspice.log] w]; puts $fh $buf; close $fh
-    if {[catch {parse_log [dict get $job bench] $buf [dict get $job expect] [dict get $job opts runs]} res]} {
+    if {[catch {derive::apply [dict get $job bench] [parse_log [dict get $job bench] $buf [dict get $job expect] [dict get $job opts runs]]} res]} {
         set o [dict get $job opts]
         lappend errs "[dict get $job bench] [dict get $o corner] [dict get $o temp] [dict get $o vdd]: $res"
     } else {

@@ -24,13 +24,7 @@ foreach f [lsort [glob -directory tests test_*.tcl]] {
 }
 
 # sign-off steps as make targets
-set sim_pending 0
-foreach step {sim layout drc lvs pex faults views datasheet check} {
-    if {$step eq "check" && $sim_pending} {
-        lappend pending "check (no channel benches yet; every spec row reads FAIL missing)"
-        puts [format "%-34s PENDING until the channel benches exist" "make check"]
-        continue
-    }
+foreach step {sim layout drc lvs pex faults views datasheet} {
     set s [clock seconds]
     set rc [catch {exec make -s $step 2>@1} out]
     set el [expr {[clock seconds] - $s}]
@@ -45,6 +39,20 @@ foreach step {sim layout drc lvs pex faults views datasheet check} {
         incr passed
         puts [format "%-34s passed (%d s)" "make $step" $el]
     }
+}
+# every spec row, per corner and view, is one test; rows whose bench a later issue writes are pending
+catch {exec [info nameofexecutable] sim/check.tcl -pending-unregistered 1 2>@1} out
+set rows {}
+foreach line [split $out \n] {
+    if {[regexp {^(\S+)\s+(schematic|extracted|layout)\s+(\S+)\s+\S+\s+\S+\s+\S+\s+.*\s(PASS|FAIL|PENDING)\s} $line -> id view corner verdict]} {
+        dict lappend rows "$id $view" "$corner:$verdict"
+    }
+}
+dict for {row vs} $rows {
+    set p [llength [lsearch -all $vs *:PASS]]; set f [llength [lsearch -all $vs *:FAIL]]; set n [llength [lsearch -all $vs *:PENDING]]
+    incr passed $p; incr failed $f
+    if {$n} { lappend pending "check $row" }
+    puts [format "%-34s %s" "check $row" [join $vs " "]]
 }
 puts "pending (not counted): [expr {[llength $pending] ? [join $pending {, }] : {none}}]"
 puts "total time [expr {[clock seconds] - $t0}] s"

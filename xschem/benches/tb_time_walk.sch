@@ -1,0 +1,119 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Time walk: threshold set to the 1 fC peak of this corner (a bench current sink on AP moves the baseline of
+v(ap)-v(an) down by that peak; the DACs replace it in the trim benches), charges 1.2 to 11 fC, nominal setting.
+Delay from the middle of the injection step to DOUT crossing VDD/2; walk = latest - earliest.} 0 -120 0 0 0.25 0.25 {}
+C {channel.sym} 0 100 0 0 {name=xch }
+C {devices/lab_pin.sym} 0 60 0 0 {name=l2073 lab=vdd}
+C {devices/lab_pin.sym} 0 320 0 0 {name=l2074 lab=GND}
+C {devices/lab_pin.sym} -120 100 0 0 {name=l2075 lab=in}
+C {devices/lab_pin.sym} -120 120 0 0 {name=l2076 lab=cal}
+C {devices/lab_pin.sym} -120 140 0 0 {name=l2077 lab=iref}
+C {devices/lab_pin.sym} -120 160 0 0 {name=l2078 lab=rf25}
+C {devices/lab_pin.sym} -120 180 0 0 {name=l2079 lab=s0}
+C {devices/lab_pin.sym} -120 200 0 0 {name=l2080 lab=s1}
+C {devices/lab_pin.sym} -120 220 0 0 {name=l2081 lab=s2}
+C {devices/lab_pin.sym} -120 240 0 0 {name=l2082 lab=ap}
+C {devices/lab_pin.sym} -120 260 0 0 {name=l2083 lab=an}
+C {devices/lab_pin.sym} 120 100 0 0 {name=l2084 lab=dout}
+C {devices/vsource.sym} 200 100 0 0 {name=VDD value=\{vdd\}}
+C {devices/lab_pin.sym} 200 70 0 0 {name=l2085 lab=vdd}
+C {devices/lab_pin.sym} 200 130 0 0 {name=l2086 lab=GND}
+C {devices/isource.sym} 400 100 0 0 {name=IREF value=10u}
+C {devices/lab_pin.sym} 400 70 0 0 {name=l2087 lab=vdd}
+C {devices/lab_pin.sym} 400 130 0 0 {name=l2088 lab=iref}
+C {devices/capa.sym} 600 100 0 0 {name=CDET value=5p m=1}
+C {devices/lab_pin.sym} 600 70 0 0 {name=l2089 lab=in}
+C {devices/lab_pin.sym} 600 130 0 0 {name=l2090 lab=GND}
+C {devices/isource.sym} 800 100 0 0 {name=ILEAK value=\{ileak\}}
+C {devices/lab_pin.sym} 800 70 0 0 {name=l2091 lab=in}
+C {devices/lab_pin.sym} 800 130 0 0 {name=l2092 lab=GND}
+C {devices/vsource.sym} 1000 100 0 0 {name=VCAL value="pulse(\{vcal0\} \{vcal0-dv\} 20n 0.5n 0.5n 300n 1)"}
+C {devices/lab_pin.sym} 1000 70 0 0 {name=l2093 lab=cal}
+C {devices/lab_pin.sym} 1000 130 0 0 {name=l2094 lab=GND}
+C {devices/vsource.sym} 1200 100 0 0 {name=VRF value=\{rf25v*vdd\}}
+C {devices/lab_pin.sym} 1200 70 0 0 {name=l2095 lab=rf25}
+C {devices/lab_pin.sym} 1200 130 0 0 {name=l2096 lab=GND}
+C {devices/vsource.sym} 1400 100 0 0 {name=VS0 value=\{b0*vdd\}}
+C {devices/lab_pin.sym} 1400 70 0 0 {name=l2097 lab=s0}
+C {devices/lab_pin.sym} 1400 130 0 0 {name=l2098 lab=GND}
+C {devices/vsource.sym} 0 260 0 0 {name=VS1 value=\{b1*vdd\}}
+C {devices/lab_pin.sym} 0 230 0 0 {name=l2099 lab=s1}
+C {devices/lab_pin.sym} 0 290 0 0 {name=l2100 lab=GND}
+C {devices/vsource.sym} 200 260 0 0 {name=VS2 value=\{b2*vdd\}}
+C {devices/lab_pin.sym} 200 230 0 0 {name=l2101 lab=s2}
+C {devices/lab_pin.sym} 200 290 0 0 {name=l2102 lab=GND}
+C {devices/isource.sym} 400 260 0 0 {name=ITHP value=\{ithp\}}
+C {devices/lab_pin.sym} 400 230 0 0 {name=l2103 lab=ap}
+C {devices/lab_pin.sym} 400 290 0 0 {name=l2104 lab=GND}
+C {devices/isource.sym} 600 260 0 0 {name=ITHN value=\{ithn\}}
+C {devices/lab_pin.sym} 600 230 0 0 {name=l2105 lab=an}
+C {devices/lab_pin.sym} 600 290 0 0 {name=l2106 lab=GND}
+C {devices/capa.sym} 800 260 0 0 {name=CLOAD value=20f m=1}
+C {devices/lab_pin.sym} 800 230 0 0 {name=l2107 lab=dout}
+C {devices/lab_pin.sym} 800 290 0 0 {name=l2108 lab=GND}
+C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 ileak=0 rf25v=0 b0=1 b1=0 b2=0 dv=0.0192 vcal0=0.9 ithp=0 ithn=0
+.csparam cinj_nom=52e-15
+.option method=gear itl1=1000
+* The op can otherwise settle in a non-physical state with the follower output below ground: an initial guess
+* and enough Newton iterations before gmin stepping (which lands in that state) are given here.
+.nodeset v(in)=0.6 v(xch.pout)=0.55 v(xch.xpre.outc)=1.0 v(xch.xpre.x)=0.5 v(xch.xpre.rfm)=0.58 v(xch.xpre.g2)=1.2
+.control
+* Operating point with a check: Newton from scratch can land in a non-physical state where the kit's xhigh_po
+* voltage coefficient makes a resistor negative at tens of volts; then it is solved again with a larger gmin, and
+* later analyses start from this solution. op_vin is reported so the runner refuses a run that is still wrong.
+op
+let ok = (v(in) gt 0.3) * (v(in) lt 1.0) * (v(ap) gt 0.5) * (v(an) gt 0.5)
+if ok eq 0
+  option gmin=1e-10
+  op
+  option gmin=1e-12
+end
+let ok = (v(in) gt 0.3) * (v(in) lt 1.0) * (v(ap) gt 0.5) * (v(an) gt 0.5)
+if ok eq 0
+  option gmin=1e-11
+  op
+  option gmin=1e-12
+end
+set vddv = $&v(vdd)
+set vc0 = $&v(cal)
+let vin = v(in)
+echo RESULT op_vin $&vin V
+let dvq = 1e-15 / cinj_nom
+let vc1 = $vc0 - dvq
+      alter @VCAL[pulse] = [ $vc0 $&vc1 20n 0.5n 0.5n 300n 1 ]
+    tran 0.05n 90n
+    let d = v(ap) - v(an)
+    meas tran d0 find d at=19.5n
+    meas tran dmax max d from=20n to=90n
+    meas tran qinj integ i(vcal) from=19n to=23n
+    let amp = dmax - d0
+    let qq = abs(qinj)
+let a1 = amp * 1e-15 / qq
+set amp1 = $&a1
+op
+set vddc = $&v(vdd)
+let dz = v(ap) - v(an)
+set dzs = $&dz
+alter ITHP dc = 20e-6
+op
+let reff = ($dzs - (v(ap) - v(an))) / 20e-6
+let ith = ($dzs + $amp1) / reff
+alter ITHP dc = $&ith
+echo RESULT threshold_1fc $amp1 V
+foreach q 1.2 1.5 2 3 5 8 11
+  let dvq = $q * 1e-15 / cinj_nom
+  let vc1 = $vc0 - dvq
+      alter @VCAL[pulse] = [ $vc0 $&vc1 20n 0.5n 0.5n 300n 1 ]
+  tran 0.05n 90n
+  let vhalf = $vddc / 2
+  meas tran tcross when v(dout)=$&vhalf rise=1 from=20n
+  let dl = (tcross - 20.25e-9) * 1e9
+  echo RESULT walk_delay:q$q $&dl ns
+end
+.endc
+"}
