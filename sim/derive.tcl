@@ -87,3 +87,11 @@ proc ::derive::supply_op {rows} {
     lassign $sorted who worst
     return [list [list sat_margin_min $worst V] [list sat_margin_worst_device:$who $worst V]]
 }
+
+# DNL/INL of the three DACs (sim/dac_linearity.tcl), per run
+proc ::derive::dac_rows {rows} {
+    if {[info commands ::daclin::derive_run] eq ""} { source [file join $::runner::root sim dac_linearity.tcl] }
+    return [::daclin::derive_run $rows]
+}
+proc ::derive::dac_linearity {rows} { dac_rows $rows }
+proc ::derive::dac_linearity_mc {rows} { dac_rows $rows }
