@@ -100,4 +100,19 @@ test parse-mc-runs {a Monte Carlo bench must report every run} -body {
     set msg
 } -match glob -result "*missing*(run 1)"
 
+proc mc_draws {name seed} {
+    global root
+    run $name -bench mismatch_seed -seed $seed
+    lmap r [runner::read_tsv [file join $::out $name.tsv]] {list [dict get $r corner] [dict get $r run] [dict get $r value]}
+}
+
+test mc-seed-reproducible {a fixed-seed mismatch Monte Carlo (tt_mm) repeats to the last digit; another seed differs} -body {
+    source [file join $root sim runner.tcl]
+    set a [mc_draws mca 5]
+    set b [mc_draws mcb 5]
+    set c [mc_draws mcc 6]
+    set vals [lmap x $a {lindex $x 2}]
+    list [llength $a] [lindex $a 0 0] [expr {$a eq $b}] [expr {$a ne $c}] [llength [lsort -unique $vals]]
+} -result {3 tt_mm 1 1 3}
+
 cleanupTests
