@@ -26,8 +26,14 @@ loop and the slow leakage-compensation loop), reaches such solutions (input at +
 Tried so far: .nodeset on the loop nodes, more Newton iterations, gmin retries with a validity check, walking
 changes in small steps from the last solution, a transient power-up (supply ramp or uic). Each fixed some
 corners and not others. The runner refuses such a run (derive.tcl checks the input node's operating point), so a
-bad state gives an error, never a figure. Next: remove the cause in the circuit (a DC path that bounds the input
-node, or a leakage loop whose DC gain is limited) rather than in the bench.
+bad state gives an error, never a figure. Next: remove the cause in the circuit rather than in the bench.
+
+A lead found at the end of the session: with the error amplifier of the leakage loop loaded by diodes on both
+sides (gain about gm_n/gm_p instead of gm*ro), every op of a 0 to 2 uA leakage sweep converged to the physical
+state at tt, where the mirror-loaded amplifier jumped to +6 or +11 V on half of the steps. But the loop then
+rejects the leakage only about threefold: the preamp output moves from VREF by 17 to 53 mV (tt), 19 to 51 mV
+(ss), 8 to 44 mV (ff) as the leakage goes from 0 to 2 uA, too much for the DC-coupled booster. The next step is
+an error amplifier of moderate, bounded gain (about 30) and a check that the op then converges at every corner.
 
 ## Figures seen on the way (schematic, nominal Rf 50 kOhm, code 1, before the last filter resize)
 
