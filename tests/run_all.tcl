@@ -29,7 +29,6 @@ foreach step {sim layout drc lvs pex faults views datasheet} {
     set rc [catch {exec make -s $step 2>@1} out]
     set el [expr {[clock seconds] - $s}]
     if {[string match "*PENDING - nothing to run yet*" $out]} {
-        if {$step eq "sim"} { set sim_pending 1 }
         lappend pending $step
         puts [format "%-34s PENDING: %s" "make $step" [string trim [lindex [split [string trim $out] \n] end]]]
     } elseif {$rc} {
