@@ -32,8 +32,11 @@ A lead found at the end of the session: with the error amplifier of the leakage 
 sides (gain about gm_n/gm_p instead of gm*ro), every op of a 0 to 2 uA leakage sweep converged to the physical
 state at tt, where the mirror-loaded amplifier jumped to +6 or +11 V on half of the steps. But the loop then
 rejects the leakage only about threefold: the preamp output moves from VREF by 17 to 53 mV (tt), 19 to 51 mV
-(ss), 8 to 44 mV (ff) as the leakage goes from 0 to 2 uA, too much for the DC-coupled booster. The next step is
-an error amplifier of moderate, bounded gain (about 30) and a check that the op then converges at every corner.
+(ss), 8 to 44 mV (ff) as the leakage goes from 0 to 2 uA, too much for the DC-coupled booster. A bounded-gain amplifier
+(the mirror load with a small PMOS diode, 0.42/4 or 0.42/16 um, in parallel at its output) still jumped on one or
+two steps of the sweep at tt or ss and left a 4 to 27 mV shift, so loop gain alone is not the whole cause. Next:
+look at the Newton path itself (which node leaves first; the follower and the Rf mid node are candidates) and
+give the input node a bounded DC path that costs no noise, then re-run the sweep at every corner.
 
 ## Figures seen on the way (schematic, nominal Rf 50 kOhm, code 1, before the last filter resize)
 
