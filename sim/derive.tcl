@@ -6,6 +6,7 @@ package require math::statistics
 namespace eval ::derive {}
 
 proc ::derive::apply {bench rows} {
+    op_sane $rows
     if {[info commands ::derive::$bench] eq ""} { return $rows }
     set out $rows
     foreach run [lsort -unique -integer [lmap r $rows {lindex $r 3}]] {
@@ -15,7 +16,8 @@ proc ::derive::apply {bench rows} {
     return $out
 }
 
-# Channel benches print the input node's operating point: outside 0.3..1.0 V the op has landed in a non-physical
+# Run for every bench before its figures are derived: a channel bench prints the input node's operating point
+# (op_vin); outside 0.3..1.0 V the op has landed in a non-physical
 # state and no figure of the run is trusted.
 proc ::derive::op_sane {rows} {
     foreach r $rows {
@@ -35,7 +37,6 @@ proc ::derive::values {rows prefix} {
 
 # gain = least-squares slope of peak amplitude (mV) against injected charge (fC), per leakage and feedback setting
 proc ::derive::charge_response {rows} {
-    op_sane $rows
     set amp [values $rows inj_amp]
     set q [values $rows inj_q]
     set groups {}
@@ -60,7 +61,6 @@ proc ::derive::code_table {} {
 
 # peaking error against the code table, per code, in %
 proc ::derive::peaking_codes {rows} {
-    op_sane $rows
     set tp [values $rows peaking_time]
     set out {}
     dict for {code nominal} [code_table] {
@@ -73,7 +73,6 @@ proc ::derive::peaking_codes {rows} {
 
 # time walk = latest - earliest discriminator delay over the charges
 proc ::derive::time_walk {rows} {
-    op_sane $rows
     set d [dict values [values $rows walk_delay]]
     if {[llength $d] < 2} { error "derive time_walk: fewer than 2 delays" }
     return [list [list time_walk [expr {[tcl::mathfunc::max {*}$d] - [tcl::mathfunc::min {*}$d]}] ns]]
@@ -81,7 +80,6 @@ proc ::derive::time_walk {rows} {
 
 # worst saturation margin of the run, beside the per-device margins
 proc ::derive::supply_op {rows} {
-    op_sane $rows
     set m [values $rows sat_margin]
     set sorted [lsort -real -stride 2 -index 1 $m]
     lassign $sorted who worst

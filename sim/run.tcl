@@ -20,6 +20,8 @@ if {![dict exists $o -bench]} usage
 set bench [dict get $o -bench]
 if {[dict get $o -registry] ne ""} { set ::env(BEAMTRIM_BENCHES) [file normalize [dict get $o -registry]] }
 
+set out [dict get $o -out]
+if {$out eq ""} { set out [file join $runner::build results $bench.[dict get $o -view].tsv] }
 if {[catch {
     set info [runner::bench_info $bench]
     set runs [dict get $o -runs]
@@ -50,12 +52,8 @@ if {[catch {
     }
 } msg]} {
     puts stderr "run.tcl: $msg"
-    set out [dict get $o -out]
-    if {$out eq ""} { set out [file join $runner::build results $bench.[dict get $o -view].tsv] }
     file delete -force $out
     exit 1
 }
-set out [dict get $o -out]
-if {$out eq ""} { set out [file join $runner::build results $bench.[dict get $o -view].tsv] }
 runner::write_results $out $rows
 puts "run.tcl: $bench: [llength $rows] figures from [llength $jobs] corner(s) -> [file tail $out]"

@@ -262,13 +262,19 @@ proc ::runner::rows_of {job results} {
     return $out
 }
 
+# Keeps the job's ngspice log and turns it into {quantity value unit run} rows, derived figures included.
+proc ::runner::results_of {job log} {
+    set fh [open [file join [dict get $job dir] ngspice.log] w]; puts $fh $log; close $fh
+    set bench [dict get $job bench]
+    return [derive::apply $bench [parse_log $bench $log [dict get $job expect] [dict get $job opts runs]]]
+}
+
 # Run one prepared job in the foreground.
 proc ::runner::run_job {job} {
     set dir [dict get $job dir]
     set t [dict get $job opts timeout]
     set rc [catch {exec sh -c "cd [list $dir] && timeout $t ngspice -b deck.spice; \[ \$? = 124 \] && echo BEAMTRIM_TIMEOUT; true" 2>@1} log]
-    set fh [open [file join $dir ngspice.log] w]; puts $fh $log; close $fh
-    set res [derive::apply [dict get $job bench] [parse_log [dict get $job bench] $log [dict get $job expect] [dict get $job opts runs]]]
+    set res [results_of $job $log]
     if {$rc && ![llength $res]} { fail "ngspice failed on [dict get $job bench]: [lindex [split $log \n] end]" }
     return [rows_of $job $res]
 }
@@ -322,8 +328,7 @@ proc ::runner::collect {ch} {
     fconfigure $ch -blocking 1
     catch {close $ch}
     unset pending($ch)
-    set fh [open [file join [dict get $job dir] ngspice.log] w]; puts $fh $buf; close $fh
-    if {[catch {derive::apply [dict get $job bench] [parse_log [dict get $job bench] $buf [dict get $job expect] [dict get $job opts runs]]} res]} {
+    if {[catch {results_of $job $buf} res]} {
         set o [dict get $job opts]
         lappend errs "[dict get $job bench] [dict get $o corner] [dict get $o temp] [dict get $o vdd]: $res"
     } else {

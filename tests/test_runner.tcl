@@ -100,6 +100,12 @@ test parse-mc-runs {a Monte Carlo bench must report every run} -body {
     set msg
 } -match glob -result "*missing*(run 1)"
 
+test derive-op-sane {a run whose input node sits outside the rails is refused before any figure is derived} -body {
+    source [file join $root sim runner.tcl]
+    list [catch {derive::apply any_bench {{op_vin 6.02 V 0} {vb 0.5 V 0}}} msg] [string match "*not physical*" $msg] \
+        [llength [derive::apply any_bench {{op_vin 0.63 V 0} {vb 0.5 V 0}}]]
+} -result {1 1 2}
+
 proc mc_draws {name seed} {
     global root
     run $name -bench mismatch_seed -seed $seed
