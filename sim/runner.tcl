@@ -162,12 +162,12 @@ proc ::runner::deck {netlist opts} {
     set head [list [lindex $lines 0] \
                   "* beam-trim runner: corner [dict get $opts corner] temp [dict get $opts temp] vdd [dict get $opts vdd] seed [dict get $opts seed]" \
                   ".lib [model_lib] [dict get $opts corner]" \
-                  ".temp [dict get $opts temp]" \
-                  ".param vdd=[dict get $opts vdd]"]
+                  ".temp [dict get $opts temp]"]
     foreach inc [dict get $opts includes] { lappend head ".include $inc" }
-    # run-time parameters override the bench's defaults: ngspice keeps the last .param of a name
+    # the corner's supply and run-time parameters override the bench's defaults: ngspice keeps the last .param
+    # of a name, so a bench's own ".param vdd=1.8" would otherwise win at every corner
     set body [lrange $lines 1 end]
-    set tail {}
+    set tail [list ".param vdd=[dict get $opts vdd]"]
     foreach {k v} [dict get $opts params] { lappend tail ".param $k=$v" }
     set endat [lsearch -regexp $body {^\s*\.end\s*$}]
     if {$endat < 0} { set endat [llength $body] }

@@ -21,7 +21,7 @@ proc run {name args} {
 
 proc one_line {msg} { expr {[llength [split $msg |]] == 1} }
 
-test good-bench {the divider gives 0.5 V with corner, temperature and seed filled at all three CI corners} -body {
+test good-bench {the divider gives 0.5 V with corner, temperature, supply and seed filled at all three CI corners} -body {
     lassign [run good -bench good_divider -seed 7] rc msg exists
     source [file join $root sim runner.tcl]
     set rows [runner::read_tsv [file join $out good.tsv]]
@@ -31,6 +31,7 @@ test good-bench {the divider gives 0.5 V with corner, temperature and seed fille
             vb   { if {abs([dict get $r value] - 0.5) > 1e-6} { return "vb [dict get $r value]" } }
             seed { if {[dict get $r value] != 7} { return "seed not filled" } }
             temp { if {[dict get $r value] != [dict get $r temp]} { return "temp placeholder wrong" } }
+            supply { if {abs([dict get $r value] - [dict get $r vdd]) > 1e-9} { return "supply [dict get $r value] at vdd [dict get $r vdd]: the bench's default won" } }
         }
         lappend seen [dict get $r corner]/[dict get $r temp]/[dict get $r vdd]
     }
