@@ -6,7 +6,8 @@ S {}
 E {}
 T {Switchable RC filter: binary-weighted accumulation-mode PMOS capacitors (gate on the booster output, n-well and
 source/drain on a node that an NMOS switch grounds) on both booster outputs, code bits S0..S2. With the switch open the
-n-well is held only by a long keeper (about a megohm), so an unused capacitor leaves little on the signal node\nand no node floats. With the booster loads
+n-well is held only by a long keeper (0.42/10 um, a few hundred kOhm), so an unused capacitor leaves little on the signal
+node and no node floats. The keeper is not 0.42/20: that size has no DC solution in the kit's ss model at -40 C. With the booster loads
 they set the filter pole: C0 (always on) sets code 0 at about 5 ns, the binary steps reach 9 ns at code 7.} 0 -140 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p0 lab=VDD}
 C {devices/iopin.sym} -200 40 0 0 {name=p1 lab=VSS}
@@ -35,7 +36,7 @@ C {devices/lab_pin.sym} 620 130 0 0 {name=l129 lab=c1n}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l130 lab=AN}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l131 lab=c1n}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l132 lab=c1n}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=K1P L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=K1P L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 70 0 0 {name=l133 lab=c1p}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l134 lab=VDD}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l135 lab=VSS}
@@ -45,7 +46,7 @@ C {devices/lab_pin.sym} 1020 70 0 0 {name=l137 lab=c1p}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l138 lab=S0}
 C {devices/lab_pin.sym} 1020 130 0 0 {name=l139 lab=VSS}
 C {devices/lab_pin.sym} 1020 100 0 0 {name=l140 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=K1N L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=K1N L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 70 0 0 {name=l141 lab=c1n}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l142 lab=VDD}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=l143 lab=VSS}
@@ -65,7 +66,7 @@ C {devices/lab_pin.sym} 220 290 0 0 {name=l153 lab=c2n}
 C {devices/lab_pin.sym} 180 260 0 0 {name=l154 lab=AN}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l155 lab=c2n}
 C {devices/lab_pin.sym} 220 260 0 0 {name=l156 lab=c2n}
-C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=K2P L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=K2P L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l157 lab=c2p}
 C {devices/lab_pin.sym} 380 260 0 0 {name=l158 lab=VDD}
 C {devices/lab_pin.sym} 420 290 0 0 {name=l159 lab=VSS}
@@ -75,7 +76,7 @@ C {devices/lab_pin.sym} 620 230 0 0 {name=l161 lab=c2p}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l162 lab=S1}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l163 lab=VSS}
 C {devices/lab_pin.sym} 620 260 0 0 {name=l164 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=K2N L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=K2N L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l165 lab=c2n}
 C {devices/lab_pin.sym} 780 260 0 0 {name=l166 lab=VDD}
 C {devices/lab_pin.sym} 820 290 0 0 {name=l167 lab=VSS}
@@ -95,7 +96,7 @@ C {devices/lab_pin.sym} 1420 290 0 0 {name=l177 lab=c3n}
 C {devices/lab_pin.sym} 1380 260 0 0 {name=l178 lab=AN}
 C {devices/lab_pin.sym} 1420 230 0 0 {name=l179 lab=c3n}
 C {devices/lab_pin.sym} 1420 260 0 0 {name=l180 lab=c3n}
-C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=K3P L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=K3P L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 390 0 0 {name=l181 lab=c3p}
 C {devices/lab_pin.sym} -20 420 0 0 {name=l182 lab=VDD}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l183 lab=VSS}
@@ -105,7 +106,7 @@ C {devices/lab_pin.sym} 220 390 0 0 {name=l185 lab=c3p}
 C {devices/lab_pin.sym} 180 420 0 0 {name=l186 lab=S2}
 C {devices/lab_pin.sym} 220 450 0 0 {name=l187 lab=VSS}
 C {devices/lab_pin.sym} 220 420 0 0 {name=l188 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 420 0 0 {name=K3N L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 420 0 0 {name=K3N L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 390 0 0 {name=l189 lab=c3n}
 C {devices/lab_pin.sym} 380 420 0 0 {name=l190 lab=VDD}
 C {devices/lab_pin.sym} 420 450 0 0 {name=l191 lab=VSS}

@@ -22,7 +22,7 @@ C {devices/ipin.sym} -200 160 0 0 {name=p4 lab=NB}
 C {devices/ipin.sym} -200 200 0 0 {name=p5 lab=PB}
 C {devices/opin.sym} -200 240 0 0 {name=p6 lab=OUT}
 C {devices/opin.sym} -200 280 0 0 {name=p7 lab=VREF}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MBL L=1 W=900 nf=90 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MBL L=1 W=1000 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l1 lab=x}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l2 lab=PB}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l3 lab=VDD}
@@ -42,22 +42,22 @@ C {devices/lab_pin.sym} 620 70 0 0 {name=l13 lab=g2}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l14 lab=x}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=M3L L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=M3L L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l17 lab=g2}
-C {devices/lab_pin.sym} 780 100 0 0 {name=l18 lab=PB}
+C {devices/lab_pin.sym} 780 100 0 0 {name=l18 lab=pb2}
 C {devices/lab_pin.sym} 820 70 0 0 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 100 0 0 {name=M4 L=1 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 100 0 0 {name=M4 L=1 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 130 0 0 {name=l21 lab=y}
-C {devices/lab_pin.sym} 980 100 0 0 {name=l22 lab=PB}
+C {devices/lab_pin.sym} 980 100 0 0 {name=l22 lab=pb2}
 C {devices/lab_pin.sym} 1020 70 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 1020 100 0 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=M5 L=0.5 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=M5 L=0.5 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=l25 lab=outc}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l26 lab=pc}
 C {devices/lab_pin.sym} 1220 70 0 0 {name=l27 lab=y}
 C {devices/lab_pin.sym} 1220 100 0 0 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=MPC L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=MPC L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 130 0 0 {name=l29 lab=pc}
 C {devices/lab_pin.sym} 1380 100 0 0 {name=l30 lab=pc}
 C {devices/lab_pin.sym} 1420 70 0 0 {name=l31 lab=VDD}
@@ -140,3 +140,23 @@ C {devices/lab_pin.sym} 1420 390 0 0 {name=l91 lab=IN}
 C {devices/lab_pin.sym} 1380 420 0 0 {name=l92 lab=NB}
 C {devices/lab_pin.sym} 1420 450 0 0 {name=l93 lab=VSS}
 C {devices/lab_pin.sym} 1420 420 0 0 {name=l94 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MPB2N L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 370 0 0 {name=l95 lab=pb2}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l96 lab=NB}
+C {devices/lab_pin.sym} 1620 430 0 0 {name=l97 lab=VSS}
+C {devices/lab_pin.sym} 1620 400 0 0 {name=l98 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=MPB2 L=1 W=38 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 430 0 0 {name=l99 lab=pb2}
+C {devices/lab_pin.sym} 1780 400 0 0 {name=l100 lab=pb2}
+C {devices/lab_pin.sym} 1820 370 0 0 {name=l101 lab=VDD}
+C {devices/lab_pin.sym} 1820 400 0 0 {name=l102 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MCLR L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 430 0 0 {name=l103 lab=rfm}
+C {devices/lab_pin.sym} 1980 400 0 0 {name=l104 lab=VDD}
+C {devices/lab_pin.sym} 2020 370 0 0 {name=l105 lab=VDD}
+C {devices/lab_pin.sym} 2020 400 0 0 {name=l106 lab=VDD}
+T {MCLR: an off PMOS whose drain junction (p+ in the n-well at VDD) bounds the feedback string's middle node. With the
+switch open that node has no other DC path, and Newton can push it to tens of volts, where the kit's xhigh_po voltage
+coefficient makes both halves negative resistors: a non-physical operating point the junction forbids.
+MPB2N/MPB2: a separate gate line (pb2) at low overdrive for the PMOS load M4 and the regulation load M3L, so they
+stay saturated at the cold slow corner at 1.71 V (the PB line runs at about 0.19 V overdrive there).} 1600 520 0 0 0.25 0.25 {}
