@@ -32,19 +32,19 @@ C {devices/lab_pin.sym} 600 130 0 0 {name=l2054 lab=GND}
 C {devices/isource.sym} 800 100 0 0 {name=ILEAK value=\{ileak\}}
 C {devices/lab_pin.sym} 800 70 0 0 {name=l2055 lab=in}
 C {devices/lab_pin.sym} 800 130 0 0 {name=l2056 lab=GND}
-C {devices/vsource.sym} 1000 100 0 0 {name=VCAL value="pwl(0 \{vcal0\} 6.0000u \{vcal0-0*dv\} 6.0005u \{vcal0-1*dv\} 6.2500u \{vcal0-1*dv\} 6.2505u \{vcal0-2*dv\} 6.5000u \{vcal0-2*dv\} 6.5005u \{vcal0-3*dv\} 6.7500u \{vcal0-3*dv\} 6.7505u \{vcal0-4*dv\} 7.0000u \{vcal0-4*dv\} 7.0005u \{vcal0-5*dv\} 7.2500u \{vcal0-5*dv\} 7.2505u \{vcal0-6*dv\} 7.5000u \{vcal0-6*dv\} 7.5005u \{vcal0-7*dv\} 7.7500u \{vcal0-7*dv\} 7.7505u \{vcal0-8*dv\})"}
+C {devices/vsource.sym} 1000 100 0 0 {name=VCAL value="pwl(0 \{vcal0\} 20n \{vcal0\} 20.5n \{vcal0-dv\})"}
 C {devices/lab_pin.sym} 1000 70 0 0 {name=l2057 lab=cal}
 C {devices/lab_pin.sym} 1000 130 0 0 {name=l2058 lab=GND}
 C {devices/vsource.sym} 1200 100 0 0 {name=VRF value=\{rf25v*vdd\}}
 C {devices/lab_pin.sym} 1200 70 0 0 {name=l2059 lab=rf25}
 C {devices/lab_pin.sym} 1200 130 0 0 {name=l2060 lab=GND}
-C {devices/vsource.sym} 1400 100 0 0 {name=VS0 value="pwl(0 0 5.8800u \{0*vdd\} 5.8900u \{0*vdd\} 6.1300u \{0*vdd\} 6.1400u \{1*vdd\} 6.3800u \{1*vdd\} 6.3900u \{0*vdd\} 6.6300u \{0*vdd\} 6.6400u \{1*vdd\} 6.8800u \{1*vdd\} 6.8900u \{0*vdd\} 7.1300u \{0*vdd\} 7.1400u \{1*vdd\} 7.3800u \{1*vdd\} 7.3900u \{0*vdd\} 7.6300u \{0*vdd\} 7.6400u \{1*vdd\})"}
+C {devices/vsource.sym} 1400 100 0 0 {name=VS0 value=\{b0*vdd\}}
 C {devices/lab_pin.sym} 1400 70 0 0 {name=l2061 lab=s0}
 C {devices/lab_pin.sym} 1400 130 0 0 {name=l2062 lab=GND}
-C {devices/vsource.sym} 0 260 0 0 {name=VS1 value="pwl(0 0 5.8800u \{0*vdd\} 5.8900u \{0*vdd\} 6.1300u \{0*vdd\} 6.1400u \{0*vdd\} 6.3800u \{0*vdd\} 6.3900u \{1*vdd\} 6.6300u \{1*vdd\} 6.6400u \{1*vdd\} 6.8800u \{1*vdd\} 6.8900u \{0*vdd\} 7.1300u \{0*vdd\} 7.1400u \{0*vdd\} 7.3800u \{0*vdd\} 7.3900u \{1*vdd\} 7.6300u \{1*vdd\} 7.6400u \{1*vdd\})"}
+C {devices/vsource.sym} 0 260 0 0 {name=VS1 value=\{b1*vdd\}}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l2063 lab=s1}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l2064 lab=GND}
-C {devices/vsource.sym} 200 260 0 0 {name=VS2 value="pwl(0 0 5.8800u \{0*vdd\} 5.8900u \{0*vdd\} 6.1300u \{0*vdd\} 6.1400u \{0*vdd\} 6.3800u \{0*vdd\} 6.3900u \{0*vdd\} 6.6300u \{0*vdd\} 6.6400u \{0*vdd\} 6.8800u \{0*vdd\} 6.8900u \{1*vdd\} 7.1300u \{1*vdd\} 7.1400u \{1*vdd\} 7.3800u \{1*vdd\} 7.3900u \{1*vdd\} 7.6300u \{1*vdd\} 7.6400u \{1*vdd\})"}
+C {devices/vsource.sym} 200 260 0 0 {name=VS2 value=\{b2*vdd\}}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l2065 lab=s2}
 C {devices/lab_pin.sym} 200 290 0 0 {name=l2066 lab=GND}
 C {devices/isource.sym} 400 260 0 0 {name=ITHP value=\{ithp\}}
@@ -58,31 +58,42 @@ C {devices/lab_pin.sym} 800 230 0 0 {name=l2071 lab=dout}
 C {devices/lab_pin.sym} 800 290 0 0 {name=l2072 lab=GND}
 C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 ileak=0 rf25v=0 b0=1 b1=0 b2=0 dv='2e-15/52e-15' vcal0=0.9 ithp=0 ithn=0
 .csparam cinj_nom=52e-15
-.option method=gear itl1=1000 abstol=1e-10 chgtol=1e-14
-* The op can otherwise settle in a non-physical state with the follower output below ground: an initial guess
-* and enough Newton iterations before gmin stepping (which lands in that state) are given here.
-.nodeset v(in)=0.6 v(xch.pout)=0.55 v(xch.xpre.outc)=1.0 v(xch.xpre.x)=0.5 v(xch.xpre.rfm)=0.58 v(xch.xpre.g2)=1.2
+.option method=gear
 .control
-* No DC operating point: from scratch, Newton can land in a non-physical state where the kit's xhigh_po voltage
-* coefficient makes a resistor negative at tens of volts. The channel powers up in a transient instead (uic, the
-* supply and bias present from t = 0), settles for 6 us, then the codes are stepped and 2 fC injected per code.
-tran 0.1n 8u 0 0.2n uic
-let vin = v(in)
-meas tran vin0 find vin at=5.8u
-echo RESULT op_vin $&vin0 V
-let d = v(ap) - v(an)
-let dd = deriv(d)
+* Every operating point by a short transient from zero (no Newton from scratch, no gmin or source stepping): Newton
+* can otherwise reach a non-physical solution with the feedback string's middle node at tens of volts, where the
+* kit's xhigh_po voltage coefficient makes a resistor negative. Supplies are not ramped (that leaves current
+* sources scaled). Each operating point is checked: op_vin (the input node, pushed out of range when the booster
+* outputs or the preamp output are off their physical range) is reported and the runner refuses a run outside 0.3..1 V.
+optran 0 0 0 5n 5u 0
+* One short transient per code from the channel's operating point (switch levels set by alter), 2 fC at 20 ns.
+op
+set vddv = $&v(vdd)
+let opok = (v(ap) gt 0.3) * (v(ap) lt $vddv) * (v(an) gt 0.3) * (v(an) lt $vddv) * (v(xch.pout) gt 0.2) * (v(xch.pout) lt 1.2)
+let vinc = v(in) + 100 * (1 - opok)
+echo RESULT op_vin $&vinc V
 foreach c 0 1 2 3 4 5 6 7
-  let t0 = 6e-6 + $c * 250e-9
-  let tb = t0 - 5e-9
-  let te = t0 + 200e-9
-  meas tran d0 find d at=$&tb
-  meas tran dmax max d from=$&t0 to=$&te
+  let cc = $c
+  let v0 = (cc - 2 * floor(cc / 2)) * $vddv
+  let v1 = (floor(cc / 2) - 2 * floor(cc / 4)) * $vddv
+  let v2 = floor(cc / 4) * $vddv
+  alter VS0 dc = $&v0
+  alter VS1 dc = $&v1
+  alter VS2 dc = $&v2
+  op
+  let opok = (v(ap) gt 0.3) * (v(ap) lt $vddv) * (v(an) gt 0.3) * (v(an) lt $vddv) * (v(xch.pout) gt 0.2) * (v(xch.pout) lt 1.2)
+  let vinc = v(in) + 100 * (1 - opok)
+  echo RESULT op_vin:code$c $&vinc V
+  tran 0.05n 150n 0 0.1n
+  let d = v(ap) - v(an)
+  let dd = deriv(d)
+  meas tran d0 find d at=18n
+  meas tran dmax max d from=20n to=150n
   let amp = dmax - d0
   let thr = d0 + 0.5 * amp
-  meas tran t50 when d=$&thr rise=1 from=$&t0
+  meas tran t50 when d=$&thr rise=1 from=20n
   meas tran tmax when dd=0 fall=1 from=$&t50
-  let tp = (tmax - t0 - 0.25e-9) * 1e9
+  let tp = (tmax - 20e-9 - 0.25e-9) * 1e9
   let a = amp * 1e3
   echo RESULT peaking_time:code$c $&tp ns
   echo RESULT peak_2fc:code$c $&a mV

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Supply current and operating point at the nominal setting (Rf 50 kOhm, code 1, no leakage): current from the 1.8 V
+T {Supply current and operating point at the nominal setting (Rf 50 kOhm, code 2, no leakage): current from the 1.8 V
 supply per channel (bias reference included), and the saturation margin |Vds| - |Vdsat| of every device that must be
 in saturation (switches, MOS capacitors and the discriminator's logic inverters excluded).} 0 -120 0 0 0.25 0.25 {}
 C {channel.sym} 0 100 0 0 {name=xch }
@@ -20,10 +20,10 @@ C {devices/lab_pin.sym} -120 220 0 0 {name=l2081 lab=s2}
 C {devices/lab_pin.sym} -120 240 0 0 {name=l2082 lab=ap}
 C {devices/lab_pin.sym} -120 260 0 0 {name=l2083 lab=an}
 C {devices/lab_pin.sym} 120 100 0 0 {name=l2084 lab=dout}
-C {devices/vsource.sym} 200 100 0 0 {name=VDD value="pwl(0 0 1u \{vdd\})"}
+C {devices/vsource.sym} 200 100 0 0 {name=VDD value=\{vdd\}}
 C {devices/lab_pin.sym} 200 70 0 0 {name=l2085 lab=vdd}
 C {devices/lab_pin.sym} 200 130 0 0 {name=l2086 lab=GND}
-C {devices/isource.sym} 400 100 0 0 {name=IREF value="pwl(0 0 1u 10u)"}
+C {devices/isource.sym} 400 100 0 0 {name=IREF value=10u}
 C {devices/lab_pin.sym} 400 70 0 0 {name=l2087 lab=vdd}
 C {devices/lab_pin.sym} 400 130 0 0 {name=l2088 lab=iref}
 C {devices/capa.sym} 600 100 0 0 {name=CDET value=5p m=1}
@@ -56,20 +56,21 @@ C {devices/lab_pin.sym} 600 290 0 0 {name=l2106 lab=GND}
 C {devices/capa.sym} 800 260 0 0 {name=CLOAD value=20f m=1}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l2107 lab=dout}
 C {devices/lab_pin.sym} 800 290 0 0 {name=l2108 lab=GND}
-C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 ileak=0 rf25v=0 b0=1 b1=0 b2=0 vcal0=0.9 ithp=0 ithn=0 dv=0
-.option method=gear itl1=1000
+C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 ileak=0 rf25v=0 b0=0 b1=1 b2=0 vcal0=0.9 ithp=0 ithn=0 dv=0
+.option method=gear
 .control
-* No DC solve from scratch: Newton can land in a non-physical state where the kit's xhigh_po voltage coefficient
-* makes a resistor negative at tens of volts. The supply and the bias reference ramp up in 1 us from an all-off
-* operating point (trivial to solve) and the channel settles physically; figures are read at 6 us.
-option gmin=1e-10
-tran 1n 6u 0 5n
-let vin = v(in)
-meas tran vin0 find vin at=6u
-echo RESULT op_vin $&vin0 V
-let idd = -i(vdd)
-meas tran idd0 find idd at=6u
-let isup = idd0 * 1e3
+* Every operating point by a short transient from zero (no Newton from scratch, no gmin or source stepping): Newton
+* can otherwise reach a non-physical solution with the feedback string's middle node at tens of volts, where the
+* kit's xhigh_po voltage coefficient makes a resistor negative. Supplies are not ramped (that leaves current
+* sources scaled). Each operating point is checked: op_vin (the input node, pushed out of range when the booster
+* outputs or the preamp output are off their physical range) is reported and the runner refuses a run outside 0.3..1 V.
+optran 0 0 0 5n 5u 0
+op
+set vddv = $&v(vdd)
+let opok = (v(ap) gt 0.3) * (v(ap) lt $vddv) * (v(an) gt 0.3) * (v(an) lt $vddv) * (v(xch.pout) gt 0.2) * (v(xch.pout) lt 1.2)
+let vinc = v(in) + 100 * (1 - opok)
+echo RESULT op_vin $&vinc V
+let isup = -i(vdd) * 1e3
 echo RESULT supply_current $&isup mA
 let m = abs(@m.xch.xpre.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xpre.xm1.msky130_fd_pr__nfet_01v8[vdsat])
 echo RESULT sat_margin:xpre.xm1 $&m V
@@ -79,6 +80,8 @@ let m = abs(@m.xch.xpre.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xpre.xm3
 echo RESULT sat_margin:xpre.xm3 $&m V
 let m = abs(@m.xch.xpre.xm6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xpre.xm6.msky130_fd_pr__nfet_01v8[vdsat])
 echo RESULT sat_margin:xpre.xm6 $&m V
+let m = abs(@m.xch.xpre.xmpb2n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xpre.xmpb2n.msky130_fd_pr__nfet_01v8[vdsat])
+echo RESULT sat_margin:xpre.xmpb2n $&m V
 let m = abs(@m.xch.xpre.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xpre.xm7.msky130_fd_pr__nfet_01v8[vdsat])
 echo RESULT sat_margin:xpre.xm7 $&m V
 let m = abs(@m.xch.xpre.xmrc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xpre.xmrc.msky130_fd_pr__nfet_01v8[vdsat])
@@ -117,7 +120,6 @@ let m = abs(@m.xch.xpre.xmea1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xpre.x
 echo RESULT sat_margin:xpre.xmea1 $&m V
 let m = abs(@m.xch.xpre.xmea2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xpre.xmea2.msky130_fd_pr__nfet_01v8[vdsat])
 echo RESULT sat_margin:xpre.xmea2 $&m V
-echo RESULT sat_margin:$&m V
 let m = abs(@m.xch.xpre.xmlc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xpre.xmlc.msky130_fd_pr__pfet_01v8[vdsat])
 echo RESULT sat_margin:xpre.xmlc $&m V
 let m = abs(@m.xch.xbst.xmpb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xbst.xmpb1.msky130_fd_pr__pfet_01v8[vdsat])

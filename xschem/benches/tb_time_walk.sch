@@ -56,33 +56,22 @@ C {devices/lab_pin.sym} 600 290 0 0 {name=l2106 lab=GND}
 C {devices/capa.sym} 800 260 0 0 {name=CLOAD value=20f m=1}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l2107 lab=dout}
 C {devices/lab_pin.sym} 800 290 0 0 {name=l2108 lab=GND}
-C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 ileak=0 rf25v=0 b0=1 b1=0 b2=0 dv=0.0192 vcal0=0.9 ithp=0 ithn=0
+C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 ileak=0 rf25v=0 b0=0 b1=1 b2=0 dv=0.0192 vcal0=0.9 ithp=0 ithn=0
 .csparam cinj_nom=52e-15
-.option method=gear itl1=1000
-* The op can otherwise settle in a non-physical state with the follower output below ground: an initial guess
-* and enough Newton iterations before gmin stepping (which lands in that state) are given here.
-.nodeset v(in)=0.6 v(xch.pout)=0.55 v(xch.xpre.outc)=1.0 v(xch.xpre.x)=0.5 v(xch.xpre.rfm)=0.58 v(xch.xpre.g2)=1.2
+.option method=gear
 .control
-* Operating point with a check: Newton from scratch can land in a non-physical state where the kit's xhigh_po
-* voltage coefficient makes a resistor negative at tens of volts; then it is solved again with a larger gmin, and
-* later analyses start from this solution. op_vin is reported so the runner refuses a run that is still wrong.
+* Every operating point by a short transient from zero (no Newton from scratch, no gmin or source stepping): Newton
+* can otherwise reach a non-physical solution with the feedback string's middle node at tens of volts, where the
+* kit's xhigh_po voltage coefficient makes a resistor negative. Supplies are not ramped (that leaves current
+* sources scaled). Each operating point is checked: op_vin (the input node, pushed out of range when the booster
+* outputs or the preamp output are off their physical range) is reported and the runner refuses a run outside 0.3..1 V.
+optran 0 0 0 5n 5u 0
 op
-let ok = (v(in) gt 0.3) * (v(in) lt 1.0) * (v(ap) gt 0.5) * (v(an) gt 0.5)
-if ok eq 0
-  option gmin=1e-10
-  op
-  option gmin=1e-12
-end
-let ok = (v(in) gt 0.3) * (v(in) lt 1.0) * (v(ap) gt 0.5) * (v(an) gt 0.5)
-if ok eq 0
-  option gmin=1e-11
-  op
-  option gmin=1e-12
-end
 set vddv = $&v(vdd)
 set vc0 = $&v(cal)
-let vin = v(in)
-echo RESULT op_vin $&vin V
+let opok = (v(ap) gt 0.3) * (v(ap) lt $vddv) * (v(an) gt 0.3) * (v(an) lt $vddv) * (v(xch.pout) gt 0.2) * (v(xch.pout) lt 1.2)
+let vinc = v(in) + 100 * (1 - opok)
+echo RESULT op_vin $&vinc V
 let dvq = 1e-15 / cinj_nom
 let vc1 = $vc0 - dvq
       alter @VCAL[pulse] = [ $vc0 $&vc1 20n 0.5n 0.5n 300n 1 ]
@@ -101,6 +90,9 @@ let dz = v(ap) - v(an)
 set dzs = $&dz
 alter ITHP dc = 20e-6
 op
+let opok = (v(ap) gt 0.3) * (v(ap) lt $vddv) * (v(an) gt 0.3) * (v(an) lt $vddv) * (v(xch.pout) gt 0.2) * (v(xch.pout) lt 1.2)
+let vinc = v(in) + 100 * (1 - opok)
+echo RESULT op_vin:thr $&vinc V
 let reff = ($dzs - (v(ap) - v(an))) / 20e-6
 let ith = ($dzs + $amp1) / reff
 alter ITHP dc = $&ith
