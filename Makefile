@@ -31,18 +31,23 @@ full: setup
 check:
 	@$(TCLSH) sim/check.tcl
 
+# Magic Tcl generators (so far the DAC cell); GDS, .mag and extraction go to build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 layout:
-	@$(TCLSH) sim/pending.tcl layout 6 "the Magic Tcl layout generators"
-drc:
-	@$(TCLSH) sim/pending.tcl drc 6 "KLayout full-deck and Magic drc(full) runs"
-lvs:
-	@$(TCLSH) sim/pending.tcl lvs 6 "netgen LVS of every own cell"
+	@$(MAGIC) layout/dac8.tcl >$(BUILD)/layout.log 2>&1 || { tail -5 $(BUILD)/layout.log; exit 1; }
+	@echo "layout: dac8 -> $(BUILD)/layout/dac8.gds"
+# KLayout full deck and Magic drc(full) in separate processes, then the guard-ring check of the DAC array
+drc: layout
+	@$(TCLSH) verify/drc.tcl dac8 && $(TCLSH) verify/guard_ring.tcl dac8 array
+lvs: layout
+	@$(TCLSH) verify/lvs.tcl dac8
 pex:
 	@$(TCLSH) sim/pending.tcl pex 7 "extraction and the extracted-view benches"
 faults:
 	@$(TCLSH) sim/pending.tcl faults 8 "the planted-fault suite"
+# Verilog-A model compiled with OpenVAF and loaded in ngspice (LEF follows the channel layout)
 views:
-	@$(TCLSH) sim/pending.tcl views 9 "symbol, LEF and Verilog-A hand-over views"
+	@$(TCLSH) views/build_va.tcl
 datasheet:
 	@$(TCLSH) sim/pending.tcl datasheet 9 "the CACE datasheet and doc/datasheet.md"
 
