@@ -1,0 +1,157 @@
+// Beam-Trim channel: behavioural Verilog-A model (issue 9, hand-over views).
+//
+// Pins mirror xschem/channel.sym: IN CAL IREF RF25 S0 S1 S2 AP AN DOUT VDD VSS.
+// Compile: openvaf views/channel.va -o build/views/channel.osdi   (or: tclsh views/build_va.tcl)
+// Use in ngspice:  pre_osdi channel.osdi  (in .control),  .model chmod beamtrim_channel,
+//                  N1 in cal iref rf25 s0 s1 s2 ap an dout vdd vss chmod
+//
+// Signal chain (all internal nodes are real state variables, so any input current works):
+//   isig  = (vin0 - V(IN)) / rin                     current leaving the input (the detector/CAL side)
+//   p     : tau_b dp/dt + p = (tau_b/cnorm) (isig + i_par)    preamp: integrates charge, 1 fC -> 1 mV,
+//                                                   baseline restored with tau_b (leakage loop)
+//   y     : tau dy/dt + y = tau d(p + v_ser)/dt     CR differentiator (v_ser: series noise, white + 1/f)
+//   z1..3 : tau dzk/dt + zk = z(k-1)                three RC integrators
+//   disc_in = K z3,  K = G cnorm / (a3 (1 - 1.575 tau/tau_b)),  a3 = 27 e^-3 / 6 (peak of x^3 e^-x / 3!)
+//   tau = tp(code) / 3 (peak of CR-RC^3 at 3 tau), G = gain or gain*g25_ratio when RF25 is high.
+// Threshold: AP and AN are the booster outputs; each is a Thevenin source vcm +- disc_in/2 behind
+//   rth_ap = kth_ap (mV/uA == kOhm) and rth_an. A current sunk from AP lowers V(AP) by kth_ap*I and raises
+//   the threshold referred to disc_in; a current sunk from AN lowers it. V(AP,AN) = disc_in - kth_ap*Iap + kth_an*Ian.
+// Discriminator: u = V(AP,AN) - voff; c1: dc1/dt = u+/walk_k (1 - c1/2) - (u-/walk_k + 1/t_rst) c1
+//   (integrate-and-fire: a step overdrive V fires after 2 ln2 walk_k/V: the overdrive-dependent delay);
+//   c2: tau_d dc2/dt + c2 = tanh(10 (c1 - 1)) (fixed delay); DOUT driven through rout to VDD/2 (1 + tanh(gd c2)).
+// Noise (.noise only; OSDI noise does not appear in .tran): series white and 1/f on p, parallel white at the
+//   input, sized so that the ENC at tp_enc is enc_e (e- rms) split by frac_1f and frac_par.
+// All figures below are PLACEHOLDERS until the lead fills them from the transistor-level channel.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module beamtrim_channel(IN, CAL, IREF, RF25, S0, S1, S2, AP, AN, DOUT, VDD, VSS);
+    inout IN, CAL, IREF, RF25, S0, S1, S2, AP, AN, DOUT, VDD, VSS;
+    electrical IN, CAL, IREF, RF25, S0, S1, S2, AP, AN, DOUT, VDD, VSS;
+    electrical p, y, z1, z2, z3, disc_in, nser, npar, c1, c2;
+
+    // --- gain and shaping ---
+    // gain at disc_in, Rf = 50 kOhm: placeholder from doc/channel_status.md (61.4 mV/fC tt, intermediate
+    // sizing) rounded; brief row "gain" 50..70 mV/fC
+    parameter real gain = 60.0e-3 from (0:inf);        // V/fC
+    // RF25 high (Rf 25 kOhm): gain ratio; ideal transimpedance halves (hand analysis), placeholder
+    parameter real g25_ratio = 0.5 from (0:inf);
+    // peaking time scale with Rf 25 kOhm (placeholder: unchanged)
+    parameter real tp25_scale = 1.0 from (0:inf);
+    // peaking time per 3-bit code S2 S1 S0: brief table 5 to 9 ns in equal steps (placeholder)
+    parameter real tp0 = 5.0e-9      from (0:inf);
+    parameter real tp1 = 5.5714286e-9 from (0:inf);
+    parameter real tp2 = 6.1428571e-9 from (0:inf);
+    parameter real tp3 = 6.7142857e-9 from (0:inf);
+    parameter real tp4 = 7.2857143e-9 from (0:inf);
+    parameter real tp5 = 7.8571429e-9 from (0:inf);
+    parameter real tp6 = 8.4285714e-9 from (0:inf);
+    parameter real tp7 = 9.0e-9      from (0:inf);
+    // baseline-restoring (leakage loop) time constant; "far above the 8 ns shaping" (doc/hand_analysis.md)
+    parameter real tau_b = 1.0e-6 from (0:inf);
+    // normalisation capacitance of the internal preamp node p (1 fC -> 1 mV); not a circuit figure
+    parameter real cnorm = 1.0e-12 from (0:inf);
+    // input: virtual-ground DC level and input resistance (placeholder: op_vin ~0.6 V in the benches)
+    parameter real vin0 = 0.6;
+    parameter real rin = 10.0 from (0:inf);
+    // calibration capacitor CAL -> IN: 52 fF cap_mim_m3_1 (xschem/channel.sch)
+    parameter real cinj = 52.0e-15 from [0:inf);
+    // --- threshold ---
+    // booster load RL = xhigh_po 3.2/0.69 um ~ 9.3 kOhm (xschem/booster.sch): mV per uA sunk (placeholder)
+    parameter real kth_ap = 9.0 from (0:inf);          // mV/uA
+    parameter real kth_an = 9.0 from (0:inf);          // mV/uA
+    parameter real vcm = 0.9;                          // booster output DC level (placeholder)
+    parameter real voff = 0.0;                         // discriminator input offset, V (placeholder)
+    // --- discriminator: integrate-and-fire on the overdrive (time walk) + a fixed delay. Defaults tuned so
+    //     the walk 1.2..11 fC at a 1 fC threshold, code 1, is ~3.5 ns (transistor level: 3.59 ns tt,
+    //     doc/channel_status.md, intermediate sizing); placeholders ---
+    parameter real walk_k = 2.5e-12 from (0:inf);      // overdrive x time to fire, V*s (step overdrive V fires after 2 ln2 walk_k/V)
+    parameter real t_rst = 1.0e-9 from (0:inf);        // reset time constant of the integrator below threshold
+    parameter real tau_d = 0.5e-9 from (0:inf);        // second stage pole (fixed delay ~ tau_d ln2)
+    parameter real gd = 20.0 from (0:inf);             // output stage steepness
+    parameter real rout = 1.0e3 from (0:inf);          // DOUT output resistance
+    // --- supply and references ---
+    // supply current drawn from VDD: 2.79 mA tt (doc/channel_status.md, intermediate sizing)
+    parameter real idd = 2.8e-3 from [0:inf);
+    parameter real r_iref = 60.0e3 from (0:inf);       // IREF input: 10 uA -> 0.6 V (NMOS diode, placeholder)
+    parameter real rlogic = 1.0e9 from (0:inf);        // leakage of logic inputs to VSS
+    // --- noise ---
+    // ENC at tp_enc: hand analysis 690 e- at 8 ns, 5 pF, 2 uA (doc/hand_analysis.md); placeholder
+    parameter real enc_e = 690.0 from [0:inf);
+    parameter real tp_enc = 8.0e-9 from (0:inf);
+    parameter real frac_1f = 0.1 from [0:1];           // share of ENC^2 from series 1/f
+    parameter real frac_par = 0.35 from [0:1];         // share of ENC^2 from parallel white (hand: 459 of 690)
+
+    real upos, uneg, vdd, b0, b1, b2, r25, tp, tau, g, a3, k, isig, u, vo, iout;
+    real q, tref, encq, sv_w, kf, si_w, fs;
+
+    analog begin
+        vdd = V(VDD, VSS);
+        // smooth logic decode (50 mV wide) keeps Newton happy when a code steps during a transient
+        b0 = 0.5 + 0.5 * tanh((V(S0, VSS) - 0.5 * vdd) / 0.05);
+        b1 = 0.5 + 0.5 * tanh((V(S1, VSS) - 0.5 * vdd) / 0.05);
+        b2 = 0.5 + 0.5 * tanh((V(S2, VSS) - 0.5 * vdd) / 0.05);
+        r25 = 0.5 + 0.5 * tanh((V(RF25, VSS) - 0.5 * vdd) / 0.05);
+        tp = (1 - b2) * ((1 - b1) * ((1 - b0) * tp0 + b0 * tp1) + b1 * ((1 - b0) * tp2 + b0 * tp3))
+           + b2 * ((1 - b1) * ((1 - b0) * tp4 + b0 * tp5) + b1 * ((1 - b0) * tp6 + b0 * tp7));
+        tp = tp * (1 + r25 * (tp25_scale - 1));
+        tau = tp / 3;
+        g = gain * 1e15 * (1 + r25 * (g25_ratio - 1));   // V/C
+        a3 = 4.5 * exp(-3.0);
+        // 1.575 tau/tau_b: first-order loss of the peak to the baseline restorer, (1 - 13 e^-3)/a3
+        k = g * cnorm / (a3 * (1 - (1 - 13 * exp(-3.0)) / a3 * tau / tau_b));
+
+        // input and calibration capacitor
+        I(CAL, IN) <+ ddt(cinj * V(CAL, IN));
+        I(IN, VSS) <+ (V(IN, VSS) - vin0) / rin;
+        isig = (vin0 - V(IN, VSS)) / rin;
+
+        // noise sizing (one-sided PSDs; ENC_Q^2 = Sv/(64 tau) (cnorm/a3)^2 white series,
+        // Kf/6 (cnorm/a3)^2 1/f, Si tau 5/64 / a3^2 parallel)
+        q = 1.602176634e-19;
+        tref = tp_enc / 3;
+        encq = enc_e * q;
+        sv_w = 64 * tref * pow(a3 * encq / cnorm, 2) * (1 - frac_1f - frac_par);
+        kf = 6 * pow(a3 * encq / cnorm, 2) * frac_1f;
+        si_w = pow(a3 * encq, 2) / (5.0 / 64.0 * tref) * frac_par;
+        I(nser) <+ V(nser);
+        I(nser) <+ white_noise(sv_w, "series_white");
+        I(nser) <+ flicker_noise(kf, 1.0, "series_1f");
+        I(npar) <+ V(npar);
+        I(npar) <+ white_noise(si_w, "parallel_white");
+
+        // preamp + baseline restorer, CR, RC^3 (1-ohm normalised node equations)
+        I(p) <+ V(p) + ddt(tau_b * V(p)) - tau_b / cnorm * (isig + V(npar));
+        I(y) <+ V(y) + tau * ddt(V(y)) - tau * ddt(V(p) + V(nser));
+        I(z1) <+ V(z1) + tau * ddt(V(z1)) - V(y);
+        I(z2) <+ V(z2) + tau * ddt(V(z2)) - V(z1);
+        I(z3) <+ V(z3) + tau * ddt(V(z3)) - V(z2);
+        I(disc_in) <+ V(disc_in) - k * V(z3);
+
+        // booster outputs with the threshold DAC inputs
+        I(AP, VSS) <+ (V(AP, VSS) - (vcm + 0.5 * V(disc_in))) / (kth_ap * 1e3);
+        I(AN, VSS) <+ (V(AN, VSS) - (vcm - 0.5 * V(disc_in))) / (kth_an * 1e3);
+
+        // discriminator
+        u = V(AP, AN) - voff;
+        upos = 0.5 * (u + sqrt(u * u + 1e-8));
+        uneg = 0.5 * (sqrt(u * u + 1e-8) - u);
+        // c1 in [0, 2): charges with the overdrive, discharged below threshold; fires at c1 = 1
+        I(c1) <+ ddt(V(c1)) - upos / walk_k * (1 - 0.5 * V(c1)) + (uneg / walk_k + 1 / t_rst) * V(c1);
+        I(c2) <+ V(c2) + ddt(tau_d * V(c2)) - tanh(10 * (V(c1) - 1));
+        vo = 0.5 * vdd * (1 + tanh(gd * V(c2)));
+        iout = (vo - V(DOUT, VSS)) / rout;
+        // pull-up current from VDD, pull-down into VSS
+        I(VDD, DOUT) <+ 0.5 * (iout + sqrt(iout * iout + 1e-18));
+        I(DOUT, VSS) <+ 0.5 * (sqrt(iout * iout + 1e-18) - iout);
+
+        // supply, reference and logic inputs
+        I(VDD, VSS) <+ idd;
+        I(IREF, VSS) <+ V(IREF, VSS) / r_iref;
+        I(RF25, VSS) <+ V(RF25, VSS) / rlogic;
+        I(S0, VSS) <+ V(S0, VSS) / rlogic;
+        I(S1, VSS) <+ V(S1, VSS) / rlogic;
+        I(S2, VSS) <+ V(S2, VSS) / rlogic;
+    end
+endmodule
