@@ -150,13 +150,5 @@ C {devices/lab_pin.sym} 1820 430 0 0 {name=l99 lab=pb2}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l100 lab=pb2}
 C {devices/lab_pin.sym} 1820 370 0 0 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 1820 400 0 0 {name=l102 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MCLR L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 430 0 0 {name=l103 lab=rfm}
-C {devices/lab_pin.sym} 1980 400 0 0 {name=l104 lab=VDD}
-C {devices/lab_pin.sym} 2020 370 0 0 {name=l105 lab=VDD}
-C {devices/lab_pin.sym} 2020 400 0 0 {name=l106 lab=VDD}
-T {MCLR: an off PMOS whose drain junction (p+ in the n-well at VDD) bounds the feedback string's middle node. With the
-switch open that node has no other DC path, and Newton can push it to tens of volts, where the kit's xhigh_po voltage
-coefficient makes both halves negative resistors: a non-physical operating point the junction forbids.
-MPB2N/MPB2: a separate gate line (pb2) at low overdrive for the PMOS load M4 and the regulation load M3L, so they
+T {MPB2N/MPB2: a separate gate line (pb2) at low overdrive for the PMOS load M4 and the regulation load M3L, so they
 stay saturated at the cold slow corner at 1.71 V (the PB line runs at about 0.19 V overdrive there).} 1600 520 0 0 0.25 0.25 {}
