@@ -955,7 +955,8 @@ proc ::hand::report {R devrows peak others i_others i_in_max gainb i_boost i_fil
     }
     append m [table {corner type "L (um)" "ID/W (uA/um)" "VGS (V)" "gm/ID (1/V)" "fT (GHz)" "V* (V)" "gds/W (uS/um)" "gm/gds" "Cgg/W (fF/um)"} $rows]
     append m "\nPeak gm/ID over the sweep from 1 nA/um up (weak inversion):"
-    dict for {k v} $peak { append m " [lindex $k 2] L=[lindex $k 1] [lindex $k 0]: [format %.1f $v];" }
+    # sorted so the report does not change with the order the parallel runs finished
+    foreach k [lsort [dict keys $peak]] { append m " [lindex $k 2] L=[lindex $k 1] [lindex $k 0]: [format %.1f [dict get $peak $k]];" }
     append m "\n\nSingle-device noise (tb_device_noise, same geometry, |VDS| = [a vds] V): fit Sv(f) = Sw + Kf/f^ef over 1 kHz..1 GHz; "
     append m "gamma = Sw gm/4kT; Af*W*L = flicker Sv*f at 1 kHz times gate area.\n\n"
     set rows {}
