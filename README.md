@@ -26,7 +26,11 @@ CACE is PyPI's `cace` 2.13. All are served here; none had to be replaced.
 | sim | short benches at the CI corners (tt/27/1.80, ss/-40/1.71, ff/85/1.89; sf, fs at 27 C for mismatch and headroom rows) |
 | full | all corners {tt,ss,ff,sf,fs} x {-40,27,85} x {1.71,1.80,1.89}, more Monte Carlo runs |
 | check | every spec row per corner and view: value, project limit, brief figure, margin, PASS/FAIL; missing = FAIL; also build/check.tsv |
-| layout, drc, lvs, pex, faults, views, datasheet | later issues (6 to 9); each says PENDING until then, and `make test` counts it neither passed nor failed |
+| layout | Magic Tcl generators into build/layout (so far the DAC cell dac8) |
+| drc | KLayout full deck (feol, beol, offgrid) and Magic drc(full) in separate processes, then the DAC array's guard-ring check |
+| lvs | netgen against the xschem netlist; pass needs a unique match, no property errors, empty badnets/badelements/properties |
+| views | the Verilog-A channel model compiled with OpenVAF into build/views and loaded in ngspice |
+| pex, faults, datasheet | later issues (7 to 9); each says PENDING until then, and `make test` counts it neither passed nor failed |
 | test | the tcltest files in tests/, then each sign-off step; prints `N passed, N failed` |
 | bench-runner | benchmark: time per `op` with a fresh ngspice against one kept loaded on a pipe |
 
