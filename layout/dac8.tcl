@@ -21,7 +21,7 @@ source [file join $root layout lib.tcl]
 
 set fault [expr {[info exists ::env(BT_FAULT)] ? $::env(BT_FAULT) : ""}]
 set top [expr {$fault eq "" ? "dac8" : "dac8_$fault"}]
-set out [file join $root build layout]
+set out [bt::layout_dir $root]
 file mkdir $out
 cd $out
 file delete -force $bt::scratch.mag

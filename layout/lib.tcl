@@ -287,3 +287,12 @@ proc bt::xschem_netlist {root cell outdir} {
     if {![file exists $f]} { error "xschem netlist of $cell failed: $out" }
     return $f
 }
+
+# Layout build directory: build/layout unless BT_LAYOUT_DIR names another, so that independent
+# generators (and planted-fault builds) can run side by side without sharing kit device cells.
+proc bt::layout_dir {root} {
+    return [expr {[info exists ::env(BT_LAYOUT_DIR)] ? [file normalize $::env(BT_LAYOUT_DIR)] : [file join $root build layout]}]
+}
+proc bt::verify_dir {root cell} {
+    return [expr {[info exists ::env(BT_LAYOUT_DIR)] ? [file join [bt::layout_dir $root] verify $cell] : [file join $root build verify $cell]}]
+}

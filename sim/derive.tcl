@@ -4,6 +4,8 @@
 package require math::statistics
 
 namespace eval ::derive {}
+# Further benches' derivations live beside this file as sim/derive_<topic>.tcl
+foreach f [lsort [glob -nocomplain -directory [file dirname [info script]] derive_*.tcl]] { source $f }
 
 proc ::derive::apply {bench rows} {
     op_sane $rows

@@ -7,8 +7,8 @@ source [file join $root layout lib.tcl]
 set cell [lindex $argv 0]
 if {$cell eq ""} { puts stderr "usage: tclsh verify/drc.tcl CELL \[-only klayout|magic\]"; exit 2 }
 set only [expr {[lindex $argv 1] eq "-only" ? [lindex $argv 2] : ""}]
-set lay [file join $root build layout]
-set dir [file join $root build verify $cell]
+set lay [bt::layout_dir $root]
+set dir [bt::verify_dir $root $cell]
 file mkdir $dir
 set pdk [file join [bt::pdk] sky130A]
 set bad 0

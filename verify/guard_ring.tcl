@@ -14,8 +14,8 @@ if {$cell eq "" || $region eq ""} { puts stderr "usage: tclsh verify/guard_ring.
 set clear 1.0; set reach 10.0
 foreach {k v} [lrange $argv 2 end] { switch -- $k { -clear { set clear $v } -reach { set reach $v } } }
 set clear [bt::u $clear]; set reach [bt::u $reach]
-set lay [file join $root build layout]
-set dir [file join $root build verify $cell]
+set lay [bt::layout_dir $root]
+set dir [bt::verify_dir $root $cell]
 file mkdir $dir
 proc fail {msg} { global cell region; puts "guard_ring $cell $region FAIL: $msg"; exit 1 }
 if {![file exists [file join $lay $cell.mag]]} { fail "no layout [file join $lay $cell.mag]" }

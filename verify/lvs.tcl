@@ -9,8 +9,8 @@ source [file join $root layout lib.tcl]
 lassign $argv cell sch
 if {$cell eq ""} { puts stderr "usage: tclsh verify/lvs.tcl CELL \[SCHCELL\]"; exit 2 }
 if {$sch eq ""} { set sch $cell }
-set lay [file join $root build layout]
-set dir [file join $root build verify $cell]
+set lay [bt::layout_dir $root]
+set dir [bt::verify_dir $root $cell]
 file mkdir $dir
 set pdk [file join [bt::pdk] sky130A]
 proc fail {msg} { global cell; puts "lvs $cell FAIL: $msg"; exit 1 }
