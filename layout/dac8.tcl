@@ -268,19 +268,7 @@ set chans [list A [dict get $A0 pins] T1 [dict get $R1 up] B1 [dict get $R1 down
 set netch [dict create]
 foreach {c ps} $chans { foreach p $ps { dict set netch [lindex $p 1] $c 1 } }
 set xmax [expr {max([dict get $A0 right], [dict get $R1 xend], [dict get $R2 xend]) + 400}]
-set conn [dict create]; set k 0
-foreach n [lsort -dictionary [dict keys $netch]] {
-    if {[dict size [dict get $netch $n]] > 1 || $n in $cellpins} {
-        dict set conn $n [expr {$xmax + $k * $bt::CPITCH}]; incr k
-    }
-}
-foreach n $cellpins { if {![dict exists $conn $n]} { error "pin $n is not connected to any device" } }
-set plan [dict create]
-foreach {c ps} $chans {
-    set cc [dict create]
-    dict for {n x} $conn { if {[dict exists $netch $n $c]} { dict set cc $n $x } }
-    dict set plan $c [bt::channel_plan $c $ps $cc]
-}
+lassign [bt::plan_connectors $top $netch $cellpins $xmax $chans] conn plan
 
 # ---------------------------------------------------------------- vertical stack, bottom up
 set ybase 0
@@ -326,33 +314,9 @@ dict set tr B1 [bt::channel_paint [dict get $plan B1] above $yB1 $dyR1]
 dict set tr T2 [bt::channel_paint [dict get $plan T2] below $yT2 $dyR2]
 dict set tr B2 [bt::channel_paint [dict get $plan B2] above $yB2 $dyR2]
 # connectors (met4) and pins
-dict for {n x} $conn {
-    set ys {}
-    dict for {c t} $tr { if {[dict exists $t $n]} { lappend ys [dict get $t $n] } }
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 34}]; set y2 [expr {[tcl::mathfunc::max {*}$ys] + 34}]
-    if {$n in $cellpins} { set y1 $ybase }
-    bt::rect metal4 [expr {$x - 34}] $y1 [expr {$x + 34}] $y2
-    foreach y $ys { bt::via3 $x $y }
-}
-set pi 0
-foreach n $cellpins {
-    set x [dict get $conn $n]
-    box values [expr {$x - 34}] $ybase [expr {$x + 34}] [expr {$ybase + 136}]
-    label $n c metal4
-    port make [incr pi]
-}
-save $top
-# reload to check that every instance is found, then save through Magic
-select top cell
-expand
-set bb [box values]
-lassign $bb x1 y1 x2 y2
-set w [bt::um [expr {$x2 - $x1}]]; set h [bt::um [expr {$y2 - $y1}]]
-set fh [open [file join $out $top.area] w]; puts $fh "$w $h [format %.1f [expr {$w * $h}]]"; close $fh
-puts "LAYOUT $top: $w x $h um, area [format %.1f [expr {$w * $h}]] um2, units [llength $units], dummies [llength $dummies], periphery devices [llength $periph]"
-writeall force
-# GDS in a separate Magic process
-set o [bt::magic_run "cd $out\nload $top\ngds write $top.gds" [file join $out gds_$top.tcl]]
-if {![file exists [file join $out $top.gds]]} { puts "GDS write failed: $o"; exit 1 }
+bt::connectors $conn $tr $cellpins $ybase
+if {[catch {bt::finish_top $top $out $conn $cellpins $ybase} wha]} { puts $wha; exit 1 }
+lassign $wha w h a
+puts "LAYOUT $top: $w x $h um, area $a um2, units [llength $units], dummies [llength $dummies], periphery devices [llength $periph]"
 puts "LAYOUT $top: done"
 quit -noprompt

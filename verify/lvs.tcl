@@ -52,7 +52,7 @@ foreach key {badnets badelements properties} {
     if {[regexp "\"$key\":\\s*\\\[\\s*\[^\\\]\\s\]" $js]} { lappend findings "non-empty $key in JSON" }
 }
 foreach ln [split $txt \n] {
-    if {[regexp {^(Top level cell failed pin matching|Device classes .* mismatch|Number of (devices|nets).*\*\*)} $ln]} {
+    if {[regexp {^(Final result: )?(Top level cell failed pin matching|Device classes .* mismatch|Number of (devices|nets).*\*\*)} $ln]} {
         lappend findings [string trim $ln]
     }
 }
