@@ -1,0 +1,1 @@
+amp gain=60

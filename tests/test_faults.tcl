@@ -1,0 +1,112 @@
+# verify/faults.tcl, the planted-fault suite, tested on itself with a tiny stand-in design
+# (tests/cases/faults_tiny: one "schematic" with a gain figure, a check script, and one fault file per behaviour):
+# a fault is caught only when its check fails with the expected finding; a fault the check misses, a wrong finding,
+# a crashing check, an edit that does not apply, and a check that also fails on the clean design each make the
+# suite exit 1. The .mag edits (layout short and open) and the fault-file validation are tested directly.
+# No EDA tool runs here; a few seconds in all. The real suite is `make faults`.
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+set tclsh [info nameofexecutable]
+source [file join $root verify faults.tcl]
+set tiny [file join $root tests cases faults_tiny]
+set work [file join $root build tests faults_tiny]
+file mkdir $work
+
+# run the suite on the tiny design with the named faults; returns {exit-code {fault/check verdict ...}}
+proc suite {only} {
+    global tclsh root tiny work
+    set tsv [file join $work $only.tsv]
+    file delete $tsv
+    set rc [catch {exec $tclsh [file join $root verify faults.tcl] -root [file join $tiny root] -cases [file join $tiny cases] \
+        -only $only -work [file join $work $only] -j 2 -tsv $tsv 2>@1} out]
+    set v {}
+    if {[file exists $tsv]} {
+        foreach ln [lrange [split [string trim [faults::readfile $tsv]] \n] 1 end] {
+            set f [split $ln \t]
+            lappend v [lindex $f 0] [lindex $f 4]
+        }
+    }
+    return [list $rc $v]
+}
+
+test caught {a fault whose check fails with the expected finding is caught; the clean design passes; exit 0} -body {
+    suite low
+} -result {0 {clean pass low caught}}
+
+test missed {a fault the check cannot see is MISSED; exit 1} -body {
+    suite small
+} -result {1 {clean pass small MISSED}}
+
+test wrong-finding {the check fails, but not with the expected finding: MISSED} -body {
+    suite wrong
+} -result {1 {clean pass wrong MISSED}}
+
+test crash-is-not-caught {a check that crashes (no FAIL finding) is an ERROR, not a catch} -body {
+    suite crash
+} -result {1 {clean pass crash ERROR}}
+
+test edit-must-apply {a substitution that matches nothing is an ERROR: no fault, no verdict} -body {
+    suite noapply
+} -result {1 {clean pass noapply ERROR}}
+
+test always-failing-check {a check that fails on the clean design too: the clean row FAILs, exit 1} -body {
+    suite broken
+} -result {1 {clean FAIL broken caught}}
+
+test pending {a check waiting for an unwritten bench is pending, counted neither way; exit 0} -body {
+    suite later
+} -result {0 {clean pending later pending}}
+
+test table {the printed table has the five columns and one row per fault and check} -body {
+    set t [faults::table {{f1 c1 e1 o1 caught} {f2 c2 e2 o2 MISSED}}]
+    list [llength [split $t \n]] [regexp {^fault\s+check\s+expected\s+observed\s+caught} $t]
+} -result {3 1}
+
+# .mag edits on a tiny cell: two vertical metal4 connectors 0.36 um apart, and a short one
+set mag "magic\ntech sky130A\n<< metal4 >>\nrect 0 0 68 2000\nrect 140 500 208 3000\nrect 400 0 468 300\n<< labels >>\n<< end >>\n"
+proc magcopy {} { global work mag; set d [file join $work mag]; file mkdir $d; faults::writefile [file join $d t.mag] $mag; return $d }
+
+test mag-short {mag_short bridges the two closest overlapping vertical segments with one metal4 rectangle} -body {
+    set d [magcopy]
+    faults::apply_edit $d $d {kind mag_short file t.mag layer metal4}
+    lsort [lmap r [faults::mag_rects [faults::readfile [file join $d t.mag]] metal4] {lrange $r 1 end}]
+} -result {{0 0 68 2000} {0 1216 208 1284} {140 500 208 3000} {400 0 468 300}}
+
+test mag-open {mag_open deletes the longest vertical segment} -body {
+    set d [magcopy]
+    faults::apply_edit $d $d {kind mag_open file t.mag layer metal4}
+    lmap r [faults::mag_rects [faults::readfile [file join $d t.mag]] metal4] {lrange $r 1 end}
+} -result {{0 0 68 2000} {400 0 468 300}}
+
+test subst-count {a substitution must match exactly count times} -body {
+    set d [file join $work subst]; file mkdir $d
+    faults::writefile [file join $d a.sch] "W=4 W=4\n"
+    list [catch {faults::apply_edit $d $d {kind subst file a.sch re W=4 sub W=1}} m] $m \
+         [faults::apply_edit $d $d {kind subst file a.sch re W=4 sub W=1 count 2}] [faults::readfile [file join $d a.sch]]
+} -result {1 {edit: /W=4/ matched 2 time(s) in a.sch, expected 1} {a.sch: 2 substitution(s)} {W=1 W=1
+}}
+
+test scale {scale multiplies one instance's property, matched by exact name (M1, not M10)} -body {
+    set d [file join $work scale]; file mkdir $d
+    faults::writefile [file join $d a.sch] "C {n.sym} 0 0 0 0 {name=M10 L=0.15 W=80 nf=2}\nC {n.sym} 0 0 0 0 {name=M1 L=0.15 W=1500 nf=150 ad=\"'W/nf'\"}\n"
+    set m [faults::apply_edit $d $d {kind scale file a.sch inst M1 prop W factor 0.25}]
+    list $m [regexp -all {W=375 nf=150} [faults::readfile [file join $d a.sch]]] [regexp -all {W=80 } [faults::readfile [file join $d a.sch]]] \
+        [catch {faults::apply_edit $d $d {kind scale file a.sch inst M2 prop W factor 2}} e] $e
+} -result {{a.sch: M1 W 1500 -> 375} 1 1 1 {edit: instance M2 with W= found 0 time(s) in a.sch, expected 1}}
+
+test case-validation {a fault file with an unknown check kind or a wrong name is refused} -body {
+    set f [file join $work fault_x.dict]
+    faults::writefile $f {name x what w edits {} checks {{kind nosuch expect a finding b}}}
+    set a [catch {faults::load_case $f} m1]
+    faults::writefile $f {name y what w edits {} checks {{kind lvs expect a finding b}}}
+    set b [catch {faults::load_case $f} m2]
+    list $a $m1 $b $m2
+} -result {1 {fault_x.dict: unknown check kind 'nosuch'} 1 {fault_x.dict: name 'y' is not 'x'}}
+
+test project-cases {every fault file of the project loads, and each named fault of issue 8 has one} -body {
+    set names [lmap d [faults::cases [file join $root tests cases]] {dict get $d name}]
+    lsort $names
+} -result {bias_mirror dac_sch_size dac_spacing guard_ring input_width layout_open layout_short msb_open rf_short}
+
+cleanupTests
