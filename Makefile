@@ -31,20 +31,27 @@ full: setup
 check:
 	@$(TCLSH) sim/check.tcl
 
-# Magic Tcl generators (so far the DAC cell); GDS, .mag and extraction go to build/layout
+# Magic Tcl generators: the DAC cell into build/layout, the channel and its blocks into build/layout_channel
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 layout:
 	@$(MAGIC) layout/dac8.tcl >$(BUILD)/layout.log 2>&1 || { tail -5 $(BUILD)/layout.log; exit 1; }
 	@echo "layout: dac8 -> $(BUILD)/layout/dac8.gds"
+	@BT_LAYOUT_DIR=$(BUILD)/layout_channel $(MAGIC) layout/channel.tcl >$(BUILD)/layout_channel.log 2>&1 || { tail -5 $(BUILD)/layout_channel.log; exit 1; }
+	@BT_LAYOUT_DIR=$(BUILD)/layout_channel $(TCLSH) verify/render.tcl channel
+	@echo "layout: channel and its blocks -> $(BUILD)/layout_channel/channel.gds"
 # KLayout full deck and Magic drc(full) in separate processes, then the guard-ring check of the DAC array
 drc: layout
 	@$(TCLSH) verify/drc.tcl dac8 && $(TCLSH) verify/guard_ring.tcl dac8 array
+	@for c in bias preamp booster filter discriminator channel; do BT_LAYOUT_DIR=$(BUILD)/layout_channel $(TCLSH) verify/drc.tcl $$c || exit 1; done
+	@BT_LAYOUT_DIR=$(BUILD)/layout_channel $(TCLSH) verify/guard_ring.tcl preamp m1
 lvs: layout
 	@$(TCLSH) verify/lvs.tcl dac8
+	@for c in bias preamp booster filter discriminator channel; do BT_LAYOUT_DIR=$(BUILD)/layout_channel $(TCLSH) verify/lvs.tcl $$c || exit 1; done
 pex:
 	@$(TCLSH) sim/pending.tcl pex 7 "extraction and the extracted-view benches"
+# Planted faults (tests/cases/fault_*.dict), each in its own copy under build/faults, each caught for its reason
 faults:
-	@$(TCLSH) sim/pending.tcl faults 8 "the planted-fault suite"
+	@$(TCLSH) verify/faults.tcl -j 2
 # Verilog-A model compiled with OpenVAF and loaded in ngspice (LEF follows the channel layout)
 views:
 	@$(TCLSH) views/build_va.tcl
