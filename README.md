@@ -26,11 +26,12 @@ CACE is PyPI's `cace` 2.13. All are served here; none had to be replaced.
 | sim | short benches at the CI corners (tt/27/1.80, ss/-40/1.71, ff/85/1.89; sf, fs at 27 C for mismatch and headroom rows) |
 | full | all corners {tt,ss,ff,sf,fs} x {-40,27,85} x {1.71,1.80,1.89}, more Monte Carlo runs |
 | check | every spec row per corner and view: value, project limit, brief figure, margin, PASS/FAIL; missing = FAIL; also build/check.tsv |
-| layout | Magic Tcl generators into build/layout (so far the DAC cell dac8) |
-| drc | KLayout full deck (feol, beol, offgrid) and Magic drc(full) in separate processes, then the DAC array's guard-ring check |
+| layout | Magic Tcl generators: dac8 into build/layout; bias, preamp, booster, filter, discriminator and the channel top into build/layout_channel (doc/layout_blocks.md); layout picture build/plots/channel_layout.png |
+| drc | KLayout full deck (feol, beol, offgrid) and Magic drc(full) in separate processes, for dac8 and every channel block, then the guard-ring checks (DAC array, input device) |
 | lvs | netgen against the xschem netlist; pass needs a unique match, no property errors, empty badnets/badelements/properties |
 | views | the Verilog-A channel model compiled with OpenVAF into build/views and loaded in ngspice |
-| pex, faults, datasheet | later issues (7 to 9); each says PENDING until then, and `make test` counts it neither passed nor failed |
+| faults | planted faults (tests/cases/fault_*.dict), each in its own copy under build/faults and caught by its check for the named reason; the same checks pass on an unfaulted copy (doc/faults.md) |
+| pex, datasheet | later issues (7, 9); each says PENDING until then, and `make test` counts it neither passed nor failed |
 | test | the tcltest files in tests/, then each sign-off step; prints `N passed, N failed` |
 | bench-runner | benchmark: time per `op` with a fresh ngspice against one kept loaded on a pipe |
 
