@@ -7,6 +7,8 @@ SHELL   := /bin/bash
 TCLSH   ?= tclsh
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
+# the physical checks write their spec rows (drc_errors, lvs_match) to build/results
+drc lvs: export BT_RESULTS = 1
 BUILD   := build
 
 .PHONY: all setup hand sim full check layout drc lvs pex faults views datasheet test bench-runner clean
@@ -41,10 +43,12 @@ layout:
 	@echo "layout: channel and its blocks -> $(BUILD)/layout_channel/channel.gds"
 # KLayout full deck and Magic drc(full) in separate processes, then the guard-ring check of the DAC array
 drc: layout
+	@rm -f $(BUILD)/results/drc_*.layout.tsv
 	@$(TCLSH) verify/drc.tcl dac8 && $(TCLSH) verify/guard_ring.tcl dac8 array
 	@for c in bias preamp booster filter discriminator channel; do BT_LAYOUT_DIR=$(BUILD)/layout_channel $(TCLSH) verify/drc.tcl $$c || exit 1; done
 	@BT_LAYOUT_DIR=$(BUILD)/layout_channel $(TCLSH) verify/guard_ring.tcl preamp m1
 lvs: layout
+	@rm -f $(BUILD)/results/lvs_*.layout.tsv
 	@$(TCLSH) verify/lvs.tcl dac8
 	@for c in bias preamp booster filter discriminator channel; do BT_LAYOUT_DIR=$(BUILD)/layout_channel $(TCLSH) verify/lvs.tcl $$c || exit 1; done
 pex:

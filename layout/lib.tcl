@@ -646,3 +646,14 @@ proc bt::plan_auto {fs maxw {pairs {}} {sub ""}} {
     foreach r [bt::pack_rows $sl $maxw] { lappend rows [dict create items $r] }
     return $rows
 }
+
+# Sign-off rows of the physical checks (spec rows drc_errors, lvs_match) in the one results format, written
+# only when BT_RESULTS is set (make drc / make lvs), so test builds of faulted cells never reach build/results.
+# One file per check and cell: build/results/<check>_<cell>.layout.tsv, replaced on each run.
+proc bt::layout_result {root check cell rows} {
+    if {![info exists ::env(BT_RESULTS)]} return
+    if {[info commands ::runner::write_results] eq ""} { source [file join $root sim runner.tcl] }
+    set out {}
+    foreach r $rows { lassign $r q v u; lappend out [list $check layout - - - 0 0 $q $v $u] }
+    ::runner::write_results [file join $root build results ${check}_$cell.layout.tsv] $out
+}

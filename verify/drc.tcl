@@ -12,6 +12,7 @@ set dir [bt::verify_dir $root $cell]
 file mkdir $dir
 set pdk [file join [bt::pdk] sky130A]
 set bad 0
+set rows {}
 
 proc klayout_drc {} {
     global lay dir cell pdk
@@ -47,5 +48,7 @@ foreach tool {klayout magic} {
     set n [${tool}_drc]
     puts "drc $cell $tool $n"
     if {![string is integer -strict $n] || $n != 0} { set bad 1 }
+    lappend rows [list drc_errors:$cell:$tool [expr {[string is integer -strict $n] ? $n : "none"}] count]
 }
+bt::layout_result $root drc $cell $rows
 exit $bad

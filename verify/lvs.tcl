@@ -13,7 +13,7 @@ set lay [bt::layout_dir $root]
 set dir [bt::verify_dir $root $cell]
 file mkdir $dir
 set pdk [file join [bt::pdk] sky130A]
-proc fail {msg} { global cell; puts "lvs $cell FAIL: $msg"; exit 1 }
+proc fail {msg} { global cell root; bt::layout_result $root lvs $cell [list [list lvs_match:$cell 0 bool]]; puts "lvs $cell FAIL: $msg"; exit 1 }
 
 # 1. extraction
 if {![file exists [file join $lay $cell.mag]]} { fail "no layout [file join $lay $cell.mag]" }
@@ -57,5 +57,6 @@ foreach ln [split $txt \n] {
     }
 }
 if {[llength $findings]} { fail [join [lsort -unique $findings] "; "] }
+bt::layout_result $root lvs $cell [list [list lvs_match:$cell 1 bool]]
 puts "lvs $cell match"
 exit 0
