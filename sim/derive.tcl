@@ -95,3 +95,53 @@ proc ::derive::dac_rows {rows} {
 }
 proc ::derive::dac_linearity {rows} { dac_rows $rows }
 proc ::derive::dac_linearity_mc {rows} { dac_rows $rows }
+
+# feedback resistance of each setting (kOhm): rf0 = 50 kOhm setting, rf1 = 25 kOhm setting
+proc ::derive::feedback_resistance {rows} {
+    set r [values $rows rf_kohm]
+    foreach {k name} {rf0 rf50k rf1 rf25k} {
+        if {![dict exists $r $k]} { error "derive feedback_resistance: no rf_kohm:$k" }
+        lappend out [list feedback_values:$name [dict get $r $k] kOhm]
+    }
+    return $out
+}
+
+# Linear range: the small-charge slope g is the least-squares slope through the origin of the two smallest charges;
+# a stage leaves its linear range at the first charge whose peak is more than 5 % off g * charge, either way (the
+# booster's common-source pair expands before it compresses), interpolated between the last point inside and the
+# first outside. Saturation: the first charge after which the incremental gain between sweep points is under 10 %
+# of g. Not reached within the sweep: the largest charge with qualifier :not_reached, never more than simulated.
+proc ::derive::linearity {rows} {
+    set q [values $rows lin_q]
+    set keys [lsort -real -index 1 -stride 2 $q]
+    set out {}
+    foreach stage {preamp booster} {
+        set a [values $rows lin_$stage]
+        set pts {}
+        foreach {k qq} $keys { lappend pts [list $qq [dict get $a $k]] }
+        lassign [lindex $pts 0] q1 a1; lassign [lindex $pts 1] q2 a2
+        set g [expr {($q1*$a1 + $q2*$a2) / ($q1*$q1 + $q2*$q2)}]
+        set lim ""; set prev ""
+        foreach p $pts {
+            lassign $p qq aa
+            set dev [expr {abs($aa / ($g * $qq) - 1.0)}]
+            if {$dev > 0.05} {
+                if {$prev eq ""} { set lim $qq } else {
+                    lassign $prev pq pd
+                    set lim [expr {$pq + ($qq - $pq) * (0.05 - $pd) / ($dev - $pd)}]
+                }
+                break
+            }
+            set prev [list $qq $dev]
+        }
+        set sat ""
+        foreach p0 [lrange $pts 0 end-1] p1 [lrange $pts 1 end] {
+            if {([lindex $p1 1] - [lindex $p0 1]) / ([lindex $p1 0] - [lindex $p0 0]) < 0.1 * $g} { set sat [lindex $p0 0]; break }
+        }
+        lappend out [list lin_slope_$stage $g mV/fC]
+        set qmax [lindex $pts end 0]
+        lappend out [expr {$lim eq "" ? [list linear_range_$stage:not_reached $qmax fC] : [list linear_range_$stage $lim fC]}]
+        lappend out [expr {$sat eq "" ? [list saturation_charge_$stage:not_reached $qmax fC] : [list saturation_charge_$stage $sat fC]}]
+    }
+    return $out
+}

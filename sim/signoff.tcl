@@ -16,4 +16,5 @@ set fail 0
 foreach b $benches {
     if {[catch {exec [info nameofexecutable] [file join $runner::root sim run.tcl] -bench $b -mode $mode >@stdout 2>@stderr}]} { incr fail }
 }
+if {!$fail && [catch {exec [info nameofexecutable] [file join $runner::root sim plot_channel.tcl] >@stdout 2>@stderr}]} { incr fail }
 exit [expr {$fail ? 1 : 0}]

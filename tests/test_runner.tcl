@@ -107,6 +107,32 @@ test derive-op-sane {a run whose input node sits outside the rails is refused be
         [llength [derive::apply any_bench {{op_vin 0.63 V 0} {vb 0.5 V 0}}]]
 } -result {1 1 2}
 
+proc lin_rows {fn} {
+    set rows {}
+    foreach q {1 2 4 8 16 32 64} {
+        lappend rows [list lin_q:q$q $q fC 0] [list lin_preamp:q$q [expr {7.0 * $q}] mV 0] [list lin_booster:q$q [apply $fn $q] mV 0]
+    }
+    return $rows
+}
+test derive-linearity {linear range and saturation found where a stage compresses or expands; a linear stage is not_reached} -body {
+    source [file join $root sim runner.tcl]
+    # booster clips at 500 mV (50 mV/fC): leaves +-5 % between 8 and 16 fC, saturated from 16 fC
+    set d [derive::linearity [lin_rows {q {expr {min(50.0 * $q, 500.0)}}}]]
+    set f [dict create]; foreach r $d { dict set f [lindex $r 0] [lindex $r 1] }
+    # an expanding stage (square law) leaves its linear range too
+    set e [derive::linearity [lin_rows {q {expr {50.0 * $q * (1 + 0.02 * $q)}}}]]
+    set g [dict create]; foreach r $e { dict set g [lindex $r 0] [lindex $r 1] }
+    list [dict get $f linear_range_preamp:not_reached] [dict get $f saturation_charge_preamp:not_reached] \
+        [expr {[dict get $f linear_range_booster] > 8 && [dict get $f linear_range_booster] < 16}] \
+        [dict get $f saturation_charge_booster] [expr {[dict get $g linear_range_booster] < 5}]
+} -result {64 64 1 16 1}
+
+test derive-feedback {both feedback settings are reported as feedback_values; a missing setting is an error} -body {
+    source [file join $root sim runner.tcl]
+    set d [derive::feedback_resistance {{rf_kohm:rf0 49.8 kOhm 0} {rf_kohm:rf1 25.1 kOhm 0}}]
+    list $d [catch {derive::feedback_resistance {{rf_kohm:rf0 49.8 kOhm 0}}}]
+} -result {{{feedback_values:rf50k 49.8 kOhm} {feedback_values:rf25k 25.1 kOhm}} 1}
+
 proc mc_draws {name seed} {
     global root
     run $name -bench mismatch_seed -seed $seed

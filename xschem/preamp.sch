@@ -77,11 +77,11 @@ C {devices/lab_pin.sym} 420 230 0 0 {name=l41 lab=OUT}
 C {devices/lab_pin.sym} 380 260 0 0 {name=l42 lab=NB}
 C {devices/lab_pin.sym} 420 290 0 0 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 420 260 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 260 0 0 {name=RF1 L=8.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 260 0 0 {name=RF1 L=7.9 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l45 lab=OUT}
 C {devices/lab_pin.sym} 600 290 0 0 {name=l46 lab=rfm}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l47 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 800 260 0 0 {name=RF2 L=8.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 800 260 0 0 {name=RF2 L=7.9 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l48 lab=rfm}
 C {devices/lab_pin.sym} 800 290 0 0 {name=l49 lab=IN}
 C {devices/lab_pin.sym} 780 260 0 0 {name=l50 lab=VSS}

@@ -97,6 +97,9 @@ foreach c 0 1 2 3 4 5 6 7
   let a = amp * 1e3
   echo RESULT peaking_time:code$c $&tp ns
   echo RESULT peak_2fc:code$c $&a mV
+  * waveform kept in the run folder for the pulse-shape plot (sim/plot_channel.tcl), not a figure
+  let dmv = (d - d0) * 1e3
+  wrdata pulse_code$c dmv
 end
 .endc
 "}

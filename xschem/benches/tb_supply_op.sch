@@ -72,6 +72,8 @@ let vinc = v(in) + 100 * (1 - opok)
 echo RESULT op_vin $&vinc V
 let isup = -i(vdd) * 1e3
 echo RESULT supply_current $&isup mA
+let iin = @m.xch.xpre.xm1.msky130_fd_pr__nfet_01v8[id] * 1e3
+echo RESULT input_current $&iin mA
 let m = abs(@m.xch.xpre.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xpre.xm1.msky130_fd_pr__nfet_01v8[vdsat])
 echo RESULT sat_margin:xpre.xm1 $&m V
 let m = abs(@m.xch.xpre.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xpre.xm2.msky130_fd_pr__nfet_01v8[vdsat])

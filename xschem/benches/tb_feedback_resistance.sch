@@ -1,0 +1,83 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Feedback resistance: DC resistance of the preamp feedback network (RF1 + RF2, with MSW across RF2) in each
+setting, from the settled operating point: voltage from the preamp output to IN over the current in the string.
+The current is read from the kit resistor's own head element (rend1 of each res_xhigh_po instance), so nothing is
+inserted in the channel. A run refuses a string current under 0.1 uA, where the ratio would not be a measurement.}} 0 -140 0 0 0.25 0.25 {}
+C {channel.sym} 0 100 0 0 {name=xch }
+C {devices/lab_pin.sym} 0 60 0 0 {name=l2001 lab=vdd}
+C {devices/lab_pin.sym} 0 320 0 0 {name=l2002 lab=GND}
+C {devices/lab_pin.sym} -120 100 0 0 {name=l2003 lab=in}
+C {devices/lab_pin.sym} -120 120 0 0 {name=l2004 lab=cal}
+C {devices/lab_pin.sym} -120 140 0 0 {name=l2005 lab=iref}
+C {devices/lab_pin.sym} -120 160 0 0 {name=l2006 lab=rf25}
+C {devices/lab_pin.sym} -120 180 0 0 {name=l2007 lab=s0}
+C {devices/lab_pin.sym} -120 200 0 0 {name=l2008 lab=s1}
+C {devices/lab_pin.sym} -120 220 0 0 {name=l2009 lab=s2}
+C {devices/lab_pin.sym} -120 240 0 0 {name=l2010 lab=ap}
+C {devices/lab_pin.sym} -120 260 0 0 {name=l2011 lab=an}
+C {devices/lab_pin.sym} 120 100 0 0 {name=l2012 lab=dout}
+C {devices/vsource.sym} 200 100 0 0 {name=VDD value=\{vdd\}}
+C {devices/lab_pin.sym} 200 70 0 0 {name=l2013 lab=vdd}
+C {devices/lab_pin.sym} 200 130 0 0 {name=l2014 lab=GND}
+C {devices/isource.sym} 400 100 0 0 {name=IREF value=10u}
+C {devices/lab_pin.sym} 400 70 0 0 {name=l2015 lab=vdd}
+C {devices/lab_pin.sym} 400 130 0 0 {name=l2016 lab=iref}
+C {devices/capa.sym} 600 100 0 0 {name=CDET value=5p m=1}
+C {devices/lab_pin.sym} 600 70 0 0 {name=l2017 lab=in}
+C {devices/lab_pin.sym} 600 130 0 0 {name=l2018 lab=GND}
+C {devices/isource.sym} 800 100 0 0 {name=ILEAK value=\{ileak\}}
+C {devices/lab_pin.sym} 800 70 0 0 {name=l2019 lab=in}
+C {devices/lab_pin.sym} 800 130 0 0 {name=l2020 lab=GND}
+C {devices/vsource.sym} 1000 100 0 0 {name=VCAL value="pwl(0 \{vcal0\} 20n \{vcal0\} 20.5n \{vcal0-dv1\} 120n \{vcal0-dv1\} 120.5n \{vcal0-dv1-dv2\} 220n \{vcal0-dv1-dv2\} 220.5n \{vcal0-dv1-dv2-dv3\})"}
+C {devices/lab_pin.sym} 1000 70 0 0 {name=l2021 lab=cal}
+C {devices/lab_pin.sym} 1000 130 0 0 {name=l2022 lab=GND}
+C {devices/vsource.sym} 1200 100 0 0 {name=VRF value=\{rf25v*vdd\}}
+C {devices/lab_pin.sym} 1200 70 0 0 {name=l2023 lab=rf25}
+C {devices/lab_pin.sym} 1200 130 0 0 {name=l2024 lab=GND}
+C {devices/vsource.sym} 1400 100 0 0 {name=VS0 value=\{b0*vdd\}}
+C {devices/lab_pin.sym} 1400 70 0 0 {name=l2025 lab=s0}
+C {devices/lab_pin.sym} 1400 130 0 0 {name=l2026 lab=GND}
+C {devices/vsource.sym} 0 260 0 0 {name=VS1 value=\{b1*vdd\}}
+C {devices/lab_pin.sym} 0 230 0 0 {name=l2027 lab=s1}
+C {devices/lab_pin.sym} 0 290 0 0 {name=l2028 lab=GND}
+C {devices/vsource.sym} 200 260 0 0 {name=VS2 value=\{b2*vdd\}}
+C {devices/lab_pin.sym} 200 230 0 0 {name=l2029 lab=s2}
+C {devices/lab_pin.sym} 200 290 0 0 {name=l2030 lab=GND}
+C {devices/isource.sym} 400 260 0 0 {name=ITHP value=\{ithp\}}
+C {devices/lab_pin.sym} 400 230 0 0 {name=l2031 lab=ap}
+C {devices/lab_pin.sym} 400 290 0 0 {name=l2032 lab=GND}
+C {devices/isource.sym} 600 260 0 0 {name=ITHN value=\{ithn\}}
+C {devices/lab_pin.sym} 600 230 0 0 {name=l2033 lab=an}
+C {devices/lab_pin.sym} 600 290 0 0 {name=l2034 lab=GND}
+C {devices/capa.sym} 800 260 0 0 {name=CLOAD value=20f m=1}
+C {devices/lab_pin.sym} 800 230 0 0 {name=l2035 lab=dout}
+C {devices/lab_pin.sym} 800 290 0 0 {name=l2036 lab=GND}
+C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 ileak=0 rf25v=0 b0=0 b1=1 b2=0 vcal0=0.9 ithp=0 ithn=0
+.param dv1='1e-15/52e-15' dv2='1.5e-15/52e-15' dv3='2e-15/52e-15'
+.csparam cinj_nom=52e-15
+.option method=gear
+.control
+* optran: see tb_charge_response.sch (Newton from scratch can reach a non-physical feedback-string state)
+optran 0 0 0 5n 5u 0
+op
+set vddv = $&v(vdd)
+foreach rf 0 1
+  let vrf = $rf * $vddv
+  alter VRF dc = $&vrf
+  op
+  let opok = (v(ap) gt 0.3) * (v(ap) lt $vddv) * (v(an) gt 0.3) * (v(an) lt $vddv) * (v(xch.pout) gt 0.2) * (v(xch.pout) lt 1.2)
+  let istr = abs(@r.xch.xpre.xrf1.x0.rend1[i])
+  let vinc = v(in) + 100 * (1 - opok) + 100 * (istr lt 1e-7)
+  echo RESULT op_vin:rf$rf $&vinc V
+  let rk = abs(v(xch.pout) - v(in)) / istr / 1e3
+  let ik = istr * 1e6
+  echo RESULT rf_string_current:rf$rf $&ik uA
+  echo RESULT rf_kohm:rf$rf $&rk kOhm
+end
+.endc
+"}

@@ -1,0 +1,94 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Linearity and saturation: charges from 1 to 80 fC (the largest step a 1.8 V calibration pulse can give through 52 fF is 94 fC) at the nominal setting (Rf 50 kOhm, code 2), one transient each
+from the settled operating point. Peak excursion of the preamp output and peak of v(ap)-v(an) per charge; the charge
+at which each leaves its linear range (peak 5 % under the small-charge slope) is derived in sim/derive.tcl.}} 0 -120 0 0 0.25 0.25 {}
+C {channel.sym} 0 100 0 0 {name=xch }
+C {devices/lab_pin.sym} 0 60 0 0 {name=l2073 lab=vdd}
+C {devices/lab_pin.sym} 0 320 0 0 {name=l2074 lab=GND}
+C {devices/lab_pin.sym} -120 100 0 0 {name=l2075 lab=in}
+C {devices/lab_pin.sym} -120 120 0 0 {name=l2076 lab=cal}
+C {devices/lab_pin.sym} -120 140 0 0 {name=l2077 lab=iref}
+C {devices/lab_pin.sym} -120 160 0 0 {name=l2078 lab=rf25}
+C {devices/lab_pin.sym} -120 180 0 0 {name=l2079 lab=s0}
+C {devices/lab_pin.sym} -120 200 0 0 {name=l2080 lab=s1}
+C {devices/lab_pin.sym} -120 220 0 0 {name=l2081 lab=s2}
+C {devices/lab_pin.sym} -120 240 0 0 {name=l2082 lab=ap}
+C {devices/lab_pin.sym} -120 260 0 0 {name=l2083 lab=an}
+C {devices/lab_pin.sym} 120 100 0 0 {name=l2084 lab=dout}
+C {devices/vsource.sym} 200 100 0 0 {name=VDD value=\{vdd\}}
+C {devices/lab_pin.sym} 200 70 0 0 {name=l2085 lab=vdd}
+C {devices/lab_pin.sym} 200 130 0 0 {name=l2086 lab=GND}
+C {devices/isource.sym} 400 100 0 0 {name=IREF value=10u}
+C {devices/lab_pin.sym} 400 70 0 0 {name=l2087 lab=vdd}
+C {devices/lab_pin.sym} 400 130 0 0 {name=l2088 lab=iref}
+C {devices/capa.sym} 600 100 0 0 {name=CDET value=5p m=1}
+C {devices/lab_pin.sym} 600 70 0 0 {name=l2089 lab=in}
+C {devices/lab_pin.sym} 600 130 0 0 {name=l2090 lab=GND}
+C {devices/isource.sym} 800 100 0 0 {name=ILEAK value=\{ileak\}}
+C {devices/lab_pin.sym} 800 70 0 0 {name=l2091 lab=in}
+C {devices/lab_pin.sym} 800 130 0 0 {name=l2092 lab=GND}
+C {devices/vsource.sym} 1000 100 0 0 {name=VCAL value="pulse(\{vcal0\} \{vcal0-dv\} 20n 0.5n 0.5n 300n 1)"}
+C {devices/lab_pin.sym} 1000 70 0 0 {name=l2093 lab=cal}
+C {devices/lab_pin.sym} 1000 130 0 0 {name=l2094 lab=GND}
+C {devices/vsource.sym} 1200 100 0 0 {name=VRF value=\{rf25v*vdd\}}
+C {devices/lab_pin.sym} 1200 70 0 0 {name=l2095 lab=rf25}
+C {devices/lab_pin.sym} 1200 130 0 0 {name=l2096 lab=GND}
+C {devices/vsource.sym} 1400 100 0 0 {name=VS0 value=\{b0*vdd\}}
+C {devices/lab_pin.sym} 1400 70 0 0 {name=l2097 lab=s0}
+C {devices/lab_pin.sym} 1400 130 0 0 {name=l2098 lab=GND}
+C {devices/vsource.sym} 0 260 0 0 {name=VS1 value=\{b1*vdd\}}
+C {devices/lab_pin.sym} 0 230 0 0 {name=l2099 lab=s1}
+C {devices/lab_pin.sym} 0 290 0 0 {name=l2100 lab=GND}
+C {devices/vsource.sym} 200 260 0 0 {name=VS2 value=\{b2*vdd\}}
+C {devices/lab_pin.sym} 200 230 0 0 {name=l2101 lab=s2}
+C {devices/lab_pin.sym} 200 290 0 0 {name=l2102 lab=GND}
+C {devices/isource.sym} 400 260 0 0 {name=ITHP value=\{ithp\}}
+C {devices/lab_pin.sym} 400 230 0 0 {name=l2103 lab=ap}
+C {devices/lab_pin.sym} 400 290 0 0 {name=l2104 lab=GND}
+C {devices/isource.sym} 600 260 0 0 {name=ITHN value=\{ithn\}}
+C {devices/lab_pin.sym} 600 230 0 0 {name=l2105 lab=an}
+C {devices/lab_pin.sym} 600 290 0 0 {name=l2106 lab=GND}
+C {devices/capa.sym} 800 260 0 0 {name=CLOAD value=20f m=1}
+C {devices/lab_pin.sym} 800 230 0 0 {name=l2107 lab=dout}
+C {devices/lab_pin.sym} 800 290 0 0 {name=l2108 lab=GND}
+C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 ileak=0 rf25v=0 b0=0 b1=1 b2=0 dv=0.0192 vcal0=0.9 ithp=0 ithn=0
+.csparam cinj_nom=52e-15
+.option method=gear
+.control
+* optran: see tb_charge_response.sch (Newton from scratch can reach a non-physical feedback-string state)
+optran 0 0 0 5n 5u 0
+op
+set vddv = $&v(vdd)
+set vc0 = $&v(cal)
+let opok = (v(ap) gt 0.3) * (v(ap) lt $vddv) * (v(an) gt 0.3) * (v(an) lt $vddv) * (v(xch.pout) gt 0.2) * (v(xch.pout) lt 1.2)
+let vinc = v(in) + 100 * (1 - opok)
+echo RESULT op_vin $&vinc V
+foreach q 1 2 4 8 12 16 24 32 48 64 80
+  let dvq = $q * 1e-15 / cinj_nom
+  let vc1 = $vc0 - dvq
+  alter @VCAL[pulse] = [ $vc0 $&vc1 20n 0.5n 0.5n 300n 1 ]
+  tran 0.05n 120n
+  let d = v(ap) - v(an)
+  let p = v(xch.pout)
+  meas tran d0 find d at=19.5n
+  meas tran dmax max d from=20n to=120n
+  meas tran p0 find p at=19.5n
+  meas tran pmax max p from=20n to=120n
+  meas tran pmin min p from=20n to=120n
+  meas tran qinj integ i(vcal) from=19n to=23n
+  let ad = (dmax - d0) * 1e3
+  let ap1 = abs(pmax - p0)
+  let ap2 = abs(pmin - p0)
+  let ap = (ap1 * (ap1 ge ap2) + ap2 * (ap2 gt ap1)) * 1e3
+  let qq = abs(qinj) * 1e15
+  echo RESULT lin_q:q$q $&qq fC
+  echo RESULT lin_preamp:q$q $&ap mV
+  echo RESULT lin_booster:q$q $&ad mV
+end
+.endc
+"}
