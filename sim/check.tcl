@@ -112,5 +112,18 @@ close $fh
 set fmtline "%-19s %-10s %-6s %5s %5s %11s %-7s %-10s %-10s %11s %-5s %s"
 puts [format $fmtline {*}$head]
 foreach l $lines { puts [format $fmtline {*}$l] }
+# the worst corner of each row and view (smallest margin), beside the per-corner lines above, never instead of them
+set worst [dict create]
+foreach l $lines {
+    lassign $l id view corner temp vdd value unit limit brief m verdict
+    if {![string is double -strict $m]} continue
+    set k "$id $view"
+    if {![dict exists $worst $k] || $m < [lindex [dict get $worst $k] 0]} { dict set worst $k [list $m "$corner $temp $vdd" $value $unit $verdict] }
+}
+puts "worst corner per row:"
+dict for {k w} $worst {
+    lassign $w m c v u verdict
+    puts [format "  %-30s %-16s %11s %-7s margin %-10s %s" $k $c [fmt $v] $u [fmt $m] $verdict]
+}
 puts "check: [expr {[llength $lines] - $nfail - $npend}] PASS, $nfail FAIL, $npend PENDING of [llength $lines] (table: [file tail [dict get $o -out]])"
 exit [expr {$nfail ? 1 : 0}]
