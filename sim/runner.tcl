@@ -280,6 +280,8 @@ proc ::runner::run_job {job} {
 }
 
 proc ::runner::nproc {} {
+    # BEAMTRIM_JOBS caps the parallel decks (a shared machine)
+    if {[info exists ::env(BEAMTRIM_JOBS)] && [string is integer -strict $::env(BEAMTRIM_JOBS)]} { return $::env(BEAMTRIM_JOBS) }
     # GNU nproc honours OMP_NUM_THREADS, which the runner sets to 1 for its children
     if {[catch {exec env -u OMP_NUM_THREADS nproc} n]} { set n 2 }
     return $n
