@@ -38,19 +38,19 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky1
 layout:
 	@$(MAGIC) layout/dac8.tcl >$(BUILD)/layout.log 2>&1 || { tail -5 $(BUILD)/layout.log; exit 1; }
 	@echo "layout: dac8 -> $(BUILD)/layout/dac8.gds"
-	@BT_LAYOUT_DIR=$(BUILD)/layout_channel $(MAGIC) layout/channel.tcl >$(BUILD)/layout_channel.log 2>&1 || { tail -5 $(BUILD)/layout_channel.log; exit 1; }
-	@BT_LAYOUT_DIR=$(BUILD)/layout_channel $(TCLSH) verify/render.tcl channel
+	@BT_LAYOUT_DIR=$(CURDIR)/$(BUILD)/layout_channel $(MAGIC) layout/channel.tcl >$(BUILD)/layout_channel.log 2>&1 || { tail -5 $(BUILD)/layout_channel.log; exit 1; }
+	@BT_LAYOUT_DIR=$(CURDIR)/$(BUILD)/layout_channel $(TCLSH) verify/render.tcl channel
 	@echo "layout: channel and its blocks -> $(BUILD)/layout_channel/channel.gds"
 # KLayout full deck and Magic drc(full) in separate processes, then the guard-ring check of the DAC array
 drc: layout
 	@rm -f $(BUILD)/results/drc_*.layout.tsv
 	@$(TCLSH) verify/drc.tcl dac8 && $(TCLSH) verify/guard_ring.tcl dac8 array
-	@for c in bias preamp booster filter discriminator channel; do BT_LAYOUT_DIR=$(BUILD)/layout_channel $(TCLSH) verify/drc.tcl $$c || exit 1; done
-	@BT_LAYOUT_DIR=$(BUILD)/layout_channel $(TCLSH) verify/guard_ring.tcl preamp m1
+	@for c in bias preamp booster filter discriminator channel; do BT_LAYOUT_DIR=$(CURDIR)/$(BUILD)/layout_channel $(TCLSH) verify/drc.tcl $$c || exit 1; done
+	@BT_LAYOUT_DIR=$(CURDIR)/$(BUILD)/layout_channel $(TCLSH) verify/guard_ring.tcl preamp m1
 lvs: layout
 	@rm -f $(BUILD)/results/lvs_*.layout.tsv
 	@$(TCLSH) verify/lvs.tcl dac8
-	@for c in bias preamp booster filter discriminator channel; do BT_LAYOUT_DIR=$(BUILD)/layout_channel $(TCLSH) verify/lvs.tcl $$c || exit 1; done
+	@for c in bias preamp booster filter discriminator channel; do BT_LAYOUT_DIR=$(CURDIR)/$(BUILD)/layout_channel $(TCLSH) verify/lvs.tcl $$c || exit 1; done
 pex:
 	@$(TCLSH) sim/pending.tcl pex 7 "extraction and the extracted-view benches"
 # Planted faults (tests/cases/fault_*.dict), each in its own copy under build/faults, each caught for its reason

@@ -13,6 +13,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
 set out [bt::layout_dir $root]
 file mkdir $out
+# the block generators run after the cd below: give them the absolute folder
+set ::env(BT_LAYOUT_DIR) $out
 cd $out
 set top channel
 file delete -force $bt::scratch.mag [file join $out $top.gds]
