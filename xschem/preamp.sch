@@ -37,12 +37,12 @@ C {devices/lab_pin.sym} 420 70 0 0 {name=l9 lab=outc}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l10 lab=g2}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l11 lab=x}
 C {devices/lab_pin.sym} 420 100 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M3 L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M3 L=0.15 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l13 lab=g2}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l14 lab=x}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=M3L L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=M3L L=1 W=192 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l17 lab=g2}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l18 lab=pb2}
 C {devices/lab_pin.sym} 820 70 0 0 {name=l19 lab=VDD}
@@ -125,17 +125,17 @@ C {devices/lab_pin.sym} 820 450 0 0 {name=l79 lab=ea2}
 C {devices/lab_pin.sym} 780 420 0 0 {name=l80 lab=ea1}
 C {devices/lab_pin.sym} 820 390 0 0 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 820 420 0 0 {name=l82 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 420 0 0 {name=CSLOW L=10 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 420 0 0 {name=CSLOW L=10 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 390 0 0 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 980 420 0 0 {name=l84 lab=ea2}
 C {devices/lab_pin.sym} 1020 450 0 0 {name=l85 lab=VSS}
 C {devices/lab_pin.sym} 1020 420 0 0 {name=l86 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 420 0 0 {name=MLC L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 420 0 0 {name=MLC L=16 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 450 0 0 {name=l87 lab=IN}
 C {devices/lab_pin.sym} 1180 420 0 0 {name=l88 lab=ea2}
 C {devices/lab_pin.sym} 1220 390 0 0 {name=l89 lab=VDD}
 C {devices/lab_pin.sym} 1220 420 0 0 {name=l90 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 420 0 0 {name=MSK L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 420 0 0 {name=MSK L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 390 0 0 {name=l91 lab=IN}
 C {devices/lab_pin.sym} 1380 420 0 0 {name=l92 lab=NB}
 C {devices/lab_pin.sym} 1420 450 0 0 {name=l93 lab=VSS}

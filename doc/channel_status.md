@@ -40,24 +40,41 @@ tb_discriminator (block bench). Nominal setting: Rf 50 kOhm, filter code 2 (6.8 
    wide, the bleed is 1000/1, and the cascode gate diode MPC is 3/0.5. Smallest saturation margin now: 0.057 V
    (ss, M4), 0.067 V (tt), 0.072 V (ff).
 
-## Figures (schematic, `make sim`, measured 2026-12-16)
+5. **Noise (ENC 1640 to 2110 e- at 8 ns, found by the ENC bench of issue 4).** Per-device `.noise` at tt, code 5,
+   2 uA: the bias diode MR alone gave 8.7 mV of the 11.3 mV rms at the discriminator input. The gate lines carry the
+   diodes' noise to mirrors up to 667 times wider (M6 400/0.15 on NB, the bleed MBL 1000/1 on PB). Fixes: each gate
+   line is low-passed in the bias block (RPB/RNB res_xhigh_po 0.69 x 40 um, about 126 kOhm, and 80/5 um MOS
+   capacitors CPB/CNB plus the gates they drive; corners near 100 to 300 kHz). The bias part fell from 1360 to 40 e-.
+   Next came the regulation amplifier M3/M3L of the cascode. The loop forces its input noise onto the cascode node,
+   and the short input device's gds turns that node's voltage into drain current. M3 and M3L are now 6 times
+   wider at the same current density (120/0.15 and 192/1), so their noise voltage is 2.4 times lower. Last was the
+   leakage-compensation loop: MEA1/2 noise reached the input through MLC. Its hold capacitor CSLOW is now 160/10 um
+   (was 20/10), MLC is 4/16 (was 4/4, less gm) and the standing sink MSK is 1/20 (was 1/8). ENC at code 5, Rf 50 k,
+   2 uA, measured by the issue-4 bench on this schematic: 758 e- tt, 685 e- ss, 814 e- ff.
+
+## Figures (schematic, `make sim`, measured 2026-12-16 after the noise changes)
 
 | figure | tt/27/1.80 | ss/-40/1.71 | ff/85/1.89 | limit |
 |---|---|---|---|---|
-| gain, Rf 50 kOhm code 2, 0 / 2 uA leakage (mV/fC) | 61.2 / 61.8 | 62.5 / 62.5 | 55.7 / 60.9 | 50..70 |
-| gain, Rf 25 kOhm, 0 / 2 uA (mV/fC) | 45.5 / 46.2 | 46.6 / 47.4 | 46.1 / 45.8 | reported |
-| peaking time, codes 0..7 (ns) | 5.18 6.13 6.83 7.46 7.83 8.31 8.67 9.06 | 5.26 6.28 7.01 7.66 8.04 8.53 8.89 9.29 | 5.38 6.21 6.82 7.34 7.67 8.05 8.34 8.65 | table +-10 % |
-| worst peaking error (code) | 3.5 % (0) | 5.2 % (0) | 7.5 % (0) | 10 % |
-| time walk 1.2 to 11 fC, 1 fC threshold (ns) | 3.71 | 3.92 | 3.72 | 5 |
-| supply current, bias included, DACs not (mA) | 2.84 | 2.76 | 2.93 | 4 |
-| smallest saturation margin (V, device) | 0.067 (M4) | 0.057 (M4) | 0.072 (M4) | > 0 |
+| gain, Rf 50 kOhm code 2, 0 / 2 uA leakage (mV/fC) | 59.0 / 58.6 | 61.5 / 62.9 | 58.6 / 53.1 | 50..70 |
+| gain, Rf 25 kOhm, 0 / 2 uA (mV/fC) | 44.4 / 44.6 | 46.4 / 47.8 | 43.5 / 40.7 | reported |
+| peaking time, codes 0..7 (ns) | 4.93 5.93 6.70 7.40 7.84 8.41 8.86 9.36 | 5.08 6.15 6.97 7.72 8.18 8.78 9.26 9.79 | 4.88 5.73 6.37 6.93 7.30 7.75 8.10 8.48 | table +-10 % |
+| worst peaking error | 3.9 % | 8.7 % (code 7) | 7.7 % (code 3) | 10 % |
+| time walk 1.2 to 11 fC, 1 fC threshold (ns) | 3.42 | 3.83 | 3.27 | 5 |
+| supply current, bias included, DACs not (mA) | 2.81 | 2.74 | 2.92 | 4 |
+| input device current (mA) | 2.09 | 2.05 | 2.14 | hand 2.25 |
+| feedback resistance, 50 k / 25 k setting (kOhm) | 49.82 / 25.09 | 49.81 / 25.38 | 49.80 / 25.06 | 25..50 |
+| linear range (5 % off the 1-2 fC slope): preamp / booster (fC) | 69.1 / 5.6 | 13.1 / 4.4 | > 84.8 / 9.4 | reported |
+| saturation charge: preamp / booster (fC) | > 84.7 / 25.5 | 67.6 / 25.4 | > 84.8 / 25.5 | reported |
+| smallest saturation margin (V, device) | 0.065 (M4) | 0.055 (M4) | 0.070 (M4) | > 0 |
 
-Skew corners sf and fs (27 C, 1.80 V): supply 2.79 and 2.90 mA. The peak at 2 fC falls from 155 mV (code 0) to
-68 mV (code 7) at tt because the preamp's Rf*Cf decay is fixed while the filter lengthens: the gain row is held at
-the nominal code 2; the peak per code is in build/results/peaking_codes.schematic.tsv.
+Skew corners sf and fs (27 C, 1.80 V) are in build/results/supply_op.schematic.tsv; `make check` prints them.
+The peak at 2 fC falls from about 150 mV (code 0) to 68 mV (code 7) at tt, because the preamp's Rf*Cf decay is
+fixed while the filter lengthens. The gain row is held at the nominal code 2. The booster's common-source pair
+expands before it compresses, so its 5 % linear range ends at a few fC; the gain row is the 1-2 fC slope.
+Plots (make sim): build/plots/channel_pulse_shapes.png, channel_time_walk.png, channel_linearity.png.
 
 ## Left
 
-- feedback_values bench (resistance of the two settings), the linearity/saturation charge, the full corner set
-  (`make full`) and the PNG of the 8 pulse shapes.
-- The threshold DACs are not yet connected in the channel benches (time walk uses a bench current sink on AP).
+- The full corner set (`make full`): a run was started and stopped when the noise changes came in; not rerun yet.
+- The threshold DACs are not connected in the channel benches yet (time walk uses a bench current sink on AP).
