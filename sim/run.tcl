@@ -42,7 +42,7 @@ if {[catch {
         set corner [dict get $c corner]
         if {$mm && ![string match *_mm $corner]} { append corner _mm }
         lappend jobs [runner::prepare $bench view [dict get $o -view] corner $corner temp [dict get $c temp] \
-                          vdd [dict get $c vdd] seed [dict get $o -seed] runs $runs netlist $net timeout [dict get $o -timeout] \
+                          vdd [dict get $c vdd] seed [dict get $o -seed] runs $runs netlist $net timeout [dict get $o -timeout] mode [dict get $o -mode] \
                           params [string map {= " " , " "} [dict get $o -param]]]
     }
     lassign [runner::run_parallel $jobs $bench] rows errs

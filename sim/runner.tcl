@@ -4,7 +4,8 @@
 #   bench view corner temp vdd run seed quantity value unit
 #
 # A bench's .control block reports each figure as   echo RESULT <quantity> <value> <unit> [run]
-# and may use the placeholders __CORNER__ __TEMP__ __VDD__ __SEED__ __RUNS__ __VIEW__, which the runner fills.
+# and may use the placeholders __CORNER__ __TEMP__ __VDD__ __SEED__ __RUNS__ __VIEW__, which the runner fills,
+# and __FULL__ (1 under -mode full, else 0: a bench's long form, e.g. a longer noise record).
 # The runner never trusts ngspice's exit code: a run passes only when no error pattern is in the log and
 # every quantity the bench registry promises is present (for every run of a Monte Carlo bench).
 
@@ -155,7 +156,8 @@ proc ::runner::deck {netlist opts} {
     set fh [open $netlist r]; set text [read $fh]; close $fh
     set map [list __CORNER__ [dict get $opts corner] __TEMP__ [dict get $opts temp] \
                  __VDD__ [dict get $opts vdd] __SEED__ [dict get $opts seed] \
-                 __RUNS__ [dict get $opts runs] __VIEW__ [dict get $opts view]]
+                 __RUNS__ [dict get $opts runs] __VIEW__ [dict get $opts view] \
+                 __FULL__ [expr {[dict get $opts mode] eq "full" ? 1 : 0}]]
     set text [string map $map $text]
     set lines [split $text \n]
     # models and conditions go right after the title line so every instance sees them
@@ -230,7 +232,7 @@ proc ::runner::parse_log {bench log expect runs} {
 # --- run -----------------------------------------------------------------------------------------------------
 
 proc ::runner::defaults {} {
-    dict create view schematic corner tt temp 27 vdd 1.80 seed 1 runs 1 includes {} params {} timeout 1800
+    dict create view schematic corner tt temp 27 vdd 1.80 seed 1 runs 1 includes {} params {} timeout 1800 mode ci
 }
 
 # Prepare one job: netlist (once per bench/view), deck, work folder. Returns a job dict.

@@ -107,6 +107,15 @@ test derive-op-sane {a run whose input node sits outside the rails is refused be
         [llength [derive::apply any_bench {{op_vin 0.63 V 0} {vb 0.5 V 0}}]]
 } -result {1 1 2}
 
+test deck-full-placeholder {__FULL__ is 1 in a full-mode deck and 0 otherwise (a bench's long form)} -body {
+    source [file join $root sim runner.tcl]
+    set f [file join $::out full_placeholder.spice]
+    set fh [open $f w]; puts $fh "title\n.control\nlet trec = 3e-6 + __FULL__ * 3e-6\n.endc\n.end"; close $fh
+    set o [runner::defaults]
+    list [regexp {__FULL__ \* 3e-6} [runner::deck $f $o]] [regexp {3e-6 \+ 0 \*} [runner::deck $f $o]] \
+         [regexp {3e-6 \+ 1 \*} [runner::deck $f [dict replace $o mode full]]]
+} -result {0 1 1}
+
 proc lin_rows {fn} {
     set rows {}
     foreach q {1 2 4 8 16 32 64} {
