@@ -25,10 +25,12 @@ hand: setup
 # Short benches at the CI corners (and their Monte Carlo short forms)
 sim: setup
 	@$(TCLSH) sim/signoff.tcl sim ci
+	@$(TCLSH) sim/noise.tcl plots
 
 # Full corner set {tt,ss,ff,sf,fs} x {-40,27,85} x {1.71,1.80,1.89}, more MC runs
 full: setup
 	@$(TCLSH) sim/signoff.tcl sim full
+	@$(TCLSH) sim/noise.tcl plots
 
 check:
 	@$(TCLSH) sim/check.tcl

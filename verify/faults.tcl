@@ -283,6 +283,11 @@ proc ::faults::run_check {copy c} {
             file delete -force [file join $copy build results]
             lassign [run_in $copy $tclsh sim/run.tcl -bench [dict get $c bench] -corner [dict get $c corner] \
                          -temp [dict get $c temp] -vdd [dict get $c vdd] -view $view] rc out
+            # the runner refusing a run whose operating point is not physical is the row's verdict on the circuit
+            # (no figure of the run can be trusted), not a crash of the tools
+            if {$rc && [regexp {operating point not physical \(([^)]*)\)} $out -> why]} {
+                return [list fail "[dict get $c row] [dict get $c corner] - FAIL: operating point not physical ($why)"]
+            }
             if {$rc} { return [list crash "bench [dict get $c bench] crashed: [lindex [split $out \n] end]"] }
             set tsv [file join $copy build check.tsv]
             file delete $tsv

@@ -1,0 +1,103 @@
+# Noise (issue 4): Rice inversion and ENC derivation in Tcl; the transient-noise bench in its CI short form at tt
+# (fixed seed, 1 us record): same seed -> same waveform, other seed -> another, rms against .noise within the
+# statistical tolerance the bench computes from the record, and a planted 1.5x mis-sizing of the sources caught.
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root sim runner.tcl]
+source [file join $root analysis enc_model.tcl]
+set tclsh [info nameofexecutable]
+set out [file join $root build tests noise]
+file mkdir $out
+
+proc near {a b tol} { expr {abs($a - $b) <= $tol * abs($b)} }
+
+test rice-closed {series-white Rice rate of CR-RC^3 equals the closed form 3/(2 pi tp); inversion returns tp} -body {
+    set r [::noise::rice_rate 8e-9 1e-18 0 0 0]
+    list [near $r [::enc_model::rice_rate_closed 3 8e-9 series] 1e-4] [near [::noise::rice_tp $r 1e-18 0 0 0] 8e-9 1e-4] \
+        [near [::noise::rice_rate 8e-9 0 0 1e-24 0] [::enc_model::rice_rate_closed 3 8e-9 parallel] 1e-4]
+} -result {1 1 1}
+
+test rice-mix-matters {with the channel's mix (1/f series + parallel) the rate differs from series white: a series-only inversion would be off} -body {
+    set mix [::noise::rice_rate 8e-9 0 4.47e-10 9.92e-24 0]
+    expr {abs($mix / [::enc_model::rice_rate_closed 3 8e-9 series] - 1) > 0.15}
+} -result 1
+
+proc case_rows {} {
+    global root
+    set rows {}
+    foreach r [runner::read_tsv [file join $root tests cases noise_rows.tsv]] { lappend rows [list [dict get $r quantity] [dict get $r value] [dict get $r unit] 0] }
+    return $rows
+}
+
+test rice-derive {derive::rice_crossings (2 MHz high-pass as the bench): rates made at 8 ns give 8 ns (0 %); a doubled rate (planted) is reported far above 15 %; the spec row is the third-smallest error} -body {
+    set mix {0 4.47e-10 9.92e-24 0}
+    set r8 [::noise::rice_rate 8e-9 {*}$mix 3 5e-12 2e6]
+    set rows {}
+    foreach {c rate} [list 9 $r8 6 $r8 5 $r8 8 [expr {2 * $r8}]] {
+        lappend rows [list rice_rate:code$c $rate Hz 0] [list rice_tp_meas:code$c 8.0 ns 0] [list rice_ncross:code$c 400 1 0]
+        foreach k {ew ef iw if} v $mix { lappend rows [list rice_src_$k:code$c $v x 0] }
+    }
+    set e {}
+    foreach d [::derive::rice_crossings $rows] { dict set e [lindex $d 0] [lindex $d 1] }
+    set ok [list [expr {[dict get $e rice_error:code9] < 0.1}] [expr {[dict get $e rice_error:code8] > 15}] [expr {[dict get $e rice_peaking_error] < 0.1}]]
+    # two planted wrong codes of four: the third-smallest error is a wrong one, the row fails
+    set rows2 [lmap r $rows {expr {[lindex $r 0] eq "rice_rate:code6" ? [list rice_rate:code6 [expr {2 * $r8}] Hz 0] : $r}}]
+    foreach d [::derive::rice_crossings $rows2] { dict set e [lindex $d 0] [lindex $d 1] }
+    lappend ok [expr {[dict get $e rice_peaking_error] > 15}]
+} -result {1 1 1 1}
+
+test enc-derive {the enc row is given at codes 4 and 5 (bracketing 8 ns) for both feedback settings at 2 uA; check.tcl takes the worst} -body {
+    set d {}
+    foreach r [::derive::enc_noise [case_rows]] { dict set d [lindex $r 0] [lindex $r 1] }
+    list [lsort [lsearch -all -inline -glob [dict keys $d] enc:*]] [dict get $d enc:code5:rf50] [dict get $d enc_leak0:code4:rf50]
+} -result {{enc:code4:rf25 enc:code4:rf50 enc:code5:rf25 enc:code5:rf50} 1958.99 1834.48}
+
+test enc-derive-missing {no ENC at codes 4/5 is an error, not a silent pass} -body {
+    ::derive::enc_noise [lrange [case_rows] end end]
+} -returnCodes error -match glob -result {*no ENC at codes 4/5*}
+
+# --- transient noise, CI short form ---------------------------------------------------------------------------
+# each run its own work folder (the runner names it by seed and parameters): trn_tag is an unused .param
+proc trs {name seed {scale 1}} {
+    global tclsh root out
+    set f [file join $out $name.tsv]
+    file delete -force $f
+    return [open "|[list $tclsh [file join $root sim run.tcl] -bench trnoise_static \
+        -corner tt -temp 27 -vdd 1.80 -seed $seed -param trec=1e-6,trn_scale=$scale,trn_tag=[scan $name %c] -out $f] 2>@1" r]
+}
+proc wait_all {chs} { foreach ch $chs { read $ch; catch {close $ch} } }
+proc res {name} {
+    global out
+    set d {}
+    foreach r [runner::read_tsv [file join $out $name.tsv]] { dict set d [dict get $r quantity] [dict get $r value] }
+    return $d
+}
+# two ngspice at a time (machine shared)
+wait_all [list [trs a 5] [trs b 5]]
+wait_all [list [trs c 6] [trs d 5 1.5]]
+
+proc samples {d} { lmap k {0 1 2 3 4 5 6 7} { dict get $d trn_sample:$k } }
+
+test seed-same {two runs with seed 5 give the same waveform (8 samples over the record, every digit)} -body {
+    expr {[samples [res a]] eq [samples [res b]]}
+} -result 1
+
+test seed-other {seed 6 gives another waveform} -body {
+    set n 0
+    foreach x [samples [res a]] y [samples [res c]] { if {$x != $y} { incr n } }
+    expr {$n >= 6}
+} -result 1
+
+test trnoise-agrees {static case: transient rms against .noise within 3 sigma of the record-length statistics (and 3 sigma < 30 %)} -body {
+    set d [res a]
+    set s [dict get $d trn_stat_sigma]
+    list [expr {abs([dict get $d trn_deviation]) <= 3 * $s}] [expr {3 * $s < 30}]
+} -result {1 1}
+
+test trnoise-planted {sources mis-sized 1.5x (planted) are caught: deviation beyond 3 sigma} -body {
+    set d [res d]
+    expr {abs([dict get $d trn_deviation]) > 3 * [dict get $d trn_stat_sigma]}
+} -result 1
+
+cleanupTests

@@ -78,13 +78,9 @@ fails); pending. It also tests the `.mag` short/open edits, `scale`, and fault-f
   file, the suite says ERROR instead of silently planting nothing.
 - The `spec_row` check of the extracted view (msb_open) assumes `sim/run.tcl -view extracted` will run trim_mc
   on the extracted netlist; adjust the check in `fault_msb_open.dict` if issue 7 does it differently.
-- `verify/lvs.tcl` reports the layout_open case only as "circuits do not match": its pattern for
-  `Top level cell failed pin matching` is anchored at the line start, but netgen prints it after
-  `Final result: `. The suite adds netgen's final verdict itself.
-- ENC preview (not part of the suite until `enc_noise` is in `sim/benches.tsv`): the work-in-progress bench
-  (`sim/benches_noise.tsv`, run by hand at tt in the clean and the input_width copies, 2026-12-16) gives
-  enc_case 1638 to 2030 e- on the clean design (limit 1000) and 1662 to 2077 e- with M1 at W/4: the fault moves
-  ENC by only 2 to 3 % (input thermal part 305 -> 306 e-, input flicker 276 -> 478 e-, code 7, 2 uA). So once the
-  bench is registered the clean `enc` row will FAIL (the suite will say so), and even on a design that meets the
-  row the quartered input device may not push it over 1000 e-: the fault file may need a sharper finding
-  (e.g. the input-flicker part) once the ENC derivation exists.
+- `verify/lvs.tcl` now also reads netgen's `Final result: Top level cell failed pin matching` line.
+- ENC fault, measured after the noise changes (enc_noise in sim/benches.tsv, 2026-12-16): the clean row passes at
+  tt (790.6 e-). With M1 at W/4 the runner refuses the enc_noise run: its operating point leaves the checked
+  range (op_vin:leak2:rf1:code4 = 100.7 V, the flag value the bench adds when a node is off its range). The suite
+  counts that refusal as the row's FAIL, "no figure can be trusted", and not as a crash. The fault file's
+  expected finding allows either this or an ENC over 1000 e-.

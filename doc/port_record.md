@@ -17,9 +17,9 @@ Conditions: hand ENC figures are at 8 ns peaking, CR-RC^3, 2 uA leakage, 5 pF de
 | charge gain | ~60 mV/fC (60.2 measured, 58.5 simulated, RC=3) | target 60 mV/fC: preamp 6.90 / 3.45 mV/fC alone, booster+filter gain 14.28 / 28.57 at 50 / 25 kOhm (section 4 gain budget) | code 2 (6.8 ns), Rf 50 k, 0 / 2 uA leakage: tt 59.0 / 58.6, ss 61.5 / 62.9, ff 58.6 / 53.1 mV/fC; Rf 25 k: tt 44.4 / 44.6, ss 46.4 / 47.8, ff 43.5 / 40.7 mV/fC | pending (issue 7) | Same target, the brief window is 50-70 mV/fC. |
 | peaking time range | 5-9 ns (RC 0..6, unloaded) | shortest CR-RC^3-like peaking at 5 pF: 13.99 / 9.89 ns (tt, 50 / 25 kOhm); unloaded 7.47 ns (tt, 50 kOhm); at ss 14.1 / 9.97 ns at 5 pF, 7.6 / 5.37 ns unloaded (sections 4 and 6) | 5 pF, Rf 50 k, codes 0..7: tt 4.93 .. 9.36 ns, ss 5.08 .. 9.79 ns, ff 4.88 .. 8.48 ns; worst error against the table 3.9 % tt, 8.7 % ss (code 7), 7.7 % ff (code 3) | pending (issue 7) | The preamp pole pair tau0 = sqrt(Rf Cin / (2 pi GBP)) must be <= tp/3; with the usable sky130 GBP the 5-9 ns table holds unloaded at 25 kOhm only; the code table has to be defined per Rf and load. |
 | ENC, unloaded, RC=3 | 300 e- measured, 320 e- simulated (about 5.3 ns) | 250 e- (50 kOhm) / 310 e- (25 kOhm) at 5 ns, unloaded, ideal CR-RC^3 (section 2, unloaded table) | pending (issue 4) | pending (issue 7) | Parallel noise of Rf dominates unloaded; hand figure is for the ideal shaper, not the built chain. |
-| series noise at 5 pF | < 600 e- (2000 um, 2 mA, 8 ns, -20 C) | 495 e- (white 337, 1/f 272, PMOS load 241) (section 2 breakdown) | pending (issue 4) | pending (issue 7) | sky130 1/f noise is a large share (fitted exponent 0.84, Af*W*L about 5e-10 V^2 um^2, section 1); the PMOS load source is counted here. |
-| leakage contribution | < 400 e- (below 3 uA, 4-8 ns) | 322 e- (2 uA shot noise alone, 8 ns); with Rf 397 / 459 e- at 50 / 25 kOhm (section 2 breakdown) | pending (issue 4) | pending (issue 7) | Same physics, same shaping; Rf thermal noise and the leakage-compensation source (142 e-) are added in the channel total. |
-| ENC at the brief's condition | - | 690 e- (tt), 617 e- (ss), worst of 50/25 kOhm; 692 e- worst with the GBP-limited preamp pole pair (summary, section 2) | pending (issue 4) | pending (issue 7) | Brief limit 1000 e- confirmed. Hand model checked against ngspice .noise of the chosen device with an ideal CR-RC^3: -1.2 % (tt), -1.3 % (ss) (section 7). |
+| series noise at 5 pF | < 600 e- (2000 um, 2 mA, 8 ns, -20 C) | 495 e- (white 337, 1/f 272, PMOS load 241) (section 2 breakdown) | input thermal 336, input flicker 267, load 76 e- (tt, code 4, 2 uA); rest of the preamp 309 e-, compensation loop 277 e-, not in the hand budget | pending (issue 7) | sky130 1/f noise is a large share (fitted exponent 0.84, Af*W*L about 5e-10 V^2 um^2, section 1); the PMOS load source is counted here. |
+| leakage contribution | < 400 e- (below 3 uA, 4-8 ns) | 322 e- (2 uA shot noise alone, 8 ns); with Rf 397 / 459 e- at 50 / 25 kOhm (section 2 breakdown) | shot 357 e-, with Rf 441 e- (tt, code 4); the kit xhigh_po body resistor has no thermal noise in ngspice, so the bench adds 4kT/Rf at the input | pending (issue 7) | Same physics, same shaping; Rf thermal noise and the leakage-compensation source (142 e-) are added in the channel total. |
+| ENC at the brief's condition | - | 690 e- (tt), 617 e- (ss), worst of 50/25 kOhm; 692 e- worst with the GBP-limited preamp pole pair (summary, section 2) | 791 e- tt, 685 e- ss, 879 e- ff (worst of codes 4/5 and Rf 50/25 kOhm, 2 uA, 5 pF; enc_noise bench, doc/noise.md) | pending (issue 7) | Brief limit 1000 e- confirmed. Hand model checked against ngspice .noise of the chosen device with an ideal CR-RC^3: -1.2 % (tt), -1.3 % (ss) (section 7). |
 | time walk, 1.2-11 fC at 1 fC | 4.5 ns (measured, RC=3) | 3.90 ns at 8 ns (ideal CR-RC^3 pulse, no comparator delay); 2.44 ns at 5 ns, 4.39 ns at 9 ns (section 6) | 3.42 ns tt, 3.83 ns ss, 3.27 ns ff (code 2, 6.8 ns, comparator included) | pending (issue 7) | Pulse shape only; the comparator's overdrive-dependent delay comes on top (1.1 ns left to the 5 ns limit). |
 | offset spread at the discriminator | ~100 mV pk-pk | 207 mV (6 sigma), sigma 34.5 mV = 0.575 fC; +-4 sigma = 4.60 fC of DAC range, LSB 0.018 fC (section 6 offset table) | pending (issue 5) | pending (issue 7) | Kit Vth mismatch (sigma from the kit's delvto expression) of the booster input pair times booster gain 28.57 (25 kOhm) dominates; booster gain is larger than in 65 nm because the preamp transimpedance peak is lower. |
 | power | analog ~32 mA for 6 channels, ~40 % in the input transistors | 3.364 mA per channel, 20.2 mA for 6 channels; input branch 67 % (section 5) | 2.81 mA tt, 2.74 mA ss, 2.92 mA ff per channel (DACs not included; skew corners in make check) | pending (issue 7) | The brief's 4 mA per channel; the input branch keeps most of it because ENC needs gm, the rest of the chain is budgeted from its required GBW. |

@@ -1,0 +1,206 @@
+# Noise of the channel (issue 4): ENC, transient noise, S-curves, Rice
+
+Benches (xschem/benches/, registry sim/benches.tsv, run through sim/run.tcl like every bench):
+
+| bench | schematic | what it gives |
+|---|---|---|
+| enc_noise | tb_enc_noise.sch | `.noise` of the whole channel, output v(ap)-v(an) (discriminator input), 5 pF detector, 0 / 2 uA leakage, 50 / 25 kOhm, all 8 codes at 2 uA / 50 kOhm; gain per electron from a 1 fC injection in the same setting; ENC, breakdown by device group, spectra |
+| trnoise_static | tb_trnoise_static.sch | equivalent noise sources sized from `.noise`, added to a `.tran`; static case (no injection): rms against `.noise`; waveform samples for the seed test |
+| rice_crossings | tb_rice_crossings.sch | codes 0, 2, 4, 7: peaking time from a 1 fC injection, source fit, noise record, upward zero crossings |
+| scurve_noise | tb_scurve.sch | injection trains of 1, 1.5, 2 fC with transient noise on (code 4, 2 uA, 50 kOhm); peak per injection |
+
+Derived figures: sim/derive_noise.tcl (sourced by sim/derive.tcl); Rice inversion, erfc fit, PNGs: sim/noise.tcl
+(`tclsh sim/noise.tcl plots` writes build/plots/noise_spectrum_<corner>.png, enc_vs_peaking.png, scurves.png).
+Tests: tests/test_noise.tcl.
+
+## Method
+
+**ENC.** `noise v(ap,an) VCAL dec 20 1k 10G 1` after an op taken by `optran` and checked (op_vin). `onoise_total`
+(integrated by ngspice over 1 kHz..10 GHz; a trapezoid of the spectrum gives the same within 0.3 %) divided by the
+peak of v(ap)-v(an) per electron of a 1 fC step on CAL, the charge taken from the integral of the CAL source
+current, in the same setting. Two things the kit and the bench do not give by themselves are added on the bench:
+
+* leakage shot noise 2qI: the bench's ILEAK is an ideal, noiseless source. A 1 kOhm resistor across a 0 V source
+  (no DC current) has its noise current copied into the input by a CCCS of gain sqrt(q I R / 2kT), so the copy is 2qI;
+* the feedback resistor's thermal noise: the kit's res_xhigh_po is a subcircuit whose body `rbody` is a behavioural
+  resistor (its value is an expression of v(t1,t2) and of the substrate voltage). ngspice gives a behavioural
+  resistor no thermal noise: only the two heads (rend1/2, ~0.1 kOhm each) are noisy. Measured: the `feedback_r`
+  group (heads + switch) is 22 e-, where 4kT/Rf alone should be about 260 e-. The bench adds 4kT/Rf at the input
+  the same way (nominal Rf 50 or 25 kOhm), reported as `rf_body`. The same hole applies to the booster's load
+  resistors (res_xhigh_po too): their thermal noise is missing from every number below (booster group 61-68 e-
+  without it). **This matters for every .noise in the project** (hand cross-check included, which used an ideal R).
+
+The spec row `enc` is given at codes 4 (7.8 ns) and 5 (8.3 ns), the two codes of spec/peaking_codes.tsv that
+bracket 8 ns (4 is the nearest: 0.2 ns against 0.3 ns; the brief's note said "code 5 or 6", 6 is 8.7 ns), for both
+feedback settings, at 2 uA; check.tcl holds the worst of the four.
+
+**Equivalent transient sources.** ngspice's `.tran` carries no device noise. The noise is referred to two bench
+sources: a voltage e(t) in series with the detector capacitance (between CDET and the 0 V source VSER, which is
+the `.noise` input) and a current i(t) into the input. From `.noise` referred to VSER, Sv(f) = inoise^2, the bench
+fits
+
+    Sv(f) = ew + ef/f + (iw + if/f) / (2 pi f Cdet)^2,      Cdet = 5 pF,
+
+by weighted least squares on the relative error, each point weighted by its share of the output variance
+(onoise^2 * f on the log grid), normal equations solved in the control block, negative terms clamped to zero. The
+fit reproduces the integrated output noise within -2.2 % (tt), -1.8 % (ss), -1.0 % (ff) (`trn_fit_err`). Sources: Gaussian
+TRRANDOM, held for TS = 0.5 ns (one-sided PSD 2 TS sigma^2; sinc^2 of the hold is 0.97 at 200 MHz), white parts
+through a 2 GHz RC (a staircase voltage in series with a capacitor is a current impulse: the step control fails),
+1/f parts as 7 Lorentzians at 1 MHz..1 GHz, half a decade apart, weights sqrt(c / (2 TS fk)), c = 2 ln(sqrt 10)/pi
+(sum = 1/f within +-0.4 dB in that band). Their magnitudes are DC levels of bench sources that scale behavioural
+sources, set by `alter` from the fit: the same deck and corner that ran `.noise` sizes its own sources.
+
+Tool facts found here (not in ../shared/notes/toolchain-facts.md yet):
+* `setseed N` repeats TRRANDOM only if the previous run drew an even number of Gaussians (ngspice draws them in
+  pairs and keeps the second): with one source, `tran 1n 20n` (21 draws) alternates between two sequences under
+  the same seed, `tran 1n 21n` repeats. The benches have 16 sources (even). Two separate ngspice processes with the
+  same seed always repeat; the seed test uses that.
+* A TRRANDOM breakpoint that coincides with another source's breakpoint or with the transient's end gives
+  "timestep too small" (1.25e-22 s): every edge and every tstop is kept off the sample grid.
+* ngspice's stdout is block-buffered into the runner's pipe and its notes ("Transient op started") go to stderr
+  unbuffered: once the output passes the buffer size a note lands inside a RESULT line (seen: `RESULT nsNote: ...`).
+  The noise benches write their analyses' chatter to analysis.log (`op >>& analysis.log`) and show a failed analysis
+  as op_vin out of range (op off, transient short of its end, noise sweep short). The runner itself should keep
+  stderr apart (`2>stderr.log`) or run ngspice under `stdbuf -oL`.
+
+**Record-length statistics.** The variance estimate of a record of length T has relative variance
+int_0^inf S^2 df / (T sigma^4) (one-sided S), so the rms has half that relative error; the bench computes it from
+the `.noise` spectrum (`trn_stat_sigma`). The transient is compared with `.noise` over the band the record
+resolves, from 1 MHz (the record starts 0.5 us after t = 0 so the 1 MHz Lorentzian, tau = 0.16 us, has settled);
+below 1 MHz the `.noise` output holds 164-207 e- of the ENC (in quadrature) (baseline wander of the DC-coupled chain, mostly the
+leakage-compensation loop's 1/f).
+
+**Rice formula, derivation.** For a stationary Gaussian process x(t) with one-sided PSD S(f), variance
+sigma^2 = int S df, the expected rate of upward crossings of its mean is (Rice 1944)
+
+    nu0 = (1/2pi) sqrt(-R''(0)/R(0)) = sqrt( int f^2 S(f) df / int S(f) df ),
+
+because R(0) = int S df and -R''(0) = (2 pi)^2 int f^2 S df. Through a CR-RC^n shaper (n equal poles, tau = tp/n;
+current at the input to output |G(w)|^2 = (K n! tau)^2 / (1 + (w tau)^2)^(n+1), analysis/enc_model.tcl) the
+channel's input sources give
+
+    S_out(f) ~ [ (w Cdet)^2 (ew + ef/f) + iw + if/f ] / (1 + (w tp/n)^2)^(n+1),   w = 2 pi f.
+
+Series white noise alone: int u^4/(1+u^2)^(n+1) / int u^2/(1+u^2)^(n+1) = 3/(2n-3), so nu0 = n/(2 pi tp)
+sqrt(3/(2n-3)), for n = 3 **tp = 3/(2 pi nu0) = 0.477/nu0**; parallel white alone nu0 = n/(2 pi tp) sqrt(1/(2n-1)).
+With the channel's mix (1/f series and parallel noise lower the rate) the series-only inversion is off (+21 % at tt code 4;
+test rice-mix-matters), so the prediction uses the fitted mix: nu0(tp) falls monotonically with tp and the measured rate
+is inverted by bisection (noise::rice_tp). The counting node is v(ap)-v(an) through a first-order 2 MHz high-pass
+(bench E/C/R): without it, slow baseline wander suppresses mean crossings (code 4 at tt: 26 MHz without, 33 MHz
+with); the same factor (f/fhp)^2/(1+(f/fhp)^2) is in the prediction. Counting error: 1/sqrt(N) (Poisson bound).
+
+**S-curves.** 60 injections per charge (1, 1.5, 2 fC on 52 fF; the charge measured from the CAL current),
+period 200 ns, sources on; the peak of v(ap)-v(an) 5..25 ns after each step, above the record's pre-injection
+mean. A threshold scan is made from the peaks (25 thresholds over +-3 sigma, hit = peak above threshold), fitted
+with 0.5 erfc((t - mu)/(sqrt 2 sigma)) by Gauss-Newton; median against charge gives the gain, width / gain the
+noise in electrons. The discriminator's own noise and hysteresis are not in it (the peak is read at its input).
+
+## Figures (schematic, channel of commit bbe01ab, run 2026-12-16)
+
+The channel changed during this work (bbe01ab: bias gate lines low-passed, wider regulation amplifier, quieter
+leakage-compensation loop). Every figure below is from the changed channel; the earlier channel's numbers are at
+the end of this section, because they show what the bench found.
+
+ENC, 2 uA, 5 pF, e- rms (enc_noise, 1 kHz..10 GHz; the enc row is the worst of codes 4 and 5 and both feedbacks):
+
+| corner | code 4 50k | code 5 50k | code 4 25k | code 5 25k | 0 uA code 4 50k / 25k | gain code 4, 50k / 25k (mV/fC) | part below 1 MHz (e-) | enc row |
+|---|---|---|---|---|---|---|---|---|
+| tt 27 C 1.80 V | 749 | 758 | 783 | 791 | 626 / 716 | 40.8 / 29.4 | 207 | **791 PASS** |
+| ss -40 C 1.71 V | 672 | 685 | 671 | 680 | 564 / 639 | 44.2 / 32.0 | 198 | **685 PASS** |
+| ff 85 C 1.89 V | 816 | 814 | 879 | 872 | 698 / 805 | 38.8 / 28.3 | 164 | **879 PASS** |
+
+With 2 uA the peaking times are shorter than the code table (which is at 0 uA): measured at 2 uA, 50 kOhm, codes
+0..7: tt 4.62 5.48 6.16 6.77 7.19 7.67 8.07 8.48 ns, ss 4.92 5.90 6.65 7.33 7.77 8.31 8.73 9.19 ns, ff 4.49 5.20
+5.76 6.26 6.61 6.99 7.31 7.64 ns. The code whose measured peaking is nearest 8 ns at 2 uA (tt 6, ss 5, ff 7) gives
+769 / 685 / 819 e- (enc_vs_code rows): the same verdict. ENC against peaking time, codes 0..7 (2 uA, 50 kOhm):
+tt 766 745 740 742 749 758 769 781, ss 654 647 652 661 672 685 700 714, ff 894 854 832 821 816 814 815 819 e-
+(build/plots/enc_vs_peaking.png). ENC at 0 and 2 uA: the table (code 4: 626 against 749 e- at tt, 50 kOhm).
+
+Breakdown, code 4, 2 uA, 50 kOhm (e- rms, quadrature parts of the total; `rest` = total minus the groups), beside the
+hand analysis (doc/hand_analysis.md section 2, 50 kOhm):
+
+| group (devices) | tt | ss | ff | hand tt / ss | difference (tt, ss) and why |
+|---|---|---|---|---|---|
+| input thermal (M1, all its non-1/f sources) | 336 | 255 | 419 | 337 / 269 | 0 %, -5 % |
+| input flicker (M1 1/f) | 267 | 264 | 263 | 272 / 266 | -2 %, -1 % |
+| leakage shot (2qI, bench) | 357 | 363 | 328 | 322 / 322 | +11 %, +13 %: the built shaping is not four equal poles |
+| feedback Rf body (4kT/Rf, bench) + heads and switch (kit) | 257 + 22 | 230 + 20 | 258 + 21 | with shot: 397 / 381 | shot + Rf: 441 / 431 e-, +11 %, +13 % |
+| load M4, M5 | 76 | 58 | 96 | 241 / 184 | **-69 %, -68 %**: the hand load carried the full 2.25 mA at V* 0.15 V; the built load is on the low-overdrive line pb2 and the bleed MBL takes part of the current, so its gm and noise are far lower |
+| leakage compensation (MLC source, MEA1-4, CSLOW, MSK) | 277 | 264 | 244 | 142 / 128 | **+95 %, +106 %**: the hand counted only the source's own channel noise; the loop amplifier's noise reaches the input through the source |
+| preamp other (M2, M3, M3L, MBL, MPC, MPB2, MPB2N, M6, M7, MREP, MREPB, MRC, CF) | 309 | 231 | 414 | not in the hand budget | the regulation amplifier and the bleed; the hand had no such term |
+| bias (MR, MR2, MPD, MDISC, MNB, MNBD) | 38 | 32 | 41 | taken noiseless | was 1584-1751 e- before bbe01ab (below) |
+| booster (MB1/2, MPB1/2; its xhigh_po loads are noiseless in the kit) | 65 | 63 | 62 | not separate | - |
+| rest (filter, discriminator) | 16 | 12 | 19 | - | - |
+| **total** | **749** | **672** | **816** | 650 / 582 | **+15 %, +15 %** |
+
+Differences over 20 %: the load (smaller, explained), the compensation loop (larger, explained) and the preamp's
+other devices (not in the hand budget); together they leave the total 15 % above the hand figure.
+
+Before bbe01ab the same bench gave 1830-2077 e- at code 4 (tt 1912, ss 1830, ff 2077), dominated by the bias line:
+the IREF diode MR and MR2 on NB (unfiltered) reached the output with 1584-1751 e-, in band (10-30 MHz), plus the
+leakage-compensation loop at 476-523 e-. With that channel the noise also depended on the path the deck took to
+the setting: at ss, code 4, a deck that went straight to code 4 integrated 4.6 mV at v(ap)-v(an) (MR 0.2 mV of it),
+the enc_noise deck, which reaches code 4 after codes 0..3, 12.0 mV (MR about 10 mV), with the printed nodes nb, pb,
+pout and in equal to five digits; both passed the op check. With the changed channel the enc_noise loop (ss 672 e-,
+gain 44.2 mV/fC: 4.76 mV) and the straight trnoise_static deck (4.76 mV) agree, so no path dependence is seen any
+more. The enc_noise bench now reports v(ap)-v(an) and the compensation amplifier's output at every op
+(op_state_dab, op_state_ea2: 0.42 / 0.19 V tt) so a second state would show.
+
+Transient noise against `.noise`, static case (code 4, 2 uA, 50 kOhm, 4 us record, from 1 MHz; trnoise_static):
+
+| corner | seed | rms .tran (mV) | rms .noise (mV) | deviation | record sigma | fit error | ew (V^2/Hz) | ef (V^2) | iw (A^2/Hz) | if (A^2) | trnoise_agreement |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 4.740 | 4.716 | +0.5 % | 3.0 % | -2.2 % | 1.53e-18 | 4.71e-11 | 7.12e-25 | 1.60e-18 | 0.5 % PASS |
+| ss | 1 | 4.480 | 4.560 | -1.8 % | 3.4 % | -1.8 % | 7.96e-19 | 5.40e-11 | 4.85e-25 | 1.93e-18 | 1.8 % PASS |
+| ff | 1 | 5.057 | 4.972 | +1.7 % | 2.6 % | -1.0 % | 2.46e-18 | 4.24e-11 | 9.02e-25 | 1.35e-18 | 1.7 % PASS |
+
+(For scale: ew 1.5e-18 V^2/Hz is 1.2 nV/sqrt(Hz) referred to the detector capacitance; iw 7.1e-25 A^2/Hz is
+0.84 pA/sqrt(Hz), about 2qI of 2 uA plus 4kT/50 kOhm.) With the old channel the same bench gave +2.8 % at tt
+(12.65 against 12.31 mV), so the method held over a 2.6x change of the noise.
+
+Seed test (tests/test_noise.tcl, CI short form: tt, 1 us record): two runs with seed 5 give identical samples
+(8 of 8, every digit), seed 6 different ones; deviation -11.9 % against a 3-sigma tolerance of 18.1 % (sigma 6.0 %
+from the record length); sources mis-sized 1.5x (planted, -param trn_scale=1.5): +31.9 %, outside 18.1 %: caught.
+A 1 us record cannot hold the 10 % of the spec row at 3 sigma; the spec row is measured by `make sim` on 4 us.
+
+Rice (rice_crossings, seed 1, 6 us records per code, 2 uA, 50 kOhm, 2 MHz high-pass; tp measured from a 1 fC
+injection; prediction: CR-RC^3 with the code's fitted noise mix):
+
+| corner | code | tp measured (ns) | crossings | rate (MHz) | tp from the rate (ns) | error | counting sigma |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 4.62 | 596 | 99.3 | 4.28 | 7.3 % | 4.1 % |
+| tt | 2 | 6.16 | 393 | 65.5 | 6.07 | 1.5 % | 5.0 % |
+| tt | 4 | 7.18 | 329 | 54.8 | 7.00 | 2.5 % | 5.5 % |
+| tt | 7 | 8.48 | 265 | 44.2 | 8.32 | 1.9 % | 6.1 % |
+| ss | 0 | 4.92 | 507 | 84.5 | 4.73 | 3.9 % | 4.4 % |
+| ss | 2 | 6.65 | 328 | 54.7 | 6.73 | 1.3 % | 5.5 % |
+| ss | 4 | 7.77 | 270 | 45.0 | 7.85 | 1.0 % | 6.1 % |
+| ss | 7 | 9.19 | 205 | 34.2 | 9.79 | 6.6 % | 7.0 % |
+| ff | 0 | 4.49 | 630 | 105.0 | 4.18 | 6.9 % | 4.0 % |
+| ff | 2 | 5.76 | 451 | 75.2 | 5.58 | 3.1 % | 4.7 % |
+| ff | 4 | 6.61 | 380 | 63.3 | 6.44 | 2.6 % | 5.1 % |
+| ff | 7 | 7.64 | 325 | 54.2 | 7.32 | 4.2 % | 5.5 % |
+
+All four codes are within 7.4 % at every CI corner, i.e. within about 1.5 counting sigma; the spec row (third-
+smallest error of the codes, the brief's "at least three codes") is 2.5 / 3.9 / 4.2 % (tt / ss / ff), PASS. A
+series-white-only inversion (tp = 0.477/nu0) would give 8.71 ns at tt code 4 instead of 7.18 ns (+21 %). With the
+channel before bbe01ab the same bench gave 7 / 14 / 14 / 21 % at tt (codes 0 / 2 / 4 / 7, 4 us records): the
+compensation loop's and bias line's low-frequency noise, which CR-RC^3 does not shape, pulled the rate down.
+
+S-curves (tt, code 4, 2 uA, 50 kOhm, 60 injections per charge, seed 11, build/plots/scurves.png):
+
+| charge (measured) | median (mV) | width (mV) | width (e-, with the S-curve gain) |
+|---|---|---|---|
+| 1.063 fC | 44.5 | 5.22 | 640 |
+| 1.592 fC | 68.9 | 3.88 | 477 |
+| 2.124 fC | 98.4 | 4.09 | 502 |
+
+Gain from the medians 50.9 mV/fC; noiseless gain of the same setting (enc_noise, 1 fC) 40.8 mV/fC: **+25 %, not
+in agreement**. The widths against the deck's own `.noise` (579 e- from 1 MHz with the S-curve gain, i.e. 4.72 mV):
++11 / -18 / -13 % (about 9 % statistical error each from 60 injections): the noise agrees, the gain does not. The
+medians are the maxima of the noisy pulse in a 20 ns window, which lifts them by a roughly constant amount, not a
+slope. The likely cause is the injection train: the CAL step returns after 100 ns (a negative pulse) and the next
+positive step comes 100 ns later, while the leakage-compensation loop and the Rf Cf tail have not settled, so the
+baseline under the pulse is not the pre-injection mean used here. Open: measure the baseline per pulse (just
+before each step) or space the injections further; the run before the channel change (old channel, 0.2 ns samples)
+gave 39.9 against 40.5 mV/fC, with the noise 10x larger masking such a bias.
