@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Channel bias: the tile's bias block pushes IREF (10 uA) into the NMOS diode MR; NB is the NMOS gate line,
-MR2/MPD make the PMOS gate line PB (40 uA diode); MNB/MNBD rebuild a 10 uA NMOS gate line NB apart from the\ninput pin. MDISC sources the discriminator's bias current.\nRPB/CPB and RNB/CNB (126 kOhm, 3.4 pF MOS capacitors 80/5 um plus the gates they drive) low-pass both gate lines near\n100-300 kHz: unfiltered, the diodes' noise, multiplied by the mirror ratios (up to 667 for M6), was most of the ENC.} 0 -100 0 0 0.25 0.25 {}
+MR2/MPD make the PMOS gate line PB (40 uA diode); MNB/MNBD rebuild a 10 uA NMOS gate line NB apart from the\ninput pin. MDISC sources the discriminator's bias current.\nRPB/CPB and RNB/CNB (about 25 kOhm, 3.4 pF MOS capacitors 80/5 um plus the gates they drive) low-pass both gate lines near\n0.5-1.5 MHz, fast enough to settle inside the benches' 5 us transient op: unfiltered, the diodes' noise, multiplied by the mirror ratios (up to 667 for M6), was most of the ENC.} 0 -100 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p0 lab=VDD}
 C {devices/iopin.sym} -200 40 0 0 {name=p1 lab=VSS}
 C {devices/ipin.sym} -200 80 0 0 {name=p2 lab=IREF}
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 1020 70 0 0 {name=l217 lab=nbd}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l218 lab=nbd}
 C {devices/lab_pin.sym} 1020 130 0 0 {name=l219 lab=VSS}
 C {devices/lab_pin.sym} 1020 100 0 0 {name=l220 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1200 100 0 0 {name=RPB L=40 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1200 100 0 0 {name=RPB L=8 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 70 0 0 {name=l221 lab=pbd}
 C {devices/lab_pin.sym} 1200 130 0 0 {name=l222 lab=PB}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l223 lab=VSS}
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 1580 100 0 0 {name=l228 lab=NB}
 C {devices/lab_pin.sym} 1620 70 0 0 {name=l229 lab=VSS}
 C {devices/lab_pin.sym} 1620 130 0 0 {name=l230 lab=VSS}
 C {devices/lab_pin.sym} 1620 100 0 0 {name=l231 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1800 100 0 0 {name=RNB L=40 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1800 100 0 0 {name=RNB L=8 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 70 0 0 {name=l232 lab=nbd}
 C {devices/lab_pin.sym} 1800 130 0 0 {name=l233 lab=NB}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l234 lab=VSS}

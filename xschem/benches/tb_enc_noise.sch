@@ -76,7 +76,7 @@ FRF in 0 VRFN 0
 * stderr, a note can land inside a RESULT line once the output passes the pipe buffer (seen here). An analysis that
 * fails therefore shows in the figures instead: op_vin is pushed out of range when the op is off, the transient
 * stops short of its end or the noise sweep is short, and the runner refuses the run.
-optran 0 0 0 5n 5u 0
+optran 0 0 0 5n 12u 0
 op >>& analysis.log
 set vddv = $&v(vdd)
 set vc0 = $&v(cal)

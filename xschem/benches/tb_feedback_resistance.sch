@@ -63,7 +63,7 @@ C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param
 .option method=gear
 .control
 * optran: see tb_charge_response.sch (Newton from scratch can reach a non-physical feedback-string state)
-optran 0 0 0 5n 5u 0
+optran 0 0 0 5n 12u 0
 op
 set vddv = $&v(vdd)
 foreach rf 0 1

@@ -65,7 +65,7 @@ C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param
 * kit's xhigh_po voltage coefficient makes a resistor negative. Supplies are not ramped (that leaves current
 * sources scaled). Each operating point is checked: op_vin (the input node, pushed out of range when the booster
 * outputs or the preamp output are off their physical range) is reported and the runner refuses a run outside 0.3..1 V.
-optran 0 0 0 5n 5u 0
+optran 0 0 0 5n 12u 0
 * One short transient per code from the channel's operating point (switch levels set by alter), 2 fC at 20 ns.
 op
 set vddv = $&v(vdd)

@@ -134,7 +134,7 @@ FRF in 0 VRFN 0
 .control
 shell rm -f analysis.log
 * Analyses write their chatter to analysis.log (>>&), see tb_enc_noise; failures show as op_vin out of range.
-optran 0 0 0 5n 5u 0
+optran 0 0 0 5n 12u 0
 op >>& analysis.log
 set vddv = $&v(vdd)
 set vc0 = $&v(cal)

@@ -28,7 +28,7 @@ tb_discriminator (block bench). Nominal setting: Rf 50 kOhm, filter code 2 (6.8 
 3. **Newton from scratch still reaches a non-physical solution** on some steps: the feedback string's middle node
    at 50 to 70 V, where the kit's res_xhigh_po voltage coefficient makes both halves negative resistors. A junction
    clamp on that node did not stop it (the model let the clamp carry 1.2 mA and the state remained). The benches
-   now take every operating point by ngspice's transient op (`optran 0 0 0 5n 5u 0`: no Newton from scratch, no
+   now take every operating point by ngspice's transient op (`optran 0 0 0 5n 12u 0`, 5 us until the noise changes: no Newton from scratch, no
    gmin or source stepping, supplies not ramped, since ramping left current sources scaled). A 10 ns optran step
    once left a booster output at -1.5 V at ff code 7; at 5 ns every case of every bench solved. Every op is
    checked: the bench folds the booster outputs and the preamp output into op_vin, and the runner refuses a run
@@ -51,6 +51,13 @@ tb_discriminator (block bench). Nominal setting: Rf 50 kOhm, filter code 2 (6.8 
    leakage-compensation loop: MEA1/2 noise reached the input through MLC. Its hold capacitor CSLOW is now 160/10 um
    (was 20/10), MLC is 4/16 (was 4/4, less gm) and the standing sink MSK is 1/20 (was 1/8). ENC at code 5, Rf 50 k,
    2 uA, measured by the issue-4 bench on this schematic: 758 e- tt, 685 e- ss, 814 e- ff.
+
+6. **A 5 us transient op had not settled** (found by the trim bench of issue 5). ngspice takes the transient's end
+   state as the operating point, and the gate-line filters (first 126 kOhm) and the larger leakage-loop hold
+   capacitor are slow. At tt, code 2, AN was 128 mV off after 5 us; a 40 us transient op and a 40 us transient from
+   zero agree. The gate-line resistors are now about 25 kOhm (L = 8 um), with corners near 0.5 to 1.5 MHz, and every
+   bench's transient op runs 12 us: AN then agrees with the 40 us state to 4 uV. The figures below were measured
+   before this fix and have to be measured again (see the closing note).
 
 ## Figures (schematic, `make sim`, measured 2026-12-16 after the noise changes)
 
