@@ -11,7 +11,7 @@ export PDK      ?= sky130A
 drc lvs: export BT_RESULTS = 1
 BUILD   := build
 
-.PHONY: all setup hand sim full check layout drc lvs pex faults views datasheet test bench-runner clean
+.PHONY: all setup hand sim full trim trim-full check layout drc lvs pex faults views datasheet test bench-runner clean
 
 all: setup hand
 
@@ -31,6 +31,13 @@ sim: setup
 full: setup
 	@$(TCLSH) sim/signoff.tcl sim full
 	@$(TCLSH) sim/noise.tcl plots
+
+# Threshold trim Monte Carlo (issue 5, work in progress, not yet in CI): one kept-loaded ngspice per corner,
+# binary search of the signed trim code per mismatch run; registry sim/benches_trim.tsv
+trim: setup
+	@OMP_NUM_THREADS=1 $(TCLSH) sim/trim.tcl -set ci -runs 30 -jobs 2
+trim-full: setup
+	@OMP_NUM_THREADS=1 $(TCLSH) sim/trim.tcl -set ci+skew -runs 30 -jobs 2
 
 check:
 	@$(TCLSH) sim/check.tcl

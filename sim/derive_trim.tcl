@@ -1,0 +1,147 @@
+# Threshold trim (bench trim_mc, sim/trim.tcl): figures derived from the session's RESULT rows.
+#   ::derive::trim_mc      per run: thresholds in fC from the raw voltages and the measured gain
+#   ::derive::trim_corner  per corner, over the runs: spread before and after trim, trim range / sigma
+#   ::derive::trim_table   the per-corner table (markdown), cold slow corner named
+#   ::derive::trim_plots   histograms of the threshold before and after trim per corner (gnuplot pngcairo)
+package require math::statistics
+
+namespace eval ::derive {}
+
+proc ::derive::trim_val {rows q} {
+    foreach r $rows { if {[lindex $r 0] eq $q} { return [lindex $r 1] } }
+    error "derive trim_mc: no $q"
+}
+
+# threshold Q = (Vtrip - D) / G: the charge whose peak at AP-AN reaches the discriminator's trip point
+#   trim_q_untrim  at the tile's global code, trim code 0          fC
+#   trim_q_trim    at the code found by the search                 fC
+#   trim_err       trim_q_trim - target                            fC
+#   trim_reach_up  how far the trim can raise the threshold (k = +255), trim_reach_dn lower it (k = -255)   fC
+#   trim_lsb_fc    mean trim step over the run's range             fC
+proc ::derive::trim_mc {rows} {
+    set g [trim_val $rows trim_gain]
+    if {$g <= 0} { error "derive trim_mc: gain $g V/fC" }
+    set vtu [trim_val $rows trim_vtrip_untrim]
+    set qu [expr {($vtu - [trim_val $rows trim_d0_untrim]) / $g}]
+    set qt [expr {([trim_val $rows trim_vtrip_trim] - [trim_val $rows trim_d0_trim]) / $g}]
+    set qhi [expr {($vtu - [trim_val $rows trim_d0_kmax]) / $g}]
+    set qlo [expr {($vtu - [trim_val $rows trim_d0_kmin]) / $g}]
+    set target [trim_val $rows trim_target]
+    return [list [list trim_q_untrim $qu fC] [list trim_q_trim $qt fC] [list trim_err [expr {$qt - $target}] fC] \
+                [list trim_reach_up [expr {$qhi - $qu}] fC] [list trim_reach_dn [expr {$qu - $qlo}] fC] \
+                [list trim_lsb_fc [expr {($qhi - $qlo) / 510.0}] fC]]
+}
+
+# rows: {quantity value unit run} of one corner, every run. Returns {quantity value unit} rows:
+#   trim_mean, trim_sigma        untrimmed threshold over the runs                         fC
+#   trim_range_lo, trim_range_hi the untrimmed thresholds the trim can bring to target:
+#                                target - min(reach_up) .. target + min(reach_dn)          fC
+#   trim_range_sigma             min(mean - range_lo, range_hi - mean) / sigma (the range about the corner's
+#                                mean, in untrimmed sigma; spec >= 4)                      sigma
+#   trim_residual_rms            rms of (trimmed threshold - target) over the runs (spec <= 0.05)   fC rms
+#   trim_residual_sigma          stdev of the trimmed thresholds                           fC
+#   trim_untrimmable             runs whose error after trim exceeds one trim LSB, or whose search failed  count
+#   trim_step_ms_mean, trim_run_s_mean                                                     ms, s
+proc ::derive::trim_corner {rows} {
+    set by {}
+    foreach r $rows { dict lappend by [lindex $r 0] [lindex $r 1] }
+    foreach q {trim_q_untrim trim_q_trim trim_err trim_reach_up trim_reach_dn trim_lsb_fc trim_target} {
+        if {![dict exists $by $q]} { error "derive trim_corner: no $q" }
+    }
+    set qu [dict get $by trim_q_untrim]
+    set n [llength $qu]
+    if {$n < 2} { error "derive trim_corner: $n runs" }
+    set mean [math::statistics::mean $qu]
+    set sigma [math::statistics::stdev $qu]
+    set target [lindex [dict get $by trim_target] 0]
+    set lo [expr {$target - [tcl::mathfunc::min {*}[dict get $by trim_reach_up]]}]
+    set hi [expr {$target + [tcl::mathfunc::min {*}[dict get $by trim_reach_dn]]}]
+    set rs [expr {$sigma > 0 ? min($mean - $lo, $hi - $mean) / $sigma : 0}]
+    set s2 0.0
+    foreach e [dict get $by trim_err] { set s2 [expr {$s2 + $e * $e}] }
+    set rms [expr {sqrt($s2 / $n)}]
+    set lsb [math::statistics::mean [dict get $by trim_lsb_fc]]
+    set bad 0
+    foreach e [dict get $by trim_err] { if {abs($e) > $lsb} { incr bad } }
+    # runs whose search failed (no settled state, no trip found) count as untrimmable too
+    if {[dict exists $by trim_failed]} { incr bad [llength [dict get $by trim_failed]] }
+    set out [list [list trim_mean $mean fC] [list trim_sigma $sigma fC] [list trim_range_lo $lo fC] \
+                 [list trim_range_hi $hi fC] [list trim_range_sigma $rs sigma] [list trim_residual_rms $rms fC] \
+                 [list trim_residual_sigma [math::statistics::stdev [dict get $by trim_q_trim]] fC] \
+                 [list trim_untrimmable $bad count] [list trim_runs $n count] [list trim_lsb_fc_mean $lsb fC]]
+    foreach {q u} {trim_step_ms ms trim_run_s s} {
+        if {[dict exists $by $q]} { lappend out [list ${q}_mean [math::statistics::mean [dict get $by $q]] $u] }
+    }
+    return $out
+}
+
+proc ::derive::trim_rows {rows} {
+    set out {}
+    foreach r $rows {
+        if {[llength $r] == 10} { lappend out [dict create bench [lindex $r 0] view [lindex $r 1] corner [lindex $r 2] \
+            temp [lindex $r 3] vdd [lindex $r 4] run [lindex $r 5] seed [lindex $r 6] quantity [lindex $r 7] \
+            value [lindex $r 8] unit [lindex $r 9]] } else { lappend out $r }
+    }
+    return $out
+}
+
+# rows in the runner's columns (lists or dicts); writes the markdown table to file
+proc ::derive::trim_table {rows file} {
+    set rows [trim_rows $rows]
+    set stats {}
+    foreach r $rows {
+        if {[dict get $r run] ne "all"} continue
+        set c "[regsub {_mm$} [dict get $r corner] {}]/[dict get $r temp]/[dict get $r vdd]"
+        dict set stats $c [dict get $r quantity] [dict get $r value]
+    }
+    set lines [list "| corner | runs | mean (fC) | sigma (fC) | trim range (fC) | range/sigma | residual rms (fC) | untrimmable | ms/step | s/run |" \
+                   "|---|---|---|---|---|---|---|---|---|---|"]
+    foreach c [lsort [dict keys $stats]] {
+        set s [dict get $stats $c]
+        if {![dict exists $s trim_mean]} continue
+        set name $c
+        if {[string match ss/-40/* $c]} { append name " (cold slow)" }
+        lappend lines [format "| %s | %d | %.3f | %.3f | %.2f .. %.2f | %.2f | %.4f | %d | %s | %s |" $name \
+            [expr {int([dict get $s trim_runs])}] [dict get $s trim_mean] [dict get $s trim_sigma] [dict get $s trim_range_lo] \
+            [dict get $s trim_range_hi] [dict get $s trim_range_sigma] [dict get $s trim_residual_rms] \
+            [expr {int([dict get $s trim_untrimmable])}] \
+            [expr {[dict exists $s trim_step_ms_mean] ? [format %.0f [dict get $s trim_step_ms_mean]] : "-"}] \
+            [expr {[dict exists $s trim_run_s_mean] ? [format %.1f [dict get $s trim_run_s_mean]] : "-"}]]
+    }
+    file mkdir [file dirname $file]
+    set fh [open $file w]; puts $fh [join $lines \n]; close $fh
+    return $file
+}
+
+# histograms before / after trim per corner: build/plots/trim_hist_<corner>_<temp>_<vdd>.png
+proc ::derive::trim_plots {rows dir} {
+    set rows [trim_rows $rows]
+    file mkdir $dir
+    set data {}
+    foreach r $rows {
+        if {[dict get $r quantity] ni {trim_q_untrim trim_q_trim}} continue
+        set c "[regsub {_mm$} [dict get $r corner] {}]_[dict get $r temp]_[dict get $r vdd]"
+        dict lappend data $c [dict get $r quantity] [dict get $r value]
+    }
+    set made {}
+    dict for {c d} $data {
+        set qu {}; set qt {}
+        foreach {q v} $d { if {$q eq "trim_q_untrim"} { lappend qu $v } else { lappend qt $v } }
+        set dat [file join $dir trim_hist_$c.dat]
+        set fh [open $dat w]
+        foreach a $qu b $qt { puts $fh "$a $b" }
+        close $fh
+        set png [file join $dir trim_hist_$c.png]
+        set lo [tcl::mathfunc::min {*}$qu {*}$qt]; set hi [tcl::mathfunc::max {*}$qu {*}$qt]
+        set w [expr {max(($hi - $lo) / 40.0, 0.01)}]
+        set gp [join [list \
+            "set terminal pngcairo size 900,500" "set output '$png'" \
+            "set title 'threshold before / after trim, [string map {_ { / }} $c], [llength $qu] runs'" \
+            "set xlabel 'threshold (fC)'" "set ylabel 'runs'" "set style fill solid 0.5" "bw = $w" \
+            "bin(x) = bw * floor(x / bw) + bw / 2" \
+            "plot '$dat' using (bin(\$1)):(1) smooth freq with boxes title 'untrimmed', '$dat' using (bin(\$2)):(1) smooth freq with boxes title 'trimmed'"] \n]
+        set g [open "|gnuplot 2>@1" w]; puts $g $gp; close $g
+        lappend made $png
+    }
+    return $made
+}

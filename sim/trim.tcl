@@ -1,0 +1,527 @@
+#!/usr/bin/env tclsh
+# Threshold trim Monte Carlo (bench trim_mc, xschem/benches/tb_trim_mc.sch; registry sim/benches_trim.tsv).
+#   tclsh sim/trim.tcl ?-set ci+skew? ?-corner C -temp T -vdd V? ?-runs 30? ?-seed 1? ?-jobs 2? ?-target 1.0?
+#                      ?-out FILE? ?-plots DIR? ?-noplot 0?
+# One worker process per corner (at most -jobs at a time), each keeping ONE ngspice loaded on a pipe
+# (runner::session_open) on the corner's *_mm deck. Per Monte Carlo run: `reset` (a new mismatch draw, the n-th of
+# `setseed SEED`), then that draw is kept through the whole search: only `alter` of the code sources, the probe
+# IPRB and VCAL follow, and no reset until the next run.
+#
+# Threshold of a run at signed trim code k (k > 0: trim DAC A sinks k LSB from AP; k < 0: DAC B sinks -k from AN):
+#   Q(k) = (Vtrip - D(k)) / G                                                          fC
+#   D(k)  = v(ap) - v(an) at rest, settled at code k
+#   Vtrip = v(ap) - v(an) at which DOUT flips: the bench probe IPRB (current into AP) ramped slowly through it
+#   G     = peak of v(ap) - v(an) per fC for a 1 fC injection through the 52 fF CAL capacitor: fine transient
+#           (0.5 ns steps) on the corner's nominal channel, one figure per corner (a per-run gain transient
+#           would add a second full operating point per run)
+# i.e. the charge whose pulse at the discriminator's input just reaches its trip point.
+#
+# Operating points. Each run's state is ONE transient from zero (uic: no Newton from scratch, supplies not
+# ramped, 5 ns steps: the project's transient op, only carried on past 5 us) that is paused (stop when time > t),
+# altered and resumed for every step of the search: the state carries over from code to code and each code is held
+# until v(ap) - v(an) has settled (change < settle_tol over settle_chk). It runs settle_init (12 us) before the
+# first figure: measured at tt, the 5 us transient op is not settled in this bench (preamp output 10 mV and AN
+# 125 mV away from where the transient stays from 10 us to 80 us, and where Newton lands too); the DACs' 4 uA
+# bias lines also drive ~35 pF of unit gates. Every run's settled state is checked (op_vin, as in the channel
+# benches). The gain's op (nominal corner) is a 20 us transient op and must equal the continuation's state.
+#
+# Binary search: k in -255..255; Q(-255), Q(255) measured first (the trim range of the run, also the
+# trimmability test), then 9 halvings keep Q(lo) < target <= Q(hi); the final code is whichever of lo, hi is
+# closer. Back at k = 0 the settled D must equal the first one (same mismatch draw through the search), then at
+# the final code Vtrip is measured again. Time per trim step and per run is printed (stderr) and recorded.
+# The tile's global code per corner puts the nominal channel's threshold at the target (-target, 1 fC).
+# Corners can be split over workers (-split): a worker skips the draws of the runs before its first (reset only).
+#
+# Results: build/results/trim_mc.schematic.tsv in the runner's columns. Raw rows per run come from the session's
+# `echo RESULT` lines (runner::session_results); per-run figures (fC) from ::derive::trim_mc and per-corner
+# figures (trim_residual_rms, trim_range_sigma, ...) from ::derive::trim_corner (sim/derive_trim.tcl).
+# Also build/trim/trim_table.md (per-corner table) and build/plots/trim_hist_<corner>.png (gnuplot pngcairo).
+
+package require Tcl 8.6
+source [file join [file dirname [info script]] runner.tcl]
+
+namespace eval ::trim {
+    variable o [dict create -set ci+skew -corner "" -temp 27 -vdd 1.80 -runs 30 -seed 1 -jobs 2 -target 1.0 \
+                    -out "" -plots "" -noplot 0 -worker 0 -registry "" -gcode "" -gain "" -view schematic -first 0 -split 2 -reuse 0 -merge 0]
+    variable lsb_g 0.5e-6     ;# global DAC LSB (IBIAS 4 uA / 8)
+    variable lsb_t 0.5e-6     ;# trim DAC LSB
+    variable kmax 255
+    variable settle_init 12e-6
+    variable settle_step 250e-9
+    variable settle_chk 100e-9
+    variable settle_tol 30e-6
+    variable settle_max 30
+    variable trip_window 0.02
+    variable trip_rate 0.05e6
+    variable rp_guess 4.7e3
+    variable ch ""
+    variable last_q {}
+    variable op_state {}
+    variable vcal0 0.9
+    variable cinj 52e-15
+    variable now 0
+    variable vdd 1.8
+    variable nsteps 0
+    variable tsteps 0
+}
+
+proc ::trim::cmd {text} { runner::session_cmd $::trim::ch $text }
+
+# value of a RESULT line printed by the session
+proc ::trim::res {text q} {
+    foreach r [runner::session_results $text] { if {[lindex $r 0] eq $q} { return [lindex $r 1] } }
+    runner::fail "trim: no $q in session output: [string range $text end-300 end]"
+}
+
+proc ::trim::bits {code} {
+    set out {}
+    for {set i 0} {$i < 8} {incr i} { lappend out [expr {($code >> $i) & 1}] }
+    return $out
+}
+
+# alter the 8 code sources of one DAC (prefix VG, VA or VB)
+proc ::trim::code_cmds {prefix code} {
+    variable vdd
+    set c {}
+    set i 0
+    foreach b [bits $code] { append c "alter ${prefix}$i dc = [expr {$b ? $vdd : 0}]\n"; incr i }
+    return $c
+}
+
+proc ::trim::signed_cmds {k} {
+    append c [code_cmds VA [expr {$k > 0 ? $k : 0}]] [code_cmds VB [expr {$k < 0 ? -$k : 0}]]
+}
+
+# state at the last time point of the paused transient
+set ::trim::probe {let nn = length(time) - 1
+let bt_ap = v(ap)[nn]
+let bt_an = v(an)[nn]
+let bt_d = bt_ap - bt_an
+let bt_do = v(dout)[nn]
+let bt_po = v(xch.pout)[nn]
+let bt_in = v(in)[nn]
+let bt_t = time[nn]
+echo RESULT s_d $&bt_d V
+echo RESULT s_ap $&bt_ap V
+echo RESULT s_an $&bt_an V
+echo RESULT s_do $&bt_do V
+echo RESULT s_po $&bt_po V
+echo RESULT s_in $&bt_in V
+echo RESULT s_t $&bt_t s}
+
+proc ::trim::state {text} {
+    set s {}
+    foreach q {d ap an do po in t} { dict set s $q [res $text s_$q] }
+    return $s
+}
+
+# run the paused transient on by dt; returns the state
+proc ::trim::advance {dt {pre ""}} {
+    variable now
+    set now [expr {$now + $dt}]
+    state [cmd "${pre}delete all\nstop when time > $now\nresume\n$::trim::probe"]
+}
+
+# hold until v(ap)-v(an) has settled
+proc ::trim::settle {first {pre ""} {tol ""}} {
+    variable settle_chk; variable settle_tol; variable settle_max
+    if {$tol eq ""} { set tol $settle_tol }
+    set s [advance $first $pre]
+    for {set i 0} {$i < $settle_max} {incr i} {
+        set s2 [advance $settle_chk]
+        if {abs([dict get $s2 d] - [dict get $s d]) < $tol} { return $s2 }
+        set s $s2
+    }
+    runner::fail "trim: v(ap)-v(an) did not settle to $tol V in [expr {$settle_max * $settle_chk}] s (ap [dict get $s2 ap], an [dict get $s2 an])"
+}
+
+proc ::trim::physical {s where} {
+    variable vdd
+    set ok [expr {[dict get $s ap] > 0.3 && [dict get $s ap] < $vdd && [dict get $s an] > 0.3 && [dict get $s an] < $vdd \
+                      && [dict get $s po] > 0.2 && [dict get $s po] < 1.2}]
+    return [expr {[dict get $s in] + ($ok ? 0 : 100)}]
+}
+
+# set signed trim code k, settle, return D(k) and the state (one trim step)
+proc ::trim::at_code {k} {
+    variable settle_step; variable nsteps; variable tsteps
+    set t0 [clock milliseconds]
+    # at the ends of the range a DAC may leave its compliance and settle slowly: only the reach is read there
+    set s [settle $settle_step [signed_cmds $k] [expr {abs($k) == $::trim::kmax ? 1e-3 : ""}]]
+    incr nsteps; incr tsteps [expr {[clock milliseconds] - $t0}]
+    return $s
+}
+
+proc ::trim::high {s} { expr {[dict get $s do] > $::trim::vdd / 2} }
+
+# trip point of the discriminator in v(ap)-v(an): the bench probe IPRB (current into AP) is ramped slowly
+# (trip_rate) across a window of +-trip_window around the expected trip point; Vtrip = v(ap)-v(an) when DOUT
+# crosses VDD/2. The window widens if DOUT does not cross inside it.
+proc ::trim::vtrip {d0} {
+    variable trip_window; variable now; variable vdd; variable rp_guess; variable trip_rate
+    set w $trip_window
+    for {set tries 0} {$tries < 4} {incr tries} {
+        set ia [expr {(-$w - $d0) / $rp_guess}]
+        set ib [expr {($w - $d0) / $rp_guess}]
+        set t0 $now
+        set t1 [expr {$t0 + 1e-9}]
+        set t2 [expr {$t0 + 300e-9}]
+        set t3 [expr {$t2 + 2.0 * $w / $trip_rate}]
+        set t4 [expr {$t3 + 1e-9}]
+        set t5 [expr {$t3 + 200e-9}]
+        set now $t5
+        set out [cmd [join [list "alter @IPRB\[pwl\] = \[ 0 0 $t0 0 $t1 $ia $t2 $ia $t3 $ib $t4 0 1 0 \]" \
+            "delete all" "stop when time > $now" "resume" \
+            "let bt_dd = v(ap) - v(an)" \
+            "meas tran bt_lo find v(dout) at=$t2" "meas tran bt_hi find v(dout) at=$t3" \
+            "meas tran bt_da find bt_dd at=$t2" "meas tran bt_db find bt_dd at=$t3" \
+            {echo RESULT v_lo $&bt_lo V} {echo RESULT v_hi $&bt_hi V} {echo RESULT v_da $&bt_da V} {echo RESULT v_db $&bt_db V} \
+            $::trim::probe] \n]]
+        if {[res $out v_lo] < $vdd / 2 && [res $out v_hi] > $vdd / 2} {
+            # DOUT crossed inside the ramp: only now is the crossing measured (a failed meas is an ngspice error)
+            set o2 [cmd [join [list \
+                "let bt_m = (time ge $t2) * (time le $t3) * (v(dout) gt [expr {$vdd / 2}])" \
+                "let bt_tt = time + (1 - bt_m) * 10" "let bt_tx = vecmin(bt_tt)" {echo RESULT v_tx $&bt_tx s}] \n]]
+            set tx [res $o2 v_tx]
+            if {$tx > $t3} { runner::fail "trim: no DOUT crossing found in the ramp" }
+            set tx [expr {min(max($tx, $t2), $t3)}]
+            set o2 [cmd [join [list "meas tran bt_vt find bt_dd at=$tx" {echo RESULT v_vt $&bt_vt V}] \n]]
+            set rp [expr {([res $out v_db] - [res $out v_da]) / ($ib - $ia)}]
+            if {$rp > 500} { set rp_guess $rp }
+            return [res $o2 v_vt]
+        }
+        set w [expr {$w * 2}]
+    }
+    runner::fail "trim: discriminator did not flip within +-$w V of the expected trip point"
+}
+
+# gain: fine transient from the transient op, 1 fC step on CAL; returns {G op_vin}
+proc ::trim::gain {} {
+    variable vcal0; variable cinj
+    set v1 [expr {$vcal0 - 1e-15 / $cinj}]
+    # the pulse is set before the op: an alter between op and tran makes ngspice solve the tran's op again,
+    # which here can land on another DC solution; the tran's first point is checked against the op
+    set op [cmd [join [list \
+        "alter @VCAL\[pulse\] = \[ $vcal0 $v1 20n 0.5n 0.5n 300n 1 \]" "op" \
+        {echo RESULT o_ap $&v(ap) V} {echo RESULT o_an $&v(an) V}] \n]]
+    set out [cmd [join [list \
+        "tran 0.05n 90n 0 0.5n" \
+        "let bt_d = v(ap) - v(an)" \
+        "meas tran bt_d0 find bt_d at=19.5n" \
+        "meas tran bt_dm max bt_d from=20n to=90n" \
+        "meas tran bt_q integ i(vcal) from=19n to=23n" \
+        "meas tran bt_a0 find v(ap) at=1n" \
+        "meas tran bt_b0 find v(an) at=1n" \
+        "meas tran bt_p0 find v(xch.pout) at=1n" \
+        "meas tran bt_i0 find v(in) at=1n" \
+        "let bt_g = (bt_dm - bt_d0) / abs(bt_q) * 1e-15" \
+        {echo RESULT g_g $&bt_g V/fC} \
+        {echo RESULT g_q $&bt_q C} \
+        {echo RESULT s_ap $&bt_a0 V} \
+        {echo RESULT s_an $&bt_b0 V} \
+        {echo RESULT s_po $&bt_p0 V} \
+        {echo RESULT s_in $&bt_i0 V} \
+        "alter @VCAL\[pulse\] = \[ $vcal0 $vcal0 20n 0.5n 0.5n 300n 1 \]"] \n]]
+    set s [dict create ap [res $out s_ap] an [res $out s_an] po [res $out s_po] in [res $out s_in]]
+    if {abs([res $out s_ap] - [res $op o_ap]) > 1e-3 || abs([res $out s_an] - [res $op o_an]) > 1e-3} {
+        runner::fail "trim: gain transient started away from the op (ap [res $out s_ap] / [res $op o_ap], an [res $out s_an] / [res $op o_an])"
+    }
+    set ::trim::op_state [dict create ap [res $op o_ap] an [res $op o_an]]
+    return [list [res $out g_g] [physical $s op] [expr {abs([res $out g_q]) * 1e15}]]
+}
+
+# start the continuation transient at codes (g, k=0), IPRB 0; returns the settled state
+proc ::trim::start {g} {
+    variable now; variable settle_init
+    set now $settle_init
+    cmd "[code_cmds VG $g][signed_cmds 0]alter @IPRB\[pwl\] = \[ 0 0 1 0 \]\ndestroy all"
+    # from zero (uic), supplies on, 5 ns steps: the project's transient op, carried on without a break
+    set s [state [cmd "delete all\nstop when time > $now\ntran 1n 1 0 5n uic\n$::trim::probe"]]
+    set s [settle $::trim::settle_chk]
+    # the search runs in a second transient with longer steps, whose op starts from this settled state (no alter
+    # in between, so ngspice iterates from the last solution, not from scratch); its first point must be it
+    set now $::trim::settle_chk
+    set s2 [state [cmd "delete all\nstop when time > $now\ntran 1n 1 0 20n\n$::trim::probe"]]
+    foreach n {ap an po} {
+        if {abs([dict get $s2 $n] - [dict get $s $n]) > 0.2e-3} {
+            runner::fail "trim: the search transient did not start from the settled state (v($n) [dict get $s2 $n] V, settled [dict get $s $n] V)"
+        }
+    }
+    return [settle $::trim::settle_chk]
+}
+
+# threshold at signed code k (one trim step); D(k) is kept in the caller's dict named dvar
+proc ::trim::q_at {vtu G dvar k} {
+    upvar 2 $dvar d
+    set s [at_code $k]
+    dict set d $k [dict get $s d]
+    return [expr {($vtu - [dict get $s d]) / $G}]
+}
+
+# Binary search of the signed trim code: measure is a command prefix, {*}$measure k -> threshold Q(k) (fC),
+# increasing with k. The two ends are measured first (they are the run's trim range); if the target lies outside,
+# the nearer end is returned. Otherwise halvings keep Q(lo) < target <= Q(hi) until hi = lo + 1, and the closer
+# of lo and hi is returned. Every Q measured is left in ::trim::last_q (dict k -> Q).
+proc ::trim::search {measure target kmax} {
+    set q [dict create]
+    foreach k [list -$kmax $kmax] { dict set q $k [{*}$measure $k] }
+    set lo -$kmax; set hi $kmax
+    if {[dict get $q $hi] < [dict get $q $lo]} {
+        set ::trim::last_q $q
+        error "trim: threshold falls with the trim code (Q(-$kmax) = [dict get $q $lo], Q($kmax) = [dict get $q $hi] fC)"
+    }
+    if {$target <= [dict get $q $lo]} {
+        set best $lo
+    } elseif {$target > [dict get $q $hi]} {
+        set best $hi
+    } else {
+        while {$hi - $lo > 1} {
+            set mid [expr {int(floor(($lo + $hi) / 2.0))}]
+            dict set q $mid [{*}$measure $mid]
+            if {[dict get $q $mid] < $target} { set lo $mid } else { set hi $mid }
+        }
+        set best [expr {abs([dict get $q $lo] - $target) <= abs([dict get $q $hi] - $target) ? $lo : $hi}]
+    }
+    set ::trim::last_q $q
+    return $best
+}
+
+# The mismatch draw must be the same from the first to the last step of a run: back at the untrimmed code the
+# settled D must equal the first one (a reset or reseed between steps would move it by the offset's sigma).
+proc ::trim::same_draw {d_first d_again {tol 0.5e-3}} {
+    if {abs($d_again - $d_first) > $tol} {
+        error "trim: mismatch draw changed during the search: v(ap)-v(an) at the untrimmed code $d_first V, again $d_again V"
+    }
+    return 1
+}
+
+# One Monte Carlo run (the draw is already made). Returns {quantity value unit} rows.
+proc ::trim::one_run {g G target} {
+    variable kmax
+    set rows {}
+    lappend rows [list trim_gain $G V/fC]
+    set su [start $g]
+    lappend rows [list op_vin [physical $su settled] V]
+    set d0u [dict get $su d]
+    set vtu [vtrip $d0u]
+    lappend rows [list trim_d0_untrim $d0u V] [list trim_vtrip_untrim $vtu V]
+    set d [dict create]
+    set best [search [list ::trim::q_at $vtu $G d] $target $kmax]
+    set q $::trim::last_q
+    lappend rows [list trim_d0_kmin [dict get $d -$kmax] V] [list trim_d0_kmax [dict get $d $kmax] V]
+    # same draw kept through the search: the untrimmed code again
+    same_draw $d0u [dict get [at_code 0] d]
+    set st [at_code $best]
+    lappend rows [list op_vin:trimmed [physical $st trimmed] V] \
+        [list trim_vlow_trim [expr {min([dict get $st ap], [dict get $st an])}] V]
+    set d0t [dict get $st d]
+    set vtt [vtrip $d0t]
+    lappend rows [list trim_code $best code] [list trim_d0_trim $d0t V] [list trim_vtrip_trim $vtt V] \
+        [list trim_target $target fC] [list trim_lsb_code [expr {$::trim::lsb_t}] A] [list trim_gcode $g code]
+    return $rows
+}
+
+# nominal (no mismatch) channel at this corner: global code that puts the threshold at the target
+proc ::trim::global_code {corner temp vdd target} {
+    variable lsb_g
+    set job [runner::prepare trim_mc corner $corner temp $temp vdd $vdd seed 1 runs 1]
+    variable ch [runner::session_open [dict get $job deck]]
+    cmd "optran 0 0 0 5n 20u 0"
+    lassign [gain] G opv
+    if {$opv < 0.3 || $opv > 1.0} { runner::fail "trim: nominal op not physical at $corner (op_vin $opv)" }
+    set s0 [start 0]
+    # the gain was measured from the op of a 20 us transient from zero: it must be the state the continuation
+    # settles to (a 5 us one is not: the preamp output is still 10 mV off and AN 125 mV off at tt)
+    foreach n {ap an} {
+        if {abs([dict get $s0 $n] - [dict get $::trim::op_state $n]) > 3e-3} {
+            runner::fail "trim: continuation settled at v($n) = [dict get $s0 $n] V, the gain's op at [dict get $::trim::op_state $n] V"
+        }
+    }
+    puts stderr "trim $corner nominal: op ap/an [dict get $::trim::op_state ap] / [dict get $::trim::op_state an] V, continuation [dict get $s0 ap] / [dict get $s0 an] V"
+    set vt [vtrip [dict get $s0 d]]
+    set s1 [settle $::trim::settle_step [code_cmds VG 32]]
+    set slope [expr {([dict get $s0 d] - [dict get $s1 d]) / 32.0}]
+    runner::session_close $ch
+    set need [expr {$target * $G - ($vt - [dict get $s0 d])}]
+    set g [expr {int(round($need / $slope))}]
+    return [list [expr {$g < 0 ? 0 : ($g > 255 ? 255 : $g)}] $G]
+}
+
+# Worker: one corner, all runs, rows in the runner's columns to -out
+proc ::trim::worker {} {
+    variable o; variable ch; variable vdd; variable nsteps; variable tsteps
+    set corner [dict get $o -corner]; set temp [dict get $o -temp]; set vdd [dict get $o -vdd]
+    set target [dict get $o -target]; set runs [dict get $o -runs]; set seed [dict get $o -seed]
+    set base [regsub {_mm$} $corner {}]
+    set t0 [clock milliseconds]
+    set g [dict get $o -gcode]; set G [dict get $o -gain]
+    set cache [file join $runner::build trim global_${base}_${temp}_${vdd}_[format %g $target].txt]
+    if {$g eq "" && [file exists $cache]} { lassign [read [set fh [open $cache]]][close $fh] g G }
+    if {$g eq "" || $G eq ""} {
+        lassign [global_code $base $temp $vdd $target] g G
+        file mkdir [file dirname $cache]
+        set fh [open $cache w]; puts $fh "$g $G"; close $fh
+    }
+    puts stderr [format "trim %s/%s/%s: global code %d (nominal threshold at %.2f fC), gain %.2f mV/fC, %.1f s" $base $temp $vdd $g $target \
+                     [expr {$G * 1e3}] [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    set job [runner::prepare trim_mc corner ${base}_mm temp $temp vdd $vdd seed $seed runs $runs]
+    set ch [runner::session_open [dict get $job deck]]
+    cmd "setseed $seed"
+    set first [dict get $o -first]
+    # runs before -first: their draws are made (reset) and skipped, so a corner can be split over two workers
+    for {set r 0} {$r < $first} {incr r} { cmd "reset" }
+    set rows {}
+    set tall [clock milliseconds]
+    for {set r $first} {$r < $first + $runs} {incr r} {
+        set tr [clock milliseconds]
+        set nsteps 0; set tsteps 0
+        # a new mismatch draw (the run's operating point is the continuation from zero, see start)
+        cmd "reset"
+        if {[catch {one_run $g $G $target} raw]} {
+            # a run that fails is counted (trim_failed) and reported, never dropped silently; the draw of the next
+            # run is unaffected (the next reset)
+            puts stderr "trim $base run $r: FAILED: $raw"
+            lappend rows [list trim_mc [dict get $o -view] ${base}_mm $temp $vdd $r $seed trim_failed 1 count]
+            runner::write_results [dict get $o -out] $rows
+            continue
+        }
+        set ms [expr {[clock milliseconds] - $tr}]
+        lappend raw [list trim_step_ms [expr {double($tsteps) / $nsteps}] ms] [list trim_steps $nsteps count] [list trim_run_s [expr {$ms / 1000.0}] s]
+        set rr [lmap x $raw {list {*}$x $r}]
+        set rr [derive::apply trim_mc $rr]
+        foreach x $rr {
+            lassign $x q v u run
+            lappend rows [list trim_mc [dict get $o -view] ${base}_mm $temp $vdd $run $seed $q $v $u]
+        }
+        set qd [dict create]
+        foreach x $rr { dict set qd [lindex $x 0] [lindex $x 1] }
+        puts stderr [format "trim %s run %2d: untrimmed %6.3f fC, code %4d, trimmed %6.3f fC; %d trim steps, %.0f ms per step, run %.1f s" \
+                         $base $r [dict get $qd trim_q_untrim] [dict get $qd trim_code] [dict get $qd trim_q_trim] \
+                         $nsteps [expr {double($tsteps) / $nsteps}] [expr {$ms / 1000.0}]]
+        runner::write_results [dict get $o -out] $rows
+    }
+    runner::session_close $ch
+    set total [expr {([clock milliseconds] - $tall) / 1000.0}]
+    lappend rows [list trim_mc [dict get $o -view] ${base}_mm $temp $vdd all:$first $seed trim_time_part $total s]
+    puts stderr [format "trim %s: runs %d..%d trimmed in %.1f s (%.1f s per run)" $base $first [expr {$first + $runs - 1}] $total [expr {$total / $runs}]]
+    runner::write_results [dict get $o -out] $rows
+}
+
+# ---- parent: corners in parallel workers, merge, corner statistics, table, plots -----------------------------
+
+proc ::trim::main {} {
+    variable o
+    set corners {}
+    if {[dict get $o -corner] ne ""} {
+        lappend corners [dict create corner [regsub {_mm$} [dict get $o -corner] {}] temp [dict get $o -temp] vdd [dict get $o -vdd]]
+    } else {
+        foreach s [split [dict get $o -set] +] { lappend corners {*}[runner::corner_set $s] }
+    }
+    set out [dict get $o -out]
+    if {$out eq ""} { set out [file join $runner::build results trim_mc.[dict get $o -view].tsv] }
+    set part [file join $runner::build trim parts]
+    file mkdir $part
+    set queue {}
+    set nrun [dict get $o -runs]
+    set nsplit [expr {max(1, min([dict get $o -split], $nrun))}]
+    # part p of every corner before part p+1: the first part of a corner finds the global code and caches it
+    for {set p 0} {$p < $nsplit} {incr p} {
+        set first [expr {$p * $nrun / $nsplit}]
+        set count [expr {($p + 1) * $nrun / $nsplit - $first}]
+        foreach c $corners {
+            set f [file join $part [join [list [dict get $c corner] [dict get $c temp] [dict get $c vdd] r$first] _].tsv]
+            if {![dict get $o -merge]} { file delete -force $f }
+            set args [list -worker 1 -corner [dict get $c corner] -temp [dict get $c temp] -vdd [dict get $c vdd] -out $f \
+                          -first $first -runs $count]
+            foreach k {-seed -target -gcode -gain -view} { lappend args $k [dict get $o $k] }
+            lappend queue [list $f $args]
+        }
+    }
+    if {![dict get $o -reuse]} { foreach c $corners {
+        file delete -force [file join $runner::build trim global_[dict get $c corner]_[dict get $c temp]_[dict get $c vdd]_[format %g [dict get $o -target]].txt]
+    } }
+    set running {}
+    set errs {}
+    set files {}
+    if {[dict get $o -merge]} {
+        # no simulation: the corner parts already in build/trim/parts make the results, table and plots
+        set queue {}
+        set files [lsort [glob -nocomplain -directory $part *.tsv]]
+    }
+    set ::trim::wake 0
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < [dict get $o -jobs]} {
+            lassign [lindex $queue 0] f args
+            set queue [lrange $queue 1 end]
+            set chn [open "|[list [info nameofexecutable] [info script] {*}$args] 2>@stderr" r]
+            fconfigure $chn -blocking 0
+            fileevent $chn readable [list ::trim::reap $chn]
+            dict set running $chn $f
+            lappend files $f
+        }
+        vwait ::trim::wake
+        foreach chn [dict keys $running] {
+            if {[info exists ::trim::done($chn)]} {
+                if {$::trim::done($chn) ne ""} { lappend errs $::trim::done($chn) }
+                set running [dict remove $running $chn]
+                unset ::trim::done($chn)
+            }
+        }
+    }
+    if {[llength $errs]} { runner::fail [lindex $errs 0] }
+    set rows {}
+    foreach f $files {
+        foreach r [runner::read_tsv $f] { lappend rows [lmap k $runner::columns {dict get $r $k}] }
+    }
+    set all $rows
+    foreach c [lsort -unique [lmap r $rows {join [lrange $r 2 4] /}]] {
+        set mine [lmap r $rows {expr {[join [lrange $r 2 4] /] eq $c ? $r : [continue]}}]
+        set per [lmap r $mine {expr {[string match all* [lindex $r 5]] ? [continue] : [list [lindex $r 7] [lindex $r 8] [lindex $r 9] [lindex $r 5]]}}]
+        set first [lindex $mine 0]
+        foreach d [derive::trim_corner $per] {
+            lappend all [list trim_mc [lindex $first 1] {*}[lrange $first 2 4] all [lindex $first 6] {*}$d]
+        }
+    }
+    runner::write_results $out $all
+    set table [file join $runner::build trim trim_table.md]
+    derive::trim_table $all $table
+    puts [string trim [read [set fh [open $table]]][close $fh]]
+    if {![dict get $o -noplot]} {
+        set pdir [dict get $o -plots]
+        if {$pdir eq ""} { set pdir [file join $runner::build plots] }
+        derive::trim_plots $all $pdir
+    }
+    puts "trim.tcl: [llength $all] rows -> $out"
+}
+
+proc ::trim::reap {chn} {
+    read $chn
+    if {![eof $chn]} return
+    fconfigure $chn -blocking 1
+    if {[catch {close $chn} msg]} {
+        set ::trim::done($chn) [lindex [split [string trim $msg] \n] end]
+        if {$::trim::done($chn) eq ""} { set ::trim::done($chn) "trim worker failed" }
+    } else {
+        set ::trim::done($chn) ""
+    }
+    set ::trim::wake 1
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] % 2} { puts stderr "usage: trim.tcl ?-set S | -corner C -temp T -vdd V? ?-runs N? ?-seed N? ?-jobs N? ?-target fC? ?-out FILE?"; exit 2 }
+    foreach {k v} $argv {
+        if {![dict exists $::trim::o $k]} { puts stderr "trim.tcl: unknown option $k"; exit 2 }
+        dict set ::trim::o $k $v
+    }
+    if {[dict get $::trim::o -registry] ne ""} { set ::env(BEAMTRIM_BENCHES) [file normalize [dict get $::trim::o -registry]] }
+    if {![info exists ::env(BEAMTRIM_BENCHES)]} {
+        # until the lead merges sim/benches_trim.tsv into sim/benches.tsv
+        if {[catch {runner::bench_info trim_mc}]} { set ::env(BEAMTRIM_BENCHES) [file join $runner::root sim benches_trim.tsv] }
+    }
+    if {[catch {
+        if {[dict get $::trim::o -worker]} { ::trim::worker } else { ::trim::main }
+    } msg]} {
+        puts stderr "trim.tcl: $msg"
+        exit 1
+    }
+}

@@ -1,0 +1,124 @@
+# Threshold trim (sim/trim.tcl, sim/derive_trim.tcl): thresholds from the raw session figures, the binary search,
+# the same-draw guard, the per-corner figures and make check on them. Planted faults: a residual above 0.05 fC,
+# a trim range below 4 sigma, a target outside the range (untrimmable run), a trim that lowers the threshold,
+# and a reset between two steps of a search (caught by the same-draw guard in a real ngspice session).
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+set tclsh [info nameofexecutable]
+set argv0 test_trim
+source [file join $root sim trim.tcl]
+set out [file join $root build tests trim]
+file mkdir $out
+
+# raw rows of one run as the session prints them; q0 = untrimmed threshold, k = code found, err = error after trim
+proc raw_run {run q0 qt {g 0.05} {reach 10.0}} {
+    set vt 0.001
+    list [list trim_gain $g V/fC $run] [list trim_vtrip_untrim $vt V $run] \
+        [list trim_d0_untrim [expr {$vt - $q0 * $g}] V $run] \
+        [list trim_vtrip_trim $vt V $run] [list trim_d0_trim [expr {$vt - $qt * $g}] V $run] \
+        [list trim_d0_kmax [expr {$vt - ($q0 + $reach) * $g}] V $run] \
+        [list trim_d0_kmin [expr {$vt - ($q0 - $reach) * $g}] V $run] [list trim_target 1.0 fC $run] \
+        [list op_vin 0.63 V $run]
+}
+# a corner of n runs: untrimmed thresholds 1 + sigma * (Gaussian-like fixed pattern), trimmed = 1 + resid pattern
+proc corner_rows {n sigma resid {reach 10.0}} {
+    set rows {}
+    for {set r 0} {$r < $n} {incr r} {
+        set z [expr {sin(1.7 * $r + 0.3) * 1.4}]
+        set e [expr {$resid * ($r % 2 ? 1 : -1)}]
+        foreach x [derive::apply trim_mc [raw_run $r [expr {1.0 + $sigma * $z}] [expr {1.0 + $e}] 0.05 $reach]] {
+            lappend rows $x
+        }
+    }
+    return $rows
+}
+# results file in the runner's columns for every CI corner, then make check against tests/cases/trim_spec.tsv
+proc check_corner {name rows} {
+    global root out tclsh
+    set dir [file join $out $name]
+    file delete -force $dir; file mkdir $dir
+    set all {}
+    foreach {c t v} {tt_mm 27 1.80 ss_mm -40 1.71 ff_mm 85 1.89} {
+        foreach r $rows { lappend all [list trim_mc schematic $c $t $v {*}[lrange $r 3 3] 1 {*}[lrange $r 0 2]] }
+        foreach d [derive::trim_corner $rows] { lappend all [list trim_mc schematic $c $t $v all 1 {*}$d] }
+    }
+    runner::write_results [file join $dir trim_mc.schematic.tsv] $all
+    catch {exec $tclsh [file join $root sim check.tcl] -results $dir -spec [file join $root tests cases trim_spec.tsv] \
+               -out [file join $dir check.tsv] 2>@1} log
+    set v {}
+    foreach l [split $log \n] { if {[regexp {^(trim_\S+)\s+schematic\s+(\S+).*\s(PASS|FAIL)\s} $l -> id c verdict]} { lappend v $id/$c/$verdict } }
+    return [lsort $v]
+}
+proc stat {rows q} { foreach d [derive::trim_corner $rows] { if {[lindex $d 0] eq $q} { return [lindex $d 1] } } }
+
+test thresholds-from-raw {Q = (Vtrip - D) / G before and after trim, error, reach both ways} -body {
+    set d [derive::trim_mc [lmap r [raw_run 0 2.5 1.02] {lrange $r 0 2}]]
+    lmap x $d {format %s=%.4f [lindex $x 0] [lindex $x 1]}
+} -result {trim_q_untrim=2.5000 trim_q_trim=1.0200 trim_err=0.0200 trim_reach_up=10.0000 trim_reach_dn=10.0000 trim_lsb_fc=0.0392}
+
+test good-corner-passes {30 runs, sigma 1 fC, residual 0.01 fC, reach 10 fC: range/sigma > 4, check PASS at each corner} -body {
+    set rows [corner_rows 30 1.0 0.01]
+    list [format %.3f [stat $rows trim_residual_rms]] [expr {[stat $rows trim_range_sigma] > 4}] [check_corner good $rows]
+} -result {0.010 1 {trim_range_sigma/ff/PASS trim_range_sigma/ss/PASS trim_range_sigma/tt/PASS trim_residual_rms/ff/PASS trim_residual_rms/ss/PASS trim_residual_rms/tt/PASS}}
+
+test planted-residual {planted fault: every run 0.08 fC off target after trim -> trim_residual_rms FAIL} -body {
+    set rows [corner_rows 30 1.0 0.08]
+    list [format %.3f [stat $rows trim_residual_rms]] [lsearch -all -inline [check_corner resid $rows] trim_residual_rms/*]
+} -result {0.080 {trim_residual_rms/ff/FAIL trim_residual_rms/ss/FAIL trim_residual_rms/tt/FAIL}}
+
+test planted-short-range {planted fault: reach 3 fC with sigma 1 fC -> range/sigma < 4 -> trim_range_sigma FAIL} -body {
+    set rows [corner_rows 30 1.0 0.01 3.0]
+    list [expr {[stat $rows trim_range_sigma] < 4}] [lsearch -all -inline [check_corner short $rows] trim_range_sigma/*]
+} -result {1 {trim_range_sigma/ff/FAIL trim_range_sigma/ss/FAIL trim_range_sigma/tt/FAIL}}
+
+proc lin {off step k} { expr {$off + $step * $k} }
+test search-finds-code {binary search on a linear trim: 2 ends + 9 halvings, closest code, error within half a step} -body {
+    set k [trim::search {lin -4.0 0.04} 1.0 255]
+    list $k [dict size $::trim::last_q] [expr {abs([lin -4.0 0.04 $k] - 1.0) <= 0.02 + 1e-12}]
+} -result {125 11 1}
+
+test search-out-of-range {planted fault: target beyond the range -> the end code, and the run counts as untrimmable} -body {
+    set k [trim::search {lin 12.0 0.04} 1.0 255]
+    set rows [corner_rows 29 1.0 0.01]
+    foreach x [derive::apply trim_mc [raw_run 29 [lin 12.0 0.04 0] [lin 12.0 0.04 $k]]] { lappend rows $x }
+    list $k [stat $rows trim_untrimmable]
+} -result {-255 1}
+
+test search-wrong-sign {planted fault: a trim that lowers the threshold with the code is refused} -body {
+    trim::search {lin 1.0 -0.04} 1.0 255
+} -returnCodes error -match glob -result {*threshold falls with the trim code*}
+
+test same-draw-guard {the guard passes an equal D and refuses one moved by a new draw} -body {
+    list [trim::same_draw 0.0123 0.01235] [catch {trim::same_draw 0.0123 0.0423} m] [string match *draw\ changed* $m]
+} -result {1 1 1}
+
+test session-keeps-draw {ngspice kept loaded at tt_mm: alter + op keeps the mismatch draw (guard passes), a reset between two steps redraws it (guard trips)} -body {
+    set ::env(BEAMTRIM_BENCHES) [file join $root tests cases benches.tsv]
+    set job [runner::prepare mismatch_seed corner tt_mm temp 27 vdd 1.80 seed 3 runs 1]
+    set ch [runner::session_open [dict get $job deck]]
+    set id {}
+    foreach c {"reset\nop" "alter VGN dc = 0.5\nop" "reset\nop"} {
+        set o [runner::session_cmd $ch "$c\nlet idn = -i(VDN)\necho RESULT id \$&idn A"]
+        lappend id [expr {[lindex [lindex [runner::session_results $o] 0] 1] * 1e6}]
+    }
+    runner::session_close $ch
+    unset ::env(BEAMTRIM_BENCHES)
+    lassign $id a b c
+    list [trim::same_draw $a $b 1e-6] [catch {trim::same_draw $a $c 1e-6}]
+} -result {1 1}
+
+test table-and-plot {per-corner table names the cold slow corner; histograms written by gnuplot} -body {
+    set rows [corner_rows 30 1.0 0.01]
+    set all {}
+    foreach {c t v} {tt_mm 27 1.80 ss_mm -40 1.71} {
+        foreach r $rows { lappend all [list trim_mc schematic $c $t $v [lindex $r 3] 1 {*}[lrange $r 0 2]] }
+        foreach d [derive::trim_corner $rows] { lappend all [list trim_mc schematic $c $t $v all 1 {*}$d] }
+    }
+    set f [derive::trim_table $all [file join $out table.md]]
+    set fh [open $f]; set text [read $fh]; close $fh
+    set pngs [derive::trim_plots $all [file join $out plots]]
+    list [regexp {ss/-40/1.71 \(cold slow\)} $text] [llength $pngs] [expr {[file size [lindex $pngs 0]] > 1000}]
+} -result {1 2 1}
+
+cleanupTests
