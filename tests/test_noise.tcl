@@ -66,16 +66,27 @@ proc trs {name seed {scale 1}} {
     return [open "|[list $tclsh [file join $root sim run.tcl] -bench trnoise_static \
         -corner tt -temp 27 -vdd 1.80 -seed $seed -param trec=1e-6,trn_scale=$scale,trn_tag=[scan $name %c] -out $f] 2>@1" r]
 }
-proc wait_all {chs} { foreach ch $chs { read $ch; catch {close $ch} } }
+# each run's output kept in <name>.log beside its results, so a failed run says why
+proc wait_all {chs names} {
+    global out
+    foreach ch $chs n $names {
+        set o [read $ch]; catch {close $ch}
+        set fh [open [file join $out $n.log] w]; puts $fh $o; close $fh
+    }
+}
 proc res {name} {
     global out
+    if {![file exists [file join $out $name.tsv]]} {
+        set fh [open [file join $out $name.log]]; set o [read $fh]; close $fh
+        error "run $name gave no results: [lindex [split [string trim $o] \n] end]"
+    }
     set d {}
     foreach r [runner::read_tsv [file join $out $name.tsv]] { dict set d [dict get $r quantity] [dict get $r value] }
     return $d
 }
 # two ngspice at a time (machine shared)
-wait_all [list [trs a 5] [trs b 5]]
-wait_all [list [trs c 6] [trs d 5 1.5]]
+wait_all [list [trs a 5] [trs b 5]] {a b}
+wait_all [list [trs c 6] [trs d 5 1.5]] {c d}
 
 proc samples {d} { lmap k {0 1 2 3 4 5 6 7} { dict get $d trn_sample:$k } }
 
