@@ -59,6 +59,14 @@ proc ::derive::scurve_noise {rows} {
     dict for {c d} $sc { lappend qs [dict get $d charge]; lappend mus [dict get $d mu] }
     lassign [::math::statistics::linear-model $qs $mus] a gain
     set out [list [list sc_gain $gain mV/fC]]
+    # the noiseless train's own amplitudes (sc_peak0): the gain the S-curve medians must reproduce
+    set p0 [values $rows sc_peak0]
+    if {[dict size $p0] == [dict size $sc]} {
+        set q0 {}; set a0 {}
+        dict for {c d} $sc { lappend q0 [dict get $d charge]; lappend a0 [dict get $p0 q$c] }
+        lassign [::math::statistics::linear-model $q0 $a0] b0 g0
+        lappend out [list sc_gain_noiseless $g0 mV/fC] [list sc_gain_error [expr {($gain - $g0) / $g0 * 100.0}] %]
+    }
     set vrms {}
     foreach r $rows { if {[lindex $r 0] eq "sc_noise_rms_band"} { set vrms [lindex $r 1] } }
     set mvpe [expr {$gain * 1.602176634e-4}]

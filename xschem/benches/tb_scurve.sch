@@ -285,8 +285,34 @@ set np = $&npv
 foreach q 1 1.5 2
  let vc1 = $vc0 - $q * 1e-15 / 52e-15
  let tstart = 400.1e-9
+ set tsts = $&tstart
  alter @VCAL[pulse] = [ $vc0 $&vc1 $&tstart 0.45n 0.45n 100.03n 200n ]
- let tendv = tstart + $np * 200e-9 + 0.05e-9
+ * noiseless train first (sources off, 6 pulses): each injection rides on the tail of the opposite step 100 ns
+ * before it; the train is periodic from the third pulse on, so its level just before an injection, above the
+ * resting baseline, is one number (offs) that the noisy peaks are taken from, and the first two pulses are skipped
+ alter VKEW dc = 0
+ alter VKEF dc = 0
+ alter VKIW dc = 0
+ alter VKIF dc = 0
+ let tendn = tstart + 6 * 200e-9 + 0.05e-9
+ set tendns = $&tendn
+ tran 0.2n $tendns 0 0.2n >>& analysis.log
+ let dn = v(ap) - v(an)
+ meas tran dbn avg dn from=200n to=395n
+ let tb5 = $tsts + 5 * 200e-9 - 0.6e-9
+ meas tran dpre find dn at=$&tb5
+ let ta5 = $tsts + 5 * 200e-9 + 5e-9
+ let te5 = ta5 + 20e-9
+ meas tran dpk5 max dn from=$&ta5 to=$&te5
+ let offv = dpre - dbn
+ set offs = $&offv
+ let a0 = (dpk5 - dpre) * 1e3
+ echo RESULT sc_peak0:q$q $&a0 mV
+ alter VKEW dc = $kews
+ alter VKEF dc = $kefs
+ alter VKIW dc = $kiws
+ alter VKIF dc = $kifs
+ let tendv = $tsts + $np * 200e-9 + 0.05e-9
  set tend = $&tendv
  setseed $seed0
  tran 0.2n $tend 0 0.2n >>& analysis.log
@@ -302,8 +328,10 @@ foreach q 1 1.5 2
   let ta = 400.1e-9 + k * 200e-9 + 5e-9
   let tb = ta + 20e-9
   meas tran pk max d from=$&ta to=$&tb
-  let pkm = (pk - dbase) * 1e3
-  echo RESULT sc_peak:q$q:$&k $&pkm mV
+  let pkm = (pk - dbase - $offs) * 1e3
+  if k ge 2
+   echo RESULT sc_peak:q$q:$&k $&pkm mV
+  end
   let k = k + 1
  end
  let vin2 = $vins + 100 * (1 - $tranoks) + 100 * ($nns lt 141)
