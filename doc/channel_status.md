@@ -56,24 +56,27 @@ tb_discriminator (block bench). Nominal setting: Rf 50 kOhm, filter code 2 (6.8 
    state as the operating point, and the gate-line filters (first 126 kOhm) and the larger leakage-loop hold
    capacitor are slow. At tt, code 2, AN was 128 mV off after 5 us; a 40 us transient op and a 40 us transient from
    zero agree. The gate-line resistors are now about 25 kOhm (L = 8 um), with corners near 0.5 to 1.5 MHz, and every
-   bench's transient op runs 12 us: AN then agrees with the 40 us state to 4 uV. The figures below were measured
-   before this fix and have to be measured again (see the closing note).
+   bench's transient op runs 12 us: AN then agrees with the 40 us state to 4 uV. The figures below are after this fix.
 
-## Figures (schematic, `make sim`, measured 2026-12-16 after the noise changes)
+## Figures (schematic, CI run on a clean clone after the 12 us transient op, 2026-12-16)
 
 | figure | tt/27/1.80 | ss/-40/1.71 | ff/85/1.89 | limit |
 |---|---|---|---|---|
-| gain, Rf 50 kOhm code 2, 0 / 2 uA leakage (mV/fC) | 59.0 / 58.6 | 61.5 / 62.9 | 58.6 / 53.1 | 50..70 |
-| gain, Rf 25 kOhm, 0 / 2 uA (mV/fC) | 44.4 / 44.6 | 46.4 / 47.8 | 43.5 / 40.7 | reported |
-| peaking time, codes 0..7 (ns) | 4.93 5.93 6.70 7.40 7.84 8.41 8.86 9.36 | 5.08 6.15 6.97 7.72 8.18 8.78 9.26 9.79 | 4.88 5.73 6.37 6.93 7.30 7.75 8.10 8.48 | table +-10 % |
-| worst peaking error | 3.9 % | 8.7 % (code 7) | 7.7 % (code 3) | 10 % |
-| time walk 1.2 to 11 fC, 1 fC threshold (ns) | 3.42 | 3.83 | 3.27 | 5 |
-| supply current, bias included, DACs not (mA) | 2.81 | 2.74 | 2.92 | 4 |
-| input device current (mA) | 2.09 | 2.05 | 2.14 | hand 2.25 |
+| gain, Rf 50 kOhm code 2, worst of 0 / 2 uA leakage (mV/fC) | 58.7 | 62.9 | 53.0 | 50..70 |
+| gain, Rf 25 kOhm, 0 / 2 uA (mV/fC) | 44.7 / 44.6 | 46.7 / 47.7 | 43.1 / 40.6 | reported |
+| peaking time, codes 0..7 (ns) | 4.70 5.65 6.38 7.05 7.48 8.01 8.43 8.88 | 5.01 6.07 6.87 7.60 8.06 8.64 9.09 9.60 | 4.63 5.43 6.04 6.58 6.95 7.37 7.70 8.06 | table +-10 % |
+| worst peaking error | 7.3 % | 6.6 % | **12.3 % (code 3) FAIL** | 10 % |
+| time walk 1.2 to 11 fC, 1 fC threshold (ns) | 3.61 | 3.99 | 3.40 | 5 |
+| supply current, bias included, DACs not (mA) | 2.95 | 2.85 | 3.03 | 4 |
+| input device current (mA) | 2.18 | 2.13 | 2.22 | hand 2.25 |
 | feedback resistance, 50 k / 25 k setting (kOhm) | 49.82 / 25.09 | 49.81 / 25.38 | 49.80 / 25.06 | 25..50 |
-| linear range (5 % off the 1-2 fC slope): preamp / booster (fC) | 69.1 / 5.6 | 13.1 / 4.4 | > 84.8 / 9.4 | reported |
-| saturation charge: preamp / booster (fC) | > 84.7 / 25.5 | 67.6 / 25.4 | > 84.8 / 25.5 | reported |
-| smallest saturation margin (V, device) | 0.065 (M4) | 0.055 (M4) | 0.070 (M4) | > 0 |
+| linear range (5 % off the 1-2 fC slope): preamp / booster (fC) | 63.8 / 7.3 | 11.5 / 4.5 | > 84.8 / 9.6 | reported |
+| saturation charge: preamp / booster (fC) | > 84.6 / 25.5 | 67.6 / 25.4 | > 84.8 / 25.5 | reported |
+| smallest saturation margin (V, device) | 0.067 (M4) | 0.057 (M4) | 0.072 (M4) | > 0 |
+
+The settled operating point shortened every peaking time. The ss-to-ff spread is about 18 %, so the code table
+fits the +-10 % window only if the filter is centred within about 1 % between the two corners. The ff codes are now
+10.5 to 12.3 % short. The table is not changed to pass: the filter has to be re-centred (or its spread reduced).
 
 Skew corners sf and fs (27 C, 1.80 V) are in build/results/supply_op.schematic.tsv; `make check` prints them.
 The peak at 2 fC falls from about 150 mV (code 0) to 68 mV (code 7) at tt, because the preamp's Rf*Cf decay is
@@ -83,5 +86,6 @@ Plots (make sim): build/plots/channel_pulse_shapes.png, channel_time_walk.png, c
 
 ## Left
 
-- The full corner set (`make full`): a run was started and stopped when the noise changes came in; not rerun yet.
+- The full corner set (`make full`): started twice and stopped by design changes; not run on this design.
+- Peaking code table against ff (above).
 - The threshold DACs are not connected in the channel benches yet (time walk uses a bench current sink on AP).
