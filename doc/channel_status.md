@@ -88,4 +88,7 @@ Plots (make sim): build/plots/channel_pulse_shapes.png, channel_time_walk.png, c
 
 - The full corner set (`make full`): started twice and stopped by design changes; not run on this design.
 - Peaking code table against ff (above).
+- The ENC bench at ff, case leak2/rf0/code6: Newton from the previous case's state lands in a non-physical state
+  (v(ap)-v(an) = 2.5 V); the runner refuses the bench, so the enc row has no figure in CI. Each case needs its own
+  transient op.
 - The threshold DACs are not connected in the channel benches yet (time walk uses a bench current sink on AP).
