@@ -204,24 +204,9 @@ proc draw_array {ay} {
     # guard ring
     set ybot [expr {$ay - 160 - $RW}]
     set ytop [expr {$ay + ($RT - 1) * $YP + 261 + 137 + 300}]
-    set sides {bottom top left right}
-    if {[string match ring_* $fault]} { set sides [lsearch -all -inline -not $sides [string range $fault 5 end]] }
     set x1 [expr {$ringin_l - $RW}]; set x2 [expr {$ringin_r + $RW}]
     set y1 $ybot; set y2 [expr {$ytop + $RW}]
-    foreach sd $sides {
-        switch $sd {
-            bottom { set r [list $x1 $y1 $x2 [expr {$y1 + $RW}]] }
-            top    { set r [list $x1 [expr {$y2 - $RW}] $x2 $y2] }
-            left   { set r [list $x1 $y1 [expr {$x1 + $RW}] $y2] }
-            right  { set r [list [expr {$x2 - $RW}] $y1 $x2 $y2] }
-        }
-        lassign $r a b c e
-        bt::rect psd $a $b $c $e
-        bt::rect locali [expr {$a + 17}] [expr {$b + 17}] [expr {$c - 17}] [expr {$e - 17}]
-        bt::rect metal1 [expr {$a + 20}] [expr {$b + 20}] [expr {$c - 20}] [expr {$e - 20}]
-        bt::rect psc [expr {$a + 33}] [expr {$b + 33}] [expr {$c - 33}] [expr {$e - 33}]
-        bt::rect mcon [expr {$a + 33}] [expr {$b + 33}] [expr {$c - 33}] [expr {$e - 33}]
-    }
+    bt::pring $x1 $y1 $x2 $y2 $RW [expr {[string match ring_* $fault] ? [string range $fault 5 end] : ""}]
     # VSS drop from the ring's bottom side
     set xd [expr {$ringin_l + 100}]
     bt::via1 $xd [expr {$ybot + 50}]
