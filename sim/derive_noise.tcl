@@ -1,5 +1,5 @@
 # Derived figures of the noise benches (issue 4). Sourced by sim/derive.tcl.
-# enc: the spec row, 2 uA, 5 pF, at the two codes that bracket 8 ns (4: 7.8 ns, 5: 8.3 ns in spec/peaking_codes.tsv)
+# enc: the spec row, 2 uA, 5 pF, at the two codes that bracket 8 ns (4: 7.7 ns, 5: 8.2 ns in spec/peaking_codes.tsv)
 # and both feedback settings; check.tcl holds the worst of them. Other ENC figures carry their own names.
 if {[info commands ::noise::rice_tp] eq ""} { source [file join [file dirname [info script]] noise.tcl] }
 

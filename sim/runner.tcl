@@ -179,6 +179,7 @@ proc ::runner::deck {netlist opts} {
 
 proc ::runner::workdir {bench opts} {
     variable build
+    variable root
     set tag [join [list [dict get $opts view] [dict get $opts corner] [dict get $opts temp] [dict get $opts vdd] s[dict get $opts seed]] _]
     # jobs that differ only in parameters must not share a deck
     if {[llength [dict get $opts params]]} {
@@ -187,6 +188,8 @@ proc ::runner::workdir {bench opts} {
     set dir [file join $build sim $bench $tag]
     file mkdir $dir
     file copy -force [file join [pdk_dir] libs.tech ngspice spinit] [file join $dir .spiceinit]
+    # the checked operating point that the channel benches source (sim/op_checked.ngs)
+    file copy -force [file join $root sim op_checked.ngs] $dir
     return $dir
 }
 

@@ -81,8 +81,7 @@ foreach lk 0 2
     alter ILEAK dc = $&lka
     let vrf = $rf * $vddv
     alter VRF dc = $&vrf
-    op
-    let opok = (v(ap) gt 0.3) * (v(ap) lt $vddv) * (v(an) gt 0.3) * (v(an) lt $vddv) * (v(xch.pout) gt 0.2) * (v(xch.pout) lt 1.2)
+    source op_checked.ngs
     let vinc = v(in) + 100 * (1 - opok)
     echo RESULT op_vin:leak$lk:rf$rf $&vinc V
     tran 0.1n 320n 0 0.2n

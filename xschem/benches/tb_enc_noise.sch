@@ -77,10 +77,9 @@ FRF in 0 VRFN 0
 * fails therefore shows in the figures instead: op_vin is pushed out of range when the op is off, the transient
 * stops short of its end or the noise sweep is short, and the runner refuses the run.
 optran 0 0 0 5n 12u 0
-op >>& analysis.log
+source op_checked.ngs
 set vddv = $&v(vdd)
 set vc0 = $&v(cal)
-let opok = (v(ap) gt 0.3) * (v(ap) lt $vddv) * (v(an) gt 0.3) * (v(an) lt $vddv) * (v(xch.pout) gt 0.2) * (v(xch.pout) lt 1.2)
 let vinc = v(in) + 100 * (1 - opok)
 echo RESULT op_vin $&vinc V
 * vectors live in the plot they are made in: figures that cross analyses are kept as variables
@@ -116,8 +115,9 @@ foreach lk 2 0
     alter VS1 dc = $&v1
     alter VS2 dc = $&v2
     set tag = leak$lk:rf$rf:code$c
-    op >>& analysis.log
-    let opok = (v(ap) gt 0.3) * (v(ap) lt $vddv) * (v(an) gt 0.3) * (v(an) lt $vddv) * (v(xch.pout) gt 0.2) * (v(xch.pout) lt 1.2)
+    source op_checked.ngs
+    * the tran and noise below take their own op from the step op_checked left set; the tran's start is checked
+    * against this op (d0 against dab)
     let vinc = v(in) + 100 * (1 - opok)
     set vins = $&vinc
     * state marker (see doc/noise.md: the channel settles in one of two DC states): v(ap)-v(an) and the
@@ -134,6 +134,7 @@ foreach lk 2 0
     meas tran d0 find d at=18n
     meas tran dmax max d from=20n to=150n
     meas tran qinj integ i(vcal) from=18n to=140n
+    set d0s = $&d0
     let amp = dmax - d0
     let thr = d0 + 0.5 * amp
     meas tran t50 when d=$&thr rise=1 from=20n
@@ -198,7 +199,8 @@ foreach lk 2 0
     let fr = real(frequency)
     let s2 = onoise_spectrum^2
     let nn = length(fr)
-    let vin2 = $vins + 100 * (1 - $tranoks) + 100 * (nn lt 141)
+    let dtr = abs($d0s - $dabs)
+    let vin2 = $vins + 100 * (1 - $tranoks) + 100 * (nn lt 141) + 100 * (dtr gt 1e-3)
     echo RESULT op_vin:$tag $&vin2 V
     echo RESULT op_state_dab:$tag $dabs V
     echo RESULT op_state_ea2:$tag $ea2s V

@@ -69,8 +69,7 @@ set vddv = $&v(vdd)
 foreach rf 0 1
   let vrf = $rf * $vddv
   alter VRF dc = $&vrf
-  op
-  let opok = (v(ap) gt 0.3) * (v(ap) lt $vddv) * (v(an) gt 0.3) * (v(an) lt $vddv) * (v(xch.pout) gt 0.2) * (v(xch.pout) lt 1.2)
+  source op_checked.ngs
   let istr = abs(@r.xch.xpre.xrf1.x0.rend1[i])
   let vinc = v(in) + 100 * (1 - opok) + 100 * (istr lt 1e-7)
   echo RESULT op_vin:rf$rf $&vinc V

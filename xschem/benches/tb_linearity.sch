@@ -62,10 +62,9 @@ C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param
 .control
 * optran: see tb_charge_response.sch (Newton from scratch can reach a non-physical feedback-string state)
 optran 0 0 0 5n 12u 0
-op
+source op_checked.ngs
 set vddv = $&v(vdd)
 set vc0 = $&v(cal)
-let opok = (v(ap) gt 0.3) * (v(ap) lt $vddv) * (v(an) gt 0.3) * (v(an) lt $vddv) * (v(xch.pout) gt 0.2) * (v(xch.pout) lt 1.2)
 let vinc = v(in) + 100 * (1 - opok)
 echo RESULT op_vin $&vinc V
 foreach q 1 2 4 8 12 16 24 32 48 64 80

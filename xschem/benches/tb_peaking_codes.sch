@@ -67,9 +67,8 @@ C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param
 * outputs or the preamp output are off their physical range) is reported and the runner refuses a run outside 0.3..1 V.
 optran 0 0 0 5n 12u 0
 * One short transient per code from the channel's operating point (switch levels set by alter), 2 fC at 20 ns.
-op
+source op_checked.ngs
 set vddv = $&v(vdd)
-let opok = (v(ap) gt 0.3) * (v(ap) lt $vddv) * (v(an) gt 0.3) * (v(an) lt $vddv) * (v(xch.pout) gt 0.2) * (v(xch.pout) lt 1.2)
 let vinc = v(in) + 100 * (1 - opok)
 echo RESULT op_vin $&vinc V
 foreach c 0 1 2 3 4 5 6 7
@@ -80,8 +79,7 @@ foreach c 0 1 2 3 4 5 6 7
   alter VS0 dc = $&v0
   alter VS1 dc = $&v1
   alter VS2 dc = $&v2
-  op
-  let opok = (v(ap) gt 0.3) * (v(ap) lt $vddv) * (v(an) gt 0.3) * (v(an) lt $vddv) * (v(xch.pout) gt 0.2) * (v(xch.pout) lt 1.2)
+  source op_checked.ngs
   let vinc = v(in) + 100 * (1 - opok)
   echo RESULT op_vin:code$c $&vinc V
   tran 0.05n 150n 0 0.1n

@@ -167,8 +167,7 @@ let v2 = floor(cc / 4) * $vddv
 alter VS0 dc = $&v0
 alter VS1 dc = $&v1
 alter VS2 dc = $&v2
-op >>& analysis.log
-let opok = (v(ap) gt 0.3) * (v(ap) lt $vddv) * (v(an) gt 0.3) * (v(an) lt $vddv) * (v(xch.pout) gt 0.2) * (v(xch.pout) lt 1.2)
+source op_checked.ngs
 let vinc = v(in) + 100 * (1 - opok)
 set vins = $&vinc
 noise v(ap,an) VSER dec 20 1k 10G >>& analysis.log

@@ -65,9 +65,8 @@ C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param
 * sources scaled). Each operating point is checked: op_vin (the input node, pushed out of range when the booster
 * outputs or the preamp output are off their physical range) is reported and the runner refuses a run outside 0.3..1 V.
 optran 0 0 0 5n 12u 0
-op
+source op_checked.ngs
 set vddv = $&v(vdd)
-let opok = (v(ap) gt 0.3) * (v(ap) lt $vddv) * (v(an) gt 0.3) * (v(an) lt $vddv) * (v(xch.pout) gt 0.2) * (v(xch.pout) lt 1.2)
 let vinc = v(in) + 100 * (1 - opok)
 echo RESULT op_vin $&vinc V
 let isup = -i(vdd) * 1e3

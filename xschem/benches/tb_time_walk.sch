@@ -66,10 +66,9 @@ C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param
 * sources scaled). Each operating point is checked: op_vin (the input node, pushed out of range when the booster
 * outputs or the preamp output are off their physical range) is reported and the runner refuses a run outside 0.3..1 V.
 optran 0 0 0 5n 12u 0
-op
+source op_checked.ngs
 set vddv = $&v(vdd)
 set vc0 = $&v(cal)
-let opok = (v(ap) gt 0.3) * (v(ap) lt $vddv) * (v(an) gt 0.3) * (v(an) lt $vddv) * (v(xch.pout) gt 0.2) * (v(xch.pout) lt 1.2)
 let vinc = v(in) + 100 * (1 - opok)
 echo RESULT op_vin $&vinc V
 let dvq = 1e-15 / cinj_nom
@@ -89,8 +88,7 @@ set vddc = $&v(vdd)
 let dz = v(ap) - v(an)
 set dzs = $&dz
 alter ITHP dc = 20e-6
-op
-let opok = (v(ap) gt 0.3) * (v(ap) lt $vddv) * (v(an) gt 0.3) * (v(an) lt $vddv) * (v(xch.pout) gt 0.2) * (v(xch.pout) lt 1.2)
+source op_checked.ngs
 let vinc = v(in) + 100 * (1 - opok)
 echo RESULT op_vin:thr $&vinc V
 let reff = ($dzs - (v(ap) - v(an))) / 20e-6
