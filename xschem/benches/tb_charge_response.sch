@@ -8,7 +8,7 @@ T {Charge response: 5 pF detector, 0 and 2 uA leakage leaving the input, negativ
 52 fF injection capacitor (1, 1.5, 2 fC at 20, 120, 220 ns from the settled operating point; the charge is integrated from the CAL source current,
 not assumed).
 Gain = least-squares slope of the peak of v(ap)-v(an) against charge, per feedback setting (sim/derive.tcl); nominal setting
-Rf = 50 kOhm, filter code 2 (6.8 ns, mid-range; the spec row holds gain at nominal; 25 kOhm reported as gain_rf25k;
+Rf = 50 kOhm, filter code 2 (6.6 ns, mid-range; the spec row holds gain at nominal; 25 kOhm reported as gain_rf25k;
 the peak per code is in the peaking_codes bench).} 0 -140 0 0 0.25 0.25 {}
 C {channel.sym} 0 100 0 0 {name=xch }
 C {devices/lab_pin.sym} 0 60 0 0 {name=l2001 lab=vdd}

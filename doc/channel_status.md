@@ -14,7 +14,7 @@ What exists, as xschem schematics with symbols (kit devices only, no ideal eleme
 Benches (xschem/benches/, in sim/benches.tsv, run by `make sim` at the CI corners): tb_charge_response (gain
 slope from 1, 1.5, 2 fC, 0 and 2 uA leakage, both Rf), tb_peaking_codes (8 codes), tb_time_walk (1 fC
 threshold, 1.2 to 11 fC), tb_supply_op (supply current and the saturation margin of every device),
-tb_discriminator (block bench). Nominal setting: Rf 50 kOhm, filter code 2 (6.8 ns), no leakage unless stated.
+tb_discriminator (block bench). Nominal setting: Rf 50 kOhm, filter code 2 (6.6 ns), no leakage unless stated.
 
 ## What blocked the operating point, and what fixed it
 
@@ -58,25 +58,55 @@ tb_discriminator (block bench). Nominal setting: Rf 50 kOhm, filter code 2 (6.8 
    zero agree. The gate-line resistors are now about 25 kOhm (L = 8 um), with corners near 0.5 to 1.5 MHz, and every
    bench's transient op runs 12 us: AN then agrees with the 40 us state to 4 uV. The figures below are after this fix.
 
-## Figures (schematic, CI run on a clean clone after the 12 us transient op, 2026-12-16)
+7. **The transient op's spurious state, in every channel bench** (found at ff/85 C/1.89 V: ENC case
+   leak2/rf0/code6, then peaking code 6 once the filter changed). With a 5 ns optran step the transient op of such a
+   case ends with a booster load's res_xhigh_po body at -14.8 / +15.2 V inside (the kit's voltage coefficient makes
+   the body resistance fall with |V|), AN at -1.5 V and 153 mA from VDD. It is deterministic for a given step and
+   case, and not history: the case alone gives the same state. A 4, 2 or 1 ns step, or a plain transient from zero,
+   gives the physical state (AN 0.595 V). Every channel bench now takes its operating point through
+   sim/op_checked.ngs (the runner copies it beside each deck): op, the physical-range check (opok), and, for a case
+   that fails it, the op again at 2 ns, 1 ns, 5 ns; the step that solved stays set, so the tran and noise that follow
+   (each takes its own op) start from the same state. The ENC bench also checks that its tran starts at that op
+   (v(ap)-v(an) at 18 ns against the op, 1 mV). Shown failing: with the step put back to 5 ns between the op and
+   the tran (the old behaviour), the ENC bench at ff is refused (op_vin:leak2:rf0:code6 = 100.567 V); with
+   op_checked alone it gives 822.9 e- for that case, beside 820.3 (code 5) and 828.2 (code 7). A supply ramp
+   (optran's supramp) is no way out: after it the current sources stay scaled (IREF node 0.36 V against 0.68 V,
+   supply 0.26 mA), as found before.
+8. **Filter re-centred on the corner spread.** The filter's R is the booster's res_xhigh_po load, whose body tc1 is
+   about -2.5e-3/K: from -40 to 85 C it falls by about 30 %, so at code 7 the cold slow corner peaks 19 % later
+   than the hot fast one, and tt sits nearer the hot end. The base capacitor C0 is now 8.5/4 um (was 6/4) and the
+   switched units L = 4.2 um (was 4), and spec/peaking_codes.tsv holds the middle of the ss/-40/1.71 and
+   ff/85/1.89 runs: 5.0 5.9 6.6 7.3 7.7 8.2 8.6 9.0 ns (the brief's 5 and 9 ns at the ends). The limit (10 %) is the
+   brief's and is unchanged. DRC (KLayout and Magic) and LVS of the filter and the channel are clean after the change.
+
+## Figures (schematic, `.ci/run` on a clean clone of 8f4684b, 2026-12-16)
 
 | figure | tt/27/1.80 | ss/-40/1.71 | ff/85/1.89 | limit |
 |---|---|---|---|---|
-| gain, Rf 50 kOhm code 2, worst of 0 / 2 uA leakage (mV/fC) | 58.7 | 62.9 | 53.0 | 50..70 |
-| gain, Rf 25 kOhm, 0 / 2 uA (mV/fC) | 44.7 / 44.6 | 46.7 / 47.7 | 43.1 / 40.6 | reported |
-| peaking time, codes 0..7 (ns) | 4.70 5.65 6.38 7.05 7.48 8.01 8.43 8.88 | 5.01 6.07 6.87 7.60 8.06 8.64 9.09 9.60 | 4.63 5.43 6.04 6.58 6.95 7.37 7.70 8.06 | table +-10 % |
-| worst peaking error | 7.3 % | 6.6 % | **12.3 % (code 3) FAIL** | 10 % |
-| time walk 1.2 to 11 fC, 1 fC threshold (ns) | 3.61 | 3.99 | 3.40 | 5 |
+| gain, Rf 50 kOhm code 2, worst of 0 / 2 uA leakage (mV/fC) | 56.7 | 60.7 | 51.4 | 50..70 |
+| gain, Rf 25 kOhm, 0 / 2 uA (mV/fC) | 42.5 / 42.7 | 44.5 / 45.8 | 41.3 / 39.1 | reported |
+| peaking time, codes 0..7 (ns) | 4.92 5.86 6.58 7.24 7.67 8.20 8.62 9.08 | 5.25 6.29 7.08 7.82 8.26 8.85 9.30 9.81 | 4.82 5.60 6.21 6.74 7.10 7.52 7.86 8.21 | table +-10 % |
+| worst peaking error | 1.6 % (code 0) | 9.0 % (code 7) | 8.7 % (code 7) | 10 % |
+| time walk 1.2 to 11 fC, 1 fC threshold (ns) | 3.71 | 4.06 | 3.48 | 5 |
 | supply current, bias included, DACs not (mA) | 2.95 | 2.85 | 3.03 | 4 |
 | input device current (mA) | 2.18 | 2.13 | 2.22 | hand 2.25 |
-| feedback resistance, 50 k / 25 k setting (kOhm) | 49.82 / 25.09 | 49.81 / 25.38 | 49.80 / 25.06 | 25..50 |
-| linear range (5 % off the 1-2 fC slope): preamp / booster (fC) | 63.8 / 7.3 | 11.5 / 4.5 | > 84.8 / 9.6 | reported |
+| feedback resistance, 50 k / 25 k setting (kOhm) | 49.82 / 25.09 | 49.81 / 25.39 | 49.80 / 25.06 | 25..50 |
+| linear range (5 % off the 1-2 fC slope): preamp / booster (fC) | 63.3 / 5.8 | 10.6 / 4.2 | > 84.8 / 10.3 | reported |
 | saturation charge: preamp / booster (fC) | > 84.6 / 25.5 | 67.6 / 25.4 | > 84.8 / 25.5 | reported |
 | smallest saturation margin (V, device) | 0.067 (M4) | 0.057 (M4) | 0.072 (M4) | > 0 |
+| ENC, 2 uA, worst of codes 4/5 and both Rf (e- rms) | 794 | 707 | 872 | 1000 |
 
-The settled operating point shortened every peaking time. The ss-to-ff spread is about 18 %, so the code table
-fits the +-10 % window only if the filter is centred within about 1 % between the two corners. The ff codes are now
-10.5 to 12.3 % short. The table is not changed to pass: the filter has to be re-centred (or its spread reduced).
+Skew corners (27 C, 1.80 V): supply 2.89 mA (sf), 3.01 mA (fs); smallest saturation margin 0.069 V (sf), 0.065 V
+(fs), both M4.
+
+**Peaking over the full corner set** ({tt,ss,ff,sf,fs} x {-40,27,85} x {1.71,1.80,1.89}, `run.tcl -bench
+peaking_codes -mode full`, 45 corners): worst error per corner 0.9 to 9.1 % at 42 corners; **ff/-40 C fails at
+code 0: 11.0 / 11.7 / 12.3 % (1.71 / 1.80 / 1.89 V, 4.45 / 4.42 / 4.39 ns against 5.0)**. Code 0 over all corners
+spans 4.39 (ff/-40/1.89) to 5.46 ns (ss/85/1.71), +-10.9 % about its middle, so no table entry can hold it: code 0
+is set by the MOS-speed part of the shaping (ff and cold fast, ss and hot slow), the long codes by the resistor's
+temperature (cold slow), and the two extremes fall at different corners. Fixing it means making the short code
+less MOS-dependent (more of its shaping in the filter's RC, with the preamp and booster faster to leave room);
+not done. The row's corner set in the spec is the CI set, where it passes; the full set is reported here.
 
 Skew corners sf and fs (27 C, 1.80 V) are in build/results/supply_op.schematic.tsv; `make check` prints them.
 The peak at 2 fC falls from about 150 mV (code 0) to 68 mV (code 7) at tt, because the preamp's Rf*Cf decay is

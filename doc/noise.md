@@ -101,13 +101,17 @@ The channel changed during this work (bbe01ab: bias gate lines low-passed, wider
 leakage-compensation loop). Every figure below is from the changed channel; the earlier channel's numbers are at
 the end of this section, because they show what the bench found.
 
-ENC, 2 uA, 5 pF, e- rms (enc_noise, 1 kHz..10 GHz; the enc row is the worst of codes 4 and 5 and both feedbacks):
+ENC, 2 uA, 5 pF, e- rms (enc_noise, 1 kHz..10 GHz; the enc row is the worst of codes 4 and 5 and both feedbacks).
+This table was re-run after the filter was re-centred (C0 8.5/4 um, units L 4.2 um; `.ci/run` on a clean clone of
+8f4684b); the rest of this section is from the run before that change unless marked. ENC against code, 2 uA, 50 kOhm,
+codes 0..7, after the change: tt 756 740 740 748 758 769 783 798, ss 661 658 666 678 691 707 723 740, ff 879 845
+829 822 820 821 826 832 e-.
 
 | corner | code 4 50k | code 5 50k | code 4 25k | code 5 25k | 0 uA code 4 50k / 25k | gain code 4, 50k / 25k (mV/fC) | part below 1 MHz (e-) | enc row |
 |---|---|---|---|---|---|---|---|---|
-| tt 27 C 1.80 V | 749 | 758 | 783 | 791 | 626 / 716 | 40.8 / 29.4 | 207 | **791 PASS** |
-| ss -40 C 1.71 V | 672 | 685 | 671 | 680 | 564 / 639 | 44.2 / 32.0 | 198 | **685 PASS** |
-| ff 85 C 1.89 V | 816 | 814 | 879 | 872 | 698 / 805 | 38.8 / 28.3 | 164 | **879 PASS** |
+| tt 27 C 1.80 V | 758 | 769 | 782 | 794 | 653 / 725 | 39.9 / 28.5 | 214 | **794 PASS** |
+| ss -40 C 1.71 V | 691 | 707 | 681 | 693 | 588 / 649 | 42.5 / 30.6 | 208 | **707 PASS** |
+| ff 85 C 1.89 V | 820 | 821 | 872 | 868 | 729 / 813 | 37.8 / 27.3 | 170 | **872 PASS** |
 
 With 2 uA the peaking times are shorter than the code table (which is at 0 uA): measured at 2 uA, 50 kOhm, codes
 0..7: tt 4.62 5.48 6.16 6.77 7.19 7.67 8.07 8.48 ns, ss 4.92 5.90 6.65 7.33 7.77 8.31 8.73 9.19 ns, ff 4.49 5.20
