@@ -64,5 +64,6 @@ corner's model section, temperature and supply in front of the netlist, runs ngs
 with progress), and collects the `echo RESULT quantity value unit [run]` lines of the bench into one results
 format: `bench view corner temp vdd run seed quantity value unit` (build/results/BENCH.VIEW.tsv). Any ngspice
 error line, non-convergence, NaN or a promised figure that is missing stops it with one line and exit 1, and no
-figure is written; ngspice's exit code is not trusted. `runner::session_open` keeps one ngspice loaded on a
+figure is written; ngspice's exit code is not trusted. Beside each deck it also puts sim/op_checked.ngs, the
+checked operating point every channel bench sources (`source op_checked.ngs`; doc/channel_status.md, item 7). `runner::session_open` keeps one ngspice loaded on a
 pipe for the many small analyses of the trim search.
