@@ -114,11 +114,23 @@ fixed while the filter lengthens. The gain row is held at the nominal code 2. Th
 expands before it compresses, so its 5 % linear range ends at a few fC; the gain row is the 1-2 fC slope.
 Plots (make sim): build/plots/channel_pulse_shapes.png, channel_time_walk.png, channel_linearity.png.
 
+**The other charge-response rows over the full corner set** (same 45 corners, `run.tcl -bench B -mode full`,
+2026-12-16, this design; linearity not finished in the session):
+
+| row | worst corner | value | limit | verdict |
+|---|---|---|---|---|
+| gain (Rf 50 k, code 2, worst of 0 / 2 uA) | ff/85/1.71 | 45.6 mV/fC (also ff/27/1.71 46.4, ff/85/1.80 48.6, ff/27/1.80 49.7) | 50..70 | **FAIL at 4 ff corners**; highest 64.2 (ss/-40/1.89) |
+| time walk | ss/85/1.71 | 4.27 ns | 5 | PASS, margin 0.73 ns |
+| supply current | fs/85/1.89 | 3.09 mA | 4 | PASS, margin 0.91 mA |
+| feedback resistance | 49.79 .. 49.82 / 25.02 .. 25.39 kOhm | | 25..50 | PASS at all 45 |
+| smallest saturation margin | ff/-40/1.71 and fs/-40/1.71 | 0.053 V (M4 at every corner) | > 0 | PASS |
+| peaking error | ff/-40/1.89 | 12.3 % (code 0) | 10 | **FAIL at ff/-40 (3 supplies)** |
+
+The gain falls at ff with the lower supplies (leakage 2 uA, booster and filter). Both full-set failures are at ff.
+
 ## Left
 
-- The full corner set (`make full`): started twice and stopped by design changes; not run on this design.
-- Peaking code table against ff (above).
-- The ENC bench at ff, case leak2/rf0/code6: Newton from the previous case's state lands in a non-physical state
-  (v(ap)-v(an) = 2.5 V); the runner refuses the bench, so the enc row has no figure in CI. Each case needs its own
-  transient op.
+- Peaking code 0 at ff/-40 C (11.0 to 12.3 %, above): the short code's MOS-speed spread; needs a design change.
+- Gain at ff with 1.71 / 1.80 V (45.6 to 49.7 mV/fC over the full set): more booster gain or less spread needed.
+- Linearity over the full corner set: not run to the end in this session.
 - The threshold DACs are not connected in the channel benches yet (time walk uses a bench current sink on AP).
