@@ -149,8 +149,8 @@ alter VKIW dc = 0
 alter VKIF dc = 0
 * S-curves: code 4, 2 uA, 50 kOhm; sources sized from .noise as in tb_trnoise_static. Per charge a train of
 * injections (CAL falls by Q/52 fF at the pulse start, returns 100 ns later; edges kept off the 0.2 ns sample grid: a negative pulse, then 100 ns rest),
-* period 200 ns, first one 400.1 ns after the start (sources settled); the peak of v(ap)-v(an) above the record's
-* no-injection mean in 5..25 ns after each step is reported. The threshold scan and erfc fit are in sim/noise.tcl.
+* period 200 ns, first one 400.1 ns after the start (sources settled); the peak of v(ap)-v(an) in 5..25 ns after
+* each step, above the noiseless train's level before its injection, is reported. The threshold scan and erfc fit are in sim/noise.tcl.
 let ilk = 2 * 1e-6
 alter ILEAK dc = $&ilk
 let gsh = sqrt($qe * ilk * 1e3 / (2 * $kb * $tk))
@@ -305,6 +305,11 @@ foreach q 1 1.5 2
  meas tran dpk5 max dn from=$&ta5 to=$&te5
  let offv = dpre - dbn
  set offs = $&offv
+ * the level a noisy peak is taken above: the noiseless train's level just before its injection. The sources have
+ * zero mean, so this is the true baseline the discriminator's threshold is set against; the noisy record's own
+ * 200..395 ns average is not (1/f wander: at tt, seed 1, it put the 1.5 fC median 15 mV above the noiseless peak)
+ set dpres = $&dpre
+ set dbns = $&dbn
  let a0 = (dpk5 - dpre) * 1e3
  echo RESULT sc_peak0:q$q $&a0 mV
  alter VKEW dc = $kews
@@ -319,6 +324,8 @@ foreach q 1 1.5 2
  set tranoks = $&tranok
  let d = v(ap) - v(an)
  meas tran dbase avg d from=200n to=395n
+ let bsh = (dbase - $dbns) * 1e3
+ echo RESULT sc_baseline_window:q$q $&bsh mV
  meas tran qinj integ i(vcal) from=395n to=500n
  let qq = abs(qinj) * 1e15
  echo RESULT sc_q:q$q $&qq fC
@@ -327,7 +334,7 @@ foreach q 1 1.5 2
   let ta = 400.1e-9 + k * 200e-9 + 5e-9
   let tb = ta + 20e-9
   meas tran pk max d from=$&ta to=$&tb
-  let pkm = (pk - dbase - $offs) * 1e3
+  let pkm = (pk - $dpres) * 1e3
   if k ge 2
    echo RESULT sc_peak:q$q:$&k $&pkm mV
   end

@@ -191,20 +191,24 @@ series-white-only inversion (tp = 0.477/nu0) would give 8.71 ns at tt code 4 ins
 channel before bbe01ab the same bench gave 7 / 14 / 14 / 21 % at tt (codes 0 / 2 / 4 / 7, 4 us records): the
 compensation loop's and bias line's low-frequency noise, which CR-RC^3 does not shape, pulled the rate down.
 
-S-curves (tt, code 4, 2 uA, 50 kOhm, 60 injections per charge, seed 11, build/plots/scurves.png):
+S-curves (tt, code 4, 2 uA, 50 kOhm, short form: 30 injections per charge of which the first two are skipped,
+seed 1; run 2026-12-16 on the re-centred filter; build/plots/scurves.png):
 
-| charge (measured) | median (mV) | width (mV) | width (e-, with the S-curve gain) |
-|---|---|---|---|
-| 1.063 fC | 44.5 | 5.22 | 640 |
-| 1.592 fC | 68.9 | 3.88 | 477 |
-| 2.124 fC | 98.4 | 4.09 | 502 |
+| charge (measured) | noiseless train peak (mV) | median (mV) | width (mV) | width (e-, with the S-curve gain) | baseline window error (mV) |
+|---|---|---|---|---|---|
+| 1.062 fC | 42.3 | 44.3 | 4.38 | 693 | +10.1 |
+| 1.591 fC | 64.1 | 62.5 | 3.85 | 608 | -16.7 |
+| 2.118 fC | 86.3 | 86.0 | 4.56 | 722 | -2.5 |
 
-Gain from the medians 50.9 mV/fC; noiseless gain of the same setting (enc_noise, 1 fC) 40.8 mV/fC: **+25 %, not
-in agreement**. The widths against the deck's own `.noise` (579 e- from 1 MHz with the S-curve gain, i.e. 4.72 mV):
-+11 / -18 / -13 % (about 9 % statistical error each from 60 injections): the noise agrees, the gain does not. The
-medians are the maxima of the noisy pulse in a 20 ns window, which lifts them by a roughly constant amount, not a
-slope. The likely cause is the injection train: the CAL step returns after 100 ns (a negative pulse) and the next
-positive step comes 100 ns later, while the leakage-compensation loop and the Rf Cf tail have not settled, so the
-baseline under the pulse is not the pre-injection mean used here. Open: measure the baseline per pulse (just
-before each step) or space the injections further; the run before the channel change (old channel, 0.2 ns samples)
-gave 39.9 against 40.5 mV/fC, with the noise 10x larger masking such a bias.
+Gain from the medians 39.5 mV/fC against 41.7 mV/fC from the noiseless train of the same setting: **-5.2 %**. The
+medians sit within 2 mV of the noiseless peaks (the statistical error of a median of 28 peaks with a 4.4 mV width
+is about 1 mV, and the record's 1/f wander adds to it). The widths against the deck's own `.noise` from 1 MHz
+(736 e- with the S-curve gain): -6 / -17 / -2 %, with about 13 % statistical error each.
+
+**What the 27 % gain error was.** The noisy peaks used to be taken above the noisy record's own average over
+200..395 ns. With the 1/f part of the sources that 195 ns window is one sample of a slow wander: the bench now also
+reports how far it lay from the true (noiseless) level, sc_baseline_window: +10.1, -16.7 and -2.5 mV for the
+three records, i.e. the 1.5 fC median was lifted by 17 mV and the slope by the rest. The peaks are now taken above
+the noiseless train's level just before its injection: the sources have zero mean, so that is the level a
+discriminator threshold is set against, as on the chip. The S-curve agreement is reported (sc_gain_error,
+sc_enc:q*), not a gated spec row.
