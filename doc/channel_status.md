@@ -115,7 +115,7 @@ expands before it compresses, so its 5 % linear range ends at a few fC; the gain
 Plots (make sim): build/plots/channel_pulse_shapes.png, channel_time_walk.png, channel_linearity.png.
 
 **The other charge-response rows over the full corner set** (same 45 corners, `run.tcl -bench B -mode full`,
-2026-12-16, this design; linearity not finished in the session):
+2026-12-16, this design):
 
 | row | worst corner | value | limit | verdict |
 |---|---|---|---|---|
@@ -125,6 +125,7 @@ Plots (make sim): build/plots/channel_pulse_shapes.png, channel_time_walk.png, c
 | feedback resistance | 49.79 .. 49.82 / 25.02 .. 25.39 kOhm | | 25..50 | PASS at all 45 |
 | smallest saturation margin | ff/-40/1.71 and fs/-40/1.71 | 0.053 V (M4 at every corner) | > 0 | PASS |
 | peaking error | ff/-40/1.89 | 12.3 % (code 0) | 10 | **FAIL at ff/-40 (3 supplies)** |
+| linear range (5 %), preamp / booster | ss/-40/1.71 / ss/85/1.89 | 10.6 / 4.0 fC; saturation charge at least 67.6 (preamp, fs/-40/1.71) / 25.4 fC (booster, ss/-40/1.71) | reported | - |
 
 The gain falls at ff with the lower supplies (leakage 2 uA, booster and filter). Both full-set failures are at ff.
 
@@ -132,5 +133,4 @@ The gain falls at ff with the lower supplies (leakage 2 uA, booster and filter).
 
 - Peaking code 0 at ff/-40 C (11.0 to 12.3 %, above): the short code's MOS-speed spread; needs a design change.
 - Gain at ff with 1.71 / 1.80 V (45.6 to 49.7 mV/fC over the full set): more booster gain or less spread needed.
-- Linearity over the full corner set: not run to the end in this session.
 - The threshold DACs are not connected in the channel benches yet (time walk uses a bench current sink on AP).
