@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 200 130 0 0 {name=l14 lab=GND}
 C {devices/isource.sym} 400 100 0 0 {name=IREF value=10u}
 C {devices/lab_pin.sym} 400 70 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 400 130 0 0 {name=l16 lab=iref}
-C {devices/capa.sym} 600 100 0 0 {name=CDET value=5p m=1}
+C {devices/capa.sym} 600 100 0 0 {name=CDET value='cdet' m=1}
 C {devices/lab_pin.sym} 600 70 0 0 {name=l17 lab=in}
 C {devices/lab_pin.sym} 600 130 0 0 {name=l18 lab=GND}
 C {devices/isource.sym} 800 100 0 0 {name=ILEAK value=\{ileak\}}
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 600 290 0 0 {name=l34 lab=GND}
 C {devices/capa.sym} 800 260 0 0 {name=CLOAD value=20f m=1}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l35 lab=dout}
 C {devices/lab_pin.sym} 800 290 0 0 {name=l36 lab=GND}
-C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 ileak=0 rf25v=0 b0=0 b1=0 b2=1 vcal0=0.9 ithp=0 ithn=0
+C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 cdet=5p ileak=0 rf25v=0 b0=0 b1=0 b2=1 vcal0=0.9 ithp=0 ithn=0
 * Leakage shot noise 2qI: the bench's current source ILEAK is noiseless, so the thermal noise current of RSH
 * (1 kOhm, no DC current: it sits across the 0 V source VSH) is copied into the input by FSH with gain
 * g = sqrt(q I RSH / (2 k T)): g^2 4kT/RSH = 2 q I. Bench-only elements (drive and load), not channel.

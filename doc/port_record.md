@@ -16,7 +16,7 @@ Conditions: hand ENC figures are at 8 ns peaking, CR-RC^3, 2 uA leakage, 5 pF de
 | GBP | 3.5 GHz | 2.56 GHz usable (tt), set by the cascode-node pole (5.12 GHz / 2); gm1/(2 pi CL) = 13.48 GHz (section 4) | pending (issue 3) | pending (issue 7) | Lower fT of sky130 devices and the 0.65 pF drain of the wide input device at the cascode node; needed for a CR-RC^3-like chain at 5 pF: 6.19 GHz (9 ns) to 20.04 GHz (5 ns) at 50 kOhm (section 4). |
 | charge gain | ~60 mV/fC (60.2 measured, 58.5 simulated, RC=3) | target 60 mV/fC: preamp 6.90 / 3.45 mV/fC alone, booster+filter gain 14.28 / 28.57 at 50 / 25 kOhm (section 4 gain budget) | code 2 (6.6 ns), Rf 50 k, worst of 0 / 2 uA leakage: tt 56.7, ss 60.7, ff 51.4 mV/fC; Rf 25 k, 0 / 2 uA: tt 42.5 / 42.7, ss 44.5 / 45.8, ff 41.3 / 39.1 mV/fC | pending (issue 7) | Same target, the brief window is 50-70 mV/fC. |
 | peaking time range | 5-9 ns (RC 0..6, unloaded) | shortest CR-RC^3-like peaking at 5 pF: 13.99 / 9.89 ns (tt, 50 / 25 kOhm); unloaded 7.47 ns (tt, 50 kOhm); at ss 14.1 / 9.97 ns at 5 pF, 7.6 / 5.37 ns unloaded (sections 4 and 6) | 5 pF, Rf 50 k, codes 0..7 (filter C0 8.5/4 um, units L 4.2 um; table 5.0 .. 9.0 ns set to the middle of ss/-40/1.71 and ff/85/1.89): tt 4.92 .. 9.08 ns, ss 5.25 .. 9.81 ns, ff 4.82 .. 8.21 ns; worst error against the table 1.6 % tt, 9.0 % ss (code 7), 8.7 % ff (code 7), PASS. Full set (45 corners): worst 12.3 % at ff/-40 C/1.89 V, code 0 (4.39 ns), FAIL there (code 0 at ff/-40 C spans 11.0..12.3 %) | pending (issue 7) | The preamp pole pair tau0 = sqrt(Rf Cin / (2 pi GBP)) must be <= tp/3; with the usable sky130 GBP the 5-9 ns table holds unloaded at 25 kOhm only; the code table has to be defined per Rf and load. |
-| ENC, unloaded, RC=3 | 300 e- measured, 320 e- simulated (about 5.3 ns) | 250 e- (50 kOhm) / 310 e- (25 kOhm) at 5 ns, unloaded, ideal CR-RC^3 (section 2, unloaded table) | pending (issue 4) | pending (issue 7) | Parallel noise of Rf dominates unloaded; hand figure is for the ideal shaper, not the built chain. |
+| ENC, unloaded, RC=3 | 300 e- measured, 320 e- simulated (about 5.3 ns) | 250 e- (50 kOhm) / 310 e- (25 kOhm) at 5 ns, unloaded, ideal CR-RC^3 (section 2, unloaded table) | tt, no detector capacitance (enc_noise with `-param cdet=1e-18`), 0 uA: 25 kOhm code 5 (5.1 ns) 558 e-, code 4 (4.7 ns) 529 e-; 50 kOhm code 4 (7.1 ns) 458 e-, code 5 (7.8 ns) 478 e-. Parts at 25 kOhm code 5: Rf body 342, leakage-compensation loop 318, preamp other 240, booster 114, input thermal 111, input flicker 76 e- | pending (issue 7) | Parallel noise of Rf dominates unloaded, as the hand analysis says (342 e- of 558); the measured figure is 80 % above the hand one because the built chain adds the leakage-compensation loop (318 e-) and the other preamp devices (240 e-), which the hand budget leaves out and which the 5 pF case hides under the input device's series noise. |
 | series noise at 5 pF | < 600 e- (2000 um, 2 mA, 8 ns, -20 C) | 495 e- (white 337, 1/f 272, PMOS load 241) (section 2 breakdown) | input thermal 336, input flicker 267, load 76 e- (tt, code 4, 2 uA); rest of the preamp 309 e-, compensation loop 277 e-, not in the hand budget | pending (issue 7) | sky130 1/f noise is a large share (fitted exponent 0.84, Af*W*L about 5e-10 V^2 um^2, section 1); the PMOS load source is counted here. |
 | leakage contribution | < 400 e- (below 3 uA, 4-8 ns) | 322 e- (2 uA shot noise alone, 8 ns); with Rf 397 / 459 e- at 50 / 25 kOhm (section 2 breakdown) | shot 357 e-, with Rf 441 e- (tt, code 4); the kit xhigh_po body resistor has no thermal noise in ngspice, so the bench adds 4kT/Rf at the input | pending (issue 7) | Same physics, same shaping; Rf thermal noise and the leakage-compensation source (142 e-) are added in the channel total. |
 | ENC at the brief's condition | - | 690 e- (tt), 617 e- (ss), worst of 50/25 kOhm; 692 e- worst with the GBP-limited preamp pole pair (summary, section 2) | 794 e- tt, 707 e- ss, 872 e- ff (filter re-centred 2026-12-16; worst of codes 4/5 and Rf 50/25 kOhm, 2 uA, 5 pF; enc_noise bench, doc/noise.md) | pending (issue 7) | Brief limit 1000 e- confirmed. Hand model checked against ngspice .noise of the chosen device with an ideal CR-RC^3: -1.2 % (tt), -1.3 % (ss) (section 7). |
