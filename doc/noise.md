@@ -191,6 +191,12 @@ series-white-only inversion (tp = 0.477/nu0) would give 8.71 ns at tt code 4 ins
 channel before bbe01ab the same bench gave 7 / 14 / 14 / 21 % at tt (codes 0 / 2 / 4 / 7, 4 us records): the
 compensation loop's and bias line's low-frequency noise, which CR-RC^3 does not shape, pulled the rate down.
 
+**After the filter was re-centred** (`.ci/run` on a clean clone of 8f4684b, short forms, seed 1; rice_crossings
+re-run alone in that clone after it had timed out under this machine's load): trnoise_agreement 0.88 / 2.19 /
+0.40 % (tt / ss / ff; record sigma 3.14 / 3.50 / 2.71 %), PASS; Rice, predicted against measured peaking time,
+codes 0 / 2 / 4 / 7: tt 4.55/4.70, 6.21/6.23, 7.29/7.25, 8.32/8.56 ns; ss 4.93/5.14, 6.85/6.85, 8.51/7.97,
+9.06/9.39 ns; ff 4.44/4.54, 5.93/5.80, 6.87/6.64, 7.78/7.68 ns; rice_peaking_error 2.8 / 4.1 / 2.3 %, PASS.
+
 S-curves (tt, code 4, 2 uA, 50 kOhm, short form: 30 injections per charge of which the first two are skipped,
 seed 1; run 2026-12-16 on the re-centred filter; build/plots/scurves.png):
 
