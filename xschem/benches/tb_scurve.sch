@@ -287,8 +287,8 @@ foreach q 1 1.5 2
  set tsts = $&tstart
  alter @VCAL[pulse] = [ $vc0 $&vc1 $&tstart 0.45n 0.45n 100.03n 200n ]
  * noiseless train first (sources off, 6 pulses): each injection rides on the tail of the opposite step 100 ns
- * before it; the train is periodic from the third pulse on, so its level just before an injection, above the
- * resting baseline, is one number (offs) that the noisy peaks are taken from, and the first two pulses are skipped
+ * before it; the train is periodic from the third pulse on, so its level just before an injection (dpre) is one
+ * number that the noisy peaks are taken from, and the first two pulses are skipped
  alter VKEW dc = 0
  alter VKEF dc = 0
  alter VKIW dc = 0
@@ -303,8 +303,6 @@ foreach q 1 1.5 2
  let ta5 = $tsts + 5 * 200e-9 + 5e-9
  let te5 = ta5 + 20e-9
  meas tran dpk5 max dn from=$&ta5 to=$&te5
- let offv = dpre - dbn
- set offs = $&offv
  * the level a noisy peak is taken above: the noiseless train's level just before its injection. The sources have
  * zero mean, so this is the true baseline the discriminator's threshold is set against; the noisy record's own
  * 200..395 ns average is not (1/f wander: at tt, seed 1, it put the 1.5 fC median 15 mV above the noiseless peak)

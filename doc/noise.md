@@ -218,3 +218,9 @@ three records, i.e. the 1.5 fC median was lifted by 17 mV and the slope by the r
 the noiseless train's level just before its injection: the sources have zero mean, so that is the level a
 discriminator threshold is set against, as on the chip. The S-curve agreement is reported (sc_gain_error,
 sc_enc:q*), not a gated spec row.
+
+**Not reproducible, found on re-reading:** two runs of the same deck and seed (2026-12-16, before and after a
+commit that only removed two unused variables) give identical records for 1.5 and 2 fC but a different 1 fC
+record: its baseline-window error was +10.1 then -12.6 mV, its median 44.3 then 43.5 mV, the gain error -5.2 then
+-3.5 %; even its noiseless train peak moved (42.3011 to 42.3024 mV). The first train in the deck does not start
+from the same state each time; not yet traced (the seed tests in tests/test_noise.tcl use the static bench).
