@@ -13,7 +13,7 @@
 //   z1..3 : tau dzk/dt + zk = z(k-1)                three RC integrators
 //   disc_in = K z3,  K = G cnorm / (a3 (1 - 1.575 tau/tau_b)),  a3 = 27 e^-3 / 6 (peak of x^3 e^-x / 3!)
 //   tau = tp(code) / 3 (peak of CR-RC^3 at 3 tau), G = gain or gain*g25_ratio when RF25 is high.
-// Threshold: AP and AN are the booster outputs; each is a Thevenin source vcm +- disc_in/2 behind
+// Threshold: AP and AN are the booster outputs; each is a Thevenin source vcm +- (vrest + disc_in)/2 behind
 //   rth_ap = kth_ap (mV/uA == kOhm) and rth_an. A current sunk from AP lowers V(AP) by kth_ap*I and raises
 //   the threshold referred to disc_in; a current sunk from AN lowers it. V(AP,AN) = disc_in - kth_ap*Iap + kth_an*Ian.
 // Discriminator: u = V(AP,AN) - voff; c1: dc1/dt = u+/walk_k (1 - c1/2) - (u-/walk_k + 1/t_rst) c1
@@ -21,7 +21,9 @@
 //   c2: tau_d dc2/dt + c2 = tanh(10 (c1 - 1)) (fixed delay); DOUT driven through rout to VDD/2 (1 + tanh(gd c2)).
 // Noise (.noise only; OSDI noise does not appear in .tran): series white and 1/f on p, parallel white at the
 //   input, sized so that the ENC at tp_enc is enc_e (e- rms) split by frac_1f and frac_par.
-// All figures below are PLACEHOLDERS until the lead fills them from the transistor-level channel.
+// Gain per code (gain x gr<code>), peaking time per code, Rf 25 kOhm ratio, threshold coefficients, rest level,
+// trip level, walk, supply and noise are measured on the transistor-level channel and written between the
+// BEGIN/END markers by views/va_params.tcl; the other parameters are structural (not fitted).
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -32,22 +34,40 @@ module beamtrim_channel(IN, CAL, IREF, RF25, S0, S1, S2, AP, AN, DOUT, VDD, VSS)
     electrical p, y, z1, z2, z3, disc_in, nser, npar, c1, c2;
 
     // --- gain and shaping ---
-    // gain at disc_in, Rf = 50 kOhm: placeholder from doc/channel_status.md (61.4 mV/fC tt, intermediate
-    // sizing) rounded; brief row "gain" 50..70 mV/fC
-    parameter real gain = 60.0e-3 from (0:inf);        // V/fC
-    // RF25 high (Rf 25 kOhm): gain ratio; ideal transimpedance halves (hand analysis), placeholder
-    parameter real g25_ratio = 0.5 from (0:inf);
-    // peaking time scale with Rf 25 kOhm (placeholder: unchanged)
+    // BEGIN measured parameters: written by views/va_params.tcl from the transistor-level channel's results
+    // (build/results/*.schematic.tsv, tt/27/1.80); each line cites its bench and quantity. Do not edit by hand.
+    parameter real gain = 0.0588924 from [0:inf);  // charge_response gain:leak0 = 58.89 mV/fC (Rf 50 kOhm, code 2, 0 uA)
+    parameter real gr0 = 1.35933 from [0:inf);  // peaking_codes peak_2fc:code0 / peak_2fc:code2 = 147.9 / 108.8 mV
+    parameter real gr1 = 1.16449 from [0:inf);  // peaking_codes peak_2fc:code1 / peak_2fc:code2 = 126.7 / 108.8 mV
+    parameter real gr2 = 1 from [0:inf);  // peaking_codes peak_2fc:code2 / peak_2fc:code2 = 108.8 / 108.8 mV
+    parameter real gr3 = 0.897109 from [0:inf);  // peaking_codes peak_2fc:code3 / peak_2fc:code2 = 97.58 / 108.8 mV
+    parameter real gr4 = 0.787443 from [0:inf);  // peaking_codes peak_2fc:code4 / peak_2fc:code2 = 85.65 / 108.8 mV
+    parameter real gr5 = 0.725183 from [0:inf);  // peaking_codes peak_2fc:code5 / peak_2fc:code2 = 78.88 / 108.8 mV
+    parameter real gr6 = 0.662738 from [0:inf);  // peaking_codes peak_2fc:code6 / peak_2fc:code2 = 72.09 / 108.8 mV
+    parameter real gr7 = 0.619693 from [0:inf);  // peaking_codes peak_2fc:code7 / peak_2fc:code2 = 67.4 / 108.8 mV
+    parameter real g25_ratio = 0.729268 from [0:inf);  // charge_response gain_rf25k:leak0 / gain:leak0 = 42.95 / 58.89
+    parameter real tp0 = 5.44692e-09 from [0:inf);  // peaking_codes peaking_time:code0 = 5.447 ns
+    parameter real tp1 = 6.48977e-09 from [0:inf);  // peaking_codes peaking_time:code1 = 6.49 ns
+    parameter real tp2 = 7.28016e-09 from [0:inf);  // peaking_codes peaking_time:code2 = 7.28 ns
+    parameter real tp3 = 8.00739e-09 from [0:inf);  // peaking_codes peaking_time:code3 = 8.007 ns
+    parameter real tp4 = 8.45663e-09 from [0:inf);  // peaking_codes peaking_time:code4 = 8.457 ns
+    parameter real tp5 = 9.03274e-09 from [0:inf);  // peaking_codes peaking_time:code5 = 9.033 ns
+    parameter real tp6 = 9.47654e-09 from [0:inf);  // peaking_codes peaking_time:code6 = 9.477 ns
+    parameter real tp7 = 9.96921e-09 from [0:inf);  // peaking_codes peaking_time:code7 = 9.969 ns
+    parameter real cinj = 4.80197e-14 from [0:inf);  // 52 fF x peaking_codes peak_2fc:code2 / (2 fC x gain:leak0) = 52 fF x 108.8 / (2 x 58.89)
+    parameter real kth_ap = 4.79229 from [0:inf);  // va_threshold thr_d:ap:k0..k255, least-squares slope -4.792 mV/uA
+    parameter real kth_an = 4.72345 from [0:inf);  // va_threshold thr_d:an:k0..k255, least-squares slope 4.723 mV/uA
+    parameter real vcm = 1.0614;  // va_threshold thr_vcm = 1.061 V
+    parameter real vrest = 0.020331;  // va_threshold thr_d:ap:k0 = 20.33 mV (v(ap)-v(an) at rest)
+    parameter real voff = -0.000120207;  // va_threshold thr_vtrip = -0.1189 mV less 2 walk_k/t_rst (the model's static overdrive)
+    parameter real walk_k = 6.7e-16 from [0:inf);  // best fit (the pulse shape with this comparator walks more than the transistor channel): model time_walk 3.983 ns through tb_time_walk, transistor time_walk 3.908 ns
+    parameter real idd = 0.00292902 from [0:inf);  // supply_op supply_current = 2.939 mA less the 10 uA IREF
+    parameter real enc_e = 765.594 from [0:inf);  // enc_noise enc_vs_code:code0..7 at tp_meas (2 uA, Rf 50 kOhm): ENC^2 = a/tp + b + c tp fit, ENC at 8 ns
+    parameter real frac_1f = 0 from [0:1];  // enc_noise enc_vs_code:code0..7 at tp_meas (2 uA, Rf 50 kOhm): ENC^2 = a/tp + b + c tp fit, b share
+    parameter real frac_par = 0.685682 from [0:1];  // enc_noise enc_vs_code:code0..7 at tp_meas (2 uA, Rf 50 kOhm): ENC^2 = a/tp + b + c tp fit, c share
+    // END measured parameters
+    // peaking time scale with Rf 25 kOhm: not measured at transistor level (no bench reports it); 1 = unchanged
     parameter real tp25_scale = 1.0 from (0:inf);
-    // peaking time per 3-bit code S2 S1 S0: brief table 5 to 9 ns in equal steps (placeholder)
-    parameter real tp0 = 5.0e-9      from (0:inf);
-    parameter real tp1 = 5.5714286e-9 from (0:inf);
-    parameter real tp2 = 6.1428571e-9 from (0:inf);
-    parameter real tp3 = 6.7142857e-9 from (0:inf);
-    parameter real tp4 = 7.2857143e-9 from (0:inf);
-    parameter real tp5 = 7.8571429e-9 from (0:inf);
-    parameter real tp6 = 8.4285714e-9 from (0:inf);
-    parameter real tp7 = 9.0e-9      from (0:inf);
     // baseline-restoring (leakage loop) time constant; "far above the 8 ns shaping" (doc/hand_analysis.md)
     parameter real tau_b = 1.0e-6 from (0:inf);
     // normalisation capacitance of the internal preamp node p (1 fC -> 1 mV); not a circuit figure
@@ -55,35 +75,21 @@ module beamtrim_channel(IN, CAL, IREF, RF25, S0, S1, S2, AP, AN, DOUT, VDD, VSS)
     // input: virtual-ground DC level and input resistance (placeholder: op_vin ~0.6 V in the benches)
     parameter real vin0 = 0.6;
     parameter real rin = 10.0 from (0:inf);
-    // calibration capacitor CAL -> IN: 52 fF cap_mim_m3_1 (xschem/channel.sch)
-    parameter real cinj = 52.0e-15 from [0:inf);
     // --- threshold ---
-    // booster load RL = xhigh_po 3.2/0.69 um ~ 9.3 kOhm (xschem/booster.sch): mV per uA sunk (placeholder)
-    parameter real kth_ap = 9.0 from (0:inf);          // mV/uA
-    parameter real kth_an = 9.0 from (0:inf);          // mV/uA
-    parameter real vcm = 0.9;                          // booster output DC level (placeholder)
-    parameter real voff = 0.0;                         // discriminator input offset, V (placeholder)
-    // --- discriminator: integrate-and-fire on the overdrive (time walk) + a fixed delay. Defaults tuned so
-    //     the walk 1.2..11 fC at a 1 fC threshold, code 1, is ~3.5 ns (transistor level: 3.59 ns tt,
-    //     doc/channel_status.md, intermediate sizing); placeholders ---
-    parameter real walk_k = 2.5e-12 from (0:inf);      // overdrive x time to fire, V*s (step overdrive V fires after 2 ln2 walk_k/V)
+    // --- discriminator: integrate-and-fire on the overdrive (walk_k, fitted by views/va_params.tcl to the
+    //     transistor-level time walk) + a fixed delay (not fitted) ---
     parameter real t_rst = 1.0e-9 from (0:inf);        // reset time constant of the integrator below threshold
     parameter real tau_d = 0.5e-9 from (0:inf);        // second stage pole (fixed delay ~ tau_d ln2)
     parameter real gd = 20.0 from (0:inf);             // output stage steepness
     parameter real rout = 1.0e3 from (0:inf);          // DOUT output resistance
     // --- supply and references ---
-    // supply current drawn from VDD: 2.79 mA tt (doc/channel_status.md, intermediate sizing)
-    parameter real idd = 2.8e-3 from [0:inf);
     parameter real r_iref = 60.0e3 from (0:inf);       // IREF input: 10 uA -> 0.6 V (NMOS diode, placeholder)
     parameter real rlogic = 1.0e9 from (0:inf);        // leakage of logic inputs to VSS
     // --- noise ---
-    // ENC at tp_enc: hand analysis 690 e- at 8 ns, 5 pF, 2 uA (doc/hand_analysis.md); placeholder
-    parameter real enc_e = 690.0 from [0:inf);
+    // ENC reference peaking time (enc_e is the ENC there)
     parameter real tp_enc = 8.0e-9 from (0:inf);
-    parameter real frac_1f = 0.1 from [0:1];           // share of ENC^2 from series 1/f
-    parameter real frac_par = 0.35 from [0:1];         // share of ENC^2 from parallel white (hand: 459 of 690)
 
-    real upos, uneg, vdd, b0, b1, b2, r25, tp, tau, g, a3, k, isig, u, vo, iout;
+    real upos, uneg, vdd, b0, b1, b2, r25, tp, gr, tau, g, a3, k, isig, u, vo, iout;
     real q, tref, encq, sv_w, kf, si_w, fs;
 
     analog begin
@@ -95,9 +101,11 @@ module beamtrim_channel(IN, CAL, IREF, RF25, S0, S1, S2, AP, AN, DOUT, VDD, VSS)
         r25 = 0.5 + 0.5 * tanh((V(RF25, VSS) - 0.5 * vdd) / 0.05);
         tp = (1 - b2) * ((1 - b1) * ((1 - b0) * tp0 + b0 * tp1) + b1 * ((1 - b0) * tp2 + b0 * tp3))
            + b2 * ((1 - b1) * ((1 - b0) * tp4 + b0 * tp5) + b1 * ((1 - b0) * tp6 + b0 * tp7));
+        gr = (1 - b2) * ((1 - b1) * ((1 - b0) * gr0 + b0 * gr1) + b1 * ((1 - b0) * gr2 + b0 * gr3))
+           + b2 * ((1 - b1) * ((1 - b0) * gr4 + b0 * gr5) + b1 * ((1 - b0) * gr6 + b0 * gr7));
         tp = tp * (1 + r25 * (tp25_scale - 1));
         tau = tp / 3;
-        g = gain * 1e15 * (1 + r25 * (g25_ratio - 1));   // V/C
+        g = gain * gr * 1e15 * (1 + r25 * (g25_ratio - 1));   // V/C
         a3 = 4.5 * exp(-3.0);
         // 1.575 tau/tau_b: first-order loss of the peak to the baseline restorer, (1 - 13 e^-3)/a3
         k = g * cnorm / (a3 * (1 - (1 - 13 * exp(-3.0)) / a3 * tau / tau_b));
@@ -130,8 +138,8 @@ module beamtrim_channel(IN, CAL, IREF, RF25, S0, S1, S2, AP, AN, DOUT, VDD, VSS)
         I(disc_in) <+ V(disc_in) - k * V(z3);
 
         // booster outputs with the threshold DAC inputs
-        I(AP, VSS) <+ (V(AP, VSS) - (vcm + 0.5 * V(disc_in))) / (kth_ap * 1e3);
-        I(AN, VSS) <+ (V(AN, VSS) - (vcm - 0.5 * V(disc_in))) / (kth_an * 1e3);
+        I(AP, VSS) <+ (V(AP, VSS) - (vcm + 0.5 * (vrest + V(disc_in)))) / (kth_ap * 1e3);
+        I(AN, VSS) <+ (V(AN, VSS) - (vcm - 0.5 * (vrest + V(disc_in)))) / (kth_an * 1e3);
 
         // discriminator
         u = V(AP, AN) - voff;

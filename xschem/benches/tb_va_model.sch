@@ -9,7 +9,7 @@ The channel symbol is netlisted as the subcircuit in the code block (spice_sym_d
 5 pF detector; 1, 1.5, 2 fC as negative steps on CAL through the model's 52 fF (charge integrated from i(vcal)).
 Per code (Rf 50 kOhm) and for Rf 25 kOhm at code 1: peak and peaking time at the internal node disc_in, gain =
 least-squares slope; .noise ENC per code; threshold shift per uA sunk from AP and AN; discriminator fires at
-0.9, 1.1, 1.2 fC with a 1 fC threshold; delay and walk for 1.2 to 11 fC at a 1 fC threshold (code 1).} 0 -160 0 0 0.25 0.25 {}
+0.9, 1.1, 1.2 fC with a 1 fC threshold; delay and walk for 1.2 to 11 fC at a 1 fC threshold (code 2, as tb_time_walk).} 0 -160 0 0 0.25 0.25 {}
 C {channel.sym} 0 100 0 0 {name=xch
 schematic=channel_va
 spice_sym_def=".subckt channel_va IN CAL IREF RF25 S0 S1 S2 AP AN DOUT VDD VSS
@@ -63,13 +63,12 @@ C {devices/lab_pin.sym} 800 290 0 0 {name=l36 lab=GND}
 C {devices/code_shown.sym} 1000 300 0 0 {name=osdi only_toplevel=false value="tcleval(.control
 pre_osdi [file normalize [file join [file dirname [xschem get schname]] .. .. build views channel.osdi]]
 .endc
+[source [file join [file dirname [xschem get schname]] .. .. views va_model_lines.tcl]][va_model_lines [file normalize [file join [file dirname [xschem get schname]] .. .. views channel.va]]]
 )"}
-C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value="* model parameters: vamodel_* are the defaults of views/channel.va; tests override them with -param / .param
+C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value="* model: .param vamodel_<p> = the defaults of views/channel.va (written at netlist time by views/va_model_lines.tcl
+* in the block above); tests override them with the runner's -param
 .param vdd=1.8 rf25v=0 b0=1 b1=0 b2=0 vcal0=0.9 ithp=0 ithn=0
 .param dv1='1e-15/52e-15' dv2='1.5e-15/52e-15' dv3='2e-15/52e-15'
-.param vamodel_gain=60e-3 vamodel_kth_ap=9.0 vamodel_kth_an=9.0 vamodel_voff=0 vamodel_walk_k=2.5e-12 vamodel_enc_e=690
-.model chmod beamtrim_channel gain=\{vamodel_gain\} kth_ap=\{vamodel_kth_ap\} kth_an=\{vamodel_kth_an\} voff=\{vamodel_voff\}
-+ walk_k=\{vamodel_walk_k\} enc_e=\{vamodel_enc_e\}
 .csparam cinj_nom=52e-15
 .option method=gear
 .control
@@ -146,18 +145,19 @@ foreach rf 0 1
     set gs = $&g
     if $rf eq 0
       set glist = ( $glist $gs )
-      if $c eq 1
+      if $c eq 2
         set g1s = $gs
       end
     end
   end
 end
-* discriminator: code 1, Rf 50 kOhm, threshold = 1 fC of the measured gain (AP sink)
-alter VS0 dc = $vddv
-alter VS1 dc = 0
+* discriminator: code 2 and Rf 50 kOhm (as tb_time_walk), threshold = 1 fC of the measured gain: the AP sink
+* brings v(ap)-v(an) from its rest level down to minus the 1 fC peak (the trip level is near 0, as tb_time_walk)
+alter VS0 dc = 0
+alter VS1 dc = $vddv
 alter VS2 dc = 0
 alter VRF dc = 0
-let ith = $g1s / $kaps * 1e-6
+let ith = ($dzs * 1e3 + $g1s) / $kaps * 1e-6
 alter ITHP dc = $&ith
 let ithu = ith * 1e6
 echo RESULT ith_1fc $&ithu uA
