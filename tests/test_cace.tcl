@@ -1,0 +1,106 @@
+# CACE against the project's runner (issue 9). CACE (build/venv, PyPI cace 2.13) runs its CI form of the
+# datasheet (build/cace/channel_ci.yaml, written by cace/gen.tcl: gain, peaking and supply current at tt/27/1.80)
+# on its own netlists and bench copies; the runner's figures of the same benches at the same corner come from
+# build/results when they are newer than the schematics, else from a runner run at tt (views/va_params.tcl,
+# vap::tt_results). Held to agree:
+#   gain (Rf 50 kOhm, worst and best of 0 / 2 uA leakage)   within 0.5 %
+#   gain_rf25k (median of the two leakage cases)            within 0.5 %
+#   peaking time error, smallest and largest of the 8 codes within 0.05 %-points
+#   supply current                                         within 0.5 %
+# (CACE's summary prints 3 decimals; the rest is the difference between the two netlists of the same schematic.)
+# A planted fault (tests/cases/cace_fault_*.dict: a CACE figure scaled) must fail the comparison for its figure.
+# Also: cace/channel.yaml is what cace/gen.tcl writes (format 5.2, limits from spec/channel_spec.tsv).
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root views va_params.tcl]
+source [file join $root cace cace.tcl]
+set t_start [clock milliseconds]
+
+testConstraint cace [cace::available]
+
+set tol [dict create gain 0.005 gain_rf25k 0.005 peaking_error 0.05 supply_current 0.005]
+
+# runner figures -> the same reductions CACE makes (min / median / max over the cases)
+proc runner_figures {res} {
+    set g [lmap k {gain:leak0 gain:leak2} {dict get $res charge_response $k}]
+    set g25 [lmap k {gain_rf25k:leak0 gain_rf25k:leak2} {dict get $res charge_response $k}]
+    set pe [lmap c {0 1 2 3 4 5 6 7} {dict get $res peaking_codes peaking_error:code$c}]
+    set i [dict get $res supply_op supply_current]
+    return [dict create gain [list min [tcl::mathfunc::min {*}$g] max [tcl::mathfunc::max {*}$g]] \
+                gain_rf25k [list typ [expr {([lindex $g25 0] + [lindex $g25 1]) / 2.0}]] \
+                peaking_error [list min [tcl::mathfunc::min {*}$pe] max [tcl::mathfunc::max {*}$pe]] \
+                supply_current [list min $i max $i]]
+}
+# CACE figures of the CI form -> {result {min v max v ...}}
+proc cace_figures {figs} {
+    set out [dict create]
+    foreach {p r} {gain_tt gain gain_tt gain_rf25k peaking_tt peaking_error current_tt supply_current} {
+        if {![dict exists $figs $p $r]} { dict set out $r {}; continue }
+        set e [dict get $figs $p $r]
+        dict set out $r [dict filter $e key min typ max]
+    }
+    return $out
+}
+# list of disagreements (empty = agree)
+proc compare {cf rf} {
+    global tol
+    set bad {}
+    dict for {r want} $rf {
+        dict for {k v} $want {
+            if {![dict exists $cf $r $k] || [dict get $cf $r $k] eq ""} { lappend bad "$r $k: no CACE figure"; continue }
+            set c [dict get $cf $r $k]
+            set d [expr {$r eq "peaking_error" ? abs($c - $v) : abs($c - $v) / abs($v)}]
+            if {$d > [dict get $tol $r]} { lappend bad [format "%s %s: CACE %s, runner %.4f" $r $k $c $v] }
+        }
+    }
+    return $bad
+}
+
+test yaml-current {cace/channel.yaml is what cace/gen.tcl writes from the spec (format 5.2)} -body {
+    set rc [catch {exec [info nameofexecutable] [file join $root cace gen.tcl] -check 1 2>@1} out]
+    list $rc [regexp -line {^cace_format: 5\.2$} [cacegen::readf [file join $root cace channel.yaml]]]
+} -result {0 1}
+
+test yaml-rows {every CI corner of gain, peaking, walk and ENC and every ci+skew corner of supply current and DNL
+    is a CACE parameter, with the spec's limits} -body {
+    set y [cacegen::readf [file join $root cace channel.yaml]]
+    set missing {}
+    foreach p {gain peaking walk enc} { foreach c {tt ss ff} { if {![regexp -line "^  ${p}_$c:\$" $y]} { lappend missing ${p}_$c } } }
+    foreach p {current dnl} { foreach c {tt ss ff sf fs} { if {![regexp -line "^  ${p}_$c:\$" $y]} { lappend missing ${p}_$c } } }
+    foreach p {threshold_mc_tt drc_magic drc_klayout lvs} { if {![regexp -line "^  $p:\$" $y]} { lappend missing $p } }
+    list $missing [regexp {gain_tt:.*?gain:\s+minimum:\s+value: 50\s+maximum:\s+value: 70} $y] [regexp {corner:\s+typical: tt_mm} $y]
+} -result {{} 1 1}
+
+if {[testConstraint cace]} {
+    set t0 [clock milliseconds]
+    cacegen::main {}
+    set ciyaml [file join $root build cace channel_ci.yaml]
+    set run [cace::run $ciyaml {} 2 [file join $root build cace test_cace.log]]
+    set t_cace [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set t0 [clock milliseconds]
+    set res [vap::tt_results {charge_response peaking_codes supply_op}]
+    set t_runner [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set cf [cace_figures [cace::figures $run $ciyaml]]
+    set rf [runner_figures $res]
+    puts "  CACE (CI form) [format %.0f $t_cace] s, runner figures [format %.0f $t_runner] s (0 when build/results is current)"
+    dict for {r e} $rf { dict for {k v} $e { puts [format "  %-15s %-4s CACE %-10s runner %.4f" $r $k [expr {[dict exists $cf $r $k] ? [dict get $cf $r $k] : "-"}] $v] } }
+}
+
+test cace-vs-runner {CACE and the runner give the same gain, peaking error and supply current at tt/27/1.80} -constraints cace -body {
+    compare $cf $rf
+} -result {}
+
+foreach f [lsort [glob -directory [file join $root tests cases] cace_fault_*.dict]] {
+    set fh [open $f r]; set fault [join [lmap l [split [read $fh] \n] {expr {[string match #* $l] ? [continue] : $l}}] \n]; close $fh
+    test [file rootname [file tail $f]] "planted fault [file tail $f]: the comparison fails for [dict get $fault result]" -constraints cace -body {
+        set bad_cf $cf
+        set r [dict get $fault result]; set k [dict get $fault field]
+        dict set bad_cf $r $k [expr {[dict get $cf $r $k] * [dict get $fault scale]}]
+        set bad [compare $bad_cf $rf]
+        list [llength $bad] [string match "$r $k:*" [lindex $bad 0]]
+    } -result {1 1}
+}
+
+puts [format "test_cace: %.1f s" [expr {([clock milliseconds] - $t_start) / 1000.0}]]
+cleanupTests
