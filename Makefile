@@ -68,8 +68,10 @@ faults:
 # Verilog-A model compiled with OpenVAF and loaded in ngspice (LEF follows the channel layout)
 views:
 	@$(TCLSH) views/build_va.tcl
+	@test -f $(BUILD)/layout_channel/channel.mag || $(MAKE) -s layout
+	@$(TCLSH) views/lef.tcl
 datasheet:
-	@$(TCLSH) sim/pending.tcl datasheet 9 "the CACE datasheet and doc/datasheet.md"
+	@$(TCLSH) sim/datasheet.tcl
 
 test: setup
 	@$(TCLSH) tests/run_all.tcl

@@ -1,7 +1,8 @@
 # Running CACE (build/venv) on the channel datasheet and reading its figures back, for make datasheet
 # (sim/datasheet.tcl) and tests/test_cace.tcl. Library only.
 #   cace::available                      1 when build/venv/bin/cace exists
-#   cace::run YAML ?params? ?jobs?       runs CACE (netlist source schematic) into build/cace/runs; returns the run folder
+#   cace::run YAML ?params? ?jobs? ?log? ?source?   runs CACE (netlist source schematic, or layout for the
+#                                        physical checks) into build/cace/runs; returns the run folder
 #   cace::latest ?since?                 newest run folder (or "" if none newer than the time `since`)
 #   cace::figures RUN YAML               dict param -> result -> {min V typ V max V unit U status S}
 #                                        (values in the unit shown, as CACE's summary.md prints them)
@@ -29,12 +30,13 @@ proc ::cace::latest {{since 0}} {
 
 # CACE needs its templates (cace/gen.tcl). A run that leaves no summary.md is an error; a failing spec is not
 # (--nofail): the figures are what we compare.
-proc ::cace::run {yaml {params {}} {jobs 2} {log ""}} {
+# source: schematic for the benches; CACE runs its physical checks (DRC, LVS) only under a layout source.
+proc ::cace::run {yaml {params {}} {jobs 2} {log ""} {source schematic}} {
     variable exe
     variable runs
     cacegen::templates
     set t0 [clock seconds]
-    set cmd [list $exe [file tail $yaml] -s schematic -j $jobs --no-plot --no-progress-bar --nofail --max-runs 6]
+    set cmd [list $exe [file tail $yaml] -s $source -j $jobs --no-plot --no-progress-bar --nofail --max-runs 6]
     if {[llength $params]} { lappend cmd -p {*}$params }
     if {$log eq ""} { set log [file join [file dirname $runs] cace.log] }
     file mkdir [file dirname $log]

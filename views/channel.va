@@ -59,8 +59,8 @@ module beamtrim_channel(IN, CAL, IREF, RF25, S0, S1, S2, AP, AN, DOUT, VDD, VSS)
     parameter real kth_an = 4.72345 from [0:inf);  // va_threshold thr_d:an:k0..k255, least-squares slope 4.723 mV/uA
     parameter real vcm = 1.0614;  // va_threshold thr_vcm = 1.061 V
     parameter real vrest = 0.020331;  // va_threshold thr_d:ap:k0 = 20.33 mV (v(ap)-v(an) at rest)
-    parameter real voff = -0.000120207;  // va_threshold thr_vtrip = -0.1189 mV less 2 walk_k/t_rst (the model's static overdrive)
-    parameter real walk_k = 6.7e-16 from [0:inf);  // best fit (the pulse shape with this comparator walks more than the transistor channel): model time_walk 3.983 ns through tb_time_walk, transistor time_walk 3.908 ns
+    parameter real voff = -0.000120867;  // va_threshold thr_vtrip = -0.1189 mV less 2 walk_k/t_rst (the model's static overdrive)
+    parameter real walk_k = 1e-15 from [0:inf);  // best fit (the pulse shape with this comparator walks more than the transistor channel): model time_walk 3.985 ns through tb_time_walk, transistor time_walk 3.908 ns
     parameter real idd = 0.00292902 from [0:inf);  // supply_op supply_current = 2.939 mA less the 10 uA IREF
     parameter real enc_e = 765.594 from [0:inf);  // enc_noise enc_vs_code:code0..7 at tp_meas (2 uA, Rf 50 kOhm): ENC^2 = a/tp + b + c tp fit, ENC at 8 ns
     parameter real frac_1f = 0 from [0:1];  // enc_noise enc_vs_code:code0..7 at tp_meas (2 uA, Rf 50 kOhm): ENC^2 = a/tp + b + c tp fit, b share

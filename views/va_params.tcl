@@ -113,7 +113,8 @@ proc ::vap::tt_results {benches {view schematic} {params {}} {tag ""}} {
     foreach b $benches {
         set cache [file join $ttdir $b.$view$tag.tsv]
         set main [file join $root build results $b.schematic.tsv]
-        if {$view eq "schematic"} {
+        # BEAMTRIM_VIEWS_RERUN=1: run every transistor bench again (to measure what a fresh clone costs)
+        if {$view eq "schematic" && !([info exists ::env(BEAMTRIM_VIEWS_RERUN)] && $::env(BEAMTRIM_VIEWS_RERUN))} {
             set need [deps_mtime $b]
             if {[file exists $main] && [file mtime $main] >= $need && [dict size [tt_rows $main]]} { dict set out $b [tt_rows $main]; continue }
             if {[file exists $cache] && [file mtime $cache] >= $need && [dict size [tt_rows $cache]]} { dict set out $b [tt_rows $cache]; continue }
@@ -329,10 +330,11 @@ proc ::vap::walk_at {k vt} {
 # its stated tolerance, not to the fit's). Returns {walk_k walk log}.
 proc ::vap::fit_walk {target vt {tol 0.02}} {
     set lo 1e-15; set hi 1e-10
-    set k1 [dict get [va_params] walk_k]
+    set k1 [expr {max($lo, min($hi, [dict get [va_params] walk_k]))}]
     set w1 [walk_at $k1 $vt]
     set log [list [list $k1 $w1]]
-    set k2 [expr {$k1 * ($w1 < $target ? 1.5 : 0.67)}]
+    set k2 [expr {max($lo, min($hi, $k1 * ($w1 < $target ? 1.5 : 0.67)))}]
+    if {$k2 == $k1} { set k2 [expr {$k1 == $lo ? $lo * 1.5 : $hi / 1.5}] }
     for {set i 0} {$i < 8} {incr i} {
         set w2 [walk_at $k2 $vt]
         lappend log [list $k2 $w2]

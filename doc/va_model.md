@@ -2,15 +2,17 @@
 
 `views/channel.va` is a behavioural model of the whole channel with the pins of `xschem/channel.sym`:
 IN CAL IREF RF25 S0 S1 S2 AP AN DOUT VDD VSS (module `beamtrim_channel`). It is compiled by OpenVAF into an
-OSDI library that ngspice 45 loads at run time. **Every parameter default is a placeholder** (source given in a
-comment beside it); the lead fills them from the transistor-level channel. The model-vs-transistor comparison of
-issue 9 is not part of this step.
+OSDI library that ngspice 45 loads at run time. Its measured parameters (between the `BEGIN/END measured
+parameters` markers) are written by `views/va_params.tcl` from the transistor-level channel's results at
+tt/27/1.80, each line citing its bench and quantity; the other parameters are structural. The model is held
+against the transistor level by `tests/test_va_model.tcl` (below).
 
 ## Compile and run
 
     tclsh views/build_va.tcl            # openvaf -> build/views/channel.osdi, then an ngspice op loads it
     tclsh views/build_va.tcl -force     # recompile even when the .osdi is newer than the source
-    tclsh tests/test_va_model.tcl       # compile + bench + self-consistency checks + planted faults (~29 s)
+    tclsh views/va_params.tcl           # measured parameters from the transistor-level results (below)
+    tclsh tests/test_va_model.tcl       # compile, sources, model vs transistor, planted faults, own bench
 
 ngspice loads an OSDI library with the `osdi` command; inside a netlist it must be `pre_osdi` in a `.control`
 block so the device type exists before the netlist is parsed (a relative path resolves against the netlist).
@@ -29,12 +31,14 @@ second code block writes the `pre_osdi` line with `tcleval(...)` so the path is 
 wherever it is written. It runs through the project runner unchanged (the runner's `.lib`, spinit `.spiceinit`
 and `.param` overrides are harmless): the test writes a one-row registry in build/tests/va_model/ and calls
 `tclsh sim/run.tcl -registry build/tests/va_model/benches_va.tsv -bench va_model -corner tt -temp 27 -vdd 1.80`.
-Internal nodes are vectors named `n.xch.n1#disc_in` etc. Parameters the bench exposes as `.param vamodel_*`
-(gain, kth_ap, kth_an, voff, walk_k, enc_e) can be overridden with the runner's `-param vamodel_gain=66e-3,...`.
+Internal nodes are vectors named `n.xch.n1#disc_in` etc. The same code block also writes, at netlist time, one
+`.param vamodel_<p>=<default>` per parameter of channel.va and the `.model chmod beamtrim_channel <p>={vamodel_<p>}`
+line (views/va_model_lines.tcl), so no bench holds a copy of a model figure and any parameter can be overridden
+with the runner's `-param vamodel_gain=62e-3,...`.
 
 ## Equations
 
-Input and calibration: `I(CAL,IN) = cinj d/dt V(CAL,IN)` (52 fF), IN is a virtual ground `vin0` behind `rin`;
+Input and calibration: `I(CAL,IN) = cinj d/dt V(CAL,IN)` (cinj measured, about 48 fF against the drawn 52 fF), IN is a virtual ground `vin0` behind `rin`;
 the signal is the current leaving the input, `isig = (vin0 - V(IN))/rin` (a negative step on CAL or a leakage
 sink give a positive pulse; leakage is removed by the baseline restorer).
 
@@ -50,20 +54,19 @@ Shaper, every stage an internal node with a `ddt` pole (1-ohm normalised KCL equ
 tau = tp(code)/3 (a CR-RC^3 peaks at 3 tau), tp(code) from the table tp0..tp7 (S2 S1 S0 binary), times
 `tp25_scale` when RF25 is high. K = G cnorm / (a3 (1 - 1.575 tau/tau_b)), a3 = 27 e^-3/6 = 0.2240 (peak of
 x^3 e^-x/3!); 1.575 tau/tau_b = (1 - 13 e^-3)/a3 tau/tau_b is the first-order loss of peak to the baseline
-restorer (0.3 % at 9 ns). G = gain, times g25_ratio when RF25 is high. Logic inputs are decoded with a 50 mV wide
+restorer (0.3 % at 9 ns). G = gain x gr(code), times g25_ratio when RF25 is high. Logic inputs are decoded with a 50 mV wide
 tanh around VDD/2 so a code step inside a transient stays smooth.
 
-Threshold: AP and AN are Thevenin sources vcm +- disc_in/2 behind kth_ap, kth_an (mV/uA = kOhm). Sinking I from AP
-lowers V(AP) and raises the threshold by kth_ap*I referred to disc_in; sinking from AN lowers it:
-V(AP,AN) = disc_in - kth_ap I_AP + kth_an I_AN. Benches that measure v(ap)-v(an) on the transistor channel
+Threshold: AP and AN are Thevenin sources vcm +- (vrest + disc_in)/2 behind kth_ap, kth_an (mV/uA = kOhm). Sinking
+I from AP lowers V(AP) and raises the threshold by kth_ap*I referred to disc_in; sinking from AN lowers it:
+V(AP,AN) = vrest + disc_in - kth_ap I_AP + kth_an I_AN (vrest: the booster's rest level, measured). Benches that measure v(ap)-v(an) on the transistor channel
 (tb_charge_response, tb_time_walk) see the same quantity here.
 
 Discriminator: u = V(AP,AN) - voff. Integrate-and-fire stage c1 (0 at rest, fires at 1):
 dc1/dt = u+/walk_k (1 - c1/2) - (u-/walk_k + 1/t_rst) c1, so a step overdrive V fires after 2 ln2 walk_k/V; this
 is the overdrive-dependent delay on top of the shape's own walk. Then tau_d dc2/dt + c2 = tanh(10(c1 - 1)) (fixed
-delay), DOUT = VDD/2 (1 + tanh(gd c2)) through rout (pull-up current from VDD, pull-down into VSS). walk_k also
-raises the effective threshold for short pulses: at 2.5e-12 V s a 1.1 fC pulse does not fire a 1 fC threshold
-(2.0e-12 fires it, walk 3.34 ns).
+delay), DOUT = VDD/2 (1 + tanh(gd c2)) through rout (pull-up current from VDD, pull-down into VSS). A slow ramp
+fires at u = 2 walk_k/t_rst (where the charging equals the reset), which voff takes off the measured trip level.
 
 Supply: a constant idd from VDD to VSS. IREF: resistor r_iref (10 uA -> 0.6 V). Logic pins: 1 GOhm to VSS.
 
@@ -76,52 +79,74 @@ at tp_enc the ENC is enc_e with shares 1 - frac_1f - frac_par, frac_1f, frac_par
 ENC^2 = enc_e^2 [(1-f1-fp) tp_enc/tp + f1 + fp tp/tp_enc]. The ENC is input-referred and independent of Cdet and
 of RF25 (a real channel's series term scales with Cdet, its parallel term with 1/Rf: not modelled).
 
-## Parameters (defaults are placeholders)
+## Parameters: where each figure comes from
 
-| parameter | default | source of the figure |
-|---|---|---|
-| gain | 60e-3 V/fC | doc/channel_status.md 61.4 mV/fC tt (intermediate sizing), rounded; brief 50..70 |
-| g25_ratio, tp25_scale | 0.5, 1.0 | ideal transimpedance halves with Rf 25 kOhm |
-| tp0..tp7 | 5.0 .. 9.0 ns, equal steps | brief code table |
-| tau_b | 1 us | leakage loop "far above the 8 ns shaping" (hand analysis) |
-| vin0, rin | 0.6 V, 10 Ohm | op_vin of the benches; rin*5 pF = 50 ps |
-| cinj | 52 fF | channel.sch calibration capacitor |
-| kth_ap, kth_an, vcm | 9 mV/uA, 9 mV/uA, 0.9 V | booster load xhigh_po 3.2/0.69 um ~ 9.3 kOhm |
-| voff | 0 | discriminator offset |
-| walk_k, t_rst, tau_d, gd, rout | 2.5e-12 V s, 1 ns, 0.5 ns, 20, 1 kOhm | tuned to walk ~3.5 ns (3.59 ns tt transistor level) |
-| idd | 2.8 mA | doc/channel_status.md 2.79 mA tt |
-| enc_e, tp_enc, frac_1f, frac_par | 690 e-, 8 ns, 0.1, 0.35 | hand analysis 690 e- at 8 ns, parallel 459 of 690 |
+    tclsh views/va_params.tcl            # derive, write the block in channel.va, recompile, fit walk_k
+    tclsh views/va_params.tcl -write 0   # print the table only
 
-## Bench output and figures seen (tt/27/1.80 through the runner, defaults)
+It takes the transistor figures at tt/27/1.80 from build/results/B.schematic.tsv when that file is newer than
+every channel schematic, the bench and sim/op_checked.ngs, else from build/views/tt/ (runs the runner at tt
+when those are missing or stale). Nothing is typed in: a schematic change shows as a failing `params-measured`
+test until the script is run and channel.va committed.
 
-RESULT lines: supply_current, thr_shift_ap, thr_shift_an (mV per uA sunk, referred to disc_in),
-inj_amp/inj_q/peaking_time_q per rf, code and charge, gain:rfR:codeC (least-squares slope of the peak at
-disc_in against the charge integrated from i(vcal)), peaking_time:rfR:codeC (2 fC, middle of the step to the
-peak, the tb_peaking_codes convention), ith_1fc, disc_fired:q0.9/1.1/1.2, walk_delay:qQ (1.2..11 fC, middle of
-the step to DOUT = VDD/2), time_walk, noise_rms:codeC and enc:codeC (.noise at v(ap,an), 1 kHz..10 GHz).
+| parameter | from |
+|---|---|
+| gain | charge_response gain:leak0 (Rf 50 kOhm, code 2, no leakage; slope against the measured charge) |
+| gr0..gr7 | peaking_codes peak_2fc:codeC / peak_2fc:code2 (gain per filter code relative to code 2) |
+| g25_ratio | charge_response gain_rf25k:leak0 / gain:leak0 |
+| tp0..tp7 | peaking_codes peaking_time:codeC |
+| cinj | 52 fF x peak_2fc:code2 / (2 fC x gain): the charge the channel takes from a nominal 2 fC step |
+| kth_ap, kth_an | views/tb_threshold.sch: least-squares slope of v(ap)-v(an) against 0..127.5 uA sunk from AP / AN (k = 0..255 LSB of 0.5 uA) |
+| vrest, vcm | views/tb_threshold.sch: v(ap)-v(an) and the mean of AP, AN at rest |
+| voff | views/tb_threshold.sch trip level (slow ramp through DOUT's switching) less the model's static overdrive 2 walk_k/t_rst |
+| walk_k | fitted (secant on log walk_k, 1e-15..1e-10 V s): the model twin of tb_time_walk gives the transistor's time walk; when the pulse shape alone already walks more, the floor is kept and the residual reported |
+| idd | supply_op supply_current less the 10 uA IREF |
+| enc_e, frac_1f, frac_par | enc_noise enc_vs_code:code0..7 at the measured peaking times (2 uA, Rf 50 kOhm): least squares ENC^2 = a/tp + b + c tp (a term fitted negative is dropped), ENC at 8 ns and the shares of b (1/f) and c (parallel) |
+| tp25_scale, tau_b, cnorm, vin0, rin, t_rst, tau_d, gd, rout, r_iref, rlogic, tp_enc | structural, not measured (no bench reports them) |
 
-| figure | seen | model parameter |
-|---|---|---|
-| gain, Rf 50 kOhm, codes 0..7 | 60.03 .. 60.21 mV/fC | 60 |
-| gain, Rf 25 kOhm | 30.01 .. 30.10 mV/fC | 30 |
-| peaking time, codes 0..7 | 5.047, 5.616, 6.185, 6.754, 7.322, 7.891, 8.459, 9.027 ns | 5.000 .. 9.000 (+0.3..0.9 %: rin Cdet and the 0.5 ns edge) |
-| threshold shift AP / AN | +9.00 / -9.00 mV/uA | 9 / 9 |
-| 1 fC threshold current on AP | 6.67 uA | |
-| fires at 0.9 / 1.1 / 1.2 fC (1 fC threshold) | 0 / 0 / 1 | |
-| delay 1.2, 1.5, 2, 3, 5, 8, 11 fC | 5.22, 4.20, 3.49, 2.85, 2.31, 1.96, 1.77 ns | |
-| time walk 1.2..11 fC | 3.45 ns | ~3.5 |
-| ENC codes 0..7 | 756, 735, 719, 707, 696, 691, 687, 684 e- | closed form 755.5 .. 683 (within 0.3 %) |
-| supply current | 2.81 mA (2.8 mA + 10 uA IREF) | 2.8 |
+Values at the time of writing (the lead's preamp of 2026-12-16 11:36, tt/27/1.80): gain 58.89 mV/fC, gain
+per code 1.359 .. 0.620 of code 2, Rf 25 k ratio 0.729, peaking 5.447 .. 9.969 ns, cinj 48.0 fF, kth 4.792 /
+4.723 mV/uA, rest level 20.3 mV, trip level -0.12 mV, supply 2.929 mA + IREF, ENC 765.6 e- at 8 ns with
+frac_1f 0 and frac_par 0.686; walk_k at its floor (model walk 3.98 ns against 3.91 ns). channel.va holds the
+current figures; this paragraph is not regenerated.
 
-Walk with other discriminator settings (seen while tuning): walk_k 2e-12: 3.34 ns (1.1 fC fires);
-3e-12: 3.58 ns; 5e-12: 4.44 ns. The pulse shape alone (an instantaneous comparator) gives about 2.8 ns at code 1.
+## Model against transistor level (tests/test_va_model.tcl)
+
+The same benches run on both views: tb_charge_response, tb_peaking_codes, tb_time_walk and views/tb_threshold.sch.
+`vap::va_variant` writes each bench's model twin into build/views/va/: the channel instance netlisted as the OSDI
+device (`schematic=channel_va` + `spice_sym_def`, as tb_va_model.sch), a code block with `pre_osdi` and one
+`.param vamodel_<p>` per channel.va parameter (so a run overrides any with `-param`), and `source op_checked.ngs`
+replaced by `op` (op_checked probes transistor nodes). The runner runs them as view schematic with the marker
+`-param vamodel_twin=1` (own work folders); sim/derive.tcl reduces both. Tolerances and what was measured
+(2026-12-16, tt/27/1.80):
+
+| figure | tolerance | transistor | model |
+|---|---|---|---|
+| gain, Rf 50 k / 25 k | 3 % | 58.89 / 42.95 mV/fC | 58.04 / 42.33 (-1.45 %) |
+| peak for a nominal 2 fC, codes 0..7 | 3 % | 147.9 .. 67.4 mV | within 0.07 % |
+| peaking time, codes 0..7 | 2 % | 5.447 .. 9.969 ns | +0.90 .. +0.22 % (rin Cdet and the 0.5 ns edge) |
+| time walk 1.2..11 fC | 0.25 ns | 3.908 ns | 3.983 ns |
+| threshold per DAC code, Q(k) = (trip - v(ap)-v(an) at k) / gain, AP and AN, k 0..255 | max(0.1 fC, 3 %) | -10.57 .. 10.03 fC | within 0.16 fC (mostly the 1.45 % gain) |
+
+The gain with 2 uA leakage is not modelled (transistor 61.41, model 57.83 mV/fC); the leakage only enters the
+model's noise. The table of the last run is build/views/va_compare.tsv (the datasheet shows it).
+
+Planted faults (tests/cases/va_fault_*.dict): the model twin with gain x1.06 fails gain, Rf 25 k gain and the peak
+per code while peaking and walk pass; with kth_ap x1.1 and tp3 x1.1 it fails peaking code 3 and the AP threshold at
+k 128, 255 while gain, the other codes and AN pass.
 
 ## Test (tests/test_va_model.tcl)
 
-Compiles (forced) and loads; a model with a syntax error and a non-OSDI file are refused with one line; the bench's
-vamodel_* defaults equal the .va defaults (read from the source, so the checks follow the lead's figures); one
-nominal run: gain per code and Rf within 3 %, peaking per code within 5 %, threshold shift per uA on AP and AN
-within 3 %, ENC per code within 3 % of the closed form, supply within 1 %, 0.9 fC silent / 1.2 fC fires, delays
-falling with charge and walk within 0.5 ns of 3.5 ns. Planted fault: a run with vamodel_gain=66e-3 and
-vamodel_kth_ap=10 fails all 16 gain checks and the AP threshold check, while AN and peaking still pass.
-Run time about 29 s (two bench runs of ~15 s each, of which 3 s is the kit load the runner adds).
+Compiles (forced) and loads; a model with a syntax error and a non-OSDI file are refused with one line;
+`params-measured`: the measured block equals what views/va_params.tcl derives from the current transistor
+results (relative 1e-4; the ENC parameters only when build/results/enc_noise is current, `params-enc`); the model
+against the transistor level and the planted faults (above); the model's own bench tb_va_model.sch (internal node
+disc_in, .noise): gain per code and Rf within 3 % of gain x gr and g25_ratio, peaking per code within 5 %,
+threshold shift per uA within 3 % of kth_ap/kth_an, ENC per code within 3 % of the closed form, supply within
+1 %, a 1 fC threshold (rest level plus the code-2 gain) not fired by 0.9 fC and fired by 1.2 fC (nominal
+charges), delays falling with charge; and its netlist declares every channel.va parameter at its default.
+
+Run time (2026-12-16, 8 cores shared, BEAMTRIM_JOBS=2): 63 s with the transistor figures current (model twins
+22 s, own bench 15 s, compile and the rest); when they must be run at tt (a fresh clone) add the transistor
+benches: time_walk and tb_threshold (about 60 s and 35 s, in parallel) and charge_response, peaking_codes,
+supply_op unless tests/test_cace.tcl has run them just before (it runs first and shares build/views/tt).
