@@ -34,6 +34,13 @@ proc margin {v lo hi} {
     return [tcl::mathfunc::min {*}$m]
 }
 
+# extracted against schematic, in % of the schematic figure
+proc change {s x} {
+    if {![string is double -strict $s] || ![string is double -strict $x]} { return "change -" }
+    if {$s == 0} { return "change [fmt [expr {$x - $s}]] abs" }
+    return [format "change %+.1f %%" [expr {100.0 * ($x - $s) / abs($s)}]]
+}
+
 proc same {a b} { expr {[string is double -strict $a] && [string is double -strict $b] ? abs($a - $b) < 1e-6 : $a eq $b} }
 
 if {[catch {
@@ -51,6 +58,7 @@ if {[catch {
 set registered {}
 foreach r [runner::read_tsv [file join $runner::root sim benches.tsv]] { lappend registered [dict get $r bench] }
 set lines {}
+set pairs {}
 set nfail 0
 set npend 0
 foreach row $spec {
@@ -66,8 +74,10 @@ foreach row $spec {
             lappend corners {*}[runner::corner_set $s]
         }
     }
-    foreach view [split [dict get $row views] ,] {
-        foreach c $corners {
+    # per corner, every view of the row one under the other (schematic beside extracted)
+    set sval [dict create]
+    foreach c $corners {
+        foreach view [split [dict get $row views] ,] {
             set worst ""; set wm ""; set wcase ""; set n 0
             foreach r $results {
                 set q [dict get $r quantity]
@@ -94,6 +104,13 @@ foreach row $spec {
                 set verdict [expr {$wm >= 0 ? "PASS" : "FAIL"}]
                 set note "worst of $n: $wcase"
             }
+            set ck "[dict get $c corner] [dict get $c temp] [dict get $c vdd]"
+            if {$view eq "schematic"} { dict set sval $ck [list $worst $verdict] }
+            if {$view eq "extracted" && [dict exists $sval $ck] && [lindex [dict get $sval $ck] 0] ne ""} {
+                lassign [dict get $sval $ck] sv svd
+                set note "schematic [fmt $sv], [change $sv $worst]; $note"
+                lappend pairs [list $id $ck $sv $worst [change $sv $worst] $svd $verdict]
+            }
             if {$verdict eq "FAIL"} { incr nfail }
             if {$verdict eq "PENDING"} { incr npend }
             lappend lines [list $id $view [dict get $c corner] [dict get $c temp] [dict get $c vdd] [fmt $worst] \
@@ -119,6 +136,14 @@ foreach l $lines {
     if {![string is double -strict $m]} continue
     set k "$id $view"
     if {![dict exists $worst $k] || $m < [lindex [dict get $worst $k] 0]} { dict set worst $k [list $m "$corner $temp $vdd" $value $unit $verdict] }
+}
+# schematic and extracted side by side, per row and corner (lines indented: not verdict lines)
+if {[llength $pairs]} {
+    puts "schematic vs extracted:"
+    foreach p $pairs {
+        lassign $p id ck sv xv ch svd xvd
+        puts [format "  %-19s %-16s %11s %-5s %11s %-5s  %s" $id $ck [fmt $sv] $svd [fmt $xv] $xvd $ch]
+    }
 }
 puts "worst corner per row:"
 dict for {k w} $worst {

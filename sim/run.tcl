@@ -1,12 +1,13 @@
 #!/usr/bin/env tclsh
 # Command line of the one runner.
-#   tclsh sim/run.tcl -bench NAME [-set ci|skew|full] [-corner C -temp T -vdd V] [-view schematic]
+#   tclsh sim/run.tcl -bench NAME [-set ci|skew|full] [-corner C -temp T -vdd V] [-view schematic|extracted]
 #                     [-seed N] [-runs N] [-mode ci|full] [-out FILE] [-registry FILE]
 # Writes build/results/<bench>.<view>.tsv (or -out). On any error: one line on stderr, exit 1, no figures.
+# -view extracted: the channel and dac8 subckts come from build/pex (verify/pex.tcl; sim/runner.tcl, extracted view).
 source [file join [file dirname [info script]] runner.tcl]
 
 proc usage {} {
-    puts stderr "usage: run.tcl -bench NAME ?-set SET | -corner C -temp T -vdd V? ?-view V? ?-seed N? ?-runs N? ?-mode ci|full? ?-out FILE? ?-param k=v,k=v?"
+    puts stderr "usage: run.tcl -bench NAME ?-set SET | -corner C -temp T -vdd V? ?-view schematic|extracted? ?-seed N? ?-runs N? ?-mode ci|full? ?-out FILE? ?-param k=v,k=v?"
     exit 2
 }
 

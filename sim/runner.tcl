@@ -150,6 +150,87 @@ proc ::runner::netlist {sch outdir {subckt 0}} {
     return $out
 }
 
+# --- extracted view (issue 7) ------------------------------------------------------------------------------
+# Under -view extracted a bench runs unchanged except that the subckts of the extracted cells (channel, dac8)
+# come from build/pex (verify/pex.tcl) instead of the xschem netlist. Nothing falls back to the schematic: a
+# missing, stale or mis-ported extracted netlist stops the run with its reason. The kind used for sign-off is
+# C-only (c, hierarchical, schematic instance names); BEAMTRIM_PEX_KIND=rc selects the flat R+C netlist
+# (doc/extraction.md).
+
+proc ::runner::pex_cells {} { return {channel dac8} }
+
+# build/pex, or BEAMTRIM_PEX_DIR (tests plant netlists there)
+proc ::runner::pex_dir {} {
+    variable build
+    if {[info exists ::env(BEAMTRIM_PEX_DIR)] && $::env(BEAMTRIM_PEX_DIR) ne ""} { return [file normalize $::env(BEAMTRIM_PEX_DIR)] }
+    return [file join $build pex]
+}
+
+proc ::runner::pex_kind {} {
+    set k [expr {[info exists ::env(BEAMTRIM_PEX_KIND)] && $::env(BEAMTRIM_PEX_KIND) ne "" ? $::env(BEAMTRIM_PEX_KIND) : "c"}]
+    if {$k ni {c rc}} { fail "BEAMTRIM_PEX_KIND is '$k': c or rc" }
+    return $k
+}
+
+# the extracted netlist of a cell, checked: present, newer than its layout, a .subckt CELL with these ports
+proc ::runner::pex_netlist {cell ports} {
+    variable build
+    set kind [pex_kind]
+    set f [file join [pex_dir] $cell.$kind.spice]
+    if {![file exists $f]} { fail "extracted view: no extracted netlist $f (make pex, or tclsh verify/pex.tcl)" }
+    set lay [expr {$cell eq "dac8" ? [file join $build layout dac8.mag] : [file join $build layout_channel $cell.mag]}]
+    if {[file exists $lay] && [file mtime $lay] > [file mtime $f]} {
+        fail "extracted view: $f is older than its layout [file tail $lay] (make pex)"
+    }
+    set fh [open $f r]; set text [read $fh]; close $fh
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> xports]} {
+        fail "extracted view: $f holds no .subckt $cell"
+    }
+    set xports [regexp -all -inline {\S+} $xports]
+    if {[string tolower $xports] ne [string tolower $ports]} {
+        fail "extracted view: port order of $f ($xports) differs from the schematic's ($ports)"
+    }
+    return $f
+}
+
+# bench netlist -> the same netlist with the extracted cells' subckts replaced by .include of build/pex;
+# written beside it as NAME.extracted.spice. Raises if the bench holds none of the extracted cells.
+proc ::runner::extracted_netlist {net} {
+    set fh [open $net r]; set lines [split [read $fh] \n]; close $fh
+    set out {}
+    set skip ""
+    set used {}
+    foreach l $lines {
+        if {$skip ne ""} {
+            if {[regexp -nocase {^\s*\.ends\M} $l]} { set skip "" }
+            continue
+        }
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $l -> name ports] && [string tolower $name] in [pex_cells]} {
+            set name [string tolower $name]
+            set f [pex_netlist $name [regexp -all -inline {\S+} $ports]]
+            lappend out "* beam-trim extracted view: $name from $f" ".include $f"
+            lappend used $name
+            set skip $name
+            continue
+        }
+        lappend out $l
+    }
+    if {![llength $used]} { fail "extracted view: [file tail $net] holds none of the extracted cells ([pex_cells])" }
+    set x [file rootname $net].extracted.spice
+    # another process may prepare the same bench: write aside, then rename
+    set tmp $x.[pid]
+    set fh [open $tmp w]; puts -nonewline $fh [join $out \n]; close $fh
+    file rename -force $tmp $x
+    return $x
+}
+
+# For scripts (sim/trim.tcl): the deck of BENCH in the extracted view, prepared as the runner runs it.
+#   runner::extracted_deck trim_mc corner ss_mm temp -40 vdd 1.71 seed 1 runs 30   -> .../deck.spice
+# (runner::prepare BENCH view extracted ... gives the whole job dict, deck included.)
+proc ::runner::extracted_deck {bench args} {
+    return [dict get [prepare $bench {*}$args view extracted] deck]
+}
+
 # --- deck ----------------------------------------------------------------------------------------------------
 
 proc ::runner::deck {netlist opts} {
@@ -180,7 +261,10 @@ proc ::runner::deck {netlist opts} {
 proc ::runner::workdir {bench opts} {
     variable build
     variable root
-    set tag [join [list [dict get $opts view] [dict get $opts corner] [dict get $opts temp] [dict get $opts vdd] s[dict get $opts seed]] _]
+    set view [dict get $opts view]
+    # an R+C run (BEAMTRIM_PEX_KIND=rc) keeps its own folder beside the sign-off C-only one
+    if {$view eq "extracted" && [pex_kind] ne "c"} { append view -[pex_kind] }
+    set tag [join [list $view [dict get $opts corner] [dict get $opts temp] [dict get $opts vdd] s[dict get $opts seed]] _]
     # jobs that differ only in parameters must not share a deck
     if {[llength [dict get $opts params]]} {
         append tag _p[format %08x [expr {[zlib crc32 [dict get $opts params]] & 0xffffffff}]]
@@ -244,11 +328,13 @@ proc ::runner::prepare {bench args} {
     set opts [dict merge [defaults] $args]
     check_corner [dict get $opts corner] [dict get $opts temp] [dict get $opts vdd]
     set info [bench_info $bench]
+    if {[dict get $opts view] ni {schematic extracted}} { fail "unknown view '[dict get $opts view]' (schematic, extracted)" }
     if {[dict exists $opts netlist]} {
         set net [dict get $opts netlist]
     } else {
         set net [netlist [dict get $info schematic] [file join $build netlist $bench]]
     }
+    if {[dict get $opts view] eq "extracted"} { set net [extracted_netlist $net] }
     set dir [workdir $bench $opts]
     set deckfile [file join $dir deck.spice]
     set fh [open $deckfile w]; puts $fh [deck $net $opts]; close $fh
