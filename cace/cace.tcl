@@ -36,7 +36,7 @@ proc ::cace::run {yaml {params {}} {jobs 2} {log ""} {source schematic}} {
     variable runs
     cacegen::templates
     set t0 [clock seconds]
-    set cmd [list $exe [file tail $yaml] -s $source -j $jobs --no-plot --no-progress-bar --nofail --max-runs 6]
+    set cmd [list $exe [file tail $yaml] -s $source -j $jobs --no-plot --no-progress-bar --nofail --max-runs 20]
     if {[llength $params]} { lappend cmd -p {*}$params }
     if {$log eq ""} { set log [file join [file dirname $runs] cace.log] }
     file mkdir [file dirname $log]

@@ -63,6 +63,17 @@ proc ::ds::figures {} {
         set cand [cace::latest [newest_input]]
         if {$cand ne "" && [ci_complete [cace::figures $cand $yaml]]} { set run $cand; note "CACE: reusing [file tail $run] (CI form)" }
     }
+    # a full run newer than every input (and the layout) is reused: build/cace/full_run.txt names its two runs
+    set mark [file join $build cace full_run.txt]
+    if {$mode eq "full" && [file exists $mark]} {
+        set lay [file join $build layout_channel channel.mag]
+        set need [expr {max([newest_input], [file exists $lay] ? [file mtime $lay] : 0)}]
+        set fh [open $mark r]; lassign [read $fh] r1 r2; close $fh
+        if {[file mtime $mark] >= $need && [file isdirectory $r1] && [file isdirectory $r2]} {
+            set run $r1; dict set ret prun $r2
+            note "CACE: reusing [file tail $r1] and [file tail $r2] (full datasheet, newer than every input)"
+        }
+    }
     if {$run eq ""} {
         set t0 [clock seconds]
         note "CACE: running [file tail $yaml] ([expr {$mode eq {ci} ? {CI form} : {full datasheet}}], -j [dict get $o -jobs])"
@@ -73,6 +84,7 @@ proc ::ds::figures {} {
             set run [cace::run $yaml {} [dict get $o -jobs] "" schematic]
             set prun [cace::run $yaml {drc_magic drc_klayout lvs} [dict get $o -jobs] "" layout]
             dict set ret prun $prun
+            set fh [open $mark w]; puts $fh [list $run $prun]; close $fh
         }
         note "CACE: [file tail $run] in [expr {[clock seconds] - $t0}] s"
     }
