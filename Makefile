@@ -61,7 +61,11 @@ lvs: layout
 	@$(TCLSH) verify/lvs.tcl dac8
 	@for c in bias preamp booster filter discriminator channel; do BT_LAYOUT_DIR=$(CURDIR)/$(BUILD)/layout_channel $(TCLSH) verify/lvs.tcl $$c || exit 1; done
 pex:
-	@$(TCLSH) sim/pending.tcl pex 7 "extraction and the extracted-view benches"
+	@t0=$$(date +%s); $(TCLSH) verify/pex.tcl || exit 1; b="$(PEX_BENCHES)"; \
+	if [ -z "$$b" ]; then if [ "$$CI" = true ]; then b="supply_op feedback_resistance"; \
+	else b="supply_op feedback_resistance enc_noise charge_response time_walk peaking_codes dac_linearity"; fi; fi; \
+	f=0; for x in $$b; do BEAMTRIM_JOBS=$${BEAMTRIM_JOBS:-2} $(TCLSH) sim/run.tcl -bench $$x -view extracted || f=1; done; \
+	echo "pex: extraction + $$b (extracted view) in $$(( $$(date +%s) - t0 )) s"; exit $$f
 # Planted faults (tests/cases/fault_*.dict), each in its own copy under build/faults, each caught for its reason
 faults:
 	@$(TCLSH) verify/faults.tcl -j 2

@@ -135,6 +135,14 @@ test c-port {a layout whose top port is renamed is refused} -constraints pexbuil
     errof { pex::hier channel [planted {".subckt channel IN CAL IREF" ".subckt channel IN CALX IREF"}] }
 } -match glob -result {pex channel FAIL: c: *}
 
+test c-netgen {netgen holds the regrouped netlist against the schematic: a planted rewiring is caught} -constraints pexbuilt -body {
+    lassign [pex::hier channel $raw] f
+    set ok [errof { pex::netgen_check channel $f }]
+    set t [string map {"\nXM1 x IN VSS VSS " "\nXM1 x RF25 VSS VSS "} [slurp $f]]
+    write $f $t
+    list $ok [errof { pex::netgen_check channel $f }]
+} -match glob -result {{no error} {pex channel FAIL: c: netgen: the regrouped netlist does not match the schematic*}}
+
 test rc-merged {an extracted device with m>1 (one mismatch draw for several) is refused} -constraints pexbuilt -body {
     set f [write [file join $tmp merged.raw.spice] ".subckt channel_flat [join $chports]\nX0 AP IN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2\n.ends\n"]
     errof { pex::finish channel rc $f channel_flat }

@@ -538,6 +538,26 @@ proc pex::hier_cell {cell scell subs sch schcells prefix cinfo} {
 }
 proc pex::lambda {args body} { return [list $args $body] }
 
+# the C-only netlist without its capacitors against the schematic by netgen: the regrouping kept the circuit
+# (devices, connections, W/L/nf). Extra subckt pins (nets the cell above couples to) are allowed; a mismatch,
+# property error or changed top-level pin list is not.
+proc pex::netgen_check {cell f} {
+    variable out
+    set dir [file join $out $cell lvs]
+    file mkdir $dir
+    set t [join [lsearch -all -inline -not -regexp [lines $f] {^C}] \n]
+    regsub -all "${cell}__" $t "" t
+    set fh [open [file join $dir $cell.c_nocap.spice] w]; puts $fh $t; close $fh
+    set log [file join $dir netgen.log]
+    file delete $log
+    catch {exec netgen -batch lvs "[file join $dir $cell.c_nocap.spice] $cell" "[file join $out $cell sch $cell.spice] $cell" \
+               [file join [bt::pdk] sky130A libs.tech netgen sky130A_setup.tcl] $log > [file join $dir netgen.out] 2>@1}
+    if {![file exists $log]} { fail $cell "c: netgen wrote no report" }
+    set fh [open $log]; set txt [read $fh]; close $fh
+    if {![regexp {Final result: Circuits match uniquely\.} $txt]} { fail $cell "c: netgen: the regrouped netlist does not match the schematic (see $log)" }
+    if {[regexp {Property errors were found} $txt]} { fail $cell "c: netgen: property errors (see $log)" }
+}
+
 # hierarchical raw netlist -> build/pex/CELL.c.spice; returns {file tally ncap}
 proc pex::hier {cell raw} {
     variable out
@@ -691,6 +711,7 @@ proc pex::run {cell} {
             variable dropped
             set dropped [dict create]
             lassign [hier $cell $raw] f ext nc
+            if {[catch {netgen_check $cell $f} msg]} { file delete -force $f; return -code error $msg }
             set nr 0
             dict for {k v} $dropped { puts [format "pex %s c: %.2f fF between %s and %s dropped (MIM plates counted again as wiring)" $cell $v {*}$k] }
         } else {
