@@ -78,7 +78,7 @@ foreach row $spec {
     set sval [dict create]
     foreach c $corners {
         foreach view [split [dict get $row views] ,] {
-            set worst ""; set wm ""; set wcase ""; set n 0
+            set worst ""; set wm ""; set wcase ""; set n 0; set perq [dict create]
             foreach r $results {
                 set q [dict get $r quantity]
                 if {$q ne $id && ![string match "$id:*" $q]} continue
@@ -89,6 +89,7 @@ foreach row $spec {
                 if {![string is double -strict $v]} continue
                 incr n
                 set m [margin $v $lo $hi]
+                if {![dict exists $perq $q] || $m < [lindex [dict get $perq $q] 0]} { dict set perq $q [list $m $v] }
                 if {$wm eq "" || $m < $wm} {
                     set wm $m; set worst $v
                     set wcase "[dict get $r bench] $q run [dict get $r run] seed [dict get $r seed]"
@@ -105,11 +106,21 @@ foreach row $spec {
                 set note "worst of $n: $wcase"
             }
             set ck "[dict get $c corner] [dict get $c temp] [dict get $c vdd]"
-            if {$view eq "schematic"} { dict set sval $ck [list $worst $verdict] }
+            if {$view eq "schematic"} { dict set sval $ck [list $worst $verdict $perq] }
             if {$view eq "extracted" && [dict exists $sval $ck] && [lindex [dict get $sval $ck] 0] ne ""} {
-                lassign [dict get $sval $ck] sv svd
-                set note "schematic [fmt $sv], [change $sv $worst]; $note"
-                lappend pairs [list $id $ck $sv $worst [change $sv $worst] $svd $verdict]
+                lassign [dict get $sval $ck] sv svd sq
+                # the largest change of one case (quantity:qualifier) measured in both views
+                set big ""; set bigq ""
+                dict for {q mv} $perq {
+                    if {![dict exists $sq $q]} continue
+                    set a [lindex [dict get $sq $q] 1]; set b [lindex $mv 1]
+                    if {$a == 0} continue
+                    set pc [expr {100.0 * ($b - $a) / abs($a)}]
+                    if {$big eq "" || abs($pc) > abs($big)} { set big $pc; set bigq $q }
+                }
+                set ch [expr {$big eq "" ? "change -" : [format "largest change %+.1f %% (%s)" $big $bigq]}]
+                set note "schematic [fmt $sv], $ch; $note"
+                lappend pairs [list $id $ck $sv $worst $ch $svd $verdict]
             }
             if {$verdict eq "FAIL"} { incr nfail }
             if {$verdict eq "PENDING"} { incr npend }

@@ -206,8 +206,8 @@ test check-side-by-side {schematic and extracted of one row and corner on adjace
     runner::write_results [file join $rd charge_response.extracted.tsv] [list {charge_response extracted tt 27 1.80 0 1 gain 54 mV/fC}]
     catch {exec $tclsh [file join $root sim check.tcl] -results $rd -out [file join $tmp check.tsv] -pending-unregistered 1 2>@1} out
     set l [lsearch -all -inline -regexp [split $out \n] {^gain\s}]
-    list [lindex [lindex $l 0] 1] [lindex [lindex $l 1] 1] [regexp {schematic 60, change -10.0 %} [lindex $l 1]] \
-        [regexp {\s(FAIL)\s+missing} [lindex $l 3]] [regexp -line {^  gain\s+tt 27 1.80\s+60 PASS\s+54 PASS\s+change -10.0 %} $out]
+    list [lindex [lindex $l 0] 1] [lindex [lindex $l 1] 1] [regexp {schematic 60, largest change -10.0 % \(gain\)} [lindex $l 1]] \
+        [regexp {\s(FAIL)\s+missing} [lindex $l 3]] [regexp -line {^  gain\s+tt 27 1.80\s+60 PASS\s+54 PASS\s+largest change -10.0 % \(gain\)} $out]
 } -result {schematic extracted 1 1 1}
 
 cleanupTests
