@@ -95,7 +95,8 @@ proc ::cacegen::template {name} {
     set text [string map {"source op_checked.ngs" "source CACE\\{root\\}/sim/op_checked.ngs"} $text]
     if {$name eq "threshold_mc"} {
         # the mismatch draw of this iteration; only the rest level and the trip level (no static code sweep)
-        set text [string map {".control\n" ".control\nsetseed CACE\\{iterations\\}\n"} $text]
+        # (the draw made while the netlist loads is not seeded: setseed, then reset draws again from the seed)
+        set text [string map {".control\n" ".control\nsetseed CACE\\{iterations\\}\nreset\n"} $text]
         if {![regsub {\* static:.*?\nend\n} $text "" text]} { error "cace/gen.tcl: no static sweep block in tb_threshold.sch" }
         set text [string map {"echo RESULT thr_d:ap:k0 $&d00 mV" "echo RESULT thr_d:ap:k0 $&d00 mV\nset bt_d00 = $&d00"} $text]
     }

@@ -25,7 +25,8 @@ proc ::ds::note {s} { variable notes; lappend notes $s; puts "datasheet: $s" }
 proc ::ds::newest_input {} {
     variable root
     set files [concat [glob -directory [file join $root xschem] *.sch] [glob -directory [file join $root xschem benches] *.sch] \
-                   [list [file join $root sim op_checked.ngs] [file join $root spec channel_spec.tsv]]]
+                   [glob -directory [file join $root cace scripts] *.py] [glob -directory [file join $root views] *.sch] \
+                   [list [file join $root sim op_checked.ngs] [file join $root spec channel_spec.tsv] [file join $root cace gen.tcl]]]
     tcl::mathfunc::max {*}[lmap f $files {file mtime $f}]
 }
 
@@ -89,7 +90,10 @@ proc ::ds::figures {} {
         note "CACE: [file tail $run] in [expr {[clock seconds] - $t0}] s"
     }
     set rows [cace::rows $run $yaml]
-    if {[dict exists $ret prun]} { lappend rows {*}[cace::rows [dict get $ret prun] $yaml] }
+    if {[dict exists $ret prun]} {
+        set rows [lmap r $rows {expr {[lindex $r 0] in {cace_drc_magic cace_drc_klayout cace_lvs} ? [continue] : $r}}]
+        lappend rows {*}[lmap r [cace::rows [dict get $ret prun] $yaml] {expr {[lindex $r 0] in {cace_drc_magic cace_drc_klayout cace_lvs} ? $r : [continue]}}]
+    }
     runner::write_results [file join $build cace results.tsv] $rows
     dict set ret run $run
     dict set ret yaml $yaml
@@ -200,8 +204,12 @@ proc ::ds::pins {} {
 proc ::ds::cace_section {f} {
     if {[dict get $f run] eq ""} { return "CACE did not run (not installed, or -cace off): the figures above are the runner's." }
     set figs [cace::figures [dict get $f run] [dict get $f yaml]]
-    if {[dict exists $f prun]} { set figs [dict merge $figs [cace::figures [dict get $f prun] [dict get $f yaml]]] }
-    set md [list "CACE 2.13, [file tail [dict get $f yaml]], run [file tail [dict get $f run]] (netlist source schematic):" "" \
+    if {[dict exists $f prun]} {
+        # the physical checks from the layout run (every other parameter shows there as skipped)
+        set pf [cace::figures [dict get $f prun] [dict get $f yaml]]
+        foreach p {drc_magic drc_klayout lvs} { if {[dict exists $pf $p]} { dict set figs $p [dict get $pf $p] } }
+    }
+    set md [list "CACE 2.13, [file tail [dict get $f yaml]], run [file tail [dict get $f run]] (netlist source schematic)[expr {[dict exists $f prun] ? ", physical checks from run [file tail [dict get $f prun]] (netlist source layout)" : ""}]:" "" \
                 "| parameter | result | min | typ | max | unit | status |" "|---|---|---|---|---|---|---|"]
     dict for {p res} $figs {
         dict for {r e} $res {
