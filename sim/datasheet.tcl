@@ -150,7 +150,7 @@ proc ::ds::spec_table {} {
             foreach v {schematic extracted layout} {
                 if {![dict exists $views $v]} { lappend cells [expr {$v eq "layout" ? "" : "-"}]; continue }
                 set l [dict get $views $v]
-                if {[string match "missing*" [dict get $l note]]} { lappend cells "not run"; continue }
+                if {[string match "*missing: no measurement*" [dict get $l note]]} { lappend cells "not run"; continue }
                 lappend cells "[fmt [dict get $l value]] ([fmt [dict get $l margin]]) [expr {[dict get $l verdict] eq {PASS} ? {} : {**FAIL**}}]"
             }
             lassign $cells sc ex la
