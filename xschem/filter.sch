@@ -16,22 +16,22 @@ C {devices/iopin.sym} -200 120 0 0 {name=p3 lab=AN}
 C {devices/ipin.sym} -200 160 0 0 {name=p4 lab=S0}
 C {devices/ipin.sym} -200 200 0 0 {name=p5 lab=S1}
 C {devices/ipin.sym} -200 240 0 0 {name=p6 lab=S2}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=C0P L=4 W=8.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=C0P L=3.4 W=8.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l117 lab=VSS}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l118 lab=AP}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l120 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=C0N L=4 W=8.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=C0N L=3.4 W=8.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l121 lab=VSS}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l122 lab=AN}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l124 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=C1P L=4.2 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=C1P L=3.6 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l125 lab=c1p}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l126 lab=AP}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l127 lab=c1p}
 C {devices/lab_pin.sym} 420 100 0 0 {name=l128 lab=c1p}
-C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=C1N L=4.2 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=C1N L=3.6 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l129 lab=c1n}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l130 lab=AN}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l131 lab=c1n}
@@ -56,12 +56,12 @@ C {devices/lab_pin.sym} 1420 70 0 0 {name=l145 lab=c1n}
 C {devices/lab_pin.sym} 1380 100 0 0 {name=l146 lab=S0}
 C {devices/lab_pin.sym} 1420 130 0 0 {name=l147 lab=VSS}
 C {devices/lab_pin.sym} 1420 100 0 0 {name=l148 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=C2P L=4.2 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=C2P L=3.6 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l149 lab=c2p}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l150 lab=AP}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l151 lab=c2p}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l152 lab=c2p}
-C {sky130_fd_pr/pfet_01v8.sym} 200 260 0 0 {name=C2N L=4.2 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 260 0 0 {name=C2N L=3.6 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 290 0 0 {name=l153 lab=c2n}
 C {devices/lab_pin.sym} 180 260 0 0 {name=l154 lab=AN}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l155 lab=c2n}
@@ -86,12 +86,12 @@ C {devices/lab_pin.sym} 1020 230 0 0 {name=l169 lab=c2n}
 C {devices/lab_pin.sym} 980 260 0 0 {name=l170 lab=S1}
 C {devices/lab_pin.sym} 1020 290 0 0 {name=l171 lab=VSS}
 C {devices/lab_pin.sym} 1020 260 0 0 {name=l172 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=C3P L=4.2 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=C3P L=3.6 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 290 0 0 {name=l173 lab=c3p}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l174 lab=AP}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l175 lab=c3p}
 C {devices/lab_pin.sym} 1220 260 0 0 {name=l176 lab=c3p}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 260 0 0 {name=C3N L=4.2 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 260 0 0 {name=C3N L=3.6 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 290 0 0 {name=l177 lab=c3n}
 C {devices/lab_pin.sym} 1380 260 0 0 {name=l178 lab=AN}
 C {devices/lab_pin.sym} 1420 230 0 0 {name=l179 lab=c3n}

@@ -105,22 +105,22 @@ C {devices/lab_pin.sym} 20 450 0 0 {name=l63 lab=VREF}
 C {devices/lab_pin.sym} -20 420 0 0 {name=l64 lab=PB}
 C {devices/lab_pin.sym} 20 390 0 0 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 20 420 0 0 {name=l66 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 420 0 0 {name=MEA1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 420 0 0 {name=MEA1 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 390 0 0 {name=l67 lab=ea1}
 C {devices/lab_pin.sym} 180 420 0 0 {name=l68 lab=VREF}
 C {devices/lab_pin.sym} 220 450 0 0 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 220 420 0 0 {name=l70 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 420 0 0 {name=MEA2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 420 0 0 {name=MEA2 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 390 0 0 {name=l71 lab=ea2}
 C {devices/lab_pin.sym} 380 420 0 0 {name=l72 lab=OUT}
 C {devices/lab_pin.sym} 420 450 0 0 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} 420 420 0 0 {name=l74 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 420 0 0 {name=MEA3 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 420 0 0 {name=MEA3 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 450 0 0 {name=l75 lab=ea1}
 C {devices/lab_pin.sym} 580 420 0 0 {name=l76 lab=ea1}
 C {devices/lab_pin.sym} 620 390 0 0 {name=l77 lab=VDD}
 C {devices/lab_pin.sym} 620 420 0 0 {name=l78 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 420 0 0 {name=MEA4 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 420 0 0 {name=MEA4 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 450 0 0 {name=l79 lab=ea2}
 C {devices/lab_pin.sym} 780 420 0 0 {name=l80 lab=ea1}
 C {devices/lab_pin.sym} 820 390 0 0 {name=l81 lab=VDD}

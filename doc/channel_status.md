@@ -79,6 +79,18 @@ tb_discriminator (block bench). Nominal setting: Rf 50 kOhm, filter code 2 (6.6 
    ff/85/1.89 runs: 5.0 5.9 6.6 7.3 7.7 8.2 8.6 9.0 ns (the brief's 5 and 9 ns at the ends). The limit (10 %) is the
    brief's and is unchanged. DRC (KLayout and Magic) and LVS of the filter and the channel are clean after the change.
 
+9. **The leakage-compensation amplifier set the threshold offset** (issue 5). MEA1/MEA2 (4/0.15 um, no tail,
+   PMOS mirror 2/2 um) hold the preamp output at the replica's VREF, and the booster (gain about 14) amplifies what
+   is left. Their gain at L = 0.15 um is low, so the output-voltage difference of the mirror (ea1 0.63 V, ea2 0.41 V
+   at tt) left 13 mV between OUT and VREF: at rest AP sat 186 mV above AN (threshold -3.6 fC with no DAC current).
+   Their 0.6 um2 gates gave the mismatch: over 20 draws at tt_mm v(ap)-v(an) tracked 14 x (OUT - VREF), sigma
+   100 mV. Measured alternatives (ngspice op, tt_mm, 15 draws; sigma of v(ap)-v(an) / nominal offset):
+   32/2 um pair with 8/2 mirror 27 mV / 20 mV, but its 64 um2 gate on the preamp output slowed every filter code by
+   10 to 20 % (ss code 7 11.7 ns); 4/2 um pair with 8/2 mirror **38 mV / 35 mV**, code 7 at ss 10.1 ns; 2/2 um 55 mV.
+   MEA1/MEA2 are now 4/2 um, MEA3/MEA4 8/2 um. The filter capacitors were shortened (C0 8.5/3.4 um, units
+   L = 3.6 um) for the preamp output's added 40 fF, and spec/peaking_codes.tsv re-measured. A longer booster pair
+   (400/0.3 um) was tried for the corner spread of the filter and dropped: its gate load slowed every code further.
+
 ## Figures (schematic, `.ci/run` on a clean clone of 8f4684b, 2026-12-16)
 
 | figure | tt/27/1.80 | ss/-40/1.71 | ff/85/1.89 | limit |
