@@ -16,15 +16,15 @@
 #           would add a second full operating point per run)
 # i.e. the charge whose pulse at the discriminator's input just reaches its trip point.
 #
-# Operating points. Each run's state is ONE transient from zero (uic: no Newton from scratch, supplies not
-# ramped, 5 ns steps: the project's transient op, only carried on past 5 us) that is paused (stop when time > t),
+# Operating points. Each run's state is ONE transient (20 ns maximum steps) that is paused (stop when time > t),
 # altered and resumed for every step of the search: the state carries over from code to code and each code is held
-# until v(ap) - v(an) has settled (change < settle_tol over settle_chk). It runs settle_init (12 us) before the
-# first figure: measured at tt, the 5 us transient op is not settled in this bench (preamp output 10 mV and AN
-# 125 mV away from where the transient stays from 10 us to 80 us, and where Newton lands too); the DACs' 4 uA
-# bias lines also drive ~35 pF of unit gates. Every run's settled state is checked (op_vin, as in the channel
-# benches). The gain's op (nominal corner) is a 20 us transient op and must equal the continuation's state.
-#
+# until v(ap) - v(an) has settled (change < settle_tol over settle_chk). Its operating point is ngspice's Newton op,
+# checked physical; where it is not, the run's state is a 12 us transient from zero instead (uic, 5 ns steps: the
+# project's transient op carried on) and the search transient continues from it (see start). A trim step only moves
+# the booster outputs (the DAC currents act after the preamp and its slow leakage loop), whose time constant is the
+# load resistor times the filter capacitance (about 10 ns), so 100 ns plus a 50 ns check settles it. Every run's
+# settled state is checked (op_vin, as in the channel benches); trim_start_newton records which start it had.
+
 # Binary search: k in -255..255; Q(-255), Q(255) measured first (the trim range of the run, also the
 # trimmability test), then 9 halvings keep Q(lo) < target <= Q(hi); the final code is whichever of lo, hi is
 # closer. Back at k = 0 the settled D must equal the first one (same mismatch draw through the search), then at
@@ -42,17 +42,21 @@ source [file join [file dirname [info script]] runner.tcl]
 
 namespace eval ::trim {
     variable o [dict create -set ci+skew -corner "" -temp 27 -vdd 1.80 -runs 30 -seed 1 -jobs 2 -target 1.0 \
-                    -out "" -plots "" -noplot 0 -worker 0 -registry "" -gcode "" -gain "" -view schematic -first 0 -split 2 -reuse 0 -merge 0]
+                    -out "" -plots "" -noplot 0 -worker 0 -registry "" -gcode "" -gain "" -view schematic -first 0 -split 2 -reuse 0 -merge 0 -maxstep 20n]
     variable lsb_g 0.5e-6     ;# global DAC LSB (IBIAS 4 uA / 8)
-    variable lsb_t 0.5e-6     ;# trim DAC LSB
+    variable lsb_t 0.2e-6     ;# trim DAC LSB (IBIAS 1.6 uA / 8)
     variable kmax 255
     variable settle_init 12e-6
-    variable settle_step 250e-9
-    variable settle_chk 100e-9
+    variable settle_step 100e-9
+    variable settle_chk 50e-9
+    variable maxstep 20n
+    variable start_kind newton
     variable settle_tol 30e-6
+    variable settle_rest 400e-6
     variable settle_max 30
-    variable trip_window 0.02
-    variable trip_rate 0.05e6
+    # ramp of 0.01 mV/ns at 20 ns steps: Vtrip resolved to 0.2 mV (0.004 fC), well inside one trim LSB (0.017 fC)
+    variable trip_window 0.008
+    variable trip_rate 0.01e6
     variable rp_guess 4.7e3
     variable ch ""
     variable last_q {}
@@ -63,6 +67,7 @@ namespace eval ::trim {
     variable vdd 1.8
     variable nsteps 0
     variable tsteps 0
+    variable nadv 0
 }
 
 proc ::trim::cmd {text} { runner::session_cmd $::trim::ch $text }
@@ -118,18 +123,33 @@ proc ::trim::state {text} {
 # run the paused transient on by dt; returns the state
 proc ::trim::advance {dt {pre ""}} {
     variable now
+    incr ::trim::nadv
     set now [expr {$now + $dt}]
     state [cmd "${pre}delete all\nstop when time > $now\nresume\n$::trim::probe"]
 }
 
-# hold until v(ap)-v(an) has settled
+# hold until v(ap)-v(an) has settled. After a code change it settles with a tail of about 230 ns (measured at
+# tt_mm: 50 ns changes -941, -477, -303, -209, -151 uV ...); holding until one 50 ns change is below settle_tol
+# (30 uV) takes about 800 ns. From three samples the rest of the tail is estimated as a geometric series,
+# delta * r / (1 - r) with r the ratio of the last two changes; once that estimate is below settle_rest the
+# value is taken with it added (on the trace above: 500 ns, within 70 uV = 0.0013 fC of the settled value).
 proc ::trim::settle {first {pre ""} {tol ""}} {
-    variable settle_chk; variable settle_tol; variable settle_max
+    variable settle_chk; variable settle_tol; variable settle_max; variable settle_rest
     if {$tol eq ""} { set tol $settle_tol }
     set s [advance $first $pre]
+    set dprev ""
     for {set i 0} {$i < $settle_max} {incr i} {
         set s2 [advance $settle_chk]
-        if {abs([dict get $s2 d] - [dict get $s d]) < $tol} { return $s2 }
+        set delta [expr {[dict get $s2 d] - [dict get $s d]}]
+        if {abs($delta) < $tol} { return $s2 }
+        if {$dprev ne "" && $dprev != 0} {
+            set r [expr {$delta / $dprev}]
+            if {$r > 0 && $r < 0.85} {
+                set rest [expr {$delta * $r / (1.0 - $r)}]
+                if {abs($rest) < $settle_rest} { return [dict set s2 d [expr {[dict get $s2 d] + $rest}]] }
+            }
+        }
+        set dprev $delta
         set s $s2
     }
     runner::fail "trim: v(ap)-v(an) did not settle to $tol V in [expr {$settle_max * $settle_chk}] s (ap [dict get $s2 ap], an [dict get $s2 an])"
@@ -157,15 +177,15 @@ proc ::trim::high {s} { expr {[dict get $s do] > $::trim::vdd / 2} }
 # trip point of the discriminator in v(ap)-v(an): the bench probe IPRB (current into AP) is ramped slowly
 # (trip_rate) across a window of +-trip_window around the expected trip point; Vtrip = v(ap)-v(an) when DOUT
 # crosses VDD/2. The window widens if DOUT does not cross inside it.
-proc ::trim::vtrip {d0} {
+proc ::trim::vtrip {d0 {expect 0}} {
     variable trip_window; variable now; variable vdd; variable rp_guess; variable trip_rate
     set w $trip_window
-    for {set tries 0} {$tries < 4} {incr tries} {
-        set ia [expr {(-$w - $d0) / $rp_guess}]
-        set ib [expr {($w - $d0) / $rp_guess}]
+    for {set tries 0} {$tries < 5} {incr tries} {
+        set ia [expr {($expect - $w - $d0) / $rp_guess}]
+        set ib [expr {($expect + $w - $d0) / $rp_guess}]
         set t0 $now
         set t1 [expr {$t0 + 1e-9}]
-        set t2 [expr {$t0 + 300e-9}]
+        set t2 [expr {$t0 + 150e-9}]
         set t3 [expr {$t2 + 2.0 * $w / $trip_rate}]
         set t4 [expr {$t3 + 1e-9}]
         set t5 [expr {$t3 + 200e-9}]
@@ -230,18 +250,30 @@ proc ::trim::gain {} {
     return [list [res $out g_g] [physical $s op] [expr {abs([res $out g_q]) * 1e15}]]
 }
 
-# start the continuation transient at codes (g, k=0), IPRB 0; returns the settled state
+# start the search transient at codes (g, k=0), IPRB 0; returns the settled state. Its operating point is
+# ngspice's Newton op (gmin stepping): measured on this deck at tt_mm it equals the state a 12 us transient from
+# zero settles to (v(ap)-v(an) within 14 uV) at a fraction of the time. Newton may land on a non-physical state of
+# the kit's res_xhigh_po model (see sim/op_checked.ngs): then the run falls back to the transient from zero (uic,
+# 5 ns steps, settle_init), the project's transient op carried on, and the search transient continues from it.
 proc ::trim::start {g} {
-    variable now; variable settle_init
-    set now $settle_init
+    variable now; variable settle_init; variable vdd
     cmd "[code_cmds VG $g][signed_cmds 0]alter @IPRB\[pwl\] = \[ 0 0 1 0 \]\ndestroy all"
-    # from zero (uic), supplies on, 5 ns steps: the project's transient op, carried on without a break
+    set now $::trim::settle_chk
+    set s [state [cmd "delete all\nstop when time > $now\ntran 1n 1 0 $::trim::maxstep\n$::trim::probe"]]
+    if {[physical $s newton] < 1.0} {
+        variable start_kind newton
+        return [settle $::trim::settle_chk]
+    }
+    variable start_kind transient
+    puts stderr "trim: Newton op not physical (ap [dict get $s ap] an [dict get $s an] V): transient from zero"
+    set now $settle_init
+    cmd "destroy all"
     set s [state [cmd "delete all\nstop when time > $now\ntran 1n 1 0 5n uic\n$::trim::probe"]]
     set s [settle $::trim::settle_chk]
-    # the search runs in a second transient with longer steps, whose op starts from this settled state (no alter
-    # in between, so ngspice iterates from the last solution, not from scratch); its first point must be it
+    # the search transient's op starts from this settled state (no alter in between, so ngspice iterates from the
+    # last solution, not from scratch); its first point must be it
     set now $::trim::settle_chk
-    set s2 [state [cmd "delete all\nstop when time > $now\ntran 1n 1 0 20n\n$::trim::probe"]]
+    set s2 [state [cmd "delete all\nstop when time > $now\ntran 1n 1 0 $::trim::maxstep\n$::trim::probe"]]
     foreach n {ap an po} {
         if {abs([dict get $s2 $n] - [dict get $s $n]) > 0.2e-3} {
             runner::fail "trim: the search transient did not start from the settled state (v($n) [dict get $s2 $n] V, settled [dict get $s $n] V)"
@@ -260,30 +292,50 @@ proc ::trim::q_at {vtu G dvar k} {
 
 # Binary search of the signed trim code: measure is a command prefix, {*}$measure k -> threshold Q(k) (fC),
 # increasing with k. The two ends are measured first (they are the run's trim range); if the target lies outside,
-# the nearer end is returned. Otherwise halvings keep Q(lo) < target <= Q(hi) until hi = lo + 1, and the closer
-# of lo and hi is returned. Every Q measured is left in ::trim::last_q (dict k -> Q).
-proc ::trim::search {measure target kmax} {
+# the nearer end is returned. Otherwise the search brackets the target and halves the bracket: the first bracket is
+# +-bracket codes around the code the two ends predict by linear interpolation (the DACs are linear to well under
+# an LSB between the ends), doubled outwards until Q(lo) < target <= Q(hi); then halvings until hi = lo + 1, and the
+# closer of lo and hi is returned. Seven steps where the prediction holds, against eleven for halving the whole
+# range. Every Q measured is left in ::trim::last_q (dict k -> Q).
+proc ::trim::search {measure target kmax {bracket 4}} {
     set q [dict create]
     foreach k [list -$kmax $kmax] { dict set q $k [{*}$measure $k] }
-    set lo -$kmax; set hi $kmax
-    if {[dict get $q $hi] < [dict get $q $lo]} {
+    set qlo [dict get $q -$kmax]; set qhi [dict get $q $kmax]
+    if {$qhi < $qlo} {
         set ::trim::last_q $q
-        error "trim: threshold falls with the trim code (Q(-$kmax) = [dict get $q $lo], Q($kmax) = [dict get $q $hi] fC)"
+        error "trim: threshold falls with the trim code (Q(-$kmax) = $qlo, Q($kmax) = $qhi fC)"
     }
-    if {$target <= [dict get $q $lo]} {
-        set best $lo
-    } elseif {$target > [dict get $q $hi]} {
-        set best $hi
-    } else {
-        while {$hi - $lo > 1} {
-            set mid [expr {int(floor(($lo + $hi) / 2.0))}]
-            dict set q $mid [{*}$measure $mid]
-            if {[dict get $q $mid] < $target} { set lo $mid } else { set hi $mid }
-        }
-        set best [expr {abs([dict get $q $lo] - $target) <= abs([dict get $q $hi] - $target) ? $lo : $hi}]
+    if {$target <= $qlo} {
+        set ::trim::last_q $q
+        return -$kmax
+    } elseif {$target > $qhi} {
+        set ::trim::last_q $q
+        return $kmax
+    }
+    set kp [expr {int(round(-$kmax + ($target - $qlo) / ($qhi - $qlo) * 2.0 * $kmax))}]
+    set lo [expr {max(-$kmax, $kp - $bracket)}]
+    set hi [expr {min($kmax, $kp + $bracket)}]
+    foreach k [list $lo $hi] { if {![dict exists $q $k]} { dict set q $k [{*}$measure $k] } }
+    set w $bracket
+    while {[dict get $q $lo] >= $target} {
+        set hi $lo
+        set w [expr {2 * $w}]
+        set lo [expr {max(-$kmax, $lo - $w)}]
+        if {![dict exists $q $lo]} { dict set q $lo [{*}$measure $lo] }
+    }
+    while {[dict get $q $hi] < $target} {
+        set lo $hi
+        set w [expr {2 * $w}]
+        set hi [expr {min($kmax, $hi + $w)}]
+        if {![dict exists $q $hi]} { dict set q $hi [{*}$measure $hi] }
+    }
+    while {$hi - $lo > 1} {
+        set mid [expr {int(floor(($lo + $hi) / 2.0))}]
+        dict set q $mid [{*}$measure $mid]
+        if {[dict get $q $mid] < $target} { set lo $mid } else { set hi $mid }
     }
     set ::trim::last_q $q
-    return $best
+    return [expr {abs([dict get $q $lo] - $target) <= abs([dict get $q $hi] - $target) ? $lo : $hi}]
 }
 
 # The mismatch draw must be the same from the first to the last step of a run: back at the untrimmed code the
@@ -301,7 +353,7 @@ proc ::trim::one_run {g G target} {
     set rows {}
     lappend rows [list trim_gain $G V/fC]
     set su [start $g]
-    lappend rows [list op_vin [physical $su settled] V]
+    lappend rows [list op_vin [physical $su settled] V] [list trim_start_newton [expr {$::trim::start_kind eq "newton"}] flag]
     set d0u [dict get $su d]
     set vtu [vtrip $d0u]
     lappend rows [list trim_d0_untrim $d0u V] [list trim_vtrip_untrim $vtu V]
@@ -315,7 +367,7 @@ proc ::trim::one_run {g G target} {
     lappend rows [list op_vin:trimmed [physical $st trimmed] V] \
         [list trim_vlow_trim [expr {min([dict get $st ap], [dict get $st an])}] V]
     set d0t [dict get $st d]
-    set vtt [vtrip $d0t]
+    set vtt [vtrip $d0t $vtu]
     lappend rows [list trim_code $best code] [list trim_d0_trim $d0t V] [list trim_vtrip_trim $vtt V] \
         [list trim_target $target fC] [list trim_lsb_code [expr {$::trim::lsb_t}] A] [list trim_gcode $g code]
     return $rows
@@ -326,12 +378,17 @@ proc ::trim::global_code {corner temp vdd target} {
     variable lsb_g
     set job [runner::prepare trim_mc corner $corner temp $temp vdd $vdd seed 1 runs 1]
     variable ch [runner::session_open [dict get $job deck]]
-    cmd "optran 0 0 0 5n 20u 0"
+    # Newton op first; a non-physical state (res_xhigh_po body model) is solved again by a 20 us transient op
     lassign [gain] G opv
+    if {$opv < 0.3 || $opv > 1.0} {
+        puts stderr "trim $corner nominal: Newton op not physical (op_vin $opv): 20 us transient op"
+        cmd "optran 0 0 0 5n 20u 0"
+        lassign [gain] G opv
+    }
     if {$opv < 0.3 || $opv > 1.0} { runner::fail "trim: nominal op not physical at $corner (op_vin $opv)" }
     set s0 [start 0]
-    # the gain was measured from the op of a 20 us transient from zero: it must be the state the continuation
-    # settles to (a 5 us one is not: the preamp output is still 10 mV off and AN 125 mV off at tt)
+    # the gain was measured from its own op: it must be the state the search transient settles to (a 5 us transient
+    # op is not: the preamp output is still 10 mV off and AN 125 mV off at tt)
     foreach n {ap an} {
         if {abs([dict get $s0 $n] - [dict get $::trim::op_state $n]) > 3e-3} {
             runner::fail "trim: continuation settled at v($n) = [dict get $s0 $n] V, the gain's op at [dict get $::trim::op_state $n] V"
@@ -351,6 +408,7 @@ proc ::trim::global_code {corner temp vdd target} {
 proc ::trim::worker {} {
     variable o; variable ch; variable vdd; variable nsteps; variable tsteps
     set corner [dict get $o -corner]; set temp [dict get $o -temp]; set vdd [dict get $o -vdd]
+    set ::trim::maxstep [dict get $o -maxstep]
     set target [dict get $o -target]; set runs [dict get $o -runs]; set seed [dict get $o -seed]
     set base [regsub {_mm$} $corner {}]
     set t0 [clock milliseconds]
@@ -374,7 +432,7 @@ proc ::trim::worker {} {
     set tall [clock milliseconds]
     for {set r $first} {$r < $first + $runs} {incr r} {
         set tr [clock milliseconds]
-        set nsteps 0; set tsteps 0
+        set nsteps 0; set tsteps 0; set ::trim::nadv 0
         # a new mismatch draw (the run's operating point is the continuation from zero, see start)
         cmd "reset"
         if {[catch {one_run $g $G $target} raw]} {
@@ -386,7 +444,7 @@ proc ::trim::worker {} {
             continue
         }
         set ms [expr {[clock milliseconds] - $tr}]
-        lappend raw [list trim_step_ms [expr {double($tsteps) / $nsteps}] ms] [list trim_steps $nsteps count] [list trim_run_s [expr {$ms / 1000.0}] s]
+        lappend raw [list trim_step_ms [expr {double($tsteps) / $nsteps}] ms] [list trim_steps $nsteps count] [list trim_advances $::trim::nadv count] [list trim_run_s [expr {$ms / 1000.0}] s]
         set rr [lmap x $raw {list {*}$x $r}]
         set rr [derive::apply trim_mc $rr]
         foreach x $rr {
@@ -433,7 +491,7 @@ proc ::trim::main {} {
             if {![dict get $o -merge]} { file delete -force $f }
             set args [list -worker 1 -corner [dict get $c corner] -temp [dict get $c temp] -vdd [dict get $c vdd] -out $f \
                           -first $first -runs $count]
-            foreach k {-seed -target -gcode -gain -view} { lappend args $k [dict get $o $k] }
+            foreach k {-seed -target -gcode -gain -view -maxstep} { lappend args $k [dict get $o $k] }
             lappend queue [list $f $args]
         }
     }

@@ -73,10 +73,17 @@ test planted-short-range {planted fault: reach 3 fC with sigma 1 fC -> range/sig
 } -result {1 {trim_range_sigma/ff/FAIL trim_range_sigma/ss/FAIL trim_range_sigma/tt/FAIL}}
 
 proc lin {off step k} { expr {$off + $step * $k} }
-test search-finds-code {binary search on a linear trim: 2 ends + 9 halvings, closest code, error within half a step} -body {
+test search-finds-code {binary search on a linear trim: 2 ends, a +-4 bracket at the predicted code, 3 halvings; closest code, error within half a step} -body {
     set k [trim::search {lin -4.0 0.04} 1.0 255]
     list $k [dict size $::trim::last_q] [expr {abs([lin -4.0 0.04 $k] - 1.0) <= 0.02 + 1e-12}]
-} -result {125 11 1}
+} -result {125 7 1}
+
+# a trim whose step shrinks above code 100 (a DAC leaving its compliance): the ends predict code 237, the answer is 200
+proc bent {k} { expr {$k > 100 ? 0.01 * ($k - 100) : -4.0 + 0.04 * $k} }
+test search-bracket-widens {a bent trim: the prediction is 37 codes off; the bracket doubles outwards until it holds the target, then halves to the right code} -body {
+    set k [trim::search bent 1.0 255]
+    list $k [expr {abs([bent $k] - 1.0) <= 0.005 + 1e-12}]
+} -result {200 1}
 
 test search-out-of-range {planted fault: target beyond the range -> the end code, and the run counts as untrimmable} -body {
     set k [trim::search {lin 12.0 0.04} 1.0 255]

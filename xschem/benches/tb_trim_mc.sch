@@ -7,8 +7,9 @@ E {}
 T {Bench trim_mc: the channel with its three threshold DACs (dac8 x 3), driven by sim/trim.tcl through one kept-loaded ngspice per corner.
 xg  = global DAC (coarse threshold, shared by the tile; here one instance): sinks Ig = code_g x 0.5 uA from AP.
 xta = per-channel trim DAC A: sinks from AP (raises the threshold); xtb = per-channel trim DAC B: sinks from AN (lowers it).
-Signed trim k = code_A - code_B, with one of the two codes always 0 (sign-magnitude): k in -255..+255, LSB 0.5 uA.
-Every DAC: IBIAS 4 uA (LSB = IBIAS/8) from a bench source, DUMP to VDD, D0..D7 from bench voltage sources (0 or VDD).
+Signed trim k = code_A - code_B, with one of the two codes always 0 (sign-magnitude): k in -255..+255, LSB 0.2 uA.
+IBIAS (LSB = IBIAS/8) from bench sources: global 4 uA (ibdac), trim A and B 1.6 uA (ibtrim), as characterised by
+tb_dac_linearity; DUMP to VDD, D0..D7 from bench voltage sources (0 or VDD).
 A current into AP or AN develops across the booster's res_xhigh_po load (about 5 kOhm at tt) and moves v(ap)-v(an),
 the discriminator's input: pulse amplitude needed to fire = Vtrip - v(ap)-v(an) at rest.
 Bench-only probes: IPRB (current into AP, ramped by the search to find the discriminator trip point Vtrip),
@@ -77,10 +78,10 @@ C {devices/lab_pin.sym} 100 530 0 0 {name=l55 sig_type=std_logic lab=iref}
 C {devices/isource.sym} 200 500 0 0 {name=IBG value="\{ibdac\}"}
 C {devices/lab_pin.sym} 200 470 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 200 530 0 0 {name=l57 sig_type=std_logic lab=ibg}
-C {devices/isource.sym} 300 500 0 0 {name=IBA value="\{ibdac\}"}
+C {devices/isource.sym} 300 500 0 0 {name=IBA value="\{ibtrim\}"}
 C {devices/lab_pin.sym} 300 470 0 0 {name=l58 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 530 0 0 {name=l59 sig_type=std_logic lab=iba}
-C {devices/isource.sym} 400 500 0 0 {name=IBB value="\{ibdac\}"}
+C {devices/isource.sym} 400 500 0 0 {name=IBB value="\{ibtrim\}"}
 C {devices/lab_pin.sym} 400 470 0 0 {name=l60 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 530 0 0 {name=l61 sig_type=std_logic lab=ibb}
 C {devices/vsource.sym} 500 500 0 0 {name=VCAL value="pulse(\{vcal0\} \{vcal0\} 20n 0.5n 0.5n 300n 1)"}
@@ -182,9 +183,12 @@ C {devices/lab_pin.sym} 600 1030 0 0 {name=l125 sig_type=std_logic lab=GND}
 C {devices/vsource.sym} 700 1000 0 0 {name=VB7 value="0"}
 C {devices/lab_pin.sym} 700 970 0 0 {name=l126 sig_type=std_logic lab=db7}
 C {devices/lab_pin.sym} 700 1030 0 0 {name=l127 sig_type=std_logic lab=GND}
-C {devices/code_shown.sym} -400 1300 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 ibdac=4u vcal0=0.9
+C {devices/code_shown.sym} -400 1300 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 ibdac=4u ibtrim=1.6u vcal0=0.9
 .csparam cinj_nom=52e-15
 .option method=gear klu
+* Newton's direct iteration converges in about 175 iterations on this deck; with the default limit (100) every
+* op falls to gmin stepping (about 1800 iterations, 4 times the time, same solution)
+.option itl1=400
 .control
 * Start-up check only: the trim itself is run by sim/trim.tcl on this deck kept loaded in one ngspice (pipe), which
 * alters the code sources, the probe IPRB and VCAL. Operating point by a transient from zero, checked (op_vin).
