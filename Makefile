@@ -32,12 +32,12 @@ full: setup
 	@$(TCLSH) sim/signoff.tcl sim full
 	@$(TCLSH) sim/noise.tcl plots
 
-# Threshold trim Monte Carlo (issue 5, work in progress, not yet in CI): one kept-loaded ngspice per corner,
-# binary search of the signed trim code per mismatch run; registry sim/benches_trim.tsv
+# Threshold trim Monte Carlo (issue 5): one kept-loaded ngspice per corner part, binary search of the signed trim
+# code per mismatch run, 30 runs at each CI corner (trim-full: also the skew corners); registry sim/benches_trim.tsv
 trim: setup
-	@OMP_NUM_THREADS=1 $(TCLSH) sim/trim.tcl -set ci -runs 30 -jobs 2
+	@OMP_NUM_THREADS=1 $(TCLSH) sim/trim.tcl -set ci -runs 30 -jobs $${BEAMTRIM_JOBS:-$$(nproc)}
 trim-full: setup
-	@OMP_NUM_THREADS=1 $(TCLSH) sim/trim.tcl -set ci+skew -runs 30 -jobs 2
+	@OMP_NUM_THREADS=1 $(TCLSH) sim/trim.tcl -set ci+skew -runs 30 -jobs $${BEAMTRIM_JOBS:-$$(nproc)}
 
 check:
 	@$(TCLSH) sim/check.tcl
@@ -62,7 +62,7 @@ lvs: layout
 	@for c in bias preamp booster filter discriminator channel; do BT_LAYOUT_DIR=$(CURDIR)/$(BUILD)/layout_channel $(TCLSH) verify/lvs.tcl $$c || exit 1; done
 pex:
 	@t0=$$(date +%s); $(TCLSH) verify/pex.tcl || exit 1; b="$(PEX_BENCHES)"; \
-	if [ -z "$$b" ]; then if [ "$$CI" = true ]; then b="supply_op feedback_resistance"; \
+	if [ -z "$$b" ]; then if [ "$$CI" = true ]; then b="supply_op enc_noise"; \
 	else b="supply_op feedback_resistance enc_noise charge_response time_walk peaking_codes dac_linearity"; fi; fi; \
 	f=0; for x in $$b; do BEAMTRIM_JOBS=$${BEAMTRIM_JOBS:-2} $(TCLSH) sim/run.tcl -bench $$x -view extracted || f=1; done; \
 	echo "pex: extraction + $$b (extracted view) in $$(( $$(date +%s) - t0 )) s"; exit $$f

@@ -12,9 +12,34 @@ if {![llength $benches]} {
     exec [info nameofexecutable] [file join $runner::root sim pending.tcl] $step 3 "the channel schematic and its charge-response benches" >@stdout
     exit 0
 }
+# One pool over all benches: each bench runs its corners one after another (BEAMTRIM_JOBS=1) and up to nproc
+# benches run at once. Per-bench pools left cores idle on a 2-core CI machine (three corners on two cores), and
+# the long noise benches then ran alone; longest benches start first.
+set order {rice_crossings trnoise_static scurve_noise enc_noise dac_linearity_mc dac_linearity}
+set benches [concat [lmap b $order {expr {$b in $benches ? $b : [continue]}}] [lmap b $benches {expr {$b in $order ? [continue] : $b}}]]
+set slots [runner::nproc]
 set fail 0
-foreach b $benches {
-    if {[catch {exec [info nameofexecutable] [file join $runner::root sim run.tcl] -bench $b -mode $mode >@stdout 2>@stderr}]} { incr fail }
+set running {}
+set ::env(BEAMTRIM_JOBS) 1
+proc reap {chn b t0} {
+    global running fail
+    if {[gets $chn line] >= 0} { puts $line; return }
+    if {![eof $chn]} return
+    fconfigure $chn -blocking 1
+    if {[catch {close $chn}]} { incr fail; puts "signoff: $b FAILED" }
+    puts [format "signoff: %s done in %d s" $b [expr {[clock seconds] - $t0}]]
+    dict unset running $chn
+    set ::wake 1
+}
+while {[llength $benches] || [dict size $running]} {
+    while {[llength $benches] && [dict size $running] < $slots} {
+        set b [lindex $benches 0]; set benches [lrange $benches 1 end]
+        set chn [open "|[list [info nameofexecutable] [file join $runner::root sim run.tcl] -bench $b -mode $mode] 2>@stderr" r]
+        fconfigure $chn -blocking 0 -buffering line
+        fileevent $chn readable [list reap $chn $b [clock seconds]]
+        dict set running $chn $b
+    }
+    vwait ::wake
 }
 if {!$fail && [catch {exec [info nameofexecutable] [file join $runner::root sim plot_channel.tcl] >@stdout 2>@stderr}]} { incr fail }
 exit [expr {$fail ? 1 : 0}]

@@ -90,15 +90,16 @@ set tk = $&tkv
 * 1 fC through the nominal 52 fF; the charge is measured from the CAL source current, not assumed
 let vc1 = $vc0 - 1e-15 / 52e-15
 alter @VCAL[pulse] = [ $vc0 $&vc1 20n 0.5n 0.5n 300n 1 ]
-* cases: leakage 2 / 0 uA, feedback 50 / 25 kOhm (rf 0 / 1), filter codes. All 8 codes at 2 uA and 50 kOhm (ENC
-* against peaking time); codes 4 (7.8 ns) and 5 (8.3 ns), which bracket 8 ns, in every leakage/feedback case.
+* cases: leakage 2 / 0 uA, feedback 50 / 25 kOhm (rf 0 / 1), filter codes. Short form (CI): codes 4 and 5, which
+* bracket 8 ns, at 2 uA for both feedback settings (the enc row). Full form (__FULL__ = 1): codes 4 and 5 in every
+* leakage/feedback case and all 8 codes at 2 uA and 50 kOhm (ENC against peaking time).
 foreach lk 2 0
  foreach rf 0 1
   foreach c 0 1 2 3 4 5 6 7
    let cc = $c
    let lkv = $lk
    let rfv = $rf
-   let doit = (cc eq 4) + (cc eq 5) + (lkv eq 2) * (rfv eq 0)
+   let doit = ((cc eq 4) + (cc eq 5)) * ((lkv eq 2) + __FULL__) + __FULL__ * (lkv eq 2) * (rfv eq 0)
    if doit > 0
     let ilk = lkv * 1e-6
     alter ILEAK dc = $&ilk
