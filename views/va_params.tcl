@@ -92,9 +92,18 @@ proc ::vap::tt_current {bench} {
     variable ttdir
     set need [deps_mtime $bench]
     foreach f [list [file join $root build results $bench.schematic.tsv] [file join $ttdir $bench.schematic.tsv]] {
-        if {[file exists $f] && [file mtime $f] >= $need && [dict size [tt_rows $f]]} { return [tt_rows $f] }
+        if {[file exists $f] && [file mtime $f] >= $need && [complete $bench [tt_rows $f]]} { return [tt_rows $f] }
     }
     return {}
+}
+
+# The ENC bench gives ENC against peaking time (all 8 codes) only in its full form (__FULL__ = 1); the CI form
+# has codes 4 and 5. The model's noise fit needs the full form, at tt only.
+proc ::vap::mode {bench} { expr {$bench eq "enc_noise" ? "full" : "ci"} }
+proc ::vap::complete {bench rows} {
+    if {![dict size $rows]} { return 0 }
+    if {$bench eq "enc_noise"} { return [dict exists $rows enc_vs_code:code7] }
+    return 1
 }
 
 # Transistor-level (view schematic) or model (view va) figures at tt/27/1.80 of the benches, run where needed.
@@ -117,8 +126,8 @@ proc ::vap::tt_results {benches {view schematic} {params {}} {tag ""}} {
         set use_main [expr {!([info exists ::env(BEAMTRIM_VIEWS_NO_RESULTS)] && $::env(BEAMTRIM_VIEWS_NO_RESULTS))}]
         if {$view eq "schematic"} {
             set need [deps_mtime $b]
-            if {$use_main && [file exists $main] && [file mtime $main] >= $need && [dict size [tt_rows $main]]} { dict set out $b [tt_rows $main]; continue }
-            if {[file exists $cache] && [file mtime $cache] >= $need && [dict size [tt_rows $cache]]} { dict set out $b [tt_rows $cache]; continue }
+            if {$use_main && [file exists $main] && [file mtime $main] >= $need && [complete $b [tt_rows $main]]} { dict set out $b [tt_rows $main]; continue }
+            if {[file exists $cache] && [file mtime $cache] >= $need && [complete $b [tt_rows $cache]]} { dict set out $b [tt_rows $cache]; continue }
         }
         set ::env(BEAMTRIM_BENCHES) $reg
         set info [runner::bench_info $b]
@@ -126,7 +135,7 @@ proc ::vap::tt_results {benches {view schematic} {params {}} {tag ""}} {
         # the model twin runs as view schematic (the runner knows schematic and extracted) with a marker
         # parameter, so its work folder is not the transistor run's
         set p [expr {$view eq "va" ? [concat {vamodel_twin 1} $params] : $params}]
-        lappend jobs [runner::prepare $b view schematic corner tt temp 27 vdd 1.80 netlist $net params $p]
+        lappend jobs [runner::prepare $b view schematic corner tt temp 27 vdd 1.80 netlist $net params $p mode [mode $b]]
         unset ::env(BEAMTRIM_BENCHES)
     }
     if {[llength $jobs]} {

@@ -104,11 +104,12 @@ test until the script is run and channel.va committed.
 | enc_e, frac_1f, frac_par | enc_noise enc_vs_code:code0..7 at the measured peaking times (2 uA, Rf 50 kOhm): least squares ENC^2 = a/tp + b + c tp (a term fitted negative is dropped), ENC at 8 ns and the shares of b (1/f) and c (parallel) |
 | tp25_scale, tau_b, cnorm, vin0, rin, t_rst, tau_d, gd, rout, r_iref, rlogic, tp_enc | structural, not measured (no bench reports them) |
 
-Values at the time of writing (the lead's preamp of 2026-12-16 11:36, tt/27/1.80): gain 58.89 mV/fC, gain
-per code 1.359 .. 0.620 of code 2, Rf 25 k ratio 0.729, peaking 5.447 .. 9.969 ns, cinj 48.0 fF, kth 4.792 /
-4.723 mV/uA, rest level 20.3 mV, trip level -0.12 mV, supply 2.929 mA + IREF, ENC 765.6 e- at 8 ns with
-frac_1f 0 and frac_par 0.686; walk_k at its floor (model walk 3.98 ns against 3.91 ns). channel.va holds the
-current figures; this paragraph is not regenerated.
+Values at the time of writing (the lead's working-tree preamp and filter of 2026-12-16 13:15 / 13:40, tt/27/1.80):
+gain 59.50 mV/fC, gain per code 1.332 .. 0.634 of code 2, Rf 25 k ratio 0.740, peaking 4.973 .. 8.990 ns, cinj
+48.4 fF, kth 4.792 / 4.674 mV/uA, rest level 34.9 mV, trip level -0.09 mV, supply 2.920 mA + IREF, ENC 758.3 e-
+at 8 ns with frac_1f 0 and frac_par 0.710 (the ENC bench's full form: its CI form has codes 4 and 5 only),
+walk_k 9e-15 V s (model walk 3.580 ns against 3.586 ns). channel.va holds the current figures; this paragraph is
+not regenerated.
 
 ## Model against transistor level (tests/test_va_model.tcl)
 
@@ -122,14 +123,14 @@ replaced by `op` (op_checked probes transistor nodes). The runner runs them as v
 
 | figure | tolerance | transistor | model |
 |---|---|---|---|
-| gain, Rf 50 k / 25 k | 3 % | 58.89 / 42.95 mV/fC | 58.04 / 42.33 (-1.45 %) |
-| peak for a nominal 2 fC, codes 0..7 | 3 % | 147.9 .. 67.4 mV | within 0.07 % |
-| peaking time, codes 0..7 | 2 % | 5.447 .. 9.969 ns | +0.90 .. +0.22 % (rin Cdet and the 0.5 ns edge) |
-| time walk 1.2..11 fC | 0.25 ns | 3.908 ns | 3.983 ns |
-| threshold per DAC code, Q(k) = (trip - v(ap)-v(an) at k) / gain, AP and AN, k 0..255 | max(0.1 fC, 3 %) | -10.57 .. 10.03 fC | within 0.16 fC (mostly the 1.45 % gain) |
+| gain, Rf 50 k / 25 k | 3 % | 59.50 / 44.04 mV/fC | 58.76 / 43.49 (-1.24 %) |
+| peak for a nominal 2 fC, codes 0..7 | 3 % | 147.4 .. 70.17 mV | within 0.08 % |
+| peaking time, codes 0..7 | 2 % | 4.973 .. 8.990 ns | +1.04 .. +0.32 % (rin Cdet and the 0.5 ns edge) |
+| time walk 1.2..11 fC | 0.25 ns | 3.586 ns | 3.580 ns |
+| threshold per DAC code, Q(k) = (trip - v(ap)-v(an) at k) / gain, AP and AN, k 0..255 | max(0.1 fC, 3 %) | -10.60 .. 9.68 fC | within 0.133 fC (mostly the 1.24 % gain) |
 
-The gain with 2 uA leakage is not modelled (transistor 61.41, model 57.83 mV/fC); the leakage only enters the
-model's noise. The table of the last run is build/views/va_compare.tsv (the datasheet shows it).
+The gain with 2 uA leakage is not modelled (the model's gain does not depend on the leakage; at the 11:36
+preamp the transistor gave 61.41 against 58.89 mV/fC without leakage); the leakage only enters the model's noise. The table of the last run is build/views/va_compare.tsv (the datasheet shows it).
 
 Planted faults (tests/cases/va_fault_*.dict): the model twin with gain x1.06 fails gain, Rf 25 k gain and the peak
 per code while peaking and walk pass; with kth_ap x1.1 and tp3 x1.1 it fails peaking code 3 and the AP threshold at
@@ -146,7 +147,7 @@ threshold shift per uA within 3 % of kth_ap/kth_an, ENC per code within 3 % of t
 1 %, a 1 fC threshold (rest level plus the code-2 gain) not fired by 0.9 fC and fired by 1.2 fC (nominal
 charges), delays falling with charge; and its netlist declares every channel.va parameter at its default.
 
-Run time (2026-12-16, 8 cores shared, BEAMTRIM_JOBS=2): 63 s with the transistor figures current (model twins
-22 s, own bench 15 s, compile and the rest); when they must be run at tt (a fresh clone) add the transistor
-benches: time_walk and tb_threshold (about 60 s and 35 s, in parallel) and charge_response, peaking_codes,
-supply_op unless tests/test_cace.tcl has run them just before (it runs first and shares build/views/tt).
+Run time (2026-12-16, 8 cores shared by three workers, BEAMTRIM_JOBS=2): 59 .. 63 s with the transistor figures
+current (model twins 22 s, own bench 15 s, compile and the rest); 143 s as a fresh clone's CI sees it
+(BEAMTRIM_VIEWS_NO_RESULTS=1, after tests/test_cace.tcl has run charge_response, peaking_codes and supply_op at tt
+into the shared build/views/tt: this test adds time_walk and tb_threshold).
