@@ -1,0 +1,214 @@
+# Extraction and the extracted view (issue 7)
+
+## Commands
+
+    make layout                  # the layouts the extraction reads (build/layout/dac8.mag, build/layout_channel/channel.mag)
+    tclsh verify/pex.tcl         # channel and dac8 -> build/pex/ (or: tclsh verify/pex.tcl channel)
+    tclsh sim/run.tcl -bench charge_response -view extracted        # any bench of sim/benches.tsv
+    make pex                     # extraction, then the channel benches in the extracted view (below)
+    make check                   # schematic and extracted side by side
+    tclsh tests/test_pex.tcl     # 21 tests, planted faults, about 20 s
+
+## The two netlists, and the one used for sign-off
+
+`verify/pex.tcl` writes, for each of channel and dac8:
+
+| file | what | how |
+|---|---|---|
+| build/pex/CELL.c.spice | C only, hierarchical, **sign-off** | `extract all` on the generated cell, `ext2spice hierarchy on`, `cthresh 0`, `merge none`, junction areas distributed (`-d`); then regrouped (below) |
+| build/pex/CELL.rc.spice | R+C, flat | `flatten`, `extract all`, `ext2sim`, `extresist tolerance 10`, `ext2spice extresist on`; capacitances reconciled (below) |
+
+The two kinds run in separate Magic processes (the xhigh_po bug in the toolchain facts). Side files: CELL.c.devices.tsv
+(every schematic device: schematic and extracted model, W, L, nf), CELL.KIND.audit.tsv (fingers and summed W per
+model and L against the schematic), build/pex/CELL/ (Magic logs, raw netlists, the netgen run).
+
+**Sign-off uses the C-only netlist (`c`).** Reasons, each seen here:
+
+1. The benches run unchanged only on a netlist that keeps the schematic's instance and net names: they probe inside
+   the channel (`v(xch.pout)` in sim/op_checked.ngs, `@m.xch.xpre.xm1.msky130_fd_pr__nfet_01v8[...]` in the ENC and
+   supply benches, `v(xta.vcas)` in the DAC bench). `extresist` works on a flat cell only, so the R+C netlist has
+   Magic's names (`X0`, `xpre.OUT.t3`) and every bench that probes inside fails in it.
+2. Run time. In the R+C netlist every finger is its own device on its own R-network node (734 devices, 5 225 R in
+   the channel against 89 instances in the schematic). Fingers can no longer be merged into their device, because
+   their terminals sit on different nodes. One charge_response case at tt ran 15 min and had not finished its first
+   transient when I stopped it. The C-only netlist runs the same bench at tt in 3 to 4 min (schematic 35 s).
+3. Magic's `extresist` counts capacitance twice (RTimothyEdwards/magic#550): it moves every coupling capacitance
+   of a resistance-extracted net to the substrate and also keeps the coupling capacitor. The raw R+C netlist of the
+   channel holds 7.1 pF against 4.9 pF in the C-only one (dac8: 14.0 against 9.3 pF). pex.tcl corrects this
+   (`pex::reconcile`: for each pair of nets, the R+C capacitors get the C-only total, spread in the proportions
+   `extresist` gave them). Even after that, the R+C netlist's capacitance is only as good as the C-only one.
+4. What the R+C netlist would add is wire resistance. The routing is met3 tracks and met4 connectors (doc/layout_blocks.md).
+   The largest resistances are in the VSS and VDD meshes. The signal nets carry µA, so their IR drops are µV to
+   mV. This is not measured here, because no bench runs in the R+C netlist. It stays open: it needs either a
+   bench that does not probe inside, or names carried into the flat netlist.
+
+R+C stays available for comparison: `BEAMTRIM_PEX_KIND=rc tclsh sim/run.tcl ...` (own work folders,
+`extracted-rc_*`). Only a bench that probes nothing inside the channel can run in it.
+
+### How the C-only netlist is built (pex::hier)
+
+- One subckt per schematic cell (channel and its five blocks as `channel__bias` etc.; dac8), with the ports of the
+  xschem netlist in the xschem symbol's order (checked against xschem/CELL.sym). Helper cells the generators add
+  (preamp_m1, dac8_array, the kit's gencells) are moved up into the schematic cell that holds them.
+- The generator draws each schematic device D as nf=1 fingers with use ids `D_fN`, or `D_N_` for `D[N]`. The dac8
+  dummies `dummyN` map to `XMDUM[N]`. These fingers are checked to be parallel (same gate and body, drain and source
+  in either order) and become **one kit instance D** with W = the sum of the fingers, nf = their number, and
+  ad/as/pd/ps summed. D's W, L and nf must equal the schematic's, or pex.tcl stops (CELL.c.devices.tsv lists
+  every device). A finger lost or moved to another net is caught (tests c-finger-lost, c-not-parallel).
+- Nets get their schematic names from the terminals of the devices and subckt instances, so a short or an open
+  between two schematic nets stops pex.tcl. Nets that only the parasitics see keep Magic's name with a
+  `pex_` prefix. A block's nets that the cell above couples to become extra subckt pins, after the schematic's.
+- netgen then compares this netlist (capacitors removed) with the xschem netlist: it must match uniquely with no
+  property errors (test c-netgen plants a rewired gate).
+- MIM: Magic's sky130A tech counts the MIM capacitor's plates again as wiring capacitance when the cell above routes
+  its terminals (met4 over the capm/met3 stack). For XCINJ this adds 49.72 fF between CAL and IN at channel level,
+  which is the MIM itself (26 µm² at about 2 fF/µm²). Without the fix the injected charge doubled
+  (inj_q 2.28 fC against 1.06 fC at tt). That capacitance is dropped, and the kit cell's own 2.7 fF fringe stays.
+  pex.tcl prints the amount. The same amount comes off the flat R+C pair.
+
+### Mismatch stays per instance
+
+Every schematic device is one kit instance in the extracted netlist, as in the schematic: no device is merged into
+another with `m=`, and the kit's `*_mm` corners draw each instance by itself. The fingers of one device become that
+device (W summed, nf). This gives the draw the schematic device gets, with its sigma scaled by the whole area. Only
+the dac8 dummies have no schematic counterpart beyond their name, and they stay one instance each. Checked:
+test mm-independent takes two extracted instances of one size (XM3NA's line twice) and finds different currents
+at tt_mm. Test mm-control finds equal currents at tt. No device line of either netlist carries nf, m or mult > 1 per
+finger (R+C check, test rc-merged).
+
+## The runner's extracted view
+
+`-view extracted` (sim/run.tcl, and `view extracted` for `runner::prepare`) netlists the bench with xschem as
+usual. It then replaces the `.subckt channel` and `.subckt dac8` definitions with `.include build/pex/CELL.c.spice`
+(`runner::extracted_netlist`, written beside the bench netlist as NAME.extracted.spice). Nothing else changes:
+corners, placeholders (`__VIEW__` = extracted), op_checked.ngs, the results format. Results go to
+build/results/BENCH.extracted.tsv with view=extracted. There is no fallback to the schematic. Each of these stops
+the run with a one-line reason and no figures: a missing netlist (`extracted view: no extracted netlist .../channel.c.spice
+(make pex, or tclsh verify/pex.tcl)`), one older than its layout, one without the subckt, ports in another order
+than the schematic's, and a bench that holds neither cell. Tests: missing-netlist, cli-missing (the command line
+leaves no results file), stale, no-subckt, port-order, no-cell, kind.
+`BEAMTRIM_PEX_KIND=rc` selects the R+C netlists. `BEAMTRIM_PEX_DIR` points at another folder (the tests use it).
+
+### For sim/trim.tcl (not edited here)
+
+    set deck [runner::extracted_deck trim_mc corner ss_mm temp -40 vdd 1.71 seed 1 runs 30]
+
+`runner::extracted_deck BENCH ?key value ...?` returns the path of the bench's deck in the extracted view, prepared
+exactly as the runner runs it: the same keys as `runner::prepare`, and `view` is forced to extracted. If the whole
+job dict is wanted (dir, deck, expected quantities), `runner::prepare trim_mc view extracted corner ... ` gives it.
+trim.tcl already calls `runner::prepare trim_mc corner ...`, so adding `view extracted` (or passing trim.tcl's
+`-view` through) is all it needs. Checked here: the trim_mc deck at ss_mm/-40/1.71 includes both build/pex/channel.c.spice and
+build/pex/dac8.c.spice, and the instances xch, xg, xta, xtb are unchanged.
+
+## make pex and its cost
+
+`make pex` runs verify/pex.tcl, then `sim/run.tcl -bench B -view extracted` for each bench at the registry's
+CI corner set (ci; ci+skew for supply_op and dac_linearity), with BEAMTRIM_JOBS=2 unless set:
+
+- default: supply_op feedback_resistance enc_noise charge_response time_walk peaking_codes dac_linearity
+- `CI=true` (.ci/run, i.e. `make test` in CI): supply_op feedback_resistance only
+- `make pex PEX_BENCHES="..."` for any list
+
+Measured here (8 shared cores, BEAMTRIM_JOBS=2; build/pexprobe, not committed):
+
+| bench (registry CI set) | extracted | schematic | note |
+|---|---|---|---|
+| verify/pex.tcl (channel + dac8, both kinds, netgen) | 30 to 45 s | - | |
+| supply_op (ci+skew, 5 corners) | 164 s | 37 s | |
+| feedback_resistance (ci) | 158 s | 31 s | |
+| enc_noise (ci) | 139 s | 97 s | |
+| charge_response (ci) | 268 s | 74 s | |
+| time_walk (ci) | 288 s, fails | 109 s | see Figures |
+| peaking_codes (ci) | 509 s, fails | 97 s | see Figures |
+| dac_linearity (ci+skew, 5 corners) | 913 s | 356 s | |
+| all seven | about 41 min | about 13 min | |
+
+The extracted view costs 1.4x (ENC, an AC analysis) to 5x (the transient benches: the 12 µs transient
+operating point and the transients run on about 550 more capacitors and the wider fingers' junctions).
+
+**CI form**: `CI=true make pex` = extraction + supply_op + enc_noise: **323 s** measured (13:45, with the lead's
+new ENC short form, codes 4/5 at 2 µA; exit 0). Note: my change of the CI list to these two benches went into
+the lead's commit 171ffdc together with its Makefile changes. Left out of CI:
+dac_linearity (15 min, moves less than 7 %), charge_response, time_walk and peaking_codes (5 to 8.5 min each, and
+in the extracted view they measure the unsettled operating point, see Figures, until the benches change),
+feedback_resistance (its only move is the same artefact). enc_noise stays because ENC is the figure the layout
+moves most and, being an AC analysis at a settled op, it measures the layout and not the op.
+Extracted rows not run in CI read FAIL (missing) in `make test`'s check, as the README says for any missing figure.
+
+## Figures: schematic against extracted at the CI corners
+
+The layout was rebuilt with `make layout` after the lead's preamp change (pex.tcl's device audit refused the
+older layout: XMEA1 W=4/L=0.15 in the layout against W=32/L=2 nf=4 in the schematic), with 734 fingers in the
+channel. The lead changed preamp.sch again during the runs (the layout rebuilt afterwards has 728), so these
+figures belong to that state and must be re-run on the final schematic. Both views
+ran back to back through the same runner on the same schematic. Largest change of one case measured in both (`make
+check`'s side-by-side; worst case over the row's cases):
+
+| row | corner | schematic | extracted | largest change of one case |
+|---|---|---|---|---|
+| gain (mV/fC) | tt 27 1.80 | 61.41 PASS | -52.5 FAIL | gain:leak0 -189 % |
+| | ss -40 1.71 | 64.45 PASS | 82.13 FAIL | gain:leak0 +34 % |
+| | ff 85 1.89 | 58.72 PASS | -64.14 FAIL | gain:leak0 -209 % |
+| enc (e- rms) | tt | 791.6 PASS | 975.5 PASS | enc:code4:rf25 +24.2 % |
+| | ss | 690.4 PASS | 850.9 PASS | +25.1 % |
+| | ff | 841.7 PASS | 1033 FAIL | +23.2 % |
+| supply_current (mA) | tt / ss / ff | 2.939 / 2.851 / 3.02 | 2.976 / 2.852 / 3.091 | +1.3 / 0.0 / +2.3 % |
+| | sf / fs | 2.876 / 3.004 | 2.876 / 3.000 | 0.0 / -0.1 % |
+| feedback_values (kOhm) | tt | 25.09 PASS | 52.18 FAIL (rf50k) | rf50k +4.7 % |
+| | ss | 49.81 PASS | 49.81 PASS | -0.1 % |
+| | ff | 25.06 PASS | 50.24 FAIL (rf50k) | rf50k +0.9 % |
+| dac_dnl (LSB) | tt / ss / ff / sf / fs | 0.0011 / 0.00243 / 0.0033 / 0.00466 / 0.00235 | 0.00106 / 0.00246 / 0.00325 / 0.0046 / 0.00238 | +6.6 % at most |
+| peaking_error (%) | tt / ss / ff | 10.77 FAIL / 29.93 FAIL / 6.0 PASS | no figure | bench stops: `measure t50 ... out of interval` |
+| time_walk (ns) | tt / ss / ff | 3.91 / 4.53 / 3.67 PASS | no figure | bench stops: `measure tcross ... out of interval` |
+
+The CI form on the current schematic and layout (728 fingers, lead's filter change 54228d3, ENC short form of
+171ffdc; both views run at 13:45 to 13:52):
+
+| row | tt 27 1.80 | ss -40 1.71 | ff 85 1.89 |
+|---|---|---|---|
+| enc schematic / extracted (e- rms) | 770.6 / 957.3 (+24.3 %) | 679.3 / 844.5 (+25.3 %) | 851.2 / 1045 FAIL (+22.7 %) |
+| supply_current schematic / extracted (mA) | 2.930 / 2.931 | 2.835 / 2.835 | 3.050 / 3.051 |
+
+(The schematic peaking_error FAILs at tt and ss are the schematic's own in this run, with the lead's preamp.sch
+change in the working tree.) trim rows: trim_mc is not in sim/benches.tsv yet, so they are PENDING in both views.
+
+### Why figures move by more than 10 %
+
+1. **The benches' operating point does not settle on the extracted channel (gain, feedback_values, peaking, walk).**
+   Every channel bench takes its op from `optran 0 0 0 5n 12u 0`, whose end state ngspice keeps as the op. On the
+   extracted channel, 12 µs is not enough. feedback_values:rf50k at tt reads 53.03 kOhm in the extracted view
+   (rf_string_current 0.866 µA against 1.153). The same deck with the optran stop at 60 µs reads 49.82 kOhm and
+   1.151 µA, the schematic's figures. The extracted netlist with its capacitors removed also gives 49.82 kOhm at 12 µs.
+   So this is the unsettled op, not the layout's DC. The charge-response case shows it the same way: at tt, pulse
+   q0 (20 ns after the transient starts) reads 158.1 mV with the 12 µs op and 49.2 mV with 60 µs, while q1 and q2
+   (100 and 200 ns later) are identical in both (73.1, 98.7 mV). The negative gains at tt and ff, and the
+   failed measures of time_walk and peaking_codes (the discriminator or the 50 % point is never reached inside the
+   window), have this cause. **For the lead (benches, op_checked.ngs are not mine):** the op needs a settledness
+   check, or a longer optran for the extracted view. A 60 µs optran made charge_response 3 to 4 times slower
+   again (tt: 971 s), so a check is better than a longer optran everywhere. I did not find which node is slow.
+2. **charge_response measures the charge as the current of VCAL.** In the extracted view, that current also
+   charges the CAL net's parasitics to VSS, IREF and the preamp (Magic: CAL-VSS 2.8 fF, CAL-x 2.3 fF, CAL-IREF 0.9 fF,
+   ...). With the settled op at tt, inj_q reads 1.34/2.03/2.55 fC for the steps that give 1.06/1.59/2.00 fC in
+   the schematic. The kit MIM plus its 2.7 fF fringe puts only about 5 % more into IN. So the bench's gain
+   (amplitude over measured charge, 40.5 / 44.1 mV/fC for leak0 / leak2 with the 60 µs op) understates the
+   channel. The amplitudes themselves fall 9.5 % (q1 73.1 against 80.8 mV, q2 98.7 against 109.0 mV at tt). The
+   bench should take the charge as the CAL step times the injection capacitance, or measure the current into IN.
+3. **ENC +23 to +25 %, peaking time longer: parasitic capacitance on AP/AN (layout).** The ENC bench is an AC/noise
+   analysis at an op that matches the schematic's (op_state_ea2 +0.3 %, op_state_dab -0.2 % at tt), so this is the
+   layout. At tt code 0 the measured peaking time is 7.69 ns against 5.64 (+36 %), code 4 +16 %, and gain_noise
+   falls 26 to 34 %. The output noise falls less, so ENC = noise/gain rises 22 to 25 %, and at ff it is 1033 e-,
+   over the 1000 e- limit. Magic puts 185 fF of wiring capacitance on AP (booster OUTP, filter AP,
+   discriminator INP and the channel's tracks; AN alike), against the filter's C0 of 8.5 x 4 µm pfet. The filter's
+   c3p/c3n carry 65/77 fF to VSS, and the booster outputs 37/44 fF to VSS. These are the met3 tracks and met4
+   connectors of a top that is not compacted (496 µm wide, AP/AN run across it). **For the lead (layout/*.tcl
+   are not mine):** the margin is gone at ff. Shorter AP/AN (filter and discriminator next to the booster, AP/AN
+   not on the shared channel), or a filter re-centred on the extracted load, is needed. IN carries 254 fF
+   (about 5 % of the 5 pF detector), which is not what moves ENC.
+
+## Left open
+
+- The 30-run trim Monte Carlo on the extracted channel: trim.tcl (the lead's) needs `view extracted` in its
+  `runner::prepare` calls (above). Not run here.
+- R+C: no bench runs in it (names). Wire resistance is not measured.
+- peaking_error and time_walk in the extracted view: not measured until the op settles (1).
+- The diagnostic runs with a 60 µs optran (build/pexprobe/longop.tcl) are not part of the flow. ss and ff were not finished in time.
