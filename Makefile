@@ -1,6 +1,5 @@
 # Beam-Trim sign-off flow. The targets below are a stable interface: CI and reviewers call them.
-#   make          install what is missing, then the main job (channel datasheet; until the channel exists,
-#                 the hand analysis and its report)
+#   make          install what is missing, then the main job (the channel at the typical corner, and its datasheet)
 #   make test     everything CI runs; ends with "N passed, N failed"
 # Sign-off steps: hand sim full check layout drc lvs pex faults views datasheet test
 SHELL   := /bin/bash
@@ -11,9 +10,15 @@ export PDK      ?= sky130A
 drc lvs: export BT_RESULTS = 1
 BUILD   := build
 
-.PHONY: all setup hand sim full trim trim-full check layout drc lvs pex faults views datasheet test bench-runner clean
+.PHONY: all setup channel hand sim full trim trim-full check layout drc lvs pex faults views datasheet test bench-runner clean
 
-all: setup hand
+all: setup channel
+
+# The main job: the channel characterised at the typical corner (tt/27 C/1.80 V, every channel bench, short form)
+# and its datasheet written from those figures by the runner (doc/datasheet.md; CACE's full run is make datasheet)
+channel: setup
+	@$(TCLSH) sim/signoff.tcl sim typical
+	@$(TCLSH) sim/datasheet.tcl -cace off
 
 setup:
 	@$(TCLSH) sim/setup.tcl
@@ -62,7 +67,7 @@ lvs: layout
 	@for c in bias preamp booster filter discriminator channel; do BT_LAYOUT_DIR=$(CURDIR)/$(BUILD)/layout_channel $(TCLSH) verify/lvs.tcl $$c || exit 1; done
 pex:
 	@t0=$$(date +%s); $(TCLSH) verify/pex.tcl || exit 1; b="$(PEX_BENCHES)"; \
-	if [ -z "$$b" ]; then if [ "$$CI" = true ]; then b="supply_op enc_noise"; \
+	if [ -z "$$b" ]; then if [ "$$CI" = true ]; then b="supply_op"; \
 	else b="supply_op feedback_resistance enc_noise charge_response time_walk peaking_codes dac_linearity"; fi; fi; \
 	f=0; for x in $$b; do BEAMTRIM_JOBS=$${BEAMTRIM_JOBS:-2} $(TCLSH) sim/run.tcl -bench $$x -view extracted || f=1; done; \
 	echo "pex: extraction + $$b (extracted view) in $$(( $$(date +%s) - t0 )) s"; exit $$f

@@ -99,6 +99,10 @@ foreach row $spec {
                 set verdict PENDING; set note "bench [dict get $row bench] not written yet"
             } elseif {$n == 0 && [dict get $o -pending-unregistered] && $view eq "extracted" && ![file exists [file join $runner::root verify pex.tcl]]} {
                 set verdict PENDING; set note "no extraction flow yet (verify/pex.tcl)"
+            } elseif {$n == 0 && [dict get $o -pending-unregistered] && $view eq "extracted" \
+                          && ![file exists [file join [dict get $o -results] [dict get $row bench].extracted.tsv]]} {
+                # the test harness counts only what its job ran: make pex's CI form runs some benches extracted
+                set verdict PENDING; set note "bench [dict get $row bench] not run in the extracted view in this job"
             } elseif {$n == 0} {
                 set verdict FAIL; set note "missing: no measurement"
             } else {

@@ -113,14 +113,14 @@ proc ::derive::trim_table {rows file} {
     return $file
 }
 
-# histograms before / after trim per corner: build/plots/trim_hist_<corner>_<temp>_<vdd>.png
+# histograms before / after trim per corner: build/plots/trim_hist_<corner>_<temp>_<vdd>[_extracted].png
 proc ::derive::trim_plots {rows dir} {
     set rows [trim_rows $rows]
     file mkdir $dir
     set data {}
     foreach r $rows {
         if {[dict get $r quantity] ni {trim_q_untrim trim_q_trim}} continue
-        set c "[regsub {_mm$} [dict get $r corner] {}]_[dict get $r temp]_[dict get $r vdd]"
+        set c "[regsub {_mm$} [dict get $r corner] {}]_[dict get $r temp]_[dict get $r vdd][expr {[dict get $r view] eq "schematic" ? "" : "_[dict get $r view]"}]"
         dict lappend data $c [dict get $r quantity] [dict get $r value]
     }
     set made {}

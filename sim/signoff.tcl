@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # make sim / make full: run every channel bench (schematics under xschem/benches/) through the runner.
-#   tclsh sim/signoff.tcl sim ci|full
+#   tclsh sim/signoff.tcl sim ci|full|typical    (typical: every channel bench at tt/27 C/1.80 V only, short form)
 # The analysis benches (xschem/analysis/) belong to `make hand`.
 source [file join [file dirname [info script]] runner.tcl]
 lassign $argv step mode
@@ -34,7 +34,9 @@ proc reap {chn b t0} {
 while {[llength $benches] || [dict size $running]} {
     while {[llength $benches] && [dict size $running] < $slots} {
         set b [lindex $benches 0]; set benches [lrange $benches 1 end]
-        set chn [open "|[list [info nameofexecutable] [file join $runner::root sim run.tcl] -bench $b -mode $mode] 2>@stderr" r]
+        set cmd [list [info nameofexecutable] [file join $runner::root sim run.tcl] -bench $b]
+        if {$mode eq "typical"} { lappend cmd -corner tt -temp 27 -vdd 1.80 -mode ci } else { lappend cmd -mode $mode }
+        set chn [open "|$cmd 2>@stderr" r]
         fconfigure $chn -blocking 0 -buffering line
         fileevent $chn readable [list reap $chn $b [clock seconds]]
         dict set running $chn $b

@@ -70,6 +70,9 @@ namespace eval ::trim {
     variable nadv 0
 }
 
+# file-name tag of the view: the extracted view's global codes and parts are kept apart from the schematic's
+proc ::trim::vtag {} { expr {[dict get $::trim::o -view] eq "schematic" ? "" : "_[dict get $::trim::o -view]"} }
+
 proc ::trim::cmd {text} { runner::session_cmd $::trim::ch $text }
 
 # value of a RESULT line printed by the session
@@ -376,7 +379,7 @@ proc ::trim::one_run {g G target} {
 # nominal (no mismatch) channel at this corner: global code that puts the threshold at the target
 proc ::trim::global_code {corner temp vdd target} {
     variable lsb_g
-    set job [runner::prepare trim_mc corner $corner temp $temp vdd $vdd seed 1 runs 1]
+    set job [runner::prepare trim_mc view [dict get $::trim::o -view] corner $corner temp $temp vdd $vdd seed 1 runs 1]
     variable ch [runner::session_open [dict get $job deck]]
     # Newton op first; a non-physical state (res_xhigh_po body model) is solved again by a 20 us transient op
     lassign [gain] G opv
@@ -413,7 +416,7 @@ proc ::trim::worker {} {
     set base [regsub {_mm$} $corner {}]
     set t0 [clock milliseconds]
     set g [dict get $o -gcode]; set G [dict get $o -gain]
-    set cache [file join $runner::build trim global_${base}_${temp}_${vdd}_[format %g $target].txt]
+    set cache [file join $runner::build trim global_${base}_${temp}_${vdd}_[format %g $target][::trim::vtag].txt]
     if {$g eq "" && [file exists $cache]} { lassign [read [set fh [open $cache]]][close $fh] g G }
     if {$g eq "" || $G eq ""} {
         lassign [global_code $base $temp $vdd $target] g G
@@ -422,7 +425,7 @@ proc ::trim::worker {} {
     }
     puts stderr [format "trim %s/%s/%s: global code %d (nominal threshold at %.2f fC), gain %.2f mV/fC, %.1f s" $base $temp $vdd $g $target \
                      [expr {$G * 1e3}] [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    set job [runner::prepare trim_mc corner ${base}_mm temp $temp vdd $vdd seed $seed runs $runs]
+    set job [runner::prepare trim_mc view [dict get $o -view] corner ${base}_mm temp $temp vdd $vdd seed $seed runs $runs]
     set ch [runner::session_open [dict get $job deck]]
     cmd "setseed $seed"
     set first [dict get $o -first]
@@ -477,7 +480,7 @@ proc ::trim::main {} {
     }
     set out [dict get $o -out]
     if {$out eq ""} { set out [file join $runner::build results trim_mc.[dict get $o -view].tsv] }
-    set part [file join $runner::build trim parts]
+    set part [file join $runner::build trim parts[::trim::vtag]]
     file mkdir $part
     set queue {}
     set nrun [dict get $o -runs]
@@ -496,7 +499,7 @@ proc ::trim::main {} {
         }
     }
     if {![dict get $o -reuse]} { foreach c $corners {
-        file delete -force [file join $runner::build trim global_[dict get $c corner]_[dict get $c temp]_[dict get $c vdd]_[format %g [dict get $o -target]].txt]
+        file delete -force [file join $runner::build trim global_[dict get $c corner]_[dict get $c temp]_[dict get $c vdd]_[format %g [dict get $o -target]][::trim::vtag].txt]
     } }
     set running {}
     set errs {}
@@ -541,7 +544,7 @@ proc ::trim::main {} {
         }
     }
     runner::write_results $out $all
-    set table [file join $runner::build trim trim_table.md]
+    set table [file join $runner::build trim trim_table[::trim::vtag].md]
     derive::trim_table $all $table
     puts [string trim [read [set fh [open $table]]][close $fh]]
     if {![dict get $o -noplot]} {

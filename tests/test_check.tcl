@@ -8,9 +8,9 @@ set out [file join $root build tests check.tsv]
 file mkdir [file dirname $out]
 source [file join $root sim runner.tcl]
 
-proc verdicts {dir} {
+proc verdicts {dir args} {
     global tclsh root out
-    catch {exec $tclsh [file join $root sim check.tcl] -results $dir -out $out 2>@1}
+    catch {exec $tclsh [file join $root sim check.tcl] -results $dir -out $out {*}$args 2>@1}
     set v {}
     foreach r [runner::read_tsv $out] {
         dict set v [dict get $r id]/[dict get $r view]/[dict get $r corner] [list [dict get $r verdict] [dict get $r note] [dict get $r value]]
@@ -46,4 +46,21 @@ test empty-results {with no results at all every line is FAIL} -body {
     set n
 } -result 0
 
+
+# make test's counting (-pending-unregistered 1): an extracted row whose bench did not run in the extracted view in
+# the job is PENDING; once that bench's extracted results exist, a row they do not hold is FAIL (missing)
+test extracted-not-run-pending {harness form: no charge_response.extracted.tsv -> gain extracted PENDING} -body {
+    lindex [dict get [verdicts [file join $root tests cases check_results] -pending-unregistered 1] gain/extracted/tt] 0
+} -result PENDING
+test extracted-ran-missing-fails {planted: the bench ran extracted but gave no gain -> gain extracted FAIL} -body {
+    set e [file join $root build tests ext_ran]
+    file delete -force $e; file mkdir $e
+    file copy [file join $root tests cases check_results planted.tsv] $e
+    set fh [open [file join $e charge_response.extracted.tsv] w]
+    puts $fh [join {bench view corner temp vdd run seed quantity value unit} \t]
+    puts $fh [join {charge_response extracted tt 27 1.80 0 1 op_vin 0.6 V} \t]
+    close $fh
+    set x [dict get [verdicts $e -pending-unregistered 1] gain/extracted/tt]
+    list [lindex $x 0] [string match {*missing: no measurement} [lindex $x 1]]
+} -result {FAIL 1}
 cleanupTests

@@ -11,8 +11,8 @@ one global 8-bit current-steering DAC. Signed off over corners and mismatch, in 
 
 `make` runs `make setup` (Debian tcllib and gnuplot-nox by apt-get when root, CACE into build/venv from PyPI,
 and a one-line error for each of ngspice, xschem, magic, netgen, klayout, openvaf or $PDK_ROOT/sky130A that is
-missing), then the main job: characterise the channel at the typical corner and write its datasheet. Until the
-channel exists (issue 3) the main job is the hand analysis, which writes doc/hand_analysis.md.
+missing), then the main job (`make channel`): every channel bench at the typical corner (tt, 27 C, 1.80 V, short
+form) and the datasheet doc/datasheet.md written from those figures by the runner.
 `PDK_ROOT` defaults to /opt/pdk.
 
 Packages: the brief's gnuplot is Debian's `gnuplot-nox` (pngcairo terminal), tcllib is Debian's `tcllib`,
@@ -31,13 +31,16 @@ CACE is PyPI's `cace` 2.13. All are served here; none had to be replaced.
 | lvs | netgen against the xschem netlist; pass needs a unique match, no property errors, empty badnets/badelements/properties |
 | views | the Verilog-A channel model compiled with OpenVAF into build/views and loaded in ngspice |
 | faults | planted faults (tests/cases/fault_*.dict), each in its own copy under build/faults and caught by its check for the named reason; the same checks pass on an unfaulted copy (doc/faults.md) |
-| pex, datasheet | later issues (7, 9); each says PENDING until then, and `make test` counts it neither passed nor failed |
+| trim | threshold trim Monte Carlo: 30 mismatch runs at each CI corner, binary search of the trim code per run in one kept-loaded ngspice per corner part (doc/trim.md); `trim-full` adds sf and fs |
+| pex | Magic extraction of the channel and dac8 into build/pex (C-only for sign-off, R+C for reference), then benches in the extracted view (`-view extracted`); CI runs supply_op only (doc/extraction.md) |
+| views | also the LEF written by Magic from the layout (views/channel.lef) |
+| datasheet | CACE datasheet (cace/channel.yaml, format 5.2) when CACE is installed, else the runner; writes doc/datasheet.md |
 | test | the tcltest files in tests/, then each sign-off step; prints `N passed, N failed` |
 | bench-runner | benchmark: time per `op` with a fresh ngspice against one kept loaded on a pipe |
 
 In `make test` every spec row is a test per corner and view; a row whose bench a later issue writes (not in
-sim/benches.tsv yet), or an extracted-view row before the extraction flow exists, is PENDING and counted neither
-passed nor failed. `make check` itself prints such rows FAIL (missing).
+sim/benches.tsv yet, e.g. trim_mc before `make trim` ran), or an extracted-view row whose bench the job did not run
+in the extracted view, is PENDING and counted neither passed nor failed. `make check` itself prints such rows FAIL (missing).
 
 ## Layout of the repository
 

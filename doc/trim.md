@@ -19,45 +19,53 @@ D = v(ap)-v(an) at rest, Vtrip = v(ap)-v(an) at which DOUT flips (offset of the 
 v(ap)-v(an) per fC for a 1 fC injection through the 52 fF CAL capacitor. Sinking current from AP lowers D and
 raises Q; sinking from AN raises D and lowers Q.
 
-Three dac8 cells (unchanged cell, each unit its own instance), all with IBIAS = 4 uA, i.e. LSB 0.5 uA:
+Three dac8 cells (unchanged cell, each unit its own instance). The global DAC runs at IBIAS 4 uA (LSB 0.5 uA), the
+two trim DACs at 1.6 uA (LSB 0.2 uA), the biases at which tb_dac_linearity characterises them (dac_dnl row):
 
 | DAC | output | role | step | range |
 |---|---|---|---|---|
-| global (xg, one per tile) | AP | coarse threshold, same code for every channel of the tile | 0.5 uA = 2.3 mV = 0.045 fC (tt) | 0..127.5 uA |
-| trim A (xta, per channel) | AP | raises this channel's threshold | same | 0..+255 LSB |
+| global (xg, one per tile) | AP | coarse threshold, same code for every channel of the tile | 0.5 uA, about 2.3 mV, 0.045 fC | 0..127.5 uA |
+| trim A (xta, per channel) | AP | raises this channel's threshold | 0.2 uA, about 0.9 mV, 0.018 fC | 0..+255 LSB (51 uA) |
 | trim B (xtb, per channel) | AN | lowers this channel's threshold | same | 0..-255 LSB |
 
 Why two per-channel DACs: dac8 only sinks. A single sink DAC can only move the threshold one way; to trim both
-ways it would have to idle at mid-scale, i.e. sink 64 uA permanently from one booster output (0.3 V of a node that
-sits at about 1.07 V). With one DAC on each side in sign-magnitude (signed code k = codeA - codeB, the other code
-always 0) the trim is bipolar, needs no standing current, is monotonic through zero (the step across 0 is one
-unit of one DAC) and only ever pulls the higher booster output towards the lower one.
+ways it would have to idle at mid-scale, i.e. sink 25 uA permanently from one booster output. With one DAC on each
+side in sign-magnitude (signed code k = codeA - codeB, the other code always 0) the trim is bipolar, needs no
+standing current, is monotonic through zero (the step across 0 is one unit of one DAC) and only ever pulls the
+higher booster output towards the lower one.
 
 Why these LSBs: the residual after a search that picks the closer of two neighbouring codes is uniform within
-+-LSB/2, i.e. LSB/sqrt(12) rms = 0.013 fC at 0.045 fC per LSB, well under the 0.05 fC limit. The range must cover
-+-4 sigma of the untrimmed threshold; measured sigma is 2.1 fC (tt) and 2.3 fC (ss, table below), i.e. +-8.3 to
-+-9.3 fC, which at 0.045 fC per LSB needs 185 to 210 LSB each way: 8 bits per side (255 LSB, +-11.5 fC linear) would
-hold it, but the measured reach is smaller where the sinking booster output runs out of headroom (results). The trim
-DACs' bias was raised from the 1.6 uA of the linearity bench to 4 uA (the same cell bias as the global DAC, whose
-0.5 uA LSB is the one characterised by dac_linearity): with LSB 0.2 uA the range would be +-4.6 fC, about +-2.3 sigma.
-The global code per corner is the one that puts the nominal (no-mismatch) channel's threshold at the target
-(1.0 fC): tt 102, ss/-40 C 91.
++-LSB/2, i.e. LSB/sqrt(12) rms = 0.005 fC at 0.018 fC per LSB, a tenth of the 0.05 fC limit. The range must cover
++-4 sigma of the untrimmed threshold. Since the leakage amplifier's resize (doc/channel_status.md, item 9) sigma is
+about 38 mV at the discriminator (tt_mm op, 15 draws), about 0.7 fC, i.e. +-2.8 fC; 255 LSB at 0.018 fC is
++-4.6 fC linear (hand analysis: sigma 0.575 fC, LSB 0.018 fC). Before the resize sigma was 2.1 to 2.3 fC and the
+booster sat 186 mV off at rest; the trim DACs then ran at 4 uA and still reached only 3.4 to 3.6 sigma, because
+the global DAC's standing 50 uA and the trim pulled the lower booster output to 0.6 V (results of that state in
+git history, doc/trim.md before 2026-12-16 13:50).
 
 ## Method (sim/trim.tcl)
 
-- One ngspice per corner (or per half corner, `-split`) loaded once on the *_mm deck (`runner::session_open`).
-  `setseed 1`, then per run one `reset` (the next mismatch draw) and nothing but `alter` until the next run.
-- The run's state is one transient from zero (uic, 5 ns steps: the project's transient op, carried on to 12 us),
-  then a second transient with 20 ns maximum steps whose operating point starts from that settled state (checked
-  to 0.2 mV), paused and resumed (`stop when time > t`, `resume`) around every `alter`. Each code is held until
-  v(ap)-v(an) changes less than 30 uV per 100 ns. The settled state of every run is checked (op_vin).
-- Binary search of k in -255..255: Q(-255), Q(255) first (the run's reach, and whether the target is inside it),
-  then 9 halvings, final code = the closer of the last two. Back at k = 0 the settled D must equal the first one to
-  0.5 mV (same mismatch draw through the whole search: a reset in between moves it by the offset's sigma, about
-  100 mV; the guard is shown failing on a real session in tests/test_trim.tcl). Vtrip is measured before the search
-  and again at the final code by a slow ramp (0.05 mV/ns) of the bench probe current IPRB into AP.
-- G is measured once per corner on the nominal channel (fine transient, 0.5 ns steps) from a 20 us transient op,
-  which is checked equal to the continuation's settled state.
+- One ngspice per corner part (`-split 2`: runs 0-14 and 15-29 in two workers; the second makes and skips the
+  first 15 draws) loaded once on the *_mm deck (`runner::session_open`). `setseed 1`, then per run one `reset`
+  (the next mismatch draw) and nothing but `alter` until the next run.
+- The run's state: ngspice's Newton op (`.option itl1=400` in the bench: direct iteration converges in about 175
+  iterations, the default limit of 100 sent every op to gmin stepping, 1800 iterations), checked physical; where it
+  is not, a 12 us transient from zero (uic, 5 ns steps) instead. On this deck the Newton op and the transient's
+  settled state agree to 14 uV in v(ap)-v(an). Then one transient with 20 ns maximum steps, paused and resumed
+  (`stop when time > t`, `resume`) around every `alter`. After a code change v(ap)-v(an) settles with a tail of
+  about 230 ns; a code is held until one 50 ns change is below 30 uV, or until the geometric estimate of the rest
+  of the tail (from the last two changes) is below 0.4 mV and is added. The settled state of every run is checked
+  (op_vin); trim_start_newton records which start the run had.
+- Binary search of k in -255..255: Q(-255), Q(255) first (the run's reach, and whether the target is inside it);
+  then a bracket of +-4 codes around the code the ends predict by linear interpolation, doubled outwards until it
+  holds the target, and halved until hi = lo + 1; final code = the closer of the two. Seven steps where the
+  prediction holds (tests/test_trim.tcl also plants a bent trim whose prediction is 37 codes off). Back at k = 0 the
+  settled D must equal the first one to 0.5 mV (same mismatch draw through the whole search; the guard is shown
+  failing on a real session in tests/test_trim.tcl). Vtrip is measured before the search and again at the final
+  code by a slow ramp (0.01 mV/ns, +-8 mV about the expected trip, widened if DOUT does not cross) of the bench
+  probe current IPRB into AP: resolution 0.2 mV, 0.004 fC.
+- G is measured once per corner on the nominal channel (fine transient, 0.5 ns steps) from its op, which is checked
+  equal to the search transient's settled state.
 
 ## Results (schematic, seed 1; 17 of the 30 runs per corner done in this session, one of them failed)
 
