@@ -42,7 +42,7 @@ source [file join [file dirname [info script]] runner.tcl]
 
 namespace eval ::trim {
     variable o [dict create -set ci+skew -corner "" -temp 27 -vdd 1.80 -runs 30 -seed 1 -jobs 2 -target 1.0 \
-                    -out "" -plots "" -noplot 0 -worker 0 -registry "" -gcode "" -gain "" -view schematic -first 0 -split 2 -reuse 0 -merge 0 -maxstep 20n]
+                    -out "" -plots "" -noplot 0 -worker 0 -registry "" -gcode "" -gain "" -view schematic -first 0 -split 2 -reuse 0 -merge 0 -maxstep 20n -netlist ""]
     variable lsb_g 0.5e-6     ;# global DAC LSB (IBIAS 4 uA / 8)
     variable lsb_t 0.2e-6     ;# trim DAC LSB (IBIAS 1.6 uA / 8)
     variable kmax 255
@@ -53,7 +53,7 @@ namespace eval ::trim {
     variable start_kind newton
     variable settle_tol 30e-6
     variable settle_rest 400e-6
-    variable settle_max 30
+    variable settle_max 80
     # ramp of 0.01 mV/ns at 20 ns steps: Vtrip resolved to 0.2 mV (0.004 fC), well inside one trim LSB (0.017 fC)
     variable trip_window 0.008
     variable trip_rate 0.01e6
@@ -72,6 +72,9 @@ namespace eval ::trim {
 
 # file-name tag of the view: the extracted view's global codes and parts are kept apart from the schematic's
 proc ::trim::vtag {} { expr {[dict get $::trim::o -view] eq "schematic" ? "" : "_[dict get $::trim::o -view]"} }
+
+# the bench netlist made once by the parent: workers netlisting it at the same time overwrote each other's file
+proc ::trim::netopt {} { expr {[dict get $::trim::o -netlist] eq "" ? {} : [list netlist [dict get $::trim::o -netlist]]} }
 
 proc ::trim::cmd {text} { runner::session_cmd $::trim::ch $text }
 
@@ -202,11 +205,13 @@ proc ::trim::vtrip {d0 {expect 0}} {
             $::trim::probe] \n]]
         if {[res $out v_lo] < $vdd / 2 && [res $out v_hi] > $vdd / 2} {
             # DOUT crossed inside the ramp: only now is the crossing measured (a failed meas is an ngspice error)
+            # DOUT read at t3 is interpolated: its first sample above VDD/2 may be the step after t3 (seen once at
+            # tt, run 17), so the search runs one maximum step past t3 and the crossing is clamped to the ramp
             set o2 [cmd [join [list \
-                "let bt_m = (time ge $t2) * (time le $t3) * (v(dout) gt [expr {$vdd / 2}])" \
+                "let bt_m = (time ge $t2) * (time le [expr {$t3 + 25e-9}]) * (v(dout) gt [expr {$vdd / 2}])" \
                 "let bt_tt = time + (1 - bt_m) * 10" "let bt_tx = vecmin(bt_tt)" {echo RESULT v_tx $&bt_tx s}] \n]]
             set tx [res $o2 v_tx]
-            if {$tx > $t3} { runner::fail "trim: no DOUT crossing found in the ramp" }
+            if {$tx > $t3 + 25e-9} { runner::fail "trim: no DOUT crossing found in the ramp" }
             set tx [expr {min(max($tx, $t2), $t3)}]
             set o2 [cmd [join [list "meas tran bt_vt find bt_dd at=$tx" {echo RESULT v_vt $&bt_vt V}] \n]]
             set rp [expr {([res $out v_db] - [res $out v_da]) / ($ib - $ia)}]
@@ -265,6 +270,16 @@ proc ::trim::start {g} {
     set s [state [cmd "delete all\nstop when time > $now\ntran 1n 1 0 $::trim::maxstep\n$::trim::probe"]]
     if {[physical $s newton] < 1.0} {
         variable start_kind newton
+        return [settle $::trim::settle_chk]
+    }
+    # at ff/85 C the direct iteration can end with the preamp output at VDD; gmin stepping (direct iteration cut
+    # short by itl1 = 50) finds the physical state there
+    puts stderr "trim: Newton op not physical (pout [dict get $s po] V): gmin stepping"
+    cmd "destroy all\noption itl1=50"
+    set s [state [cmd "delete all\nstop when time > $now\ntran 1n 1 0 $::trim::maxstep\n$::trim::probe"]]
+    cmd "option itl1=400"
+    if {[physical $s gmin] < 1.0} {
+        variable start_kind gmin
         return [settle $::trim::settle_chk]
     }
     variable start_kind transient
@@ -356,7 +371,7 @@ proc ::trim::one_run {g G target} {
     set rows {}
     lappend rows [list trim_gain $G V/fC]
     set su [start $g]
-    lappend rows [list op_vin [physical $su settled] V] [list trim_start_newton [expr {$::trim::start_kind eq "newton"}] flag]
+    lappend rows [list op_vin [physical $su settled] V] [list trim_start_newton [expr {$::trim::start_kind in {newton gmin}}] flag]
     set d0u [dict get $su d]
     set vtu [vtrip $d0u]
     lappend rows [list trim_d0_untrim $d0u V] [list trim_vtrip_untrim $vtu V]
@@ -379,12 +394,18 @@ proc ::trim::one_run {g G target} {
 # nominal (no mismatch) channel at this corner: global code that puts the threshold at the target
 proc ::trim::global_code {corner temp vdd target} {
     variable lsb_g
-    set job [runner::prepare trim_mc view [dict get $::trim::o -view] corner $corner temp $temp vdd $vdd seed 1 runs 1]
+    set job [runner::prepare trim_mc {*}[::trim::netopt] view [dict get $::trim::o -view] corner $corner temp $temp vdd $vdd seed 1 runs 1]
     variable ch [runner::session_open [dict get $job deck]]
     # Newton op first; a non-physical state (res_xhigh_po body model) is solved again by a 20 us transient op
     lassign [gain] G opv
     if {$opv < 0.3 || $opv > 1.0} {
-        puts stderr "trim $corner nominal: Newton op not physical (op_vin $opv): 20 us transient op"
+        puts stderr "trim $corner nominal: Newton op not physical (op_vin $opv): gmin stepping"
+        cmd "option itl1=50"
+        lassign [gain] G opv
+        cmd "option itl1=400"
+    }
+    if {$opv < 0.3 || $opv > 1.0} {
+        puts stderr "trim $corner nominal: gmin stepping not physical (op_vin $opv): 20 us transient op"
         cmd "optran 0 0 0 5n 20u 0"
         lassign [gain] G opv
     }
@@ -425,7 +446,7 @@ proc ::trim::worker {} {
     }
     puts stderr [format "trim %s/%s/%s: global code %d (nominal threshold at %.2f fC), gain %.2f mV/fC, %.1f s" $base $temp $vdd $g $target \
                      [expr {$G * 1e3}] [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    set job [runner::prepare trim_mc view [dict get $o -view] corner ${base}_mm temp $temp vdd $vdd seed $seed runs $runs]
+    set job [runner::prepare trim_mc {*}[::trim::netopt] view [dict get $o -view] corner ${base}_mm temp $temp vdd $vdd seed $seed runs $runs]
     set ch [runner::session_open [dict get $job deck]]
     cmd "setseed $seed"
     set first [dict get $o -first]
@@ -482,6 +503,9 @@ proc ::trim::main {} {
     if {$out eq ""} { set out [file join $runner::build results trim_mc.[dict get $o -view].tsv] }
     set part [file join $runner::build trim parts[::trim::vtag]]
     file mkdir $part
+    if {[dict get $o -netlist] eq "" && ![dict get $o -merge]} {
+        dict set o -netlist [runner::netlist [dict get [runner::bench_info trim_mc] schematic] [file join $runner::build netlist trim_mc[::trim::vtag]]]
+    }
     set queue {}
     set nrun [dict get $o -runs]
     set nsplit [expr {max(1, min([dict get $o -split], $nrun))}]
@@ -494,7 +518,7 @@ proc ::trim::main {} {
             if {![dict get $o -merge]} { file delete -force $f }
             set args [list -worker 1 -corner [dict get $c corner] -temp [dict get $c temp] -vdd [dict get $c vdd] -out $f \
                           -first $first -runs $count]
-            foreach k {-seed -target -gcode -gain -view -maxstep} { lappend args $k [dict get $o $k] }
+            foreach k {-seed -target -gcode -gain -view -maxstep -netlist} { lappend args $k [dict get $o $k] }
             lappend queue [list $f $args]
         }
     }
