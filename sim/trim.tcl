@@ -287,16 +287,8 @@ proc ::trim::start {g} {
     set now $settle_init
     cmd "destroy all"
     set s [state [cmd "delete all\nstop when time > $now\ntran 1n 1 0 5n uic\n$::trim::probe"]]
-    set s [settle $::trim::settle_chk]
-    # the search transient's op starts from this settled state (no alter in between, so ngspice iterates from the
-    # last solution, not from scratch); its first point must be it
-    set now $::trim::settle_chk
-    set s2 [state [cmd "delete all\nstop when time > $now\ntran 1n 1 0 $::trim::maxstep\n$::trim::probe"]]
-    foreach n {ap an po} {
-        if {abs([dict get $s2 $n] - [dict get $s $n]) > 0.2e-3} {
-            runner::fail "trim: the search transient did not start from the settled state (v($n) [dict get $s2 $n] V, settled [dict get $s $n] V)"
-        }
-    }
+    # the search goes on in this transient (5 ns steps): a second transient would take its op by Newton again, which
+    # here can land on the same non-physical state (seen: AN at VDD)
     return [settle $::trim::settle_chk]
 }
 

@@ -50,7 +50,9 @@ git history, doc/trim.md before 2026-12-16 13:50).
   (the next mismatch draw) and nothing but `alter` until the next run.
 - The run's state: ngspice's Newton op (`.option itl1=400` in the bench: direct iteration converges in about 175
   iterations, the default limit of 100 sent every op to gmin stepping, 1800 iterations), checked physical; where it
-  is not, a 12 us transient from zero (uic, 5 ns steps) instead. On this deck the Newton op and the transient's
+  is not (at ff/85 C/1.89 V the direct iteration ends with the preamp output at VDD), gmin stepping (itl1 50), which
+  finds the physical state there; failing that, a 12 us transient from zero (uic, 5 ns steps) in which the search
+  then goes on (a second transient would take its op by Newton again and can land on the same state). On this deck the Newton op and the transient's
   settled state agree to 14 uV in v(ap)-v(an). Then one transient with 20 ns maximum steps, paused and resumed
   (`stop when time > t`, `resume`) around every `alter`. After a code change v(ap)-v(an) settles with a tail of
   about 230 ns; a code is held until one 50 ns change is below 30 uV, or until the geometric estimate of the rest
