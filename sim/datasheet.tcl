@@ -251,6 +251,14 @@ proc ::ds::plot_list {} {
     if {[llength $th]} {
         foreach p $th { lappend md "- Trim histogram [string map {trim_hist_ {} .png {}} [file tail $p]]: !\[trim\](../build/plots/[file tail $p])" }
     } else { lappend md "- Trim histograms per corner: not run (make trim)" }
+    # the per-corner trim table as sim/trim.tcl wrote it (one per view); the cold slow corner is marked there
+    foreach {view tag} {schematic {} extracted _extracted} {
+        set tf [file join $build trim trim_table$tag.md]
+        lappend md "" "Threshold trim Monte Carlo, $view view (sim/trim.tcl, 30 runs per corner):" ""
+        if {[file exists $tf]} {
+            set fh [open $tf]; lappend md [string trim [read $fh]]; close $fh
+        } else { lappend md "not run (make trim[expr {$view eq "extracted" ? ", view extracted" : ""}])" }
+    }
     return [join $md \n]
 }
 
