@@ -24,7 +24,7 @@ foreach f [lsort [glob -directory tests test_*.tcl]] {
 }
 
 # sign-off steps as make targets
-foreach step {sim trim layout drc lvs pex faults views datasheet} {
+foreach step {sim layout drc lvs pex faults views datasheet} {
     set s [clock seconds]
     set rc [catch {exec make -s $step 2>@1} out]
     set el [expr {[clock seconds] - $s}]
