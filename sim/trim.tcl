@@ -144,6 +144,7 @@ proc ::trim::settle {first {pre ""} {tol ""}} {
     if {$tol eq ""} { set tol $settle_tol }
     set s [advance $first $pre]
     set dprev ""
+    set trace {}
     for {set i 0} {$i < $settle_max} {incr i} {
         set s2 [advance $settle_chk]
         set delta [expr {[dict get $s2 d] - [dict get $s d]}]
@@ -156,9 +157,10 @@ proc ::trim::settle {first {pre ""} {tol ""}} {
             }
         }
         set dprev $delta
+        lappend trace [format %.1f [expr {$delta * 1e6}]]
         set s $s2
     }
-    runner::fail "trim: v(ap)-v(an) did not settle to $tol V in [expr {$settle_max * $settle_chk}] s (ap [dict get $s2 ap], an [dict get $s2 an])"
+    runner::fail "trim: v(ap)-v(an) did not settle to $tol V in [expr {$settle_max * $settle_chk}] s (ap [dict get $s2 ap], an [dict get $s2 an], pout [dict get $s2 po], dout [dict get $s2 do]; last 50 ns changes [lrange $trace end-5 end] uV)"
 }
 
 proc ::trim::physical {s where} {

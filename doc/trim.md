@@ -69,26 +69,38 @@ git history, doc/trim.md before 2026-12-16 13:50).
 - G is measured once per corner on the nominal channel (fine transient, 0.5 ns steps) from its op, which is checked
   equal to the search transient's settled state.
 
-## Results (schematic, seed 1; 17 of the 30 runs per corner done in this session, one of them failed)
+## Results (schematic, seed 1, 30 runs per corner; 2026-12-16, after the leakage amplifier resize)
 
-Measured 2026-12-16 with `tclsh sim/trim.tcl -corner tt|ss ... -runs 30`, stopped after run 16 for time, then
-`tclsh sim/trim.tcl -merge 1 -set ci`. Threshold target 1.0 fC; "untrimmable" counts the failed run (tt run 11:
-no DOUT crossing in the trip ramp; ss run 11: no flip within +-0.32 V).
+`OMP_NUM_THREADS=1 tclsh sim/trim.tcl -set ci -runs 30 -jobs 3`, corners split in two workers each, then
+`tclsh sim/trim.tcl -merge 1 -reuse 1 -set ci`. Threshold target 1.0 fC; global code 38 (tt), 34 (ss/-40 C).
 
 | corner | runs | mean (fC) | sigma (fC) | trim range (fC) | range/sigma | residual rms (fC) | untrimmable | ms/step | s/run |
 |---|---|---|---|---|---|---|---|---|---|
-| ss/-40/1.71 (cold slow) | 16 | 0.961 | 2.332 | -9.12 .. 8.86 | 3.39 | 0.0142 | 1 | 1333 | 45.9 |
-| tt/27/1.80 | 16 | 1.002 | 2.065 | -8.39 .. 8.41 | 3.58 | 0.0115 | 1 | 1396 | 46.5 |
+| ss/-40/1.71 (cold slow) | 30 | 0.840 | 0.850 | -3.48 .. 5.37 | 5.08 | 0.0059 | 0 | 3723 | 123.4 |
+| tt/27/1.80 | 30 | 0.859 | 0.808 | -3.33 .. 5.21 | 5.19 | 0.0059 | 0 | 3642 | 118.9 |
+| ff/85/1.89 | - | - | - | - | - | - | - | - | - |
 
-make check: trim_residual_rms PASS at tt (0.0115 fC) and ss/-40 C (0.0142 fC); trim_range_sigma FAIL at tt (3.59)
-and ss/-40 C (3.39): the sigma of the untrimmed threshold is 2.1 / 2.3 fC, and the trim reaches only 7.4 to 7.9 fC
-on the worst run although its linear range is +-11.5 fC, because the sinking side leaves its headroom (lowest
-booster output in a trimmed run 0.60 V at tt, 0.92 V at ss; trim_vlow_trim). ff, sf, fs: not run (missing).
+make check: dac_dnl, trim_residual_rms and trim_range_sigma PASS at tt and at the cold slow corner ss/-40 C/1.71 V
+(schematic view). The cold slow corner is no longer where the range fails: its range about the mean is
+-4.32 / +4.53 fC, 5.1 sigma each way. Gain G at the discriminator with the three DACs attached: 51.39 mV/fC (tt),
+51.84 mV/fC (ss/-40 C).
 
-Cold slow corner (ss/-40 C/1.71 V) listed explicitly: see its row. Histograms before / after trim:
-build/plots/trim_hist_tt_27_1.80.png, build/plots/trim_hist_ss_-40_1.71.png.
+**ff/85 C/1.89 V: not measured.** The nominal channel's global-code step does not settle there: v(ap)-v(an) keeps
+changing by more than 30 uV per 50 ns for 4 us after the start (state ap 0.9988 V, an 0.9911 V), in both workers.
+Before that the direct Newton op at ff ends with the preamp output at VDD (now caught: gmin stepping finds the
+physical state, pout 0.504 V). Not traced in this session; extracted view: not run (its global codes had not
+finished when the run was stopped for time).
 
-## Findings for the channel (not changed here: xschem/channel.sch and dac8.sch are not mine)
+How the 30 tt runs were made: three runs of the first pass failed on defects of the bench, since fixed: run 2 (the
+transient fallback's second transient took Newton's op again, AN at VDD) and runs 11 and 17 (DOUT's first sample
+above VDD/2 fell one step after the ramp's end). Those three draws were run again alone with the fixed script
+(`-first N -runs 1`, the same seed: the worker makes and skips the earlier draws), their failed rows removed from the
+part files and the new parts merged. Untrimmed thresholds of the reruns: 1.556, -1.176, -0.607 fC; trimmed 0.998,
+1.006, 1.001 fC.
+
+Histograms before / after trim: build/plots/trim_hist_tt_27_1.80.png, build/plots/trim_hist_ss_-40_1.71.png.
+
+## Findings for the channel (from the first trim runs; 2 and 3 are fixed by the leakage amplifier resize)
 
 1. **The 5 us transient op is not settled in this bench.** At tt nominal, `optran 0 0 0 5n 5u 0` + `op` gives
    v(ap)/v(an) = 1.084/1.011 V, preamp output 0.5797 V; the transient from zero stays, from 10 us to 80 us, at
@@ -106,17 +118,21 @@ build/plots/trim_hist_tt_27_1.80.png, build/plots/trim_hist_ss_-40_1.71.png.
    `alter` between an `op` and a `tran` makes the tran solve its operating point again (it can then land on
    another state than the op). Worth a line in the shared toolchain notes.
 
-## Time (measured, machine shared with other workers)
+## Time (measured, 8 shared cores at load 15 to 22)
 
-Per trim step (alter, hold until settled, read): 1.33 s (ss) and 1.40 s (tt) mean; per run (12 us settle from
-zero, 13 steps, two trip ramps): 46 s; a 30-run trim at one corner is therefore about 23 min on one core (the
-model load, 17 s, is paid once per corner). Per-step and per-run times are rows trim_step_ms / trim_run_s.
+Per trim step 3.6 to 3.7 s, per run 119 to 123 s (9 to 10 steps, two trip ramps, one Newton op), global code per
+corner 660 to 1200 s; the 30-run trim at two corners took 51 min with three workers. At that load a core gives a
+process about 0.4 of itself; unloaded, a run should take about 45 s, so 90 runs on two cores about 35 min.
+Before: 13 steps of 1.3 to 1.4 s and a 12 us transient per run (46 s unloaded), 23 min per corner on one core.
+Not in `make test` yet for that reason.
 
 ## Left
 
-- ff/85 C/1.89 V (the third CI corner) and the skew corners sf, fs: not run in this session (time); the driver
-  runs them unchanged (`-set ci+skew`).
+- ff/85 C/1.89 V: the nominal channel does not settle in the global-code step (above); sf, fs: not run.
+- The extracted view: `tclsh sim/trim.tcl -set ci -view extracted` (runner::prepare with view extracted; own global
+  codes, parts and table); started once, stopped for time before any run.
 - Per-run gain: G is per corner; a per-run gain transient costs a second operating point per run.
-- The extracted view (after layout) with the same driver (`-view extracted` once the extracted netlist exists).
-- CI short form: 30 runs at 3 CI corners take about 3 x 30 x 50 s = 75 min of one core here; it does not fit a few
-  minutes of CI. Options in the report.
+- CI: about 35 min of two cores for 90 runs; the channel with three dac8 cells is 1730 devices, 1635 of them in the
+  DACs, and device evaluation is most of each time point. Not in `make test` yet.
+- The DACs load the channel: G with the three DACs attached is 51.4 mV/fC at tt against 57.2 mV/fC (charge_response,
+  no DACs). Not traced (DAC output capacitance on AN, or the global DAC's current moving AP's operating point).
