@@ -91,25 +91,26 @@ tb_discriminator (block bench). Nominal setting: Rf 50 kOhm, filter code 2 (6.6 
    L = 3.6 um) for the preamp output's added 40 fF, and spec/peaking_codes.tsv re-measured. A longer booster pair
    (400/0.3 um) was tried for the corner spread of the filter and dropped: its gate load slowed every code further.
 
-## Figures (schematic, `.ci/run` on a clean clone of 8f4684b, 2026-12-16)
+## Figures (schematic, after the leakage amplifier resize; runner on this machine, 2026-12-16 14:00 to 14:35)
 
 | figure | tt/27/1.80 | ss/-40/1.71 | ff/85/1.89 | limit |
 |---|---|---|---|---|
-| gain, Rf 50 kOhm code 2, worst of 0 / 2 uA leakage (mV/fC) | 56.7 | 60.7 | 51.4 | 50..70 |
-| gain, Rf 25 kOhm, 0 / 2 uA (mV/fC) | 42.5 / 42.7 | 44.5 / 45.8 | 41.3 / 39.1 | reported |
-| peaking time, codes 0..7 (ns) | 4.92 5.86 6.58 7.24 7.67 8.20 8.62 9.08 | 5.25 6.29 7.08 7.82 8.26 8.85 9.30 9.81 | 4.82 5.60 6.21 6.74 7.10 7.52 7.86 8.21 | table +-10 % |
-| worst peaking error | 1.6 % (code 0) | 9.0 % (code 7) | 8.7 % (code 7) | 10 % |
-| time walk 1.2 to 11 fC, 1 fC threshold (ns) | 3.71 | 4.06 | 3.48 | 5 |
-| supply current, bias included, DACs not (mA) | 2.95 | 2.85 | 3.03 | 4 |
+| gain, Rf 50 kOhm code 2, worst of 0 / 2 uA leakage (mV/fC) | 57.2 | 58.8 | 52.5 | 50..70 |
+| gain, Rf 25 kOhm, 0 / 2 uA (mV/fC) | 41.9 / 43.1 | 43.1 / 46.5 | 43.2 / 43.0 | reported |
+| peaking time, codes 0..7 (ns) | 4.97 5.86 6.55 7.20 7.60 8.12 8.53 8.99 | 5.21 6.19 6.95 7.66 8.09 8.66 9.11 9.61 | 5.06 5.84 6.43 6.96 7.30 7.72 8.05 8.40 | table +-10 % |
+| worst peaking error | 1.4 % | 6.8 % (code 7) | 6.6 % (code 7) | 10 % |
+| time walk 1.2 to 11 fC, 1 fC threshold (ns) | 3.67 | 3.93 | 3.53 | 5 |
+| supply current, bias included, DACs not (mA) | 2.93 | 2.84 | 3.05 | 4 |
 | input device current (mA) | 2.18 | 2.13 | 2.22 | hand 2.25 |
 | feedback resistance, 50 k / 25 k setting (kOhm) | 49.82 / 25.09 | 49.81 / 25.39 | 49.80 / 25.06 | 25..50 |
-| linear range (5 % off the 1-2 fC slope): preamp / booster (fC) | 63.3 / 5.8 | 10.6 / 4.2 | > 84.8 / 10.3 | reported |
-| saturation charge: preamp / booster (fC) | > 84.6 / 25.5 | 67.6 / 25.4 | > 84.8 / 25.5 | reported |
-| smallest saturation margin (V, device) | 0.067 (M4) | 0.057 (M4) | 0.072 (M4) | > 0 |
-| ENC, 2 uA, worst of codes 4/5 and both Rf (e- rms) | 794 | 707 | 872 | 1000 |
+| smallest saturation margin (V) | 0.067 | 0.057 | 0.072 | > 0 |
+| ENC, 2 uA, worst of codes 4/5 and both Rf (e- rms) | 771 | 679 | 851 | 1000 |
+| threshold sigma before trim, 30 mismatch runs, DACs attached (fC) | 0.81 | 0.85 | not measured | trim range/sigma >= 4 (5.19 / 5.08) |
 
-Skew corners (27 C, 1.80 V): supply 2.89 mA (sf), 3.01 mA (fs); smallest saturation margin 0.069 V (sf), 0.065 V
-(fs), both M4.
+Skew corners (27 C, 1.80 V): supply 2.87 mA (sf), 2.99 mA (fs); smallest saturation margin 0.069 V (sf), 0.065 V
+(fs). Not re-run on this schematic in this session: linear range, the transient-noise benches (trnoise_static,
+rice_crossings, scurve_noise: their runs were stopped or timed out at 1800 s on the loaded machine) and the full
+corner set below, which is from the previous schematic.
 
 **Peaking over the full corner set** ({tt,ss,ff,sf,fs} x {-40,27,85} x {1.71,1.80,1.89}, `run.tcl -bench
 peaking_codes -mode full`, 45 corners): worst error per corner 0.9 to 9.1 % at 42 corners; **ff/-40 C fails at
