@@ -88,7 +88,11 @@ make check: dac_dnl, trim_residual_rms and trim_range_sigma PASS at tt and at th
 **ff/85 C/1.89 V: not measured.** The nominal channel's global-code step does not settle there: v(ap)-v(an) keeps
 changing by more than 30 uV per 50 ns for 4 us after the start (state ap 0.9988 V, an 0.9911 V), in both workers.
 Before that the direct Newton op at ff ends with the preamp output at VDD (now caught: gmin stepping finds the
-physical state, pout 0.504 V). Not traced in this session; extracted view: not run (its global codes had not
+physical state, pout 0.504 V). With the settle failure printing its trace (one worker, 14:40): after 4 us the
+50 ns changes were 500, 493, 486, 479, 472, 466 uV, a ratio of 0.986 per 50 ns, i.e. a 3.5 us time constant, with
+pout at 0.5010 V against 0.5035 V in the op and DOUT high. Either the leakage-compensation loop settles that slowly
+at ff or the op is not a stable state of the transient; a 3.5 us tail at 30 uV needs about 20 us per code, which the
+search cannot afford. Not traced further in this session; extracted view: not run (its global codes had not
 finished when the run was stopped for time).
 
 How the 30 tt runs were made: three runs of the first pass failed on defects of the bench, since fixed: run 2 (the
