@@ -108,9 +108,9 @@ tb_discriminator (block bench). Nominal setting: Rf 50 kOhm, filter code 2 (6.6 
 | threshold sigma before trim, 30 mismatch runs, DACs attached (fC) | 0.81 | 0.85 | not measured | trim range/sigma >= 4 (5.19 / 5.08) |
 
 Skew corners (27 C, 1.80 V): supply 2.87 mA (sf), 2.99 mA (fs); smallest saturation margin 0.069 V (sf), 0.065 V
-(fs). Not re-run on this schematic in this session: linear range, the transient-noise benches (trnoise_static,
-rice_crossings, scurve_noise: their runs were stopped or timed out at 1800 s on the loaded machine) and the full
-corner set below, which is from the previous schematic.
+(fs). Transient noise (re-run 14:40 to 15:08): trnoise_agreement 1.06 / 1.48 / 0.44 %, rice_peaking_error
+4.4 / 5.5 / 7.5 % (limit 15 %); S-curves at tt: gain 40.9 against 43.3 mV/fC noiseless (-5.4 %). Not re-run on
+this schematic in this session: linear range and the full corner set below, which is from the previous schematic.
 
 **Peaking over the full corner set** ({tt,ss,ff,sf,fs} x {-40,27,85} x {1.71,1.80,1.89}, `run.tcl -bench
 peaking_codes -mode full`, 45 corners): worst error per corner 0.9 to 9.1 % at 42 corners; **ff/-40 C fails at
