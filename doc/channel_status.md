@@ -91,15 +91,15 @@ tb_discriminator (block bench). Nominal setting: Rf 50 kOhm, filter code 2 (6.6 
    L = 3.6 um) for the preamp output's added 40 fF, and spec/peaking_codes.tsv re-measured. A longer booster pair
    (400/0.3 um) was tried for the corner spread of the filter and dropped: its gate load slowed every code further.
 
-## Figures (schematic, after the leakage amplifier resize; runner on this machine, 2026-12-16 14:00 to 14:35)
+## Figures (schematic, after the leakage amplifier resize and the filter change; runner on this machine, 2026-12-16 13:46 to 14:35)
 
 | figure | tt/27/1.80 | ss/-40/1.71 | ff/85/1.89 | limit |
 |---|---|---|---|---|
-| gain, Rf 50 kOhm code 2, worst of 0 / 2 uA leakage (mV/fC) | 57.2 | 58.8 | 52.5 | 50..70 |
-| gain, Rf 25 kOhm, 0 / 2 uA (mV/fC) | 41.9 / 43.1 | 43.1 / 46.5 | 43.2 / 43.0 | reported |
+| gain, Rf 50 kOhm code 2, worst of 0 / 2 uA leakage (mV/fC) | 59.5 | 63.4 | 54.6 | 50..70 |
+| gain, Rf 25 kOhm, 0 / 2 uA (mV/fC) | 44.0 / 45.1 | 45.3 / 48.4 | 45.2 / 45.0 | reported |
 | peaking time, codes 0..7 (ns) | 4.97 5.86 6.55 7.20 7.60 8.12 8.53 8.99 | 5.21 6.19 6.95 7.66 8.09 8.66 9.11 9.61 | 5.06 5.84 6.43 6.96 7.30 7.72 8.05 8.40 | table +-10 % |
-| worst peaking error | 1.4 % | 6.8 % (code 7) | 6.6 % (code 7) | 10 % |
-| time walk 1.2 to 11 fC, 1 fC threshold (ns) | 3.67 | 3.93 | 3.53 | 5 |
+| worst peaking error | 2.3 % | 6.8 % (code 7) | 6.6 % (code 7) | 10 % |
+| time walk 1.2 to 11 fC, 1 fC threshold (ns) | 3.59 | 3.88 | 3.46 | 5 |
 | supply current, bias included, DACs not (mA) | 2.93 | 2.84 | 3.05 | 4 |
 | input device current (mA) | 2.18 | 2.13 | 2.22 | hand 2.25 |
 | feedback resistance, 50 k / 25 k setting (kOhm) | 49.82 / 25.09 | 49.81 / 25.39 | 49.80 / 25.06 | 25..50 |

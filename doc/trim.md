@@ -138,5 +138,5 @@ Not in `make test` yet for that reason.
 - Per-run gain: G is per corner; a per-run gain transient costs a second operating point per run.
 - CI: about 35 min of two cores for 90 runs; the channel with three dac8 cells is 1730 devices, 1635 of them in the
   DACs, and device evaluation is most of each time point. Not in `make test` yet.
-- The DACs load the channel: G with the three DACs attached is 51.4 mV/fC at tt against 57.2 mV/fC (charge_response,
+- The DACs load the channel: G with the three DACs attached is 51.4 mV/fC at tt against 59.5 mV/fC (charge_response,
   no DACs). Not traced (DAC output capacitance on AN, or the global DAC's current moving AP's operating point).
