@@ -92,8 +92,15 @@ physical state, pout 0.504 V). With the settle failure printing its trace (one w
 50 ns changes were 500, 493, 486, 479, 472, 466 uV, a ratio of 0.986 per 50 ns, i.e. a 3.5 us time constant, with
 pout at 0.5010 V against 0.5035 V in the op and DOUT high. Either the leakage-compensation loop settles that slowly
 at ff or the op is not a stable state of the transient; a 3.5 us tail at 30 uV needs about 20 us per code, which the
-search cannot afford. Not traced further in this session; extracted view: not run (its global codes had not
-finished when the run was stopped for time).
+search cannot afford. Not traced further in this session.
+
+**Extracted view (C-only netlists from build/pex, 15:00 to 15:20): no run completed.** The nominal channel's global
+codes were found (tt: code 10, G 35.5 mV/fC; ss/-40 C: code 33, G 36.3 mV/fC, against 51.4 / 51.8 in the schematic:
+routing capacitance on AP/AN, doc/extraction.md), but every mismatch run stopped at its Newton op with a singular
+matrix at xch.pex_xdisc_li_2614_12331: a local-interconnect piece of the discriminator whose only element in the
+extracted netlist is C137, -1.99 fF to VSS (a negative capacitance, left by the extraction's correction of Magic's
+double-counted coupling). Fixing the extraction (issue 7) comes first; the driver itself runs the extracted view
+(`-view extracted`).
 
 How the 30 tt runs were made: three runs of the first pass failed on defects of the bench, since fixed: run 2 (the
 transient fallback's second transient took Newton's op again, AN at VDD) and runs 11 and 17 (DOUT's first sample
