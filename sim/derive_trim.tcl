@@ -138,7 +138,7 @@ proc ::derive::trim_plots {rows dir} {
             "set terminal pngcairo size 900,500" "set output '$png'" \
             "set title 'threshold before / after trim, [string map {_ { / }} $c], [llength $qu] runs'" \
             "set xlabel 'threshold (fC)'" "set ylabel 'runs'" "set style fill solid 0.5" "bw = $w" \
-            "bin(x) = bw * floor(x / bw) + bw / 2" \
+            "bin(x) = bw * floor(x / bw) + bw / 2" "set boxwidth bw" \
             "plot '$dat' using (bin(\$1)):(1) smooth freq with boxes title 'untrimmed', '$dat' using (bin(\$2)):(1) smooth freq with boxes title 'trimmed'"] \n]
         set g [open "|gnuplot 2>@1" w]; puts $g $gp; close $g
         lappend made $png
