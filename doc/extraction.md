@@ -207,8 +207,13 @@ change in the working tree.) trim rows: trim_mc is not in sim/benches.tsv yet, s
 
 ## Left open
 
-- The 30-run trim Monte Carlo on the extracted channel: trim.tcl (the lead's) needs `view extracted` in its
-  `runner::prepare` calls (above). Not run here.
+- The 30-run trim Monte Carlo on the extracted channel: trim.tcl now passes `-view extracted` to
+  `runner::prepare` (lead, 2026-12-16). Tried at tt and ss/-40 C: the nominal channel's global codes were found
+  (G 35.5 / 36.3 mV/fC against 51.4 / 51.8 in the schematic, the AP/AN wiring of item 3), then every mismatch
+  run stopped at its Newton op: singular matrix at xch.pex_xdisc_li_2614_12331, a local-interconnect piece in the
+  discriminator whose only element in channel.c.spice is C137 = -1.99 fF to VSS. A node held only by capacitors
+  has no DC path (the benches' transient op hides it), and a negative capacitance is not physical: capacitor-only
+  nodes, and the sign of what the corrections leave, need handling in pex.tcl before the extracted trim can run.
 - R+C: no bench runs in it (names). Wire resistance is not measured.
 - peaking_error and time_walk in the extracted view: not measured until the op settles (1).
 - The diagnostic runs with a 60 µs optran (build/pexprobe/longop.tcl) are not part of the flow. ss and ff were not finished in time.
