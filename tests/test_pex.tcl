@@ -210,4 +210,12 @@ test check-side-by-side {schematic and extracted of one row and corner on adjace
         [regexp {\s(FAIL)\s+missing} [lindex $l 3]] [regexp -line {^  gain\s+tt 27 1.80\s+60 PASS\s+54 PASS\s+largest change -10.0 % \(gain\)} $out]
 } -result {schematic extracted 1 1 1}
 
+test pex-drops-floating-caps {a capacitor to a node that only capacitors touch is dropped (no DC path: singular matrix in a Newton op); capacitors between connected nodes, ports and instance pins stay} -body {
+    if {![llength [info commands pex::drop_floating]]} { source [file join $root verify pex.tcl] }
+    set body [list ".subckt top A B VSS" "XM1 A g VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15" "xsub g B VSS sub" \
+                  "C1 A g 1f" "C2 VSS lone 2f" "C3 lone B -1f" "C4 B VSS 1f" ".ends" ""]
+    set kept [pex::drop_floating $body]
+    list [lmap l $kept {expr {[string match C* $l] ? [lindex $l 0] : [continue]}}] [lmap l $pex::dropped_floating {lindex $l 0}]
+} -result {{C1 C4} {C2 C3}}
+
 cleanupTests

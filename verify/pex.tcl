@@ -597,11 +597,13 @@ proc pex::hier {cell raw} {
             tally tally $model [dict replace $p w [expr {[num $p w 0]}]] [num $p nf 1] 1
         } else { tally tally $model $p 1 1 }
     }
+    set body [drop_floating $body]
     # every schematic cell is used the number of times the schematic uses it; totals hold for one instance each
     set f [file join $out $cell.c.spice]
     set fh [open $f w]
     puts $fh "* Beam-Trim extracted netlist of $cell (c: C only, hierarchical), verify/pex.tcl from [layout_dir $cell]/$cell.mag"
     puts $fh "* ports in the order of xschem/$cell.sym; each schematic device one kit instance (its fingers summed: W, nf, ad/as/pd/ps)"
+    puts $fh "* [llength $::pex::dropped_floating] capacitor(s) to nodes nothing else touches dropped: [join [lmap x $::pex::dropped_floating {lindex $x 0}] { }]"
     puts $fh [join $body \n]
     close $fh
     set fh [open [file join $out $cell.c.devices.tsv] w]
@@ -609,6 +611,34 @@ proc pex::hier {cell raw} {
     foreach a $audit { puts $fh [join $a \t] }
     close $fh
     return [list $f $tally $ncap]
+}
+
+# Capacitors to a node that no device, port or instance touches (a wiring piece held only by capacitors, e.g. an
+# unconnected li shape) are dropped: such a node has no DC path, and the trim bench's Newton op stopped at one with a
+# singular matrix (xch.pex_xdisc_li_2614_12331, whose only element was -1.99 fF to VSS). Per subckt block.
+proc pex::drop_floating {body} {
+    variable dropped_floating {}
+    set out {}; set block {}
+    foreach l [concat $body [list ""]] {
+        if {[regexp -nocase {^\.subckt\s} $l]} { set block [list $l]; continue }
+        if {[llength $block] && ![regexp -nocase {^\.ends} $l]} { lappend block $l; continue }
+        if {![llength $block]} { lappend out $l; continue }
+        lappend block $l
+        set used [dict create 0 1]
+        foreach t [lrange [regexp -all -inline {\S+} [lindex $block 0]] 2 end] { dict set used $t 1 }
+        foreach b $block {
+            if {[regexp {^[XxMm]} $b]} { foreach t [lrange [regexp -all -inline {\S+} $b] 1 end] { if {![string match *=* $t]} { dict set used $t 1 } } }
+            if {[regexp {^[Rr]\S*\s+(\S+)\s+(\S+)} $b -> a c]} { dict set used $a 1; dict set used $c 1 }
+        }
+        foreach b $block {
+            if {[regexp {^[Cc]\S*\s+(\S+)\s+(\S+)\s} $b -> a c] && !([dict exists $used $a] && [dict exists $used $c])} {
+                lappend dropped_floating $b; continue
+            }
+            lappend out $b
+        }
+        set block {}
+    }
+    return [lrange $out 0 end-1]
 }
 
 # raw Magic netlist -> build/pex/CELL.KIND.spice: subckt named CELL, ports in symbol order, no zero caps;
