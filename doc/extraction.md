@@ -214,6 +214,8 @@ change in the working tree.) trim rows: trim_mc is not in sim/benches.tsv yet, s
   discriminator whose only element in channel.c.spice is C137 = -1.99 fF to VSS. A node held only by capacitors
   has no DC path (the benches' transient op hides it), and a negative capacitance is not physical: capacitor-only
   nodes, and the sign of what the corrections leave, need handling in pex.tcl before the extracted trim can run.
+  Since then pex.tcl drops capacitors to nodes that no device, port or instance touches (17 in the channel, listed in
+  the netlist's header; tested in test_pex) and the extracted trim runs (doc/trim.md).
 - R+C: no bench runs in it (names). Wire resistance is not measured.
 - peaking_error and time_walk in the extracted view: not measured until the op settles (1).
 - The diagnostic runs with a 60 µs optran (build/pexprobe/longop.tcl) are not part of the flow. ss and ff were not finished in time.
