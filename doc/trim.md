@@ -102,6 +102,14 @@ extracted netlist is C137, -1.99 fF to VSS (a negative capacitance, left by the 
 double-counted coupling). Fixing the extraction (issue 7) comes first; the driver itself runs the extracted view
 (`-view extracted`).
 
+With those capacitor-only nodes dropped by pex.tcl (15:30), the extracted trim runs but does not trim (15:35 to
+16:00, 4 parts per corner, stopped for time): 7 runs finished, residuals 0.002 to 0.28 fC (tt run 7: code -11,
+1.281 fC; ss runs 0, 1, 7, 8, 22: 1.187, 1.217, 0.924, 0.862, 1.063 fC), all counted untrimmable, and tt run 1 was
+stopped by the same-draw guard: v(ap)-v(an) at k = 0 was 5.4 mV at the start and -38.8 mV when the search came
+back. The extracted channel drifts during the search, i.e. it has a node much slower than the settle criterion
+sees, the same slow state that leaves its benches' 12 us transient op unsettled (doc/extraction.md, item 1).
+Per run 180 to 950 s with eight workers. The extracted trim rows are therefore FAIL (build/results/trim_mc.extracted.tsv).
+
 How the 30 tt runs were made: three runs of the first pass failed on defects of the bench, since fixed: run 2 (the
 transient fallback's second transient took Newton's op again, AN at VDD) and runs 11 and 17 (DOUT's first sample
 above VDD/2 fell one step after the ramp's end). Those three draws were run again alone with the fixed script
