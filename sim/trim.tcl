@@ -260,6 +260,20 @@ proc ::trim::gain {} {
     return [list [res $out g_g] [physical $s op] [expr {abs([res $out g_q]) * 1e15}]]
 }
 
+# a new transient (its op taken by ngspice), paused at ::trim::now; opts = max step and flags; returns the state
+proc ::trim::begin {opts} {
+    state [cmd "delete all\nstop when time > $::trim::now\ntran 1n 1 0 $opts\n$::trim::probe"]
+}
+
+# run script in the caller with the direct Newton iteration cut short (itl1 50), i.e. by gmin stepping; the bench's
+# itl1 = 400 is set back afterwards
+proc ::trim::gmin_stepping {script} {
+    cmd "option itl1=50"
+    set rc [catch {uplevel 1 $script} r opts]
+    cmd "option itl1=400"
+    return -options $opts $r
+}
+
 # start the search transient at codes (g, k=0), IPRB 0; returns the settled state. Its operating point is
 # ngspice's Newton op (gmin stepping): measured on this deck at tt_mm it equals the state a 12 us transient from
 # zero settles to (v(ap)-v(an) within 14 uV) at a fraction of the time. Newton may land on a non-physical state of
@@ -269,7 +283,7 @@ proc ::trim::start {g} {
     variable now; variable settle_init; variable vdd
     cmd "[code_cmds VG $g][signed_cmds 0]alter @IPRB\[pwl\] = \[ 0 0 1 0 \]\ndestroy all"
     set now $::trim::settle_chk
-    set s [state [cmd "delete all\nstop when time > $now\ntran 1n 1 0 $::trim::maxstep\n$::trim::probe"]]
+    set s [begin $::trim::maxstep]
     if {[physical $s newton] < 1.0} {
         variable start_kind newton
         return [settle $::trim::settle_chk]
@@ -277,9 +291,8 @@ proc ::trim::start {g} {
     # at ff/85 C the direct iteration can end with the preamp output at VDD; gmin stepping (direct iteration cut
     # short by itl1 = 50) finds the physical state there
     puts stderr "trim: Newton op not physical (pout [dict get $s po] V): gmin stepping"
-    cmd "destroy all\noption itl1=50"
-    set s [state [cmd "delete all\nstop when time > $now\ntran 1n 1 0 $::trim::maxstep\n$::trim::probe"]]
-    cmd "option itl1=400"
+    cmd "destroy all"
+    set s [gmin_stepping {begin $::trim::maxstep}]
     if {[physical $s gmin] < 1.0} {
         variable start_kind gmin
         return [settle $::trim::settle_chk]
@@ -288,7 +301,7 @@ proc ::trim::start {g} {
     puts stderr "trim: Newton op not physical (ap [dict get $s ap] an [dict get $s an] V): transient from zero"
     set now $settle_init
     cmd "destroy all"
-    set s [state [cmd "delete all\nstop when time > $now\ntran 1n 1 0 5n uic\n$::trim::probe"]]
+    set s [begin "5n uic"]
     # the search goes on in this transient (5 ns steps): a second transient would take its op by Newton again, which
     # here can land on the same non-physical state (seen: AN at VDD)
     return [settle $::trim::settle_chk]
@@ -394,9 +407,7 @@ proc ::trim::global_code {corner temp vdd target} {
     lassign [gain] G opv
     if {$opv < 0.3 || $opv > 1.0} {
         puts stderr "trim $corner nominal: Newton op not physical (op_vin $opv): gmin stepping"
-        cmd "option itl1=50"
-        lassign [gain] G opv
-        cmd "option itl1=400"
+        lassign [gmin_stepping gain] G opv
     }
     if {$opv < 0.3 || $opv > 1.0} {
         puts stderr "trim $corner nominal: gmin stepping not physical (op_vin $opv): 20 us transient op"
