@@ -123,7 +123,9 @@ proc ::runner::bench_info {name} {
 
 # --- netlist -----------------------------------------------------------------------------------------------
 
-# Each netlist gets its own HOME: xschem rewrites ~/.xschem/recent_files on every run.
+# Each netlist gets its own HOME: xschem rewrites ~/.xschem/recent_files on every run. Two runs of one bench at once
+# (test_noise starts two) share outdir: xschem writes into a folder of this process and the finished netlist is
+# renamed into place, so the other run never reads a half-written file ("not enough parameters in line", seen in CI).
 proc ::runner::netlist {sch outdir {subckt 0}} {
     variable root
     if {![file exists $sch]} { fail "no such schematic: $sch" }
@@ -131,22 +133,28 @@ proc ::runner::netlist {sch outdir {subckt 0}} {
     file mkdir $outdir
     set name [file rootname [file tail $sch]].spice
     set out [file join $outdir $name]
-    file delete -force $out
-    set home [file join $outdir .xschem_home]
+    set tmp [file join $outdir .tmp[pid]]
+    file delete -force $tmp
+    set home [file join $tmp .xschem_home]
     file mkdir $home
     set tcl "append XSCHEM_LIBRARY_PATH :[file join $root xschem]"
     if {$subckt} { append tcl "; set top_is_subckt 1" }
-    set cmd [list env HOME=$home xschem -n -s -q -x --rcfile $rc --tcl $tcl -o $outdir -N $name $sch]
+    set cmd [list env HOME=$home xschem -n -s -q -x --rcfile $rc --tcl $tcl -o $tmp -N $name $sch]
     set rcode [catch {exec {*}$cmd 2>@1} log]
-    if {$rcode || ![file exists $out] || [regexp -line {(?i)^.*(error|not found|can.t open).*$} $log bad]} {
+    set made [file join $tmp $name]
+    if {$rcode || ![file exists $made] || [regexp -line {(?i)^.*(error|not found|can.t open).*$} $log bad]} {
         set why [expr {[info exists bad] ? [string trim $bad] : [lindex [split [string trim $log] \n] end]}]
+        file delete -force $tmp
         fail "xschem netlist error for [file tail $sch]: $why"
     }
     # a symbol xschem cannot find still netlists; its instance line is left as a comment or empty
-    set fh [open $out r]; set text [read $fh]; close $fh
+    set fh [open $made r]; set text [read $fh]; close $fh
     if {[regexp -line {(?i)^\*.*(IS MISSING|symbol not found)} $text bad]} {
+        file delete -force $tmp
         fail "xschem netlist error for [file tail $sch]: $bad"
     }
+    file rename -force $made $out
+    file delete -force $tmp
     return $out
 }
 

@@ -157,4 +157,19 @@ test mc-seed-reproducible {a fixed-seed mismatch Monte Carlo (tt_mm) repeats to 
     list [llength $a] [lindex $a 0 0] [expr {$a eq $b}] [expr {$a ne $c}] [llength [lsort -unique $vals]]
 } -result {3 tt_mm 1 1 3}
 
+
+# two runs of one bench at once share its netlist folder (test_noise starts two trnoise_static runs): each must read
+# a whole netlist. Without the private netlist folder, one run's delete-and-rewrite cut the other's file (CI, 2 cores).
+test netlist-concurrent {four concurrent netlists of one bench into one folder each return the whole netlist} -body {
+    set dir [file join $out concurrent]
+    file delete -force $dir
+    set sch [file join $root tests cases tb_good_divider.sch]
+    set script "source [list [file join $root sim runner.tcl]]; for {set i 0} {\$i < 5} {incr i} { set f \[runner::netlist [list $sch] [list $dir]\]; set fh \[open \$f\]; set t \[read \$fh\]; close \$fh; if {!\[regexp {\\n\\.end\\s*\$} \$t\]} { puts CUT; exit 1 } }; puts OK"
+    set chs {}
+    foreach k {1 2 3 4} { lappend chs [open "|[list $tclsh << $script] 2>@1" r] }
+    set res {}
+    foreach ch $chs { lappend res [string trim [read $ch]]; catch {close $ch} }
+    set res
+} -result {OK OK OK OK}
+
 cleanupTests
