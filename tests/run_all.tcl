@@ -1,11 +1,32 @@
 #!/usr/bin/env tclsh
-# make test: every tcltest file under tests/, then the sign-off steps. Steps whose content arrives with a
+# make test: make sim, every tcltest file under tests/, then the other sign-off steps. Steps whose content arrives with a
 # later issue are PENDING and counted neither passed nor failed. Ends with the line "N passed, N failed".
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set tclsh [info nameofexecutable]
 set passed 0; set failed 0; set pending {}
 set t0 [clock seconds]
+
+# make sim first: test_va_model and test_cace take the transistor figures at tt from build/results when they are newer
+# than the schematics, so running the benches once here saves running them again inside those tests (CI, 2 cores)
+proc step {step} {
+    global passed failed pending
+    set s [clock seconds]
+    set rc [catch {exec make -s $step 2>@1} out]
+    set el [expr {[clock seconds] - $s}]
+    if {[string match "*PENDING - nothing to run yet*" $out]} {
+        lappend pending $step
+        puts [format "%-34s PENDING: %s" "make $step" [string trim [lindex [split [string trim $out] \n] end]]]
+    } elseif {$rc} {
+        incr failed
+        puts [format "%-34s FAILED (%d s): %s" "make $step" $el [lindex [split [string trim $out] \n] end]]
+    } else {
+        incr passed
+        puts [format "%-34s passed (%d s)" "make $step" $el]
+    }
+    flush stdout
+}
+step sim
 
 foreach f [lsort [glob -directory tests test_*.tcl]] {
     set s [clock seconds]
@@ -23,22 +44,8 @@ foreach f [lsort [glob -directory tests test_*.tcl]] {
     }
 }
 
-# sign-off steps as make targets
-foreach step {sim layout drc lvs pex faults views datasheet} {
-    set s [clock seconds]
-    set rc [catch {exec make -s $step 2>@1} out]
-    set el [expr {[clock seconds] - $s}]
-    if {[string match "*PENDING - nothing to run yet*" $out]} {
-        lappend pending $step
-        puts [format "%-34s PENDING: %s" "make $step" [string trim [lindex [split [string trim $out] \n] end]]]
-    } elseif {$rc} {
-        incr failed
-        puts [format "%-34s FAILED (%d s): %s" "make $step" $el [lindex [split [string trim $out] \n] end]]
-    } else {
-        incr passed
-        puts [format "%-34s passed (%d s)" "make $step" $el]
-    }
-}
+# the other sign-off steps as make targets
+foreach st {layout drc lvs pex faults views datasheet} { step $st }
 # every spec row, per corner and view, is one test; rows whose bench a later issue writes are pending
 catch {exec [info nameofexecutable] sim/check.tcl -pending-unregistered 1 2>@1} out
 set rows {}

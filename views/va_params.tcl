@@ -122,7 +122,7 @@ proc ::vap::tt_results {benches {view schematic} {params {}} {tag ""}} {
     foreach b $benches {
         set cache [file join $ttdir $b.$view$tag.tsv]
         set main [file join $root build results $b.schematic.tsv]
-        # BEAMTRIM_VIEWS_NO_RESULTS=1: ignore build/results (what a fresh clone's tests see: make sim runs after them)
+        # BEAMTRIM_VIEWS_NO_RESULTS=1: ignore build/results (measures what the tests cost without make sim before them)
         set use_main [expr {!([info exists ::env(BEAMTRIM_VIEWS_NO_RESULTS)] && $::env(BEAMTRIM_VIEWS_NO_RESULTS))}]
         if {$view eq "schematic"} {
             set need [deps_mtime $b]

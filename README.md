@@ -35,7 +35,7 @@ CACE is PyPI's `cace` 2.13. All are served here; none had to be replaced.
 | pex | Magic extraction of the channel and dac8 into build/pex (C-only for sign-off, R+C for reference), then benches in the extracted view (`-view extracted`); CI runs supply_op only (doc/extraction.md) |
 | views | also the LEF written by Magic from the layout (views/channel.lef) |
 | datasheet | CACE datasheet (cace/channel.yaml, format 5.2) when CACE is installed, else the runner; writes doc/datasheet.md |
-| test | the tcltest files in tests/, then each sign-off step; prints `N passed, N failed` |
+| test | make sim, then the tcltest files in tests/ (test_va_model and test_cace reuse its figures at tt), then the other sign-off steps; prints `N passed, N failed` |
 | bench-runner | benchmark: time per `op` with a fresh ngspice against one kept loaded on a pipe |
 
 In `make test` every spec row is a test per corner and view; a row whose bench a later issue writes (not in
