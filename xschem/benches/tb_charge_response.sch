@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {Charge response: 5 pF detector, 0 and 2 uA leakage leaving the input, negative steps on CAL through the
-52 fF injection capacitor (1, 1.5, 2 fC at 20, 120, 220 ns from the settled operating point; the charge is integrated from the CAL source current,
-not assumed).
+T {Charge response: 5 pF detector, 0 and 2 uA leakage leaving the input, charges of 1, 1.5, 2 fC drawn out of the input as
+0.5 ns current pulses (the detector's signal) at 20, 120, 220 ns from the settled operating point; the charge is integrated from
+the pulse source's current (VQ), not assumed. CAL is held at its DC level: a step through the 52 fF injection capacitor would
+also charge the CAL net's wiring, which the extracted view has and the schematic has not (27 % more charge from VCAL at tt).
 Gain = least-squares slope of the peak of v(ap)-v(an) against charge, per feedback setting (sim/derive.tcl); nominal setting
 Rf = 50 kOhm, filter code 2 (6.6 ns, mid-range; the spec row holds gain at nominal; 25 kOhm reported as gain_rf25k;
 the peak per code is in the peaking_codes bench).} 0 -140 0 0 0.25 0.25 {}
@@ -35,7 +36,7 @@ C {devices/lab_pin.sym} 600 130 0 0 {name=l2018 lab=GND}
 C {devices/isource.sym} 800 100 0 0 {name=ILEAK value=\{ileak\}}
 C {devices/lab_pin.sym} 800 70 0 0 {name=l2019 lab=in}
 C {devices/lab_pin.sym} 800 130 0 0 {name=l2020 lab=GND}
-C {devices/vsource.sym} 1000 100 0 0 {name=VCAL value="pwl(0 \{vcal0\} 20n \{vcal0\} 20.5n \{vcal0-dv1\} 120n \{vcal0-dv1\} 120.5n \{vcal0-dv1-dv2\} 220n \{vcal0-dv1-dv2\} 220.5n \{vcal0-dv1-dv2-dv3\})"}
+C {devices/vsource.sym} 1000 100 0 0 {name=VCAL value=\{vcal0\}}
 C {devices/lab_pin.sym} 1000 70 0 0 {name=l2021 lab=cal}
 C {devices/lab_pin.sym} 1000 130 0 0 {name=l2022 lab=GND}
 C {devices/vsource.sym} 1200 100 0 0 {name=VRF value=\{rf25v*vdd\}}
@@ -59,8 +60,14 @@ C {devices/lab_pin.sym} 600 290 0 0 {name=l2034 lab=GND}
 C {devices/capa.sym} 800 260 0 0 {name=CLOAD value=20f m=1}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l2035 lab=dout}
 C {devices/lab_pin.sym} 800 290 0 0 {name=l2036 lab=GND}
+C {devices/isource.sym} 1600 100 0 0 {name=IINJ value="pwl(0 0 20n 0 20.05n \{ip1\} 20.45n \{ip1\} 20.5n 0 120n 0 120.05n \{ip2\} 120.45n \{ip2\} 120.5n 0 220n 0 220.05n \{ip3\} 220.45n \{ip3\} 220.5n 0)"}
+C {devices/lab_pin.sym} 1600 70 0 0 {name=l2040 lab=in}
+C {devices/lab_pin.sym} 1600 130 0 0 {name=l2041 lab=qsense}
+C {devices/vsource.sym} 1800 100 0 0 {name=VQ value=0}
+C {devices/lab_pin.sym} 1800 70 0 0 {name=l2042 lab=qsense}
+C {devices/lab_pin.sym} 1800 130 0 0 {name=l2043 lab=GND}
 C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 ileak=0 rf25v=0 b0=0 b1=1 b2=0 vcal0=0.9 ithp=0 ithn=0
-.param dv1='1e-15/52e-15' dv2='1.5e-15/52e-15' dv3='2e-15/52e-15'
+.param ip1='1e-15/0.45e-9' ip2='1.5e-15/0.45e-9' ip3='2e-15/0.45e-9'
 .csparam cinj_nom=52e-15
 .option method=gear
 .control
@@ -93,7 +100,7 @@ foreach lk 0 2
       let ti = t0 + 90e-9
       meas tran d0 find d at=$&tb
       meas tran dmax max d from=$&t0 to=$&te
-      meas tran qinj integ i(vcal) from=$&tb to=$&ti
+      meas tran qinj integ i(vq) from=$&tb to=$&ti
       let amp = (dmax - d0) * 1e3
       let qq = abs(qinj) * 1e15
       echo RESULT inj_amp:leak$lk:rf$rf:q$k $&amp mV

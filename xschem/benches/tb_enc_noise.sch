@@ -6,7 +6,7 @@ S {}
 E {}
 T {ENC: .noise of the whole channel, output v(ap)-v(an) at the discriminator input, 5 pF detector, 0 and 2 uA leakage
 with its shot noise (RSH copied by FSH), integrated 1 kHz..10 GHz, divided by the peak per electron of a 1 fC injection
-measured in the same setting (filter code, feedback, leakage). Breakdown by device group from the per-device noise.} 0 -160 0 0 0.25 0.25 {}
+(current pulse out of the input, charge from its current) measured in the same setting (filter code, feedback, leakage). Breakdown by device group from the per-device noise.} 0 -160 0 0 0.25 0.25 {}
 C {channel.sym} 0 100 0 0 {name=xch }
 C {devices/lab_pin.sym} 0 60 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 320 0 0 {name=l2 lab=GND}
@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 600 130 0 0 {name=l18 lab=GND}
 C {devices/isource.sym} 800 100 0 0 {name=ILEAK value=\{ileak\}}
 C {devices/lab_pin.sym} 800 70 0 0 {name=l19 lab=in}
 C {devices/lab_pin.sym} 800 130 0 0 {name=l20 lab=GND}
-C {devices/vsource.sym} 1000 100 0 0 {name=VCAL value="dc \{vcal0\} ac 1 pulse(\{vcal0\} \{vcal0\} 20n 0.5n 0.5n 300n 1)"}
+C {devices/vsource.sym} 1000 100 0 0 {name=VCAL value="dc \{vcal0\} ac 1"}
 C {devices/lab_pin.sym} 1000 70 0 0 {name=l21 lab=cal}
 C {devices/lab_pin.sym} 1000 130 0 0 {name=l22 lab=GND}
 C {devices/vsource.sym} 1200 100 0 0 {name=VRF value=\{rf25v*vdd\}}
@@ -56,6 +56,12 @@ C {devices/lab_pin.sym} 600 290 0 0 {name=l34 lab=GND}
 C {devices/capa.sym} 800 260 0 0 {name=CLOAD value=20f m=1}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l35 lab=dout}
 C {devices/lab_pin.sym} 800 290 0 0 {name=l36 lab=GND}
+C {devices/isource.sym} 1600 100 0 0 {name=IINJ value="pwl(0 0 20n 0 20.05n 2.2222222u 20.45n 2.2222222u 20.5n 0)"}
+C {devices/lab_pin.sym} 1600 70 0 0 {name=l2040 lab=in}
+C {devices/lab_pin.sym} 1600 130 0 0 {name=l2041 lab=qsense}
+C {devices/vsource.sym} 1800 100 0 0 {name=VQ value=0}
+C {devices/lab_pin.sym} 1800 70 0 0 {name=l2042 lab=qsense}
+C {devices/lab_pin.sym} 1800 130 0 0 {name=l2043 lab=GND}
 C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 cdet=5p ileak=0 rf25v=0 b0=0 b1=0 b2=1 vcal0=0.9 ithp=0 ithn=0
 * Leakage shot noise 2qI: the bench's current source ILEAK is noiseless, so the thermal noise current of RSH
 * (1 kOhm, no DC current: it sits across the 0 V source VSH) is copied into the input by FSH with gain
@@ -87,9 +93,8 @@ set qe = 1.602176634e-19
 set kb = 1.380649e-23
 let tkv = __TEMP__ + 273.15
 set tk = $&tkv
-* 1 fC through the nominal 52 fF; the charge is measured from the CAL source current, not assumed
-let vc1 = $vc0 - 1e-15 / 52e-15
-alter @VCAL[pulse] = [ $vc0 $&vc1 20n 0.5n 0.5n 300n 1 ]
+* 1 fC drawn out of the input by IINJ (0.5 ns), measured from its current (VQ), not assumed; CAL stays at DC because
+* a CAL step also charges the CAL net's wiring, which only the extracted view has (the gain, and ENC, came out 20 % off)
 * cases: leakage 2 / 0 uA, feedback 50 / 25 kOhm (rf 0 / 1), filter codes. Short form (CI): codes 4 and 5, which
 * bracket 8 ns, at 2 uA for both feedback settings (the enc row). Full form (__FULL__ = 1): codes 4 and 5 in every
 * leakage/feedback case and all 8 codes at 2 uA and 50 kOhm (ENC against peaking time).
@@ -134,7 +139,7 @@ foreach lk 2 0
     let dd = deriv(d)
     meas tran d0 find d at=18n
     meas tran dmax max d from=20n to=150n
-    meas tran qinj integ i(vcal) from=18n to=140n
+    meas tran qinj integ i(vq) from=18n to=140n
     set d0s = $&d0
     let amp = dmax - d0
     let thr = d0 + 0.5 * amp
