@@ -91,20 +91,35 @@ tb_discriminator (block bench). Nominal setting: Rf 50 kOhm, filter code 2 (6.6 
    L = 3.6 um) for the preamp output's added 40 fF, and spec/peaking_codes.tsv re-measured. A longer booster pair
    (400/0.3 um) was tried for the corner spread of the filter and dropped: its gate load slowed every code further.
 
+10. **The charge of the charge benches was measured wrongly** (found on the extracted view, 2026-12-16 evening). The
+   gain, time-walk and ENC benches stepped CAL through the 52 fF injection capacitor and took the charge as the
+   integral of the CAL source's current. Two faults: (a) in the extracted view that current also charges the CAL
+   net's wiring to VSS and to other nets (VCAL gave 1.35 fC where 1.06 fC went into IN at tt, +27 %), so gain and
+   ENC came out about 20 % worse than the channel is; (b) in both views the least-squares slope took the third
+   charge 6 % low (tt: 1.060 / 1.590 / 2.004 fC for amplitudes 54.2 / 82.1 / 110.7 mV), so the slope read 59.8
+   mV/fC while the amplitude per charge is 51.1 to 52.1 mV/fC. The benches now draw the detector's charge out of IN
+   as a 0.5 ns current pulse (IINJ, 1 / 1.5 / 2 fC) and measure it from the pulse's own current (VQ); CAL stays at
+   its DC level. Same run at tt, old against new bench: amplitude at 1 fC 54.18 mV / 1.060 fC = 51.1 mV/fC against
+   51.07 mV / 1.000 fC. **The gain row is now 53.1 / 54.5 / 53.6 mV/fC (tt / ss / ff, worst of 0 / 2 uA), not
+   59.5 / 63.4 / 54.6**: still inside 50..70, with 3.1 mV/fC of margin at tt. Time walk moved to 3.92 / 4.22 /
+   3.75 ns (the threshold is now exactly the 1 fC peak); ENC is unchanged (772 / 680 / 852 e-), since its ratio at
+   one charge was right in the schematic. The full-set gain figures below (45.6 mV/fC at ff/85/1.71 and so on) were
+   taken with the old bench and are about 12 % high.
+
 ## Figures (schematic, after the leakage amplifier resize and the filter change; runner on this machine, 2026-12-16 13:46 to 14:35)
 
 | figure | tt/27/1.80 | ss/-40/1.71 | ff/85/1.89 | limit |
 |---|---|---|---|---|
-| gain, Rf 50 kOhm code 2, worst of 0 / 2 uA leakage (mV/fC) | 59.5 | 63.4 | 54.6 | 50..70 |
-| gain, Rf 25 kOhm, 0 / 2 uA (mV/fC) | 44.0 / 45.1 | 45.3 / 48.4 | 45.2 / 45.0 | reported |
+| gain, Rf 50 kOhm code 2, worst of 0 / 2 uA leakage (mV/fC); current-pulse bench (item 10), 0 / 2 uA | 53.1 / 53.6 | 54.5 / 56.6 | 54.5 / 53.6 | 50..70 |
+| gain, Rf 25 kOhm, 0 / 2 uA (mV/fC), item 10 | 39.3 / 40.3 | 40.4 / 43.3 | 40.4 / 40.3 | reported |
 | peaking time, codes 0..7 (ns) | 4.97 5.86 6.55 7.20 7.60 8.12 8.53 8.99 | 5.21 6.19 6.95 7.66 8.09 8.66 9.11 9.61 | 5.06 5.84 6.43 6.96 7.30 7.72 8.05 8.40 | table +-10 % |
 | worst peaking error | 2.3 % | 6.8 % (code 7) | 6.6 % (code 7) | 10 % |
-| time walk 1.2 to 11 fC, 1 fC threshold (ns) | 3.59 | 3.88 | 3.46 | 5 |
+| time walk 1.2 to 11 fC, 1 fC threshold (ns), item 10 | 3.92 | 4.22 | 3.75 | 5 |
 | supply current, bias included, DACs not (mA) | 2.93 | 2.84 | 3.05 | 4 |
 | input device current (mA) | 2.18 | 2.13 | 2.22 | hand 2.25 |
 | feedback resistance, 50 k / 25 k setting (kOhm) | 49.82 / 25.09 | 49.81 / 25.39 | 49.80 / 25.06 | 25..50 |
 | smallest saturation margin (V) | 0.067 | 0.057 | 0.072 | > 0 |
-| ENC, 2 uA, worst of codes 4/5 and both Rf (e- rms) | 771 | 679 | 851 | 1000 |
+| ENC, 2 uA, worst of codes 4/5 and both Rf (e- rms), item 10 | 772 | 680 | 852 | 1000 |
 | threshold sigma before trim, 30 mismatch runs, DACs attached (fC) | 0.81 | 0.85 | not measured | trim range/sigma >= 4 (5.19 / 5.08) |
 
 Skew corners (27 C, 1.80 V): supply 2.87 mA (sf), 2.99 mA (fs); smallest saturation margin 0.069 V (sf), 0.065 V
