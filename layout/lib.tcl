@@ -22,6 +22,7 @@ namespace eval bt {
     variable scratch bt_scratch
     variable case_clashes {}
     variable dry 0         ;# 1: compute positions only, paint nothing
+    variable quiet {}      ;# nets kept off minimum-pitch neighbours (own spaced tracks and connectors); set by a generator
 }
 
 proc bt::u {um} { return [expr {int(round($um * 200.0))}] }
@@ -165,14 +166,23 @@ proc bt::channel_plan {name pins conn} {
     }
     set order [lsort -integer -index 1 [lmap {n s} $span {list $n [lindex $s 0] [lindex $s 1]}]]
     set last {}; set track [dict create]
+    set qs [lmap e $order { expr {[lindex $e 0] in $bt::quiet ? [lindex $e 0] : [continue]} }]
     foreach e $order {
         lassign $e n a b
+        if {$n in $qs} continue
         set k 0
         while {$k < [llength $last] && $a - [lindex $last $k] < $TPITCH} { incr k }
         if {$k == [llength $last]} { lappend last $b } else { lset last $k $b }
         dict set track $n $k
     }
-    return [dict create name $name track $track span $span ntr [llength $last] pins $pins]
+    # quiet nets: the tracks nearest the pins, each with an empty track after it (no neighbour at minimum pitch)
+    set nq [llength $qs]
+    if {$nq} {
+        dict for {n k} $track { dict set track $n [expr {$k + 2 * $nq}] }
+        set i 0
+        foreach n $qs { dict set track $n [expr {2 * $i}]; incr i }
+    }
+    return [dict create name $name track $track span $span ntr [expr {[llength $last] + 2 * $nq}] pins $pins]
 }
 # height of a channel with n tracks
 proc bt::channel_height {plan} { variable TPITCH; return [expr {[dict get $plan ntr] * $TPITCH + 60}] }
@@ -540,8 +550,14 @@ proc bt::block_build {top cellpins rows out} {
 # plan of every channel (chans: channel -> pins, netch: net -> channels). Returns {conn plan}.
 proc bt::plan_connectors {top netch cellpins xmax chans} {
     set conn [dict create]; set k 0
-    foreach n [lsort -dictionary [dict keys $netch]] {
-        if {[dict size [dict get $netch $n]] > 1 || $n in $cellpins} { dict set conn $n [expr {$xmax + $k * $bt::CPITCH}]; incr k }
+    # quiet nets first (shortest tracks), each followed by an empty column
+    set names [lsort -dictionary [dict keys $netch]]
+    set names [concat [lmap n $names { expr {$n in $bt::quiet ? $n : [continue]} }] [lmap n $names { expr {$n in $bt::quiet ? [continue] : $n} }]]
+    foreach n $names {
+        if {[dict size [dict get $netch $n]] > 1 || $n in $cellpins} {
+            dict set conn $n [expr {$xmax + $k * $bt::CPITCH}]; incr k
+            if {$n in $bt::quiet} { incr k }
+        }
     }
     foreach n $cellpins { if {![dict exists $conn $n]} { error "$top: pin $n is not connected to any device" } }
     set plan [dict create]
