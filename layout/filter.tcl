@@ -10,6 +10,19 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
 
-proc plan {fs fault} { return [bt::plan_auto $fs [bt::u 70] {{XC1P XC1N} {XC2P XC2N} {XC3P XC3N}}] }
+# AP/AN carry the filter's own capacitance: wiring on them slows the shaper (bt::quiet: spaced tracks/connectors)
+set bt::quiet {AP AN}
+# The AP capacitors in the bottom row, the AN capacitors in the row above it, the switches and keepers on
+# top: each of AP/AN is then on one short track in one channel, and its connector to the pin is short.
+proc plan {fs fault} {
+    set rows {}
+    set caps {}
+    foreach grp {{XC0P XC1P XC2P XC3P} {XC0N XC1N XC2N XC3N}} {
+        lappend rows {*}[bt::plan_auto [lmap f $fs { expr {[dict get $f dev] in $grp ? $f : [continue]} }] [bt::u 100]]
+        lappend caps {*}$grp
+    }
+    lappend rows {*}[bt::plan_auto [lmap f $fs { expr {[dict get $f dev] in $caps ? [continue] : $f} }] [bt::u 90]]
+    return $rows
+}
 bt::block_main $root filter plan
 quit -noprompt
