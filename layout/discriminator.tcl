@@ -13,6 +13,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
 
+# INP/INN are the filter's AP/AN: spaced tracks and connectors (bt::quiet)
+set bt::quiet {INP INN}
 proc plan {fs fault} {
     set fs [lmap f $fs {
         if {$fault eq "short" && [dict get $f name] eq "XMI2N"} { dict set f d o4 }
