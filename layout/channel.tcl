@@ -75,13 +75,22 @@ load $bt::scratch
 set gapx [bt::u 6]
 set x [bt::u 5]
 set yb 0   ;# provisional; block bottoms at yb
+# The booster, discriminator and filter meet at AP/AN: block pins sit at a block's right edge, so the
+# discriminator and the filter are mirrored (pins at their left edge), the discriminator's next to the
+# booster's and the filter's one discriminator width away.
+set order {xbias xpre xbst xdisc xflt}
+set mirror {xdisc xflt}
 set place [dict create]
 set capx [expr {$x - $cx1}]
 incr x [expr {$cx2 - $cx1 + $gapx}]
-foreach {id b} $blocks {
+foreach id $order {
     lassign [dict get $geo $id bbox] a b2 c e
-    dict set place $id [expr {$x - $a}]
+    dict set place $id [expr {$id in $mirror ? $x + $c : $x - $a}]
     incr x [expr {$c - $a + $gapx}]
+}
+proc xabs {id px} {
+    global place mirror
+    return [expr {$id in $mirror ? [dict get $place $id] - $px : [dict get $place $id] + $px}]
 }
 set xend $x
 # channel pins: every block pin at its via stack, the capacitor's two terminals
@@ -93,7 +102,7 @@ foreach {id b} $blocks {
     foreach p $sp n $nodes {
         if {![dict exists $geo $id pins $p]} { error "block $b has no pin $p" }
         lassign [dict get $geo $id pins $p] px py
-        lappend cpins [list [expr {[dict get $place $id] + $px}] $n 68]
+        lappend cpins [list [xabs $id $px] $n 68]
     }
 }
 lassign [dict get [dict get $inst xcinj] pins] capc0 capc1
@@ -102,8 +111,17 @@ set t0x [expr {$capx + ($a + $c) / 2}]
 lassign $strip a b c e
 set t1x [expr {$capx + ($a + $c) / 2}]
 lappend cpins [list $t0x $capc0 68] [list $t1x $capc1 68]
+# AP/AN (booster outputs, filter, discriminator inputs) are the filter's capacitance: own spaced tracks, and
+# their cell pins at the booster's pins instead of connectors at the right edge (no track beyond the blocks)
+set bt::quiet {AP AN}
 set conn [dict create]; set k 0
-foreach n $cellpins { dict set conn $n [expr {$xend + 400 + $k * $bt::CPITCH}]; incr k }
+foreach n $cellpins {
+    if {$n in $bt::quiet} {
+        dict set conn $n [tcl::mathfunc::min {*}[lmap p $cpins { expr {[lindex $p 1] eq $n ? [lindex $p 0] : [continue]} }]]
+        continue
+    }
+    dict set conn $n [expr {$xend + 400 + $k * $bt::CPITCH}]; incr k
+}
 set plan [bt::channel_plan top $cpins $conn]
 set ych [expr {300 + [bt::channel_height $plan]}]
 set yb [expr {$ych + 200}]
@@ -114,7 +132,7 @@ set fh [open [file join $out $top.mag] w]
 puts $fh "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0"
 foreach {id b} $blocks {
     lassign [dict get $geo $id bbox] a b2 c e
-    puts $fh "use $b $id\ntimestamp 0\ntransform 1 0 [dict get $place $id] 0 1 $yb\nbox $a $b2 $c $e"
+    puts $fh "use $b $id\ntimestamp 0\ntransform [expr {$id in $mirror ? -1 : 1}] 0 [dict get $place $id] 0 1 $yb\nbox $a $b2 $c $e"
 }
 puts $fh "use $capcell XCINJ\ntimestamp 0\ntransform 1 0 $capx 0 1 $capy\nbox $cx1 $cy1 $cx2 $cy2"
 puts $fh "<< end >>"; close $fh
