@@ -111,16 +111,15 @@ set t0x [expr {$capx + ($a + $c) / 2}]
 lassign $strip a b c e
 set t1x [expr {$capx + ($a + $c) / 2}]
 lappend cpins [list $t0x $capc0 68] [list $t1x $capc1 68]
-# AP/AN (booster outputs, filter, discriminator inputs) are the filter's capacitance: own spaced tracks, and
-# their cell pins at the booster's pins instead of connectors at the right edge (no track beyond the blocks)
-set bt::quiet {AP AN}
-set conn [dict create]; set k 0
+# Every cell pin sits at its net's leftmost block or capacitor pin (a met4 connector down to the bottom edge),
+# not at the right edge: no track runs beyond the blocks it joins. With the pins at the right edge, CAL ran
+# under AP/AN (its injection step coupled straight into the shaper: enc_noise, extracted, tt, 5.2 fF AP-CAL
+# cost 70 e-) and DOUT beside AP. IN (the input capacitance), pout/vref (the booster inputs) and AP/AN get their
+# own spaced tracks.
+set bt::quiet {IN pout vref AP AN}
+set conn [dict create]
 foreach n $cellpins {
-    if {$n in $bt::quiet} {
-        dict set conn $n [tcl::mathfunc::min {*}[lmap p $cpins { expr {[lindex $p 1] eq $n ? [lindex $p 0] : [continue]} }]]
-        continue
-    }
-    dict set conn $n [expr {$xend + 400 + $k * $bt::CPITCH}]; incr k
+    dict set conn $n [tcl::mathfunc::min {*}[lmap p $cpins { expr {[lindex $p 1] eq $n ? [lindex $p 0] : [continue]} }]]
 }
 set plan [bt::channel_plan top $cpins $conn]
 set ych [expr {300 + [bt::channel_height $plan]}]

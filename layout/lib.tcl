@@ -164,6 +164,8 @@ proc bt::channel_plan {name pins conn} {
     dict for {n cx} $conn {
         if {[dict exists $span $n]} { lassign [dict get $span $n] a b; dict set span $n [list [expr {min($a,$cx)}] [expr {max($b,$cx)}]] }
     }
+    # a track of one pin (its connector right at the pin) still needs the met3 minimum area (0.24 um2)
+    dict for {n s} $span { lassign $s a b; if {$b - $a < 62} { dict set span $n [list $a [expr {$a + 62}]] } }
     set order [lsort -integer -index 1 [lmap {n s} $span {list $n [lindex $s 0] [lindex $s 1]}]]
     set last {}; set track [dict create]
     set qs [lmap e $order { expr {[lindex $e 0] in $bt::quiet ? [lindex $e 0] : [continue]} }]
@@ -175,14 +177,14 @@ proc bt::channel_plan {name pins conn} {
         if {$k == [llength $last]} { lappend last $b } else { lset last $k $b }
         dict set track $n $k
     }
-    # quiet nets: the tracks nearest the pins, each with an empty track after it (no neighbour at minimum pitch)
+    # quiet nets: the tracks nearest the pins, two empty tracks after each (neighbours 1.76 um away, not 0.36)
     set nq [llength $qs]
     if {$nq} {
-        dict for {n k} $track { dict set track $n [expr {$k + 2 * $nq}] }
+        dict for {n k} $track { dict set track $n [expr {$k + 3 * $nq}] }
         set i 0
-        foreach n $qs { dict set track $n [expr {2 * $i}]; incr i }
+        foreach n $qs { dict set track $n [expr {3 * $i}]; incr i }
     }
-    return [dict create name $name track $track span $span ntr [expr {[llength $last] + 2 * $nq}] pins $pins]
+    return [dict create name $name track $track span $span ntr [expr {[llength $last] + 3 * $nq}] pins $pins]
 }
 # height of a channel with n tracks
 proc bt::channel_height {plan} { variable TPITCH; return [expr {[dict get $plan ntr] * $TPITCH + 60}] }
