@@ -5,10 +5,11 @@
 #
 # Builds the five blocks (layout/{bias,preamp,booster,filter,discriminator}.tcl, each in its own Magic
 # process, into the same bt::layout_dir), places them side by side (use ids = the schematic's instance
-# names), draws the injection capacitor XCINJ with the kit's cap_mim_m3_1 generator (W=L=5.1), and joins
-# the block pins (met4 rectangles at each block's bottom edge; via3+via2 down to met2) on met3 tracks of
-# one channel under the blocks (bt::channel_plan/channel_paint). Cell pins: met4 connectors at the right
-# edge down to the bottom edge, labelled and made ports. Outputs: channel.mag, .gds, .area.
+# names; discriminator and filter mirrored), draws the injection capacitor XCINJ with the kit's
+# cap_mim_m3_1 generator (W=L=5.1), and joins the block pins (met4 rectangles at each block's bottom edge;
+# via3+via2 down to met2) on met3 tracks of one channel under the blocks (bt::channel_plan/channel_paint).
+# Cell pins: a met4 connector from the net's leftmost block/capacitor pin down to the bottom edge, labelled
+# and made a port. Outputs: channel.mag, .gds, .area.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
 set out [bt::layout_dir $root]
