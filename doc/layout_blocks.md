@@ -34,23 +34,28 @@ A single block: `magic ... layout/<block>.tcl` with its own BT_LAYOUT_DIR.
 - preamp: XM1 (1500/0.15, nf 150) is 150 fingers of 10/0.15 in one row, same orientation, each finger with
   its own poly contact and met2 strap to the IN track (gate strapped every finger), in subcell
   `preamp_m1` (use id m1) inside a closed guard ring. Rf = XRF1 + XRF2 (res_xhigh_po_0p69, L=8) drawn.
-- channel: the five block cells side by side (use ids xbias, xpre, xbst, xflt, xdisc), XCINJ drawn by the
-  kit's cap_mim_m3_1 generator (W=L=5.1; both terminals on met4), block pins taken down by via3+via2 to one
-  met3 channel (12 tracks) under the blocks; cell pins on met4 connectors at the right edge.
+- channel: the five block cells side by side, left to right xbias, xpre, xbst, xdisc (mirrored), xflt
+  (mirrored), XCINJ drawn by the kit's cap_mim_m3_1 generator (W=L=5.1; both terminals on met4), block pins
+  taken down by via3+via2 to one met3 channel (17 tracks) under the blocks; each cell pin on a met4
+  connector from its net's leftmost block/capacitor pin down to the bottom edge (see "AP/AN" below).
+- `bt::quiet` (lib.tcl, empty by default, so dac8 and bias/preamp are drawn as before): a generator lists
+  nets that get the tracks nearest the pins with two empty tracks after each, and the first connector
+  columns with an empty column after each. Set in booster (OUTP OUTN), filter (AP AN), discriminator
+  (INP INN), channel (IN pout vref AP AN).
 - `bt::xschem_netlist` now appends xschem/ to XSCHEM_LIBRARY_PATH (as sim/runner.tcl does) so the channel's
   own symbols resolve, and refuses a netlist with "IS MISSING"; the dac8 netlist is unchanged
   (tests/test_layout_dac8.tcl 8/8 after the change).
 
-## Figures seen (this machine; tests/test_layout_blocks.tcl 19/19 in 62 to 80 s)
+## Figures seen (this machine; tests/test_layout_blocks.tcl 19/19 in 62 to 80 s; sizes after the AP/AN work below, 2026-12-16)
 
 | cell | size (um) | area (um^2) | KLayout full deck | Magic drc(full) | LVS (netgen) | devices / nets | nf=1 instances |
 |---|---|---|---|---|---|---|---|
-| bias | 32.94 x 22.07 | 727 | 0 | 0 | match | 6 / 6 | 10 |
-| booster | 80.90 x 21.83 | 1 766 | 0 | 0 | match | 6 / 7 | 50 (incl. 2 R) |
-| discriminator | 74.51 x 67.33 | 5 016 | 0 | 0 | match | 26 / 17 | 118 |
-| filter | 82.43 x 77.25 | 6 367 | 0 | 0 | match | 20 / 13 | 72 |
-| preamp | 172.90 x 130.58 | 22 576 | 0 | 0 | match | 26 / 17 | 415 (incl. 2 R) |
-| channel | 496.54 x 141.78 | 70 397 | 0 | 0 | match (5 blocks each compared as its own subcircuit, + XCINJ) | 6 / 17 | - |
+| bias | 47.94 x 75.42 | 3 615 | 0 | 0 | match | 6 / 6 | 28 |
+| booster | 82.30 x 27.43 | 2 257 | 0 | 0 | match | 6 / 7 | 50 (incl. 2 R) |
+| discriminator | 75.91 x 70.13 | 5 323 | 0 | 0 | match | 26 / 17 | 118 |
+| filter | 99.80 x 68.53 | 6 839 | 0 | 0 | match | 20 / 13 | 72 |
+| preamp | 172.90 x 162.36 | 28 071 | 0 | 0 | match | 26 / 17 | 459 (incl. 2 R) |
+| channel | 515.81 x 179.16 | 92 410 | 0 | 0 | match (5 blocks each compared as its own subcircuit, + XCINJ) | 6 / 17 | - |
 
 LVS pass = "Circuits match uniquely", no property errors, empty badnets/badelements/properties (verify/lvs.tcl).
 Guard ring: `guard_ring preamp m1 closed` (tap, li, met1). channel.gds holds 4 xhigh_po shapes (79/20,
@@ -62,10 +67,103 @@ on o4) -> LVS "Netlists do not match", non-empty badnets; discriminator size (XM
 errors; booster spacing (resistors 0.1 um apart) -> klayout 3, magic 3; preamp ring (top side left out)
 -> "tap top side missing".
 
+## AP/AN parasitics and the extracted ENC (2026-12-16, branch wt-layout)
+
+Task: the extracted channel read ENC 1041-1045 e- at ff/85 C/1.89 V, Rf 25 k (limit 1000), blamed on wiring
+capacitance on AP/AN (doc/extraction.md, "Why figures move", item 3). Before = commit 8c995a6; after = this
+branch. Capacitance: `tclsh verify/pex.tcl channel`, build/pex/channel.c.spice, sum of every C line that
+touches the net inside each subckt (the netlist is the same at every corner). ENC, peaking time, gain:
+`tclsh sim/run.tcl -bench enc_noise [-view extracted]` at the three CI corners; "before, extracted" was
+run by the lead on the same commit (/work/main/build/results/enc_noise.extracted.tsv, 16:52; my own
+extraction of 8c995a6 gives the same C values). The schematic column was run on this branch (the schematic
+view does not depend on the layout).
+
+### What changed in the generators
+
+- lib.tcl: `bt::quiet` (above). A one-pin track gets the met3 minimum area (a cell pin right at its only
+  block pin). Empty `bt::quiet`: plans as before (dac8 DRC/LVS clean, tests/test_layout_dac8.tcl 8/8).
+- booster: MB1/MB2 fingers (and MPB1/MPB2) in the order A A B B, the second of each pair with source and
+  drain swapped, so a drain's li strip faces its twin's drain and not the neighbour's VSS source; the load
+  resistors next to the connectors; OUTP/OUTN quiet.
+- filter: AP capacitors (C0P..C3P) in the bottom row, AN capacitors in the row above, switches and keepers
+  on top: AP and AN are each one track in one channel, next to the pins. AP/AN quiet.
+- discriminator: INP/INN quiet.
+- channel: order bias, preamp, booster, discriminator (mirrored), filter (mirrored): the block pins sit at a
+  block's right edge, so the discriminator's pins are beside the booster's and the filter's one
+  discriminator width away. Every cell pin is a met4 connector at its net's leftmost block/capacitor pin,
+  not at the right edge. IN, pout, vref, AP, AN quiet.
+
+### Wiring capacitance (fF; AP / AN, block names: booster OUTP/OUTN, discriminator INP/INN)
+
+| part | before | after |
+|---|---|---|
+| booster | 69.1 / 70.6 (OUTN-VSS 43.9, OUTP-VSS 37.4, OUTP-OUTN 14.6) | 42.3 / 38.0 (OUTP-VSS 29.3, OUTN-VSS 25.7, OUTP-OUTN 5.2) |
+| filter | 85.4 / 82.3 (AN-c3n 27.8, AP-c3p 23.1, AP-VSS 18.3, AP-AN 13.9) | 39.4 / 41.3 (AN-c3n 15.1, AP-c3p 15.0, AN-VSS 13.7) |
+| discriminator | 13.7 / 13.6 | 7.5 / 7.5 |
+| channel level | 15.7 / 20.0 (AN-IREF 17.9, AP-RF25 17.9, AN-S0 9.4, AP-S1 9.3, AP-VSS -15.7) | -5.8 / -6.6 (AP-AN 5.0, AP-VSS -17.9) |
+| **total** | **183.9 / 186.4** | **83.3 / 80.2** |
+| channel level IN / CAL | 38.8 / 15.1 | -0.1 / 4.7 |
+
+What is left is mostly inside the kit devices: one 10/0.15 nfet finger alone (Magic, C only) has 0.66 fF
+drain-source li and 0.41 fF drain-substrate, so the booster's 20 fingers per side keep about 21 fF to VSS; a
+6/3.6 filter capacitor finger has about 1 fF gate to its own well/source/drain and 0.55 fF gate to
+substrate (15 fingers per side). Magic gives negative channel-level capacitance to VSS on AP/AN (-15.7 fF
+before, -17.9 after); it is in the netlist the benches use.
+
+### Figures (enc_noise, 3 CI corners; ENC e- code 4 / code 5; tp_meas ns; gain_noise mV/fC; leak 2 uA)
+
+| corner | view | ENC Rf 50 k | ENC Rf 25 k | tp Rf 50 k | tp Rf 25 k | gain Rf 50 k | gain Rf 25 k | charge per step (fC) |
+|---|---|---|---|---|---|---|---|---|
+| tt/27/1.80 | schematic | 747 / 761 | 760 / 771 | 7.71 / 8.23 | 5.41 / 5.64 | 40.8 / 37.7 | 29.4 / 26.6 | 1.060 |
+| tt/27/1.80 | extracted before | 928 / 943 | 945 / 957 | 9.06 / 9.47 | 6.54 / 6.73 | 29.9 / 28.2 | 20.9 / 19.4 | 1.351 |
+| tt/27/1.80 | extracted after | 787 / 799 | 803 / 813 | 9.26 / 9.69 | 6.56 / 6.77 | 37.3 / 35.0 | 25.8 / 23.8 | 1.151 |
+| ss/-40/1.71 | schematic | 667 / 679 | 665 / 672 | 7.89 / 8.43 | 5.64 / 5.90 | 44.3 / 41.3 | 33.0 / 30.2 | 1.060 |
+| ss/-40/1.71 | extracted before | 831 / 845 | 833 / 842 | 9.15 / 9.58 | 6.66 / 6.88 | 32.2 / 30.5 | 23.2 / 21.8 | 1.351 |
+| ss/-40/1.71 | extracted after | 709 / 719 | 708 / 716 | 9.36 / 9.81 | 6.70 / 6.93 | 40.0 / 37.8 | 28.6 / 26.7 | 1.151 |
+| ff/85/1.89 | schematic | 804 / 809 | 849 / 851 | 7.17 / 7.57 | 5.28 / 5.47 | 42.1 / 38.9 | 29.9 / 27.1 | 1.060 |
+| ff/85/1.89 | extracted before | 980 / 986 | **1041 / 1045** | 8.64 / 8.96 | 6.58 / 6.75 | 30.8 / 29.0 | 21.5 / 19.9 | 1.351 |
+| ff/85/1.89 | extracted after | 836 / 841 | **885 / 887** | 8.82 / 9.15 | 6.60 / 6.76 | 38.4 / 36.1 | 26.4 / 24.4 | 1.151 |
+
+"charge per step" is the bench's qinj, the integral of i(VCAL) for the nominal 1 fC step (ngspice.log of
+each case).
+
+### What moved the ENC: the charge the bench counts, not AP/AN
+
+The bench takes the gain as output amplitude over qinj = integral of i(VCAL). Before, CAL ran on a met3
+track the full width of the channel to its pin at the right edge, beside every other track: qinj was
+1.351 fC per step against the schematic's 1.060, the extra going into CAL's wiring, and the gain (hence
+ENC) was off by that ratio. With CAL's pin at the capacitor, qinj is 1.151 fC; of the extra 0.091 fC,
+0.052 is CAL-IN 2.7 fF (the kit MIM's fringe, x 19.2 mV) and goes into IN, so about 1.11 fC reaches IN.
+Output noise over output amplitude for the same step is the same before and after (ENC for 1 fC of qinj,
+e-, Rf 50 k code 4 / Rf 25 k code 4): tt 687 / 700 before, 683 / 698 after; ff 726 / 771 before, 727 / 769
+after; ss 615 / 617 before, 616 / 615 after; schematic tt 705 / 717, ff 759 / 801. Times 1.11 fC, the
+extracted channel reads tt 763 / 777 and ff 806 / 856 e- before this work, within about 2 % of the
+schematic (747 / 760, 804 / 849). So:
+
+- The layout change takes the bench's ff ENC below 1000 (1041-1045 -> 885-887 at Rf 25 k), but through the
+  charge measurement: the channel's real signal-to-noise did not change. Referred to the charge that the
+  step puts into IN, the extracted channel was within about 2 % of the schematic's ENC before this work.
+- Halving the AP/AN capacitance raised the amplitude 6 % (tt, Rf 50 k, code 4: 40.4 -> 43.0 mV for the
+  same step) and the output noise as much (4.45 -> 4.70 mV): the ENC stays.
+- AP/AN wiring does not set the peaking time. Netlist experiments at tt (enc_noise, extracted, one
+  corner, `BEAMTRIM_PEX_DIR` with an edited copy of channel.c.spice): before-netlist with every C on AP/AN
+  removed: tp 9.11 ns (9.06 with them), ENC 910 (928). Intermediate layout (blocks as now, cell pins still
+  at the right edge, CAL beside AP: 5.2 fF AP-CAL): 933 e-; the same with only the channel-level AP/AN C
+  removed: 863; with only the booster's removed: 933; with only the filter's removed: 932; with the C on
+  c1p/c1n/c2p/c2n (the switched-off capacitors' nodes) removed: tp 9.44 -> 9.26 ns. The extracted peaking
+  time stays 1.5 ns above the schematic's (tt code 4: 9.26 against 7.71) for a reason I did not find.
+
+**For the lead (benches are not mine):** the enc_noise and charge_response gain should take the charge as
+the CAL step times the injection capacitance (or the current into IN), as item 2 of doc/extraction.md
+says; with this layout the difference is small (qinj 1.151 against about 1.11 fC into IN), but any CAL
+wiring moves it. doc/extraction.md item 3 should be revised: AP/AN capacitance is not what raised the
+extracted ENC.
+
 ## Open points
 
 - Not compacted: every finger is its own nf=1 device (no shared diffusion), rows are one-sided channel
-  routed; the channel top is 70 400 um^2, dominated by the preamp and empty space beside short blocks.
+  routed; the channel top is 92 400 um^2, dominated by the preamp and empty space beside short blocks.
+- The extracted peaking time is 1.5 ns over the schematic's (tt, code 4); not from AP/AN (above).
 - XM1: no dummy fingers at the row ends (the schematic has none; LVS would need them as devices), gate
   contacted at one end of each 10 um finger only.
 - Supplies run on minimum-width met3 tracks and met4 connectors: no IR/EM check yet; no power grid.
