@@ -127,6 +127,25 @@ before, -17.9 after); it is in the netlist the benches use.
 "charge per step" is the bench's qinj, the integral of i(VCAL) for the nominal 1 fC step (ngspice.log of
 each case).
 
+charge_response (`-bench charge_response [-view extracted]`; gain mV/fC leak 0 / leak 2 uA, Rf 50 k and
+25 k; amplitude mV and qinj fC of steps q1 / q2, leak 0, Rf 50 k). Before, extracted: the lead's run on
+8c995a6 (/work/main/build/results, 16:53); schematic: the lead's run (17:09); after: this branch.
+
+| corner | view | gain Rf 50 k | gain Rf 25 k | amplitude q1 / q2 | qinj q1 / q2 |
+|---|---|---|---|---|---|
+| tt/27/1.80 | schematic | 53.1 / 53.6 | 39.3 / 40.3 | 77.3 / 104.2 | 1.500 / 2.000 |
+| tt/27/1.80 | extracted before | 41.7 / 41.9 | 29.8 / 30.3 | 73.2 / 98.6 | 2.026 / 2.553 |
+| tt/27/1.80 | extracted after | 52.3 / 52.6 | 36.9 / 37.5 | 78.3 / 105.5 | 1.726 / 2.176 |
+| ss/-40/1.71 | schematic | 54.5 / 56.6 | 40.4 / 43.3 | 78.4 / 106.0 | 1.500 / 2.000 |
+| ss/-40/1.71 | extracted before | 42.9 / 44.4 | 30.5 / 32.5 | 74.9 / 101.1 | 2.027 / 2.553 |
+| ss/-40/1.71 | extracted after | 53.6 / 55.3 | 37.8 / 40.3 | 79.7 / 107.7 | 1.726 / 2.176 |
+| ff/85/1.89 | schematic | 54.5 / 53.6 | 40.4 / 40.3 | 80.2 / 107.7 | 1.500 / 2.000 |
+| ff/85/1.89 | extracted before | 42.8 / 42.1 | 30.6 / 30.5 | 75.9 / 101.9 | 2.029 / 2.554 |
+| ff/85/1.89 | extracted after | 53.4 / 52.5 | 37.8 / 37.8 | 80.9 / 108.6 | 1.726 / 2.176 |
+
+The amplitudes for the same CAL steps rose 6-7 % and now match the schematic's within 1.5 %; the gain
+figures moved mostly through qinj (same cause as below).
+
 ### What moved the ENC: the charge the bench counts, not AP/AN
 
 The bench takes the gain as output amplitude over qinj = integral of i(VCAL). Before, CAL ran on a met3
