@@ -143,7 +143,7 @@ charge_response (`-bench charge_response [-view extracted]`; gain mV/fC leak 0 /
 | ff/85/1.89 | extracted before | 42.8 / 42.1 | 30.6 / 30.5 | 75.9 / 101.9 | 2.029 / 2.554 |
 | ff/85/1.89 | extracted after | 53.4 / 52.5 | 37.8 / 37.8 | 80.9 / 108.6 | 1.726 / 2.176 |
 
-The amplitudes for the same CAL steps rose 6-7 % and now match the schematic's within 1.5 %; the gain
+The amplitudes for the same CAL steps rose 6-7 % and are now within 2 % of the schematic's (above it); the gain
 figures moved mostly through qinj (same cause as below).
 
 ### What moved the ENC: the charge the bench counts, not AP/AN
