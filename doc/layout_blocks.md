@@ -169,8 +169,11 @@ schematic (747 / 760, 804 / 849). So:
   removed: tp 9.11 ns (9.06 with them), ENC 910 (928). Intermediate layout (blocks as now, cell pins still
   at the right edge, CAL beside AP: 5.2 fF AP-CAL): 933 e-; the same with only the channel-level AP/AN C
   removed: 863; with only the booster's removed: 933; with only the filter's removed: 932; with the C on
-  c1p/c1n/c2p/c2n (the switched-off capacitors' nodes) removed: tp 9.44 -> 9.26 ns. The extracted peaking
-  time stays 1.5 ns above the schematic's (tt code 4: 9.26 against 7.71) for a reason I did not find.
+  c1p/c1n/c2p/c2n (the switched-off capacitors' nodes) removed: tp 9.44 -> 9.26 ns.
+- The extracted peaking time stays 1.5 ns above the schematic's (tt, Rf 50 k, code 4: 9.26 against 7.71).
+  The same experiment on the after-netlist, one subckt's capacitors removed at a time: preamp 8.43 ns (Rf
+  25 k: 5.91, against 6.56 with them and 5.41 in the schematic), filter 9.04, booster 9.04. The preamp's
+  wiring is the largest part of the slower shaping (layout/preamp.tcl, not in this work).
 
 **For the lead (benches are not mine):** the enc_noise and charge_response gain should take the charge as
 the CAL step times the injection capacitance (or the current into IN), as item 2 of doc/extraction.md
