@@ -97,10 +97,10 @@ view does not depend on the layout).
 
 | part | before | after |
 |---|---|---|
-| booster | 69.1 / 70.6 (OUTN-VSS 43.9, OUTP-VSS 37.4, OUTP-OUTN 14.6) | 42.3 / 38.0 (OUTP-VSS 29.3, OUTN-VSS 25.7, OUTP-OUTN 5.2) |
-| filter | 85.4 / 82.3 (AN-c3n 27.8, AP-c3p 23.1, AP-VSS 18.3, AP-AN 13.9) | 39.4 / 41.3 (AN-c3n 15.1, AP-c3p 15.0, AN-VSS 13.7) |
+| booster | 69.1 / 70.6 (OUTN-VSS 43.9, OUTP-VSS 37.4, OUTP-OUTN 14.6) | 42.3 / 38.0 (OUTP-VSS 29.3, OUTN-VSS 25.6, OUTP-OUTN 5.3) |
+| filter | 85.4 / 82.3 (AN-c3n 27.8, AP-c3p 23.1, AP-VSS 18.3, AP-AN 13.9) | 39.4 / 41.3 (AN-c3n 15.1, AP-c3p 15.0, AN-VSS 12.6, AP-VSS 11.2) |
 | discriminator | 13.7 / 13.6 | 7.5 / 7.5 |
-| channel level | 15.7 / 20.0 (AN-IREF 17.9, AP-RF25 17.9, AN-S0 9.4, AP-S1 9.3, AP-VSS -15.7) | -5.8 / -6.6 (AP-AN 5.0, AP-VSS -17.9) |
+| channel level | 15.7 / 20.0 (AN-IREF 17.9, AP-RF25 17.9, AN-S0 9.4, AP-S1 9.3, AP-VSS -15.7) | -5.8 / -6.6 (AP-AN 5.0, AP-VSS -14.4, AN-VSS -12.5) |
 | **total** | **183.9 / 186.4** | **83.3 / 80.2** |
 | channel level IN / CAL | 38.8 / 15.1 | -0.1 / 4.7 |
 
@@ -108,7 +108,7 @@ What is left is mostly inside the kit devices: one 10/0.15 nfet finger alone (Ma
 drain-source li and 0.41 fF drain-substrate, so the booster's 20 fingers per side keep about 21 fF to VSS; a
 6/3.6 filter capacitor finger has about 1 fF gate to its own well/source/drain and 0.55 fF gate to
 substrate (15 fingers per side). Magic gives negative channel-level capacitance to VSS on AP/AN (-15.7 fF
-before, -17.9 after); it is in the netlist the benches use.
+before, -14.4 after); it is in the netlist the benches use.
 
 ### Figures (enc_noise, 3 CI corners; ENC e- code 4 / code 5; tp_meas ns; gain_noise mV/fC; leak 2 uA)
 
