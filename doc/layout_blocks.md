@@ -186,6 +186,8 @@ extracted ENC.
 - Not compacted: every finger is its own nf=1 device (no shared diffusion), rows are one-sided channel
   routed; the channel top is 92 400 um^2, dominated by the preamp and empty space beside short blocks.
 - The extracted peaking time is 1.5 ns over the schematic's (tt, code 4); not from AP/AN (above).
+- views/channel.lef (committed, not mine) still shows the old pin places: tests/test_views_lef.tcl passes 5/6,
+  lef-committed fails until `tclsh views/lef.tcl` rewrites it from this layout.
 - XM1: no dummy fingers at the row ends (the schematic has none; LVS would need them as devices), gate
   contacted at one end of each 10 um finger only.
 - Supplies run on minimum-width met3 tracks and met4 connectors: no IR/EM check yet; no power grid.
