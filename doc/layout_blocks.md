@@ -127,6 +127,28 @@ before, -14.4 after); it is in the netlist the benches use.
 "charge per step" is the bench's qinj, the integral of i(VCAL) for the nominal 1 fC step (ngspice.log of
 each case).
 
+peaking_codes (`-bench peaking_codes [-view extracted]`, peaking time ns for codes 0..7, then the peak
+for 2 fC in mV). All three rows run on this branch; "before" with the 8c995a6 netlist through
+BEAMTRIM_PEX_DIR (a copy of build/pex/channel.c.spice from 8c995a6, touched so the runner takes it).
+
+| corner | view | peaking time, codes 0..7 (ns) | peak for 2 fC, codes 0..7 (mV) |
+|---|---|---|---|
+| tt/27/1.80 | schematic | 4.97 5.86 6.55 7.20 7.60 8.12 8.53 8.99 | 147 128 111 100 88 82 75 70 |
+| tt/27/1.80 | extracted before | 6.91 7.54 8.07 8.56 8.92 9.33 9.69 10.05 | 121 110 99 91 82 77 72 68 |
+| tt/27/1.80 | extracted after | 6.94 7.62 8.25 8.75 9.15 9.58 9.96 10.31 | 132 119 105 98 87 82 76 72 |
+| ss/-40/1.71 | schematic | 5.21 6.19 6.95 7.66 8.09 8.66 9.11 9.61 | 148 130 113 102 90 84 77 73 |
+| ss/-40/1.71 | extracted before | 7.17 7.88 8.47 9.03 9.43 9.90 10.30 10.72 | 123 112 101 94 85 80 74 71 |
+| ss/-40/1.71 | extracted after | 7.17 7.94 8.64 9.19 9.63 10.11 10.54 10.94 | 133 121 108 100 90 84 78 74 |
+| ff/85/1.89 | schematic | 5.06 5.84 6.43 6.96 7.30 7.72 8.05 8.40 | 151 132 114 103 91 84 77 72 |
+| ff/85/1.89 | extracted before | 7.07 7.61 8.06 8.46 8.76 9.09 9.37 9.65 | 125 113 102 94 85 80 74 70 |
+| ff/85/1.89 | extracted after | 7.10 7.69 8.23 8.64 8.98 9.32 9.63 9.90 | 135 122 109 101 90 84 78 74 |
+
+The peaks rose 5-9 %; the peaking times did not fall (0 to +0.26 ns). The filter's switched-capacitor
+nodes c1p/c1n/c2p/c2n carry more wiring with the new rows (c1p 50.0 -> 77.3 fF, c1n 43.6 -> 71.6, c2p
+78.7 -> 88.0, c2n 66.0 -> 82.1; the off capacitors see them in series); removing them from the netlist
+took 0.18 ns off code 4 (below). Switch rows beside their capacitor rows (tried: P switches, AP caps, AN
+caps, N switches) did not lower them (c1p 74.8 fF).
+
 charge_response (`-bench charge_response [-view extracted]`; gain mV/fC leak 0 / leak 2 uA, Rf 50 k and
 25 k; amplitude mV and qinj fC of steps q1 / q2, leak 0, Rf 50 k). Before, extracted: the lead's run on
 8c995a6 (/work/main/build/results, 16:53); schematic: the lead's run (17:09); after: this branch.
