@@ -113,10 +113,10 @@ lassign $strip a b c e
 set t1x [expr {$capx + ($a + $c) / 2}]
 lappend cpins [list $t0x $capc0 68] [list $t1x $capc1 68]
 # Every cell pin sits at its net's leftmost block or capacitor pin (a met4 connector down to the bottom edge),
-# not at the right edge: no track runs beyond the blocks it joins. With the pins at the right edge, CAL ran
-# under AP/AN (its injection step coupled straight into the shaper: enc_noise, extracted, tt, 5.2 fF AP-CAL
-# cost 70 e-) and DOUT beside AP. IN (the input capacitance), pout/vref (the booster inputs) and AP/AN get their
-# own spaced tracks.
+# not at the right edge: no track runs beyond the blocks it joins. With the pins at the right edge, CAL's
+# full-width track beside AP/AN took 0.29 fC of each 1 fC step that the benches count as injected charge
+# (doc/layout_blocks.md), and DOUT ran beside AP. IN (the input capacitance), pout/vref (the booster inputs)
+# and AP/AN get their own spaced tracks.
 set bt::quiet {IN pout vref AP AN}
 set conn [dict create]
 foreach n $cellpins {
