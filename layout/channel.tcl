@@ -5,10 +5,11 @@
 #
 # Builds the five blocks (layout/{bias,preamp,booster,filter,discriminator}.tcl, each in its own Magic
 # process, into the same bt::layout_dir), places them side by side (use ids = the schematic's instance
-# names), draws the injection capacitor XCINJ with the kit's cap_mim_m3_1 generator (W=L=5.1), and joins
-# the block pins (met4 rectangles at each block's bottom edge; via3+via2 down to met2) on met3 tracks of
-# one channel under the blocks (bt::channel_plan/channel_paint). Cell pins: met4 connectors at the right
-# edge down to the bottom edge, labelled and made ports. Outputs: channel.mag, .gds, .area.
+# names; discriminator and filter mirrored), draws the injection capacitor XCINJ with the kit's
+# cap_mim_m3_1 generator (W=L=5.1), and joins the block pins (met4 rectangles at each block's bottom edge;
+# via3+via2 down to met2) on met3 tracks of one channel under the blocks (bt::channel_plan/channel_paint).
+# Cell pins: a met4 connector from the net's leftmost block/capacitor pin down to the bottom edge, labelled
+# and made a port. Outputs: channel.mag, .gds, .area.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
 set out [bt::layout_dir $root]
@@ -75,13 +76,22 @@ load $bt::scratch
 set gapx [bt::u 6]
 set x [bt::u 5]
 set yb 0   ;# provisional; block bottoms at yb
+# The booster, discriminator and filter meet at AP/AN: block pins sit at a block's right edge, so the
+# discriminator and the filter are mirrored (pins at their left edge), the discriminator's next to the
+# booster's and the filter's one discriminator width away.
+set order {xbias xpre xbst xdisc xflt}
+set mirror {xdisc xflt}
 set place [dict create]
 set capx [expr {$x - $cx1}]
 incr x [expr {$cx2 - $cx1 + $gapx}]
-foreach {id b} $blocks {
+foreach id $order {
     lassign [dict get $geo $id bbox] a b2 c e
-    dict set place $id [expr {$x - $a}]
+    dict set place $id [expr {$id in $mirror ? $x + $c : $x - $a}]
     incr x [expr {$c - $a + $gapx}]
+}
+proc xabs {id px} {
+    global place mirror
+    return [expr {$id in $mirror ? [dict get $place $id] - $px : [dict get $place $id] + $px}]
 }
 set xend $x
 # channel pins: every block pin at its via stack, the capacitor's two terminals
@@ -93,7 +103,7 @@ foreach {id b} $blocks {
     foreach p $sp n $nodes {
         if {![dict exists $geo $id pins $p]} { error "block $b has no pin $p" }
         lassign [dict get $geo $id pins $p] px py
-        lappend cpins [list [expr {[dict get $place $id] + $px}] $n 68]
+        lappend cpins [list [xabs $id $px] $n 68]
     }
 }
 lassign [dict get [dict get $inst xcinj] pins] capc0 capc1
@@ -102,8 +112,16 @@ set t0x [expr {$capx + ($a + $c) / 2}]
 lassign $strip a b c e
 set t1x [expr {$capx + ($a + $c) / 2}]
 lappend cpins [list $t0x $capc0 68] [list $t1x $capc1 68]
-set conn [dict create]; set k 0
-foreach n $cellpins { dict set conn $n [expr {$xend + 400 + $k * $bt::CPITCH}]; incr k }
+# Every cell pin sits at its net's leftmost block or capacitor pin (a met4 connector down to the bottom edge),
+# not at the right edge: no track runs beyond the blocks it joins. With the pins at the right edge, CAL's
+# full-width track beside AP/AN took 0.29 fC of each 1 fC step that the benches count as injected charge
+# (doc/layout_blocks.md), and DOUT ran beside AP. IN (the input capacitance), pout/vref (the booster inputs)
+# and AP/AN get their own spaced tracks.
+set bt::quiet {IN pout vref AP AN}
+set conn [dict create]
+foreach n $cellpins {
+    dict set conn $n [tcl::mathfunc::min {*}[lmap p $cpins { expr {[lindex $p 1] eq $n ? [lindex $p 0] : [continue]} }]]
+}
 set plan [bt::channel_plan top $cpins $conn]
 set ych [expr {300 + [bt::channel_height $plan]}]
 set yb [expr {$ych + 200}]
@@ -114,7 +132,7 @@ set fh [open [file join $out $top.mag] w]
 puts $fh "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0"
 foreach {id b} $blocks {
     lassign [dict get $geo $id bbox] a b2 c e
-    puts $fh "use $b $id\ntimestamp 0\ntransform 1 0 [dict get $place $id] 0 1 $yb\nbox $a $b2 $c $e"
+    puts $fh "use $b $id\ntimestamp 0\ntransform [expr {$id in $mirror ? -1 : 1}] 0 [dict get $place $id] 0 1 $yb\nbox $a $b2 $c $e"
 }
 puts $fh "use $capcell XCINJ\ntimestamp 0\ntransform 1 0 $capx 0 1 $capy\nbox $cx1 $cy1 $cx2 $cy2"
 puts $fh "<< end >>"; close $fh
