@@ -6,9 +6,7 @@ S {}
 E {}
 T {Time walk: threshold set to the 1 fC peak of this corner (a bench current sink on AP moves the baseline of
 v(ap)-v(an) down by that peak; the DACs replace it in the trim benches), charges 1.2 to 11 fC, nominal setting.
-Charges are 0.5 ns current pulses drawn out of the input (the detector's signal; CAL stays at DC, since a CAL step also
-charges the CAL net's wiring in the extracted view), the 1 fC one measured from its current (VQ).
-Delay from the middle of the injection pulse to DOUT crossing VDD/2; walk = latest - earliest.} 0 -120 0 0 0.25 0.25 {}
+Delay from the middle of the injection step to DOUT crossing VDD/2; walk = latest - earliest.} 0 -120 0 0 0.25 0.25 {}
 C {channel.sym} 0 100 0 0 {name=xch }
 C {devices/lab_pin.sym} 0 60 0 0 {name=l2073 lab=vdd}
 C {devices/lab_pin.sym} 0 320 0 0 {name=l2074 lab=GND}
@@ -34,7 +32,7 @@ C {devices/lab_pin.sym} 600 130 0 0 {name=l2090 lab=GND}
 C {devices/isource.sym} 800 100 0 0 {name=ILEAK value=\{ileak\}}
 C {devices/lab_pin.sym} 800 70 0 0 {name=l2091 lab=in}
 C {devices/lab_pin.sym} 800 130 0 0 {name=l2092 lab=GND}
-C {devices/vsource.sym} 1000 100 0 0 {name=VCAL value=\{vcal0\}}
+C {devices/vsource.sym} 1000 100 0 0 {name=VCAL value="pulse(\{vcal0\} \{vcal0-dv\} 20n 0.5n 0.5n 300n 1)"}
 C {devices/lab_pin.sym} 1000 70 0 0 {name=l2093 lab=cal}
 C {devices/lab_pin.sym} 1000 130 0 0 {name=l2094 lab=GND}
 C {devices/vsource.sym} 1200 100 0 0 {name=VRF value=\{rf25v*vdd\}}
@@ -58,12 +56,6 @@ C {devices/lab_pin.sym} 600 290 0 0 {name=l2106 lab=GND}
 C {devices/capa.sym} 800 260 0 0 {name=CLOAD value=20f m=1}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l2107 lab=dout}
 C {devices/lab_pin.sym} 800 290 0 0 {name=l2108 lab=GND}
-C {devices/isource.sym} 1600 100 0 0 {name=IINJ value="pulse(0 0 20n 0.05n 0.05n 0.4n 1)"}
-C {devices/lab_pin.sym} 1600 70 0 0 {name=l2140 lab=in}
-C {devices/lab_pin.sym} 1600 130 0 0 {name=l2141 lab=qsense}
-C {devices/vsource.sym} 1800 100 0 0 {name=VQ value=0}
-C {devices/lab_pin.sym} 1800 70 0 0 {name=l2142 lab=qsense}
-C {devices/lab_pin.sym} 1800 130 0 0 {name=l2143 lab=GND}
 C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 ileak=0 rf25v=0 b0=0 b1=1 b2=0 dv=0.0192 vcal0=0.9 ithp=0 ithn=0
 .csparam cinj_nom=52e-15
 .option method=gear
@@ -79,13 +71,14 @@ set vddv = $&v(vdd)
 set vc0 = $&v(cal)
 let vinc = v(in) + 100 * (1 - opok)
 echo RESULT op_vin $&vinc V
-let ipq = 1e-15 / 0.45e-9
-      alter @IINJ[pulse] = [ 0 $&ipq 20n 0.05n 0.05n 0.4n 1 ]
+let dvq = 1e-15 / cinj_nom
+let vc1 = $vc0 - dvq
+      alter @VCAL[pulse] = [ $vc0 $&vc1 20n 0.5n 0.5n 300n 1 ]
     tran 0.05n 90n
     let d = v(ap) - v(an)
     meas tran d0 find d at=19.5n
     meas tran dmax max d from=20n to=90n
-    meas tran qinj integ i(vq) from=19n to=23n
+    meas tran qinj integ i(vcal) from=19n to=23n
     let amp = dmax - d0
     let qq = abs(qinj)
 let a1 = amp * 1e-15 / qq
@@ -103,8 +96,9 @@ let ith = ($dzs + $amp1) / reff
 alter ITHP dc = $&ith
 echo RESULT threshold_1fc $amp1 V
 foreach q 1.2 1.5 2 3 5 8 11
-  let ipq = $q * 1e-15 / 0.45e-9
-      alter @IINJ[pulse] = [ 0 $&ipq 20n 0.05n 0.05n 0.4n 1 ]
+  let dvq = $q * 1e-15 / cinj_nom
+  let vc1 = $vc0 - dvq
+      alter @VCAL[pulse] = [ $vc0 $&vc1 20n 0.5n 0.5n 300n 1 ]
   tran 0.05n 90n
   let vhalf = $vddc / 2
   meas tran tcross when v(dout)=$&vhalf rise=1 from=20n

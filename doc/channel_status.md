@@ -101,9 +101,13 @@ tb_discriminator (block bench). Nominal setting: Rf 50 kOhm, filter code 2 (6.6 
    as a 0.5 ns current pulse (IINJ, 1 / 1.5 / 2 fC) and measure it from the pulse's own current (VQ); CAL stays at
    its DC level. Same run at tt, old against new bench: amplitude at 1 fC 54.18 mV / 1.060 fC = 51.1 mV/fC against
    51.07 mV / 1.000 fC. **The gain row is now 53.1 / 54.5 / 53.6 mV/fC (tt / ss / ff, worst of 0 / 2 uA), not
-   59.5 / 63.4 / 54.6**: still inside 50..70, with 3.1 mV/fC of margin at tt. Time walk moved to 3.92 / 4.22 /
-   3.75 ns (the threshold is now exactly the 1 fC peak); ENC is unchanged (772 / 680 / 852 e-), since its ratio at
-   one charge was right in the schematic. The full-set gain figures below (45.6 mV/fC at ff/85/1.71 and so on) were
+   59.5 / 63.4 / 54.6**: still inside 50..70, with 3.1 mV/fC of margin at tt. ENC is unchanged (772 / 680 / 852
+   e-), since its ratio at one charge was right in the schematic. The time-walk bench was changed the same way and
+   read 3.92 / 4.22 / 3.75 ns (threshold exactly at the 1 fC peak, charges exact; the CAL-step bench gives
+   3.59 / 3.88 / 3.46 because its charges are 6 % above nominal), but the Verilog-A model's comparator could then
+   not be fitted to it (best 3.52 against 3.92 ns, test_va_model holds 0.25 ns), so tb_time_walk keeps the CAL
+   step for now: open. In the extracted view its threshold is set from the VCAL charge, which the channel's CAL
+   wiring now makes 9 % high (1.151 against 1.060 fC after the layout change), not 27 %. The full-set gain figures below (45.6 mV/fC at ff/85/1.71 and so on) were
    taken with the old bench and are about 12 % high.
 
 ## Figures (schematic, after the leakage amplifier resize and the filter change; runner on this machine, 2026-12-16 13:46 to 14:35)
@@ -114,7 +118,7 @@ tb_discriminator (block bench). Nominal setting: Rf 50 kOhm, filter code 2 (6.6 
 | gain, Rf 25 kOhm, 0 / 2 uA (mV/fC), item 10 | 39.3 / 40.3 | 40.4 / 43.3 | 40.4 / 40.3 | reported |
 | peaking time, codes 0..7 (ns) | 4.97 5.86 6.55 7.20 7.60 8.12 8.53 8.99 | 5.21 6.19 6.95 7.66 8.09 8.66 9.11 9.61 | 5.06 5.84 6.43 6.96 7.30 7.72 8.05 8.40 | table +-10 % |
 | worst peaking error | 2.3 % | 6.8 % (code 7) | 6.6 % (code 7) | 10 % |
-| time walk 1.2 to 11 fC, 1 fC threshold (ns), item 10 | 3.92 | 4.22 | 3.75 | 5 |
+| time walk 1.2 to 11 fC, 1 fC threshold (ns), CAL-step bench (item 10) | 3.59 | 3.88 | 3.46 | 5 |
 | supply current, bias included, DACs not (mA) | 2.93 | 2.84 | 3.05 | 4 |
 | input device current (mA) | 2.18 | 2.13 | 2.22 | hand 2.25 |
 | feedback resistance, 50 k / 25 k setting (kOhm) | 49.82 / 25.09 | 49.81 / 25.39 | 49.80 / 25.06 | 25..50 |

@@ -20,7 +20,7 @@ Conditions: hand ENC figures are at 8 ns peaking, CR-RC^3, 2 uA leakage, 5 pF de
 | series noise at 5 pF | < 600 e- (2000 um, 2 mA, 8 ns, -20 C) | 495 e- (white 337, 1/f 272, PMOS load 241) (section 2 breakdown) | input thermal 336, input flicker 267, load 76 e- (tt, code 4, 2 uA); rest of the preamp 309 e-, compensation loop 277 e-, not in the hand budget | pending (issue 7) | sky130 1/f noise is a large share (fitted exponent 0.84, Af*W*L about 5e-10 V^2 um^2, section 1); the PMOS load source is counted here. |
 | leakage contribution | < 400 e- (below 3 uA, 4-8 ns) | 322 e- (2 uA shot noise alone, 8 ns); with Rf 397 / 459 e- at 50 / 25 kOhm (section 2 breakdown) | shot 357 e-, with Rf 441 e- (tt, code 4); the kit xhigh_po body resistor has no thermal noise in ngspice, so the bench adds 4kT/Rf at the input | pending (issue 7) | Same physics, same shaping; Rf thermal noise and the leakage-compensation source (142 e-) are added in the channel total. |
 | ENC at the brief's condition | - | 690 e- (tt), 617 e- (ss), worst of 50/25 kOhm; 692 e- worst with the GBP-limited preamp pole pair (summary, section 2) | 772 e- tt, 680 e- ss, 852 e- ff (worst of codes 4/5 and Rf 50/25 kOhm, 2 uA, 5 pF; enc_noise bench, charge as a current pulse) | pending (issue 7) | Brief limit 1000 e- confirmed. Hand model checked against ngspice .noise of the chosen device with an ideal CR-RC^3: -1.2 % (tt), -1.3 % (ss) (section 7). |
-| time walk, 1.2-11 fC at 1 fC | 4.5 ns (measured, RC=3) | 3.90 ns at 8 ns (ideal CR-RC^3 pulse, no comparator delay); 2.44 ns at 5 ns, 4.39 ns at 9 ns (section 6) | 3.92 ns tt, 4.22 ns ss, 3.75 ns ff (code 2, 6.7 ns, comparator included; threshold at the exact 1 fC peak, item 10) | pending (issue 7) | Pulse shape only; the comparator's overdrive-dependent delay comes on top (1.1 ns left to the 5 ns limit). |
+| time walk, 1.2-11 fC at 1 fC | 4.5 ns (measured, RC=3) | 3.90 ns at 8 ns (ideal CR-RC^3 pulse, no comparator delay); 2.44 ns at 5 ns, 4.39 ns at 9 ns (section 6) | 3.59 ns tt, 3.88 ns ss, 3.46 ns ff (code 2, 6.7 ns, comparator included; CAL-step charges 6 % above nominal, so about 0.3 ns short of the exact-charge figure 3.92 / 4.22 / 3.75 ns, doc/channel_status.md item 10) | pending (issue 7) | Pulse shape only; the comparator's overdrive-dependent delay comes on top (1.1 ns left to the 5 ns limit). |
 | offset spread at the discriminator | ~100 mV pk-pk | 207 mV (6 sigma), sigma 34.5 mV = 0.575 fC; +-4 sigma = 4.60 fC of DAC range, LSB 0.018 fC (section 6 offset table) | untrimmed threshold sigma 0.81 fC tt, 0.85 fC ss/-40 C (30-run mismatch Monte Carlo with the DACs, G 51.4 / 51.8 mV/fC: about 42 / 44 mV); trim range/sigma 5.2 / 5.1, residual 0.006 fC rms; ff not measured (doc/trim.md). Before the leakage amplifier resize: sigma 100 mV, 186 mV systematic | pending (issue 7) | Measured: the leakage-compensation amplifier (MEA1/2, first 4/0.15 um with no tail) set the offset, its input offset times booster gain 14; resized to 4/2 um with an 8/2 um mirror (doc/channel_status.md, item 9). The hand analysis had taken the booster pair as the source. |
 | power | analog ~32 mA for 6 channels, ~40 % in the input transistors | 3.364 mA per channel, 20.2 mA for 6 channels; input branch 67 % (section 5) | 2.95 mA tt, 2.85 mA ss, 3.03 mA ff, 2.89 sf, 3.01 fs per channel (DACs not included) | pending (issue 7) | The brief's 4 mA per channel; the input branch keeps most of it because ENC needs gm, the rest of the chain is budgeted from its required GBW. |
 | signal polarity and leakage | not stated; DC-coupled chain | electron collection, positive-going preamp output; leakage supplied by a slow-loop PMOS source at the input (section 4) | pending (issue 3) | pending (issue 7) | Output DC sits at VGS1 low in the stack: 521 mV of room above it, 239 mV below (ss); 2 uA x Rf would shift the DC-coupled output by 100 / 50 mV. |
