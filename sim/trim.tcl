@@ -68,6 +68,7 @@ namespace eval ::trim {
     variable nsteps 0
     variable tsteps 0
     variable nadv 0
+    variable optran_ok 0
 }
 
 # file-name tag of the view: the extracted view's global codes and parts are kept apart from the schematic's
@@ -234,6 +235,7 @@ proc ::trim::gain {} {
     set op [cmd [join [list \
         "alter @VCAL\[pulse\] = \[ $vcal0 $v1 20n 0.5n 0.5n 300n 1 \]" "op" \
         {echo RESULT o_ap $&v(ap) V} {echo RESULT o_an $&v(an) V}] \n]]
+    no_optran $op "gain op"
     set out [cmd [join [list \
         "tran 0.05n 90n 0 0.5n" \
         "let bt_d = v(ap) - v(an)" \
@@ -252,6 +254,7 @@ proc ::trim::gain {} {
         {echo RESULT s_po $&bt_p0 V} \
         {echo RESULT s_in $&bt_i0 V} \
         "alter @VCAL\[pulse\] = \[ $vcal0 $vcal0 20n 0.5n 0.5n 300n 1 \]"] \n]]
+    no_optran $out "gain transient's op"
     set s [dict create ap [res $out s_ap] an [res $out s_an] po [res $out s_po] in [res $out s_in]]
     if {abs([res $out s_ap] - [res $op o_ap]) > 1e-3 || abs([res $out s_an] - [res $op o_an]) > 1e-3} {
         runner::fail "trim: gain transient started away from the op (ap [res $out s_ap] / [res $op o_ap], an [res $out s_an] / [res $op o_an])"
@@ -260,9 +263,23 @@ proc ::trim::gain {} {
     return [list [res $out g_g] [physical $s op] [expr {abs([res $out g_q]) * 1e15}]]
 }
 
+# The bench's start-up .control sets `optran 0 0 0 5n 12u 0` (its own check), and that setting stays in force in a
+# kept-loaded session until a `reset`: every op whose direct iteration fails then skips gmin and source stepping and
+# is a 12 us transient from zero instead. At ff/85 C/1.89 V that is what the flow's "gmin stepping" of the nominal
+# channel was (the nominal session had no reset): the leakage loop's hold node (xch.xpre.ea2 on CSLOW) was still
+# 26 mV and the preamp output 8.3 mV short of the settled state after 12 us, and the search transient went on
+# drifting with its 3.5 us time constant. Every op the search takes is checked not to be one (optran_ok: the
+# explicit transient-op fallback of global_code).
+proc ::trim::no_optran {text where} {
+    if {!$::trim::optran_ok && [string first "Transient op started" $text] >= 0} {
+        error "trim: $where: the operating point was ngspice's transient op (optran in force), not Newton or gmin stepping"
+    }
+    return $text
+}
+
 # a new transient (its op taken by ngspice), paused at ::trim::now; opts = max step and flags; returns the state
 proc ::trim::begin {opts} {
-    state [cmd "delete all\nstop when time > $::trim::now\ntran 1n 1 0 $opts\n$::trim::probe"]
+    state [no_optran [cmd "delete all\nstop when time > $::trim::now\ntran 1n 1 0 $opts\n$::trim::probe"] "search transient's op"]
 }
 
 # run script in the caller with the direct Newton iteration cut short (itl1 50), i.e. by gmin stepping; the bench's
@@ -403,6 +420,9 @@ proc ::trim::global_code {corner temp vdd target} {
     variable lsb_g
     set job [runner::prepare trim_mc {*}[::trim::netopt] view [dict get $::trim::o -view] corner $corner temp $temp vdd $vdd seed 1 runs 1]
     variable ch [runner::session_open [dict get $job deck]]
+    # the bench's start-up optran is cleared (no_optran): without it the fallback below was a 12 us transient op,
+    # not gmin stepping. The nominal deck has no mismatch: reset redraws nothing.
+    cmd "reset"
     # Newton op first; a non-physical state (res_xhigh_po body model) is solved again by a 20 us transient op
     lassign [gain] G opv
     if {$opv < 0.3 || $opv > 1.0} {
@@ -412,6 +432,7 @@ proc ::trim::global_code {corner temp vdd target} {
     if {$opv < 0.3 || $opv > 1.0} {
         puts stderr "trim $corner nominal: gmin stepping not physical (op_vin $opv): 20 us transient op"
         cmd "optran 0 0 0 5n 20u 0"
+        set ::trim::optran_ok 1
         lassign [gain] G opv
     }
     if {$opv < 0.3 || $opv > 1.0} { runner::fail "trim: nominal op not physical at $corner (op_vin $opv)" }

@@ -1,7 +1,8 @@
 # Threshold trim (sim/trim.tcl, sim/derive_trim.tcl): thresholds from the raw session figures, the binary search,
 # the same-draw guard, the per-corner figures and make check on them. Planted faults: a residual above 0.05 fC,
 # a trim range below 4 sigma, a target outside the range (untrimmable run), a trim that lowers the threshold,
-# and a reset between two steps of a search (caught by the same-draw guard in a real ngspice session).
+# a reset between two steps of a search (caught by the same-draw guard in a real ngspice session), and an op that
+# was ngspice's transient op because a start-up optran was still in force (real session).
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -114,6 +115,18 @@ test session-keeps-draw {ngspice kept loaded at tt_mm: alter + op keeps the mism
     lassign $id a b c
     list [trim::same_draw $a $b 1e-6] [catch {trim::same_draw $a $c 1e-6}]
 } -result {1 1}
+
+test optran-guard {planted fault: an op taken by ngspice's transient op (a start-up optran still in force) is refused; after a reset the same op passes} -body {
+    set ::env(BEAMTRIM_BENCHES) [file join $root tests cases benches.tsv]
+    set job [runner::prepare mismatch_seed corner tt_mm temp 27 vdd 1.80 seed 3 runs 1]
+    set ch [runner::session_open [dict get $job deck]]
+    # the bench's start-up optran, and a direct iteration cut to one step so that the op falls back to it
+    set o1 [runner::session_cmd $ch "optran 0 0 0 1n 100n 0\noption itl1=1\nop"]
+    set o2 [runner::session_cmd $ch "reset\noption itl1=1\nop"]
+    runner::session_close $ch
+    unset ::env(BEAMTRIM_BENCHES)
+    list [catch {trim::no_optran $o1 planted} m] [string match *transient\ op* $m] [catch {trim::no_optran $o2 reset}]
+} -result {1 1 0}
 
 test table-and-plot {per-corner table names the cold slow corner; histograms written by gnuplot} -body {
     set rows [corner_rows 30 1.0 0.01]
