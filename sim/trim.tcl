@@ -19,7 +19,7 @@
 # Operating points. Each run's state is ONE transient (20 ns maximum steps) that is paused (stop when time > t),
 # altered and resumed for every step of the search: the state carries over from code to code and each code is held
 # until v(ap) - v(an) has settled (change < settle_tol over settle_chk). Its operating point is ngspice's Newton op,
-# checked physical; where it is not, the run's state is a 12 us transient from zero instead (uic, 5 ns steps: the
+# checked physical; where it is not, the run's state is a 40 us transient from zero instead (uic, 5 ns steps: the
 # project's transient op carried on) and the search transient continues from it (see start). A trim step only moves
 # the booster outputs (the DAC currents act after the preamp and its slow leakage loop), whose time constant is the
 # load resistor times the filter capacitance (about 10 ns), so 100 ns plus a 50 ns check settles it. Every run's
@@ -46,7 +46,7 @@ namespace eval ::trim {
     variable lsb_g 0.5e-6     ;# global DAC LSB (IBIAS 4 uA / 8)
     variable lsb_t 0.2e-6     ;# trim DAC LSB (IBIAS 1.6 uA / 8)
     variable kmax 255
-    variable settle_init 12e-6
+    variable settle_init 40e-6
     variable settle_step 100e-9
     variable settle_chk 50e-9
     variable maxstep 20n
@@ -295,7 +295,7 @@ proc ::trim::gmin_stepping {script} {
 # ngspice's Newton op (gmin stepping): measured on this deck at tt_mm it equals the state a 12 us transient from
 # zero settles to (v(ap)-v(an) within 14 uV) at a fraction of the time. Newton may land on a non-physical state of
 # the kit's res_xhigh_po model (see sim/op_checked.ngs): then the run falls back to the transient from zero (uic,
-# 5 ns steps, settle_init), the project's transient op carried on, and the search transient continues from it.
+# 5 ns steps, settle_init = 40 us: the leakage loop's tail at ff/85 C), the project's transient op carried on, and the search transient continues from it.
 proc ::trim::start {g} {
     variable now; variable settle_init; variable vdd
     cmd "[code_cmds VG $g][signed_cmds 0]alter @IPRB\[pwl\] = \[ 0 0 1 0 \]\ndestroy all"
@@ -314,6 +314,11 @@ proc ::trim::start {g} {
         variable start_kind gmin
         return [settle $::trim::settle_chk]
     }
+    # ff_mm/85 C/1.89 V, draw 0 of seed 1: Newton ends with pout 1.14 V, gmin stepping with AN at 2 mV. Source
+    # stepping as a third op (gminsteps 0) stops the tran's op with "singular matrix" (check node ap), an error to
+    # the runner. The transient from zero reaches the physical state, but the leakage loop's hold node
+    # (xch.xpre.ea2, CSLOW) settles with a 3.6 us time constant there: after 12 us v(ap)-v(an) was 121 mV and ea2
+    # 30 mV short of the 60 us state, after 40 us 0.05 mV and 0.015 mV (settle_init = 40 us).
     variable start_kind transient
     puts stderr "trim: Newton op not physical (ap [dict get $s ap] an [dict get $s an] V): transient from zero"
     set now $settle_init
