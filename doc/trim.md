@@ -50,14 +50,15 @@ git history, doc/trim.md before 2026-12-16 13:50).
   (the next mismatch draw) and nothing but `alter` until the next run.
 - The run's state: ngspice's Newton op (`.option itl1=400` in the bench: direct iteration converges in about 175
   iterations, the default limit of 100 sent every op to gmin stepping, 1800 iterations), checked physical; where it
-  is not (at ff/85 C/1.89 V the direct iteration ends with the preamp output at VDD), gmin stepping (itl1 50), which
-  finds the physical state there; failing that, a 12 us transient from zero (uic, 5 ns steps) in which the search
-  then goes on (a second transient would take its op by Newton again and can land on the same state). On this deck the Newton op and the transient's
-  settled state agree to 14 uV in v(ap)-v(an). Then one transient with 20 ns maximum steps, paused and resumed
-  (`stop when time > t`, `resume`) around every `alter`. After a code change v(ap)-v(an) settles with a tail of
-  about 230 ns; a code is held until one 50 ns change is below 30 uV, or until the geometric estimate of the rest
-  of the tail (from the last two changes) is below 0.4 mV and is added. The settled state of every run is checked
-  (op_vin); trim_start_newton records which start the run had.
+  is not (at ff/85 C/1.89 V the direct iteration can end with the preamp output at VDD), gmin stepping (itl1 50);
+  failing that too (ff_mm draw 0: AN at 2 mV), a 40 us transient from zero (uic, 5 ns steps) in which the search
+  then goes on (a second transient would take its op by Newton again and can land on the same state). 40 us, not
+  12: at ff/85 C the leakage loop's hold node settles with a 3.6 us time constant (below). Every op the flow takes
+  is checked not to be ngspice's transient op (`no_optran`, below). Then one transient with 20 ns maximum steps,
+  paused and resumed (`stop when time > t`, `resume`) around every `alter`. After a code change v(ap)-v(an) settles
+  with a tail of about 230 ns; a code is held until one 50 ns change is below 30 uV, or until the geometric estimate
+  of the rest of the tail (from the last two changes) is below 0.4 mV and is added. The settled state of every run
+  is checked (op_vin); trim_start_newton records which start the run had (1: an op, 0: the transient from zero).
 - Binary search of k in -255..255: Q(-255), Q(255) first (the run's reach, and whether the target is inside it);
   then a bracket of +-4 codes around the code the ends predict by linear interpolation, doubled outwards until it
   holds the target, and halved until hi = lo + 1; final code = the closer of the two. Seven steps where the
@@ -78,21 +79,66 @@ git history, doc/trim.md before 2026-12-16 13:50).
 |---|---|---|---|---|---|---|---|---|---|
 | ss/-40/1.71 (cold slow) | 30 | 0.840 | 0.850 | -3.48 .. 5.37 | 5.08 | 0.0059 | 0 | 3723 | 123.4 |
 | tt/27/1.80 | 30 | 0.859 | 0.808 | -3.33 .. 5.21 | 5.19 | 0.0059 | 0 | 3642 | 118.9 |
-| ff/85/1.89 | - | - | - | - | - | - | - | - | - |
+| ff/85/1.89 | 30 | 0.851 | 0.691 | -2.61 .. 4.46 | 5.00 | 0.0160 | 1 | 2565 | 142.4 |
+| sf/27/1.80 | 29 | 0.853 | 0.817 | -3.31 .. 5.19 | 5.09 | 0.0055 | 1 | 2613 | 81.1 |
+| fs/27/1.80 | 30 | 0.861 | 0.809 | -3.35 .. 5.24 | 5.21 | 0.0091 | 1 | 2601 | 118.3 |
+
+tt and ss/-40 C: the first session (table above this one's runs, load 15 to 22). ff, sf, fs: this session
+(2026-12-16 16:55 to 18:25, after e0312aa and bd23d4f, load 22 to 26). Their merged results are in
+build/results/trim_mc.schematic.tsv of the wt-trim worktree, which holds these three corners only. The run came
+from `tclsh sim/trim.tcl -set skew -runs 30 -jobs 2` and ff workers started by hand (`-worker 1 -first N -runs M`,
+parts 0-14, 15-22, 23-29). Runs that failed in the first pass were run again alone with the fixed script, and their
+failed rows were dropped before `-merge 1 -reuse 1`: ff 0 and 9, fs 17, 22 and 25, all stopped by the source
+stepping tried in between, which was then dropped. Global codes 46 (ff), 39 (sf), 37 (fs). Gain with the three DACs
+attached: 53.09 (ff), 51.36 (sf), 51.40 (fs) mV/fC. Runs that started from the 40 us transient (Newton and gmin
+stepping both non-physical): ff 0, 9, 22, 23, 27; fs 17, 22, 25; sf none.
+
+Per corner, range/sigma is 5.0 or more everywhere (>= 4 held) and the residual rms is 0.016 fC or less
+(<= 0.05 held). The untrimmable runs:
+- ff run 11 and fs run 11 (draw 11): the trip point measured again at the final code (113, 115) was 3.95 mV (ff)
+  and 2.17 mV (fs) below the untrimmed one. The residuals are -0.082 and -0.041 fC, above one LSB (0.015 / 0.018 fC).
+  sf draw 11 (code 117) moved 0.03 mV, and ff run 17 (code 103, lowest booster output 0.79 V) did not move either.
+- sf run 10: stopped by the same-draw guard (1.0 mV, see Left).
+make check on this worktree's results (18:26): trim_residual_rms and trim_range_sigma PASS at ff/85/1.89, sf and fs
+(schematic). tt and ss read "missing" because their parts are not in this worktree, and the extracted rows are
+missing everywhere.
 
 make check: dac_dnl, trim_residual_rms and trim_range_sigma PASS at tt and at the cold slow corner ss/-40 C/1.71 V
 (schematic view). The cold slow corner is no longer where the range fails: its range about the mean is
 -4.32 / +4.53 fC, 5.1 sigma each way. Gain G at the discriminator with the three DACs attached: 51.39 mV/fC (tt),
 51.84 mV/fC (ss/-40 C).
 
-**ff/85 C/1.89 V: not measured.** The nominal channel's global-code step does not settle there: v(ap)-v(an) keeps
-changing by more than 30 uV per 50 ns for 4 us after the start (state ap 0.9988 V, an 0.9911 V), in both workers.
-Before that the direct Newton op at ff ends with the preamp output at VDD (now caught: gmin stepping finds the
-physical state, pout 0.504 V). With the settle failure printing its trace (one worker, 14:40): after 4 us the
-50 ns changes were 500, 493, 486, 479, 472, 466 uV, a ratio of 0.986 per 50 ns, i.e. a 3.5 us time constant, with
-pout at 0.5010 V against 0.5035 V in the op and DOUT high. Either the leakage-compensation loop settles that slowly
-at ff or the op is not a stable state of the transient; a 3.5 us tail at 30 uV needs about 20 us per code, which the
-search cannot afford. Not traced further in this session.
+**ff/85 C/1.89 V: why the global-code step did not settle (a flow defect, fixed; 2026-12-16 16:55 to 17:35).** The
+bench's start-up `.control` sets `optran 0 0 0 5n 12u 0`, and in a kept-loaded session that setting stays in force
+until a `reset` (finding 4). The workers reset before every run, but the nominal session of the global-code step
+never did. So its "gmin stepping" (itl1 50, the fallback after the Newton op ends with the preamp output at VDD) was
+no gmin stepping at all: optran's gminsteps 0 skipped it and ngspice took a 12 us transient from zero instead
+("Note: Transient op started" in the session output; 122 s). At ff/85 C that state has not settled. Nominal
+channel, global code 0: compared with a 60 us transient continued from it, node by node over all 5582 vectors,
+only the leakage-compensation loop and what follows it had moved by more than 1 mV: the loop's hold node
+xch.xpre.ea2 (on CSLOW) by +26.2 mV, the preamp output by +8.3 mV (0.4952 -> 0.5035 V), outc by +9.3 mV, AN by
+-105 mV (the booster amplifies pout - VREF), and DOUT flipped. Over the last 10 us of the 60 us, AN moved 0.07 uV.
+After a `reset` the fallback really is gmin stepping (6 s), and its op matches that 60 us state to 0.1 uV in AP, AN
+and pout. So the op was not the transient's stable state, and the slow node is ea2. Fix (e0312aa): the
+global-code step resets its session before its first op. Every op the flow takes (the gain op, the gain transient's
+op, each search transient's op) is refused if ngspice took it by its transient op (`no_optran`: "Transient op
+started" in the output). The one exception is global_code's explicit 20 us transient-op fallback. The fault is
+planted in tests/test_trim.tcl (optran-guard): on a real session, with an optran set and the direct iteration cut to
+one step, the op is refused; after a reset the same op passes. On the channel itself (ff nominal, a copy of
+trim.tcl without the reset, 18:23), global_code stops at its first op: "gain op: the operating point was ngspice's
+transient op" (93 s). ff nominal after the fix: op AP/AN
+0.998766 / 0.958698 V, and the search transient continues from it unchanged (to 1 uV). Global code 46, gain
+53.09 mV/fC, 169 s.
+
+**The runs' transient start at ff (fixed, bd23d4f).** ff_mm draw 0 (seed 1): Newton ends with pout 1.14 V and
+gmin stepping with AN at 2 mV, so the run fell back to the transient from zero, then 12 us long. That transient did
+not settle: 50 ns changes of 584 .. 545 uV, a ratio of 0.986. A 60 us transient from zero of that draw (5 ns steps,
+423 s) gives v(ap)-v(an) = -883, -434, -179, -97.4, -71.0, -58.6, -57.81, -57.76, -57.76 mV at 4, 8, 12, 16, 20,
+30, 40, 50, 60 us. Over the same times ea2 is 30.0, 10.2, 3.4, 0.22, 0.015 mV short of its end value at 12, 16, 20,
+30, 40 us: a tail of 3.6 us. Source stepping found the same state (as `op`, to 2 uV, 5 s), but as the search
+transient's op (gminsteps 0) it stopped with "singular matrix: check node ap" (ff run 0; fs runs 17, 22, 25 in the
+first pass), which is an error to the runner, so it was dropped. The transient from zero now runs 40 us (0.05 mV
+from the 60 us state). Runs that start this way took 199 to 622 s, against 36 to 147 s for the others (Time).
 
 **Extracted view (C-only netlists from build/pex, 15:00 to 15:20): no run completed.** The nominal channel's global
 codes were found (tt: code 10, G 35.5 mV/fC; ss/-40 C: code 33, G 36.3 mV/fC, against 51.4 / 51.8 in the schematic:
@@ -145,13 +191,37 @@ process about 0.4 of itself; unloaded, a run should take about 45 s, so 90 runs 
 Before: 13 steps of 1.3 to 1.4 s and a 12 us transient per run (46 s unloaded), 23 min per corner on one core.
 Not in `make test` yet for that reason.
 
+ff, sf, fs (this session, load 22 to 26, at most three ngspice at a time on cores 2-7). Each ngspice got 0.81 to
+0.84 of a core (ps cputime / elapsed, sampled twice). Wall times from the part files:
+
+| corner | global code (s) | s/run mean (min .. max) | runs from the 40 us transient (s each) | sum of runs (s) | ms/step |
+|---|---|---|---|---|---|
+| ff/85/1.89 | 169 | 142 (36 .. 622) | 5 (199, 348, 384, 505, 622) | 4273 | 2565 |
+| sf/27/1.80 | 457 | 81 (33 .. 147) | 0 | 2351 (29 runs) | 2613 |
+| fs/27/1.80 | 455 | 118 (29 .. 477) | 3 (245, 407, 477) | 3548 | 2601 |
+
+A 30-run corner therefore costs about 2 000 (sf) to 3 650 (ff) core-seconds, global code included (at 0.82 of a
+core). Counting tt and ss like sf, the three CI corners come to roughly 7 500 to 8 500 core-seconds: about 65 to 70
+min on 2 cores. That is 3.3 to 3.5 times a 20 min budget. ff alone is about 30 min on 2 cores, because its Newton
+and gmin ops fail in 5 of 30 draws and each such run costs the 40 us transient. Within 20 min on 2 cores (about
+2 400 core-seconds), 8 runs per CI corner fit, or tt alone at about 20 runs. Neither holds the 30-run spec rows,
+so the 30-run trim stays outside `make test` (as `make trim`).
+
 ## Left
 
-- ff/85 C/1.89 V: the nominal channel does not settle in the global-code step (above); sf, fs: not run.
+- tt and ss/-40 C were not run again after the ff fixes. The reset only changes a nominal op that fell back to
+  gmin stepping, and the 40 us start only changes runs that fell back to the transient from zero; whether either
+  happened at tt or ss was not logged then. A merged five-corner results file needs their parts (lead's checkout).
+- fs run 11 (draw 11): the discriminator's trip point at the final code (115) was 2.17 mV below the one measured
+  untrimmed. The search uses the untrimmed Vtrip throughout, so the residual is -0.041 fC. In every other sf/fs run
+  the two Vtrip agree to 0.41 mV or better, and sf draw 11 (code 117) agrees to 0.03 mV. Not traced. A search that
+  measured Vtrip again near the final code and re-picked from the D(k) it already has would remove it.
+- sf run 10 (draw 10): the same-draw guard stopped it (v(ap)-v(an) at k = 0 was -45.43 mV at the start and
+  -44.44 mV back after the search, 1.0 mV apart). Something in that draw drifts or settles slowly at sf; not traced.
 - The extracted view: `tclsh sim/trim.tcl -set ci -view extracted` (runner::prepare with view extracted; own global
   codes, parts and table); started once, stopped for time before any run.
 - Per-run gain: G is per corner; a per-run gain transient costs a second operating point per run.
-- CI: about 35 min of two cores for 90 runs; the channel with three dac8 cells is 1730 devices, 1635 of them in the
+- CI: about 65 to 70 min of two cores for 90 runs at the CI corners (Time); the channel with three dac8 cells is 1730 devices, 1635 of them in the
   DACs, and device evaluation is most of each time point. Not in `make test` yet.
 - The DACs load the channel: G with the three DACs attached is 51.4 mV/fC at tt against 59.5 mV/fC (charge_response,
   no DACs). Not traced (DAC output capacitance on AN, or the global DAC's current moving AP's operating point).
