@@ -19,7 +19,7 @@
 # Operating points. Each run's state is ONE transient (20 ns maximum steps) that is paused (stop when time > t),
 # altered and resumed for every step of the search: the state carries over from code to code and each code is held
 # until v(ap) - v(an) has settled (change < settle_tol over settle_chk). Its operating point is ngspice's Newton op,
-# checked physical; where it is not, the run's state is a 12 us transient from zero instead (uic, 5 ns steps: the
+# checked physical; where it is not, the run's state is a 40 us transient from zero instead (uic, 5 ns steps: the
 # project's transient op carried on) and the search transient continues from it (see start). A trim step only moves
 # the booster outputs (the DAC currents act after the preamp and its slow leakage loop), whose time constant is the
 # load resistor times the filter capacitance (about 10 ns), so 100 ns plus a 50 ns check settles it. Every run's
@@ -46,7 +46,7 @@ namespace eval ::trim {
     variable lsb_g 0.5e-6     ;# global DAC LSB (IBIAS 4 uA / 8)
     variable lsb_t 0.2e-6     ;# trim DAC LSB (IBIAS 1.6 uA / 8)
     variable kmax 255
-    variable settle_init 12e-6
+    variable settle_init 40e-6
     variable settle_step 100e-9
     variable settle_chk 50e-9
     variable maxstep 20n
@@ -68,6 +68,7 @@ namespace eval ::trim {
     variable nsteps 0
     variable tsteps 0
     variable nadv 0
+    variable optran_ok 0
 }
 
 # file-name tag of the view: the extracted view's global codes and parts are kept apart from the schematic's
@@ -234,6 +235,7 @@ proc ::trim::gain {} {
     set op [cmd [join [list \
         "alter @VCAL\[pulse\] = \[ $vcal0 $v1 20n 0.5n 0.5n 300n 1 \]" "op" \
         {echo RESULT o_ap $&v(ap) V} {echo RESULT o_an $&v(an) V}] \n]]
+    no_optran $op "gain op"
     set out [cmd [join [list \
         "tran 0.05n 90n 0 0.5n" \
         "let bt_d = v(ap) - v(an)" \
@@ -252,6 +254,7 @@ proc ::trim::gain {} {
         {echo RESULT s_po $&bt_p0 V} \
         {echo RESULT s_in $&bt_i0 V} \
         "alter @VCAL\[pulse\] = \[ $vcal0 $vcal0 20n 0.5n 0.5n 300n 1 \]"] \n]]
+    no_optran $out "gain transient's op"
     set s [dict create ap [res $out s_ap] an [res $out s_an] po [res $out s_po] in [res $out s_in]]
     if {abs([res $out s_ap] - [res $op o_ap]) > 1e-3 || abs([res $out s_an] - [res $op o_an]) > 1e-3} {
         runner::fail "trim: gain transient started away from the op (ap [res $out s_ap] / [res $op o_ap], an [res $out s_an] / [res $op o_an])"
@@ -260,9 +263,23 @@ proc ::trim::gain {} {
     return [list [res $out g_g] [physical $s op] [expr {abs([res $out g_q]) * 1e15}]]
 }
 
+# The bench's start-up .control sets `optran 0 0 0 5n 12u 0` (its own check), and that setting stays in force in a
+# kept-loaded session until a `reset`: every op whose direct iteration fails then skips gmin and source stepping and
+# is a 12 us transient from zero instead. At ff/85 C/1.89 V that is what the flow's "gmin stepping" of the nominal
+# channel was (the nominal session had no reset): the leakage loop's hold node (xch.xpre.ea2 on CSLOW) was still
+# 26 mV and the preamp output 8.3 mV short of the settled state after 12 us, and the search transient went on
+# drifting with its 3.5 us time constant. Every op the search takes is checked not to be one (optran_ok: the
+# explicit transient-op fallback of global_code).
+proc ::trim::no_optran {text where} {
+    if {!$::trim::optran_ok && [string first "Transient op started" $text] >= 0} {
+        error "trim: $where: the operating point was ngspice's transient op (optran in force), not Newton or gmin stepping"
+    }
+    return $text
+}
+
 # a new transient (its op taken by ngspice), paused at ::trim::now; opts = max step and flags; returns the state
 proc ::trim::begin {opts} {
-    state [cmd "delete all\nstop when time > $::trim::now\ntran 1n 1 0 $opts\n$::trim::probe"]
+    state [no_optran [cmd "delete all\nstop when time > $::trim::now\ntran 1n 1 0 $opts\n$::trim::probe"] "search transient's op"]
 }
 
 # run script in the caller with the direct Newton iteration cut short (itl1 50), i.e. by gmin stepping; the bench's
@@ -278,7 +295,7 @@ proc ::trim::gmin_stepping {script} {
 # ngspice's Newton op (gmin stepping): measured on this deck at tt_mm it equals the state a 12 us transient from
 # zero settles to (v(ap)-v(an) within 14 uV) at a fraction of the time. Newton may land on a non-physical state of
 # the kit's res_xhigh_po model (see sim/op_checked.ngs): then the run falls back to the transient from zero (uic,
-# 5 ns steps, settle_init), the project's transient op carried on, and the search transient continues from it.
+# 5 ns steps, settle_init = 40 us: the leakage loop's tail at ff/85 C), the project's transient op carried on, and the search transient continues from it.
 proc ::trim::start {g} {
     variable now; variable settle_init; variable vdd
     cmd "[code_cmds VG $g][signed_cmds 0]alter @IPRB\[pwl\] = \[ 0 0 1 0 \]\ndestroy all"
@@ -297,6 +314,11 @@ proc ::trim::start {g} {
         variable start_kind gmin
         return [settle $::trim::settle_chk]
     }
+    # ff_mm/85 C/1.89 V, draw 0 of seed 1: Newton ends with pout 1.14 V, gmin stepping with AN at 2 mV. Source
+    # stepping as a third op (gminsteps 0) stops the tran's op with "singular matrix" (check node ap), an error to
+    # the runner. The transient from zero reaches the physical state, but the leakage loop's hold node
+    # (xch.xpre.ea2, CSLOW) settles with a 3.6 us time constant there: after 12 us v(ap)-v(an) was 121 mV and ea2
+    # 30 mV short of the 60 us state, after 40 us 0.05 mV and 0.015 mV (settle_init = 40 us).
     variable start_kind transient
     puts stderr "trim: Newton op not physical (ap [dict get $s ap] an [dict get $s an] V): transient from zero"
     set now $settle_init
@@ -403,6 +425,9 @@ proc ::trim::global_code {corner temp vdd target} {
     variable lsb_g
     set job [runner::prepare trim_mc {*}[::trim::netopt] view [dict get $::trim::o -view] corner $corner temp $temp vdd $vdd seed 1 runs 1]
     variable ch [runner::session_open [dict get $job deck]]
+    # the bench's start-up optran is cleared (no_optran): without it the fallback below was a 12 us transient op,
+    # not gmin stepping. The nominal deck has no mismatch: reset redraws nothing.
+    cmd "reset"
     # Newton op first; a non-physical state (res_xhigh_po body model) is solved again by a 20 us transient op
     lassign [gain] G opv
     if {$opv < 0.3 || $opv > 1.0} {
@@ -412,6 +437,7 @@ proc ::trim::global_code {corner temp vdd target} {
     if {$opv < 0.3 || $opv > 1.0} {
         puts stderr "trim $corner nominal: gmin stepping not physical (op_vin $opv): 20 us transient op"
         cmd "optran 0 0 0 5n 20u 0"
+        set ::trim::optran_ok 1
         lassign [gain] G opv
     }
     if {$opv < 0.3 || $opv > 1.0} { runner::fail "trim: nominal op not physical at $corner (op_vin $opv)" }
