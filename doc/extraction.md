@@ -135,6 +135,53 @@ feedback_resistance (its only move is the same artefact). enc_noise stays becaus
 moves most and, being an AC analysis at a settled op, it measures the layout and not the op.
 Extracted rows not run in CI read FAIL (missing) in `make test`'s check, as the README says for any missing figure.
 
+## Figures now (2026-12-16 evening): after the AP/AN layout work and the charge benches
+
+What changed since the tables further down: (1) pex.tcl drops capacitors to nodes that nothing but capacitors
+touch (one of them was -1.99 fF); with that, the benches' 12 µs transient op settles on the extracted channel too:
+feedback_values:rf50k reads 49.82 kOhm at tt (the schematic's figure), and a diagnostic op at 12 µs against 100 µs
+(build/pex netlist, tt) differs by 2.6 mV on AN and 0.2 mV on the preamp output, no longer by 3 kOhm of apparent
+feedback resistance. (2) The AP/AN wiring was cut from 184 / 186 fF to 83 / 80 fF and every cell pin now sits at its
+net's block (doc/layout_blocks.md; IN no longer runs across the channel beside idisc and DOUT). (3) The charge
+benches (charge_response, enc_noise) take the charge as a current pulse out of IN measured from its own current,
+not from VCAL, whose current also charged the CAL net's wiring (doc/channel_status.md item 10).
+
+Extracted (C-only) against schematic, same runner, this layout and schematic (schematic figures: `make sim` on the
+same commit; extracted: `sim/run.tcl -bench B -view extracted`):
+
+| row | corner | schematic | extracted | verdict (extracted) |
+|---|---|---|---|---|
+| gain (mV/fC, worst of 0 / 2 uA) | tt / ss / ff | 53.1 / 54.5 / 53.6 | 48.1 / 49.4 / 48.5 | **FAIL** (50..70), -9 % |
+| enc (e- rms, worst of codes 4/5, both Rf) | tt / ss / ff | 772 / 680 / 852 | 788 / 697 / 859 | PASS, +1 to +2.5 % |
+| peaking time code 0..7, tt (ns) | tt | 4.97 .. 8.99 | 6.94 7.62 8.25 8.75 9.15 9.58 9.96 10.31 | |
+| peaking_error (worst code) | tt / ss / ff | 2.3 / 6.8 / 6.6 % | 38.7 / 43.5 / 41.9 % (code 0) | **FAIL** (10 %) |
+| time_walk (ns, CAL-step bench) | tt / ss / ff | 3.59 / 3.88 / 3.46 | 5.89 / 6.75 / 5.77 | **FAIL** (5 ns) |
+| supply_current (mA) | tt / ss / ff / sf / fs | 2.93 / 2.84 / 3.05 / 2.87 / 2.99 | 2.931 / 2.835 / 3.051 / 2.869 / 2.993 | PASS |
+| smallest saturation margin (V) | tt / ss / ff / sf / fs | 0.067 / 0.057 / 0.072 / 0.069 / 0.065 | 0.066 / 0.056 / 0.071 / 0.068 / 0.064 | > 0 |
+| feedback_values (kOhm, 50 k / 25 k) | tt / ss / ff | 49.82 / 25.09, 49.81 / 25.39, 49.80 / 25.06 | 49.82 / 25.08, 49.81 / 25.37, 49.80 / 25.05 | PASS |
+
+What is left, and why (each measured):
+
+1. **Peaking time +1.3 to +2 ns at every code, in every corner.** Not AP/AN any more: removing every capacitor on
+   AP/AN from the extracted netlist left code 4 at 9.11 ns (9.06 with them, old layout). Removing one block's wiring
+   capacitance at a time (new layout, tt, code 4): without the preamp's 8.43 ns, without the filter's or the
+   booster's 9.04 ns, all in 9.26 ns, schematic 7.71 ns. The preamp's internal wiring (IN 110 fF to VSS, the
+   cascode and follower nodes x, y, outc, pb2, ea2 with 180 to 630 fF each, doc/layout_blocks.md) slows the preamp
+   pole pair; the filter's switched-capacitor nodes (c1p..c2n) gained 10 to 28 fF each in the new filter rows.
+   Gain and time walk follow: the longer, lower pulse loses 9 % of its peak and walks 2 ns more. **Margin is gone
+   here; the fix is the preamp layout (layout/preamp.tcl: the 150-finger input row and its one-sided channel
+   routing) or a faster preamp, and then the code table; not done.**
+2. The time-walk bench still steps CAL (doc/channel_status.md item 10): in the extracted view its 1 fC threshold
+   comes from the VCAL charge, 9 % above what reaches IN after the layout change (1.151 against 1.060 fC).
+3. The extracted discriminator fired again and again after one pulse on the old layout (tt, 1.2 and 3 fC: DOUT
+   rose at 31.6, 53.7 and 76.0 ns; the schematic fires once, 26.2 ns rise, 33.0 ns fall). The old layout had 1.27 fF
+   from DOUT to IN (the IN pin's track ran the channel's length beside DOUT): 2.3 fC per DOUT edge. The new layout
+   puts IN's pin at the preamp: re-checked on it (tt, 250 ns after the pulse), DOUT rises once and falls once for 1.2 fC
+   (32.8 / 44.0 ns) and for 11 fC (26.9 / 60.6 ns). No bench holds this yet (the time-walk bench reads the first
+   crossing only): a retrigger check belongs in it.
+
+The tables below are the state before these changes, kept for the record.
+
 ## Figures: schematic against extracted at the CI corners
 
 The layout was rebuilt with `make layout` after the lead's preamp change (pex.tcl's device audit refused the
