@@ -36,7 +36,7 @@ module beamtrim_channel(IN, CAL, IREF, RF25, S0, S1, S2, AP, AN, DOUT, VDD, VSS)
     // --- gain and shaping ---
     // BEGIN measured parameters: written by views/va_params.tcl from the transistor-level channel's results
     // (build/results/*.schematic.tsv, tt/27/1.80); each line cites its bench and quantity. Do not edit by hand.
-    parameter real gain = 0.0594977 from [0:inf);  // charge_response gain:leak0 = 59.5 mV/fC (Rf 50 kOhm, code 2, 0 uA)
+    parameter real gain = 0.0530946 from [0:inf);  // charge_response gain:leak0 = 53.09 mV/fC (Rf 50 kOhm, code 2, 0 uA)
     parameter real gr0 = 1.33185 from [0:inf);  // peaking_codes peak_2fc:code0 / peak_2fc:code2 = 147.4 / 110.6 mV
     parameter real gr1 = 1.1545 from [0:inf);  // peaking_codes peak_2fc:code1 / peak_2fc:code2 = 127.7 / 110.6 mV
     parameter real gr2 = 1 from [0:inf);  // peaking_codes peak_2fc:code2 / peak_2fc:code2 = 110.6 / 110.6 mV
@@ -45,7 +45,7 @@ module beamtrim_channel(IN, CAL, IREF, RF25, S0, S1, S2, AP, AN, DOUT, VDD, VSS)
     parameter real gr5 = 0.736999 from [0:inf);  // peaking_codes peak_2fc:code5 / peak_2fc:code2 = 81.55 / 110.6 mV
     parameter real gr6 = 0.675923 from [0:inf);  // peaking_codes peak_2fc:code6 / peak_2fc:code2 = 74.79 / 110.6 mV
     parameter real gr7 = 0.634212 from [0:inf);  // peaking_codes peak_2fc:code7 / peak_2fc:code2 = 70.17 / 110.6 mV
-    parameter real g25_ratio = 0.74018 from [0:inf);  // charge_response gain_rf25k:leak0 / gain:leak0 = 44.04 / 59.5
+    parameter real g25_ratio = 0.740932 from [0:inf);  // charge_response gain_rf25k:leak0 / gain:leak0 = 39.34 / 53.09
     parameter real tp0 = 4.97328e-09 from [0:inf);  // peaking_codes peaking_time:code0 = 4.973 ns
     parameter real tp1 = 5.86433e-09 from [0:inf);  // peaking_codes peaking_time:code1 = 5.864 ns
     parameter real tp2 = 6.55489e-09 from [0:inf);  // peaking_codes peaking_time:code2 = 6.555 ns
@@ -54,17 +54,17 @@ module beamtrim_channel(IN, CAL, IREF, RF25, S0, S1, S2, AP, AN, DOUT, VDD, VSS)
     parameter real tp5 = 8.12262e-09 from [0:inf);  // peaking_codes peaking_time:code5 = 8.123 ns
     parameter real tp6 = 8.53305e-09 from [0:inf);  // peaking_codes peaking_time:code6 = 8.533 ns
     parameter real tp7 = 8.98958e-09 from [0:inf);  // peaking_codes peaking_time:code7 = 8.99 ns
-    parameter real cinj = 4.83518e-14 from [0:inf);  // 52 fF x peaking_codes peak_2fc:code2 / (2 fC x gain:leak0) = 52 fF x 110.6 / (2 x 59.5)
+    parameter real cinj = 5.41829e-14 from [0:inf);  // 52 fF x peaking_codes peak_2fc:code2 / (2 fC x gain:leak0) = 52 fF x 110.6 / (2 x 53.09)
     parameter real kth_ap = 4.79229 from [0:inf);  // va_threshold thr_d:ap:k0..k255, least-squares slope -4.792 mV/uA
     parameter real kth_an = 4.67411 from [0:inf);  // va_threshold thr_d:an:k0..k255, least-squares slope 4.674 mV/uA
     parameter real vcm = 1.05411;  // va_threshold thr_vcm = 1.054 V
     parameter real vrest = 0.034919;  // va_threshold thr_d:ap:k0 = 34.92 mV (v(ap)-v(an) at rest)
-    parameter real voff = -0.0001087;  // va_threshold thr_vtrip = -0.0907 mV less 2 walk_k/t_rst (the model's static overdrive)
-    parameter real walk_k = 9e-15 from [0:inf);  // fitted: model time_walk 3.580 ns through tb_time_walk, transistor time_walk 3.586 ns
+    parameter real voff = -0.0030467;  // va_threshold thr_vtrip = -0.0907 mV less 2 walk_k/t_rst (the model's static overdrive)
+    parameter real walk_k = 4.434e-12 from [0:inf);  // fitted: model time_walk 3.590 ns through tb_time_walk, transistor time_walk 3.586 ns
     parameter real idd = 0.00292027 from [0:inf);  // supply_op supply_current = 2.93 mA less the 10 uA IREF
-    parameter real enc_e = 758.3 from [0:inf);  // enc_noise enc_vs_code:code0..7 at tp_meas (2 uA, Rf 50 kOhm): ENC^2 = a/tp + b + c tp fit, ENC at 8 ns
+    parameter real enc_e = 759.413 from [0:inf);  // enc_noise enc_vs_code:code0..7 at tp_meas (2 uA, Rf 50 kOhm): ENC^2 = a/tp + b + c tp fit, ENC at 8 ns
     parameter real frac_1f = 0 from [0:1];  // enc_noise enc_vs_code:code0..7 at tp_meas (2 uA, Rf 50 kOhm): ENC^2 = a/tp + b + c tp fit, b share
-    parameter real frac_par = 0.710451 from [0:1];  // enc_noise enc_vs_code:code0..7 at tp_meas (2 uA, Rf 50 kOhm): ENC^2 = a/tp + b + c tp fit, c share
+    parameter real frac_par = 0.712175 from [0:1];  // enc_noise enc_vs_code:code0..7 at tp_meas (2 uA, Rf 50 kOhm): ENC^2 = a/tp + b + c tp fit, c share
     // END measured parameters
     // peaking time scale with Rf 25 kOhm: not measured at transistor level (no bench reports it); 1 = unchanged
     parameter real tp25_scale = 1.0 from (0:inf);
@@ -78,7 +78,7 @@ module beamtrim_channel(IN, CAL, IREF, RF25, S0, S1, S2, AP, AN, DOUT, VDD, VSS)
     // --- threshold ---
     // --- discriminator: integrate-and-fire on the overdrive (walk_k, fitted by views/va_params.tcl to the
     //     transistor-level time walk) + a fixed delay (not fitted) ---
-    parameter real t_rst = 1.0e-9 from (0:inf);        // reset time constant of the integrator below threshold
+    parameter real t_rst = 3.0e-9 from (0:inf);        // reset time constant of the integrator below threshold; at 1 ns the walk saturated at 3.33 ns, below the transistor channel's 3.59 (current-pulse gain, cinj 54 fF)
     parameter real tau_d = 0.5e-9 from (0:inf);        // second stage pole (fixed delay ~ tau_d ln2)
     parameter real gd = 20.0 from (0:inf);             // output stage steepness
     parameter real rout = 1.0e3 from (0:inf);          // DOUT output resistance
