@@ -223,5 +223,7 @@ so the 30-run trim stays outside `make test` (as `make trim`).
 - Per-run gain: G is per corner; a per-run gain transient costs a second operating point per run.
 - CI: about 65 to 70 min of two cores for 90 runs at the CI corners (Time); the channel with three dac8 cells is 1730 devices, 1635 of them in the
   DACs, and device evaluation is most of each time point. Not in `make test` yet.
-- The DACs load the channel: G with the three DACs attached is 51.4 mV/fC at tt against 59.5 mV/fC (charge_response,
-  no DACs). Not traced (DAC output capacitance on AN, or the global DAC's current moving AP's operating point).
+- G with the three DACs attached (51.4 mV/fC at tt, the peak per charge of one 1 fC injection) is the same as the
+  channel's own peak per charge without DACs (51.07 mV at 1.000 fC, charge_response q0 with the current-pulse
+  charge): the DACs do not load the channel measurably. The gap to the 59.5 mV/fC once reported was the charge
+  measure of the old charge bench (doc/channel_status.md item 10); the gain row's 53.1 mV/fC is the 1-2 fC slope.

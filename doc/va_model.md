@@ -111,6 +111,14 @@ at 8 ns with frac_1f 0 and frac_par 0.710 (the ENC bench's full form: its CI for
 walk_k 9e-15 V s (model walk 3.580 ns against 3.586 ns). channel.va holds the current figures; this paragraph is
 not regenerated.
 
+**Regenerated 2026-12-16 evening** after the charge benches changed to a current pulse out of IN (doc/channel_status.md
+item 10): gain 53.09 mV/fC (was read 59.50), Rf 25 k ratio 0.741, cinj 54.2 fF (52 fF x the peaking bench's 2 fC
+peak / (2 fC x gain): the CAL steps of the peaking and walk benches put about 1.04 to 1.06 times their nominal
+charge into IN), ENC 759.4 e- at 8 ns, frac_par 0.712. With that injection the comparator could not reach the
+transistor's walk: a scan of walk_k from 1e-15 to 1e-10 V s gave 3.03 to at most 3.33 ns against 3.586 ns, because
+with t_rst = 1 ns a larger walk_k delays the 11 fC pulse as much as the 1.2 fC one. The reset time t_rst is now 3 ns
+(scan: 3.42 / 3.76 ns at walk_k 2e-12 / 8e-12), and walk_k is fitted to 4.43e-12 V s (model 3.590 against 3.586 ns).
+
 ## Model against transistor level (tests/test_va_model.tcl)
 
 The same benches run on both views: tb_charge_response, tb_peaking_codes, tb_time_walk and views/tb_threshold.sch.
@@ -123,11 +131,11 @@ replaced by `op` (op_checked probes transistor nodes). The runner runs them as v
 
 | figure | tolerance | transistor | model |
 |---|---|---|---|
-| gain, Rf 50 k / 25 k | 3 % | 59.50 / 44.04 mV/fC | 58.76 / 43.49 (-1.24 %) |
+| gain, Rf 50 k / 25 k | 3 % | 53.09 / 39.34 mV/fC (current-pulse bench; 59.50 / 44.04 before) | 53.18 / 39.41 (+0.17 %) |
 | peak for a nominal 2 fC, codes 0..7 | 3 % | 147.4 .. 70.17 mV | within 0.08 % |
 | peaking time, codes 0..7 | 2 % | 4.973 .. 8.990 ns | +1.04 .. +0.32 % (rin Cdet and the 0.5 ns edge) |
-| time walk 1.2..11 fC | 0.25 ns | 3.586 ns | 3.580 ns |
-| threshold per DAC code, Q(k) = (trip - v(ap)-v(an) at k) / gain, AP and AN, k 0..255 | max(0.1 fC, 3 %) | -10.60 .. 9.68 fC | within 0.133 fC (mostly the 1.24 % gain) |
+| time walk 1.2..11 fC | 0.25 ns | 3.586 ns | 3.590 ns (t_rst 3 ns, walk_k 4.43e-12) |
+| threshold per DAC code, Q(k) = (trip - v(ap)-v(an) at k) / gain, AP and AN, k 0..255 | max(0.1 fC, 3 %) | -11.88 .. 10.85 fC | within 0.037 fC |
 
 The gain with 2 uA leakage is not modelled (the model's gain does not depend on the leakage; at the 11:36
 preamp the transistor gave 61.41 against 58.89 mV/fC without leakage); the leakage only enters the model's noise. The table of the last run is build/views/va_compare.tsv (the datasheet shows it).
