@@ -77,15 +77,19 @@ git history, doc/trim.md before 2026-12-16 13:50).
 
 | corner | runs | mean (fC) | sigma (fC) | trim range (fC) | range/sigma | residual rms (fC) | untrimmable | ms/step | s/run |
 |---|---|---|---|---|---|---|---|---|---|
-| ss/-40/1.71 (cold slow) | 30 | 0.840 | 0.850 | -3.48 .. 5.37 | 5.08 | 0.0059 | 0 | 3723 | 123.4 |
-| tt/27/1.80 | 30 | 0.859 | 0.808 | -3.33 .. 5.21 | 5.19 | 0.0059 | 0 | 3642 | 118.9 |
+| ss/-40/1.71 (cold slow) | 30 | 0.840 | 0.850 | -3.49 .. 5.37 | 5.09 | 0.0053 | 0 | 3088 | 91.6 |
+| tt/27/1.80 | 30 | 0.859 | 0.808 | -3.33 .. 5.21 | 5.19 | 0.0052 | 0 | 3051 | 93.0 |
 | ff/85/1.89 | 30 | 0.851 | 0.691 | -2.61 .. 4.46 | 5.00 | 0.0160 | 1 | 2565 | 142.4 |
 | sf/27/1.80 | 29 | 0.853 | 0.817 | -3.31 .. 5.19 | 5.09 | 0.0055 | 1 | 2613 | 81.1 |
 | fs/27/1.80 | 30 | 0.861 | 0.809 | -3.35 .. 5.24 | 5.21 | 0.0091 | 1 | 2601 | 118.3 |
 
-tt and ss/-40 C: the first session (table above this one's runs, load 15 to 22). ff, sf, fs: this session
-(2026-12-16 16:55 to 18:25, after e0312aa and bd23d4f, load 22 to 26). Their merged results are in
-build/results/trim_mc.schematic.tsv of the wt-trim worktree, which holds these three corners only. The run came
+tt and ss/-40 C: run again on main after e0312aa and bd23d4f (2026-12-16 18:25 to 18:50, `-split 3 -jobs 3` per
+corner, load about 18; the first session's figures were 0.0059 fC residual and 5.19 / 5.08 range/sigma, same means
+and sigmas). ff, sf, fs: the trim helper's runs (2026-12-16 16:55 to 18:25, after e0312aa and bd23d4f, load 22 to
+26), their part files copied into build/trim/parts on main and all five corners merged there (`tclsh sim/trim.tcl
+-merge 1 -reuse 1 -set ci+skew`: build/results/trim_mc.schematic.tsv, build/trim/trim_table.md, histograms
+build/plots/trim_hist_*.png). `make check` (schematic view): trim_residual_rms and trim_range_sigma PASS at all five
+corners, the extracted rows are missing (FAIL). The run came
 from `tclsh sim/trim.tcl -set skew -runs 30 -jobs 2` and ff workers started by hand (`-worker 1 -first N -runs M`,
 parts 0-14, 15-22, 23-29). Runs that failed in the first pass were run again alone with the fixed script, and their
 failed rows were dropped before `-merge 1 -reuse 1`: ff 0 and 9, fs 17, 22 and 25, all stopped by the source
