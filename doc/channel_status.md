@@ -166,3 +166,6 @@ The gain falls at ff with the lower supplies (leakage 2 uA, booster and filter).
 - Peaking code 0 at ff/-40 C (11.0 to 12.3 %, above): the short code's MOS-speed spread; needs a design change.
 - Gain at ff with 1.71 / 1.80 V (45.6 to 49.7 mV/fC over the full set): more booster gain or less spread needed.
 - The threshold DACs are not connected in the channel benches yet (time walk uses a bench current sink on AP).
+- doc/datasheet.md still shows the gain of the old charge bench (59.5 mV/fC) and the layout before the AP/AN work:
+  it was not regenerated after item 10 (the session's `make sim` did not finish its noise benches in time).
+  `make sim` then `make datasheet` regenerates it.
