@@ -146,8 +146,10 @@ net's block (doc/layout_blocks.md; IN no longer runs across the channel beside i
 benches (charge_response, enc_noise) take the charge as a current pulse out of IN measured from its own current,
 not from VCAL, whose current also charged the CAL net's wiring (doc/channel_status.md item 10).
 
-Extracted (C-only) against schematic, same runner, this layout and schematic (schematic figures: `make sim` on the
-same commit; extracted: `sim/run.tcl -bench B -view extracted`):
+Extracted (C-only) against schematic, same runner, this layout and schematic. Extracted: `sim/run.tcl -bench B
+-view extracted` on this commit. Schematic: gain and ENC run on this commit; peaking, time walk, supply, saturation
+margin and feedback are the figures of doc/channel_status.md (same preamp, booster, filter and discriminator; those
+benches were not re-run here before the session ended):
 
 | row | corner | schematic | extracted | verdict (extracted) |
 |---|---|---|---|---|
