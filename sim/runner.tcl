@@ -140,21 +140,22 @@ proc ::runner::netlist {sch outdir {subckt 0}} {
     set tcl "append XSCHEM_LIBRARY_PATH :[file join $root xschem]"
     if {$subckt} { append tcl "; set top_is_subckt 1" }
     set cmd [list env HOME=$home xschem -n -s -q -x --rcfile $rc --tcl $tcl -o $tmp -N $name $sch]
-    set rcode [catch {exec {*}$cmd 2>@1} log]
     set made [file join $tmp $name]
-    if {$rcode || ![file exists $made] || [regexp -line {(?i)^.*(error|not found|can.t open).*$} $log bad]} {
-        set why [expr {[info exists bad] ? [string trim $bad] : [lindex [split [string trim $log] \n] end]}]
+    try {
+        set rcode [catch {exec {*}$cmd 2>@1} log]
+        if {$rcode || ![file exists $made] || [regexp -line {(?i)^.*(error|not found|can.t open).*$} $log bad]} {
+            set why [expr {[info exists bad] ? [string trim $bad] : [lindex [split [string trim $log] \n] end]}]
+            fail "xschem netlist error for [file tail $sch]: $why"
+        }
+        # a symbol xschem cannot find still netlists; its instance line is left as a comment or empty
+        set fh [open $made r]; set text [read $fh]; close $fh
+        if {[regexp -line {(?i)^\*.*(IS MISSING|symbol not found)} $text bad]} {
+            fail "xschem netlist error for [file tail $sch]: $bad"
+        }
+        file rename -force $made $out
+    } finally {
         file delete -force $tmp
-        fail "xschem netlist error for [file tail $sch]: $why"
     }
-    # a symbol xschem cannot find still netlists; its instance line is left as a comment or empty
-    set fh [open $made r]; set text [read $fh]; close $fh
-    if {[regexp -line {(?i)^\*.*(IS MISSING|symbol not found)} $text bad]} {
-        file delete -force $tmp
-        fail "xschem netlist error for [file tail $sch]: $bad"
-    }
-    file rename -force $made $out
-    file delete -force $tmp
     return $out
 }
 
