@@ -100,6 +100,7 @@ parameters:
     tool:
       ngspice:
         template: gain.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [leak, rf, charge, amp]
@@ -127,6 +128,7 @@ parameters:
     tool:
       ngspice:
         template: gain.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [leak, rf, charge, amp]
@@ -154,6 +156,7 @@ parameters:
     tool:
       ngspice:
         template: gain.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [leak, rf, charge, amp]
@@ -178,6 +181,7 @@ parameters:
     tool:
       ngspice:
         template: peaking.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [code, peaking_time]
@@ -202,6 +206,7 @@ parameters:
     tool:
       ngspice:
         template: peaking.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [code, peaking_time]
@@ -226,6 +231,7 @@ parameters:
     tool:
       ngspice:
         template: peaking.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [code, peaking_time]
@@ -250,6 +256,7 @@ parameters:
     tool:
       ngspice:
         template: walk.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [charge, delay]
@@ -274,6 +281,7 @@ parameters:
     tool:
       ngspice:
         template: walk.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [charge, delay]
@@ -298,6 +306,7 @@ parameters:
     tool:
       ngspice:
         template: walk.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [charge, delay]
@@ -322,6 +331,7 @@ parameters:
     tool:
       ngspice:
         template: enc.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [leak, rf, code, enc_case]
@@ -346,6 +356,7 @@ parameters:
     tool:
       ngspice:
         template: enc.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [leak, rf, code, enc_case]
@@ -370,6 +381,7 @@ parameters:
     tool:
       ngspice:
         template: enc.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [leak, rf, code, enc_case]
@@ -394,6 +406,7 @@ parameters:
     tool:
       ngspice:
         template: current.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [supply_current_ma]
@@ -418,6 +431,7 @@ parameters:
     tool:
       ngspice:
         template: current.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [supply_current_ma]
@@ -442,6 +456,7 @@ parameters:
     tool:
       ngspice:
         template: current.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [supply_current_ma]
@@ -466,6 +481,7 @@ parameters:
     tool:
       ngspice:
         template: current.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [supply_current_ma]
@@ -490,6 +506,7 @@ parameters:
     tool:
       ngspice:
         template: current.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [supply_current_ma]
@@ -514,6 +531,7 @@ parameters:
     tool:
       ngspice:
         template: dnl.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [code, i_ta, i_tb, i_g]
@@ -538,6 +556,7 @@ parameters:
     tool:
       ngspice:
         template: dnl.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [code, i_ta, i_tb, i_g]
@@ -562,6 +581,7 @@ parameters:
     tool:
       ngspice:
         template: dnl.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [code, i_ta, i_tb, i_g]
@@ -586,6 +606,7 @@ parameters:
     tool:
       ngspice:
         template: dnl.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [code, i_ta, i_tb, i_g]
@@ -610,6 +631,7 @@ parameters:
     tool:
       ngspice:
         template: dnl.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [code, i_ta, i_tb, i_g]
@@ -635,6 +657,7 @@ parameters:
     tool:
       ngspice:
         template: threshold_mc.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [rest_level, trip_level]
@@ -666,6 +689,7 @@ parameters:
     tool:
       ngspice:
         template: threshold_mc.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [rest_level, trip_level]
@@ -697,6 +721,7 @@ parameters:
     tool:
       ngspice:
         template: threshold_mc.sch
+        spiceinit_path: ../build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [rest_level, trip_level]

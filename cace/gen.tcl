@@ -114,6 +114,7 @@ proc ::cacegen::templates {} {
     variable tdir
     file mkdir $tdir
     dict for {name p} $params { template $name }
+    runner::spiceinit [file dirname $tdir] spiceinit
     # blocks a bench instantiates besides the DUT (the DAC bench: dac8), found through the templates path
     foreach f {dac8.sym dac8.sch} { file copy -force [file join $root xschem $f] $tdir }
 }
@@ -153,7 +154,9 @@ proc ::cacegen::param_yaml {name c {ci 0}} {
         if {$r eq [dict get $p spec]} { append y [limits $r] } else { append y "        typical:\n          value: any\n" }
     }
     set vars [join [dict get $p variables] ", "]
-    append y "    tool:\n      ngspice:\n        template: $name.sch\n        format: ascii\n        suffix: .data\n        variables: \[$vars\]\n"
+    # CACE copies the kit's spinit unless told: ours adds one thread a ngspice run (runner::spiceinit). CACE opens
+    # the path from its working folder, the datasheet's (main: the CI form in build/cace takes the bare name)
+    append y "    tool:\n      ngspice:\n        template: $name.sch\n        spiceinit_path: ../build/cace/spiceinit\n        format: ascii\n        suffix: .data\n        variables: \[$vars\]\n"
     if {[dict get $p script] ne ""} {
         set sv [lmap r [dict get $p results] {expr {$r in [dict get $p variables] ? [continue] : $r}}]
         append y "        script: [dict get $p script]\n        script_variables: \[[join $sv {, }]\]\n"
@@ -268,7 +271,7 @@ proc ::cacegen::main {argv} {
     foreach {k v} $argv { dict set o $k $v }
     templates
     set y [yaml full]
-    writef [file join $root build cace channel_ci.yaml] [string map {"root: .." "root: ../.."} [yaml ci]]
+    writef [file join $root build cace channel_ci.yaml] [string map {"root: .." "root: ../.." "spiceinit_path: ../build/cace/" "spiceinit_path: "} [yaml ci]]
     if {[dict get $o -check]} {
         if {![file exists $yaml] || [readf $yaml] ne $y} { puts stderr "cace/gen.tcl: cace/channel.yaml is not current (run tclsh cace/gen.tcl)"; exit 1 }
     } else {

@@ -11,7 +11,7 @@ proc usage {} {
     exit 2
 }
 
-set o [dict create -set "" -corner "" -temp 27 -vdd 1.80 -view schematic -seed 1 -runs "" -mode ci -out "" -registry "" -param "" -timeout 1800]
+set o [dict create -set "" -corner "" -temp 27 -vdd 1.80 -view schematic -seed 1 -runs "" -mode ci -out "" -registry "" -param ""]
 if {[llength $argv] % 2} usage
 foreach {k v} $argv {
     if {![dict exists $o $k] && $k ne "-bench"} { puts stderr "run.tcl: unknown option $k"; exit 2 }
@@ -43,7 +43,7 @@ if {[catch {
         set corner [dict get $c corner]
         if {$mm && ![string match *_mm $corner]} { append corner _mm }
         lappend jobs [runner::prepare $bench view [dict get $o -view] corner $corner temp [dict get $c temp] \
-                          vdd [dict get $c vdd] seed [dict get $o -seed] runs $runs netlist $net timeout [dict get $o -timeout] mode [dict get $o -mode] \
+                          vdd [dict get $c vdd] seed [dict get $o -seed] runs $runs netlist $net mode [dict get $o -mode] \
                           params [string map {= " " , " "} [dict get $o -param]]]
     }
     lassign [runner::run_parallel $jobs $bench] rows errs

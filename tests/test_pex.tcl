@@ -168,7 +168,7 @@ proc mm_pair {corner} {
     regexp -line {^XM3NA (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__nfet_01v8 .*)$} $t -> d g s b rest
     set dir [file join $tmp mm_$corner]
     file mkdir $dir
-    file copy -force [file join [runner::pdk_dir] libs.tech ngspice spinit] [file join $dir .spiceinit]
+    runner::spiceinit $dir
     write [file join $dir deck.spice] "* two extracted instances of one size
 .lib [runner::model_lib] $corner
 V1 d 0 0.9

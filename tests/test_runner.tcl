@@ -172,4 +172,53 @@ test netlist-concurrent {four concurrent netlists of one bench into one folder e
     set res
 } -result {OK OK OK OK}
 
+# one thread a ngspice run: ngspice here sets its own OpenMP thread count (2) unless .spiceinit says
+# `set num_threads=1`; OMP_NUM_THREADS does not cap it. The bench reads its own process's count from /proc.
+proc thread_count {} {
+    set job [runner::prepare thread_count corner tt temp 27 vdd 1.80]
+    foreach r [runner::run_job $job] { if {[lindex $r 7] eq "ngspice_threads"} { return [lindex $r 8] } }
+    return missing
+}
+test one-thread-batch {a deck the runner starts runs one thread; with the num_threads line removed (planted) it runs 2} -body {
+    source [file join $root sim runner.tcl]
+    set ::env(BEAMTRIM_BENCHES) $reg
+    set good [thread_count]
+    # planted: the runner's .spiceinit without its num_threads line
+    rename runner::spiceinit_text runner::spiceinit_text_kept
+    proc runner::spiceinit_text {} { regsub -line {^set num_threads=1$} [runner::spiceinit_text_kept] {} }
+    set planted [thread_count]
+    rename runner::spiceinit_text {}
+    rename runner::spiceinit_text_kept runner::spiceinit_text
+    unset ::env(BEAMTRIM_BENCHES)
+    list $good [expr {$planted > 1}]
+} -result {1 1}
+
+test one-thread-session {a kept-loaded ngspice (the trim search) runs one thread after its first op} -body {
+    source [file join $root sim runner.tcl]
+    set ::env(BEAMTRIM_BENCHES) $reg
+    set job [runner::prepare thread_count corner tt temp 27 vdd 1.80]
+    unset ::env(BEAMTRIM_BENCHES)
+    set ch [runner::session_open [dict get $job deck]]
+    runner::session_cmd $ch "op"
+    set fh [open /proc/[pid $ch]/status]; set st [read $fh]; close $fh
+    runner::session_close $ch
+    regexp -line {^Threads:\s+(\d+)} $st -> n
+    set n
+} -result 1
+
+test one-thread-everywhere {every .spiceinit the project writes is the runner's: views, CACE, and no copy of the kit's alone} -body {
+    source [file join $root sim runner.tcl]
+    set bad {}
+    foreach f [concat [glob -directory [file join $root sim] *.tcl] [glob -directory [file join $root views] *.tcl] \
+                   [glob -directory [file join $root cace] *.tcl] [glob -directory [file join $root verify] *.tcl] \
+                   [glob -directory [file join $root tests] *.tcl] [glob -directory [file join $root analysis] *.tcl]] {
+        set fh [open $f]; set t [read $fh]; close $fh
+        if {[regexp {ngspice spini[t]\]?\s*\[?file join[^\n]*\.spiceinit} $t] || [regexp {file copy[^\n]*spini[t]} $t]} { lappend bad [file tail $f] }
+    }
+    set fh [open [file join $root cace channel.yaml]]; set y [read $fh]; close $fh
+    set ntool [regexp -all {\n      ngspice:\n} $y]
+    set nini [regexp -all {\n        spiceinit_path: \.\./build/cace/spiceinit\n} $y]
+    list $bad [expr {$ntool > 0 && $ntool == $nini}] [string match "*\nset num_threads=1\n*" [runner::spiceinit_text]]
+} -result {{} 1 1}
+
 cleanupTests

@@ -5,6 +5,7 @@
 #                                       exit 1 with one line otherwise
 # Library use: `source views/build_va.tcl` with ::build_va::main unset does not run; call build_va::build.
 package require Tcl 8.6
+if {[info commands ::runner::spiceinit] eq ""} { source [file join [file dirname [info script]] .. sim runner.tcl] }
 
 namespace eval ::build_va {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -64,6 +65,7 @@ echo RESULT loadcheck_dout \$&vd V
 .endc
 .end"
     close $fh
+    runner::spiceinit $dir
     catch {exec sh -c "cd [list $dir] && ngspice -b loadcheck.spice" 2>@1} log
     if {![regexp -line {^RESULT loadcheck_idd (\S+) mA} $log -> idd] || [regexp -line {(?i)^\s*error.*$} $log bad]} {
         set why [expr {[info exists bad] ? [string trim $bad] : "no supply current reported"}]
