@@ -295,6 +295,8 @@ proc ::runner::workdir {bench opts} {
     if {[llength [dict get $opts params]]} {
         append tag _p[format %08x [expr {[zlib crc32 [dict get $opts params]] & 0xffffffff}]]
     }
+    # one run folder a worker: processes that run one bench at one corner at once (trim parts) name themselves
+    if {[dict exists $opts worker] && [dict get $opts worker] ne ""} { append tag _w[dict get $opts worker] }
     set dir [file join $build sim $bench $tag]
     file mkdir $dir
     spiceinit $dir
@@ -344,7 +346,7 @@ proc ::runner::parse_log {bench log expect runs} {
 # --- run -----------------------------------------------------------------------------------------------------
 
 proc ::runner::defaults {} {
-    dict create view schematic corner tt temp 27 vdd 1.80 seed 1 runs 1 includes {} params {} mode ci
+    dict create view schematic corner tt temp 27 vdd 1.80 seed 1 runs 1 includes {} params {} mode ci worker ""
 }
 
 # Prepare one job: netlist (once per bench/view), deck, work folder. Returns a job dict.

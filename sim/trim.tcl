@@ -42,7 +42,7 @@ source [file join [file dirname [info script]] runner.tcl]
 
 namespace eval ::trim {
     variable o [dict create -set ci+skew -corner "" -temp 27 -vdd 1.80 -runs 30 -seed 1 -jobs 2 -target 1.0 \
-                    -out "" -plots "" -noplot 0 -worker 0 -registry "" -gcode "" -gain "" -view schematic -first 0 -split 2 -reuse 0 -merge 0 -maxstep 20n -netlist ""]
+                    -out "" -plots "" -noplot 0 -worker 0 -registry "" -gcode "" -gain "" -view schematic -first 0 -split 2 -reuse 0 -merge 0 -maxstep 20n -netlist "" -global 0]
     variable lsb_g 0.5e-6     ;# global DAC LSB (IBIAS 4 uA / 8)
     variable lsb_t 0.2e-6     ;# trim DAC LSB (IBIAS 1.6 uA / 8)
     variable kmax 255
@@ -423,7 +423,7 @@ proc ::trim::one_run {g G target} {
 # nominal (no mismatch) channel at this corner: global code that puts the threshold at the target
 proc ::trim::global_code {corner temp vdd target} {
     variable lsb_g
-    set job [runner::prepare trim_mc {*}[::trim::netopt] view [dict get $::trim::o -view] corner $corner temp $temp vdd $vdd seed 1 runs 1]
+    set job [runner::prepare trim_mc {*}[::trim::netopt] view [dict get $::trim::o -view] corner $corner temp $temp vdd $vdd seed 1 runs 1 worker nominal]
     variable ch [runner::session_open [dict get $job deck]]
     # the bench's start-up optran is cleared (no_optran): without it the fallback below was a 12 us transient op,
     # not gmin stepping. The nominal deck has no mismatch: reset redraws nothing.
@@ -459,7 +459,12 @@ proc ::trim::global_code {corner temp vdd target} {
     return [list [expr {$g < 0 ? 0 : ($g > 255 ? 255 : $g)}] $G]
 }
 
-# Worker: one corner, all runs, rows in the runner's columns to -out
+proc ::trim::global_cache {base temp vdd target} {
+    file join $runner::build trim global_${base}_${temp}_${vdd}_[format %g $target][::trim::vtag].txt
+}
+
+# Worker: one corner, all runs (or its part of them), rows in the runner's columns to -out; with -global 1 only the
+# corner's global code and gain (into its cache file)
 proc ::trim::worker {} {
     variable o; variable ch; variable vdd; variable nsteps; variable tsteps
     set corner [dict get $o -corner]; set temp [dict get $o -temp]; set vdd [dict get $o -vdd]
@@ -468,8 +473,9 @@ proc ::trim::worker {} {
     set base [regsub {_mm$} $corner {}]
     set t0 [clock milliseconds]
     set g [dict get $o -gcode]; set G [dict get $o -gain]
-    set cache [file join $runner::build trim global_${base}_${temp}_${vdd}_[format %g $target][::trim::vtag].txt]
-    if {$g eq "" && [file exists $cache]} { lassign [read [set fh [open $cache]]][close $fh] g G }
+    # the corner's global code: given by the parent (found once per corner before its parts start), or found here
+    # by a -global worker, the only process that writes the corner's cache file
+    set cache [global_cache $base $temp $vdd $target]
     if {$g eq "" || $G eq ""} {
         lassign [global_code $base $temp $vdd $target] g G
         file mkdir [file dirname $cache]
@@ -477,7 +483,8 @@ proc ::trim::worker {} {
     }
     puts stderr [format "trim %s/%s/%s: global code %d (nominal threshold at %.2f fC), gain %.2f mV/fC, %.1f s" $base $temp $vdd $g $target \
                      [expr {$G * 1e3}] [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    set job [runner::prepare trim_mc {*}[::trim::netopt] view [dict get $o -view] corner ${base}_mm temp $temp vdd $vdd seed $seed runs $runs]
+    if {[dict get $o -global]} return
+    set job [runner::prepare trim_mc {*}[::trim::netopt] view [dict get $o -view] corner ${base}_mm temp $temp vdd $vdd seed $seed runs $runs worker r[dict get $o -first]]
     set ch [runner::session_open [dict get $job deck]]
     cmd "setseed $seed"
     set first [dict get $o -first]
@@ -537,10 +544,25 @@ proc ::trim::main {} {
     if {[dict get $o -netlist] eq "" && ![dict get $o -merge]} {
         dict set o -netlist [runner::netlist [dict get [runner::bench_info trim_mc] schematic] [file join $runner::build netlist trim_mc[::trim::vtag]]]
     }
+    if {![dict get $o -reuse]} { foreach c $corners {
+        file delete -force [global_cache [dict get $c corner] [dict get $c temp] [dict get $c vdd] [dict get $o -target]]
+    } }
+    # the global code of each corner first, one worker a corner: the parts then start with it as an argument, so no
+    # two processes find it at once or share its cache file
+    if {[dict get $o -gcode] eq "" && ![dict get $o -merge]} {
+        set queue {}
+        foreach c $corners {
+            if {[file exists [global_cache [dict get $c corner] [dict get $c temp] [dict get $c vdd] [dict get $o -target]]]} continue
+            set args [list -worker 1 -global 1 -corner [dict get $c corner] -temp [dict get $c temp] -vdd [dict get $c vdd] -out ""]
+            foreach k {-seed -target -view -maxstep -netlist} { lappend args $k [dict get $o $k] }
+            lappend queue [list "" $args]
+        }
+        run_workers $queue
+    }
     set queue {}
     set nrun [dict get $o -runs]
     set nsplit [expr {max(1, min([dict get $o -split], $nrun))}]
-    # part p of every corner before part p+1: the first part of a corner finds the global code and caches it
+    # part p of every corner before part p+1, each part in its own run folder (worker r<first>)
     for {set p 0} {$p < $nsplit} {incr p} {
         set first [expr {$p * $nrun / $nsplit}]
         set count [expr {($p + 1) * $nrun / $nsplit - $first}]
@@ -549,42 +571,22 @@ proc ::trim::main {} {
             if {![dict get $o -merge]} { file delete -force $f }
             set args [list -worker 1 -corner [dict get $c corner] -temp [dict get $c temp] -vdd [dict get $c vdd] -out $f \
                           -first $first -runs $count]
-            foreach k {-seed -target -gcode -gain -view -maxstep -netlist} { lappend args $k [dict get $o $k] }
+            foreach k {-seed -target -view -maxstep -netlist} { lappend args $k [dict get $o $k] }
+            set gG [list [dict get $o -gcode] [dict get $o -gain]]
+            if {[dict get $o -gcode] eq "" && ![dict get $o -merge]} {
+                set fh [open [global_cache [dict get $c corner] [dict get $c temp] [dict get $c vdd] [dict get $o -target]]]
+                set gG [read $fh]; close $fh
+            }
+            lappend args -gcode [lindex $gG 0] -gain [lindex $gG 1]
             lappend queue [list $f $args]
         }
     }
-    if {![dict get $o -reuse]} { foreach c $corners {
-        file delete -force [file join $runner::build trim global_[dict get $c corner]_[dict get $c temp]_[dict get $c vdd]_[format %g [dict get $o -target]][::trim::vtag].txt]
-    } }
-    set running {}
-    set errs {}
-    set files {}
     if {[dict get $o -merge]} {
         # no simulation: the corner parts already in build/trim/parts make the results, table and plots
-        set queue {}
         set files [lsort [glob -nocomplain -directory $part *.tsv]]
+    } else {
+        set files [run_workers $queue]
     }
-    set ::trim::wake 0
-    while {[llength $queue] || [dict size $running]} {
-        while {[llength $queue] && [dict size $running] < [dict get $o -jobs]} {
-            lassign [lindex $queue 0] f args
-            set queue [lrange $queue 1 end]
-            set chn [open "|[list [info nameofexecutable] [info script] {*}$args] 2>@stderr" r]
-            fconfigure $chn -blocking 0
-            fileevent $chn readable [list ::trim::reap $chn]
-            dict set running $chn $f
-            lappend files $f
-        }
-        vwait ::trim::wake
-        foreach chn [dict keys $running] {
-            if {[info exists ::trim::done($chn)]} {
-                if {$::trim::done($chn) ne ""} { lappend errs $::trim::done($chn) }
-                set running [dict remove $running $chn]
-                unset ::trim::done($chn)
-            }
-        }
-    }
-    if {[llength $errs]} { runner::fail [lindex $errs 0] }
     set rows {}
     foreach f $files {
         foreach r [runner::read_tsv $f] { lappend rows [lmap k $runner::columns {dict get $r $k}] }
@@ -608,6 +610,36 @@ proc ::trim::main {} {
         derive::trim_plots $all $pdir
     }
     puts "trim.tcl: [llength $all] rows -> $out"
+}
+
+# worker processes, at most -jobs at a time; queue: {outfile args} each. Returns the out files; raises on a failure.
+proc ::trim::run_workers {queue} {
+    variable o
+    set running {}
+    set errs {}
+    set files {}
+    set ::trim::wake 0
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < [dict get $o -jobs]} {
+            lassign [lindex $queue 0] f args
+            set queue [lrange $queue 1 end]
+            set chn [open "|[list [info nameofexecutable] [info script] {*}$args] 2>@stderr" r]
+            fconfigure $chn -blocking 0
+            fileevent $chn readable [list ::trim::reap $chn]
+            dict set running $chn $f
+            if {$f ne ""} { lappend files $f }
+        }
+        vwait ::trim::wake
+        foreach chn [dict keys $running] {
+            if {[info exists ::trim::done($chn)]} {
+                if {$::trim::done($chn) ne ""} { lappend errs $::trim::done($chn) }
+                set running [dict remove $running $chn]
+                unset ::trim::done($chn)
+            }
+        }
+    }
+    if {[llength $errs]} { runner::fail [lindex $errs 0] }
+    return $files
 }
 
 proc ::trim::reap {chn} {

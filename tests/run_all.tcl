@@ -6,6 +6,14 @@ cd $root
 set tclsh [info nameofexecutable]
 set passed 0; set failed 0; set pending {}
 set t0 [clock seconds]
+# every step's time, for the table CI prints at its end (with the machine's load average when the step ended)
+set times {}
+proc timed {what el verdict} {
+    global times
+    set la ?
+    catch { set fh [open /proc/loadavg]; set la [lindex [read $fh] 0]; close $fh }
+    lappend times [list $what $el $verdict $la]
+}
 
 # make sim first: test_va_model and test_cace take the transistor figures at tt from build/results when they are newer
 # than the schematics, so running the benches once here saves running them again inside those tests (CI, 2 cores)
@@ -14,6 +22,7 @@ proc step {step} {
     set s [clock seconds]
     set rc [catch {exec make -s $step 2>@1} out]
     set el [expr {[clock seconds] - $s}]
+    timed "make $step" $el [expr {$rc ? "failed" : "passed"}]
     if {[string match "*PENDING - nothing to run yet*" $out]} {
         lappend pending $step
         puts [format "%-34s PENDING: %s" "make $step" [string trim [lindex [split [string trim $out] \n] end]]]
@@ -34,12 +43,14 @@ foreach f [lsort [glob -directory tests test_*.tcl]] {
     set el [expr {[clock seconds] - $s}]
     if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p sk fl]} {
         incr passed $p; incr failed $fl
+        timed [file tail $f] $el [expr {$fl ? "failed" : "passed"}]
         puts [format "%-34s %3d passed %3d failed %3d skipped  (%d s)" [file tail $f] $p $fl $sk $el]
         if {$fl} {
             foreach line [split $out \n] { if {[regexp {^(==== |---- )} $line]} { puts "    $line" } }
         }
     } else {
         incr failed
+        timed [file tail $f] $el crashed
         puts [format "%-34s crashed (%d s): %s" [file tail $f] $el [lindex [split [string trim $out] \n] end]]
     }
 }
@@ -61,6 +72,11 @@ dict for {row vs} $rows {
     puts [format "%-34s %s" "check $row" [join $vs " "]]
 }
 puts "pending (not counted): [expr {[llength $pending] ? [join $pending {, }] : {none}}]"
-puts "total time [expr {[clock seconds] - $t0}] s"
+set total [expr {[clock seconds] - $t0}]
+puts "\nstep times (s; load average at the step's end; [exec nproc] cores seen by this process)"
+puts [format "  %-32s %7s  %-7s %s" step time result load]
+foreach t [lsort -index 1 -integer -decreasing $times] { puts [format "  %-32s %7d  %-7s %s" {*}$t] }
+puts [format "  %-32s %7d" total $total]
+puts "total time $total s"
 puts "$passed passed, $failed failed"
 exit [expr {$failed ? 1 : 0}]

@@ -128,6 +128,18 @@ test optran-guard {planted fault: an op taken by ngspice's transient op (a start
     list [catch {trim::no_optran $o1 planted} m] [string match *transient\ op* $m] [catch {trim::no_optran $o2 reset}]
 } -result {1 1 0}
 
+test worker-folders {the two parts of a corner and its nominal session each get their own run folder; unnamed (planted: as before) two parts share one} -body {
+    set ::env(BEAMTRIM_BENCHES) [file join $root tests cases benches.tsv]
+    set d {}
+    foreach w {r0 r15 nominal "" ""} { lappend d [dict get [runner::prepare mismatch_seed corner tt_mm temp 27 vdd 1.80 seed 1 runs 15 worker $w] dir] }
+    unset ::env(BEAMTRIM_BENCHES)
+    # every prepare of trim.tcl's sessions names its worker
+    set fh [open [file join $root sim trim.tcl]]; set t [read $fh]; close $fh
+    set calls [regexp -all -line {runner::prepare trim_mc } $t]
+    set named [regexp -all -line {runner::prepare trim_mc .* worker \S.*\]$} $t]
+    list [llength [lsort -unique [lrange $d 0 2]]] [expr {[lindex $d 3] eq [lindex $d 4]}] [expr {$calls == $named && $calls > 0}]
+} -result {3 1 1}
+
 test table-and-plot {per-corner table names the cold slow corner; histograms written by gnuplot} -body {
     set rows [corner_rows 30 1.0 0.01]
     set all {}
