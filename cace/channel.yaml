@@ -100,7 +100,7 @@ parameters:
     tool:
       ngspice:
         template: gain.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [leak, rf, charge, amp]
@@ -128,7 +128,7 @@ parameters:
     tool:
       ngspice:
         template: gain.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [leak, rf, charge, amp]
@@ -156,7 +156,7 @@ parameters:
     tool:
       ngspice:
         template: gain.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [leak, rf, charge, amp]
@@ -181,7 +181,7 @@ parameters:
     tool:
       ngspice:
         template: peaking.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [code, peaking_time]
@@ -206,7 +206,7 @@ parameters:
     tool:
       ngspice:
         template: peaking.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [code, peaking_time]
@@ -231,7 +231,7 @@ parameters:
     tool:
       ngspice:
         template: peaking.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [code, peaking_time]
@@ -256,7 +256,7 @@ parameters:
     tool:
       ngspice:
         template: walk.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [charge, delay]
@@ -281,7 +281,7 @@ parameters:
     tool:
       ngspice:
         template: walk.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [charge, delay]
@@ -306,7 +306,7 @@ parameters:
     tool:
       ngspice:
         template: walk.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [charge, delay]
@@ -331,7 +331,7 @@ parameters:
     tool:
       ngspice:
         template: enc.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [leak, rf, code, enc_case]
@@ -356,7 +356,7 @@ parameters:
     tool:
       ngspice:
         template: enc.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [leak, rf, code, enc_case]
@@ -381,7 +381,7 @@ parameters:
     tool:
       ngspice:
         template: enc.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [leak, rf, code, enc_case]
@@ -406,7 +406,7 @@ parameters:
     tool:
       ngspice:
         template: current.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [supply_current_ma]
@@ -431,7 +431,7 @@ parameters:
     tool:
       ngspice:
         template: current.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [supply_current_ma]
@@ -456,7 +456,7 @@ parameters:
     tool:
       ngspice:
         template: current.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [supply_current_ma]
@@ -481,7 +481,7 @@ parameters:
     tool:
       ngspice:
         template: current.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [supply_current_ma]
@@ -506,7 +506,7 @@ parameters:
     tool:
       ngspice:
         template: current.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [supply_current_ma]
@@ -531,7 +531,7 @@ parameters:
     tool:
       ngspice:
         template: dnl.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [code, i_ta, i_tb, i_g]
@@ -556,7 +556,7 @@ parameters:
     tool:
       ngspice:
         template: dnl.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [code, i_ta, i_tb, i_g]
@@ -581,7 +581,7 @@ parameters:
     tool:
       ngspice:
         template: dnl.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [code, i_ta, i_tb, i_g]
@@ -606,7 +606,7 @@ parameters:
     tool:
       ngspice:
         template: dnl.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [code, i_ta, i_tb, i_g]
@@ -631,7 +631,7 @@ parameters:
     tool:
       ngspice:
         template: dnl.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [code, i_ta, i_tb, i_g]
@@ -657,7 +657,7 @@ parameters:
     tool:
       ngspice:
         template: threshold_mc.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [rest_level, trip_level]
@@ -689,7 +689,7 @@ parameters:
     tool:
       ngspice:
         template: threshold_mc.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [rest_level, trip_level]
@@ -721,7 +721,7 @@ parameters:
     tool:
       ngspice:
         template: threshold_mc.sch
-        spiceinit_path: ../build/cace/spiceinit
+        spiceinit_path: build/cace/spiceinit
         format: ascii
         suffix: .data
         variables: [rest_level, trip_level]

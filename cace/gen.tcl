@@ -155,8 +155,8 @@ proc ::cacegen::param_yaml {name c {ci 0}} {
     }
     set vars [join [dict get $p variables] ", "]
     # CACE copies the kit's spinit unless told: ours adds one thread a ngspice run (runner::spiceinit). CACE opens
-    # the path from its working folder, the datasheet's (main: the CI form in build/cace takes the bare name)
-    append y "    tool:\n      ngspice:\n        template: $name.sch\n        spiceinit_path: ../build/cace/spiceinit\n        format: ascii\n        suffix: .data\n        variables: \[$vars\]\n"
+    # the path from its working folder, the project root (paths: root)
+    append y "    tool:\n      ngspice:\n        template: $name.sch\n        spiceinit_path: build/cace/spiceinit\n        format: ascii\n        suffix: .data\n        variables: \[$vars\]\n"
     if {[dict get $p script] ne ""} {
         set sv [lmap r [dict get $p results] {expr {$r in [dict get $p variables] ? [continue] : $r}}]
         append y "        script: [dict get $p script]\n        script_variables: \[[join $sv {, }]\]\n"
@@ -271,7 +271,7 @@ proc ::cacegen::main {argv} {
     foreach {k v} $argv { dict set o $k $v }
     templates
     set y [yaml full]
-    writef [file join $root build cace channel_ci.yaml] [string map {"root: .." "root: ../.." "spiceinit_path: ../build/cace/" "spiceinit_path: "} [yaml ci]]
+    writef [file join $root build cace channel_ci.yaml] [string map {"root: .." "root: ../.."} [yaml ci]]
     if {[dict get $o -check]} {
         if {![file exists $yaml] || [readf $yaml] ne $y} { puts stderr "cace/gen.tcl: cace/channel.yaml is not current (run tclsh cace/gen.tcl)"; exit 1 }
     } else {

@@ -217,7 +217,7 @@ test one-thread-everywhere {every .spiceinit the project writes is the runner's:
     }
     set fh [open [file join $root cace channel.yaml]]; set y [read $fh]; close $fh
     set ntool [regexp -all {\n      ngspice:\n} $y]
-    set nini [regexp -all {\n        spiceinit_path: \.\./build/cace/spiceinit\n} $y]
+    set nini [regexp -all {\n        spiceinit_path: build/cace/spiceinit\n} $y]
     list $bad [expr {$ntool > 0 && $ntool == $nini}] [string match "*\nset num_threads=1\n*" [runner::spiceinit_text]]
 } -result {{} 1 1}
 
