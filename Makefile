@@ -40,9 +40,9 @@ full: setup
 # Threshold trim Monte Carlo (issue 5): one kept-loaded ngspice per corner part, binary search of the signed trim
 # code per mismatch run, 30 runs at each CI corner (trim-full: also the skew corners); registry sim/benches_trim.tsv
 trim: setup
-	@OMP_NUM_THREADS=1 $(TCLSH) sim/trim.tcl -set ci -runs 30 -jobs $${BEAMTRIM_JOBS:-$$(nproc)}
+	@$(TCLSH) sim/trim.tcl -set ci -runs 30 -jobs $${BEAMTRIM_JOBS:-$$(nproc)}
 trim-full: setup
-	@OMP_NUM_THREADS=1 $(TCLSH) sim/trim.tcl -set ci+skew -runs 30 -jobs $${BEAMTRIM_JOBS:-$$(nproc)}
+	@$(TCLSH) sim/trim.tcl -set ci+skew -runs 30 -jobs $${BEAMTRIM_JOBS:-$$(nproc)}
 
 check:
 	@$(TCLSH) sim/check.tcl

@@ -35,7 +35,7 @@ CACE is PyPI's `cace` 2.13. All are served here; none had to be replaced.
 | pex | Magic extraction of the channel and dac8 into build/pex (C-only for sign-off, R+C for reference), then benches in the extracted view (`-view extracted`); CI runs supply_op only (doc/extraction.md) |
 | views | also the LEF written by Magic from the layout (views/channel.lef) |
 | datasheet | CACE datasheet (cace/channel.yaml, format 5.2) when CACE is installed, else the runner; writes doc/datasheet.md |
-| test | make sim, then the tcltest files in tests/ (test_va_model and test_cace reuse its figures at tt), then the other sign-off steps; prints `N passed, N failed` |
+| test | make sim, then the tcltest files in tests/ (test_va_model and test_cace reuse its figures at tt), then the other sign-off steps; ends with a table of every step's time (and the load average) and `N passed, N failed` |
 | bench-runner | benchmark: time per `op` with a fresh ngspice against one kept loaded on a pipe |
 
 In `make test` every spec row is a test per corner and view; a row whose bench a later issue writes (not in
@@ -62,11 +62,15 @@ until they run reliably at every CI corner (doc/channel_status.md says why):
     tclsh sim/run.tcl -bench NAME [-mode ci|full] [-set ci|skew|full] [-corner C -temp T -vdd V]
                       [-seed N] [-runs N] [-param k=v,...] [-view schematic|extracted] [-out FILE]
 
-It netlists the xschem bench in batch with the kit's xschemrc, writes the kit's spinit as .spiceinit, puts the
-corner's model section, temperature and supply in front of the netlist, runs ngspice (parallel up to `nproc`,
-with progress), and collects the `echo RESULT quantity value unit [run]` lines of the bench into one results
+It netlists the xschem bench in batch with the kit's xschemrc, writes the kit's spinit plus `set num_threads=1` as
+.spiceinit (ngspice here sets its own OpenMP thread count, 2, unless told: OMP_NUM_THREADS does not cap it, and two
+2-thread runs on 2 cores ran a deck 80 times slower; every ngspice the project starts, CACE's included, gets this
+file from `runner::spiceinit`), puts the corner's model section, temperature and supply in front of the netlist,
+runs ngspice (parallel up to `nproc`, with progress), and collects the `echo RESULT quantity value unit [run]` lines of the bench into one results
 format: `bench view corner temp vdd run seed quantity value unit` (build/results/BENCH.VIEW.tsv). Any ngspice
 error line, non-convergence, NaN or a promised figure that is missing stops it with one line and exit 1, and no
-figure is written; ngspice's exit code is not trusted. Beside each deck it also puts sim/op_checked.ngs, the
+figure is written; ngspice's exit code is not trusted. Nothing is stopped by the clock: work is bounded by counts
+(ngspice's own iteration limits, transient lengths, search steps, Monte Carlo runs), and a bench that does not
+finish is a defect to fix. Beside each deck it also puts sim/op_checked.ngs, the
 checked operating point every channel bench sources (`source op_checked.ngs`; doc/channel_status.md, item 7). `runner::session_open` keeps one ngspice loaded on a
 pipe for the many small analyses of the trim search.

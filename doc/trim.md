@@ -2,7 +2,7 @@
 
 Files: xschem/benches/tb_trim_mc.sch (bench), sim/trim.tcl (search and Monte Carlo driver), sim/derive_trim.tcl
 (figures, table, histograms), sim/benches_trim.tsv (registry line), tests/test_trim.tcl, tests/cases/trim_spec.tsv.
-Run: `OMP_NUM_THREADS=1 tclsh sim/trim.tcl -set ci -runs 30` (or `-corner ss -temp -40 -vdd 1.71`), then
+Run: `tclsh sim/trim.tcl -set ci -runs 30` (or `-corner ss -temp -40 -vdd 1.71`), then
 `make check`. Results go to build/results/trim_mc.schematic.tsv in the runner's columns, the table to
 build/trim/trim_table.md, histograms to build/plots/trim_hist_<corner>_<temp>_<vdd>.png.
 
@@ -72,7 +72,7 @@ git history, doc/trim.md before 2026-12-16 13:50).
 
 ## Results (schematic, seed 1, 30 runs per corner; 2026-12-16, after the leakage amplifier resize)
 
-`OMP_NUM_THREADS=1 tclsh sim/trim.tcl -set ci -runs 30 -jobs 3`, corners split in two workers each, then
+`tclsh sim/trim.tcl -set ci -runs 30 -jobs 3`, corners split in two workers each, then
 `tclsh sim/trim.tcl -merge 1 -reuse 1 -set ci`. Threshold target 1.0 fC; global code 38 (tt), 34 (ss/-40 C).
 
 | corner | runs | mean (fC) | sigma (fC) | trim range (fC) | range/sigma | residual rms (fC) | untrimmable | ms/step | s/run |
