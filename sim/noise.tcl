@@ -52,6 +52,26 @@ proc ::noise::rice_tp {rate ew ef iw if {n 3} {C 5e-12} {fhp 0}} {
 
 # --- plots --------------------------------------------------------------------------------------------------
 
+# Record sizing of the transient-noise benches: each record must be long enough that 3 sigma of its own statistical
+# error fits inside the spec limit of the figure it measures. trnoise_static: the rms error trn_stat_sigma (%, from
+# the .noise spectrum and the record length); rice_crossings: the count's error 1/sqrt(N) at the crossings the record
+# was sized for (rice_nexp, from the .noise rate), which is also the peaking time's relative error (tp ~ 1/nu).
+# rows: {corner quantity value} triples; limits: dict spec row -> limit (%).
+# Returns {corner quantity three_sigma limit verdict} per figure, verdict ok or short.
+proc ::noise::record_sizing {rows limits} {
+    set out {}
+    foreach r $rows {
+        lassign $r corner q v
+        if {$q eq "trn_stat_sigma"} {
+            set s3 [expr {3.0 * $v}]; set lim [dict get $limits trnoise_agreement]
+        } elseif {[string match rice_nexp:* $q]} {
+            set s3 [expr {300.0 / sqrt($v)}]; set lim [dict get $limits rice_peaking_error]
+        } else continue
+        lappend out [list $corner $q $s3 $lim [expr {$s3 <= $lim ? "ok" : "short"}]]
+    }
+    return $out
+}
+
 proc ::noise::gnuplot {script} {
     set f [open "|gnuplot 2>@1" w]
     puts $f $script

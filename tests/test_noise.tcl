@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root sim runner.tcl]
 source [file join $root analysis enc_model.tcl]
+if {[info commands ::noise::record_sizing] eq ""} { source [file join $root sim noise.tcl] }
 set tclsh [info nameofexecutable]
 set out [file join $root build tests noise]
 file mkdir $out
@@ -110,5 +111,50 @@ test trnoise-planted {sources mis-sized 1.5x (planted) are caught: deviation bey
     set d [res d]
     expr {abs([dict get $d trn_deviation]) > 3 * [dict get $d trn_stat_sigma]}
 } -result 1
+
+# --- the CI forms' records are as long as their statistics need -----------------------------------------------
+# 3 sigma of a record's own statistical error must fit inside the limit of the figure it measures (sim/noise.tcl,
+# record_sizing). trnoise_static: rms error 0.5 sqrt(int S^2 df / (T sigma^4)) from .noise, record T sized by the
+# bench to 1/3 of the limit; rice_crossings: 1/sqrt(N) at the crossings the record was sized for, per code (401 for
+# 15 %). Limits from spec/channel_spec.tsv, corners from spec/corners.tsv (ci); figures from make sim's results
+# (run here when make sim has not run).
+proc spec_limits {} {
+    global root
+    set l [dict create]
+    foreach r [runner::read_tsv [file join $root spec channel_spec.tsv]] {
+        if {[dict get $r id] in {trnoise_agreement rice_peaking_error}} { dict set l [dict get $r id] [dict get $r limit_max] }
+    }
+    return $l
+}
+proc ci_rows {bench} {
+    global root tclsh
+    set f [file join $root build results $bench.schematic.tsv]
+    if {![file exists $f]} { exec $tclsh [file join $root sim run.tcl] -bench $bench -mode ci 2>@1 }
+    lmap r [runner::read_tsv $f] {list [dict get $r corner]/[dict get $r temp]/[dict get $r vdd] [dict get $r quantity] [dict get $r value]}
+}
+test noise-records-sized {at every CI corner 3 sigma of each noise record's statistical error fits inside its spec limit (trnoise rms; Rice count, four codes)} -body {
+    set lim [spec_limits]
+    set rows [concat [ci_rows trnoise_static] [ci_rows rice_crossings]]
+    set want [lsort [lmap c [runner::corner_set ci] {join [list [dict get $c corner] [dict get $c temp] [dict get $c vdd]] /}]]
+    set bad {}
+    set seen [dict create]
+    foreach x [::noise::record_sizing $rows $lim] {
+        lassign $x c q s3 l v
+        dict lappend seen $c [lindex [split $q :] 0]
+        if {$v ne "ok"} { lappend bad [format "%s %s: 3 sigma %.2f %% > %s %%" $c $q $s3 $l] }
+    }
+    set cover [lmap c $want {expr {[dict exists $seen $c] ? [llength [dict get $seen $c]] : 0}}]
+    list [dict keys $lim] [lsort [dict keys $seen]] $cover $bad
+} -result {{trnoise_agreement rice_peaking_error} {ff/85/1.89 ss/-40/1.71 tt/27/1.80} {5 5 5} {}}
+
+test noise-sizing-gate {the sizing gate at its limit: records 1 % too short fail, 1 % inside pass (both benches)} -body {
+    set lim [spec_limits]
+    set st [expr {[dict get $lim trnoise_agreement] / 3.0}]
+    set nt [expr {(300.0 / [dict get $lim rice_peaking_error])**2}]
+    set v {}
+    foreach k {1.01 0.99} { lappend v [lindex [::noise::record_sizing [list [list c trn_stat_sigma [expr {$st * $k}]]] $lim] 0 end] }
+    foreach k {0.98 1.02} { lappend v [lindex [::noise::record_sizing [list [list c rice_nexp:code7 [expr {$nt * $k}]]] $lim] 0 end] }
+    set v
+} -result {short ok short ok}
 
 cleanupTests

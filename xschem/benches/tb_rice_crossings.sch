@@ -150,9 +150,9 @@ alter VKIF dc = 0
 * Rice: per code, the peaking time from a 1 fC injection (noise sources off, CAL step at 20.05 ns, off the
 * 0.5 ns sample grid; every tran ends off that grid too: coinciding breakpoints stop the step control), then the .noise fit and a noise record with no injection; upward zero crossings of v(ap)-v(an)
 * after the bench's 2 MHz high-pass (v(hpo)), counted on the uniform 0.5 ns grid (linearize). The Rice inversion is in sim/noise.tcl.
-* record: 3 us counted after 0.5 us in the short form, 6 us in the full form (__FULL__); ends off the 0.5 ns grid
-let trec = 3.50005e-6 + __FULL__ * 3e-6
-set trecs = $&trec
+* record: counted from 0.5 us for as long as the code's expected crossings need (sized below from .noise); ends
+* off the 0.5 ns grid. Each code draws its own noise (seed __SEED__ * 8 + code): the spec row, the third-smallest of
+* the four codes' errors, then fails by chance only when two independent counts stray.
 foreach c 0 2 4 7
 let ilk = 2 * 1e-6
 alter ILEAK dc = $&ilk
@@ -276,10 +276,28 @@ let fiterr = (sqrt(vmo / vno) - 1) * 100
 let hi = fr[1,nn-1] ge 1e6
 let vnob = sqrt(mean(df * (so[1,nn-1] + so[0,nn-2]) / 2 * hi) * (nn - 1))
 let vmob = sqrt(mean(df * (smo[1,nn-1] + smo[0,nn-2]) / 2 * hi) * (nn - 1))
-* record-length statistics: var(sigma^2 estimate)/sigma^4 = int S^2 df / (T sigma^4)  (one-sided S)
-let so2 = so^2
-let is2 = mean(df * (so2[1,nn-1] + so2[0,nn-2]) / 2 * hi) * (nn - 1)
-set is2s = $&is2
+* record sized by its statistics: the expected rate of upward crossings at the counting node, from the spectrum the
+* sources inject (smo, the fitted mix through the channel, times their band: samples held TS = 0.5 ns, sinc^2, and
+* the white parts' RC) through the same 2 MHz high-pass (Rice: nu0^2 = int f^2 S df / int S df), sets the counting
+* time for NT crossings. (The whole .noise spectrum would not do: its noise from the stages after the shaper, which
+* the sources do not inject, puts nu0 at 113 MHz at every code, tt; without the band the count fell 2 to 14 % short.) The count's relative error is 1/sqrt(N) (Poisson; the spread over 7 seeds at tt, 3 us records, was
+* 4.7 / 8.9 / 11 / 8.5 % at codes 0 / 2 / 4 / 7 against 6.3 / 7.6 / 8.1 / 8.7 %), so NT = 401 holds it to 5 %: the
+* 15 % limit is 3 sigma (doc/hand_analysis.md). The full form counts four times as many (2.5 %).
+let fhp = 1 / (2 * pi * @rhp[resistance] * @chp[capacitance])
+let xs = pi * fr * 0.5e-9
+let fsw = 1 / (2 * pi * @rnsw[resistance] * @cnsw[capacitance])
+let sh = smo * (sin(xs) / xs)^2 / (1 + (fr / fsw)^2) * (fr / fhp)^2 / (1 + (fr / fhp)^2)
+let fsh = fr^2 * sh
+let m0 = mean(df * (sh[1,nn-1] + sh[0,nn-2]) / 2) * (nn - 1)
+let m2 = mean(df * (fsh[1,nn-1] + fsh[0,nn-2]) / 2) * (nn - 1)
+let nu0 = sqrt(m2 / m0)
+let nt = 401 + 1203 * __FULL__
+let trec = 0.5e-6 + 0.5e-9 * ceil(nt / nu0 / 0.5e-9) + 0.05e-9
+set trecs = $&trec
+let tcnt = trec - 0.5e-6
+set tcnts = $&tcnt
+let nexp = nu0 * tcnt
+set nexps = $&nexp
 set vnobs = $&vnob
 set vmobs = $&vmob
 set fiterrs = $&fiterr
@@ -295,8 +313,12 @@ alter VKEW dc = $&kew
 alter VKEF dc = $&kef
 alter VKIW dc = $&kiw
 alter VKIF dc = $&kif
-setseed __SEED__
+let sd = __SEED__ * 8 + $c
+setseed $&sd
+* only the counting node is kept through the long record (memory), everything again after it
+save hpo
 tran 0.5n $trecs 0 0.5n >>& analysis.log
+save all
 let tranok = time[length(time) - 1] gt ($trecs - 1e-12)
 set tranoks = $&tranok
 linearize v(hpo)
@@ -312,6 +334,8 @@ echo RESULT op_vin:code$c $&vin2 V
 echo RESULT rice_tp_meas:code$c $tps ns
 echo RESULT rice_rate:code$c $&rate Hz
 echo RESULT rice_ncross:code$c $&ncr 1
+echo RESULT rice_nexp:code$c $nexps 1
+echo RESULT rice_record:code$c $tcnts s
 echo RESULT rice_src_ew:code$c $pews V^2/Hz
 echo RESULT rice_src_ef:code$c $pefs V^2
 echo RESULT rice_src_iw:code$c $piws A^2/Hz

@@ -6,7 +6,8 @@ S {}
 E {}
 T {Transient noise, static case: equivalent noise sources sized from .noise (fitted input-referred series voltage
 and parallel current, white and 1/f) added to a .tran of the channel (2 uA, 50 kOhm, code 4, no injection, threshold far);
-rms of v(ap)-v(an) against .noise over the band the record resolves (from 1 MHz); same seed twice / another seed compared.} 0 -160 0 0 0.25 0.25 {}
+rms of v(ap)-v(an) through the bench's 2 MHz high-pass against .noise through the same high-pass, over a record as long
+as its statistics need; same seed twice / another seed compared.} 0 -160 0 0 0.25 0.25 {}
 C {channel.sym} 0 100 0 0 {name=xch }
 C {devices/lab_pin.sym} 0 60 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 320 0 0 {name=l2 lab=GND}
@@ -56,8 +57,9 @@ C {devices/lab_pin.sym} 600 290 0 0 {name=l34 lab=GND}
 C {devices/capa.sym} 800 260 0 0 {name=CLOAD value=20f m=1}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l35 lab=dout}
 C {devices/lab_pin.sym} 800 290 0 0 {name=l36 lab=GND}
-C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 ileak=0 rf25v=0 b0=0 b1=0 b2=1 vcal0=0.9 ithp=0 ithn=0 trec=4e-6 trn_scale=1
-* trec: record length (the CI test runs a short one with -param trec=...); trn_scale: 1, or a planted mis-sizing
+C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 ileak=0 rf25v=0 b0=0 b1=0 b2=1 vcal0=0.9 ithp=0 ithn=0 trec=0 trn_scale=1
+* trec: record length; 0 = as long as its statistics need (below); the CI test runs short ones with -param trec=...
+* trn_scale: 1, or a planted mis-sizing
 .csparam trec=\{trec\}
 .csparam trnscale=\{trn_scale\}
 * Equivalent noise sources (bench only): a voltage in series with the detector capacitance (BSER, between
@@ -252,14 +254,25 @@ let vno = mean(df * (so[1,nn-1] + so[0,nn-2]) / 2) * (nn - 1)
 let smo = so * model
 let vmo = mean(df * (smo[1,nn-1] + smo[0,nn-2]) / 2) * (nn - 1)
 let fiterr = (sqrt(vmo / vno) - 1) * 100
-* band the transient record resolves: from 1 MHz up
-let hi = fr[1,nn-1] ge 1e6
-let vnob = sqrt(mean(df * (so[1,nn-1] + so[0,nn-2]) / 2 * hi) * (nn - 1))
-let vmob = sqrt(mean(df * (smo[1,nn-1] + smo[0,nn-2]) / 2 * hi) * (nn - 1))
-* record-length statistics: var(sigma^2 estimate)/sigma^4 = int S^2 df / (T sigma^4)  (one-sided S)
-let so2 = so^2
-let is2 = mean(df * (so2[1,nn-1] + so2[0,nn-2]) / 2 * hi) * (nn - 1)
+* Compared at the counting node v(hpo): v(ap)-v(an) through the bench's 2 MHz first-order high-pass, and .noise
+* through the same high-pass. A record of a few us holds the channel's baseline wander below 1 MHz only in part (the
+* leakage loop's 1/f), so comparing the raw record with a band cut at 1 MHz biased it and widened its spread: 7 seeds
+* at tt, 4 us, spread 4.8 % against the 3.3 % the spectrum predicts, one seed 11.4 % (over the 10 % limit).
+let fhp = 1 / (2 * pi * @rhp[resistance] * @chp[capacitance])
+let hp2 = (fr / fhp)^2 / (1 + (fr / fhp)^2)
+let sh = so * hp2
+let smh = smo * hp2
+let vnob = sqrt(mean(df * (sh[1,nn-1] + sh[0,nn-2]) / 2) * (nn - 1))
+let vmob = sqrt(mean(df * (smh[1,nn-1] + smh[0,nn-2]) / 2) * (nn - 1))
+* record-length statistics: var(sigma^2 estimate)/sigma^4 = int S^2 df / (T sigma^4)  (one-sided S), so the rms has
+* relative error 0.5 sqrt(int S^2 df / (T sigma^4)). The record is as long as a third of the 10 % limit needs (3 sigma
+* = limit; doc/hand_analysis.md), the full form four times as long (half the error); -param trec sets it instead.
+let sh2 = sh^2
+let is2 = mean(df * (sh2[1,nn-1] + sh2[0,nn-2]) / 2) * (nn - 1)
 set is2s = $&is2
+let eps = 0.1 / 3 / (1 + __FULL__)
+let tneed = 0.25 * is2 / (vnob^4 * eps^2)
+let trecv = trec + (trec le 0) * 0.5e-9 * ceil(tneed / 0.5e-9)
 set vnobs = $&vnob
 set vmobs = $&vmob
 set fiterrs = $&fiterr
@@ -276,12 +289,15 @@ alter VKEF dc = $&kef
 alter VKIW dc = $&kiw
 alter VKIF dc = $&kif
 setseed __SEED__
-let tendv = 0.5e-6 + trec + 0.05e-9
+let tendv = 0.5e-6 + trecv + 0.05e-9
 set tend = $&tendv
-set trecs = $&trec
+set trecs = $&trecv
+* only the compared node is kept through the record (memory), everything again after it
+save hpo
 tran 0.5n $tend 0 0.5n >>& analysis.log
+save all
 let tranok = time[length(time) - 1] gt ($tend - 1e-12)
-let d = v(ap) - v(an)
+let d = v(hpo)
 meas tran davg avg d from=0.5e-6 to=$tend
 meas tran drms rms d from=0.5e-6 to=$tend
 let sig = sqrt(drms^2 - davg^2)

@@ -65,10 +65,31 @@ Tool facts found here (not in ../shared/notes/toolchain-facts.md yet):
 
 **Record-length statistics.** The variance estimate of a record of length T has relative variance
 int_0^inf S^2 df / (T sigma^4) (one-sided S), so the rms has half that relative error; the bench computes it from
-the `.noise` spectrum (`trn_stat_sigma`). The transient is compared with `.noise` over the band the record
-resolves, from 1 MHz (the record starts 0.5 us after t = 0 so the 1 MHz Lorentzian, tau = 0.16 us, has settled);
-below 1 MHz the `.noise` output holds 164-207 e- of the ENC (in quadrature) (baseline wander of the DC-coupled chain, mostly the
-leakage-compensation loop's 1/f).
+the `.noise` spectrum (`trn_stat_sigma`). The transient and `.noise` are compared at the same node, v(ap)-v(an)
+through the bench's 2 MHz first-order high-pass (v(hpo); the `.noise` spectrum times the same factor), counted
+from 0.5 us (the 1 MHz Lorentzian, tau = 0.16 us, has settled). Below 1 MHz the `.noise` output holds 164-207 e- of
+the ENC (in quadrature; baseline wander of the DC-coupled chain, mostly the leakage-compensation loop's 1/f), which a
+record of a few us holds only in part: comparing the raw record with `.noise` cut at 1 MHz, as the bench did before,
+made the deviation depend on the record (7 seeds at tt, 4 us: mean +2.7 %, spread 4.8 % against the 3.3 % the
+formula gives, one seed at 11.4 %, over the 10 % limit; 12 seeds at 1 us: mean -2.6 %, spread 4.5 % against 6.7 %).
+At the high-passed node 13 seeds at tt (3.72 us) give mean +0.3 %, spread 3.0 % against the formula's 3.33 %,
+largest 5.8 %.
+
+**Record sizing (short and full forms).** A record is as long as its figure's statistics need: 3 sigma of its own
+statistical error fits inside the spec limit (the hand analysis' split, doc/hand_analysis.md), and the bench computes
+the length from its own `.noise` before the transient. trnoise_static: T = 0.25 int S^2 df / (sigma^4 eps^2) with
+eps = 10 % / 3 (full form eps / 2, four times as long); `-param trec=` sets a record instead (the seed tests' 1 us).
+rice_crossings: each code's counting time is NT / nu0, nu0 the Rice rate of the spectrum the sources inject (the
+fitted mix through the channel, times the sources' own band: samples held 0.5 ns, sinc^2, and the white parts' 2 GHz
+RC, and the 2 MHz high-pass), NT = 401 crossings (1/sqrt(N) = 5 %, 15 % / 3; full form 1604). The count's error is
+Poisson's 1/sqrt(N): the spread over 7 seeds at tt on the former 3 us records was 4.7 / 8.9 / 11 / 8.5 % at codes
+0 / 2 / 4 / 7 against 6.3 / 7.6 / 8.1 / 8.7 %, and with those records one seed of 7 (13) put the spec row at 15.5 %.
+Each code now draws its own noise (seed x 8 + code), so the spec row (third-smallest error of four) fails by
+chance only when two independent counts stray. tests/test_noise.tcl (noise-records-sized, noise-sizing-gate) holds
+3 sigma <= limit at every CI corner with the limits read from spec/channel_spec.tsv. scurve_noise has no spec row of its own (datasheet
+S-curves, gain from the medians): 28 counted injections per charge in the short form put a median to 1.25 sigma /
+sqrt(28) = 0.24 sigma of the noise (about 1.1 mV at tt) and the gain from the three medians to about 3 %, the width to
+13 % a charge (8 % over three); 58 in the full form.
 
 **Rice formula, derivation.** For a stationary Gaussian process x(t) with one-sided PSD S(f), variance
 sigma^2 = int S df, the expected rate of upward crossings of its mean is (Rice 1944)
@@ -87,7 +108,8 @@ With the channel's mix (1/f series and parallel noise lower the rate) the series
 test rice-mix-matters), so the prediction uses the fitted mix: nu0(tp) falls monotonically with tp and the measured rate
 is inverted by bisection (noise::rice_tp). The counting node is v(ap)-v(an) through a first-order 2 MHz high-pass
 (bench E/C/R): without it, slow baseline wander suppresses mean crossings (code 4 at tt: 26 MHz without, 33 MHz
-with); the same factor (f/fhp)^2/(1+(f/fhp)^2) is in the prediction. Counting error: 1/sqrt(N) (Poisson bound).
+with); the same factor (f/fhp)^2/(1+(f/fhp)^2) is in the prediction. Counting error: 1/sqrt(N) (Poisson; the
+seed spread agrees, see Record sizing).
 
 **S-curves.** 60 injections per charge (1, 1.5, 2 fC on 52 fF; the charge measured from the CAL current),
 period 200 ns, sources on; the peak of v(ap)-v(an) 5..25 ns after each step, above the record's pre-injection
