@@ -117,6 +117,44 @@ mean. A threshold scan is made from the peaks (25 thresholds over +-3 sigma, hit
 with 0.5 erfc((t - mu)/(sqrt 2 sigma)) by Gauss-Newton; median against charge gives the gain, width / gain the
 noise in electrons. The discriminator's own noise and hysteresis are not in it (the peak is read at its input).
 
+## Figures at the sized records (schematic, commit db85e62, seed 1, 2026-12-17)
+
+Transient noise against `.noise` at the high-passed node (code 4, 2 uA, 50 kOhm; trnoise_static, record sized
+for 3 sigma = 10 %):
+
+| corner | record (us) | rms .tran (mV) | rms .noise (mV) | deviation | record sigma | trnoise_agreement |
+|---|---|---|---|---|---|---|
+| tt/27/1.80 | 3.72 | 4.499 | 4.609 | -2.4 % | 3.33 % | 2.4 % PASS |
+| ss/-40/1.71 | 4.11 | 4.442 | 4.518 | -1.7 % | 3.33 % | 1.7 % PASS |
+| ff/85/1.89 | 2.88 | 5.149 | 5.221 | -1.4 % | 3.33 % | 1.4 % PASS |
+
+Rice (rice_crossings, each code counted for 401 expected crossings, its own seed; 2 uA, 50 kOhm):
+
+| corner | code | record (us) | crossings | rate (MHz) | tp measured (ns) | tp from the rate (ns) | error | counting sigma |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 4.64 | 371 | 79.9 | 5.04 | 5.12 | 1.5 % | 5.2 % |
+| tt | 2 | 6.50 | 413 | 63.6 | 6.65 | 6.17 | 7.3 % | 4.9 % |
+| tt | 4 | 7.73 | 379 | 49.0 | 7.71 | 7.61 | 1.3 % | 5.1 % |
+| tt | 7 | 9.42 | 398 | 42.2 | 9.10 | 8.54 | 6.1 % | 5.0 % |
+| ss | 0 | 4.97 | 382 | 76.9 | 5.16 | 5.14 | 0.4 % | 5.1 % |
+| ss | 2 | 7.05 | 406 | 57.6 | 6.80 | 6.50 | 4.5 % | 5.0 % |
+| ss | 4 | 8.43 | 373 | 44.2 | 7.89 | 8.01 | 1.5 % | 5.2 % |
+| ss | 7 | 10.30 | 359 | 34.8 | 9.32 | 9.66 | 3.7 % | 5.3 % |
+| ff | 0 | 4.57 | 366 | 80.2 | 4.98 | 5.26 | 5.6 % | 5.2 % |
+| ff | 2 | 6.05 | 396 | 65.5 | 6.31 | 6.22 | 1.3 % | 5.0 % |
+| ff | 4 | 7.00 | 387 | 55.3 | 7.16 | 7.15 | 0.2 % | 5.1 % |
+| ff | 7 | 8.24 | 381 | 46.2 | 8.24 | 8.25 | 0.1 % | 5.1 % |
+
+Seed test (tests/test_noise.tcl, tt, 1 us records): seed 5 twice gives identical samples (8 of 8, every digit),
+seed 6 other ones; deviation -13.5 % (seed 5) and -9.5 % (seed 6) against a 3-sigma tolerance of 19.3 % (sigma 6.4 %
+from the record length; 8 other seeds at 1 us spread 7.3 %, mean -4.5 %: a short record's rms is skewed low); sources
+mis-sized 1.5x (planted, -param trn_scale=1.5): +29.6 %, outside 19.3 %: caught. A 1 us record cannot hold the 10 % of
+the spec row at 3 sigma; the spec row is measured by `make sim` on the sized record.
+
+rice_peaking_error (third-smallest of the four): 6.1 / 3.7 / 1.3 % (tt / ss / ff), PASS. The counts are 90 to 103 %
+of the 401 expected (mean 96 %). One core per run, this machine: trnoise_static 63 to 74 s a corner, rice_crossings
+598 to 606 s a corner (three at once on three cores; 254 to 277 s with the former 3 us records).
+
 ## Figures (schematic, channel of commit bbe01ab, run 2026-12-16)
 
 The channel changed during this work (bbe01ab: bias gate lines low-passed, wider regulation amplifier, quieter
@@ -171,53 +209,6 @@ pout and in equal to five digits; both passed the op check. With the changed cha
 gain 44.2 mV/fC: 4.76 mV) and the straight trnoise_static deck (4.76 mV) agree, so no path dependence is seen any
 more. The enc_noise bench now reports v(ap)-v(an) and the compensation amplifier's output at every op
 (op_state_dab, op_state_ea2: 0.42 / 0.19 V tt) so a second state would show.
-
-Transient noise against `.noise`, static case (code 4, 2 uA, 50 kOhm, 4 us record, from 1 MHz; trnoise_static):
-
-| corner | seed | rms .tran (mV) | rms .noise (mV) | deviation | record sigma | fit error | ew (V^2/Hz) | ef (V^2) | iw (A^2/Hz) | if (A^2) | trnoise_agreement |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 4.740 | 4.716 | +0.5 % | 3.0 % | -2.2 % | 1.53e-18 | 4.71e-11 | 7.12e-25 | 1.60e-18 | 0.5 % PASS |
-| ss | 1 | 4.480 | 4.560 | -1.8 % | 3.4 % | -1.8 % | 7.96e-19 | 5.40e-11 | 4.85e-25 | 1.93e-18 | 1.8 % PASS |
-| ff | 1 | 5.057 | 4.972 | +1.7 % | 2.6 % | -1.0 % | 2.46e-18 | 4.24e-11 | 9.02e-25 | 1.35e-18 | 1.7 % PASS |
-
-(For scale: ew 1.5e-18 V^2/Hz is 1.2 nV/sqrt(Hz) referred to the detector capacitance; iw 7.1e-25 A^2/Hz is
-0.84 pA/sqrt(Hz), about 2qI of 2 uA plus 4kT/50 kOhm.) With the old channel the same bench gave +2.8 % at tt
-(12.65 against 12.31 mV), so the method held over a 2.6x change of the noise.
-
-Seed test (tests/test_noise.tcl, CI short form: tt, 1 us record): two runs with seed 5 give identical samples
-(8 of 8, every digit), seed 6 different ones; deviation -11.9 % against a 3-sigma tolerance of 18.1 % (sigma 6.0 %
-from the record length); sources mis-sized 1.5x (planted, -param trn_scale=1.5): +31.9 %, outside 18.1 %: caught.
-A 1 us record cannot hold the 10 % of the spec row at 3 sigma; the spec row is measured by `make sim` on 4 us.
-
-Rice (rice_crossings, seed 1, 6 us records per code, 2 uA, 50 kOhm, 2 MHz high-pass; tp measured from a 1 fC
-injection; prediction: CR-RC^3 with the code's fitted noise mix):
-
-| corner | code | tp measured (ns) | crossings | rate (MHz) | tp from the rate (ns) | error | counting sigma |
-|---|---|---|---|---|---|---|---|
-| tt | 0 | 4.62 | 596 | 99.3 | 4.28 | 7.3 % | 4.1 % |
-| tt | 2 | 6.16 | 393 | 65.5 | 6.07 | 1.5 % | 5.0 % |
-| tt | 4 | 7.18 | 329 | 54.8 | 7.00 | 2.5 % | 5.5 % |
-| tt | 7 | 8.48 | 265 | 44.2 | 8.32 | 1.9 % | 6.1 % |
-| ss | 0 | 4.92 | 507 | 84.5 | 4.73 | 3.9 % | 4.4 % |
-| ss | 2 | 6.65 | 328 | 54.7 | 6.73 | 1.3 % | 5.5 % |
-| ss | 4 | 7.77 | 270 | 45.0 | 7.85 | 1.0 % | 6.1 % |
-| ss | 7 | 9.19 | 205 | 34.2 | 9.79 | 6.6 % | 7.0 % |
-| ff | 0 | 4.49 | 630 | 105.0 | 4.18 | 6.9 % | 4.0 % |
-| ff | 2 | 5.76 | 451 | 75.2 | 5.58 | 3.1 % | 4.7 % |
-| ff | 4 | 6.61 | 380 | 63.3 | 6.44 | 2.6 % | 5.1 % |
-| ff | 7 | 7.64 | 325 | 54.2 | 7.32 | 4.2 % | 5.5 % |
-
-All four codes are within 7.4 % at every CI corner, i.e. within about 1.5 counting sigma; the spec row (third-
-smallest error of the codes, the brief's "at least three codes") is 2.5 / 3.9 / 4.2 % (tt / ss / ff), PASS. A
-series-white-only inversion (tp = 0.477/nu0) would give 8.71 ns at tt code 4 instead of 7.18 ns (+21 %). With the
-channel before bbe01ab the same bench gave 7 / 14 / 14 / 21 % at tt (codes 0 / 2 / 4 / 7, 4 us records): the
-compensation loop's and bias line's low-frequency noise, which CR-RC^3 does not shape, pulled the rate down.
-
-**After the filter was re-centred** (`.ci/run` on a clean clone of 8f4684b, short forms, seed 1; rice_crossings
-re-run alone in that clone after it had timed out under this machine's load): trnoise_agreement 0.88 / 2.19 /
-0.40 % (tt / ss / ff; record sigma 3.14 / 3.50 / 2.71 %), PASS; Rice, predicted against measured peaking time,
-codes 0 / 2 / 4 / 7: tt 4.55/4.70, 6.21/6.23, 7.29/7.25, 8.32/8.56 ns; ss 4.93/5.14, 6.85/6.85, 8.51/7.97,
-9.06/9.39 ns; ff 4.44/4.54, 5.93/5.80, 6.87/6.64, 7.78/7.68 ns; rice_peaking_error 2.8 / 4.1 / 2.3 %, PASS.
 
 S-curves (tt, code 4, 2 uA, 50 kOhm, short form: 30 injections per charge of which the first two are skipped,
 seed 1; run 2026-12-16 on the re-centred filter; build/plots/scurves.png):
