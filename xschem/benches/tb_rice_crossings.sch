@@ -282,7 +282,8 @@ let vmob = sqrt(mean(df * (smo[1,nn-1] + smo[0,nn-2]) / 2 * hi) * (nn - 1))
 * time for NT crossings. (The whole .noise spectrum would not do: its noise from the stages after the shaper, which
 * the sources do not inject, puts nu0 at 113 MHz at every code, tt; without the band the count fell 2 to 14 % short.) The count's relative error is 1/sqrt(N) (Poisson; the spread over 7 seeds at tt, 3 us records, was
 * 4.7 / 8.9 / 11 / 8.5 % at codes 0 / 2 / 4 / 7 against 6.3 / 7.6 / 8.1 / 8.7 %), so NT = 401 holds it to 5 %: the
-* 15 % limit is 3 sigma (doc/hand_analysis.md). The full form counts four times as many (2.5 %).
+* 15 % limit is 3 sigma (doc/hand_analysis.md). The full form is the same record at every corner of the full set
+* (45 corners: a record four times as long would be 30 core-hours).
 let fhp = 1 / (2 * pi * @rhp[resistance] * @chp[capacitance])
 let xs = pi * fr * 0.5e-9
 let fsw = 1 / (2 * pi * @rnsw[resistance] * @cnsw[capacitance])
@@ -291,7 +292,7 @@ let fsh = fr^2 * sh
 let m0 = mean(df * (sh[1,nn-1] + sh[0,nn-2]) / 2) * (nn - 1)
 let m2 = mean(df * (fsh[1,nn-1] + fsh[0,nn-2]) / 2) * (nn - 1)
 let nu0 = sqrt(m2 / m0)
-let nt = 401 + 1203 * __FULL__
+let nt = 401
 let trec = 0.5e-6 + 0.5e-9 * ceil(nt / nu0 / 0.5e-9) + 0.05e-9
 set trecs = $&trec
 let tcnt = trec - 0.5e-6

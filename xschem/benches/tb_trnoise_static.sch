@@ -266,11 +266,11 @@ let vnob = sqrt(mean(df * (sh[1,nn-1] + sh[0,nn-2]) / 2) * (nn - 1))
 let vmob = sqrt(mean(df * (smh[1,nn-1] + smh[0,nn-2]) / 2) * (nn - 1))
 * record-length statistics: var(sigma^2 estimate)/sigma^4 = int S^2 df / (T sigma^4)  (one-sided S), so the rms has
 * relative error 0.5 sqrt(int S^2 df / (T sigma^4)). The record is as long as a third of the 10 % limit needs (3 sigma
-* = limit; doc/hand_analysis.md), the full form four times as long (half the error); -param trec sets it instead.
+* = limit; doc/hand_analysis.md), in the full form too (its corners are what it adds); -param trec sets it instead.
 let sh2 = sh^2
 let is2 = mean(df * (sh2[1,nn-1] + sh2[0,nn-2]) / 2) * (nn - 1)
 set is2s = $&is2
-let eps = 0.1 / 3 / (1 + __FULL__)
+let eps = 0.1 / 3
 let tneed = 0.25 * is2 / (vnob^4 * eps^2)
 let trecv = trec + (trec le 0) * 0.5e-9 * ceil(tneed / 0.5e-9)
 set vnobs = $&vnob

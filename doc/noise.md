@@ -78,10 +78,11 @@ largest 5.8 %.
 **Record sizing (short and full forms).** A record is as long as its figure's statistics need: 3 sigma of its own
 statistical error fits inside the spec limit (the hand analysis' split, doc/hand_analysis.md), and the bench computes
 the length from its own `.noise` before the transient. trnoise_static: T = 0.25 int S^2 df / (sigma^4 eps^2) with
-eps = 10 % / 3 (full form eps / 2, four times as long); `-param trec=` sets a record instead (the seed tests' 1 us).
+eps = 10 % / 3; `-param trec=` sets a record instead (the seed tests' 1 us). The full forms size their records the
+same way: what they add is the corners (45), where four times the record would cost about 30 core-hours of Rice.
 rice_crossings: each code's counting time is NT / nu0, nu0 the Rice rate of the spectrum the sources inject (the
 fitted mix through the channel, times the sources' own band: samples held 0.5 ns, sinc^2, and the white parts' 2 GHz
-RC, and the 2 MHz high-pass), NT = 401 crossings (1/sqrt(N) = 5 %, 15 % / 3; full form 1604). The count's error is
+RC, and the 2 MHz high-pass), NT = 401 crossings (1/sqrt(N) = 5 %, 15 % / 3). The count's error is
 Poisson's 1/sqrt(N): the spread over 7 seeds at tt on the former 3 us records was 4.7 / 8.9 / 11 / 8.5 % at codes
 0 / 2 / 4 / 7 against 6.3 / 7.6 / 8.1 / 8.7 %, and with those records one seed of 7 (13) put the spec row at 15.5 %.
 Each code now draws its own noise (seed x 8 + code), so the spec row (third-smallest error of four) fails by

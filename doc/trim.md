@@ -189,6 +189,12 @@ Histograms before / after trim: build/plots/trim_hist_tt_27_1.80.png, build/plot
 
 ## Time (measured, 8 shared cores at load 15 to 22)
 
+The figures of this section were taken with ngspice's default of 2 threads a process (OMP_NUM_THREADS does not cap
+it; the spiceinit's `set num_threads=1` does, since 2026-12-17). With one thread a process, tt, 2 runs split over 2
+workers on 2 cores (`taskset -c 3,4`, other cores busy): global code 49 s, 958 to 1042 ms a trim step, 20 to 27 s a
+run. At about 24 s a run the 90 runs of the CI corners would be about 36 core-minutes, 18 min on 2 cores before
+ff's transient starts; not measured at 30 runs.
+
 Per trim step 3.6 to 3.7 s, per run 119 to 123 s (9 to 10 steps, two trip ramps, one Newton op), global code per
 corner 660 to 1200 s; the 30-run trim at two corners took 51 min with three workers. At that load a core gives a
 process about 0.4 of itself; unloaded, a run should take about 45 s, so 90 runs on two cores about 35 min.
@@ -225,7 +231,8 @@ so the 30-run trim stays outside `make test` (as `make trim`).
 - The extracted view: `tclsh sim/trim.tcl -set ci -view extracted` (runner::prepare with view extracted; own global
   codes, parts and table); started once, stopped for time before any run.
 - Per-run gain: G is per corner; a per-run gain transient costs a second operating point per run.
-- CI: about 65 to 70 min of two cores for 90 runs at the CI corners (Time); the channel with three dac8 cells is 1730 devices, 1635 of them in the
+- CI: about 65 to 70 min of two cores for 90 runs at the CI corners with 2 threads a process, about 18 min with
+  one (Time, estimated from 2 runs); the channel with three dac8 cells is 1730 devices, 1635 of them in the
   DACs, and device evaluation is most of each time point. Not in `make test` yet.
 - G with the three DACs attached (51.4 mV/fC at tt, the peak per charge of one 1 fC injection) is the same as the
   channel's own peak per charge without DACs (51.07 mV at 1.000 fC, charge_response q0 with the current-pulse
