@@ -31,6 +31,8 @@
 # the final code Vtrip is measured again. Time per trim step and per run is printed (stderr) and recorded.
 # The tile's global code per corner puts the nominal channel's threshold at the target (-target, 1 fC).
 # Corners can be split over workers (-split): a worker skips the draws of the runs before its first (reset only).
+# The global code of each corner is found first, by one worker a corner, and handed to the corner's parts; every
+# worker has its own run folder (runner option worker).
 #
 # Results: build/results/trim_mc.schematic.tsv in the runner's columns. Raw rows per run come from the session's
 # `echo RESULT` lines (runner::session_results); per-run figures (fC) from ::derive::trim_mc and per-corner
