@@ -31,7 +31,7 @@ CACE is PyPI's `cace` 2.13. All are served here; none had to be replaced.
 | lvs | netgen against the xschem netlist; pass needs a unique match, no property errors, empty badnets/badelements/properties |
 | views | the Verilog-A channel model compiled with OpenVAF into build/views and loaded in ngspice |
 | faults | planted faults (tests/cases/fault_*.dict), each in its own copy under build/faults and caught by its check for the named reason; the same checks pass on an unfaulted copy (doc/faults.md) |
-| trim | threshold trim Monte Carlo: 30 mismatch runs at each CI corner, binary search of the trim code per run in one kept-loaded ngspice per corner part (doc/trim.md); `trim-full` adds sf and fs. Not yet in `make test`: about 20 min of two cores on top of a CI job already past its budget (doc/trim.md, Time) |
+| trim | threshold trim Monte Carlo: 30 mismatch runs at each CI corner, binary search of the trim code per run in one kept-loaded ngspice per corner part (doc/trim.md); `trim-full` adds sf and fs. Not yet in `make test` (step 8): about 18 min of two cores with one thread a run, estimated from 2 runs (doc/trim.md, Time) |
 | pex | Magic extraction of the channel and dac8 into build/pex (C-only for sign-off, R+C for reference), then benches in the extracted view (`-view extracted`); CI runs supply_op only (doc/extraction.md) |
 | views | also the LEF written by Magic from the layout (views/channel.lef) |
 | datasheet | CACE datasheet (cace/channel.yaml, format 5.2) when CACE is installed, else the runner; writes doc/datasheet.md |
