@@ -50,8 +50,6 @@ proc ::noise::rice_tp {rate ew ef iw if {n 3} {C 5e-12} {fhp 0}} {
     return [expr {sqrt($a * $b)}]
 }
 
-# --- plots --------------------------------------------------------------------------------------------------
-
 # Record sizing of the transient-noise benches: each record must be long enough that 3 sigma of its own statistical
 # error fits inside the spec limit of the figure it measures. trnoise_static: the rms error trn_stat_sigma (%, from
 # the .noise spectrum and the record length); rice_crossings: the count's error 1/sqrt(N) at the crossings the record
@@ -71,6 +69,8 @@ proc ::noise::record_sizing {rows limits} {
     }
     return $out
 }
+
+# --- plots --------------------------------------------------------------------------------------------------
 
 proc ::noise::gnuplot {script} {
     set f [open "|gnuplot 2>@1" w]

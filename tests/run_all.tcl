@@ -8,6 +8,7 @@ set passed 0; set failed 0; set pending {}
 set t0 [clock seconds]
 # every step's time, for the table CI prints at its end (with the machine's load average when the step ended)
 set times {}
+set bench_times {}
 proc timed {what el verdict} {
     global times
     set la ?
@@ -23,6 +24,8 @@ proc step {step} {
     set rc [catch {exec make -s $step 2>@1} out]
     set el [expr {[clock seconds] - $s}]
     timed "make $step" $el [expr {$rc ? "failed" : "passed"}]
+    # make sim's own parts: each bench's corners in sequence (sim/signoff.tcl prints the time of each)
+    foreach {- b t} [regexp -all -inline -line {^signoff: (\S+) done in (\d+) s$} $out] { lappend ::bench_times [list $b $t] }
     if {[string match "*PENDING - nothing to run yet*" $out]} {
         lappend pending $step
         puts [format "%-34s PENDING: %s" "make $step" [string trim [lindex [split [string trim $out] \n] end]]]
@@ -77,6 +80,10 @@ puts "\nstep times (s; load average at the step's end; [exec nproc] cores seen b
 puts [format "  %-32s %7s  %-7s %s" step time result load]
 foreach t [lsort -index 1 -integer -decreasing $times] { puts [format "  %-32s %7d  %-7s %s" {*}$t] }
 puts [format "  %-32s %7d" total $total]
+if {[llength $bench_times]} {
+    puts "make sim by bench (s; each bench's corners one after another, [exec nproc] benches at a time)"
+    foreach t [lsort -index 1 -integer -decreasing $bench_times] { puts [format "  %-32s %7d" {*}$t] }
+}
 puts "total time $total s"
 puts "$passed passed, $failed failed"
 exit [expr {$failed ? 1 : 0}]
