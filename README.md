@@ -15,6 +15,10 @@ missing), then the main job (`make channel`): every channel bench at the typical
 form) and the datasheet doc/datasheet.md written from those figures by the runner.
 `PDK_ROOT` defaults to /opt/pdk.
 
+On 2 cores (a clean clone, `taskset -c 0,1`, HOME an empty folder): `make` takes about 12 minutes and `.ci/run`
+about 37 (measured on 2a53768: 701 s and 2201 s). `make sim` is 1599 s of it, and rice_crossings takes one of the
+two cores for 1466 s of that, its three corners one after another. CI prints each step's time at its end.
+
 Packages: the brief's gnuplot is Debian's `gnuplot-nox` (pngcairo terminal), tcllib is Debian's `tcllib`,
 CACE is PyPI's `cace` 2.13. All are served here; none had to be replaced.
 
