@@ -11,6 +11,9 @@
 
 package require Tcl 8.6
 package provide beamtrim::runner 1.0
+# a kit this flow does not support, or one not installed, is refused before anything runs: one line, exit 1
+source [file join [file dirname [info script]] kit.tcl]
+::kit::refuse_or_go
 source [file join [file dirname [info script]] derive.tcl]
 
 # ngspice here is built with OpenMP and sets its own thread count (2 unless told) at circuit set-up: OMP_NUM_THREADS
@@ -57,7 +60,7 @@ proc ::runner::pdk_dir {} {
         fail "PDK_ROOT is not set: point it at the folder that holds sky130A"
     }
     set pdk [expr {[info exists env(PDK)] && $env(PDK) ne "" ? $env(PDK) : "sky130A"}]
-    if {$pdk ne "sky130A"} { fail "PDK is $pdk: Beam-Trim uses sky130A only" }
+    if {[set refused [::kit::refusal]] ne ""} { fail $refused }
     set dir [file join $env(PDK_ROOT) $pdk]
     foreach f {libs.tech/combined/sky130.lib.spice libs.tech/ngspice/spinit libs.tech/xschem/xschemrc} {
         if {![file exists [file join $dir $f]]} { fail "PDK missing: $dir/$f not found" }
