@@ -9,18 +9,42 @@ one global 8-bit current-steering DAC. Signed off over corners and mismatch, in 
     make            # installs what is missing, then the main job
     make test       # everything CI runs (.ci/run calls it); ends with "N passed, N failed"
 
-`make` runs `make setup` (Debian tcllib and gnuplot-nox by apt-get when root, CACE into build/venv from PyPI,
-and a one-line error for each of ngspice, xschem, magic, netgen, klayout, openvaf or $PDK_ROOT/sky130A that is
-missing), then the main job (`make channel`): every channel bench at the typical corner (tt, 27 C, 1.80 V, short
-form) and the datasheet doc/datasheet.md written from those figures by the runner.
-`PDK_ROOT` defaults to /opt/pdk.
+`make` runs `make setup`, then the main job (`make channel`): every channel bench at the typical corner (tt, 27 C,
+1.80 V, short form) and the datasheet doc/datasheet.md written from those figures by the runner.
+
+`make setup` (sim/setup.tcl) first refuses any kit but sky130A under `$PDK_ROOT` (default /opt/pdk; `$PDK` default
+sky130A) with one line naming the kit and where it looked; every script that sources sim/runner.tcl does the same
+(make layout, drc, lvs, pex, faults and views do not run setup and do not check yet: they take sky130A as it is).
+Then each tool the flow calls that is not on PATH is installed from Debian's packages, as root (`apt-get update`
+once, then `apt-get install`); a tool Debian 13 has no package for (magic, openvaf) is named in one line and setup
+fails. CACE is pinned to 2.13.0 and installed into build/venv from PyPI (re-installed when build/venv has another
+version). Setups run one at a time (flock on build/setup.lock, and on /run/lock/beamtrim-apt.lock around apt-get);
+.ci/run runs `apt-get update` once before anything is installed. HOME may be an empty folder:
+tests/test_environment.tcl runs setup, the runner, Magic, netgen, KLayout, tcllib and CACE with one.
+
+| tool | on this machine | Debian 13 package | when missing, make setup |
+|---|---|---|---|
+| ngspice | 45 | ngspice 44.2 | installs ngspice |
+| xschem | 3.4.7 | xschem 3.4.4 | installs xschem |
+| magic | 8.3.629 | none | fails: install Magic by hand |
+| netgen (LVS) | 1.5.321 | netgen-lvs 1.5.133 (command netgen-lvs) | installs netgen-lvs, links /usr/local/bin/netgen to it |
+| klayout | 0.30.8 | klayout 0.30.0 | installs klayout |
+| openvaf | OpenVAF-reloaded (prints no version) | none | fails: install OpenVAF by hand |
+| gnuplot | 6.0.2 (gnuplot-nox) | gnuplot-nox 6.0.2 | installs gnuplot-nox |
+| tcllib (json, math::statistics) | 2.0 | tcllib 2.0 | installs tcllib |
+| tclsh | 8.6.16 | tcl 8.6.16 | (.ci/run installs tcl) |
+| python3, venv | 3.11.7 on PATH, /usr/bin/python3 3.13.5 | python3 3.13.5, python3-venv | installs python3, python3-venv |
+| CACE | 2.13.0 in build/venv | (PyPI `cace`, pinned 2.13.0) | installs cace==2.13.0 |
+
+Versions as the tools print them and `apt-cache policy` gives them (Debian 13.6). Debian's netgen-lvs 1.5.133 ran
+an LVS with the kit's sky130A_setup.tcl here; the older Debian versions of the others were not run through the flow.
 
 On 2 cores (a clean clone, `taskset -c 0,1`, HOME an empty folder): `make` takes about 12 minutes and `.ci/run`
 about 37 (measured on 2a53768: 701 s and 2201 s). `make sim` is 1599 s of it, and rice_crossings takes one of the
 two cores for 1466 s of that, its three corners one after another. CI prints each step's time at its end.
 
 Packages: the brief's gnuplot is Debian's `gnuplot-nox` (pngcairo terminal), tcllib is Debian's `tcllib`,
-CACE is PyPI's `cace` 2.13. All are served here; none had to be replaced.
+CACE is PyPI's `cace`, pinned to 2.13.0. All are served here; none had to be replaced.
 
 ## Sign-off steps (stable make targets)
 
