@@ -8,10 +8,7 @@ set benches {}
 foreach r [runner::read_tsv [file join $runner::root sim benches.tsv]] {
     if {[string match xschem/benches/* [dict get $r schematic]]} { lappend benches [dict get $r bench] }
 }
-if {![llength $benches]} {
-    exec [info nameofexecutable] [file join $runner::root sim pending.tcl] $step 3 "the channel schematic and its charge-response benches" >@stdout
-    exit 0
-}
+if {![llength $benches]} { puts "signoff: no channel bench in sim/benches.tsv"; exit 1 }
 # One pool over all benches: each bench runs its corners one after another (BEAMTRIM_JOBS=1) and up to nproc
 # benches run at once. Per-bench pools left cores idle on a 2-core CI machine (three corners on two cores), and
 # the long noise benches then ran alone; longest benches start first.

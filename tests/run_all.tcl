@@ -1,10 +1,17 @@
 #!/usr/bin/env tclsh
-# make test: make sim, every tcltest file under tests/, then the other sign-off steps. Steps whose content arrives with a
-# later issue are PENDING and counted neither passed nor failed. Ends with the line "N passed, N failed".
+# make test: make sim, the other sign-off steps (so every test finds what it needs built), every tcltest file under
+# tests/, then make check on what this job measured, held against spec/not_met.tsv. Counted:
+#   a step: passed if it exits 0, failed otherwise, whatever it printed;
+#   a test file: its tcltest counts; a test not run counts failed; a file that crashes or prints no counts is 1 failed;
+#   make check: one per spec row, view and corner: PASS is passed, FAIL is failed unless spec/not_met.tsv lists it
+#   (then it is "not met", printed under its own heading), a listed line that passes is failed ("met: remove it"),
+#   a fault of the list itself is failed, and check.tcl crashing or giving no lines is failed.
+# Ends with the line "N passed, N failed".
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set tclsh [info nameofexecutable]
-set passed 0; set failed 0; set pending {}
+source [file join $root sim check.tcl]
+set passed 0; set failed 0
 set t0 [clock seconds]
 # every step's time, for the table CI prints at its end (with the machine's load average when the step ended)
 set times {}
@@ -18,18 +25,15 @@ proc timed {what el verdict} {
 
 # make sim first: test_va_model and test_cace take the transistor figures at tt from build/results when they are newer
 # than the schematics, so running the benches once here saves running them again inside those tests (CI, 2 cores)
-proc step {step} {
-    global passed failed pending
+proc step {step args} {
+    global passed failed
     set s [clock seconds]
-    set rc [catch {exec make -s $step 2>@1} out]
+    set rc [catch {exec make -s $step {*}$args 2>@1} out]
     set el [expr {[clock seconds] - $s}]
     timed "make $step" $el [expr {$rc ? "failed" : "passed"}]
     # make sim's own parts: each bench's corners in sequence (sim/signoff.tcl prints the time of each)
     foreach {- b t} [regexp -all -inline -line {^signoff: (\S+) done in (\d+) s$} $out] { lappend ::bench_times [list $b $t] }
-    if {[string match "*PENDING - nothing to run yet*" $out]} {
-        lappend pending $step
-        puts [format "%-34s PENDING: %s" "make $step" [string trim [lindex [split [string trim $out] \n] end]]]
-    } elseif {$rc} {
+    if {$rc} {
         incr failed
         puts [format "%-34s FAILED (%d s): %s" "make $step" $el [lindex [split [string trim $out] \n] end]]
     } else {
@@ -38,43 +42,64 @@ proc step {step} {
     }
     flush stdout
 }
-step sim
+foreach st {sim layout drc lvs pex faults views} { step $st }
 
 foreach f [lsort [glob -directory tests test_*.tcl]] {
     set s [clock seconds]
     catch {exec $tclsh $f 2>@1} out
     set el [expr {[clock seconds] - $s}]
     if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p sk fl]} {
-        incr passed $p; incr failed $fl
-        timed [file tail $f] $el [expr {$fl ? "failed" : "passed"}]
-        puts [format "%-34s %3d passed %3d failed %3d skipped  (%d s)" [file tail $f] $p $fl $sk $el]
-        if {$fl} {
-            foreach line [split $out \n] { if {[regexp {^(==== |---- )} $line]} { puts "    $line" } }
+        # a test that did not run is a failure: nothing is left out of the count
+        incr passed $p; incr failed [expr {$fl + $sk}]
+        set bad [expr {$fl + $sk}]
+        timed [file tail $f] $el [expr {$bad ? "failed" : "passed"}]
+        puts [format "%-34s %3d passed %3d failed%s  (%d s)" [file tail $f] $p $bad [expr {$sk ? " ($sk of them not run)" : ""}] $el]
+        if {$bad} {
+            foreach line [split $out \n] { if {[regexp {^(==== |---- |\+\+\+\+ )} $line]} { puts "    $line" } }
         }
     } else {
         incr failed
         timed [file tail $f] $el crashed
         puts [format "%-34s crashed (%d s): %s" [file tail $f] $el [lindex [split [string trim $out] \n] end]]
     }
+    flush stdout
 }
 
-# the other sign-off steps as make targets
-foreach st {layout drc lvs pex faults views datasheet} { step $st }
-# every spec row, per corner and view, is one test; rows whose bench a later issue writes are pending
-catch {exec [info nameofexecutable] sim/check.tcl -pending-unregistered 1 2>@1} out
-set rows {}
-foreach line [split $out \n] {
-    if {[regexp {^(\S+)\s+(schematic|extracted|layout)\s+(\S+)\s+\S+\s+\S+\s+\S+\s+.*\s(PASS|FAIL|PENDING)\s} $line -> id view corner verdict]} {
-        dict lappend rows "$id $view" "$corner:$verdict"
-    }
+# CACE's short form of the datasheet (gain, peaking, supply at tt); its full form is make datasheet
+step datasheet DATASHEET_CACE=ci
+
+# make check on this job's results: every spec row, per corner and view, is one test
+set ctsv [file join $root build check.tsv]
+file delete $ctsv
+set rc [catch {exec $tclsh sim/check.tcl -out $ctsv 2>@1} out opts]
+set code [expr {$rc ? [lindex [dict get $opts -errorcode] 2] : 0}]
+set lines [expr {[file exists $ctsv] ? [runner::read_tsv $ctsv] : {}}]
+if {$code ni {0 1} || ![llength $lines]} {
+    incr failed
+    puts [format "%-34s FAILED (exit %s, %d lines): %s" "make check" $code [llength $lines] [lindex [split [string trim $out] \n] end]]
 }
-dict for {row vs} $rows {
-    set p [llength [lsearch -all $vs *:PASS]]; set f [llength [lsearch -all $vs *:FAIL]]; set n [llength [lsearch -all $vs *:PENDING]]
-    incr passed $p; incr failed $f
-    if {$n} { lappend pending "check $row" }
-    puts [format "%-34s %s" "check $row" [join $vs " "]]
+if {[catch {check::not_met_read [file join $root spec not_met.tsv]} notmet]} {
+    incr failed
+    puts "check not_met.tsv FAILED: $notmet"
+    set notmet {}
 }
-puts "pending (not counted): [expr {[llength $pending] ? [join $pending {, }] : {none}}]"
+set n [check::count $lines $notmet [runner::read_tsv [file join $root spec channel_spec.tsv]]]
+incr passed [dict get $n passed]; incr failed [dict get $n failed]
+puts [join [dict get $n report] \n]
+
+# the figures not yet met, whole, with what this job measured beside the recorded value
+set measured [dict create]
+foreach l $lines { dict set measured [check::key $l] [list [dict get $l value] [dict get $l verdict]] }
+puts "\nnot met (spec/not_met.tsv): value recorded / this job, limit, brief, where measured, reason"
+foreach l $notmet {
+    set k [check::key $l]
+    set now [expr {[dict exists $measured $k] ? [join [dict get $measured $k] " "] : "not measured by make test"}]
+    puts [format "  %-18s %-9s %-3s %4s %4s  %9s / %-16s %-9s %-9s %s; %s" [dict get $l id] [dict get $l view] \
+              [dict get $l corner] [dict get $l temp] [dict get $l vdd] [dict get $l value] $now [dict get $l limit] \
+              [dict get $l brief] [dict get $l measured] [dict get $l reason]]
+}
+puts "not met: [llength $notmet] lines listed, [dict get $n notmet] of them measured failing by this job"
+
 set total [expr {[clock seconds] - $t0}]
 puts "\nstep times (s; load average at the step's end; [exec nproc] cores seen by this process)"
 puts [format "  %-32s %7s  %-7s %s" step time result load]

@@ -60,15 +60,21 @@ CACE is PyPI's `cace`, pinned to 2.13.0. All are served here; none had to be rep
 | views | the Verilog-A channel model compiled with OpenVAF into build/views and loaded in ngspice |
 | faults | planted faults (tests/cases/fault_*.dict), each in its own copy under build/faults and caught by its check for the named reason; the same checks pass on an unfaulted copy (doc/faults.md) |
 | trim | threshold trim Monte Carlo: 30 mismatch runs at each CI corner, binary search of the trim code per run in one kept-loaded ngspice per corner part (doc/trim.md); `trim-full` adds sf and fs. Not yet in `make test` (step 8): about 18 min of two cores with one thread a run, estimated from 2 runs (doc/trim.md, Time) |
-| pex | Magic extraction of the channel and dac8 into build/pex (C-only for sign-off, R+C for reference), then benches in the extracted view (`-view extracted`); CI runs supply_op only (doc/extraction.md) |
+| pex | Magic extraction of the channel and dac8 into build/pex (C-only for sign-off, R+C for reference), then the benches of `PEX_BENCHES` in the extracted view (`-view extracted`; the default list is the one make test runs, the same everywhere; the others' extracted rows are in spec/not_met.tsv as not measured) (doc/extraction.md) |
 | views | also the LEF written by Magic from the layout (views/channel.lef) |
-| datasheet | CACE datasheet (cace/channel.yaml, format 5.2) when CACE is installed, else the runner; writes doc/datasheet.md |
-| test | make sim, then the tcltest files in tests/ (test_va_model and test_cace reuse its figures at tt), then the other sign-off steps; ends with a table of every step's time (and the load average) and `N passed, N failed` |
+| datasheet | CACE datasheet (cace/channel.yaml, format 5.2) when CACE is installed, else the runner; writes doc/datasheet.md. `DATASHEET_CACE=full` (CACE's whole datasheet), `ci` (its short form at tt, what make test runs; an error without CACE) or `off` |
+| test | make sim and the other sign-off steps (layout drc lvs pex faults views), then the tcltest files in tests/ (they find what they need built; test_va_model and test_cace reuse make sim's figures at tt), the datasheet, and make check held against spec/not_met.tsv; ends with the not-met list, a table of every step's time (and the load average) and `N passed, N failed` |
 | bench-runner | benchmark: time per `op` with a fresh ngspice against one kept loaded on a pipe |
 
-In `make test` every spec row is a test per corner and view; a row whose bench a later issue writes (not in
-sim/benches.tsv yet, e.g. trim_mc before `make trim` ran), or an extracted-view row whose bench the job did not run
-in the extracted view, is PENDING and counted neither passed nor failed. `make check` itself prints such rows FAIL (missing).
+In `make test` every spec row is a test per corner and view, and nothing is set aside: a step that exits non-zero,
+a test file that crashes, a test that did not run, a figure that is not a number, and a spec line with no
+measurement are each a failure. The one exception is **spec/not_met.tsv**: the figures not yet met, one line per
+(row, view, corner) with the last measured value (or `-`), limit, brief figure, where it was measured (make target,
+commit) and the engineering reason. CI prints it whole under "not met" and counts it ("not met: N"). A FAIL it lists is
+not a failure; a FAIL it does not list is; a line it lists that make test measures PASS is a failure too ("MET:
+remove it"), so the list holds no met figure. A line leaves the list only when CI measures it passing. No release
+while it holds a line. Lines for corners outside the spec's sets (the full set's known failures) are checked by
+`make full` then `tclsh sim/check.tcl -corners full`.
 
 ## Layout of the repository
 
