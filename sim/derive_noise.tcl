@@ -28,7 +28,6 @@ proc ::derive::rice_crossings {rows} {
         if {[regexp {^(rice_[a-z_]+):code(\d)$} $q -> k c]} { dict set d $c $k $v }
     }
     set out {}
-    set errs {}
     dict for {c x} $d {
         foreach k {rice_rate rice_tp_meas rice_src_ew rice_src_ef rice_src_iw rice_src_if rice_ncross} {
             if {![dict exists $x $k]} { error "derive rice_crossings: $k missing for code $c" }
@@ -38,15 +37,13 @@ proc ::derive::rice_crossings {rows} {
         set tpm [dict get $x rice_tp_meas]
         lappend out [list rice_tp_pred:code$c [expr {$tp * 1e9}] ns]
         set e [expr {abs($tp * 1e9 / $tpm - 1) * 100}]
-        lappend errs $e
         lappend out [list rice_error:code$c $e %]
+        # the spec row holds every code: the worst code decides
+        lappend out [list rice_peaking_error:code$c $e %]
         # counting statistics: relative error of the rate ~ 1/sqrt(crossings) (Poisson bound; crossings of
         # band-limited noise are more regular, so this is conservative)
         lappend out [list rice_stat_sigma:code$c [expr {100.0 / sqrt(max(1.0, [dict get $x rice_ncross]))}] %]
     }
-    # the spec row: the brief asks for 15 % "for at least three codes", i.e. the third-smallest error of the codes
-    if {[llength $errs] < 3} { error "derive rice_crossings: fewer than 3 codes" }
-    lappend out [list rice_peaking_error [lindex [lsort -real $errs] 2] %]
     return $out
 }
 

@@ -31,7 +31,7 @@ proc case_rows {} {
     return $rows
 }
 
-test rice-derive {derive::rice_crossings (2 MHz high-pass as the bench): rates made at 8 ns give 8 ns (0 %); a doubled rate (planted) is reported far above 15 %; the spec row is the third-smallest error} -body {
+test rice-derive {derive::rice_crossings (2 MHz high-pass as the bench): rates made at 8 ns give 8 ns (0 %); a doubled rate (planted) is reported far above 15 %; the spec row holds every code, so one wrong code of four fails it} -body {
     set mix {0 4.47e-10 9.92e-24 0}
     set r8 [::noise::rice_rate 8e-9 {*}$mix 3 5e-12 2e6]
     set rows {}
@@ -41,12 +41,10 @@ test rice-derive {derive::rice_crossings (2 MHz high-pass as the bench): rates m
     }
     set e {}
     foreach d [::derive::rice_crossings $rows] { dict set e [lindex $d 0] [lindex $d 1] }
-    set ok [list [expr {[dict get $e rice_error:code9] < 0.1}] [expr {[dict get $e rice_error:code8] > 15}] [expr {[dict get $e rice_peaking_error] < 0.1}]]
-    # two planted wrong codes of four: the third-smallest error is a wrong one, the row fails
-    set rows2 [lmap r $rows {expr {[lindex $r 0] eq "rice_rate:code6" ? [list rice_rate:code6 [expr {2 * $r8}] Hz 0] : $r}}]
-    foreach d [::derive::rice_crossings $rows2] { dict set e [lindex $d 0] [lindex $d 1] }
-    lappend ok [expr {[dict get $e rice_peaking_error] > 15}]
-} -result {1 1 1 1}
+    set row [lmap k [dict keys $e rice_peaking_error*] {dict get $e $k}]
+    list [llength $row] [expr {[dict get $e rice_peaking_error:code9] < 0.1}] [expr {[dict get $e rice_peaking_error:code8] > 15}] \
+        [expr {[tcl::mathfunc::max {*}$row] > 15}] [dict exists $e rice_peaking_error]
+} -result {4 1 1 1 0}
 
 test enc-derive {the enc row is given at codes 4 and 5 (bracketing 8 ns) for both feedback settings at 2 uA; check.tcl takes the worst} -body {
     set d {}

@@ -85,8 +85,8 @@ fitted mix through the channel, times the sources' own band: samples held 0.5 ns
 RC, and the 2 MHz high-pass), NT = 401 crossings (1/sqrt(N) = 5 %, 15 % / 3). The count's error is
 Poisson's 1/sqrt(N): the spread over 7 seeds at tt on the former 3 us records was 4.7 / 8.9 / 11 / 8.5 % at codes
 0 / 2 / 4 / 7 against 6.3 / 7.6 / 8.1 / 8.7 %, and with those records one seed of 7 (13) put the spec row at 15.5 %.
-Each code now draws its own noise (seed x 8 + code), so the spec row (third-smallest error of four) fails by
-chance only when two independent counts stray. tests/test_noise.tcl (noise-records-sized, noise-sizing-gate) holds
+Each code now draws its own noise (seed x 8 + code). The spec row holds every code (rice_peaking_error:codeN, the worst
+decides); it read the third-smallest error of the four until issue 16, which let two codes fail unseen. tests/test_noise.tcl (noise-records-sized, noise-sizing-gate) holds
 3 sigma <= limit at every CI corner with the limits read from spec/channel_spec.tsv. scurve_noise has no spec row of its own (datasheet
 S-curves, gain from the medians): 28 counted injections per charge in the short form put a median to 1.25 sigma /
 sqrt(28) = 0.24 sigma of the noise (about 1.1 mV at tt) and the gain from the three medians to about 3 %, the width to
@@ -152,7 +152,7 @@ from the record length; 8 other seeds at 1 us spread 7.3 %, mean -4.5 %: a short
 mis-sized 1.5x (planted, -param trn_scale=1.5): +29.6 %, outside 19.3 %: caught. A 1 us record cannot hold the 10 % of
 the spec row at 3 sigma; the spec row is measured by `make sim` on the sized record.
 
-rice_peaking_error (third-smallest of the four): 6.1 / 3.7 / 1.3 % (tt / ss / ff), PASS. The counts are 90 to 103 %
+rice_peaking_error, then read as the third-smallest of the four codes: 6.1 / 3.7 / 1.3 % (tt / ss / ff). The counts are 90 to 103 %
 of the 401 expected (mean 96 %). One core per run, this machine: trnoise_static 63 to 74 s a corner, rice_crossings
 598 to 606 s a corner (three at once on three cores; 254 to 277 s with the former 3 us records).
 
