@@ -17,7 +17,8 @@ source [file join $root views va_params.tcl]
 source [file join $root cace cace.tcl]
 set t_start [clock milliseconds]
 
-testConstraint cace [cace::available]
+# CACE is installed by make setup (build/venv): without it the comparisons below fail, they are not set aside
+test cace-installed {CACE is installed in build/venv} -body { cace::available } -result 1
 
 set tol [dict create gain 0.005 gain_rf25k 0.005 peaking_error 0.05 supply_current 0.005]
 
@@ -45,6 +46,7 @@ proc cace_figures {figs} {
 # list of disagreements (empty = agree)
 proc compare {cf rf} {
     global tol
+    if {![dict size $rf]} { return [list "no runner figures to compare"] }
     set bad {}
     dict for {r want} $rf {
         dict for {k v} $want {
@@ -72,7 +74,8 @@ test yaml-rows {every CI corner of gain, peaking, walk and ENC and every ci+skew
     list $missing [regexp {gain_tt:.*?gain:\s+minimum:\s+value: 50\s+maximum:\s+value: 70} $y] [regexp {corner:\s+typical: tt_mm} $y]
 } -result {{} 1 1}
 
-if {[testConstraint cace]} {
+set cf {}; set rf {}
+if {[catch {
     set t0 [clock milliseconds]
     cacegen::main {}
     set ciyaml [file join $root build cace channel_ci.yaml]
@@ -85,15 +88,15 @@ if {[testConstraint cace]} {
     set rf [runner_figures $res]
     puts "  CACE (CI form) [format %.0f $t_cace] s, runner figures [format %.0f $t_runner] s (0 when build/results is current)"
     dict for {r e} $rf { dict for {k v} $e { puts [format "  %-15s %-4s CACE %-10s runner %.4f" $r $k [expr {[dict exists $cf $r $k] ? [dict get $cf $r $k] : "-"}] $v] } }
-}
+} msg]} { puts "  CACE run failed: $msg" }
 
-test cace-vs-runner {CACE and the runner give the same gain, peaking error and supply current at tt/27/1.80} -constraints cace -body {
+test cace-vs-runner {CACE and the runner give the same gain, peaking error and supply current at tt/27/1.80} -body {
     compare $cf $rf
 } -result {}
 
 foreach f [lsort [glob -directory [file join $root tests cases] cace_fault_*.dict]] {
     set fh [open $f r]; set fault [join [lmap l [split [read $fh] \n] {expr {[string match #* $l] ? [continue] : $l}}] \n]; close $fh
-    test [file rootname [file tail $f]] "planted fault [file tail $f]: the comparison fails for [dict get $fault result]" -constraints cace -body {
+    test [file rootname [file tail $f]] "planted fault [file tail $f]: the comparison fails for [dict get $fault result]" -body {
         set bad_cf $cf
         set r [dict get $fault result]; set k [dict get $fault field]
         dict set bad_cf $r $k [expr {[dict get $cf $r $k] * [dict get $fault scale]}]

@@ -13,6 +13,13 @@ file mkdir $tmp
 proc write {f text} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $text; close $fh; return $f }
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc errof {script} { if {[catch {uplevel 1 $script} m]} { return $m }; return "no error" }
+# what a test needs built is built here when it is missing (make test builds it before the tests)
+proc need {file args} {
+    global root
+    if {![file exists $file]} { catch {exec {*}$args 2>@1} out; if {![file exists $file]} { error "cannot build [file tail $file]: [lindex [split $out \n] end]" } }
+    return $file
+}
+need [file join $root build layout_channel channel.mag] make -C $root -s layout
 
 set chports {IN CAL IREF RF25 S0 S1 S2 AP AN DOUT VDD VSS}
 # a bench netlist as xschem writes it: the bench, then the channel subckt and one of its blocks
@@ -53,7 +60,7 @@ test no-subckt {an extracted file without the subckt is refused} -body {
     errof { runner::extracted_netlist $bench }
 } -match glob -result {extracted view: * holds no .subckt channel}
 
-test stale {an extraction older than its layout is refused} -constraints [expr {[file exists [file join $root build layout_channel channel.mag]] ? "" : "knownBug"}] -body {
+test stale {an extraction older than its layout is refused} -body {
     set f [write [file join $pexdir channel.c.spice] $good]
     file mtime $f [expr {[file mtime [file join $root build layout_channel channel.mag]] - 60}]
     errof { runner::extracted_netlist $bench }
@@ -96,14 +103,13 @@ unset ::env(BEAMTRIM_PEX_DIR)
 # --- verify/pex.tcl checks on planted extractions (needs a previous make pex: build/pex/channel/c) -------------
 set raw [file join $root build pex channel c channel.raw.spice]
 set schnet [file join $root build pex channel sch channel.spice]
-testConstraint pexbuilt [expr {[file exists $raw] && [file exists $schnet]}]
-if {[testConstraint pexbuilt]} {
-    source [file join $root verify pex.tcl]
-    set pex::out [file join $tmp pexout]
-    file mkdir [file join $pex::out channel sch]
-    file copy -force $schnet [file join $pex::out channel sch channel.spice]
-    set rawtext [slurp $raw]
-}
+set cnet [file join $root build pex channel.c.spice]
+foreach f [list $raw $schnet $cnet] { need $f [info nameofexecutable] [file join $root verify pex.tcl] channel }
+source [file join $root verify pex.tcl]
+set pex::out [file join $tmp pexout]
+file mkdir [file join $pex::out channel sch]
+file copy -force $schnet [file join $pex::out channel sch channel.spice]
+set rawtext [slurp $raw]
 proc planted {map} {
     global rawtext tmp
     set t [string map $map $rawtext]
@@ -111,31 +117,31 @@ proc planted {map} {
     return [write [file join $tmp planted.raw.spice] $t]
 }
 
-test c-clean {the unplanted extraction regroups into the schematic's devices} -constraints pexbuilt -body {
+test c-clean {the unplanted extraction regroups into the schematic's devices} -body {
     lassign [pex::hier channel $raw] f tally ncap
     set t [slurp $f]
     list [regexp -line {^XM1 x IN VSS VSS sky130_fd_pr__nfet_01v8 w=1500 l=0.15 nf=150 } $t] \
         [regexp -line {^\.subckt channel IN CAL IREF RF25 S0 S1 S2 AP AN DOUT VDD VSS$} $t] [regexp -line {^xpre IN RF25 nb pb pout vref VDD VSS} $t]
 } -result {1 1 1}
 
-test c-finger-lost {a finger missing from the layout: W and nf differ from the schematic} -constraints pexbuilt -body {
+test c-finger-lost {a finger missing from the layout: W and nf differ from the schematic} -body {
     set t [regsub -line {^XXM1_f7 .*$} $rawtext {}]
     write [file join $tmp planted.raw.spice] $t
     errof { pex::hier channel [file join $tmp planted.raw.spice] }
 } -match glob -result {pex channel FAIL: c: preamp/XM1: extracted sky130_fd_pr__nfet_01v8 W=1490.0 L=0.15 nf=149, schematic * W=1500 L=0.15 nf=150}
 
-test c-not-parallel {a finger whose gate is on another net is not merged into its device} -constraints pexbuilt -body {
+test c-not-parallel {a finger whose gate is on another net is not merged into its device} -body {
     regexp -line {^XXM1_f7 (\S+) (\S+) (\S+) (\S+) (\S+)(.*)$} $rawtext line d g s b cellname
     set t [string map [list $line "XXM1_f7 $d $g $s VSS_planted $cellname"] $rawtext]
     write [file join $tmp planted.raw.spice] $t
     errof { pex::hier channel [file join $tmp planted.raw.spice] }
 } -match glob -result {pex channel FAIL: c: preamp/XM1: finger XM1_f7 not parallel*}
 
-test c-port {a layout whose top port is renamed is refused} -constraints pexbuilt -body {
+test c-port {a layout whose top port is renamed is refused} -body {
     errof { pex::hier channel [planted {".subckt channel IN CAL IREF" ".subckt channel IN CALX IREF"}] }
 } -match glob -result {pex channel FAIL: c: *}
 
-test c-netgen {netgen holds the regrouped netlist against the schematic: a planted rewiring is caught} -constraints pexbuilt -body {
+test c-netgen {netgen holds the regrouped netlist against the schematic: a planted rewiring is caught} -body {
     lassign [pex::hier channel $raw] f
     set ok [errof { pex::netgen_check channel $f }]
     set t [string map {"\nXM1 x IN VSS VSS " "\nXM1 x RF25 VSS VSS "} [slurp $f]]
@@ -143,25 +149,23 @@ test c-netgen {netgen holds the regrouped netlist against the schematic: a plant
     list $ok [errof { pex::netgen_check channel $f }]
 } -match glob -result {{no error} {pex channel FAIL: c: netgen: the regrouped netlist does not match the schematic*}}
 
-test rc-merged {an extracted device with m>1 (one mismatch draw for several) is refused} -constraints pexbuilt -body {
+test rc-merged {an extracted device with m>1 (one mismatch draw for several) is refused} -body {
     set f [write [file join $tmp merged.raw.spice] ".subckt channel_flat [join $chports]\nX0 AP IN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2\n.ends\n"]
     errof { pex::finish channel rc $f channel_flat }
 } -match glob -result {pex channel FAIL: rc netlist: merged devices (one mismatch draw for several): *m=2*}
 
-test rc-reconcile {a net of the C-only netlist absent from the R+C one is refused} -constraints pexbuilt -body {
+test rc-reconcile {a net of the C-only netlist absent from the R+C one is refused} -body {
     set body [list ".subckt x A B" "R1 A.t0 A 1" "C1 A.t0 B 1f" ".ends"]
     errof { pex::reconcile channel $body [dict create {A B} 2.0 {A Z} 1.0] }
 } -result {pex channel FAIL: rc netlist has no node of net Z (C-only has it)}
 
-test rc-scale {R+C capacitances are scaled to the C-only pair totals} -constraints pexbuilt -body {
+test rc-scale {R+C capacitances are scaled to the C-only pair totals} -body {
     set body [list ".subckt x A B" "R1 A.t0 A 1" "C1 A.t0 B 1f" "C2 A B 3f" ".ends"]
     set out [pex::reconcile channel $body [dict create {A B} 2.0]]
     lmap l [lsearch -all -inline $out C*] { lindex $l 3 }
 } -result {0.5f 1.5f}
 
 # --- mismatch: extracted instances of one size draw independently at *_mm, identically at tt -----------------
-set cnet [file join $root build pex channel.c.spice]
-testConstraint pexc [file exists $cnet]
 proc mm_pair {corner} {
     global cnet tmp root
     set t [slurp $cnet]
@@ -189,11 +193,11 @@ echo RESULT ib \$&i(vb)
     regexp {RESULT ib (\S+)} $log -> ib
     return [list $ia $ib]
 }
-test mm-independent {at tt_mm two extracted instances of the same size carry different mismatch draws} -constraints pexc -body {
+test mm-independent {at tt_mm two extracted instances of the same size carry different mismatch draws} -body {
     lassign [mm_pair tt_mm] a b
     expr {abs($a - $b) > 1e-4 * abs($a)}
 } -result 1
-test mm-control {at tt the same two instances carry the same current (the difference above is mismatch)} -constraints pexc -body {
+test mm-control {at tt the same two instances carry the same current (the difference above is mismatch)} -body {
     lassign [mm_pair tt] a b
     expr {abs($a - $b) <= 1e-9 * abs($a)}
 } -result 1
@@ -204,10 +208,10 @@ test check-side-by-side {schematic and extracted of one row and corner on adjace
     file mkdir $rd
     runner::write_results [file join $rd charge_response.schematic.tsv] [list {charge_response schematic tt 27 1.80 0 1 gain 60 mV/fC}]
     runner::write_results [file join $rd charge_response.extracted.tsv] [list {charge_response extracted tt 27 1.80 0 1 gain 54 mV/fC}]
-    catch {exec $tclsh [file join $root sim check.tcl] -results $rd -out [file join $tmp check.tsv] -pending-unregistered 1 2>@1} out
+    catch {exec $tclsh [file join $root sim check.tcl] -results $rd -out [file join $tmp check.tsv] 2>@1} out
     set l [lsearch -all -inline -regexp [split $out \n] {^gain\s}]
     list [lindex [lindex $l 0] 1] [lindex [lindex $l 1] 1] [regexp {schematic 60, largest change -10.0 % \(gain\)} [lindex $l 1]] \
-        [regexp {\s(FAIL)\s+missing} [lindex $l 3]] [regexp -line {^  gain\s+tt 27 1.80\s+60 PASS\s+54 PASS\s+largest change -10.0 % \(gain\)} $out]
+        [regexp {\s(FAIL)\s+(-|listed)\s+missing} [lindex $l 3]] [regexp -line {^  gain\s+tt 27 1.80\s+60 PASS\s+54 PASS\s+largest change -10.0 % \(gain\)} $out]
 } -result {schematic extracted 1 1 1}
 
 test pex-drops-floating-caps {a capacitor to a node that only capacitors touch is dropped (no DC path: singular matrix in a Newton op); capacitors between connected nodes, ports and instance pins stay} -body {

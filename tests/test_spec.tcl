@@ -8,7 +8,6 @@ set specf [file join $root spec channel_spec.tsv]
 set brief [spec::brief_file]
 set frozen [file join $root tests cases frozen_limits.tsv]
 set tmp [file join $root build tests spec]
-testConstraint sharedBrief [file exists [spec::shared_brief]]
 file mkdir $tmp
 
 # a copy of the spec table with one line changed by a Tcl command on its fields
@@ -28,12 +27,26 @@ proc planted {name script} {
 
 test brief-present {the brief is where the project expects it} -body { file exists $brief } -result 1
 
-test brief-fixture-current {the fixture copy equals the customer's brief where that is present} -constraints sharedBrief -body {
-    set a [open $brief r]; set b [open [spec::shared_brief] r]
-    set eq [expr {[read $a] eq [read $b]}]
-    close $a; close $b
-    set eq
-} -result 1
+# The fixture is held to the sha256 recorded when it was taken (tests/fixtures/SOURCES.tsv), on every machine; where
+# the customer's file is on disk (the project's machines, not a clean clone elsewhere) it is held to that file too.
+package require sha256
+proc recorded_sha {name} {
+    global root
+    foreach r [runner::read_tsv [file join $root tests fixtures SOURCES.tsv]] { if {[dict get $r file] eq $name} { return [dict get $r sha256] } }
+    return "none recorded"
+}
+test brief-fixture-current {the fixture copy is the customer's brief: the recorded sha256, and the file itself where it is on disk} -body {
+    set got [sha2::sha256 -hex -filename $brief]
+    set shared [spec::shared_brief]
+    set there [expr {[file exists $shared] ? [sha2::sha256 -hex -filename $shared] : [recorded_sha brief.tsv]}]
+    list [expr {$got eq [recorded_sha brief.tsv]}] [expr {$got eq $there}]
+} -result {1 1}
+test brief-fixture-planted {a fixture changed by one character no longer has the recorded sha256} -body {
+    set fh [open $brief r]; set t [read $fh]; close $fh
+    set p [file join $tmp brief_planted.tsv]
+    set fh [open $p w]; puts -nonewline $fh [string map {"\t50\t70\t" "\t50\t71\t"} $t]; close $fh
+    expr {[sha2::sha256 -hex -filename $p] eq [recorded_sha brief.tsv]}
+} -result 0
 
 test spec-sound {every brief row, figures unchanged, limits as frozen} -body {
     spec::validate $specf $brief $frozen

@@ -65,9 +65,11 @@ set t_md [expr {([clock milliseconds] - $t0) / 1000.0}]
 puts [format "  transistor figures %.0f s (0 when current), model twins %.0f s" $t_tr $t_md]
 
 # --- 2. sources of the parameters -----------------------------------------------------------------------------
-set enc [vap::tt_current enc_noise]
-if {[dict size $enc]} { dict set tr enc_noise $enc }
-testConstraint encCurrent [dict size $enc]
+# the ENC fit needs the bench's full form at tt (all 8 codes), which make sim does not run: run it here when no
+# current figures are at hand
+set t0 [clock milliseconds]
+dict set tr enc_noise [dict get [vap::tt_results enc_noise] enc_noise]
+puts [format "  ENC bench, full form at tt: %.0f s (0 when current)" [expr {([clock milliseconds] - $t0) / 1000.0}]]
 
 proc param_diffs {keys} {
     global tr va
@@ -85,7 +87,7 @@ test params-measured {channel.va's gain, gain per code, Rf 25 k ratio, peaking t
     param_diffs {gain gr0 gr1 gr2 gr3 gr4 gr5 gr6 gr7 g25_ratio tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 cinj kth_ap kth_an vcm vrest voff idd}
 } -result {}
 
-test params-enc {channel.va's ENC parameters are the fit to the ENC bench's figures now} -constraints encCurrent -body {
+test params-enc {channel.va's ENC parameters are the fit to the ENC bench's figures now} -body {
     param_diffs {enc_e frac_1f frac_par}
 } -result {}
 
