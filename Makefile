@@ -65,12 +65,13 @@ lvs: layout
 	@rm -f $(BUILD)/results/lvs_*.layout.tsv
 	@$(TCLSH) verify/lvs.tcl dac8
 	@for c in bias preamp booster filter discriminator channel; do BT_LAYOUT_DIR=$(CURDIR)/$(BUILD)/layout_channel $(TCLSH) verify/lvs.tcl $$c || exit 1; done
+# The extracted benches make test runs (the same list everywhere; the other benches' extracted rows are listed in
+# spec/not_met.tsv as not measured): make pex PEX_BENCHES="..." runs any list
+PEX_BENCHES ?= supply_op feedback_resistance enc_noise
 pex:
-	@t0=$$(date +%s); $(TCLSH) verify/pex.tcl || exit 1; b="$(PEX_BENCHES)"; \
-	if [ -z "$$b" ]; then if [ "$$CI" = true ]; then b="supply_op"; \
-	else b="supply_op feedback_resistance enc_noise charge_response time_walk peaking_codes dac_linearity"; fi; fi; \
-	f=0; for x in $$b; do BEAMTRIM_JOBS=$${BEAMTRIM_JOBS:-2} $(TCLSH) sim/run.tcl -bench $$x -view extracted || f=1; done; \
-	echo "pex: extraction + $$b (extracted view) in $$(( $$(date +%s) - t0 )) s"; exit $$f
+	@t0=$$(date +%s); $(TCLSH) verify/pex.tcl || exit 1; \
+	f=0; for x in $(PEX_BENCHES); do BEAMTRIM_JOBS=$${BEAMTRIM_JOBS:-2} $(TCLSH) sim/run.tcl -bench $$x -view extracted || f=1; done; \
+	echo "pex: extraction + $(PEX_BENCHES) (extracted view) in $$(( $$(date +%s) - t0 )) s"; exit $$f
 # Planted faults (tests/cases/fault_*.dict), each in its own copy under build/faults, each caught for its reason
 faults:
 	@$(TCLSH) verify/faults.tcl -j 2
@@ -79,8 +80,10 @@ views:
 	@$(TCLSH) views/build_va.tcl
 	@test -f $(BUILD)/layout_channel/channel.mag || $(MAKE) -s layout
 	@$(TCLSH) views/lef.tcl
+# DATASHEET_CACE: full (CACE's whole datasheet), ci (its short form at tt: make test), off (the runner's figures)
+DATASHEET_CACE ?= auto
 datasheet:
-	@$(TCLSH) sim/datasheet.tcl
+	@$(TCLSH) sim/datasheet.tcl -cace $(DATASHEET_CACE)
 
 test: setup
 	@$(TCLSH) tests/run_all.tcl

@@ -2,10 +2,11 @@
 # make datasheet (issue 9): the channel's figures by CACE when it is installed (build/venv), else by the Tcl
 # runner, then doc/datasheet.md (generated) and its plots in build/plots (gnuplot pngcairo, from Tcl).
 #   tclsh sim/datasheet.tcl ?-cace auto|ci|full|off? ?-jobs N? ?-doc FILE?
-#   -cace auto (default): the full datasheet cace/channel.yaml (every parameter at its spec corners, the mismatch
-#         Monte Carlo, DRC and LVS: long), or under CI=true its CI form build/cace/channel_ci.yaml (gain, peaking,
-#         supply current at tt/27/1.80; a run newer than the schematics, e.g. tests/test_cace.tcl's, is reused).
-#   No CACE (or -cace off): the runner runs each datasheet bench whose build/results file is missing.
+#   -cace full: the full datasheet cace/channel.yaml (every parameter at its spec corners, the mismatch Monte Carlo,
+#         DRC and LVS: long); -cace ci: its short form build/cace/channel_ci.yaml (gain, peaking, supply current at
+#         tt/27/1.80; a run newer than the schematics, e.g. tests/test_cace.tcl's, is reused; make test uses it);
+#         either one without CACE installed is an error. -cace auto (default): full when CACE is installed, else off.
+#   -cace off: the runner runs each datasheet bench whose build/results file is missing.
 # The spec table is sim/check.tcl's (value per corner and view, limit, brief figure, margin); the extracted view
 # shows "not run" where build/results/*.extracted.tsv has no figure. Exit 0 once the document is written.
 source [file join [file dirname [info script]] runner.tcl]
@@ -45,8 +46,8 @@ proc ::ds::figures {} {
     variable build
     variable benches
     set mode [dict get $o -cace]
-    if {$mode eq "auto"} { set mode [expr {![cace::available] ? "off" : ([info exists ::env(CI)] && $::env(CI) eq "true" ? "ci" : "full")}] }
-    if {$mode ne "off" && ![cace::available]} { note "CACE not installed (build/venv/bin/cace): the runner's figures only"; set mode off }
+    if {$mode eq "auto"} { set mode [expr {[cace::available] ? "full" : "off"}] }
+    if {$mode ne "off" && ![cace::available]} { error "-cace $mode: CACE is not installed (build/venv/bin/cace; make setup installs it)" }
     set ret [dict create mode $mode run "" yaml ""]
     if {$mode eq "off"} {
         foreach b $benches {

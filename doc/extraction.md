@@ -105,9 +105,10 @@ build/pex/dac8.c.spice, and the instances xch, xg, xta, xtb are unchanged.
 `make pex` runs verify/pex.tcl, then `sim/run.tcl -bench B -view extracted` for each bench at the registry's
 CI corner set (ci; ci+skew for supply_op and dac_linearity), with BEAMTRIM_JOBS=2 unless set:
 
-- default: supply_op feedback_resistance enc_noise charge_response time_walk peaking_codes dac_linearity
-- `CI=true` (.ci/run, i.e. `make test` in CI): supply_op feedback_resistance only
-- `make pex PEX_BENCHES="..."` for any list
+- default, the same in make test and everywhere else: supply_op feedback_resistance enc_noise
+- `make pex PEX_BENCHES="..."` for any list (e.g. charge_response time_walk peaking_codes dac_linearity)
+
+The extracted rows of the benches not in the default list are lines of spec/not_met.tsv (not measured by make test).
 
 Measured here (8 shared cores, BEAMTRIM_JOBS=2; build/pexprobe, not committed):
 
