@@ -12,6 +12,10 @@
 #     carrying every cell pin down to the cell's bottom edge (pin rectangle + port).
 # Layers used: li (device terminals), met1 (pads, rails, stubs), met2 (verticals), met3 (tracks), met4.
 
+# the kit check of every layout and verify script (Magic and tclsh): any $PDK but sky130A under $PDK_ROOT is refused
+source [file join [file dirname [file normalize [info script]]] .. sim kit.tcl]
+::kit::refuse_or_go
+
 namespace eval bt {
     variable UM 200.0
     variable MINPIN 86     ;# minimum x distance of two verticals of different nets in a channel (0.43 um)
@@ -218,7 +222,7 @@ proc bt::magic_run {script file} {
     catch {exec magic -dnull -noconsole -rcfile $rc $file 2>@1} out
     return $out
 }
-proc bt::pdk {} { return [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] }
+proc bt::pdk {} { return [file dirname [::kit::dir]] }
 
 # netlist a schematic with xschem (HOME in build/ to keep ~/.xschem out of parallel runs)
 proc bt::xschem_netlist {root cell outdir} {

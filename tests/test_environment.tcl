@@ -174,6 +174,14 @@ test kit-nokit-make {make channel PDK=nokit: non-zero, the one line and make's o
         [expr {[file mtime [file join $root doc datasheet.md]] == $ds}]
 } -result {1 1 1 1}
 
+test kit-nokit-layout {make layout PDK=nokit: Magic refuses in the one line (layout/lib.tcl), no layout written} -body {
+    set gds [file join $root build layout dac8.gds]
+    set t [expr {[file exists $gds] ? [file mtime $gds] : 0}]
+    lassign [sh make -s -C $root layout PDK=nokit] rc log
+    set lines [lsearch -all -inline -not [split [string trim $log] \n] "make: \*\*\* *"]
+    list $rc [expr {[lindex $lines end] eq "magicdnull: $refusal"}] [expr {([file exists $gds] ? [file mtime $gds] : 0) == $t}]
+} -result {1 1 1}
+
 # each script of the Makefile's that sources sim/runner.tcl, as make calls it. PATH without /usr/local/bin (where the
 # machine's ngspice, xschem, magic, klayout and openvaf lie): were a script not to refuse, it would stop at its first
 # tool in seconds, with another line, rather than run a sign-off step for minutes; check and datasheet write into
@@ -184,7 +192,8 @@ test kit-nokit-entries {with PDK=nokit each entry script exits 1 with the one li
     foreach cmd [list {sim/run.tcl -bench supply_op -corner tt} {sim/signoff.tcl sim typical} \
                      {sim/trim.tcl -set ci -runs 30 -jobs 2} [list sim/check.tcl -out [file join $out check.tsv]] \
                      [list sim/datasheet.tcl -cace off -doc [file join $out datasheet.md]] analysis/hand.tcl \
-                     {sim/noise.tcl plots} views/build_va.tcl sim/bench_session.tcl] {
+                     {sim/noise.tcl plots} views/build_va.tcl sim/bench_session.tcl views/lef.tcl {verify/drc.tcl dac8} \
+                     {verify/lvs.tcl dac8} {verify/guard_ring.tcl dac8 array} verify/pex.tcl verify/render.tcl] {
         set script [lindex $cmd 0]
         lassign [sh env PDK=nokit PATH=/usr/bin:/bin $tclsh [file join $root $script] {*}[lrange $cmd 1 end]] rc log
         if {!$rc || $log ne "[file tail $script]: $refusal"} { lappend bad "$script: exit $rc: $log" }

@@ -7,6 +7,7 @@
 #   Prints "views: LEF ... pins, SIZE W BY H" and exits 0, or one line and exit 1.
 # Library use: source with ::lef::main unset; call lef::write / lef::parse / lef::symbol_pins.
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] .. sim kit.tcl]
 
 namespace eval ::lef {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -18,8 +19,8 @@ namespace eval ::lef {
 proc ::lef::fail {msg} { return -code error -errorcode BEAMTRIM $msg }
 
 proc ::lef::pdk_dir {} {
-    set pr [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    return [file join $pr sky130A]
+    ::kit::refuse_or_go
+    return [::kit::dir]
 }
 
 # Pins of an xschem symbol: ordered list of {name dir use}; use = power (VDD), ground (VSS), else signal.
@@ -101,6 +102,7 @@ proc ::lef::write {{layout ""} {outdir ""}} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    ::kit::refuse_or_go
     set o [dict create -layout "" -out "" -copy 1]
     foreach {k v} $::argv { if {![dict exists $o $k]} { puts stderr "lef.tcl: unknown option $k"; exit 2 }; dict set o $k $v }
     set t0 [clock milliseconds]

@@ -13,8 +13,8 @@ one global 8-bit current-steering DAC. Signed off over corners and mismatch, in 
 1.80 V, short form) and the datasheet doc/datasheet.md written from those figures by the runner.
 
 `make setup` (sim/setup.tcl) first refuses any kit but sky130A under `$PDK_ROOT` (default /opt/pdk; `$PDK` default
-sky130A) with one line naming the kit and where it looked; every script that sources sim/runner.tcl does the same
-(make layout, drc, lvs, pex, faults and views do not run setup and do not check yet: they take sky130A as it is).
+sky130A) with one line naming the kit and where it looked; every script that sources sim/runner.tcl, layout/lib.tcl
+(the layout generators in Magic and the verify scripts) or views/lef.tcl does the same (sim/kit.tcl).
 Then each tool the flow calls that is not on PATH is installed from Debian's packages, as root (`apt-get update`
 once, then `apt-get install`); a tool Debian 13 has no package for (magic, openvaf) is named in one line and setup
 fails. CACE is pinned to 2.13.0 and installed into build/venv from PyPI (re-installed when build/venv has another
