@@ -7,10 +7,16 @@
 #   (then it is "not met", printed under its own heading), a listed line that passes is failed ("met: remove it"),
 #   a fault of the list itself is failed, and check.tcl crashing or giving no lines is failed.
 # Ends with the line "N passed, N failed".
+#   tclsh tests/run_all.tcl ?check?   check: only the last part, make check against the list, on build/results as it is
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set tclsh [info nameofexecutable]
+# check.tcl's procs count the spec lines; the runner it sources sets OMP_NUM_THREADS for its own children, which the
+# steps below must not inherit from here (they start as make would start them)
+set omp [array get ::env OMP_NUM_THREADS]
 source [file join $root sim check.tcl]
+array unset ::env OMP_NUM_THREADS
+array set ::env $omp
 set passed 0; set failed 0
 set t0 [clock seconds]
 # every step's time, for the table CI prints at its end (with the machine's load average when the step ended)
@@ -42,31 +48,34 @@ proc step {step args} {
     }
     flush stdout
 }
-foreach st {sim layout drc lvs pex faults views} { step $st }
+set only_check [expr {[lindex $argv 0] eq "check"}]
+if {!$only_check} {
+    foreach st {sim layout drc lvs pex faults views} { step $st }
 
-foreach f [lsort [glob -directory tests test_*.tcl]] {
-    set s [clock seconds]
-    catch {exec $tclsh $f 2>@1} out
-    set el [expr {[clock seconds] - $s}]
-    if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p sk fl]} {
-        # a test that did not run is a failure: nothing is left out of the count
-        incr passed $p; incr failed [expr {$fl + $sk}]
-        set bad [expr {$fl + $sk}]
-        timed [file tail $f] $el [expr {$bad ? "failed" : "passed"}]
-        puts [format "%-34s %3d passed %3d failed%s  (%d s)" [file tail $f] $p $bad [expr {$sk ? " ($sk of them not run)" : ""}] $el]
-        if {$bad} {
-            foreach line [split $out \n] { if {[regexp {^(==== |---- |\+\+\+\+ )} $line]} { puts "    $line" } }
+    foreach f [lsort [glob -directory tests test_*.tcl]] {
+        set s [clock seconds]
+        catch {exec $tclsh $f 2>@1} out
+        set el [expr {[clock seconds] - $s}]
+        if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p sk fl]} {
+            # a test that did not run is a failure: nothing is left out of the count
+            incr passed $p; incr failed [expr {$fl + $sk}]
+            set bad [expr {$fl + $sk}]
+            timed [file tail $f] $el [expr {$bad ? "failed" : "passed"}]
+            puts [format "%-34s %3d passed %3d failed%s  (%d s)" [file tail $f] $p $bad [expr {$sk ? " ($sk of them not run)" : ""}] $el]
+            if {$bad} {
+                foreach line [split $out \n] { if {[regexp {^(==== |---- |\+\+\+\+ )} $line]} { puts "    $line" } }
+            }
+        } else {
+            incr failed
+            timed [file tail $f] $el crashed
+            puts [format "%-34s crashed (%d s): %s" [file tail $f] $el [lindex [split [string trim $out] \n] end]]
         }
-    } else {
-        incr failed
-        timed [file tail $f] $el crashed
-        puts [format "%-34s crashed (%d s): %s" [file tail $f] $el [lindex [split [string trim $out] \n] end]]
+        flush stdout
     }
-    flush stdout
-}
 
-# CACE's short form of the datasheet (gain, peaking, supply at tt); its full form is make datasheet
-step datasheet DATASHEET_CACE=ci
+    # CACE's short form of the datasheet (gain, peaking, supply at tt); its full form is make datasheet
+    step datasheet DATASHEET_CACE=ci
+}
 
 # make check on this job's results: every spec row, per corner and view, is one test
 set ctsv [file join $root build check.tsv]
@@ -93,7 +102,11 @@ foreach l $lines { dict set measured [check::key $l] [list [dict get $l value] [
 puts "\nnot met (spec/not_met.tsv): value recorded / this job, limit, brief, where measured, reason"
 foreach l $notmet {
     set k [check::key $l]
-    set now [expr {[dict exists $measured $k] ? [join [dict get $measured $k] " "] : "not measured by make test"}]
+    set now "not measured by make test"
+    if {[dict exists $measured $k]} {
+        lassign [dict get $measured $k] v verdict
+        set now [expr {$v eq "-" ? "missing" : "$v $verdict"}]
+    }
     puts [format "  %-18s %-9s %-3s %4s %4s  %9s / %-16s %-9s %-9s %s; %s" [dict get $l id] [dict get $l view] \
               [dict get $l corner] [dict get $l temp] [dict get $l vdd] [dict get $l value] $now [dict get $l limit] \
               [dict get $l brief] [dict get $l measured] [dict get $l reason]]
@@ -101,12 +114,12 @@ foreach l $notmet {
 puts "not met: [llength $notmet] lines listed, [dict get $n notmet] of them measured failing by this job"
 
 set total [expr {[clock seconds] - $t0}]
-puts "\nstep times (s; load average at the step's end; [exec nproc] cores seen by this process)"
+puts "\nstep times (s; load average at the step's end; [runner::nproc] cores seen by this process)"
 puts [format "  %-32s %7s  %-7s %s" step time result load]
 foreach t [lsort -index 1 -integer -decreasing $times] { puts [format "  %-32s %7d  %-7s %s" {*}$t] }
 puts [format "  %-32s %7d" total $total]
 if {[llength $bench_times]} {
-    puts "make sim by bench (s; each bench's corners one after another, [exec nproc] benches at a time)"
+    puts "make sim by bench (s; each bench's corners one after another, [runner::nproc] benches at a time)"
     foreach t [lsort -index 1 -integer -decreasing $bench_times] { puts [format "  %-32s %7d" {*}$t] }
 }
 puts "total time $total s"
