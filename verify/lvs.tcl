@@ -4,6 +4,32 @@
 # kit's sky130A_setup.tcl and -json. Pass = "Circuits match uniquely." AND no "Property errors were found"
 # AND empty badnets / badelements / properties in the JSON (netgen's exit code and last line lie).
 # Prints "lvs CELL match" or "lvs CELL FAIL: <finding>"; exit 0 / 1. Files in build/verify/CELL/.
+# The pass/fail decision is lvs::findings on the report's and the JSON's text (empty = match); tests/gates.tcl
+# calls it on synthetic texts (source this file: the run below is skipped).
+namespace eval lvs {}
+# netgen's report text and JSON text -> the list of findings, sorted and unique; empty when the circuits match
+proc lvs::findings {txt js} {
+    set findings {}
+    if {![regexp {Circuits match uniquely\.} $txt]} {
+        set m ""
+        regexp {(Netlists do not match[^\n]*)} $txt -> m
+        if {$m eq ""} { regexp {([^\n]*(mismatch|do not match)[^\n]*)} $txt -> m }
+        lappend findings [expr {$m eq "" ? "circuits do not match" : $m}]
+    }
+    if {[regexp {Property errors were found} $txt]} { lappend findings "property errors" }
+    foreach key {badnets badelements properties} {
+        # a non-empty list after the key
+        if {[regexp "\"$key\":\\s*\\\[\\s*\[^\\\]\\s\]" $js]} { lappend findings "non-empty $key in JSON" }
+    }
+    foreach ln [split $txt \n] {
+        if {[regexp {^(Final result: )?(Top level cell failed pin matching|Device classes .* mismatch|Number of (devices|nets).*\*\*)} $ln]} {
+            lappend findings [string trim $ln]
+        }
+    }
+    return [lsort -unique $findings]
+}
+if {!([info exists argv0] && [file normalize $argv0] eq [file normalize [info script]])} return
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
 lassign $argv cell sch
@@ -39,24 +65,8 @@ set json ""
 foreach j [list [file join $dir netgen.json] [file rootname $log].json] { if {[file exists $j]} { set json $j } }
 if {$json eq ""} { fail "netgen wrote no JSON" }
 set fh [open $json]; set js [read $fh]; close $fh
-set findings {}
-if {![regexp {Circuits match uniquely\.} $txt]} {
-    set m ""
-    regexp {(Netlists do not match[^\n]*)} $txt -> m
-    if {$m eq ""} { regexp {([^\n]*(mismatch|do not match)[^\n]*)} $txt -> m }
-    lappend findings [expr {$m eq "" ? "circuits do not match" : $m}]
-}
-if {[regexp {Property errors were found} $txt]} { lappend findings "property errors" }
-foreach key {badnets badelements properties} {
-    # a non-empty list after the key
-    if {[regexp "\"$key\":\\s*\\\[\\s*\[^\\\]\\s\]" $js]} { lappend findings "non-empty $key in JSON" }
-}
-foreach ln [split $txt \n] {
-    if {[regexp {^(Final result: )?(Top level cell failed pin matching|Device classes .* mismatch|Number of (devices|nets).*\*\*)} $ln]} {
-        lappend findings [string trim $ln]
-    }
-}
-if {[llength $findings]} { fail [join [lsort -unique $findings] "; "] }
+set findings [lvs::findings $txt $js]
+if {[llength $findings]} { fail [join $findings "; "] }
 bt::layout_result $root lvs $cell [list [list lvs_match:$cell 1 bool]]
 puts "lvs $cell match"
 exit 0
