@@ -1,8 +1,9 @@
 # verify/faults.tcl, the planted-fault suite, tested on itself with a tiny stand-in design
 # (tests/cases/faults_tiny: one "schematic" with a gain figure, a check script, and one fault file per behaviour):
 # a fault is caught only when its check fails with the expected finding; a fault the check misses, a wrong finding,
-# a crashing check, an edit that does not apply, and a check that also fails on the clean design each make the
-# suite exit 1. The .mag edits (layout short and open) and the fault-file validation are tested directly.
+# a crashing check, an edit that does not apply, a check whose bench is missing, and a check that also fails on the
+# clean design each make the suite exit 1. The .mag edits (layout short and open) and the fault-file validation
+# are tested directly.
 # No EDA tool runs here; a few seconds in all. The real suite is `make faults`.
 package require tcltest
 namespace import ::tcltest::*
@@ -14,17 +15,20 @@ set work [file join $root build tests faults_tiny]
 file mkdir $work
 
 # run the suite on the tiny design with the named faults; returns {exit-code {fault/check verdict ...}}
-proc suite {only} {
+# (design: the tiny stand-in unless named; observed: also each row's observed finding)
+proc suite {only {design ""} {observed 0}} {
     global tclsh root tiny work
+    if {$design eq ""} { set design [file join $tiny root] }
     set tsv [file join $work $only.tsv]
     file delete $tsv
-    set rc [catch {exec $tclsh [file join $root verify faults.tcl] -root [file join $tiny root] -cases [file join $tiny cases] \
+    set rc [catch {exec $tclsh [file join $root verify faults.tcl] -root $design -cases [file join $tiny cases] \
         -only $only -work [file join $work $only] -j 2 -tsv $tsv 2>@1} out]
     set v {}
     if {[file exists $tsv]} {
         foreach ln [lrange [split [string trim [faults::readfile $tsv]] \n] 1 end] {
             set f [split $ln \t]
             lappend v [lindex $f 0] [lindex $f 4]
+            if {$observed} { lappend v [lindex $f 3] }
         }
     }
     return [list $rc $v]
@@ -54,9 +58,17 @@ test always-failing-check {a check that fails on the clean design too: the clean
     suite broken
 } -result {1 {clean FAIL broken caught}}
 
-test pending {a check waiting for an unwritten bench is pending, counted neither way; exit 0} -body {
-    suite later
-} -result {0 {clean pending later pending}}
+test missing-bench-is-error {a check whose bench is not in the registry is an ERROR, on the fault and the clean copy
+    alike (a copy of the real design: sim/run.tcl refuses the bench before any tool runs); no check is held back; exit 1} -body {
+    lassign [suite nobench $root 1] rc v
+    list $rc [lmap {u verdict obs} $v {list $u $verdict [regexp {crashed: .*unknown bench 'not_written'} $obs]}]
+} -result {1 {{clean ERROR 1} {nobench ERROR 1}}}
+
+test waits-refused {a fault file that still says a check waits for something is refused: no check is held back} -body {
+    set f [file join $work fault_w.dict]
+    faults::writefile $f {name w what w edits {} checks {{kind lvs expect a finding b waits {bench x}}}}
+    list [catch {faults::load_case $f} m] $m
+} -result {1 {fault_w.dict: 'waits' is not supported: every check runs (a missing bench is an ERROR)}}
 
 test table {the printed table has the five columns and one row per fault and check} -body {
     set t [faults::table {{f1 c1 e1 o1 caught} {f2 c2 e2 o2 MISSED}}]

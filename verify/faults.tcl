@@ -13,7 +13,7 @@
 #   5. run each check inside the copy and classify it:
 #        fault copy: caught = the check FAILED (not crashed) and its finding matches the expected finding;
 #        clean copy: every check that any fault uses must PASS (a check that always fails is caught here).
-#      A check whose bench or flow does not exist yet (waits) is PENDING: neither caught nor passed.
+#      Nothing is pending: a check whose bench or flow is missing crashes, and that is an ERROR.
 # Prints one table row per fault and check: fault, check, expected finding, observed finding, caught.
 # Exit 1 if a fault edit did not apply, a fault went uncaught, a check crashed, or a clean check failed.
 #
@@ -29,21 +29,28 @@
 #                that overlap over at least 1 um with a rectangle of L (a short between two routed nets)
 #     mag_open   file F.mag, layer L: delete the longest vertical L segment (an open in a routed net)
 #   checks  list of checks, each a dict with kind, expect (regexp on the observed finding), finding (the expected
-#           finding in words, for the table), optional waits {bench B} / {file F} (PENDING while missing):
+#           finding in words, for the table):
 #     spec_row   bench B, row ID, corner C temp T vdd V, view (schematic): runs B at that corner in the copy
 #                with sim/run.tcl, then sim/check.tcl on the copy's results; observed "ID C value unit VERDICT"
 #     drc        cell: verify/drc.tcl; observed "klayout N [rules]; magic N [rules]"
 #     lvs        cell, sch (dac8): verify/lvs.tcl; observed = the script's finding
 #     guard_ring cell, region (array): verify/guard_ring.tcl; observed = the script's finding
+#     pex        cell: verify/pex.tcl dac8 (Magic extraction of the DAC, then netgen of the extracted netlist
+#                against the schematic, then the device audit); the layout of cell "@" is extracted as dac8
+#                (pex.tcl extracts the cell named dac8: a fault's top cell dac8_<fault> is saved as dac8.mag);
+#                observed = the script's finding
 #     script     file S, args: any Tcl script in the copy that prints "FAIL: finding" and exits 1, or exits 0
 #                (used by tests/test_faults.tcl on a tiny design)
 #   A layout check's cell "@" means the generator's top cell: dac8, or dac8_<BT_FAULT> when an env edit sets it.
+# Running a check (run_check) and judging what it printed are apart: the observe_* procs turn a check's output
+# into {status observed} and classify gives the verdict; tests/gates.tcl calls those on synthetic output.
 
 namespace eval ::faults {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable sources {xschem sim spec layout verify analysis views tests/cases Makefile}
     variable tclsh [info nameofexecutable]
-    variable layout_kinds {drc lvs guard_ring}
+    variable layout_kinds {drc lvs guard_ring pex}
+    variable check_kinds {spec_row drc lvs guard_ring pex script}
 }
 
 proc ::faults::pdk {} { expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"} }
@@ -76,7 +83,9 @@ proc ::faults::load_case {file} {
     }
     foreach c [dict get $d checks] {
         foreach k {kind expect finding} { if {![dict exists $c $k]} { error "[file tail $file]: a check without '$k'" } }
-        if {[dict get $c kind] ni {spec_row drc lvs guard_ring script}} { error "[file tail $file]: unknown check kind '[dict get $c kind]'" }
+        if {[dict get $c kind] ni $::faults::check_kinds} { error "[file tail $file]: unknown check kind '[dict get $c kind]'" }
+        # nothing is pending: a check runs, or its missing bench or flow is an ERROR
+        if {[dict exists $c waits]} { error "[file tail $file]: 'waits' is not supported: every check runs (a missing bench is an ERROR)" }
         if {[catch {regexp -- [dict get $c expect] ""}]} { error "[file tail $file]: bad expect regexp" }
     }
     return $d
@@ -216,28 +225,6 @@ proc ::faults::apply_edit {copy laydir e} {
     }
 }
 
-# ---------------------------------------------------------------- pending
-# a check waits for a bench (not in the copy's sim/benches.tsv) or a file (not in the copy)
-proc ::faults::pending {copy c} {
-    if {![dict exists $c waits]} { return "" }
-    set why {}
-    foreach {k v} [dict get $c waits] {
-        switch -- $k {
-            bench {
-                set reg [file join $copy sim benches.tsv]
-                set have 0
-                if {[file exists $reg]} {
-                    foreach ln [split [readfile $reg] \n] { if {[lindex [split $ln \t] 0] eq $v} { set have 1 } }
-                }
-                if {!$have} { lappend why "waits for bench $v" }
-            }
-            file { if {![file exists [file join $copy $v]]} { lappend why "waits for $v" } }
-            default { error "waits: unknown kind $k" }
-        }
-    }
-    return [join $why ", "]
-}
-
 # ---------------------------------------------------------------- checks
 # run a command in the copy; returns {rc output}
 proc ::faults::run_in {copy args} {
@@ -268,11 +255,86 @@ proc ::faults::check_label {c} {
         drc { return "drc (klayout+magic)" }
         lvs { return "lvs" }
         guard_ring { return "guard_ring [expr {[dict exists $c region] ? [dict get $c region] : "array"}]" }
+        pex { return "pex dac8 (extracted netlist vs schematic)" }
         script { return "script [file tail [dict get $c file]]" }
     }
 }
 
-# returns {status observed}; status pass | fail | crash
+# ---------------------------------------------------------------- observations and verdicts
+# What a check printed -> {status observed}; status pass | fail | crash. No tool runs here.
+
+# spec_row, the bench run: sim/run.tcl's exit code and output -> "" when it ran, else {status observed}.
+# The runner refusing a run whose operating point is not physical is the row's verdict on the circuit (no figure
+# of the run can be trusted), not a crash of the tools.
+proc ::faults::observe_bench {c rc out} {
+    if {$rc && [regexp {operating point not physical \(([^)]*)\)} $out -> why]} {
+        return [list fail "[dict get $c row] [dict get $c corner] - FAIL: operating point not physical ($why)"]
+    }
+    if {$rc} { return [list crash "bench [dict get $c bench] crashed: [lindex [split $out \n] end]"] }
+    return ""
+}
+
+# spec_row, the verdict: the text of the table sim/check.tcl wrote (check.tsv) -> the row's line at the corner
+proc ::faults::observe_spec_row {c tsv} {
+    set view [expr {[dict exists $c view] ? [dict get $c view] : "schematic"}]
+    foreach k {temp vdd} d {27 1.80} { if {![dict exists $c $k]} { dict set c $k $d } }
+    set head {}
+    foreach ln [split $tsv \n] {
+        set f [split $ln \t]
+        if {$head eq ""} { set head $f; continue }
+        if {[llength $f] != [llength $head]} continue
+        set r [dict create]; foreach k $head v $f { dict set r $k $v }
+        if {[dict get $r id] ne [dict get $c row] || [dict get $r view] ne $view || [dict get $r corner] ne [dict get $c corner]} continue
+        if {abs([dict get $r temp] - [dict get $c temp]) > 1e-6 || abs([dict get $r vdd] - [dict get $c vdd]) > 1e-6} continue
+        set obs "[dict get $r id] [dict get $r corner] [dict get $r value] [dict get $r unit] [dict get $r verdict] (limit [dict get $r limit])"
+        if {[dict get $r value] eq "-"} { return [list crash "$obs: [dict get $r note]"] }
+        return [list [expr {[dict get $r verdict] eq "PASS" ? "pass" : "fail"}] $obs]
+    }
+    return [list crash "no line for [dict get $c row] [dict get $c corner] in check.tsv"]
+}
+
+# drc: verify/drc.tcl's exit code and output, and the rule names of each tool's report (dict tool -> list)
+proc ::faults::observe_drc {cell rc out rules} {
+    set obs {}; set tot 0
+    foreach tool {klayout magic} {
+        if {![regexp "drc $cell $tool (\\d+)" $out -> n]} { return [list crash "drc $tool gave no count: [lindex [split $out \n] end]"] }
+        incr tot $n
+        set r [expr {$n > 0 && [dict exists $rules $tool] ? [lsort -unique [dict get $rules $tool]] : {}}]
+        lappend obs "$tool $n[expr {[llength $r] ? " \[[join $r {, }]\]" : ""}]"
+    }
+    set obs [join $obs "; "]
+    if {$rc == 0 && $tot == 0} { return [list pass $obs] }
+    if {$rc == 1 && $tot > 0} { return [list fail $obs] }
+    return [list crash "drc exit $rc with $obs"]
+}
+
+# lvs, guard_ring, pex, script: the script's exit code and output (its last line holds "FAIL: finding"); for lvs
+# netgen's report text (nlog, "" when none), whose final verdict and unmatched pins are added to the finding
+proc ::faults::observe_script {kind rc out {nlog ""}} {
+    set last [lindex [split $out \n] end]
+    # a script that could not do its work (no layout, no report, no netlist) has crashed, not failed
+    set crashy {no layout|wrote no|no subcell|schematic netlist:|no such file|couldn't|invalid command|can't read}
+    if {$rc == 0} { return [list pass $last] }
+    if {$rc == 1 && [regexp {FAIL: (.*)$} $last -> why] && ![regexp -nocase $crashy $why]} {
+        if {$kind eq "lvs" && $nlog ne ""} {
+            if {[regexp {Final result: ([^\n]*)} $nlog -> fr] && [string first $fr $why] < 0} { append why "; netgen: $fr" }
+            foreach {- p} [regexp -all -inline -line {^(\S+)\s+\|\(no matching pin\)} $nlog] { append why "; layout pin $p unmatched" }
+        }
+        return [list fail $why]
+    }
+    return [list crash "exit $rc: $last"]
+}
+
+# the verdict on one observation. A fault's check: caught (failed, and the finding matches expect), MISSED
+# (passed, or failed for another finding) or ERROR (crashed). The clean design's check: pass, FAIL or ERROR.
+proc ::faults::classify {c status obs clean} {
+    if {$status eq "crash"} { return ERROR }
+    if {$clean} { return [expr {$status eq "pass" ? "pass" : "FAIL"}] }
+    return [expr {$status eq "fail" && [regexp -- [dict get $c expect] $obs] ? "caught" : "MISSED"}]
+}
+
+# ---------------------------------------------------------------- checks
+# runs one check in the copy; returns {status observed}
 proc ::faults::run_check {copy c} {
     variable tclsh
     set kind [dict get $c kind]
@@ -283,84 +345,55 @@ proc ::faults::run_check {copy c} {
             file delete -force [file join $copy build results]
             lassign [run_in $copy $tclsh sim/run.tcl -bench [dict get $c bench] -corner [dict get $c corner] \
                          -temp [dict get $c temp] -vdd [dict get $c vdd] -view $view] rc out
-            # the runner refusing a run whose operating point is not physical is the row's verdict on the circuit
-            # (no figure of the run can be trusted), not a crash of the tools
-            if {$rc && [regexp {operating point not physical \(([^)]*)\)} $out -> why]} {
-                return [list fail "[dict get $c row] [dict get $c corner] - FAIL: operating point not physical ($why)"]
-            }
-            if {$rc} { return [list crash "bench [dict get $c bench] crashed: [lindex [split $out \n] end]"] }
+            set r [observe_bench $c $rc $out]
+            if {$r ne ""} { return $r }
             set tsv [file join $copy build check.tsv]
             file delete $tsv
             run_in $copy $tclsh sim/check.tcl -results [file join $copy build results] -out $tsv
             if {![file exists $tsv]} { return [list crash "sim/check.tcl wrote no table"] }
-            set head {}
-            foreach ln [split [readfile $tsv] \n] {
-                set f [split $ln \t]
-                if {$head eq ""} { set head $f; continue }
-                if {[llength $f] != [llength $head]} continue
-                set r [dict create]; foreach k $head v $f { dict set r $k $v }
-                if {[dict get $r id] ne [dict get $c row] || [dict get $r view] ne $view || [dict get $r corner] ne [dict get $c corner]} continue
-                if {abs([dict get $r temp] - [dict get $c temp]) > 1e-6 || abs([dict get $r vdd] - [dict get $c vdd]) > 1e-6} continue
-                set obs "[dict get $r id] [dict get $r corner] [dict get $r value] [dict get $r unit] [dict get $r verdict] (limit [dict get $r limit])"
-                if {[dict get $r value] eq "-"} { return [list crash "$obs: [dict get $r note]"] }
-                return [list [expr {[dict get $r verdict] eq "PASS" ? "pass" : "fail"}] $obs]
-            }
-            return [list crash "no line for [dict get $c row] [dict get $c corner] in check.tsv"]
+            return [observe_spec_row $c [readfile $tsv]]
         }
         drc {
             set cell [cellof $c]
             lassign [run_in $copy $tclsh verify/drc.tcl $cell] rc out
-            set obs {}; set ok 1; set tot 0
             set vdir [file join $copy build layout verify $cell]
-            foreach tool {klayout magic} {
-                if {![regexp "drc $cell $tool (\\d+)" $out -> n]} { return [list crash "drc $tool gave no count: [lindex [split $out \n] end]"] }
-                incr tot $n
-                set rules {}
-                if {$n > 0 && $tool eq "klayout" && [file exists [file join $vdir $cell.lyrdb]]} {
-                    foreach {- r} [regexp -all -inline {<category>'?([^<'\s][^<']*)'?</category>} [readfile [file join $vdir $cell.lyrdb]]] { lappend rules $r }
-                }
-                if {$n > 0 && $tool eq "magic" && [file exists [file join $vdir magic_drc.txt]]} {
-                    foreach ln [split [readfile [file join $vdir magic_drc.txt]] \n] {
-                        if {$ln ne "" && ![string match " *" $ln]} { lappend rules [string trim $ln] }
-                    }
-                }
-                set rules [lsort -unique $rules]
-                lappend obs "$tool $n[expr {[llength $rules] ? " \[[join $rules {, }]\]" : ""}]"
+            set rules [dict create klayout {} magic {}]
+            if {[file exists [file join $vdir $cell.lyrdb]]} {
+                foreach {- r} [regexp -all -inline {<category>'?([^<'\s][^<']*)'?</category>} [readfile [file join $vdir $cell.lyrdb]]] { dict lappend rules klayout $r }
             }
-            set obs [join $obs "; "]
-            if {$rc == 0 && $tot == 0} { return [list pass $obs] }
-            if {$rc == 1 && $tot > 0} { return [list fail $obs] }
-            return [list crash "drc exit $rc with $obs"]
+            if {[file exists [file join $vdir magic_drc.txt]]} {
+                foreach ln [split [readfile [file join $vdir magic_drc.txt]] \n] {
+                    if {$ln ne "" && ![string match " *" $ln]} { dict lappend rules magic [string trim $ln] }
+                }
+            }
+            return [observe_drc $cell $rc $out $rules]
         }
-        lvs - guard_ring - script {
+        lvs - guard_ring - pex - script {
             set cell [cellof $c]
             switch -- $kind {
                 lvs { set cmd [list verify/lvs.tcl $cell [expr {[dict exists $c sch] ? [dict get $c sch] : "dac8"}]] }
                 guard_ring { set cmd [list verify/guard_ring.tcl $cell [expr {[dict exists $c region] ? [dict get $c region] : "array"}]] }
+                pex {
+                    # pex.tcl extracts the cell named dac8 from the copy's build/layout: a fault's top cell is saved
+                    # under that name (its subcells keep theirs)
+                    set lay [file join $copy build layout]
+                    if {$cell ne "dac8"} {
+                        if {![file exists [file join $lay $cell.mag]]} { return [list crash "pex: no layout $cell.mag"] }
+                        file copy -force [file join $lay $cell.mag] [file join $lay dac8.mag]
+                    }
+                    set cmd [list verify/pex.tcl dac8]
+                }
                 script { set cmd [list [dict get $c file] {*}[expr {[dict exists $c args] ? [dict get $c args] : {}}]] }
             }
             lassign [run_in $copy $tclsh {*}$cmd] rc out
-            set last [lindex [split $out \n] end]
-            # a script that could not do its work (no layout, no report, no netlist) has crashed, not failed
-            set crashy {no layout|wrote no|no subcell|schematic netlist:|no such file|couldn't|invalid command|can't read}
-            if {$rc == 0} { return [list pass $last] }
-            if {$rc == 1 && [regexp {FAIL: (.*)$} $last -> why] && ![regexp -nocase $crashy $why]} {
-                # LVS: add netgen's own verdict and unmatched pins from its report, when the script did not name them
-                set nlog [file join $copy build layout verify $cell netgen.log]
-                if {$kind eq "lvs" && [file exists $nlog]} {
-                    set t [readfile $nlog]
-                    if {[regexp {Final result: ([^\n]*)} $t -> fr] && [string first $fr $why] < 0} { append why "; netgen: $fr" }
-                    foreach {- p} [regexp -all -inline -line {^(\S+)\s+\|\(no matching pin\)} $t] { append why "; layout pin $p unmatched" }
-                }
-                return [list fail $why]
-            }
-            return [list crash "exit $rc: $last"]
+            set nlog [file join $copy build layout verify $cell netgen.log]
+            return [observe_script $kind $rc $out [expr {$kind eq "lvs" && [file exists $nlog] ? [readfile $nlog] : ""}]]
         }
     }
 }
 
 # ---------------------------------------------------------------- one unit (a fault or the clean design)
-# returns a list of rows {fault check expected observed verdict}; verdict caught | MISSED | pass | FAIL | pending | ERROR
+# returns a list of rows {fault check expected observed verdict}; verdict caught | MISSED | pass | FAIL | ERROR
 proc ::faults::run_unit {src work d clean} {
     variable layout_kinds
     set name [dict get $d name]
@@ -375,11 +408,8 @@ proc ::faults::run_unit {src work d clean} {
     try {
         set checks [dict get $d checks]
         set need_layout 0
-        set active {}
         foreach c $checks {
-            set p [pending $copy $c]
-            lappend active [list $c $p]
-            if {$p eq "" && [dict get $c kind] in $layout_kinds} { set need_layout 1 }
+            if {[dict get $c kind] in $layout_kinds} { set need_layout 1 }
         }
         foreach stage {pre post} {
             if {$stage eq "post" && $need_layout} {
@@ -392,17 +422,10 @@ proc ::faults::run_unit {src work d clean} {
                 lappend log [apply_edit $copy $laydir $e]
             }
         }
-        foreach cp $active {
-            lassign $cp c p
+        foreach c $checks {
             set exp [expr {$clean ? "passes" : [dict get $c finding]}]
-            if {$p ne ""} { lappend rows [list $name [check_label $c] $exp $p pending]; continue }
             lassign [run_check $copy $c] status obs
-            if {$clean} {
-                set v [expr {$status eq "pass" ? "pass" : ($status eq "crash" ? "ERROR" : "FAIL")}]
-            } else {
-                set v [expr {$status eq "fail" && [regexp -- [dict get $c expect] $obs] ? "caught" : ($status eq "crash" ? "ERROR" : "MISSED")}]
-            }
-            lappend rows [list $name [check_label $c] $exp $obs $v]
+            lappend rows [list $name [check_label $c] $exp $obs [classify $c $status $obs $clean]]
         }
     } on error {msg} {
         lappend rows [list $name - "fault planted" "could not plant or build: $msg" ERROR]
@@ -452,9 +475,9 @@ proc ::faults::report {rows} {
     foreach r $rows { if {[string length [lindex $r 3]] > 70} { puts "  [lindex $r 0] / [lindex $r 1]: [lindex $r 3]" } }
     puts [table $rows]
     set n [dict create]
-    foreach v {caught MISSED pass FAIL pending ERROR} { dict set n $v 0 }
+    foreach v {caught MISSED pass FAIL ERROR} { dict set n $v 0 }
     foreach r $rows { dict incr n [lindex $r 4] }
-    puts "faults: [dict get $n caught] caught, [dict get $n MISSED] missed; clean checks: [dict get $n pass] passed, [dict get $n FAIL] failed; [dict get $n pending] pending, [dict get $n ERROR] error(s)"
+    puts "faults: [dict get $n caught] caught, [dict get $n MISSED] missed; clean checks: [dict get $n pass] passed, [dict get $n FAIL] failed; [dict get $n ERROR] error(s)"
     set bad [expr {[dict get $n MISSED] + [dict get $n FAIL] + [dict get $n ERROR]}]
     return [expr {$bad ? 1 : 0}]
 }
@@ -489,8 +512,13 @@ proc ::faults::main {argv} {
         return 0
     }
     file mkdir $work
-    # units in parallel, at most -j at a time (each runs at most one ngspice/KLayout/Magic at a time)
-    set queue [concat clean [lmap c $cases {dict get $c name}]]
+    # units in parallel, at most -j at a time (each runs at most one ngspice/KLayout/Magic at a time); the long units
+    # start first: the clean design (every check), then the faults that run a bench, then the layout-only ones
+    set sims {}; set lays {}
+    foreach c $cases {
+        if {"spec_row" in [lmap k [dict get $c checks] {dict get $k kind}]} { lappend sims [dict get $c name] } else { lappend lays [dict get $c name] }
+    }
+    set queue [concat clean $sims $lays]
     set t0 [clock seconds]
     set ::faults::running 0
     set ::faults::out [dict create]

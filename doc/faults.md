@@ -17,9 +17,14 @@ job, so a check that always fails is caught too.
    `build/faults/faults.tsv`; each copy's `faults.log` says what was planted.
 
 Exit 1 when a fault is MISSED, a clean check FAILs, or anything is an ERROR (an edit that did not apply, a layout
-that did not build, a check that crashed). A check whose bench or flow does not exist yet is **pending** (`waits`
-in the fault file): it is reported, and counted neither caught nor passed. Once the bench is in `sim/benches.tsv`
-(or the file exists) the check runs, with no change to the fault file.
+that did not build, a check that crashed). Nothing is pending (issue 16): every check runs, and a check whose
+bench or flow is missing crashes, which is an ERROR. A fault file that still says a check `waits` is refused.
+
+Running a check and judging what it printed are apart in `verify/faults.tcl`: `observe_bench`,
+`observe_spec_row`, `observe_drc` and `observe_script` turn a check's output into {status, observed finding},
+and `classify` gives caught / MISSED / ERROR (clean: pass / FAIL / ERROR). `tests/test_gates.tcl` calls them on
+synthetic output (tests/cases/gates.tsv, kind `fault`): for each check of each fault file a case just past the
+limit (caught) and one just inside (not caught).
 
 Faults are data, one Tcl-dict file per fault: `tests/cases/fault_<name>.dict` (the keys are described at the head
 of `verify/faults.tcl`). Edit kinds: `subst` (regexp substitution in a file of the copy), `scale` (one
@@ -29,15 +34,17 @@ routed vertical segments of a layer / delete the longest one). Check kinds: `spe
 corner with `sim/run.tcl` in the copy, then `sim/check.tcl` on the copy's results, and read the named row at
 that corner), `drc` (`verify/drc.tcl`: KLayout full deck and Magic drc(full), rule names read from their
 reports), `lvs` (`verify/lvs.tcl`, plus netgen's final verdict and unmatched pins), `guard_ring`
-(`verify/guard_ring.tcl`), and `script` (any check script; used by the suite's own tests).
+(`verify/guard_ring.tcl`), `pex` (`verify/pex.tcl dac8`: extraction of the DAC, netgen of the extracted netlist
+against the schematic, device audit; pex.tcl extracts the cell named dac8, so a fault's top cell `dac8_<fault>`
+is saved as `dac8.mag` in the copy first), and `script` (any check script; used by the suite's own tests).
 
 ## The faults
 
 | fault file | fault | check | expected finding |
 |---|---|---|---|
-| input_width | preamp input device M1 width x 0.25 (schematic) | spec `enc` at tt | enc FAIL — **pending: waits for bench enc_noise** |
+| input_width | preamp input device M1 width x 0.25 (schematic) | spec `enc` at tt (enc_noise) | enc FAIL, or the run refused (op not physical) |
 | msb_open | MSB unit MS14[0] drain contact not drawn (`BT_FAULT=open`) | LVS | net count mismatch |
-| | | spec `trim_range_sigma` at tt, extracted view | FAIL — **pending: waits for bench trim_mc and verify/pex.tcl** |
+| | | extraction (`verify/pex.tcl dac8`) | refused: schematic net as14 is two layout nets (open) |
 | rf_short | metal1 bridge (res_generic_m1) from preamp OUT to IN, across RF1+RF2 | spec `gain` at tt (charge_response) | gain FAIL |
 | dac_spacing | one array row's IBIAS rail 0.1 um up (`BT_FAULT=spacing`) | DRC | KLayout m1.2 and Magic met1.2 errors |
 | guard_ring | left side of the array's guard ring left out (`BT_FAULT=ring_left`) | guard ring | left side named |
@@ -46,38 +53,46 @@ reports), `lvs` (`verify/lvs.tcl`, plus netgen's final verdict and unmatched pin
 | layout_open | longest metal4 connector segment of `dac8.mag` deleted | LVS | pin matching fails / net count |
 | bias_mirror | bias mirror MR2 (IREF to the PB line) W x 4 | spec `supply_current` at tt (supply_op) | supply_current FAIL |
 
-The unfaulted copy runs: LVS, DRC and the guard-ring check of dac8; charge_response and supply_op at tt.
+The unfaulted copy runs: LVS, DRC, the guard-ring check and the extraction of dac8; charge_response, supply_op
+and enc_noise at tt.
 
-## Measured (2026-12-16, this machine, `tclsh verify/faults.tcl -j 2`, about 45 to 80 s wall time)
+Why the extracted half of msb_open is the extraction itself and not an extracted-view figure: `verify/pex.tcl`
+checks the extracted netlist against the schematic (net by net, then netgen) and writes no netlist when they
+differ, so with the MSB drain open no extracted bench can run at all (no `build/pex/dac8.c.spice`); the earlier
+plan (trim_range_sigma of trim_mc, extracted) could never have run. The extraction refusing the layout is the
+gate every extracted figure goes through. An extracted-view figure would also be slow: dac_linearity at tt in the
+extracted view took 423 s here on one core (2026-12-17, loaded machine), for the clean DAC.
+
+## Measured (2026-12-17, this machine, `taskset -c 0,1 make faults`, load average about 8 on 8 cores: 226 s)
 
 | fault | observed |
 |---|---|
-| clean | gain tt 61.4 mV/fC PASS; supply_current tt 2.84 mA PASS; LVS match; DRC klayout 0, magic 0; guard ring closed |
-| rf_short | gain tt 3.9 mV/fC FAIL (limit 50..70); op points stay physical (op_vin 0.635 V), so this is a row failure, not a crash |
-| bias_mirror | supply_current tt 11.25 mA FAIL (limit 4) |
-| dac_spacing | klayout 33 items [m1.2, m1.4, m1.5]; magic 26 [met1.2, met1.4] |
-| guard_ring | tap left side has a gap at y 137.98..139.51 um |
-| dac_sch_size | property errors (netgen still prints "Circuits match uniquely.") |
+| clean | supply_current tt 2.93 mA PASS; LVS match; DRC klayout 0, magic 0; guard ring closed; enc tt 771.8 e- rms PASS; pex dac8 ok; gain tt 53.09 mV/fC PASS |
+| bias_mirror | supply_current tt 11.53 mA FAIL (limit 4) |
+| dac_sch_size | non-empty properties in JSON; property errors (netgen still prints "Circuits match uniquely.") |
+| dac_spacing | klayout 33 [791_m1.4, m1.2, m1.5]; magic 26 [met1.4, met1.2] |
+| guard_ring | tap left side has a gap at y 137.980..139.510 um |
+| input_width | enc tt: the runner refuses the run, operating point not physical (op_vin:leak2:rf1:code4 = 100.742 V) |
+| layout_open | top level failed pin matching, layout pin IBIAS unmatched |
 | layout_short | nets 118 (layout) vs 119; devices 213 vs 214; top level failed pin matching |
-| layout_open | the cut segment carried the IBIAS pin down to the cell edge: top level failed pin matching, layout pin IBIAS unmatched |
-| msb_open | nets 120 vs 119, devices 215 vs 214 |
-| input_width, msb_open (extracted half) | pending |
+| msb_open | LVS: nets 120 vs 119, devices 215 vs 214; pex: schematic net as14 is layout nets li_9270_32845# and array/XMS14_0_/a_2000_n111# (open?) |
+| rf_short | gain tt 0.1317 mV/fC FAIL (limit 50..70) |
 
-Result: 8 caught, 0 missed; clean checks 5 passed, 0 failed; 4 pending; exit 0.
+Result: 10 caught, 0 missed; clean checks 7 passed, 0 failed; 0 errors; exit 0. The units run two at a time, the
+clean copy and the faults that run a bench first (the longest), the layout-only faults after them.
 
 ## Tests of the suite itself
 
 `tests/test_faults.tcl` (under a second, no EDA tool) runs the suite on a tiny stand-in design
 (`tests/cases/faults_tiny/`) and shows that each failure mode is reported: caught; MISSED (check cannot see the
 fault); MISSED (wrong finding); ERROR (check crashed); ERROR (edit did not apply); clean FAIL (a check that always
-fails); pending. It also tests the `.mag` short/open edits, `scale`, and fault-file validation.
+fails); ERROR for a check whose bench is missing (on a copy of the real design; nothing is pending), and a fault
+file with `waits` refused. It also tests the `.mag` short/open edits, `scale`, and fault-file validation.
 
 ## Notes
 
 - A `subst`/`scale` edit must match exactly once (or `count` times): when the design changes under a fault
   file, the suite says ERROR instead of silently planting nothing.
-- The `spec_row` check of the extracted view (msb_open) assumes `sim/run.tcl -view extracted` will run trim_mc
-  on the extracted netlist; adjust the check in `fault_msb_open.dict` if issue 7 does it differently.
 - `verify/lvs.tcl` now also reads netgen's `Final result: Top level cell failed pin matching` line.
 - ENC fault, measured after the noise changes (enc_noise in sim/benches.tsv, 2026-12-16): the clean row passes at
   tt (790.6 e-). With M1 at W/4 the runner refuses the enc_noise run: its operating point leaves the checked
