@@ -193,7 +193,7 @@ test kit-nokit-entries {with PDK=nokit each entry script exits 1 with the one li
                      {sim/trim.tcl -set ci -runs 30 -jobs 2} [list sim/check.tcl -out [file join $out check.tsv]] \
                      [list sim/datasheet.tcl -cace off -doc [file join $out datasheet.md]] analysis/hand.tcl \
                      {sim/noise.tcl plots} views/build_va.tcl sim/bench_session.tcl views/lef.tcl {verify/drc.tcl dac8} \
-                     {verify/lvs.tcl dac8} {verify/guard_ring.tcl dac8 array} verify/pex.tcl verify/render.tcl] {
+                     {verify/lvs.tcl dac8} {verify/guard_ring.tcl dac8 array} verify/pex.tcl verify/render.tcl verify/faults.tcl] {
         set script [lindex $cmd 0]
         lassign [sh env PDK=nokit PATH=/usr/bin:/bin $tclsh [file join $root $script] {*}[lrange $cmd 1 end]] rc log
         if {!$rc || $log ne "[file tail $script]: $refusal"} { lappend bad "$script: exit $rc: $log" }

@@ -53,7 +53,8 @@ namespace eval ::faults {
     variable check_kinds {spec_row drc lvs guard_ring pex script}
 }
 
-proc ::faults::pdk {} { expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"} }
+source [file join $::faults::root sim kit.tcl]
+proc ::faults::pdk {} { file dirname [::kit::dir] }
 
 proc ::faults::readfile {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc ::faults::writefile {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
@@ -485,6 +486,7 @@ proc ::faults::report {rows} {
 # ---------------------------------------------------------------- main
 proc ::faults::main {argv} {
     variable root; variable tclsh
+    ::kit::refuse_or_go faults.tcl
     set o [dict create -cases [file join $root tests cases] -only "" -j 2 -work "" -root $root -unit "" -tsv ""]
     if {[llength $argv] % 2} { puts stderr "usage: faults.tcl ?-cases DIR? ?-only A,B? ?-j N? ?-work DIR? ?-root DIR?"; exit 2 }
     foreach {k v} $argv {
