@@ -63,7 +63,12 @@ if {!$only_check} {
             timed [file tail $f] $el [expr {$bad ? "failed" : "passed"}]
             puts [format "%-34s %3d passed %3d failed%s  (%d s)" [file tail $f] $p $bad [expr {$sk ? " ($sk of them not run)" : ""}] $el]
             if {$bad} {
-                foreach line [split $out \n] { if {[regexp {^(==== |---- |\+\+\+\+ )} $line]} { puts "    $line" } }
+                # each failed test's name, and what it gave against what it should have given
+                set next 0
+                foreach line [split $out \n] {
+                    if {$next || [regexp {^(==== |---- |\+\+\+\+ )} $line]} { puts "    $line" }
+                    set next [regexp {^---- (Result was|Result should have been)} $line]
+                }
             }
         } else {
             incr failed

@@ -20,6 +20,8 @@ proc fresh_home {name} {
     return $h
 }
 # runs a command: {exit-code output}, the output as the command printed it (stdout and stderr)
+# make as a user types it: under make test (a make) the sub-make would print make[1]: lines and inherit its flags
+proc user_make {args} { sh env -u MAKELEVEL -u MAKEFLAGS -u MFLAGS make {*}$args }
 proc sh {args} {
     set rc [catch {exec {*}$args 2>@1} log]
     list [expr {$rc ? 1 : 0}] [regsub {\n?child process exited abnormally$} $log {}]
@@ -28,7 +30,7 @@ proc sh {args} {
 proc in_home {home args} { sh env HOME=$home {*}$args }
 
 proc check_setup {home} {
-    lassign [in_home $home make -s -C $::root setup] rc log
+    lassign [in_home $home env -u MAKELEVEL -u MAKEFLAGS -u MFLAGS make -s -C $::root setup] rc log
     if {$rc || ![string match "setup: ok*" [lindex [split [string trim $log] \n] end]]} { return "make setup: $log" }
     return ok
 }
@@ -168,7 +170,7 @@ test kit-nokit-setup {make setup with PDK=nokit: exit 1, one line naming the kit
 test kit-nokit-make {make channel PDK=nokit: non-zero, the one line and make's own, no figure written} -body {
     set before [results_state]
     set ds [file mtime [file join $root doc datasheet.md]]
-    lassign [sh make -s -C $root channel PDK=nokit] rc log
+    lassign [user_make -s -C $root channel PDK=nokit] rc log
     set lines [lsearch -all -inline -not [split [string trim $log] \n] "make: \*\*\* *"]
     list $rc [expr {$lines eq [list "setup: $refusal"]}] [expr {[results_state] eq $before}] \
         [expr {[file mtime [file join $root doc datasheet.md]] == $ds}]
@@ -177,7 +179,7 @@ test kit-nokit-make {make channel PDK=nokit: non-zero, the one line and make's o
 test kit-nokit-layout {make layout PDK=nokit: Magic refuses in the one line (layout/lib.tcl), no layout written} -body {
     set gds [file join $root build layout dac8.gds]
     set t [expr {[file exists $gds] ? [file mtime $gds] : 0}]
-    lassign [sh make -s -C $root layout PDK=nokit] rc log
+    lassign [user_make -s -C $root layout PDK=nokit] rc log
     set lines [lsearch -all -inline -not [split [string trim $log] \n] "make: \*\*\* *"]
     list $rc [expr {[lindex $lines end] eq "magicdnull: $refusal"}] [expr {([file exists $gds] ? [file mtime $gds] : 0) == $t}]
 } -result {1 1 1}
