@@ -228,7 +228,13 @@ proc ::check::main {argv} {
         set spec [runner::read_tsv [dict get $o -spec]]
         set results {}
         foreach f [lsort [glob -nocomplain -directory [dict get $o -results] *.tsv]] {
-            lappend results {*}[runner::read_tsv $f]
+            set rows [runner::read_tsv $f]
+            foreach r $rows {
+                foreach k {bench view corner temp vdd run seed quantity value unit} {
+                    if {![dict exists $r $k]} { error "[file tail $f]: not in the results format (no column $k)" }
+                }
+            }
+            lappend results {*}$rows
         }
         set notmet [expr {[dict get $o -not-met] eq "" ? {} : [not_met_read [dict get $o -not-met]]}]
     } msg]} {

@@ -86,6 +86,7 @@ if {!$only_check} {
 set ctsv [file join $root build check.tsv]
 file delete $ctsv
 set rc [catch {exec $tclsh sim/check.tcl -out $ctsv 2>@1} out opts]
+regsub {\n?child process exited abnormally$} $out {} out
 set code [expr {$rc ? [lindex [dict get $opts -errorcode] 2] : 0}]
 set lines [expr {[file exists $ctsv] ? [runner::read_tsv $ctsv] : {}}]
 if {$code ni {0 1} || ![llength $lines]} {

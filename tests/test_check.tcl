@@ -73,6 +73,15 @@ test not-a-number-fails {planted: drc_errors "none" beside a 0 -> FAIL, named} -
     list [lindex $x 0] [lindex $x 1]
 } -result {FAIL {not a number: drc_errors:b 'none'}}
 
+test bad-results-file {a results file not in the results format: check.tcl exits 2 naming it, writes no table} -body {
+    set e [file join $root build tests badres]
+    file delete -force $e; file mkdir $e
+    set fh [open [file join $e zz.tsv] w]; puts $fh "garbage\nx"; close $fh
+    file delete $out
+    set rc [catch {exec $tclsh [file join $root sim check.tcl] -results $e -out $out 2>@1} msg opts]
+    list [lindex [dict get $opts -errorcode] 2] [string match "*zz.tsv: not in the results format*" $msg] [file exists $out]
+} -result {2 1 0}
+
 test setting-missing-fails {feedback_values with only the 50 k setting measured -> FAIL (a setting is missing)} -body {
     set e [file join $root build tests fb1]
     file delete -force $e; file mkdir $e
