@@ -247,7 +247,6 @@ proc ::check::main {argv} {
     set head {id view corner temp vdd value unit limit brief margin verdict listed note}
     set fh [open [dict get $o -out] w]
     puts $fh [join $head \t]
-    set nfail 0; set nlisted 0; set nmet 0
     set fmtline "%-19s %-10s %-6s %5s %5s %11s %-7s %-10s %-10s %11s %-5s %-6s %s"
     puts [format $fmtline {*}$head]
     foreach l $lines {
@@ -255,7 +254,6 @@ proc ::check::main {argv} {
         dict set l listed [expr {$isl ? "listed" : "-"}]
         puts $fh [join [lmap k $head {dict get $l $k}] \t]
         puts [format $fmtline {*}[lmap k $head {dict get $l $k}]]
-        switch [status $l $isl] { FAIL { incr nfail } not-met { incr nlisted } MET-LISTED { incr nmet } }
     }
     close $fh
     # the worst corner of each row and view (smallest margin), beside the per-corner lines above, never instead of them
@@ -281,10 +279,13 @@ proc ::check::main {argv} {
         lassign $w m c v u verdict
         puts [format "  %-30s %-16s %11s %-7s margin %-10s %s" $k $c [fmt $v] $u [fmt $m] $verdict]
     }
-    set problems [not_met_problems $notmet $spec]
-    foreach p $problems { puts "check: $p" }
-    set npass [expr {[llength $lines] - $nfail - $nlisted - $nmet}]
-    puts "check: $npass PASS, $nfail FAIL not listed, $nlisted FAIL listed in [file tail [dict get $o -not-met]], $nmet PASS but listed, of [llength $lines] (table: [file tail [dict get $o -out]])"
+    # counted as make test counts them (the faults of the list among the failed)
+    set n [count $lines $notmet $spec]
+    foreach r [lsearch -all -inline [dict get $n report] "check not_met.tsv FAILED:*"] { puts $r }
+    puts "check: [dict get $n passed] PASS, [dict get $n notmet] not met (FAIL listed in [file tail [dict get $o -not-met]]),\
+          [dict get $n failed] failed (FAIL not listed, PASS but listed, faults of the list), of [llength $lines] lines\
+          (table: [file tail [dict get $o -out]])"
+    set npass [llength [lsearch -all -exact [lmap l $lines {dict get $l verdict}] PASS]]
     return [expr {$npass == [llength $lines] ? 0 : 1}]
 }
 

@@ -58,8 +58,8 @@ if {!$only_check} {
         set el [expr {[clock seconds] - $s}]
         if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p sk fl]} {
             # a test that did not run is a failure: nothing is left out of the count
-            incr passed $p; incr failed [expr {$fl + $sk}]
             set bad [expr {$fl + $sk}]
+            incr passed $p; incr failed $bad
             timed [file tail $f] $el [expr {$bad ? "failed" : "passed"}]
             puts [format "%-34s %3d passed %3d failed%s  (%d s)" [file tail $f] $p $bad [expr {$sk ? " ($sk of them not run)" : ""}] $el]
             if {$bad} {
