@@ -193,7 +193,8 @@ proc ::check::status {line listed} {
     return [expr {$v eq "PASS" ? "pass" : "FAIL"}]
 }
 
-# make test's count of check lines against the list: dict passed failed notmet (counts) and report (lines to print).
+# make test's count of check lines against the list: dict passed failed notmet (counts), report (lines to print) and
+# problems (the list's own faults, counted among the failed).
 # A FAIL the list holds is not met; a FAIL it does not hold, a listed line that passes, and each fault of the list
 # are failures.
 proc ::check::count {lines notmet spec} {
@@ -208,11 +209,13 @@ proc ::check::count {lines notmet spec} {
     }
     set report {}
     dict for {row vs} $rows { lappend report [format "%-34s %s" "check $row" [join $vs " "]] }
-    foreach p [not_met_problems $notmet $spec] {
+    set problems [not_met_problems $notmet $spec]
+    foreach p $problems {
         dict incr n failed
         lappend report "check not_met.tsv FAILED: $p"
     }
     dict set n report $report
+    dict set n problems $problems
     return $n
 }
 
@@ -281,7 +284,7 @@ proc ::check::main {argv} {
     }
     # counted as make test counts them (the faults of the list among the failed)
     set n [count $lines $notmet $spec]
-    foreach r [lsearch -all -inline [dict get $n report] "check not_met.tsv FAILED:*"] { puts $r }
+    foreach p [dict get $n problems] { puts "check: $p" }
     puts "check: [dict get $n passed] PASS, [dict get $n notmet] not met (FAIL listed in [file tail [dict get $o -not-met]]),\
           [dict get $n failed] failed (FAIL not listed, PASS but listed, faults of the list), of [llength $lines] lines\
           (table: [file tail [dict get $o -out]])"

@@ -21,7 +21,8 @@ proc fresh_home {name} {
 }
 # runs a command: {exit-code output}, the output as the command printed it (stdout and stderr)
 # make as a user types it: under make test (a make) the sub-make would print make[1]: lines and inherit its flags
-proc user_make {args} { sh env -u MAKELEVEL -u MAKEFLAGS -u MFLAGS make {*}$args }
+proc user_make_cmd {} { list env -u MAKELEVEL -u MAKEFLAGS -u MFLAGS make }
+proc user_make {args} { sh {*}[user_make_cmd] {*}$args }
 proc sh {args} {
     set rc [catch {exec {*}$args 2>@1} log]
     list [expr {$rc ? 1 : 0}] [regsub {\n?child process exited abnormally$} $log {}]
@@ -30,7 +31,7 @@ proc sh {args} {
 proc in_home {home args} { sh env HOME=$home {*}$args }
 
 proc check_setup {home} {
-    lassign [in_home $home env -u MAKELEVEL -u MAKEFLAGS -u MFLAGS make -s -C $::root setup] rc log
+    lassign [in_home $home {*}[user_make_cmd] -s -C $::root setup] rc log
     if {$rc || ![string match "setup: ok*" [lindex [split [string trim $log] \n] end]]} { return "make setup: $log" }
     return ok
 }
