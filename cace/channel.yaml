@@ -72,7 +72,7 @@ pins:
 default_conditions:
   corner:
     display: Corner
-    description: Process corner (section of the kit's combined library)
+    description: Process corner: MOS and res/cap (section of the model library sim/models.tcl writes from the kit)
     typical: tt
   temperature:
     display: Temperature
@@ -113,8 +113,8 @@ parameters:
         typical: 27
       vdd:
         typical: 1.80
-  gain_ss:
-    display: 'Charge gain at the discriminator input (ss/-40/1.71)'
+  gain_ss_hh:
+    display: 'Charge gain at the discriminator input (ss_hh/-40/1.71)'
     unit: 'mV/fC'
     spec:
       gain:
@@ -136,13 +136,13 @@ parameters:
         script_variables: [gain, gain_rf25k]
     conditions:
       corner:
-        typical: ss
+        typical: ss_hh
       temperature:
         typical: -40
       vdd:
         typical: 1.71
-  gain_ff:
-    display: 'Charge gain at the discriminator input (ff/85/1.89)'
+  gain_ff_ll:
+    display: 'Charge gain at the discriminator input (ff_ll/85/1.89)'
     unit: 'mV/fC'
     spec:
       gain:
@@ -164,7 +164,7 @@ parameters:
         script_variables: [gain, gain_rf25k]
     conditions:
       corner:
-        typical: ff
+        typical: ff_ll
       temperature:
         typical: 85
       vdd:
@@ -194,8 +194,8 @@ parameters:
         typical: 27
       vdd:
         typical: 1.80
-  peaking_ss:
-    display: 'Peaking time error against the code table (ss/-40/1.71)'
+  peaking_ss_hh:
+    display: 'Peaking time error against the code table (ss_hh/-40/1.71)'
     unit: '%'
     spec:
       peaking_error:
@@ -214,13 +214,13 @@ parameters:
         script_variables: [peaking_error]
     conditions:
       corner:
-        typical: ss
+        typical: ss_hh
       temperature:
         typical: -40
       vdd:
         typical: 1.71
-  peaking_ff:
-    display: 'Peaking time error against the code table (ff/85/1.89)'
+  peaking_ff_ll:
+    display: 'Peaking time error against the code table (ff_ll/85/1.89)'
     unit: '%'
     spec:
       peaking_error:
@@ -239,7 +239,7 @@ parameters:
         script_variables: [peaking_error]
     conditions:
       corner:
-        typical: ff
+        typical: ff_ll
       temperature:
         typical: 85
       vdd:
@@ -269,8 +269,8 @@ parameters:
         typical: 27
       vdd:
         typical: 1.80
-  walk_ss:
-    display: 'Time walk 1.2 to 11 fC at a 1 fC threshold (ss/-40/1.71)'
+  walk_ss_hh:
+    display: 'Time walk 1.2 to 11 fC at a 1 fC threshold (ss_hh/-40/1.71)'
     unit: 'ns'
     spec:
       time_walk:
@@ -289,13 +289,13 @@ parameters:
         script_variables: [time_walk]
     conditions:
       corner:
-        typical: ss
+        typical: ss_hh
       temperature:
         typical: -40
       vdd:
         typical: 1.71
-  walk_ff:
-    display: 'Time walk 1.2 to 11 fC at a 1 fC threshold (ff/85/1.89)'
+  walk_ff_ll:
+    display: 'Time walk 1.2 to 11 fC at a 1 fC threshold (ff_ll/85/1.89)'
     unit: 'ns'
     spec:
       time_walk:
@@ -314,7 +314,7 @@ parameters:
         script_variables: [time_walk]
     conditions:
       corner:
-        typical: ff
+        typical: ff_ll
       temperature:
         typical: 85
       vdd:
@@ -344,8 +344,8 @@ parameters:
         typical: 27
       vdd:
         typical: 1.80
-  enc_ss:
-    display: 'Equivalent noise charge, 5 pF, 2 uA, codes 4 and 5 (ss/-40/1.71)'
+  enc_ss_hh:
+    display: 'Equivalent noise charge, 5 pF, 2 uA, codes 4 and 5 (ss_hh/-40/1.71)'
     unit: 'e-'
     spec:
       enc:
@@ -364,13 +364,13 @@ parameters:
         script_variables: [enc]
     conditions:
       corner:
-        typical: ss
+        typical: ss_hh
       temperature:
         typical: -40
       vdd:
         typical: 1.71
-  enc_ff:
-    display: 'Equivalent noise charge, 5 pF, 2 uA, codes 4 and 5 (ff/85/1.89)'
+  enc_ff_ll:
+    display: 'Equivalent noise charge, 5 pF, 2 uA, codes 4 and 5 (ff_ll/85/1.89)'
     unit: 'e-'
     spec:
       enc:
@@ -389,7 +389,7 @@ parameters:
         script_variables: [enc]
     conditions:
       corner:
-        typical: ff
+        typical: ff_ll
       temperature:
         typical: 85
       vdd:
@@ -419,8 +419,8 @@ parameters:
         typical: 27
       vdd:
         typical: 1.80
-  current_ss:
-    display: 'Supply current per channel (ss/-40/1.71)'
+  current_ss_hh:
+    display: 'Supply current per channel (ss_hh/-40/1.71)'
     unit: 'mA'
     spec:
       supply_current:
@@ -439,13 +439,13 @@ parameters:
         script_variables: [supply_current]
     conditions:
       corner:
-        typical: ss
+        typical: ss_hh
       temperature:
         typical: -40
       vdd:
         typical: 1.71
-  current_ff:
-    display: 'Supply current per channel (ff/85/1.89)'
+  current_ff_ll:
+    display: 'Supply current per channel (ff_ll/85/1.89)'
     unit: 'mA'
     spec:
       supply_current:
@@ -464,7 +464,7 @@ parameters:
         script_variables: [supply_current]
     conditions:
       corner:
-        typical: ff
+        typical: ff_ll
       temperature:
         typical: 85
       vdd:
@@ -544,8 +544,8 @@ parameters:
         typical: 27
       vdd:
         typical: 1.80
-  dnl_ss:
-    display: 'Threshold DAC DNL (two trim DACs and the global DAC) (ss/-40/1.71)'
+  dnl_ss_hh:
+    display: 'Threshold DAC DNL (two trim DACs and the global DAC) (ss_hh/-40/1.71)'
     unit: 'LSB'
     spec:
       dac_dnl:
@@ -564,13 +564,13 @@ parameters:
         script_variables: [dac_dnl]
     conditions:
       corner:
-        typical: ss
+        typical: ss_hh
       temperature:
         typical: -40
       vdd:
         typical: 1.71
-  dnl_ff:
-    display: 'Threshold DAC DNL (two trim DACs and the global DAC) (ff/85/1.89)'
+  dnl_ff_ll:
+    display: 'Threshold DAC DNL (two trim DACs and the global DAC) (ff_ll/85/1.89)'
     unit: 'LSB'
     spec:
       dac_dnl:
@@ -589,7 +589,7 @@ parameters:
         script_variables: [dac_dnl]
     conditions:
       corner:
-        typical: ff
+        typical: ff_ll
       temperature:
         typical: 85
       vdd:
@@ -676,8 +676,8 @@ parameters:
         maximum: 10
         step: linear
         stepsize: 1
-  threshold_mc_ss:
-    display: 'Untrimmed threshold offset (rest level - trip level), mismatch Monte Carlo (ss_mm/-40/1.71)'
+  threshold_mc_ss_hh:
+    display: 'Untrimmed threshold offset (rest level - trip level), mismatch Monte Carlo (ss_hh_mm/-40/1.71)'
     unit: 'mV'
     spec:
       threshold_offset_sigma:
@@ -698,7 +698,7 @@ parameters:
         collate: iterations
     conditions:
       corner:
-        typical: ss_mm
+        typical: ss_hh_mm
       temperature:
         typical: -40
       vdd:
@@ -708,8 +708,8 @@ parameters:
         maximum: 10
         step: linear
         stepsize: 1
-  threshold_mc_ff:
-    display: 'Untrimmed threshold offset (rest level - trip level), mismatch Monte Carlo (ff_mm/85/1.89)'
+  threshold_mc_ff_ll:
+    display: 'Untrimmed threshold offset (rest level - trip level), mismatch Monte Carlo (ff_ll_mm/85/1.89)'
     unit: 'mV'
     spec:
       threshold_offset_sigma:
@@ -730,7 +730,7 @@ parameters:
         collate: iterations
     conditions:
       corner:
-        typical: ff_mm
+        typical: ff_ll_mm
       temperature:
         typical: 85
       vdd:

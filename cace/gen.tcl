@@ -101,7 +101,8 @@ proc ::cacegen::template {name} {
         set text [string map {"echo RESULT thr_d:ap:k0 $&d00 mV" "echo RESULT thr_d:ap:k0 $&d00 mV\nset bt_d00 = $&d00"} $text]
     }
     # models, temperature, DUT and supply in front of the bench's .control (the last .param vdd wins)
-    set head ".lib CACE\\{PDK_ROOT\\}/CACE\\{PDK\\}/libs.tech/combined/sky130.lib.spice CACE\\{corner\\}\n.temp CACE\\{temperature\\}\n.include CACE\\{DUT_path\\}\n.param vdd=CACE\\{vdd\\}\n.control\n"
+    # the project's model library (sim/models.tcl: the kit's sections, res/cap corners combined, xhigh_po restored)
+    set head ".lib [runner::model_lib] CACE\\{corner\\}\n.temp CACE\\{temperature\\}\n.include CACE\\{DUT_path\\}\n.param vdd=CACE\\{vdd\\}\n.control\n"
     set i [string first ".control\n" $text]
     if {$i < 0} { error "cace/gen.tcl: no .control in [file tail $src]" }
     set text "[string range $text 0 [expr {$i - 1}]]$head[string range $text [expr {$i + 9}] end]"
@@ -210,7 +211,7 @@ pins:
     append y "default_conditions:
   corner:
     display: Corner
-    description: Process corner (section of the kit's combined library)
+    description: Process corner: MOS and res/cap (section of the model library sim/models.tcl writes from the kit)
     typical: tt
   temperature:
     display: Temperature

@@ -267,6 +267,7 @@ proc ::ds::write {f} {
     variable o
     variable notes
     lassign [pins] pintab size
+    set cis [join [lmap c [runner::corner_set ci] {format "%s (MOS %s, res/cap %s)/%s/%s" [dict get $c corner] [dict get $c mos] [dict get $c rc] [dict get $c temp] [dict get $c vdd]}] ", "]
     set commit [expr {[catch {exec git -C $::ds::root rev-parse --short HEAD} c] ? "-" : $c}]
     set md "# Beam-Trim channel datasheet (generated)
 
@@ -286,8 +287,8 @@ Block size $size. Symbol xschem/channel.sym; Verilog-A model views/channel.va (m
 |---|---|
 | supply VDD | 1.80 V nominal, 1.71 .. 1.89 V |
 | temperature | -40 .. 85 C |
-| process | sky130A corners tt ss ff sf fs; mismatch at *_mm |
-| CI corners | tt/27/1.80, ss/-40/1.71, ff/85/1.89 (skew: sf, fs at 27 C, 1.80 V) |
+| process | sky130A MOS corners tt ss ff sf fs x res/cap tt hh ll hl lh (sim/models.tcl; res_xhigh_po tc and noise restored); mismatch at *_mm |
+| CI corners | $cis (skew: sf, fs at 27 C, 1.80 V) |
 | bias | IREF 10 uA into the pin |
 | detector | 5 pF, leakage 0 .. 2 uA leaving the input |
 | feedback | Rf 50 kOhm (RF25 low) or 25 kOhm (RF25 high) |

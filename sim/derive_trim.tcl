@@ -100,7 +100,7 @@ proc ::derive::trim_table {rows file} {
         set s [dict get $stats $c]
         if {![dict exists $s trim_mean]} continue
         set name $c
-        if {[string match ss/-40/* $c]} { append name " (cold slow)" }
+        if {[string match ss*/-40/* $c]} { append name " (cold slow)" }
         lappend lines [format "| %s | %d | %.3f | %.3f | %.2f .. %.2f | %.2f | %.4f | %d | %s | %s |" $name \
             [expr {int([dict get $s trim_runs])}] [dict get $s trim_mean] [dict get $s trim_sigma] [dict get $s trim_range_lo] \
             [dict get $s trim_range_hi] [dict get $s trim_range_sigma] [dict get $s trim_residual_rms] \

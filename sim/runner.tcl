@@ -15,6 +15,7 @@ package provide beamtrim::runner 1.0
 source [file join [file dirname [info script]] kit.tcl]
 ::kit::refuse_or_go
 source [file join [file dirname [info script]] derive.tcl]
+source [file join [file dirname [info script]] models.tcl]
 
 # ngspice here is built with OpenMP and sets its own thread count (2 unless told) at circuit set-up: OMP_NUM_THREADS
 # does not cap it, `set num_threads=1` in .spiceinit does (runner::spiceinit). Kept for tools that do honour it.
@@ -68,7 +69,8 @@ proc ::runner::pdk_dir {} {
     return $dir
 }
 
-proc ::runner::model_lib {} { file join [pdk_dir] libs.tech combined sky130.lib.spice }
+# the library every deck loads: the kit's sections, MOS and res/cap corners combined, xhigh_po's tc and noise restored
+proc ::runner::model_lib {} { pdk_dir; models::library }
 
 # The .spiceinit of every ngspice the project starts: the kit's spinit (ngbehavior=hsa, without which the kit does
 # not load) and one thread a run. Two 2-thread ngspice on 2 cores ran one block deck 80 times slower than two
@@ -105,19 +107,29 @@ proc ::runner::read_tsv {file} {
     return $rows
 }
 
+# the corners of a set: dicts {corner mos rc temp vdd}; corner is the model section (models::corner_name). A field
+# holding a comma list stands for the product of its values.
 proc ::runner::corner_set {name} {
     variable root
     set out {}
     foreach r [read_tsv [file join $root spec corners.tsv]] {
-        if {[dict get $r set] eq $name} { lappend out [dict remove $r note set] }
+        if {[dict get $r set] ne $name} continue
+        foreach m [split [dict get $r mos] ,] {
+            foreach rc [split [dict get $r rc] ,] {
+                foreach t [split [dict get $r temp] ,] {
+                    foreach v [split [dict get $r vdd] ,] {
+                        if {[catch {models::corner_name $m $rc} c]} { fail "spec/corners.tsv, set $name: $c" }
+                        lappend out [dict create corner $c mos $m rc $rc temp $t vdd $v]
+                    }
+                }
+            }
+        }
     }
     if {![llength $out]} { fail "unknown corner set '$name' (spec/corners.tsv)" }
     return $out
 }
 
-proc ::runner::known_corners {} {
-    return {tt ss ff sf fs ll hh hl lh tt_mm ss_mm ff_mm sf_mm fs_mm ll_mm hh_mm hl_mm lh_mm mc}
-}
+proc ::runner::known_corners {} { models::corners }
 
 proc ::runner::check_corner {corner temp vdd} {
     if {$corner ni [known_corners]} { fail "unknown corner '$corner' (known: [known_corners])" }

@@ -21,9 +21,9 @@ proc verdicts {dir args} {
 set v [verdicts [file join $root tests cases check_results]]
 
 test pass-inside {gain 60 mV/fC at tt is PASS} -body { lindex [dict get $v gain/schematic/tt] 0 } -result PASS
-test fail-outside {gain 72 mV/fC at ff is FAIL} -body { lindex [dict get $v gain/schematic/ff] 0 } -result FAIL
+test fail-outside {gain 72 mV/fC at ff is FAIL} -body { lindex [dict get $v gain/schematic/ff_ll] 0 } -result FAIL
 test worst-case {two figures at one corner: the worse decides (ss has 55 and 49)} -body {
-    lrange [dict get $v gain/schematic/ss] 0 0
+    lrange [dict get $v gain/schematic/ss_hh] 0 0
 } -result FAIL
 test missing-is-fail {a row with nothing measured is FAIL missing} -body {
     lrange [dict get $v enc/schematic/tt] 0 1
@@ -122,14 +122,14 @@ test list-met-line {a line added for a figure that passes (gain tt schematic, 60
     list [dict get $n failed] [llength [lsearch -all [dict get $n report] "*gain schematic*tt:MET: remove it from spec/not_met.tsv*"]]
 } -result {1 1}
 test list-faults {list lines naming no spec line, with limits not the spec's, without a reason, twice: each 1 failed} -body {
-    set g [line_of gain schematic ff]
-    set bad [list [listing $g id gainx] [listing $g corner xx] [listing $g limit 40..70] [listing [line_of gain schematic ss] reason ""] \
+    set g [line_of gain schematic ff_ll]
+    set bad [list [listing $g id gainx] [listing $g corner xx] [listing $g limit 40..70] [listing [line_of gain schematic ss_hh] reason ""] \
                  [listing [line_of gain schematic tt] value none] [listing [line_of enc schematic tt]] [listing [line_of enc schematic tt]]]
     set probs [check::not_met_problems $bad $spec]
     list [llength $probs] [lmap p $probs {regsub {^spec/not_met.tsv '[^']*': } $p {}}]
 } -result {6 {{no spec row gainx} {not a corner of gain} {limit '40..70' is not the spec's '50..70'} {no reason} {value 'none' is not a number or -} {listed twice}}}
-test list-full-corner {a line at a corner of the full set (ff/-40/1.71) is a valid line, outside the CI check} -body {
-    check::not_met_problems [list [listing [line_of peaking_error schematic ff] temp -40 vdd 1.71]] $spec
+test list-full-corner {a line at a corner of the full set (ff_ll/-40/1.71) is a valid line, outside the CI check} -body {
+    check::not_met_problems [list [listing [line_of peaking_error schematic ff_ll] temp -40 vdd 1.71]] $spec
 } -result {}
 test list-file-header {a list file whose header is not the list's columns is refused} -body {
     set f [file join $root build tests bad_not_met.tsv]

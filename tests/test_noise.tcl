@@ -143,7 +143,7 @@ test noise-records-sized {at every CI corner 3 sigma of each noise record's stat
     }
     set cover [lmap c $want {expr {[dict exists $seen $c] ? [llength [dict get $seen $c]] : 0}}]
     list [dict keys $lim] [lsort [dict keys $seen]] $cover $bad
-} -result {{trnoise_agreement rice_peaking_error} {ff/85/1.89 ss/-40/1.71 tt/27/1.80} {5 5 5} {}}
+} -result {{trnoise_agreement rice_peaking_error} {ff_ll/85/1.89 ss_hh/-40/1.71 tt/27/1.80} {5 5 5} {}}
 
 test noise-sizing-gate {the sizing gate at its limit: records 1 % too short fail, 1 % inside pass (both benches)} -body {
     set lim [spec_limits]

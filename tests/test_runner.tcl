@@ -36,7 +36,7 @@ test good-bench {the divider gives 0.5 V with corner, temperature, supply and se
         lappend seen [dict get $r corner]/[dict get $r temp]/[dict get $r vdd]
     }
     list $rc $exists [lsort -unique $seen]
-} -result {0 1 {ff/85/1.89 ss/-40/1.71 tt/27/1.80}}
+} -result {0 1 {ff_ll/85/1.89 ss_hh/-40/1.71 tt/27/1.80}}
 
 test unknown-corner {an unknown corner is refused before anything runs} -body {
     lassign [run c -bench good_divider -corner xx -temp 27 -vdd 1.8] rc msg exists

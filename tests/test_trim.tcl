@@ -150,7 +150,7 @@ test table-and-plot {per-corner table names the cold slow corner; histograms wri
     set f [derive::trim_table $all [file join $out table.md]]
     set fh [open $f]; set text [read $fh]; close $fh
     set pngs [derive::trim_plots $all [file join $out plots]]
-    list [regexp {ss/-40/1.71 \(cold slow\)} $text] [llength $pngs] [expr {[file size [lindex $pngs 0]] > 1000}]
+    list [regexp {ss_hh/-40/1.71 \(cold slow\)} $text] [llength $pngs] [expr {[file size [lindex $pngs 0]] > 1000}]
 } -result {1 2 1}
 
 cleanupTests

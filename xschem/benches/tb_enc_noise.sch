@@ -69,12 +69,8 @@ C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param
 RSH shn 0 1k
 VSH shn 0 dc 0
 FSH in 0 VSH 0
-* The kit's res_xhigh_po body (rbody) is a behavioural resistor, which has no thermal noise in .noise: only its
-* heads (rend1/2) are noisy. The feedback resistor's 4kT/Rf is therefore added here as a current at the input
-* (RRF copied by FRF, g = sqrt(RRF/Rf), nominal Rf 50 or 25 kOhm) and reported as its own group (rf_body).
-RRF rfn 0 1k
-VRFN rfn 0 dc 0
-FRF in 0 VRFN 0
+* The kit's res_xhigh_po body is noiseless as ngspice reads it; the project's model library (sim/models.tcl) gives it
+* back its thermal noise: the feedback resistor's body noise is reported as its own group (rf_body).
 .option method=gear
 .control
 * Every operating point by a short transient from zero, then op, each checked (op_vin; see tb_time_walk).
@@ -111,8 +107,6 @@ foreach lk 2 0
     let gsh = sqrt($qe * ilk * 1e3 / (2 * $kb * $tk))
     alter FSH gain = $&gsh
     let vrf = rfv * $vddv
-    let grf = sqrt(1e3 / (50e3 - rfv * 25e3))
-    alter FRF gain = $&grf
     alter VRF dc = $&vrf
     let v0 = (cc - 2 * floor(cc / 2)) * $vddv
     let v1 = (floor(cc / 2) - 2 * floor(cc / 4)) * $vddv
@@ -161,10 +155,10 @@ foreach lk 2 0
     let g_input_flicker = onoise_total.m.xch.xpre.xm1.msky130_fd_pr__nfet_01v8.1overf^2
     let g_feedback_r = onoise_total_r.xch.xpre.xrf1.x0.rend1^2 + onoise_total_r.xch.xpre.xrf1.x0.rend2^2 + onoise_total_r.xch.xpre.xrf2.x0.rend1^2 + onoise_total_r.xch.xpre.xrf2.x0.rend2^2 + onoise_total.m.xch.xpre.xmsw.msky130_fd_pr__nfet_01v8^2
     let g_leak_shot = onoise_total_rsh^2
-    let g_rf_body = onoise_total_rrf^2
+    let g_rf_body = onoise_total_r.xch.xpre.xrf1.x0.rbody^2 + onoise_total_r.xch.xpre.xrf2.x0.rbody^2
     let g_load = onoise_total.m.xch.xpre.xm4.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xch.xpre.xm5.msky130_fd_pr__pfet_01v8^2
     let g_comp = onoise_total.m.xch.xpre.xmlc.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xch.xpre.xmea1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xch.xpre.xmea2.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xch.xpre.xmea3.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xch.xpre.xmea4.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xch.xpre.xcslow.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xch.xpre.xmsk.msky130_fd_pr__nfet_01v8^2
-    let g_booster = onoise_total.m.xch.xbst.xmb1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xch.xbst.xmb2.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xch.xbst.xmpb1.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xch.xbst.xmpb2.msky130_fd_pr__pfet_01v8^2 + onoise_total_r.xch.xbst.xrl1.x0.rend1^2 + onoise_total_r.xch.xbst.xrl1.x0.rend2^2 + onoise_total_r.xch.xbst.xrl2.x0.rend1^2 + onoise_total_r.xch.xbst.xrl2.x0.rend2^2
+    let g_booster = onoise_total.m.xch.xbst.xmb1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xch.xbst.xmb2.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xch.xbst.xmpb1.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xch.xbst.xmpb2.msky130_fd_pr__pfet_01v8^2 + onoise_total_r.xch.xbst.xrl1.x0.rend1^2 + onoise_total_r.xch.xbst.xrl1.x0.rend2^2 + onoise_total_r.xch.xbst.xrl2.x0.rend1^2 + onoise_total_r.xch.xbst.xrl2.x0.rend2^2 + onoise_total_r.xch.xbst.xrl1.x0.rbody^2 + onoise_total_r.xch.xbst.xrl2.x0.rbody^2
     let g_bias = onoise_total.m.xch.xbias.xmr.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xch.xbias.xmr2.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xch.xbias.xmpd.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xch.xbias.xmdisc.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xch.xbias.xmnb.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xch.xbias.xmnbd.msky130_fd_pr__nfet_01v8^2
     let g_preamp_other = onoise_total.m.xch.xpre.xm2.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xch.xpre.xm3.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xch.xpre.xm3l.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xch.xpre.xmbl.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xch.xpre.xmpc.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xch.xpre.xmpb2.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xch.xpre.xmpb2n.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xch.xpre.xm6.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xch.xpre.xm7.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xch.xpre.xmrep.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xch.xpre.xmrepb.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xch.xpre.xmrc.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xch.xpre.xcf.msky130_fd_pr__pfet_01v8^2
     let gsum = 0
@@ -225,10 +219,10 @@ foreach lk 2 0
      let g_input_flicker = onoise.m.xch.xpre.xm1.msky130_fd_pr__nfet_01v8.1overf^2
      let g_feedback_r = onoise_r.xch.xpre.xrf1.x0.rend1^2 + onoise_r.xch.xpre.xrf1.x0.rend2^2 + onoise_r.xch.xpre.xrf2.x0.rend1^2 + onoise_r.xch.xpre.xrf2.x0.rend2^2 + onoise.m.xch.xpre.xmsw.msky130_fd_pr__nfet_01v8^2
      let g_leak_shot = onoise_rsh^2
-     let g_rf_body = onoise_rrf^2
+     let g_rf_body = onoise_r.xch.xpre.xrf1.x0.rbody^2 + onoise_r.xch.xpre.xrf2.x0.rbody^2
      let g_load = onoise.m.xch.xpre.xm4.msky130_fd_pr__pfet_01v8^2 + onoise.m.xch.xpre.xm5.msky130_fd_pr__pfet_01v8^2
      let g_comp = onoise.m.xch.xpre.xmlc.msky130_fd_pr__pfet_01v8^2 + onoise.m.xch.xpre.xmea1.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xpre.xmea2.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xpre.xmea3.msky130_fd_pr__pfet_01v8^2 + onoise.m.xch.xpre.xmea4.msky130_fd_pr__pfet_01v8^2 + onoise.m.xch.xpre.xcslow.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xpre.xmsk.msky130_fd_pr__nfet_01v8^2
-     let g_booster = onoise.m.xch.xbst.xmb1.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xbst.xmb2.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xbst.xmpb1.msky130_fd_pr__pfet_01v8^2 + onoise.m.xch.xbst.xmpb2.msky130_fd_pr__pfet_01v8^2 + onoise_r.xch.xbst.xrl1.x0.rend1^2 + onoise_r.xch.xbst.xrl1.x0.rend2^2 + onoise_r.xch.xbst.xrl2.x0.rend1^2 + onoise_r.xch.xbst.xrl2.x0.rend2^2
+     let g_booster = onoise.m.xch.xbst.xmb1.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xbst.xmb2.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xbst.xmpb1.msky130_fd_pr__pfet_01v8^2 + onoise.m.xch.xbst.xmpb2.msky130_fd_pr__pfet_01v8^2 + onoise_r.xch.xbst.xrl1.x0.rend1^2 + onoise_r.xch.xbst.xrl1.x0.rend2^2 + onoise_r.xch.xbst.xrl2.x0.rend1^2 + onoise_r.xch.xbst.xrl2.x0.rend2^2 + onoise_r.xch.xbst.xrl1.x0.rbody^2 + onoise_r.xch.xbst.xrl2.x0.rbody^2
      let g_bias = onoise.m.xch.xbias.xmr.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xbias.xmr2.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xbias.xmpd.msky130_fd_pr__pfet_01v8^2 + onoise.m.xch.xbias.xmdisc.msky130_fd_pr__pfet_01v8^2 + onoise.m.xch.xbias.xmnb.msky130_fd_pr__pfet_01v8^2 + onoise.m.xch.xbias.xmnbd.msky130_fd_pr__nfet_01v8^2
      let g_preamp_other = onoise.m.xch.xpre.xm2.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xpre.xm3.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xpre.xm3l.msky130_fd_pr__pfet_01v8^2 + onoise.m.xch.xpre.xmbl.msky130_fd_pr__pfet_01v8^2 + onoise.m.xch.xpre.xmpc.msky130_fd_pr__pfet_01v8^2 + onoise.m.xch.xpre.xmpb2.msky130_fd_pr__pfet_01v8^2 + onoise.m.xch.xpre.xmpb2n.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xpre.xm6.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xpre.xm7.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xpre.xmrep.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xpre.xmrepb.msky130_fd_pr__pfet_01v8^2 + onoise.m.xch.xpre.xmrc.msky130_fd_pr__nfet_01v8^2 + onoise.m.xch.xpre.xcf.msky130_fd_pr__pfet_01v8^2
      let k = 0

@@ -123,13 +123,11 @@ BPAR in 0 I = v(kiw)*31622.8*v(npw) + v(kif)*(27.0728*v(mp0)+15.2241*v(mp1)+8.56
 EHP hpi 0 ap an 1
 CHP hpi hpo 1p
 RHP hpo 0 79577.5
-* .noise only (noiseless in .tran): leakage shot noise and the feedback resistor body (see tb_enc_noise)
+* .noise only (noiseless in .tran): leakage shot noise (see tb_enc_noise). The resistor bodies are noisy in
+* .noise through the project's model library (sim/models.tcl), feedback resistor included.
 RSH shn 0 1k
 VSH shn 0 dc 0
 FSH in 0 VSH 0
-RRF rfn 0 1k
-VRFN rfn 0 dc 0
-FRF in 0 VRFN 0
 .option method=gear
 .control
 shell rm -f analysis.log
@@ -161,8 +159,6 @@ alter FSH gain = $&gsh
 let rfv = 0
 let vrf = rfv * $vddv
 alter VRF dc = $&vrf
-let grf = sqrt(1e3 / (50e3 - rfv * 25e3))
-alter FRF gain = $&grf
 let cc = $c
 let v0 = (cc - 2 * floor(cc / 2)) * $vddv
 let v1 = (floor(cc / 2) - 2 * floor(cc / 4)) * $vddv
