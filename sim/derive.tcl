@@ -73,8 +73,26 @@ proc ::derive::peaking_codes {rows} {
     return $out
 }
 
-# time walk = latest - earliest discriminator delay over the charges
+# time walk = latest - earliest discriminator delay over the charges. Each charge is measured from the injection
+# pulse's current (walk_q:q<Q>, fC); one more than walk_q_tol (relative) off its nominal Q fails the run: the step
+# that sets the charge is wrong (as a CAL step taken through 52 fF was, its charges 6 % high), no figure trusted.
+namespace eval ::derive { variable walk_q_tol 0.005 }
+proc ::derive::walk_charges {rows} {
+    variable walk_q_tol
+    set qm [values $rows walk_q]
+    set bad {}
+    foreach k [concat q1 [dict keys [values $rows walk_delay]]] {
+        if {![dict exists $qm $k]} { lappend bad "$k not measured"; continue }
+        set nom [string range $k 1 end]
+        set m [dict get $qm $k]
+        if {abs($m - $nom) > $walk_q_tol * $nom} { lappend bad "$k measured [format %.4g $m] fC" }
+    }
+    if {[llength $bad]} {
+        error "time_walk: injected charge off its nominal by more than [expr {$walk_q_tol * 100}] % ([join $bad {, }]): no figure trusted"
+    }
+}
 proc ::derive::time_walk {rows} {
+    walk_charges $rows
     set d [dict values [values $rows walk_delay]]
     if {[llength $d] < 2} { error "derive time_walk: fewer than 2 delays" }
     return [list [list time_walk [expr {[tcl::mathfunc::max {*}$d] - [tcl::mathfunc::min {*}$d]}] ns]]

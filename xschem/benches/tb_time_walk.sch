@@ -6,7 +6,10 @@ S {}
 E {}
 T {Time walk: threshold set to the 1 fC peak of this corner (a bench current sink on AP moves the baseline of
 v(ap)-v(an) down by that peak; the DACs replace it in the trim benches), charges 1.2 to 11 fC, nominal setting.
-Delay from the middle of the injection step to DOUT crossing VDD/2; walk = latest - earliest.} 0 -120 0 0 0.25 0.25 {}
+The charge is injected and measured as in tb_charge_response: a 0.5 ns current pulse drawn out of IN (IINJ, amplitude
+q / tinj, tinj = 0.45 ns its area per ampere), integrated from the pulse's own current (VQ) for every pulse (walk_q);
+CAL stays at its DC level. sim/derive.tcl fails the run when a measured charge is more than 0.5 % off its nominal.
+Delay from the middle of the injection pulse to DOUT crossing VDD/2; walk = latest - earliest.} 0 -160 0 0 0.25 0.25 {}
 C {channel.sym} 0 100 0 0 {name=xch }
 C {devices/lab_pin.sym} 0 60 0 0 {name=l2073 lab=vdd}
 C {devices/lab_pin.sym} 0 320 0 0 {name=l2074 lab=GND}
@@ -32,7 +35,7 @@ C {devices/lab_pin.sym} 600 130 0 0 {name=l2090 lab=GND}
 C {devices/isource.sym} 800 100 0 0 {name=ILEAK value=\{ileak\}}
 C {devices/lab_pin.sym} 800 70 0 0 {name=l2091 lab=in}
 C {devices/lab_pin.sym} 800 130 0 0 {name=l2092 lab=GND}
-C {devices/vsource.sym} 1000 100 0 0 {name=VCAL value="pulse(\{vcal0\} \{vcal0-dv\} 20n 0.5n 0.5n 300n 1)"}
+C {devices/vsource.sym} 1000 100 0 0 {name=VCAL value=\{vcal0\}}
 C {devices/lab_pin.sym} 1000 70 0 0 {name=l2093 lab=cal}
 C {devices/lab_pin.sym} 1000 130 0 0 {name=l2094 lab=GND}
 C {devices/vsource.sym} 1200 100 0 0 {name=VRF value=\{rf25v*vdd\}}
@@ -56,8 +59,16 @@ C {devices/lab_pin.sym} 600 290 0 0 {name=l2106 lab=GND}
 C {devices/capa.sym} 800 260 0 0 {name=CLOAD value=20f m=1}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l2107 lab=dout}
 C {devices/lab_pin.sym} 800 290 0 0 {name=l2108 lab=GND}
-C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 ileak=0 rf25v=0 b0=0 b1=1 b2=0 dv=0.0192 vcal0=0.9 ithp=0 ithn=0
-.csparam cinj_nom=52e-15
+C {devices/isource.sym} 1600 100 0 0 {name=IINJ value="pulse(0 0 20n 0.05n 0.05n 0.4n 1)"}
+C {devices/lab_pin.sym} 1600 70 0 0 {name=l2109 lab=in}
+C {devices/lab_pin.sym} 1600 130 0 0 {name=l2110 lab=qsense}
+C {devices/vsource.sym} 1800 100 0 0 {name=VQ value=0}
+C {devices/lab_pin.sym} 1800 70 0 0 {name=l2111 lab=qsense}
+C {devices/lab_pin.sym} 1800 130 0 0 {name=l2112 lab=GND}
+C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 ileak=0 rf25v=0 b0=0 b1=1 b2=0 vcal0=0.9 ithp=0 ithn=0
+* charge per ampere of the IINJ pulse (0.05 ns rise, 0.4 ns flat, 0.05 ns fall): amplitude = q / tinj
+.param tinj=0.45e-9
+.csparam tinj_c=tinj
 .option method=gear
 .control
 * Every operating point by a short transient from zero (no Newton from scratch, no gmin or source stepping): Newton
@@ -68,19 +79,20 @@ C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param
 optran 0 0 0 5n 12u 0
 source op_checked.ngs
 set vddv = $&v(vdd)
-set vc0 = $&v(cal)
 let vinc = v(in) + 100 * (1 - opok)
 echo RESULT op_vin $&vinc V
-let dvq = 1e-15 / cinj_nom
-let vc1 = $vc0 - dvq
-      alter @VCAL[pulse] = [ $vc0 $&vc1 20n 0.5n 0.5n 300n 1 ]
-    tran 0.05n 90n
-    let d = v(ap) - v(an)
-    meas tran d0 find d at=19.5n
-    meas tran dmax max d from=20n to=90n
-    meas tran qinj integ i(vcal) from=19n to=23n
-    let amp = dmax - d0
-    let qq = abs(qinj)
+* threshold: the peak per fC of a 1 fC pulse, over the charge measured
+let ip = 1e-15 / tinj_c
+alter @IINJ[pulse] = [ 0 $&ip 20n 0.05n 0.05n 0.4n 1 ]
+tran 0.05n 90n
+let d = v(ap) - v(an)
+meas tran d0 find d at=19.5n
+meas tran dmax max d from=20n to=90n
+meas tran qinj integ i(vq) from=19n to=23n
+let amp = dmax - d0
+let qq = abs(qinj)
+let qm = qq * 1e15
+echo RESULT walk_q:q1 $&qm fC
 let a1 = amp * 1e-15 / qq
 set amp1 = $&a1
 op
@@ -96,10 +108,12 @@ let ith = ($dzs + $amp1) / reff
 alter ITHP dc = $&ith
 echo RESULT threshold_1fc $amp1 V
 foreach q 1.2 1.5 2 3 5 8 11
-  let dvq = $q * 1e-15 / cinj_nom
-  let vc1 = $vc0 - dvq
-      alter @VCAL[pulse] = [ $vc0 $&vc1 20n 0.5n 0.5n 300n 1 ]
+  let ip = $q * 1e-15 / tinj_c
+  alter @IINJ[pulse] = [ 0 $&ip 20n 0.05n 0.05n 0.4n 1 ]
   tran 0.05n 90n
+  meas tran qinj integ i(vq) from=19n to=23n
+  let qm = abs(qinj) * 1e15
+  echo RESULT walk_q:q$q $&qm fC
   let vhalf = $vddc / 2
   meas tran tcross when v(dout)=$&vhalf rise=1 from=20n
   let dl = (tcross - 20.25e-9) * 1e9

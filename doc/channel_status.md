@@ -105,9 +105,13 @@ tb_discriminator (block bench). Nominal setting: Rf 50 kOhm, filter code 2 (6.6 
    e-), since its ratio at one charge was right in the schematic. The time-walk bench was changed the same way and
    read 3.92 / 4.22 / 3.75 ns (threshold exactly at the 1 fC peak, charges exact; the CAL-step bench gives
    3.59 / 3.88 / 3.46 because its charges are 6 % above nominal), but the Verilog-A model's comparator could then
-   not be fitted to it (best 3.52 against 3.92 ns, test_va_model holds 0.25 ns), so tb_time_walk keeps the CAL
-   step for now: open. In the extracted view its threshold is set from the VCAL charge, which the channel's CAL
-   wiring now makes 9 % high (1.151 against 1.060 fC after the layout change), not 27 %. The full-set gain figures below (45.6 mV/fC at ff/85/1.71 and so on) were
+   not be fitted to it (best 3.52 against 3.92 ns, test_va_model holds 0.25 ns), so tb_time_walk kept the CAL
+   step until issue 17 (item 4): it now draws the charge out of IN as the gain bench does (IINJ, amplitude q / 0.45 ns,
+   charge integrated from VQ for every pulse, reported as walk_q:q<Q>; sim/derive.tcl fails the run when one is more
+   than 0.5 % off its nominal; tests/test_walk_charge.tcl), and reads 3.92 / 4.22 / 3.75 ns at tt / ss / ff (was
+   3.59 / 3.88 / 3.46 with the CAL step's 6 % high charges). In the extracted view the CAL bench set its threshold
+   from the VCAL charge, which the channel's CAL wiring made 9 % high (1.151 against 1.060 fC after the layout
+   change): the extracted time_walk figures in spec/not_met.tsv (5.89 / 6.75 / 5.77 ns) are of that bench. The full-set gain figures below (45.6 mV/fC at ff/85/1.71 and so on) were
    taken with the old bench and are about 12 % high.
 
 ## Figures (schematic, after the leakage amplifier resize and the filter change; runner on this machine, 2026-12-16 13:46 to 14:35)
