@@ -42,6 +42,7 @@ proc ::derive::charge_response {rows} {
     set amp [values $rows inj_amp]
     set q [values $rows inj_q]
     set groups {}
+    set slopes [dict create]
     dict for {k v} $amp { lappend groups [join [lrange [split $k :] 0 1] :] }
     set out {}
     foreach g [lsort -unique $groups] {
@@ -51,6 +52,18 @@ proc ::derive::charge_response {rows} {
         lassign [math::statistics::linear-model [lmap p $pts {lindex $p 0}] [lmap p $pts {lindex $p 1}]] a slope
         regexp {leak(\d+):rf(\d)} $g -> lk rf
         lappend out [list [expr {$rf ? "gain_rf25k" : "gain"}]:leak$lk $slope mV/fC]
+        dict set slopes $lk:$rf $slope
+    }
+    # leakage_shift: the discriminator's resting level (v(ap)-v(an) at each case's operating point) from 0 to 2 uA
+    # leakage, in fC: the shift over the gain of the same feedback setting at 2 uA (the signals that meet the moved
+    # threshold come with the leakage). Magnitude, for a shift either way moves the threshold; the signed shift is
+    # rest_shift (mV).
+    set rest [values $rows rest_level]
+    foreach rf {0 1} name {rf50k rf25k} {
+        foreach k [list leak0:rf$rf leak2:rf$rf] { if {![dict exists $rest $k]} { error "derive charge_response: no rest_level:$k" } }
+        set dv [expr {[dict get $rest leak2:rf$rf] - [dict get $rest leak0:rf$rf]}]
+        lappend out [list rest_shift:$name $dv mV]
+        lappend out [list leakage_shift:$name [expr {abs($dv) / [dict get $slopes 2:$rf]}] fC]
     }
     return $out
 }

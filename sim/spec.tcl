@@ -9,6 +9,21 @@ namespace eval ::spec {}
 proc ::spec::brief_file {} { file join $::runner::root tests fixtures brief.tsv }
 proc ::spec::shared_brief {} { file normalize [file join $::runner::root .. shared spec brief.tsv] }
 
+# a row's bench, views and corner sets: named, and the sets known (spec/corners.tsv)
+proc ::spec::placed {r} {
+    set id [dict get $r id]
+    set problems {}
+    foreach k {bench views corners} {
+        if {[string trim [dict get $r $k]] eq ""} { lappend problems "row '$id': no $k" }
+    }
+    if {[dict get $r corners] ne "none"} {
+        foreach s [split [dict get $r corners] +] {
+            if {[catch {runner::corner_set $s}]} { lappend problems "row '$id': unknown corner set '$s'" }
+        }
+    }
+    return $problems
+}
+
 # Returns a list of problems (empty when the table is sound).
 proc ::spec::validate {specfile brieffile {frozenfile ""}} {
     set problems {}
@@ -29,14 +44,16 @@ proc ::spec::validate {specfile brieffile {frozenfile ""}} {
                 lappend problems "row '$id': $lk differs from the brief without a limit_reason"
             }
         }
-        foreach k {bench views corners} {
-            if {[string trim [dict get $r $k]] eq ""} { lappend problems "row '$id': no $k" }
-        }
-        if {[dict get $r corners] ne "none"} {
-            foreach s [split [dict get $r corners] +] {
-                if {[catch {runner::corner_set $s}]} { lappend problems "row '$id': unknown corner set '$s'" }
-            }
-        }
+        lappend problems {*}[placed $r]
+    }
+    # project rows (not in the brief): no brief figures, a limit_reason (why the row and its limit), bench, views, corners
+    set bids [lmap b [runner::read_tsv $brieffile] {dict get $b id}]
+    foreach r $spec {
+        set id [dict get $r id]
+        if {$id in $bids} continue
+        if {[dict get $r brief_min] ne "" || [dict get $r brief_max] ne ""} { lappend problems "row '$id': not a brief row but has brief figures" }
+        if {[string trim [dict get $r limit_reason]] eq ""} { lappend problems "row '$id': not a brief row and no limit_reason" }
+        lappend problems {*}[placed $r]
     }
     if {$frozenfile ne ""} {
         foreach f [runner::read_tsv $frozenfile] {

@@ -72,6 +72,11 @@ test planted-moved-limit {moving a limit after the milestone is caught even with
     spec::validate $p $brief $frozen
 } -match glob -result "*row 'supply_current': limit_max changed after the hand-analysis milestone*"
 
+test planted-project-row {a project row (not in the brief) without a limit_reason, or with a brief figure, is caught} -body {
+    set p [planted project {if {[lindex $f 0] eq "leakage_shift"} { lset f 7 ""; lset f 3 1 }; return $f}]
+    spec::validate $p $brief
+} -result {{row 'leakage_shift': not a brief row but has brief figures} {row 'leakage_shift': not a brief row and no limit_reason}}
+
 test frozen-complete {the frozen limits list every brief row} -body {
     set ids {}
     foreach r [runner::read_tsv $frozen] { lappend ids [dict get $r id] }

@@ -10,7 +10,8 @@ the pulse source's current (VQ), not assumed. CAL is held at its DC level: a ste
 also charge the CAL net's wiring, which the extracted view has and the schematic has not (27 % more charge from VCAL at tt).
 Gain = least-squares slope of the peak of v(ap)-v(an) against charge, per feedback setting (sim/derive.tcl); nominal setting
 Rf = 50 kOhm, filter code 2 (6.6 ns, mid-range; the spec row holds gain at nominal; 25 kOhm reported as gain_rf25k;
-the peak per code is in the peaking_codes bench).} 0 -140 0 0 0.25 0.25 {}
+the peak per code is in the peaking_codes bench). Resting level v(ap)-v(an) of each case's operating point (rest_level): its
+shift from 0 to 2 uA over the gain is the leakage_shift row (sim/derive.tcl).} 0 -140 0 0 0.25 0.25 {}
 C {channel.sym} 0 100 0 0 {name=xch }
 C {devices/lab_pin.sym} 0 60 0 0 {name=l2001 lab=vdd}
 C {devices/lab_pin.sym} 0 320 0 0 {name=l2002 lab=GND}
@@ -91,6 +92,8 @@ foreach lk 0 2
     source op_checked.ngs
     let vinc = v(in) + 100 * (1 - opok)
     echo RESULT op_vin:leak$lk:rf$rf $&vinc V
+    let rest = (v(ap) - v(an)) * 1e3
+    echo RESULT rest_level:leak$lk:rf$rf $&rest mV
     tran 0.1n 320n 0 0.2n
     let d = v(ap) - v(an)
     foreach k 0 1 2
