@@ -124,7 +124,7 @@ tb_discriminator (block bench). Nominal setting: Rf 50 kOhm, filter code 2 (6.6 
 | worst peaking error | 2.3 % | 6.8 % (code 7) | 6.6 % (code 7) | 10 % |
 | time walk 1.2 to 11 fC, 1 fC threshold (ns), CAL-step bench (item 10), before issue 17 | 3.59 | 3.88 | 3.46 | 5 |
 | time walk, exact charges (current pulse, each charge measured within 0.5 %; issue 17 item 4) | 3.92 | 4.22 | 3.75 | 5 |
-| resting level shift 0 -> 2 uA, Rf 50 k / 25 k (mV); over the gain at 2 uA (fC), leakage_shift row (issue 17 item 5) | +39 / +125; 0.73 / 3.09 | +240 / +406; 4.24 / 9.38 | +130 / +71; 2.43 / 1.77 (0 uA op unsettled, item 3 of issue 17) | 0.5 fC |
+| resting level shift 0 -> 2 uA, Rf 50 k / 25 k (mV); over the gain at 2 uA (fC), leakage_shift row (issue 17 item 5) | +39 / +125; 0.73 / 3.09 | +240 / +406; 4.24 / 9.38 | +130 / +71; 2.43 / 1.77 (0 uA op unsettled in 12 us, issue 17 item 3; after a 200 us op +26 / +31 mV, 0.48 / 0.78 fC) | 0.5 fC |
 | supply current, bias included, DACs not (mA) | 2.93 | 2.84 | 3.05 | 4 |
 | input device current (mA) | 2.18 | 2.13 | 2.22 | hand 2.25 |
 | feedback resistance, 50 k / 25 k setting (kOhm) | 49.82 / 25.09 | 49.81 / 25.39 | 49.80 / 25.06 | 25..50 |
