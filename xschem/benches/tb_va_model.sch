@@ -69,7 +69,9 @@ C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value="* mode
 * in the block above); tests override them with the runner's -param
 .param vdd=1.8 rf25v=0 b0=1 b1=0 b2=0 vcal0=0.9 ithp=0 ithn=0
 .param dv1='1e-15/52e-15' dv2='1.5e-15/52e-15' dv3='2e-15/52e-15'
-.csparam cinj_nom=52e-15
+* the walk and firing steps (CAL falls by q / cinj_nom): the model's own injection capacitor, so the charge is the nominal
+* one (52 fF here gave 4 % more with the model's 54 fF; tb_time_walk injects exact charges as a current pulse)
+.csparam cinj_nom=vamodel_cinj
 .option method=gear
 .control
 op
