@@ -42,6 +42,7 @@ proc ::derive::charge_response {rows} {
     set amp [values $rows inj_amp]
     set q [values $rows inj_q]
     set groups {}
+    set slopes [dict create]
     dict for {k v} $amp { lappend groups [join [lrange [split $k :] 0 1] :] }
     set out {}
     foreach g [lsort -unique $groups] {
@@ -51,6 +52,18 @@ proc ::derive::charge_response {rows} {
         lassign [math::statistics::linear-model [lmap p $pts {lindex $p 0}] [lmap p $pts {lindex $p 1}]] a slope
         regexp {leak(\d+):rf(\d)} $g -> lk rf
         lappend out [list [expr {$rf ? "gain_rf25k" : "gain"}]:leak$lk $slope mV/fC]
+        dict set slopes $lk:$rf $slope
+    }
+    # leakage_shift: the discriminator's resting level (v(ap)-v(an) at each case's operating point) from 0 to 2 uA
+    # leakage, in fC: the shift over the gain of the same feedback setting at 2 uA (the signals that meet the moved
+    # threshold come with the leakage). Magnitude, for a shift either way moves the threshold; the signed shift is
+    # rest_shift (mV).
+    set rest [values $rows rest_level]
+    foreach rf {0 1} name {rf50k rf25k} {
+        foreach k [list leak0:rf$rf leak2:rf$rf] { if {![dict exists $rest $k]} { error "derive charge_response: no rest_level:$k" } }
+        set dv [expr {[dict get $rest leak2:rf$rf] - [dict get $rest leak0:rf$rf]}]
+        lappend out [list rest_shift:$name $dv mV]
+        lappend out [list leakage_shift:$name [expr {abs($dv) / [dict get $slopes 2:$rf]}] fC]
     }
     return $out
 }
@@ -73,8 +86,26 @@ proc ::derive::peaking_codes {rows} {
     return $out
 }
 
-# time walk = latest - earliest discriminator delay over the charges
+# time walk = latest - earliest discriminator delay over the charges. Each charge is measured from the injection
+# pulse's current (walk_q:q<Q>, fC); one more than walk_q_tol (relative) off its nominal Q fails the run: the step
+# that sets the charge is wrong (as a CAL step taken through 52 fF was, its charges 6 % high), no figure trusted.
+namespace eval ::derive { variable walk_q_tol 0.005 }
+proc ::derive::walk_charges {rows} {
+    variable walk_q_tol
+    set qm [values $rows walk_q]
+    set bad {}
+    foreach k [concat q1 [dict keys [values $rows walk_delay]]] {
+        if {![dict exists $qm $k]} { lappend bad "$k not measured"; continue }
+        set nom [string range $k 1 end]
+        set m [dict get $qm $k]
+        if {abs($m - $nom) > $walk_q_tol * $nom} { lappend bad "$k measured [format %.4g $m] fC" }
+    }
+    if {[llength $bad]} {
+        error "time_walk: injected charge off its nominal by more than [expr {$walk_q_tol * 100}] % ([join $bad {, }]): no figure trusted"
+    }
+}
 proc ::derive::time_walk {rows} {
+    walk_charges $rows
     set d [dict values [values $rows walk_delay]]
     if {[llength $d] < 2} { error "derive time_walk: fewer than 2 delays" }
     return [list [list time_walk [expr {[tcl::mathfunc::max {*}$d] - [tcl::mathfunc::min {*}$d]}] ns]]

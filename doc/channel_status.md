@@ -105,9 +105,13 @@ tb_discriminator (block bench). Nominal setting: Rf 50 kOhm, filter code 2 (6.6 
    e-), since its ratio at one charge was right in the schematic. The time-walk bench was changed the same way and
    read 3.92 / 4.22 / 3.75 ns (threshold exactly at the 1 fC peak, charges exact; the CAL-step bench gives
    3.59 / 3.88 / 3.46 because its charges are 6 % above nominal), but the Verilog-A model's comparator could then
-   not be fitted to it (best 3.52 against 3.92 ns, test_va_model holds 0.25 ns), so tb_time_walk keeps the CAL
-   step for now: open. In the extracted view its threshold is set from the VCAL charge, which the channel's CAL
-   wiring now makes 9 % high (1.151 against 1.060 fC after the layout change), not 27 %. The full-set gain figures below (45.6 mV/fC at ff/85/1.71 and so on) were
+   not be fitted to it (best 3.52 against 3.92 ns, test_va_model holds 0.25 ns), so tb_time_walk kept the CAL
+   step until issue 17 (item 4): it now draws the charge out of IN as the gain bench does (IINJ, amplitude q / 0.45 ns,
+   charge integrated from VQ for every pulse, reported as walk_q:q<Q>; sim/derive.tcl fails the run when one is more
+   than 0.5 % off its nominal; tests/test_walk_charge.tcl), and reads 3.92 / 4.22 / 3.75 ns at tt / ss / ff (was
+   3.59 / 3.88 / 3.46 with the CAL step's 6 % high charges). In the extracted view the CAL bench set its threshold
+   from the VCAL charge, which the channel's CAL wiring made 9 % high (1.151 against 1.060 fC after the layout
+   change): the extracted time_walk figures in spec/not_met.tsv (5.89 / 6.75 / 5.77 ns) are of that bench. The full-set gain figures below (45.6 mV/fC at ff/85/1.71 and so on) were
    taken with the old bench and are about 12 % high.
 
 ## Figures (schematic, after the leakage amplifier resize and the filter change; runner on this machine, 2026-12-16 13:46 to 14:35)
@@ -118,7 +122,9 @@ tb_discriminator (block bench). Nominal setting: Rf 50 kOhm, filter code 2 (6.6 
 | gain, Rf 25 kOhm, 0 / 2 uA (mV/fC), item 10 | 39.3 / 40.3 | 40.4 / 43.3 | 40.4 / 40.3 | reported |
 | peaking time, codes 0..7 (ns) | 4.97 5.86 6.55 7.20 7.60 8.12 8.53 8.99 | 5.21 6.19 6.95 7.66 8.09 8.66 9.11 9.61 | 5.06 5.84 6.43 6.96 7.30 7.72 8.05 8.40 | table +-10 % |
 | worst peaking error | 2.3 % | 6.8 % (code 7) | 6.6 % (code 7) | 10 % |
-| time walk 1.2 to 11 fC, 1 fC threshold (ns), CAL-step bench (item 10) | 3.59 | 3.88 | 3.46 | 5 |
+| time walk 1.2 to 11 fC, 1 fC threshold (ns), CAL-step bench (item 10), before issue 17 | 3.59 | 3.88 | 3.46 | 5 |
+| time walk, exact charges (current pulse, each charge measured within 0.5 %; issue 17 item 4) | 3.92 | 4.22 | 3.75 | 5 |
+| resting level shift 0 -> 2 uA, Rf 50 k / 25 k (mV); over the gain at 2 uA (fC), leakage_shift row (issue 17 item 5) | +39 / +125; 0.73 / 3.09 | +240 / +406; 4.24 / 9.38 | +130 / +71; 2.43 / 1.77 (0 uA op unsettled in 12 us, issue 17 item 3; after a 200 us op +26 / +31 mV, 0.48 / 0.78 fC) | 0.5 fC |
 | supply current, bias included, DACs not (mA) | 2.93 | 2.84 | 3.05 | 4 |
 | input device current (mA) | 2.18 | 2.13 | 2.22 | hand 2.25 |
 | feedback resistance, 50 k / 25 k setting (kOhm) | 49.82 / 25.09 | 49.81 / 25.39 | 49.80 / 25.06 | 25..50 |
