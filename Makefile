@@ -38,7 +38,8 @@ full: setup
 	@$(TCLSH) sim/noise.tcl plots
 
 # Threshold trim Monte Carlo (issue 5): one kept-loaded ngspice per corner part, binary search of the signed trim
-# code per mismatch run, 30 runs at each CI corner (trim-full: also the skew corners); registry sim/benches_trim.tsv
+# code per mismatch run, 30 runs at each CI corner (trim-full: also the skew corners), each draw at 0 and 2 uA detector
+# leakage (sim/trim.tcl -leak); registry sim/benches_trim.tsv
 trim: setup
 	@$(TCLSH) sim/trim.tcl -set ci -runs 30 -jobs $${BEAMTRIM_JOBS:-$$(nproc)}
 trim-full: setup

@@ -1,5 +1,6 @@
 # Threshold trim (bench trim_mc, sim/trim.tcl): figures derived from the session's RESULT rows.
 #   ::derive::trim_mc      per run: thresholds in fC from the raw voltages and the measured gain
+#   ::derive::trim_by_leak a corner's rows split by the leakage in their names (q:leak2)
 #   ::derive::trim_corner  per corner, over the runs: spread before and after trim, trim range / sigma
 #   ::derive::trim_table   the per-corner table (markdown), cold slow corner named
 #   ::derive::trim_plots   histograms of the threshold before and after trim per corner (gnuplot pngcairo)
@@ -32,7 +33,27 @@ proc ::derive::trim_mc {rows} {
                 [list trim_lsb_fc [expr {($qhi - $qlo) / 510.0}] fC]]
 }
 
-# rows: {quantity value unit run} of one corner, every run. Returns {quantity value unit} rows:
+# a quantity's name -> {name-without-leakage tag}: trim_q_untrim:leak2 -> {trim_q_untrim :leak2}, op_vin:trimmed:leak0 ->
+# {op_vin:trimmed :leak0}; a name with no leakage -> {name ""}
+proc ::derive::trim_leak_tag {q} {
+    if {[regexp {^(.*)(:leak[^:]+)$} $q -> base tag]} { return [list $base $tag] }
+    return [list $q ""]
+}
+
+# rows {quantity value unit run} -> dict tag -> the rows of that leakage with the tag taken off their names
+proc ::derive::trim_by_leak {rows} {
+    set by [dict create]
+    foreach r $rows {
+        lassign [trim_leak_tag [lindex $r 0]] q tag
+        dict lappend by $tag [lreplace $r 0 0 $q]
+    }
+    return $by
+}
+
+# the leakage of a tag in uA (":leak2" -> 2), "-" for none
+proc ::derive::trim_leak_ua {tag} { expr {[regexp {^:leak(.+)$} $tag -> ua] ? $ua : "-"} }
+
+# rows: {quantity value unit run} of one corner and one leakage, every run. Returns {quantity value unit} rows:
 #   trim_mean, trim_sigma        untrimmed threshold over the runs                         fC
 #   trim_range_lo, trim_range_hi the untrimmed thresholds the trim can bring to target:
 #                                target - min(reach_up) .. target + min(reach_dn)          fC
@@ -41,6 +62,7 @@ proc ::derive::trim_mc {rows} {
 #   trim_residual_rms            rms of (trimmed threshold - target) over the runs (spec <= 0.05)   fC rms
 #   trim_residual_sigma          stdev of the trimmed thresholds                           fC
 #   trim_untrimmable             runs whose error after trim exceeds one trim LSB, or whose search failed  count
+#   trim_leak_shift_mean, _min   resting-level shift of the draws from 0 uA (at a leakage above 0)          V
 #   trim_step_ms_mean, trim_run_s_mean                                                     ms, s
 proc ::derive::trim_corner {rows} {
     set by {}
@@ -69,6 +91,10 @@ proc ::derive::trim_corner {rows} {
                  [list trim_range_hi $hi fC] [list trim_range_sigma $rs sigma] [list trim_residual_rms $rms fC] \
                  [list trim_residual_sigma [math::statistics::stdev [dict get $by trim_q_trim]] fC] \
                  [list trim_untrimmable $bad count] [list trim_runs $n count] [list trim_lsb_fc_mean $lsb fC]]
+    if {[dict exists $by trim_leak_shift]} {
+        lappend out [list trim_leak_shift_mean [math::statistics::mean [dict get $by trim_leak_shift]] V] \
+            [list trim_leak_shift_min [tcl::mathfunc::min {*}[dict get $by trim_leak_shift]] V]
+    }
     foreach {q u} {trim_step_ms ms trim_run_s s} {
         if {[dict exists $by $q]} { lappend out [list ${q}_mean [math::statistics::mean [dict get $by $q]] $u] }
     }
@@ -91,20 +117,26 @@ proc ::derive::trim_table {rows file} {
     set stats {}
     foreach r $rows {
         if {[dict get $r run] ne "all"} continue
+        lassign [trim_leak_tag [dict get $r quantity]] q tag
         set c "[regsub {_mm$} [dict get $r corner] {}]/[dict get $r temp]/[dict get $r vdd]"
-        dict set stats $c [dict get $r quantity] [dict get $r value]
+        dict set stats [list $c [trim_leak_ua $tag]] $q [dict get $r value]
     }
-    set lines [list "| corner | runs | mean (fC) | sigma (fC) | trim range (fC) | range/sigma | residual rms (fC) | untrimmable | ms/step | s/run |" \
-                   "|---|---|---|---|---|---|---|---|---|---|"]
-    foreach c [lsort [dict keys $stats]] {
-        set s [dict get $stats $c]
+    set lines [list "| corner | leakage (uA) | runs | mean (fC) | sigma (fC) | trim range (fC) | range/sigma | residual rms (fC) | untrimmable | shift from 0 uA (mV) | ms/step | s/run |" \
+                   "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    foreach key [lsort [dict keys $stats]] {
+        lassign $key c ua
+        set s [dict get $stats $key]
         if {![dict exists $s trim_mean]} continue
         set name $c
         if {[string match ss/-40/* $c]} { append name " (cold slow)" }
-        lappend lines [format "| %s | %d | %.3f | %.3f | %.2f .. %.2f | %.2f | %.4f | %d | %s | %s |" $name \
+        # (a string: expr would make "+37.0" a number again)
+        set shift "-"
+        if {[dict exists $s trim_leak_shift_mean]} { set shift [format %+.1f [expr {[dict get $s trim_leak_shift_mean] * 1e3}]] }
+        lappend lines [format "| %s | %s | %d | %.3f | %.3f | %.2f .. %.2f | %.2f | %.4f | %d | %s | %s | %s |" $name $ua \
             [expr {int([dict get $s trim_runs])}] [dict get $s trim_mean] [dict get $s trim_sigma] [dict get $s trim_range_lo] \
             [dict get $s trim_range_hi] [dict get $s trim_range_sigma] [dict get $s trim_residual_rms] \
             [expr {int([dict get $s trim_untrimmable])}] \
+            $shift \
             [expr {[dict exists $s trim_step_ms_mean] ? [format %.0f [dict get $s trim_step_ms_mean]] : "-"}] \
             [expr {[dict exists $s trim_run_s_mean] ? [format %.1f [dict get $s trim_run_s_mean]] : "-"}]]
     }
@@ -113,15 +145,16 @@ proc ::derive::trim_table {rows file} {
     return $file
 }
 
-# histograms before / after trim per corner: build/plots/trim_hist_<corner>_<temp>_<vdd>[_extracted].png
+# histograms before / after trim per corner and leakage: build/plots/trim_hist_<corner>_<temp>_<vdd>[_extracted][_leak<L>].png
 proc ::derive::trim_plots {rows dir} {
     set rows [trim_rows $rows]
     file mkdir $dir
     set data {}
     foreach r $rows {
-        if {[dict get $r quantity] ni {trim_q_untrim trim_q_trim}} continue
-        set c "[regsub {_mm$} [dict get $r corner] {}]_[dict get $r temp]_[dict get $r vdd][expr {[dict get $r view] eq "schematic" ? "" : "_[dict get $r view]"}]"
-        dict lappend data $c [dict get $r quantity] [dict get $r value]
+        lassign [trim_leak_tag [dict get $r quantity]] q tag
+        if {$q ni {trim_q_untrim trim_q_trim}} continue
+        set c "[regsub {_mm$} [dict get $r corner] {}]_[dict get $r temp]_[dict get $r vdd][expr {[dict get $r view] eq "schematic" ? "" : "_[dict get $r view]"}][string map {: _} $tag]"
+        dict lappend data $c $q [dict get $r value]
     }
     set made {}
     dict for {c d} $data {

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Threshold trim Monte Carlo (bench trim_mc, xschem/benches/tb_trim_mc.sch; registry sim/benches_trim.tsv).
 #   tclsh sim/trim.tcl ?-set ci+skew? ?-corner C -temp T -vdd V? ?-runs 30? ?-seed 1? ?-jobs 2? ?-target 1.0?
-#                      ?-out FILE? ?-plots DIR? ?-noplot 0?
+#                      ?-leak {0 2}? ?-out FILE? ?-plots DIR? ?-noplot 0?
 # One worker process per corner (at most -jobs at a time), each keeping ONE ngspice loaded on a pipe
 # (runner::session_open) on the corner's *_mm deck. Per Monte Carlo run: `reset` (a new mismatch draw, the n-th of
 # `setseed SEED`), then that draw is kept through the whole search: only `alter` of the code sources, the probe
@@ -25,6 +25,15 @@
 # load resistor times the filter capacitance (about 10 ns), so 100 ns plus a 50 ns check settles it. Every run's
 # settled state is checked (op_vin, as in the channel benches); trim_start_newton records which start it had.
 
+# Detector leakage (-leak, uA; default 0 and 2): the bench's ILEAK (DC current out of the input node, as in
+# tb_charge_response) is set by `alter` (leak_cmds). Every mismatch draw is trimmed at each leakage in turn, the same
+# draw (no reset between them), each from its own operating point (start). The global code of a corner is found at
+# 0 uA (the tile's code; the per-channel trim must absorb a channel's leakage), the gain G at each leakage. At
+# 2 uA the resting v(ap)-v(an) of the nominal channel lies +37 mV (tt), +240 mV (ss/-40 C/1.71 V) and +26 mV
+# (ff/85 C/1.89 V) above its 0 uA level (Rf 50 kOhm, global code 0), i.e. the untrimmed threshold 0.7 to 4.6 fC
+# lower. Guard (leak_check): in every draw the untrimmed resting level at L uA must lie more than leak_min x L
+# (5 mV per uA) above the 0 uA one, else the leakage did not reach the channel and the job stops.
+
 # Binary search: k in -255..255; Q(-255), Q(255) measured first (the trim range of the run, also the
 # trimmability test), then 9 halvings keep Q(lo) < target <= Q(hi); the final code is whichever of lo, hi is
 # closer. Back at k = 0 the settled D must equal the first one (same mismatch draw through the search), then at
@@ -36,7 +45,9 @@
 #
 # Results: build/results/trim_mc.schematic.tsv in the runner's columns. Raw rows per run come from the session's
 # `echo RESULT` lines (runner::session_results); per-run figures (fC) from ::derive::trim_mc and per-corner
-# figures (trim_residual_rms, trim_range_sigma, ...) from ::derive::trim_corner (sim/derive_trim.tcl).
+# figures (trim_residual_rms, trim_range_sigma, ...) from ::derive::trim_corner (sim/derive_trim.tcl). Every
+# quantity carries its leakage: trim_q_untrim:leak2, trim_residual_rms:leak0, ... (make check holds a row by its
+# worst case over them); trim_leak_shift:leakL (V, per run) is the draw's resting-level shift from 0 uA.
 # Also build/trim/trim_table.md (per-corner table) and build/plots/trim_hist_<corner>.png (gnuplot pngcairo).
 
 package require Tcl 8.6
@@ -44,7 +55,7 @@ source [file join [file dirname [info script]] runner.tcl]
 
 namespace eval ::trim {
     variable o [dict create -set ci+skew -corner "" -temp 27 -vdd 1.80 -runs 30 -seed 1 -jobs 2 -target 1.0 \
-                    -out "" -plots "" -noplot 0 -worker 0 -registry "" -gcode "" -gain "" -view schematic -first 0 -split 2 -reuse 0 -merge 0 -maxstep 20n -netlist "" -global 0]
+                    -out "" -plots "" -noplot 0 -leak {0 2} -worker 0 -registry "" -gcode "" -gain "" -view schematic -first 0 -split 2 -reuse 0 -merge 0 -maxstep 20n -netlist "" -global 0]
     variable lsb_g 0.5e-6     ;# global DAC LSB (IBIAS 4 uA / 8)
     variable lsb_t 0.2e-6     ;# trim DAC LSB (IBIAS 1.6 uA / 8)
     variable kmax 255
@@ -71,6 +82,34 @@ namespace eval ::trim {
     variable tsteps 0
     variable nadv 0
     variable optran_ok 0
+    # leak_check: the least resting-level shift per uA of leakage (V/uA); the nominal channel's smallest is
+    # 13 mV/uA (ff/85 C/1.89 V)
+    variable leak_min 5e-3
+}
+
+# the bench's detector leakage, ua in uA (ILEAK: current out of the input node IN)
+proc ::trim::leak_cmds {ua} { return "alter ILEAK dc = [expr {$ua * 1e-6}]\n" }
+
+# quantity name of a figure at leakage ua
+proc ::trim::leak_q {q ua} { return "$q:leak$ua" }
+
+# The leakage must reach the channel: at the untrimmed code the resting v(ap)-v(an) of one draw at ua uA (dl) must
+# lie more than leak_min x ua above the one at 0 uA (d0). Returns the shift (V).
+proc ::trim::leak_check {d0 dl ua} {
+    variable leak_min
+    set sh [expr {$dl - $d0}]
+    if {!($sh > $leak_min * $ua)} {
+        error [format "trim: leakage %s uA not applied: resting v(ap)-v(an) moved %+.2f mV from 0 uA (at least %+.1f mV expected)" \
+                   $ua [expr {$sh * 1e3}] [expr {$leak_min * $ua * 1e3}]]
+    }
+    return $sh
+}
+
+# gain G (V/fC) at leakage ua: gains is {ua G ...}, or one figure for every leakage (-gain by hand)
+proc ::trim::gain_at {gains ua} {
+    if {[llength $gains] == 1} { return $gains }
+    foreach {l G} $gains { if {$l == $ua} { return $G } }
+    runner::fail "trim: no gain at $ua uA leakage (have: $gains)"
 }
 
 # file-name tag of the view: the extracted view's global codes and parts are kept apart from the schematic's
@@ -430,19 +469,9 @@ proc ::trim::global_code {corner temp vdd target} {
     # the bench's start-up optran is cleared (no_optran): without it the fallback below was a 12 us transient op,
     # not gmin stepping. The nominal deck has no mismatch: reset redraws nothing.
     cmd "reset"
-    # Newton op first; a non-physical state (res_xhigh_po body model) is solved again by a 20 us transient op
-    lassign [gain] G opv
-    if {$opv < 0.3 || $opv > 1.0} {
-        puts stderr "trim $corner nominal: Newton op not physical (op_vin $opv): gmin stepping"
-        lassign [gmin_stepping gain] G opv
-    }
-    if {$opv < 0.3 || $opv > 1.0} {
-        puts stderr "trim $corner nominal: gmin stepping not physical (op_vin $opv): 20 us transient op"
-        cmd "optran 0 0 0 5n 20u 0"
-        set ::trim::optran_ok 1
-        lassign [gain] G opv
-    }
-    if {$opv < 0.3 || $opv > 1.0} { runner::fail "trim: nominal op not physical at $corner (op_vin $opv)" }
+    # the tile's global code at 0 uA leakage
+    cmd [leak_cmds 0]
+    set G [nominal_gain $corner]
     set s0 [start 0]
     # the gain was measured from its own op: it must be the state the search transient settles to (a 5 us transient
     # op is not: the preamp output is still 10 mV off and AN 125 mV off at tt)
@@ -455,10 +484,45 @@ proc ::trim::global_code {corner temp vdd target} {
     set vt [vtrip [dict get $s0 d]]
     set s1 [settle $::trim::settle_step [code_cmds VG 32]]
     set slope [expr {([dict get $s0 d] - [dict get $s1 d]) / 32.0}]
+    # the gain at every leakage of the job, as at 0 uA: codes 0, probe off, no stop left from the search transient
+    # (its `stop when time > t` in force at the gain's op: "time: no such node")
+    set gains [list 0 $G]
+    foreach ua [dict get $::trim::o -leak] {
+        if {$ua == 0} continue
+        cmd "[leak_cmds $ua][code_cmds VG 0][signed_cmds 0]alter @IPRB\[pwl\] = \[ 0 0 1 0 \]\ndelete all\ndestroy all"
+        lappend gains $ua [nominal_gain "$corner $ua uA"]
+    }
     runner::session_close $ch
     set need [expr {$target * $G - ($vt - [dict get $s0 d])}]
     set g [expr {int(round($need / $slope))}]
-    return [list [expr {$g < 0 ? 0 : ($g > 255 ? 255 : $g)}] $G]
+    return [list [expr {$g < 0 ? 0 : ($g > 255 ? 255 : $g)}] $gains]
+}
+
+# gain of the nominal channel at the present leakage: Newton op first; a non-physical state (res_xhigh_po body model)
+# is solved again by gmin stepping, then by a 20 us transient op (which stays in force in this session)
+proc ::trim::nominal_gain {where} {
+    lassign [gain] G opv
+    if {$opv < 0.3 || $opv > 1.0} {
+        puts stderr "trim $where nominal: Newton op not physical (op_vin $opv): gmin stepping"
+        lassign [gmin_stepping gain] G opv
+    }
+    if {$opv < 0.3 || $opv > 1.0} {
+        puts stderr "trim $where nominal: gmin stepping not physical (op_vin $opv): 20 us transient op"
+        cmd "optran 0 0 0 5n 20u 0"
+        set ::trim::optran_ok 1
+        lassign [gain] G opv
+    }
+    if {$opv < 0.3 || $opv > 1.0} { runner::fail "trim: nominal op not physical at $where (op_vin $opv)" }
+    return $G
+}
+
+# the cache file holds {gcode {ua G ...}}: usable when it has a gain for every leakage of the job
+proc ::trim::global_usable {file} {
+    if {![file exists $file]} { return 0 }
+    set fh [open $file]; set gG [read $fh]; close $fh
+    set have [expr {[llength [lindex $gG 1]] == 1 ? {} : [dict keys [lindex $gG 1]]}]
+    foreach ua [dict get $::trim::o -leak] { if {[lsearch -real $have $ua] < 0} { return 0 } }
+    return 1
 }
 
 proc ::trim::global_cache {base temp vdd target} {
@@ -481,10 +545,12 @@ proc ::trim::worker {} {
     if {$g eq "" || $G eq ""} {
         lassign [global_code $base $temp $vdd $target] g G
         file mkdir [file dirname $cache]
-        set fh [open $cache w]; puts $fh "$g $G"; close $fh
+        set fh [open $cache w]; puts $fh [list $g $G]; close $fh
     }
-    puts stderr [format "trim %s/%s/%s: global code %d (nominal threshold at %.2f fC), gain %.2f mV/fC, %.1f s" $base $temp $vdd $g $target \
-                     [expr {$G * 1e3}] [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    set leaks [dict get $o -leak]
+    puts stderr [format "trim %s/%s/%s: global code %d (nominal threshold at %.2f fC, 0 uA), gain %s mV/fC at %s uA, %.1f s" $base $temp $vdd $g $target \
+                     [join [lmap ua $leaks {format %.2f [expr {[gain_at $G $ua] * 1e3}]}] " / "] [join $leaks " / "] \
+                     [expr {([clock milliseconds] - $t0) / 1000.0}]]
     if {[dict get $o -global]} return
     set job [runner::prepare trim_mc {*}[::trim::netopt] view [dict get $o -view] corner ${base}_mm temp $temp vdd $vdd seed $seed runs $runs worker r[dict get $o -first]]
     set ch [runner::session_open [dict get $job deck]]
@@ -495,37 +561,48 @@ proc ::trim::worker {} {
     set rows {}
     set tall [clock milliseconds]
     for {set r $first} {$r < $first + $runs} {incr r} {
-        set tr [clock milliseconds]
-        set nsteps 0; set tsteps 0; set ::trim::nadv 0
-        # a new mismatch draw (the run's operating point is the continuation from zero, see start)
+        # a new mismatch draw (the run's operating point is the continuation from zero, see start), trimmed at each
+        # leakage in turn
         cmd "reset"
-        if {[catch {one_run $g $G $target} raw]} {
-            # a run that fails is counted (trim_failed) and reported, never dropped silently; the draw of the next
-            # run is unaffected (the next reset)
-            puts stderr "trim $base run $r: FAILED: $raw"
-            lappend rows [list trim_mc [dict get $o -view] ${base}_mm $temp $vdd $r $seed trim_failed 1 count]
+        set d0 [dict create]
+        foreach ua $leaks {
+            set tr [clock milliseconds]
+            set nsteps 0; set tsteps 0; set ::trim::nadv 0
+            cmd [leak_cmds $ua]
+            if {[catch {one_run $g [gain_at $G $ua] $target} raw]} {
+                # a run that fails is counted (trim_failed) and reported, never dropped silently; the draw of the next
+                # run is unaffected (the next reset)
+                puts stderr "trim $base run $r, $ua uA: FAILED: $raw"
+                lappend rows [list trim_mc [dict get $o -view] ${base}_mm $temp $vdd $r $seed [leak_q trim_failed $ua] 1 count]
+                runner::write_results [dict get $o -out] $rows
+                continue
+            }
+            set ms [expr {[clock milliseconds] - $tr}]
+            lappend raw [list trim_step_ms [expr {double($tsteps) / $nsteps}] ms] [list trim_steps $nsteps count] [list trim_advances $::trim::nadv count] [list trim_run_s [expr {$ms / 1000.0}] s]
+            set rr [lmap x $raw {list {*}$x $r}]
+            set rr [derive::apply trim_mc $rr]
+            set qd [dict create]
+            foreach x $rr { dict set qd [lindex $x 0] [lindex $x 1] }
+            # the same draw at 0 uA and here: the leakage must have moved the resting level (the job stops if not)
+            dict set d0 $ua [dict get $qd trim_d0_untrim]
+            if {$ua != 0 && [dict exists $d0 0]} {
+                lappend rr [list trim_leak_shift [leak_check [dict get $d0 0] [dict get $d0 $ua] $ua] V $r]
+            }
+            foreach x $rr {
+                lassign $x q v u run
+                lappend rows [list trim_mc [dict get $o -view] ${base}_mm $temp $vdd $run $seed [leak_q $q $ua] $v $u]
+            }
+            puts stderr [format "trim %s run %2d, %s uA: untrimmed %6.3f fC, code %4d, trimmed %6.3f fC; %d trim steps, %.0f ms per step, run %.1f s" \
+                             $base $r $ua [dict get $qd trim_q_untrim] [dict get $qd trim_code] [dict get $qd trim_q_trim] \
+                             $nsteps [expr {double($tsteps) / $nsteps}] [expr {$ms / 1000.0}]]
             runner::write_results [dict get $o -out] $rows
-            continue
         }
-        set ms [expr {[clock milliseconds] - $tr}]
-        lappend raw [list trim_step_ms [expr {double($tsteps) / $nsteps}] ms] [list trim_steps $nsteps count] [list trim_advances $::trim::nadv count] [list trim_run_s [expr {$ms / 1000.0}] s]
-        set rr [lmap x $raw {list {*}$x $r}]
-        set rr [derive::apply trim_mc $rr]
-        foreach x $rr {
-            lassign $x q v u run
-            lappend rows [list trim_mc [dict get $o -view] ${base}_mm $temp $vdd $run $seed $q $v $u]
-        }
-        set qd [dict create]
-        foreach x $rr { dict set qd [lindex $x 0] [lindex $x 1] }
-        puts stderr [format "trim %s run %2d: untrimmed %6.3f fC, code %4d, trimmed %6.3f fC; %d trim steps, %.0f ms per step, run %.1f s" \
-                         $base $r [dict get $qd trim_q_untrim] [dict get $qd trim_code] [dict get $qd trim_q_trim] \
-                         $nsteps [expr {double($tsteps) / $nsteps}] [expr {$ms / 1000.0}]]
-        runner::write_results [dict get $o -out] $rows
     }
     runner::session_close $ch
     set total [expr {([clock milliseconds] - $tall) / 1000.0}]
     lappend rows [list trim_mc [dict get $o -view] ${base}_mm $temp $vdd all:$first $seed trim_time_part $total s]
-    puts stderr [format "trim %s: runs %d..%d trimmed in %.1f s (%.1f s per run)" $base $first [expr {$first + $runs - 1}] $total [expr {$total / $runs}]]
+    puts stderr [format "trim %s: runs %d..%d trimmed at %s uA in %.1f s (%.1f s per draw)" $base $first [expr {$first + $runs - 1}] \
+                     [join $leaks " and "] $total [expr {$total / $runs}]]
     runner::write_results [dict get $o -out] $rows
 }
 
@@ -554,9 +631,9 @@ proc ::trim::main {} {
     if {[dict get $o -gcode] eq "" && ![dict get $o -merge]} {
         set queue {}
         foreach c $corners {
-            if {[file exists [global_cache [dict get $c corner] [dict get $c temp] [dict get $c vdd] [dict get $o -target]]]} continue
+            if {[global_usable [global_cache [dict get $c corner] [dict get $c temp] [dict get $c vdd] [dict get $o -target]]]} continue
             set args [list -worker 1 -global 1 -corner [dict get $c corner] -temp [dict get $c temp] -vdd [dict get $c vdd] -out ""]
-            foreach k {-seed -target -view -maxstep -netlist} { lappend args $k [dict get $o $k] }
+            foreach k {-seed -target -view -maxstep -netlist -leak} { lappend args $k [dict get $o $k] }
             lappend queue [list "" $args]
         }
         run_workers $queue
@@ -573,7 +650,7 @@ proc ::trim::main {} {
             if {![dict get $o -merge]} { file delete -force $f }
             set args [list -worker 1 -corner [dict get $c corner] -temp [dict get $c temp] -vdd [dict get $c vdd] -out $f \
                           -first $first -runs $count]
-            foreach k {-seed -target -view -maxstep -netlist} { lappend args $k [dict get $o $k] }
+            foreach k {-seed -target -view -maxstep -netlist -leak} { lappend args $k [dict get $o $k] }
             set gG [list [dict get $o -gcode] [dict get $o -gain]]
             if {[dict get $o -gcode] eq "" && ![dict get $o -merge]} {
                 set fh [open [global_cache [dict get $c corner] [dict get $c temp] [dict get $c vdd] [dict get $o -target]]]
@@ -593,15 +670,7 @@ proc ::trim::main {} {
     foreach f $files {
         foreach r [runner::read_tsv $f] { lappend rows [lmap k $runner::columns {dict get $r $k}] }
     }
-    set all $rows
-    foreach c [lsort -unique [lmap r $rows {join [lrange $r 2 4] /}]] {
-        set mine [lmap r $rows {expr {[join [lrange $r 2 4] /] eq $c ? $r : [continue]}}]
-        set per [lmap r $mine {expr {[string match all* [lindex $r 5]] ? [continue] : [list [lindex $r 7] [lindex $r 8] [lindex $r 9] [lindex $r 5]]}}]
-        set first [lindex $mine 0]
-        foreach d [derive::trim_corner $per] {
-            lappend all [list trim_mc [lindex $first 1] {*}[lrange $first 2 4] all [lindex $first 6] {*}$d]
-        }
-    }
+    set all [corner_figures $rows]
     runner::write_results $out $all
     set table [file join $runner::build trim trim_table[::trim::vtag].md]
     derive::trim_table $all $table
@@ -612,6 +681,25 @@ proc ::trim::main {} {
         derive::trim_plots $all $pdir
     }
     puts "trim.tcl: [llength $all] rows -> $out"
+}
+
+# rows (runner's columns, lists) of every run -> the same rows and each corner's figures at each leakage (run "all"):
+# a run's quantities q:leakL are taken per leakage, their figures named q:leakL again (rows with no leakage in
+# their names, from before the leakage condition, make figures with none)
+proc ::trim::corner_figures {rows} {
+    set all $rows
+    foreach c [lsort -unique [lmap r $rows {join [lrange $r 2 4] /}]] {
+        set mine [lmap r $rows {expr {[join [lrange $r 2 4] /] eq $c ? $r : [continue]}}]
+        set per [lmap r $mine {expr {[string match all* [lindex $r 5]] ? [continue] : [list [lindex $r 7] [lindex $r 8] [lindex $r 9] [lindex $r 5]]}}]
+        set first [lindex $mine 0]
+        dict for {tag rr} [derive::trim_by_leak $per] {
+            foreach d [derive::trim_corner $rr] {
+                lassign $d q v u
+                lappend all [list trim_mc [lindex $first 1] {*}[lrange $first 2 4] all [lindex $first 6] $q$tag $v $u]
+            }
+        }
+    }
+    return $all
 }
 
 # worker processes, at most -jobs at a time; queue: {outfile args} each. Returns the out files; raises on a failure.

@@ -1,8 +1,10 @@
 # Threshold trim (sim/trim.tcl, sim/derive_trim.tcl): thresholds from the raw session figures, the binary search,
 # the same-draw guard, the per-corner figures and make check on them. Planted faults: a residual above 0.05 fC,
 # a trim range below 4 sigma, a target outside the range (untrimmable run), a trim that lowers the threshold,
-# a reset between two steps of a search (caught by the same-draw guard in a real ngspice session), and an op that
-# was ngspice's transient op because a start-up optran was still in force (real session).
+# a reset between two steps of a search (caught by the same-draw guard in a real ngspice session), an op that
+# was ngspice's transient op because a start-up optran was still in force (real session), a residual failing at
+# 2 uA leakage only (the row fails: worst case over the leakages), and the leakage not applied (real session on the
+# trim bench at tt: the 2 uA resting level must lie more than 10 mV above the 0 uA one; about 25 s of one core).
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -42,8 +44,9 @@ proc check_corner {name rows} {
     set all {}
     foreach {c t v} {tt_mm 27 1.80 ss_mm -40 1.71 ff_mm 85 1.89} {
         foreach r $rows { lappend all [list trim_mc schematic $c $t $v {*}[lrange $r 3 3] 1 {*}[lrange $r 0 2]] }
-        foreach d [derive::trim_corner $rows] { lappend all [list trim_mc schematic $c $t $v all 1 {*}$d] }
     }
+    # each corner's figures (per leakage when the rows' names carry one) as trim.tcl makes them
+    set all [trim::corner_figures $all]
     runner::write_results [file join $dir trim_mc.schematic.tsv] $all
     catch {exec $tclsh [file join $root sim check.tcl] -results $dir -spec [file join $root tests cases trim_spec.tsv] \
                -out [file join $dir check.tsv] 2>@1} log
@@ -52,6 +55,8 @@ proc check_corner {name rows} {
     return [lsort $v]
 }
 proc stat {rows q} { foreach d [derive::trim_corner $rows] { if {[lindex $d 0] eq $q} { return [lindex $d 1] } } }
+# the rows of a run at leakage ua, as the worker names them (q:leak<ua>)
+proc at_leak {rows ua} { lmap r $rows {lreplace $r 0 0 [trim::leak_q [lindex $r 0] $ua]} }
 
 test thresholds-from-raw {Q = (Vtrip - D) / G before and after trim, error, reach both ways} -body {
     set d [derive::trim_mc [lmap r [raw_run 0 2.5 1.02] {lrange $r 0 2}]]
@@ -72,6 +77,55 @@ test planted-short-range {planted fault: reach 3 fC with sigma 1 fC -> range/sig
     set rows [corner_rows 30 1.0 0.01 3.0]
     list [expr {[stat $rows trim_range_sigma] < 4}] [lsearch -all -inline [check_corner short $rows] trim_range_sigma/*]
 } -result {1 {trim_range_sigma/ff/FAIL trim_range_sigma/ss/FAIL trim_range_sigma/tt/FAIL}}
+
+test leak-worst-case {a corner trimmed at 0 and 2 uA: figures per leakage; planted fault: 0.08 fC residual at 2 uA only -> the row FAILs, the 0 uA figure alone passes} -body {
+    set good [corner_rows 30 1.0 0.01]
+    set all [concat [at_leak $good 0] [at_leak [corner_rows 30 1.0 0.08] 2]]
+    set fig {}
+    foreach r [trim::corner_figures [lmap r $all {list trim_mc schematic tt_mm 27 1.80 [lindex $r 3] 1 {*}[lrange $r 0 2]}]] {
+        if {[lindex $r 5] eq "all" && [string match trim_residual_rms* [lindex $r 7]]} { lappend fig [lindex $r 7]=[format %.3f [lindex $r 8]] }
+    }
+    list [lsort $fig] [lsearch -all -inline [check_corner leak2bad $all] trim_residual_rms/*] \
+        [lsearch -all -inline [check_corner leak0only [at_leak $good 0]] trim_residual_rms/*]
+} -result {{trim_residual_rms:leak0=0.010 trim_residual_rms:leak2=0.080} {trim_residual_rms/ff/FAIL trim_residual_rms/ss/FAIL trim_residual_rms/tt/FAIL} {trim_residual_rms/ff/PASS trim_residual_rms/ss/PASS trim_residual_rms/tt/PASS}}
+
+test leak-table {the table has one line per corner and leakage, with the resting-level shift from 0 uA} -body {
+    set rows [corner_rows 30 1.0 0.01]
+    set l2 [at_leak $rows 2]
+    lappend l2 {*}[lmap r [lrange $rows 0 29] {list trim_leak_shift:leak2 0.037 V [lindex $r 3]}]
+    set all [trim::corner_figures [lmap r [concat [at_leak $rows 0] $l2] {list trim_mc schematic tt_mm 27 1.80 [lindex $r 3] 1 {*}[lrange $r 0 2]}]]
+    set fh [open [derive::trim_table $all [file join $out leak_table.md]]]; set text [read $fh]; close $fh
+    list [regexp -all -line {^\| tt/27/1.80 \| 0 \| 30 \|.*\| - \|[^|]*\|[^|]*\|$} $text] [regexp -all -line {^\| tt/27/1.80 \| 2 \| 30 \|.*\| \+37.0 \|[^|]*\|[^|]*\|$} $text]
+} -result {1 1}
+
+# the trim bench at tt, nominal, kept loaded without its start-up check (a 12 us transient op, 75 s here, which the
+# trim's own sessions clear with their first reset): the resting level at 0 and 2 uA by trim::start, as a run takes it
+test leak-applied {trim bench at tt: 2 uA leakage moves the untrimmed resting v(ap)-v(an) by more than 10 mV (nominal: +37 mV); planted fault: the leakage not applied (alter left out) -> refused} -body {
+    set ::env(BEAMTRIM_BENCHES) [file join $root sim benches_trim.tsv]
+    set job [runner::prepare trim_mc corner tt temp 27 vdd 1.80 seed 1 runs 1 worker leaktest]
+    unset ::env(BEAMTRIM_BENCHES)
+    set fh [open [dict get $job deck]]; set t [read $fh]; close $fh
+    set cut [regsub {\n\.control\n.*?\n\.endc\n} $t "\n" t]
+    set deck [file join [file dirname [dict get $job deck]] deck_nostart.spice]
+    set fh [open $deck w]; puts -nonewline $fh $t; close $fh
+    set ::trim::vdd 1.80
+    set ::trim::ch [runner::session_open $deck]
+    set d {}
+    trim::cmd [trim::leak_cmds 0]
+    dict set d 0 [dict get [trim::start 0] d]
+    # planted: the leakage's alter left out
+    rename trim::leak_cmds leak_cmds_real
+    proc trim::leak_cmds {ua} { return "" }
+    trim::cmd [trim::leak_cmds 2]
+    dict set d planted [dict get [trim::start 0] d]
+    rename trim::leak_cmds {}
+    rename leak_cmds_real trim::leak_cmds
+    trim::cmd [trim::leak_cmds 2]
+    dict set d 2 [dict get [trim::start 0] d]
+    runner::session_close $::trim::ch
+    set sh [trim::leak_check [dict get $d 0] [dict get $d 2] 2]
+    list $cut [expr {$sh > 0.010}] [catch {trim::leak_check [dict get $d 0] [dict get $d planted] 2} m] [string match *not\ applied* $m]
+} -result {1 1 1 1}
 
 proc lin {off step k} { expr {$off + $step * $k} }
 test search-finds-code {binary search on a linear trim: 2 ends, a +-4 bracket at the predicted code, 3 halvings; closest code, error within half a step} -body {

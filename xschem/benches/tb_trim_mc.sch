@@ -13,7 +13,8 @@ tb_dac_linearity; DUMP to VDD, D0..D7 from bench voltage sources (0 or VDD).
 A current into AP or AN develops across the booster's res_xhigh_po load (about 5 kOhm at tt) and moves v(ap)-v(an),
 the discriminator's input: pulse amplitude needed to fire = Vtrip - v(ap)-v(an) at rest.
 Bench-only probes: IPRB (current into AP, ramped by the search to find the discriminator trip point Vtrip),
-VCAL (1 fC injection to measure the gain at AP-AN). No ideal element inside the channel or the DACs.} -400 -700 0 0 0.3 0.3 {}
+VCAL (1 fC injection to measure the gain at AP-AN), ILEAK (detector leakage out of IN: sim/trim.tcl trims each draw at
+0 and 2 uA by alter). No ideal element inside the channel or the DACs.} -400 -700 0 0 0.3 0.3 {}
 C {channel.sym} 0 100 0 0 {name=xch}
 C {devices/lab_pin.sym} -120 100 0 0 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} -120 120 0 0 {name=l2 sig_type=std_logic lab=cal}

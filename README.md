@@ -63,7 +63,7 @@ CACE is PyPI's `cace`, pinned to 2.13.0. All are served here; none had to be rep
 | lvs | netgen against the xschem netlist; pass needs a unique match, no property errors, empty badnets/badelements/properties |
 | views | the Verilog-A channel model compiled with OpenVAF into build/views and loaded in ngspice |
 | faults | planted faults (tests/cases/fault_*.dict), each in its own copy under build/faults and caught by its check for the named reason; the same checks pass on an unfaulted copy (doc/faults.md) |
-| trim | threshold trim Monte Carlo: 30 mismatch runs at each CI corner, binary search of the trim code per run in one kept-loaded ngspice per corner part (doc/trim.md); `trim-full` adds sf and fs. Not yet in `make test` (step 8): about 18 min of two cores with one thread a run, estimated from 2 runs (doc/trim.md, Time) |
+| trim | threshold trim Monte Carlo: 30 mismatch draws at each CI corner, each trimmed at 0 and 2 uA detector leakage (figures `trim_*:leak0`, `:leak2`; make check holds the worse), binary search of the trim code per run in one kept-loaded ngspice per corner part (doc/trim.md); `trim-full` adds sf and fs. Not yet in `make test` (step 8): about 18 min of two cores with one thread a run at one leakage, estimated from 2 runs, so about twice that with both (doc/trim.md, Time) |
 | pex | Magic extraction of the channel and dac8 into build/pex (C-only for sign-off, R+C for reference), then the benches of `PEX_BENCHES` in the extracted view (`-view extracted`; the default list is the one make test runs, the same everywhere; the others' extracted rows are in spec/not_met.tsv as not measured) (doc/extraction.md) |
 | views | also the LEF written by Magic from the layout (views/channel.lef) |
 | datasheet | CACE datasheet (cace/channel.yaml, format 5.2) when CACE is installed, else the runner; writes doc/datasheet.md. `DATASHEET_CACE=full` (CACE's whole datasheet), `ci` (its short form at tt, what make test runs; an error without CACE) or `off` |

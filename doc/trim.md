@@ -2,7 +2,7 @@
 
 Files: xschem/benches/tb_trim_mc.sch (bench), sim/trim.tcl (search and Monte Carlo driver), sim/derive_trim.tcl
 (figures, table, histograms), sim/benches_trim.tsv (registry line), tests/test_trim.tcl, tests/cases/trim_spec.tsv.
-Run: `tclsh sim/trim.tcl -set ci -runs 30` (or `-corner ss -temp -40 -vdd 1.71`), then
+Run: `tclsh sim/trim.tcl -set ci -runs 30` (or `-corner ss -temp -40 -vdd 1.71`; `-leak 0` for 0 uA only), then
 `make check`. Results go to build/results/trim_mc.schematic.tsv in the runner's columns, the table to
 build/trim/trim_table.md, histograms to build/plots/trim_hist_<corner>_<temp>_<vdd>.png.
 
@@ -69,6 +69,35 @@ git history, doc/trim.md before 2026-12-16 13:50).
   probe current IPRB into AP: resolution 0.2 mV, 0.004 fC.
 - G is measured once per corner on the nominal channel (fine transient, 0.5 ns steps) from its op, which is checked
   equal to the search transient's settled state.
+- Detector leakage (issue 17, item 5; `-leak`, default `0 2` uA): the bench's ILEAK (DC current out of the input
+  node, as in tb_charge_response) is set by `alter`. Each mismatch draw is trimmed at 0 uA and then at 2 uA, the same
+  draw (no reset between), each from its own op. The global code of a corner is found at 0 uA (the tile's code: the
+  per-channel trim has to absorb a channel's leakage); G is measured at each leakage. Every figure carries its
+  leakage in its name (`trim_q_untrim:leak2`, `trim_residual_rms:leak0`, ...); make check holds a row by the worse.
+  Guard: in every draw the untrimmed resting v(ap)-v(an) at 2 uA must lie more than 10 mV (5 mV per uA) above the
+  0 uA one (`trim_leak_shift:leak2`, V), else the job stops ("leakage 2 uA not applied"). Nominal channel, global
+  code 0, Rf 50 kOhm: +37.3 mV at tt/27 C/1.80 V, +240.0 mV at ss/-40 C/1.71 V, +25.9 mV at ff/85 C/1.89 V (AN moves,
+  AP does not). tests/test_trim.tcl (leak-applied) takes the resting level at 0 and 2 uA on the trim bench at tt
+  (the session started without the bench's start-up check) and plants the alter left out: refused.
+
+## Leakage: 0 and 2 uA (short form at tt, seed 1, 5 draws)
+
+`taskset -c 6 tclsh sim/trim.tcl -corner tt -temp 27 -vdd 1.80 -runs 5 -jobs 1 -split 1` (one core, load about 2).
+Global code 38 (at 0 uA), G 51.38 mV/fC at 0 uA and 51.61 mV/fC at 2 uA; global step 151 s (75 s of it the
+session's start-up check), 506.7 s for the 5 draws at both leakages (101 s per draw).
+
+| corner | leakage (uA) | runs | mean (fC) | sigma (fC) | trim range (fC) | range/sigma | residual rms (fC) | untrimmable | shift from 0 uA (mV) | ms/step | s/run |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt/27/1.80 | 0 | 5 | 0.994 | 0.436 | -3.58 .. 5.45 | 10.22 | 0.0057 | 0 | - | 1697 | 58.7 |
+| tt/27/1.80 | 2 | 5 | 0.273 | 0.419 | -3.56 .. 5.31 | 9.15 | 0.0084 | 0 | +37.1 | 1964 | 40.4 |
+
+The 2 uA leakage lowers every draw's untrimmed threshold by 0.69 to 0.75 fC (resting level +36.0 to +38.4 mV per
+draw) and the trim codes move up by 36 to 41 (-5 -> 33, 26 -> 62, -30 -> 11, 21 -> 62, -12 -> 28); all ten
+searches end within 0.015 fC of the target. Range/sigma is high here because 5 draws give sigma 0.43 fC against
+0.81 fC from 30. At 2 uA the range about the mean keeps 3.8 fC below it (mean 0.27, reach down to -3.56 fC): at
+tt the leakage costs 0.7 fC of the 4.6 fC upward reach. At ss/-40 C the nominal shift (+240 mV, 4.6 fC at
+51.84 mV/fC) is more than the room below the 0 uA mean (30 runs: mean 0.84 fC, range -3.49 .. 5.37 fC): the 2 uA
+mean would lie near -3.8 fC, below the range, so trim_range_sigma:leak2 is expected to fail there (estimate).
 
 ## Results (schematic, seed 1, 30 runs per corner; 2026-12-16, after the leakage amplifier resize)
 
