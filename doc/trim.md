@@ -97,7 +97,18 @@ searches end within 0.015 fC of the target. Range/sigma is high here because 5 d
 0.81 fC from 30. At 2 uA the range about the mean keeps 3.8 fC below it (mean 0.27, reach down to -3.56 fC): at
 tt the leakage costs 0.7 fC of the 4.6 fC upward reach. At ss/-40 C the nominal shift (+240 mV, 4.6 fC at
 51.84 mV/fC) is more than the room below the 0 uA mean (30 runs: mean 0.84 fC, range -3.49 .. 5.37 fC): the 2 uA
-mean would lie near -3.8 fC, below the range, so trim_range_sigma:leak2 is expected to fail there (estimate).
+mean would lie near -3.8 fC, below the range. Measured, 3 draws (`-corner ss -temp -40 -vdd 1.71 -runs 3`, 480 s;
+global code 34, G 51.84 / 54.90 mV/fC at 0 / 2 uA):
+
+| corner | leakage (uA) | runs | mean (fC) | sigma (fC) | trim range (fC) | range/sigma | residual rms (fC) | untrimmable | shift from 0 uA (mV) | ms/step | s/run |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss/-40/1.71 (cold slow) | 0 | 3 | 0.981 | 0.625 | -3.90 .. 5.61 | 7.42 | 0.0043 | 0 | - | 1647 | 77.3 |
+| ss/-40/1.71 (cold slow) | 2 | 2 | -3.107 | 0.239 | -3.62 .. 4.78 | 2.17 | 0.0601 | 2 | +240.3 | 2135 | 73.6 |
+
+At 2 uA: draw 0 untrimmed -2.938 fC, code 213, trimmed 0.915 fC (0.085 fC short: the trim's step shrinks near the
+top of its range); draw 1 failed ("discriminator did not flip within +-0.256 V of the expected trip point", counted
+untrimmable); draw 2 untrimmed -3.276 fC, code 235, trimmed 1.007 fC. So at ss/-40 C the 2 uA case fails both rows
+on 3 draws (range/sigma 2.17 < 4, residual 0.060 > 0.05 fC): the per-channel trim cannot absorb 2 uA there.
 
 ## Results (schematic, seed 1, 30 runs per corner; 2026-12-16, after the leakage amplifier resize)
 
