@@ -179,4 +179,28 @@ test corner-names {a corner that names no MOS or res/cap corner is refused} -bod
     lmap n {xx ss_xx ss_hh_mm hh tt_mm ss_hh_ll} { expr {[catch {models::corner_parts $n}] ? "refused" : "ok"} }
 } -result {refused refused ok ok ok refused}
 
+# --- every way a deck is made loads this library -------------------------------------------------------------------
+# runner::deck serves the schematic and extracted views and the trim sessions (runner::prepare); CACE's templates are
+# written by cace/gen.tcl. No source names the kit's library but the two that build on it.
+test no-direct-kit-library {no project source loads the kit's combined library itself (only sim/models.tcl reads it, sim/runner.tcl checks it is there)} -body {
+    set hits {}
+    foreach f [exec find $root -path $root/build -prune -o -type f \( -name *.tcl -o -name *.sch -o -name *.py -o -name *.ngs -o -name *.spice -o -name *.yaml -o -name Makefile \) -print] {
+        if {[string match */tests/test_models.tcl $f]} continue
+        if {[string first sky130.lib.spice [readf $f]] >= 0} { lappend hits [string range $f [string length $root/] end] }
+    }
+    lsort $hits
+} -result {sim/models.tcl sim/runner.tcl}
+test cace-template-library {CACE's bench copies load the project library} -body {
+    source [file join $root cace gen.tcl]
+    cacegen::template current
+    set t [readf [file join $cacegen::tdir current.sch]]
+    regexp -line {^\.lib (\S+) } $t -> lib
+    expr {$lib eq [runner::model_lib]}
+} -result 1
+test runner-deck-library {a runner deck (schematic and extracted views, trim sessions) loads the project library at its corner} -body {
+    set job [runner::prepare good_divider corner ss_hh temp -40 vdd 1.71 netlist [file join $::work divider.spice]]
+    lassign [deck_corner [readf [dict get $job deck]]] sec - - lib
+    list $sec [expr {$lib eq [runner::model_lib]}]
+} -result {ss_hh 1}
+
 cleanupTests

@@ -55,8 +55,8 @@ CACE is PyPI's `cace`, pinned to 2.13.0. All are served here; none had to be rep
 | target | what it does |
 |---|---|
 | hand | device data from the kit at tt/27 C and ss/-40 C, ENC budget for CR-RC3, input device choice, limits confirmed or revised once, cross-check against `.noise` |
-| sim | short benches at the CI corners (tt/27/1.80, ss/-40/1.71, ff/85/1.89; sf, fs at 27 C for mismatch and headroom rows) |
-| full | all corners {tt,ss,ff,sf,fs} x {-40,27,85} x {1.71,1.80,1.89}, more Monte Carlo runs |
+| sim | short benches at the CI corners (tt/27/1.80; ss_hh/-40/1.71: ss MOS with res/cap high; ff_ll/85/1.89: ff MOS with res/cap low; sf, fs at 27 C for mismatch and headroom rows) |
+| full | all corners: MOS {tt,ss,ff,sf,fs} x res/cap {tt,hh,ll,hl,lh} x {-40,27,85} x {1.71,1.80,1.89} (225), more Monte Carlo runs |
 | check | every spec row per corner and view: value, project limit, brief figure, margin, PASS/FAIL; missing = FAIL; also build/check.tsv |
 | layout | Magic Tcl generators: dac8 into build/layout; bias, preamp, booster, filter, discriminator and the channel top into build/layout_channel (doc/layout_blocks.md); layout picture build/plots/channel_layout.png |
 | drc | KLayout full deck (feol, beol, offgrid) and Magic drc(full) in separate processes, for dac8 and every channel block, then the guard-ring checks (DAC array, input device) |
@@ -83,7 +83,10 @@ while it holds a line. Lines for corners outside the spec's sets (the full set's
 ## Layout of the repository
 
 - spec/channel_spec.tsv: the specification table (every brief row, brief figures, project limits and reasons,
-  bench, views, corner sets); spec/corners.tsv: the corner sets, as data.
+  bench, views, corner sets); spec/corners.tsv: the corner sets, as data (MOS, res/cap, temperature, supply).
+- sim/models.tcl: the model library every deck loads (build/models), written from the kit's own files: MOS and
+  res/cap corners combined (section ss_hh = ss MOS with the kit's hh res/cap lines), and res_xhigh_po's
+  temperature coefficient and thermal noise, which ngspice drops, restored (doc/corners.md; tests/test_models.tcl).
 - analysis/: hand analysis in Tcl (enc_model.tcl: CR-RC^n noise theory and the Rice formula).
 - xschem/: schematics, symbols and benches; xschem/analysis/ holds the device-characterisation benches.
 - sim/: the one runner (runner.tcl, run.tcl), make check (check.tcl), set-up, sign-off glue.

@@ -22,13 +22,13 @@ current, in the same setting. Two things the kit and the bench do not give by th
 
 * leakage shot noise 2qI: the bench's ILEAK is an ideal, noiseless source. A 1 kOhm resistor across a 0 V source
   (no DC current) has its noise current copied into the input by a CCCS of gain sqrt(q I R / 2kT), so the copy is 2qI;
-* the feedback resistor's thermal noise: the kit's res_xhigh_po is a subcircuit whose body `rbody` is a behavioural
-  resistor (its value is an expression of v(t1,t2) and of the substrate voltage). ngspice gives a behavioural
-  resistor no thermal noise: only the two heads (rend1/2, ~0.1 kOhm each) are noisy. Measured: the `feedback_r`
-  group (heads + switch) is 22 e-, where 4kT/Rf alone should be about 260 e-. The bench adds 4kT/Rf at the input
-  the same way (nominal Rf 50 or 25 kOhm), reported as `rf_body`. The same hole applies to the booster's load
-  resistors (res_xhigh_po too): their thermal noise is missing from every number below (booster group 61-68 e-
-  without it). **This matters for every .noise in the project** (hand cross-check included, which used an ideal R).
+* the resistors' thermal noise comes from the project's model library (sim/models.tcl): the kit's res_xhigh_po body
+  `rbody` is a behavioural resistor as ngspice reads it (its value is an expression of v(t1,t2) and of the substrate
+  voltage), which is noiseless in `.noise` and loses its tc1/tc2. The library rewrites it as a linear resistor of its
+  zero-bias value (thermal noise, the card's temperature law) plus a noiseless voltage-dependent part
+  (tests/test_models.tcl: noise within 2 % of 4kT/R at -40, 27, 85 C). The feedback resistor's body is reported as
+  `rf_body`, the booster loads' bodies are in the booster group and the filter's in `rest`. (Before the library, the
+  benches added 4kT/Rf at the input by hand and the booster and filter bodies were missing.)
 
 The spec row `enc` is given at codes 4 (7.8 ns) and 5 (8.3 ns), the two codes of spec/peaking_codes.tsv that
 bracket 8 ns (4 is the nearest: 0.2 ns against 0.3 ns; the brief's note said "code 5 or 6", 6 is 8.7 ns), for both
