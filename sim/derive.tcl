@@ -19,12 +19,12 @@ proc ::derive::apply {bench rows} {
 }
 
 # Run for every bench before its figures are derived: a channel bench prints the input node's operating point
-# (op_vin); outside 0.3..1.0 V the op has landed in a non-physical
-# state and no figure of the run is trusted.
+# (op_vin), pushed out of range by the bench when sim/op_checked.ngs found no physical and settled op (opok = 0);
+# outside 0.3..1.0 V no figure of the run is trusted.
 proc ::derive::op_sane {rows} {
     foreach r $rows {
         if {[string match op_vin* [lindex $r 0]] && ([lindex $r 1] < 0.3 || [lindex $r 1] > 1.0)} {
-            error "operating point not physical ([lindex $r 0] = [lindex $r 1] V): no figure trusted"
+            error "operating point not physical or not settled ([lindex $r 0] = [lindex $r 1] V): no figure trusted"
         }
     }
 }

@@ -265,11 +265,11 @@ proc ::faults::check_label {c} {
 # What a check printed -> {status observed}; status pass | fail | crash. No tool runs here.
 
 # spec_row, the bench run: sim/run.tcl's exit code and output -> "" when it ran, else {status observed}.
-# The runner refusing a run whose operating point is not physical is the row's verdict on the circuit (no figure
-# of the run can be trusted), not a crash of the tools.
+# The runner refusing a run whose operating point is not physical or not settled (sim/derive.tcl, op_sane) is the
+# row's verdict on the circuit (no figure of the run can be trusted), not a crash of the tools.
 proc ::faults::observe_bench {c rc out} {
-    if {$rc && [regexp {operating point not physical \(([^)]*)\)} $out -> why]} {
-        return [list fail "[dict get $c row] [dict get $c corner] - FAIL: operating point not physical ($why)"]
+    if {$rc && [regexp {operating point (not physical or not settled) \(([^)]*)\)} $out -> what why]} {
+        return [list fail "[dict get $c row] [dict get $c corner] - FAIL: operating point $what ($why)"]
     }
     if {$rc} { return [list crash "bench [dict get $c bench] crashed: [lindex [split $out \n] end]"] }
     return ""

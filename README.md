@@ -110,5 +110,6 @@ error line, non-convergence, NaN or a promised figure that is missing stops it w
 figure is written; ngspice's exit code is not trusted. Nothing is stopped by the clock: work is bounded by counts
 (ngspice's own iteration limits, transient lengths, search steps, Monte Carlo runs), and a bench that does not
 finish is a defect to fix. Beside each deck it also puts sim/op_checked.ngs, the
-checked operating point every channel bench sources (`source op_checked.ngs`; doc/channel_status.md, item 7). `runner::session_open` keeps one ngspice loaded on a
+checked operating point every channel bench sources (`source op_checked.ngs`): physical, and settled against a transient op
+twice as long (doc/channel_status.md, item 7; tests/test_op_settled.tcl). `runner::session_open` keeps one ngspice loaded on a
 pipe for the many small analyses of the trim search.

@@ -72,6 +72,13 @@ tb_discriminator (block bench). Nominal setting: Rf 50 kOhm, filter code 2 (6.6 
    op_checked alone it gives 822.9 e- for that case, beside 820.3 (code 5) and 828.2 (code 7). A supply ramp
    (optran's supramp) is no way out: after it the current sources stay scaled (IREF node 0.36 V against 0.68 V,
    supply 0.26 mA), as found before.
+   **Settled, too (issue 17, item 3).** The op is also checked settled: sim/op_checked.ngs accepts the transient op
+   of length L (12 us first) only when one of length 2 L differs from it by less than 0.5 mV on the leakage loop's
+   hold node xch.xpre.ea2, AP, AN, xch.pout and DOUT and by less than 1 uA of supply current; otherwise L doubles,
+   at most 4 rounds a step, and a case that never settles is refused (opok = 0). A longer L stays set for the rest
+   of the deck. Seen on supply_op and charge_response: ss/-40 C settles at 12 us, tt/27 C needs 24 us (AN 1.8 mV
+   off at 12 us), ff/85 C/1.89 V 48 us (at 12 us ea2 26 mV low, AN 102 mV high, DOUT in the other state, supply
+   +36 uA). tests/test_op_settled.tcl holds the checked op against a 200 us transient op at every CI corner.
 8. **Filter re-centred on the corner spread.** The filter's R is the booster's res_xhigh_po load, whose body tc1 is
    about -2.5e-3/K: from -40 to 85 C it falls by about 30 %, so at code 7 the cold slow corner peaks 19 % later
    than the hot fast one, and tt sits nearer the hot end. The base capacitor C0 is now 8.5/4 um (was 6/4) and the
