@@ -1,8 +1,9 @@
-# Settled operating points (issue 17, item 3): the op a channel bench takes through sim/op_checked.ngs agrees with a
-# long-settled reference (a 200 us transient op) at every CI corner, within op_checked's tolerance (0.5 mV on the
-# leakage loop's hold node, AP, AN, the preamp output and DOUT; 1 uA of supply current); the benches' old unchecked
-# 12 us transient op does not at some CI corner (so the comparison can fail); and with the settle criterion given
-# one round only, at the corner that needed the longest settle, the runner refuses the run.
+# Settled operating points (issue 17, item 3): the op a channel bench takes after sim/op_checked.ngs (the accepted
+# transient op it leaves in force) agrees with a long-settled reference (a 200 us transient op at a 5 ns step) at
+# every CI corner, within op_checked's stated bound (0.5 mV on the leakage loop's hold node, AP, AN, the preamp
+# output and DOUT; 1 uA of supply current); the benches' old unchecked 12 us transient op does not at some CI corner
+# (so the comparison can fail); and with the settle criterion given one round only, at the corner that needed the
+# longest settle, the runner refuses the run.
 # ngspice runs: one per CI corner (checked op, reference and 12 us op in one deck), then one planted run: 4 in all.
 package require tcltest
 namespace import ::tcltest::*
@@ -13,7 +14,7 @@ set out [file join $root build tests op_settled]
 file mkdir $out
 source [file join $root sim runner.tcl]
 
-# op_checked.ngs's tolerances, by quantity (V for nodes, mA for the supply current as the bench prints it)
+# op_checked.ngs's bound on the accepted op, by quantity (V for nodes, mA for the supply current as the bench prints it)
 set tol {isup 1e-3 ea2 0.5e-3 ap 0.5e-3 an 0.5e-3 pout 0.5e-3 dout 0.5e-3}
 # the transient op length every channel bench starts from
 set start_len 12e-6

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Operating point check of tests/test_op_settled.tcl: the channel at the nominal setting of tb_supply_op (Rf 50 kOhm,
-code 2, no leakage); the op of sim/op_checked.ngs against a 200 us transient op, and the benches' old unchecked
-12 us transient op beside them.} 0 -120 0 0 0.25 0.25 {}
+code 2, no leakage); the op the benches take after sim/op_checked.ngs (its accepted transient op) against a 200 us
+transient op at a 5 ns step, and the benches' old unchecked 12 us transient op beside them.} 0 -120 0 0 0.25 0.25 {}
 C {channel.sym} 0 100 0 0 {name=xch }
 C {devices/lab_pin.sym} 0 60 0 0 {name=l2073 lab=vdd}
 C {devices/lab_pin.sym} 0 320 0 0 {name=l2074 lab=GND}
@@ -70,6 +70,8 @@ source op_checked.ngs
 let vinc = v(in) + 100 * (1 - opok)
 echo RESULT op_vin $&vinc V
 echo RESULT chk_len $opc_len s
+* the op the bench's following analyses take: the accepted transient op op_checked leaves in force
+op >>& analysis.log
 let isup = -i(vdd) * 1e3
 echo RESULT chk_isup $&isup mA
 echo RESULT chk_ea2 $&v(xch.xpre.ea2) V

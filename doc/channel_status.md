@@ -73,12 +73,18 @@ tb_discriminator (block bench). Nominal setting: Rf 50 kOhm, filter code 2 (6.6 
    (optran's supramp) is no way out: after it the current sources stay scaled (IREF node 0.36 V against 0.68 V,
    supply 0.26 mA), as found before.
    **Settled, too (issue 17, item 3).** The op is also checked settled: sim/op_checked.ngs accepts the transient op
-   of length L (12 us first) only when one of length 2 L differs from it by less than 0.5 mV on the leakage loop's
-   hold node xch.xpre.ea2, AP, AN, xch.pout and DOUT and by less than 1 uA of supply current; otherwise L doubles,
-   at most 4 rounds a step, and a case that never settles is refused (opok = 0). A longer L stays set for the rest
-   of the deck. Seen on supply_op and charge_response: ss/-40 C settles at 12 us, tt/27 C needs 24 us (AN 1.8 mV
-   off at 12 us), ff/85 C/1.89 V 48 us (at 12 us ea2 26 mV low, AN 102 mV high, DOUT in the other state, supply
-   +36 uA). tests/test_op_settled.tcl holds the checked op against a 200 us transient op at every CI corner.
+   of length L (12 us first), the one the bench's later analyses take, only when one of length 2 L differs from it
+   by less than 0.25 mV on the leakage loop's hold node xch.xpre.ea2, AP, AN, xch.pout and DOUT and by less than
+   0.5 uA of supply current; for a settling tail of time constant tau <= L / ln 2 the L op is then within 0.5 mV
+   and 1 uA of the settled state. Otherwise L doubles, at most 4 rounds a step, and a case that never settles is
+   refused (opok = 0). The accepted L stays set for the rest of the deck and every later op is checked again from
+   there. The transient op runs at a 100 ns step (its step is also its largest time step, so its cost goes with
+   L / step): at ff/85 C the ops at 12, 24, 48, 96 us agree to 6 digits at steps of 5, 20, 50, 100 and 200 ns, and
+   a 48 us transient op took 9.3 s of one core at 5 ns, 0.9 s at 100 ns. A step that gives a non-physical state
+   is left for 20, 5, 2, 1 ns. Seen: ss/-40 C settles at 12 us, tt/27 C at 24 us (AN 1.8 mV off at 12 us),
+   ff/85 C/1.89 V at 48 us (at 12 us ea2 26 mV low, AN 105 mV high, DOUT in the other state, supply +36 uA; 24 us
+   still 3.4 mV off on AN). tests/test_op_settled.tcl holds the op the benches take after the check against a
+   200 us transient op at a 5 ns step at every CI corner.
 8. **Filter re-centred on the corner spread.** The filter's R is the booster's res_xhigh_po load, whose body tc1 is
    about -2.5e-3/K: from -40 to 85 C it falls by about 30 %, so at code 7 the cold slow corner peaks 19 % later
    than the hot fast one, and tt sits nearer the hot end. The base capacitor C0 is now 8.5/4 um (was 6/4) and the
