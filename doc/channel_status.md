@@ -84,7 +84,11 @@ tb_discriminator (block bench). Nominal setting: Rf 50 kOhm, filter code 2 (6.6 
    is left for 20, 5, 2, 1 ns. Seen: ss/-40 C settles at 12 us, tt/27 C at 24 us (AN 1.8 mV off at 12 us),
    ff/85 C/1.89 V at 48 us (at 12 us ea2 26 mV low, AN 105 mV high, DOUT in the other state, supply +36 uA; 24 us
    still 3.4 mV off on AN). tests/test_op_settled.tcl holds the op the benches take after the check against a
-   200 us transient op at a 5 ns step at every CI corner.
+   200 us transient op at a 5 ns step at every CI corner. Not settled and not monitored: the discriminator's
+   internal node xch.xdisc.o3a creeps by about 20 mV per doubling of the transient op (ss/-40 C, ENC case
+   leak2/rf1/code4, saturated discriminator: 346 mV at 12 us, 265 mV at 384 us). Through it the ENC bench's output
+   noise depends on the optran step by up to 0.12 % (that case at 12 us: 3.5058 mV rms at 2, 5 and 50 ns, 3.5100 at
+   1 and 100 ns, 3.5077 at 20 ns); the other figures at ss (same L as before) are unchanged.
 8. **Filter re-centred on the corner spread.** The filter's R is the booster's res_xhigh_po load, whose body tc1 is
    about -2.5e-3/K: from -40 to 85 C it falls by about 30 %, so at code 7 the cold slow corner peaks 19 % later
    than the hot fast one, and tt sits nearer the hot end. The base capacitor C0 is now 8.5/4 um (was 6/4) and the
