@@ -102,7 +102,7 @@ proc ::cacegen::template {name} {
     }
     # models, temperature, DUT and supply in front of the bench's .control (the last .param vdd wins)
     # the project's model library (sim/models.tcl: the kit's sections, res/cap corners combined, xhigh_po restored)
-    set head ".lib [runner::model_lib] CACE\\{corner\\}\n.temp CACE\\{temperature\\}\n.include CACE\\{DUT_path\\}\n.param vdd=CACE\\{vdd\\}\n.control\n"
+    set head ".lib [file dirname [runner::model_lib tt]]/CACE\\{corner\\}.lib.spice CACE\\{corner\\}\n.temp CACE\\{temperature\\}\n.include CACE\\{DUT_path\\}\n.param vdd=CACE\\{vdd\\}\n.control\n"
     set i [string first ".control\n" $text]
     if {$i < 0} { error "cace/gen.tcl: no .control in [file tail $src]" }
     set text "[string range $text 0 [expr {$i - 1}]]$head[string range $text [expr {$i + 9}] end]"

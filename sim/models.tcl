@@ -12,7 +12,8 @@
 #    resistor/capacitor lines taken from the kit's <rc> section; _mm twins likewise. Every include points at the kit's
 #    file where it lies.
 #
-#   models::library        -> path of the library (written if missing or stale); decks use ".lib PATH CORNER"
+#   models::lib_file C     -> the file of corner C's section (the library written if missing or stale); decks use
+#                             ".lib FILE C"
 #   models::corner_parts C -> {mos M rc RC mm 0|1} for a corner name; models::corner_name M RC ?MM? the reverse
 # BEAMTRIM_RES_RESTORE=off writes the library with the kit's resistor models unchanged (tests show what it changes).
 package require Tcl 8.6
@@ -230,28 +231,41 @@ proc ::models::write_atomic {f text} {
     file rename -force $tmp $f
 }
 
-# the library's path; written when missing or older than the kit's files or this script
+# The library: a folder with one file per section (build/models/<variant>/<corner>.lib.spice, each holding that one
+# section), written when missing or older than the kit's files or this script. One file a section because ngspice
+# reads every section's includes of a .lib file: a deck at one corner of a 52-section file took 78 s where the same
+# section alone took 3.6 s (the kit's own 20-section file: 10 s).
 proc ::models::library {} {
     variable here
     set restored [restoring]
-    set lib [file join [dir] [expr {$restored ? "sky130_beamtrim.lib.spice" : "sky130_kit_resistors.lib.spice"}]]
+    set lib [file join [dir] [expr {$restored ? "sky130_beamtrim" : "sky130_kit_resistors"}]]
+    set stamp [file join $lib .written]
     set res [file join [kit_dir] continuous models_resistors.spice]
     set newest 0
     foreach f [list [kit_lib] $res [file join $here models.tcl]] { set newest [expr {max($newest, [file mtime $f])}] }
-    if {[file exists $lib] && [file mtime $lib] >= $newest} { return $lib }
+    if {[file exists $stamp] && [file mtime $stamp] >= $newest} { return $lib }
+    file mkdir $lib
     set rfile ""
     set names {}
     if {$restored} {
         lassign [restore_resistors [readf $res]] rtext names
-        set rfile [file join [dir] models_resistors_restored.spice]
+        set rfile [file join $lib models_resistors_restored.spice]
         write_atomic $rfile "* beam-trim: the kit's $res with behavioural bodies restored (sim/models.tcl): [join $names {, }]\n$rtext"
     }
     set sections [kit_sections]
-    set text "* beam-trim model library, written by sim/models.tcl from [kit_lib]\n"
-    append text "* resistor bodies restored: [expr {$restored ? [join $names {, }] : {none (BEAMTRIM_RES_RESTORE=off)}}]\n"
+    set what [expr {$restored ? [join $names {, }] : {none (BEAMTRIM_RES_RESTORE=off)}}]
     foreach c [corners] {
-        append text "\n.lib $c\n[join [section_lines $sections $c $rfile] \n]\n.endl $c\n"
+        set text "* beam-trim model library section $c, written by sim/models.tcl from [kit_lib]\n"
+        append text "* resistor bodies restored: $what\n"
+        append text ".lib $c\n[join [section_lines $sections $c $rfile] \n]\n.endl $c\n"
+        write_atomic [file join $lib $c.lib.spice] $text
     }
-    write_atomic $lib $text
+    write_atomic $stamp "[clock seconds]\n"
     return $lib
+}
+
+# the file that holds one corner's section: decks say ".lib [models::lib_file C] C"
+proc ::models::lib_file {corner} {
+    corner_parts $corner
+    file join [library] $corner.lib.spice
 }

@@ -70,7 +70,7 @@ proc ::runner::pdk_dir {} {
 }
 
 # the library every deck loads: the kit's sections, MOS and res/cap corners combined, xhigh_po's tc and noise restored
-proc ::runner::model_lib {} { pdk_dir; models::library }
+proc ::runner::model_lib {corner} { pdk_dir; models::lib_file $corner }
 
 # The .spiceinit of every ngspice the project starts: the kit's spinit (ngbehavior=hsa, without which the kit does
 # not load) and one thread a run. Two 2-thread ngspice on 2 cores ran one block deck 80 times slower than two
@@ -285,7 +285,7 @@ proc ::runner::deck {netlist opts} {
     # models and conditions go right after the title line so every instance sees them
     set head [list [lindex $lines 0] \
                   "* beam-trim runner: corner [dict get $opts corner] temp [dict get $opts temp] vdd [dict get $opts vdd] seed [dict get $opts seed]" \
-                  ".lib [model_lib] [dict get $opts corner]" \
+                  ".lib [model_lib [dict get $opts corner]] [dict get $opts corner]" \
                   ".temp [dict get $opts temp]"]
     foreach inc [dict get $opts includes] { lappend head ".include $inc" }
     # the corner's supply and run-time parameters override the bench's defaults: ngspice keeps the last .param

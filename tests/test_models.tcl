@@ -35,7 +35,7 @@ proc law {t} {
 proc measure_resistor {restore} {
     global work
     set ::env(BEAMTRIM_RES_RESTORE) $restore
-    set lib [runner::model_lib]
+    set lib [runner::model_lib tt]
     unset ::env(BEAMTRIM_RES_RESTORE)
     set deck [file join $work r_$restore.spice]
     set fh [open $deck w]
@@ -153,12 +153,12 @@ test corners-other-sets {skew and mc decks match corners.tsv; the full set is th
         [llength [lsort -unique [lmap c $full {join [dict values $c] /}]]] [lsort -unique [lmap c $full {dict get $c corner}]]
 } -result {{} {} 225 225 {ff ff_hh ff_hl ff_lh ff_ll fs fs_hh fs_hl fs_lh fs_ll sf sf_hh sf_hl sf_lh sf_ll ss ss_hh ss_hl ss_lh ss_ll tt tt_hh tt_hl tt_lh tt_ll}}
 test corners-full-sections {every section of the full set has the parts its name says} -body {
-    set lib [runner::model_lib]
     set bad {}
     foreach c [lsort -unique [lmap c [runner::corner_set full] {list [dict get $c corner] [dict get $c mos] [dict get $c rc]}]] {
         lassign $c name mos rc
-        if {[section_parts $lib $name] ne [expected_parts $mos $rc]} { lappend bad $name }
-        if {[section_parts $lib ${name}_mm] ne [expected_parts $mos $rc]} { lappend bad ${name}_mm }
+        foreach n [list $name ${name}_mm] {
+            if {[section_parts [runner::model_lib $n] $n] ne [expected_parts $mos $rc]} { lappend bad $n }
+        }
     }
     set bad
 } -result {}
@@ -168,7 +168,7 @@ test corners-planted-deck {a deck at the MOS corner without its res/cap pair fai
     list [llength $a] [string match "*ss_hh: section ss is*" $a] [llength $b]
 } -result {1 1 1}
 test corners-planted-section {a library section whose res/cap lines were not replaced fails} -body {
-    set lib [runner::model_lib]
+    set lib [runner::model_lib ss_hh]
     set bad [file join $::work bad.lib.spice]
     set t [readf $lib]
     regexp {\n\.lib ss_hh\n.*?\n\.endl ss_hh\n} $t sec
@@ -194,13 +194,14 @@ test cace-template-library {CACE's bench copies load the project library} -body 
     source [file join $root cace gen.tcl]
     cacegen::template current
     set t [readf [file join $cacegen::tdir current.sch]]
-    regexp -line {^\.lib (\S+) } $t -> lib
-    expr {$lib eq [runner::model_lib]}
-} -result 1
+    regexp -line {^\.lib (\S+) (\S+)} $t -> lib sec
+    set cond "CACE\\{corner\\}"
+    list [expr {[string map [list $cond ss_hh] $lib] eq [runner::model_lib ss_hh]}] [expr {$sec eq $cond}]
+} -result {1 1}
 test runner-deck-library {a runner deck (schematic and extracted views, trim sessions) loads the project library at its corner} -body {
     set job [runner::prepare good_divider corner ss_hh temp -40 vdd 1.71 netlist [file join $::work divider.spice]]
     lassign [deck_corner [readf [dict get $job deck]]] sec - - lib
-    list $sec [expr {$lib eq [runner::model_lib]}]
+    list $sec [expr {$lib eq [runner::model_lib ss_hh]}]
 } -result {ss_hh 1}
 
 cleanupTests

@@ -174,7 +174,7 @@ proc mm_pair {corner} {
     file mkdir $dir
     runner::spiceinit $dir
     write [file join $dir deck.spice] "* two extracted instances of one size
-.lib [runner::model_lib] $corner
+.lib [runner::model_lib $corner] $corner
 V1 d 0 0.9
 V2 g 0 0.9
 XA da g 0 0 $rest
