@@ -72,7 +72,7 @@ pins:
 default_conditions:
   corner:
     display: Corner
-    description: Process corner: MOS and res/cap (section of the model library sim/models.tcl writes from the kit)
+    description: Process corner, MOS and res/cap (section of the model library sim/models.tcl writes from the kit)
     typical: tt
   temperature:
     display: Temperature

@@ -68,8 +68,10 @@ test yaml-rows {every CI corner of gain, peaking, walk and ENC and every ci+skew
     is a CACE parameter, with the spec's limits} -body {
     set y [cacegen::readf [file join $root cace channel.yaml]]
     set missing {}
-    foreach p {gain peaking walk enc} { foreach c {tt ss ff} { if {![regexp -line "^  ${p}_$c:\$" $y]} { lappend missing ${p}_$c } } }
-    foreach p {current dnl} { foreach c {tt ss ff sf fs} { if {![regexp -line "^  ${p}_$c:\$" $y]} { lappend missing ${p}_$c } } }
+    set ci [lmap c [runner::corner_set ci] {dict get $c corner}]
+    set skew [lmap c [runner::corner_set skew] {dict get $c corner}]
+    foreach p {gain peaking walk enc} { foreach c $ci { if {![regexp -line "^  ${p}_$c:\$" $y]} { lappend missing ${p}_$c } } }
+    foreach p {current dnl} { foreach c [concat $ci $skew] { if {![regexp -line "^  ${p}_$c:\$" $y]} { lappend missing ${p}_$c } } }
     foreach p {threshold_mc_tt drc_magic drc_klayout lvs} { if {![regexp -line "^  $p:\$" $y]} { lappend missing $p } }
     list $missing [regexp {gain_tt:.*?gain:\s+minimum:\s+value: 50\s+maximum:\s+value: 70} $y] [regexp {corner:\s+typical: tt_mm} $y]
 } -result {{} 1 1}

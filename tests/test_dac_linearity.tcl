@@ -110,7 +110,7 @@ for {set c 0} {$c < 256} {incr c} {
 }
 for {set c 0} {$c < 256} {incr c} {
     foreach dac {ta tb g} {
-        puts $fh [join [list dac_linearity schematic ss -40 1.71 0 1 dac_iout:${dac}_$c [lindex $good $c] A] \t]
+        puts $fh [join [list dac_linearity schematic ss_hh -40 1.71 0 1 dac_iout:${dac}_$c [lindex $good $c] A] \t]
     }
 }
 puts $fh [join [list dac_linearity schematic tt 27 1.80 0 1 dac_compl:ta [expr {0.05 * $lsb}] A] \t]
@@ -144,7 +144,7 @@ test script-rerun {a second pass replaces its rows instead of adding to them} -b
     llength [dict get [derived] tt/0/dac_dnl:ta]
 } -result 1
 
-test check-holds-dnl {make check reads the planted DNL as FAIL at tt, the ideal ss corner as PASS, ff (nothing) as FAIL} -body {
+test check-holds-dnl {make check reads the planted DNL as FAIL at tt, the ideal ss_hh corner as PASS, ff_ll (nothing) as FAIL} -body {
     set spec [file join $dir .. dac_linearity_spec.tsv]
     set fh [open $spec w]
     puts $fh [join {id name unit limit_min limit_max brief_min brief_max limit_reason brief_conditions bench views corners} \t]
@@ -154,7 +154,7 @@ test check-holds-dnl {make check reads the planted DNL as FAIL at tt, the ideal 
     set v {}
     foreach r [runner::read_tsv [file join $dir .. dac_linearity_check.tsv]] { lappend v [dict get $r corner] [dict get $r verdict] }
     set v
-} -result {tt FAIL ss PASS ff FAIL}
+} -result {tt FAIL ss_hh PASS ff_ll FAIL}
 
 test superposition-gate {a full sweep that the element codes cannot reproduce (an interaction of 0.05 LSB
     between bit 0 and the MSB) makes the script exit 1: composed Monte Carlo runs would not be trusted} -body {

@@ -77,7 +77,31 @@ So the slow extreme is ss MOS, res/cap high, -40 C, 1.71 V, and the fast one ff 
 
 ## Figures at the new CI corners (schematic)
 
-`make test` on 6 cores at 7364f4e (then the not-met list). Old = the previous CI corners (tt, ss/-40/1.71,
+`make test` at 6c1a675 (schematic view). Old = the previous CI corners (tt, ss/-40/1.71,
 ff/85/1.89, res/cap typical, xhigh_po tc not applied, walk with CAL-step charges, ff op unsettled).
 
-FIGURES
+| row | limit | tt old -> new | slow: ss -> ss_hh/-40/1.71 | fast: ff -> ff_ll/85/1.89 |
+|---|---|---|---|---|
+| gain (mV/fC, worst case) | 50..70 | 53.09 -> 53.02 | 54.47 -> 62.33 | 53.57 -> **49.44** |
+| peaking_error (%, worst code) | <= 10 | 2.26 -> 2.54 | 6.82 -> **32.3** | 6.64 -> **24.3** |
+| time_walk (ns) | <= 5 | 3.59 -> 3.91 | 3.88 -> 4.76 | 3.46 -> 3.36 |
+| enc (e-, worst case) | <= 1000 | 772 -> 774 | 680 -> 712 | 852 -> 889 |
+| trnoise_agreement (%) | <= 10 | 2.37 -> 1.86 | 1.68 -> 2.80 | 1.38 -> 1.06 |
+| rice_peaking_error (%, worst code; code 0 not reproducible, issue 19) | <= 15 | 6.10 -> 6.14 | 3.50 -> 8.23 | 1.32 -> 3.77 |
+| supply_current (mA) | <= 4 | 2.930 -> 2.931 | 2.835 -> 2.816 | 3.050 -> 3.047 |
+| feedback_values (kOhm, 50 k / 25 k setting) | 25..50 | 49.82 / 25.09 -> 49.58 / **24.97** | 49.81 / 25.39 -> **67.61** / 34.29 | 49.80 / 25.06 -> 36.89 / **18.61** |
+| leakage_shift (fC, new row) | <= 0.5 | **3.12** | **7.59** | **1.81** |
+| dac_dnl (LSB) | <= 0.5 | 0.161 -> 0.161 (30-run MC) | 0.002 | 0.003 |
+
+sf and fs (27 C, 1.80 V, res/cap typical): supply 2.869 and 2.993 mA (before: 2.869, 2.993).
+
+Bold = fails. The failures are listed in spec/not_met.tsv with their reasons. No limit and no design changed in
+this issue: issue 20 re-designs the channel for these corners.
+
+- **gain, peaking and feedback.** They follow the xhigh_po resistors. At ss_hh/-40 the resistors are 1.15 x 1.17 =
+  1.35 of typical; at ff_ll/85 they are 0.85 x 0.86 = 0.73.
+- **feedback at tt.** The 25 k setting reads 24.97 kOhm at 27 C: 0.5 % under its 25 C value through tc1.
+- **supply at ff.** The old ff figure (3.050 mA) came from an unsettled operating point. Settled, the same corner
+  gives 3.013 mA (sim/op_checked.ngs, tests/test_op_settled.tcl).
+- **walk.** It now injects exact charges (tests/test_walk_charge.tcl). The old figures came from CAL steps of
+  q/52 fF into the drawn 55.1 fF.
