@@ -36,35 +36,35 @@ module beamtrim_channel(IN, CAL, IREF, RF25, S0, S1, S2, AP, AN, DOUT, VDD, VSS)
     // --- gain and shaping ---
     // BEGIN measured parameters: written by views/va_params.tcl from the transistor-level channel's results
     // (build/results/*.schematic.tsv, tt/27/1.80); each line cites its bench and quantity. Do not edit by hand.
-    parameter real gain = 0.0530946 from [0:inf);  // charge_response gain:leak0 = 53.09 mV/fC (Rf 50 kOhm, code 2, 0 uA)
-    parameter real gr0 = 1.33185 from [0:inf);  // peaking_codes peak_2fc:code0 / peak_2fc:code2 = 147.4 / 110.6 mV
-    parameter real gr1 = 1.1545 from [0:inf);  // peaking_codes peak_2fc:code1 / peak_2fc:code2 = 127.7 / 110.6 mV
-    parameter real gr2 = 1 from [0:inf);  // peaking_codes peak_2fc:code2 / peak_2fc:code2 = 110.6 / 110.6 mV
-    parameter real gr3 = 0.903137 from [0:inf);  // peaking_codes peak_2fc:code3 / peak_2fc:code2 = 99.93 / 110.6 mV
-    parameter real gr4 = 0.796717 from [0:inf);  // peaking_codes peak_2fc:code4 / peak_2fc:code2 = 88.15 / 110.6 mV
-    parameter real gr5 = 0.736999 from [0:inf);  // peaking_codes peak_2fc:code5 / peak_2fc:code2 = 81.55 / 110.6 mV
-    parameter real gr6 = 0.675923 from [0:inf);  // peaking_codes peak_2fc:code6 / peak_2fc:code2 = 74.79 / 110.6 mV
-    parameter real gr7 = 0.634212 from [0:inf);  // peaking_codes peak_2fc:code7 / peak_2fc:code2 = 70.17 / 110.6 mV
-    parameter real g25_ratio = 0.740932 from [0:inf);  // charge_response gain_rf25k:leak0 / gain:leak0 = 39.34 / 53.09
-    parameter real tp0 = 4.97328e-09 from [0:inf);  // peaking_codes peaking_time:code0 = 4.973 ns
-    parameter real tp1 = 5.86433e-09 from [0:inf);  // peaking_codes peaking_time:code1 = 5.864 ns
-    parameter real tp2 = 6.55489e-09 from [0:inf);  // peaking_codes peaking_time:code2 = 6.555 ns
-    parameter real tp3 = 7.19668e-09 from [0:inf);  // peaking_codes peaking_time:code3 = 7.197 ns
-    parameter real tp4 = 7.60106e-09 from [0:inf);  // peaking_codes peaking_time:code4 = 7.601 ns
-    parameter real tp5 = 8.12262e-09 from [0:inf);  // peaking_codes peaking_time:code5 = 8.123 ns
-    parameter real tp6 = 8.53305e-09 from [0:inf);  // peaking_codes peaking_time:code6 = 8.533 ns
-    parameter real tp7 = 8.98958e-09 from [0:inf);  // peaking_codes peaking_time:code7 = 8.99 ns
-    parameter real cinj = 5.41829e-14 from [0:inf);  // 52 fF x peaking_codes peak_2fc:code2 / (2 fC x gain:leak0) = 52 fF x 110.6 / (2 x 53.09)
-    parameter real kth_ap = 4.79229 from [0:inf);  // va_threshold thr_d:ap:k0..k255, least-squares slope -4.792 mV/uA
-    parameter real kth_an = 4.67411 from [0:inf);  // va_threshold thr_d:an:k0..k255, least-squares slope 4.674 mV/uA
-    parameter real vcm = 1.05411;  // va_threshold thr_vcm = 1.054 V
-    parameter real vrest = 0.034919;  // va_threshold thr_d:ap:k0 = 34.92 mV (v(ap)-v(an) at rest)
-    parameter real voff = -0.0030467;  // va_threshold thr_vtrip = -0.0907 mV less 2 walk_k/t_rst (the model's static overdrive)
-    parameter real walk_k = 4.434e-12 from [0:inf);  // fitted: model time_walk 3.590 ns through tb_time_walk, transistor time_walk 3.586 ns
-    parameter real idd = 0.00292027 from [0:inf);  // supply_op supply_current = 2.93 mA less the 10 uA IREF
-    parameter real enc_e = 759.413 from [0:inf);  // enc_noise enc_vs_code:code0..7 at tp_meas (2 uA, Rf 50 kOhm): ENC^2 = a/tp + b + c tp fit, ENC at 8 ns
+    parameter real gain = 0.0530229 from [0:inf);  // charge_response gain:leak0 = 53.02 mV/fC (Rf 50 kOhm, code 2, 0 uA)
+    parameter real gr0 = 1.33207 from [0:inf);  // peaking_codes peak_2fc:code0 / peak_2fc:code2 = 147.1 / 110.5 mV
+    parameter real gr1 = 1.15456 from [0:inf);  // peaking_codes peak_2fc:code1 / peak_2fc:code2 = 127.5 / 110.5 mV
+    parameter real gr2 = 1 from [0:inf);  // peaking_codes peak_2fc:code2 / peak_2fc:code2 = 110.5 / 110.5 mV
+    parameter real gr3 = 0.902979 from [0:inf);  // peaking_codes peak_2fc:code3 / peak_2fc:code2 = 99.74 / 110.5 mV
+    parameter real gr4 = 0.796561 from [0:inf);  // peaking_codes peak_2fc:code4 / peak_2fc:code2 = 87.99 / 110.5 mV
+    parameter real gr5 = 0.736771 from [0:inf);  // peaking_codes peak_2fc:code5 / peak_2fc:code2 = 81.38 / 110.5 mV
+    parameter real gr6 = 0.675669 from [0:inf);  // peaking_codes peak_2fc:code6 / peak_2fc:code2 = 74.63 / 110.5 mV
+    parameter real gr7 = 0.633886 from [0:inf);  // peaking_codes peak_2fc:code7 / peak_2fc:code2 = 70.02 / 110.5 mV
+    parameter real g25_ratio = 0.740629 from [0:inf);  // charge_response gain_rf25k:leak0 / gain:leak0 = 39.27 / 53.02
+    parameter real tp0 = 4.96134e-09 from [0:inf);  // peaking_codes peaking_time:code0 = 4.961 ns
+    parameter real tp1 = 5.84769e-09 from [0:inf);  // peaking_codes peaking_time:code1 = 5.848 ns
+    parameter real tp2 = 6.53431e-09 from [0:inf);  // peaking_codes peaking_time:code2 = 6.534 ns
+    parameter real tp3 = 7.1725e-09 from [0:inf);  // peaking_codes peaking_time:code3 = 7.173 ns
+    parameter real tp4 = 7.5745e-09 from [0:inf);  // peaking_codes peaking_time:code4 = 7.574 ns
+    parameter real tp5 = 8.09211e-09 from [0:inf);  // peaking_codes peaking_time:code5 = 8.092 ns
+    parameter real tp6 = 8.49956e-09 from [0:inf);  // peaking_codes peaking_time:code6 = 8.5 ns
+    parameter real tp7 = 8.95335e-09 from [0:inf);  // peaking_codes peaking_time:code7 = 8.953 ns
+    parameter real cinj = 5.41635e-14 from [0:inf);  // 52 fF x peaking_codes peak_2fc:code2 / (2 fC x gain:leak0) = 52 fF x 110.5 / (2 x 53.02)
+    parameter real kth_ap = 4.78052 from [0:inf);  // va_threshold thr_d:ap:k0..k255, least-squares slope -4.781 mV/uA
+    parameter real kth_an = 4.65657 from [0:inf);  // va_threshold thr_d:an:k0..k255, least-squares slope 4.657 mV/uA
+    parameter real vcm = 1.05485;  // va_threshold thr_vcm = 1.055 V
+    parameter real vrest = 0.0367535;  // va_threshold thr_d:ap:k0 = 36.75 mV (v(ap)-v(an) at rest)
+    parameter real voff = -0.00410621;  // va_threshold thr_vtrip = -0.1007 mV less 2 walk_k/t_rst (the model's static overdrive)
+    parameter real walk_k = 6.00829e-12 from [0:inf);  // fitted: model time_walk 3.909 ns through tb_time_walk, transistor time_walk 3.910 ns
+    parameter real idd = 0.00292085 from [0:inf);  // supply_op supply_current = 2.931 mA less the 10 uA IREF
+    parameter real enc_e = 766.099 from [0:inf);  // enc_noise enc_vs_code:code0..7 at tp_meas (2 uA, Rf 50 kOhm): ENC^2 = a/tp + b + c tp fit, ENC at 8 ns
     parameter real frac_1f = 0 from [0:1];  // enc_noise enc_vs_code:code0..7 at tp_meas (2 uA, Rf 50 kOhm): ENC^2 = a/tp + b + c tp fit, b share
-    parameter real frac_par = 0.712175 from [0:1];  // enc_noise enc_vs_code:code0..7 at tp_meas (2 uA, Rf 50 kOhm): ENC^2 = a/tp + b + c tp fit, c share
+    parameter real frac_par = 0.728027 from [0:1];  // enc_noise enc_vs_code:code0..7 at tp_meas (2 uA, Rf 50 kOhm): ENC^2 = a/tp + b + c tp fit, c share
     // END measured parameters
     // peaking time scale with Rf 25 kOhm: not measured at transistor level (no bench reports it); 1 = unchanged
     parameter real tp25_scale = 1.0 from (0:inf);
