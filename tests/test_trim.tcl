@@ -42,7 +42,7 @@ proc check_corner {name rows} {
     set dir [file join $out $name]
     file delete -force $dir; file mkdir $dir
     set all {}
-    foreach {c t v} {tt_mm 27 1.80 ss_mm -40 1.71 ff_mm 85 1.89} {
+    foreach {c t v} {tt_mm 27 1.80 ss_hh_mm -40 1.71 ff_ll_mm 85 1.89} {
         foreach r $rows { lappend all [list trim_mc schematic $c $t $v {*}[lrange $r 3 3] 1 {*}[lrange $r 0 2]] }
     }
     # each corner's figures (per leakage when the rows' names carry one) as trim.tcl makes them
@@ -66,17 +66,17 @@ test thresholds-from-raw {Q = (Vtrip - D) / G before and after trim, error, reac
 test good-corner-passes {30 runs, sigma 1 fC, residual 0.01 fC, reach 10 fC: range/sigma > 4, check PASS at each corner} -body {
     set rows [corner_rows 30 1.0 0.01]
     list [format %.3f [stat $rows trim_residual_rms]] [expr {[stat $rows trim_range_sigma] > 4}] [check_corner good $rows]
-} -result {0.010 1 {trim_range_sigma/ff/PASS trim_range_sigma/ss/PASS trim_range_sigma/tt/PASS trim_residual_rms/ff/PASS trim_residual_rms/ss/PASS trim_residual_rms/tt/PASS}}
+} -result {0.010 1 {trim_range_sigma/ff_ll/PASS trim_range_sigma/ss_hh/PASS trim_range_sigma/tt/PASS trim_residual_rms/ff_ll/PASS trim_residual_rms/ss_hh/PASS trim_residual_rms/tt/PASS}}
 
 test planted-residual {planted fault: every run 0.08 fC off target after trim -> trim_residual_rms FAIL} -body {
     set rows [corner_rows 30 1.0 0.08]
     list [format %.3f [stat $rows trim_residual_rms]] [lsearch -all -inline [check_corner resid $rows] trim_residual_rms/*]
-} -result {0.080 {trim_residual_rms/ff/FAIL trim_residual_rms/ss/FAIL trim_residual_rms/tt/FAIL}}
+} -result {0.080 {trim_residual_rms/ff_ll/FAIL trim_residual_rms/ss_hh/FAIL trim_residual_rms/tt/FAIL}}
 
 test planted-short-range {planted fault: reach 3 fC with sigma 1 fC -> range/sigma < 4 -> trim_range_sigma FAIL} -body {
     set rows [corner_rows 30 1.0 0.01 3.0]
     list [expr {[stat $rows trim_range_sigma] < 4}] [lsearch -all -inline [check_corner short $rows] trim_range_sigma/*]
-} -result {1 {trim_range_sigma/ff/FAIL trim_range_sigma/ss/FAIL trim_range_sigma/tt/FAIL}}
+} -result {1 {trim_range_sigma/ff_ll/FAIL trim_range_sigma/ss_hh/FAIL trim_range_sigma/tt/FAIL}}
 
 test leak-worst-case {a corner trimmed at 0 and 2 uA: figures per leakage; planted fault: 0.08 fC residual at 2 uA only -> the row FAILs, the 0 uA figure alone passes} -body {
     set good [corner_rows 30 1.0 0.01]
@@ -87,7 +87,7 @@ test leak-worst-case {a corner trimmed at 0 and 2 uA: figures per leakage; plant
     }
     list [lsort $fig] [lsearch -all -inline [check_corner leak2bad $all] trim_residual_rms/*] \
         [lsearch -all -inline [check_corner leak0only [at_leak $good 0]] trim_residual_rms/*]
-} -result {{trim_residual_rms:leak0=0.010 trim_residual_rms:leak2=0.080} {trim_residual_rms/ff/FAIL trim_residual_rms/ss/FAIL trim_residual_rms/tt/FAIL} {trim_residual_rms/ff/PASS trim_residual_rms/ss/PASS trim_residual_rms/tt/PASS}}
+} -result {{trim_residual_rms:leak0=0.010 trim_residual_rms:leak2=0.080} {trim_residual_rms/ff_ll/FAIL trim_residual_rms/ss_hh/FAIL trim_residual_rms/tt/FAIL} {trim_residual_rms/ff_ll/PASS trim_residual_rms/ss_hh/PASS trim_residual_rms/tt/PASS}}
 
 test leak-table {the table has one line per corner and leakage, with the resting-level shift from 0 uA} -body {
     set rows [corner_rows 30 1.0 0.01]
@@ -197,7 +197,7 @@ test worker-folders {the two parts of a corner and its nominal session each get 
 test table-and-plot {per-corner table names the cold slow corner; histograms written by gnuplot} -body {
     set rows [corner_rows 30 1.0 0.01]
     set all {}
-    foreach {c t v} {tt_mm 27 1.80 ss_mm -40 1.71} {
+    foreach {c t v} {tt_mm 27 1.80 ss_hh_mm -40 1.71} {
         foreach r $rows { lappend all [list trim_mc schematic $c $t $v [lindex $r 3] 1 {*}[lrange $r 0 2]] }
         foreach d [derive::trim_corner $rows] { lappend all [list trim_mc schematic $c $t $v all 1 {*}$d] }
     }
