@@ -37,7 +37,7 @@ proc step {step args} {
     set rc [catch {exec make -s $step {*}$args 2>@1} out]
     set el [expr {[clock seconds] - $s}]
     timed "make $step" $el [expr {$rc ? "failed" : "passed"}]
-    # make sim's own parts: each bench's corners in sequence (sim/signoff.tcl prints the time of each)
+    # make sim's own parts: each bench from its first corner's start to its last one's end (sim/signoff.tcl prints them)
     foreach {- b t} [regexp -all -inline -line {^signoff: (\S+) done in (\d+) s$} $out] { lappend ::bench_times [list $b $t] }
     if {$rc} {
         incr failed
@@ -125,7 +125,7 @@ puts [format "  %-32s %7s  %-7s %s" step time result load]
 foreach t [lsort -index 1 -integer -decreasing $times] { puts [format "  %-32s %7d  %-7s %s" {*}$t] }
 puts [format "  %-32s %7d" total $total]
 if {[llength $bench_times]} {
-    puts "make sim by bench (s; each bench's corners one after another, [runner::nproc] benches at a time)"
+    puts "make sim by bench (s; first corner started to last corner done; [runner::nproc] (bench, corner) runs at a time)"
     foreach t [lsort -index 1 -integer -decreasing $bench_times] { puts [format "  %-32s %7d" {*}$t] }
 }
 puts "total time $total s"

@@ -39,13 +39,12 @@ tests/test_environment.tcl runs setup, the runner, Magic, netgen, KLayout, tclli
 Versions as the tools print them and `apt-cache policy` gives them (Debian 13.6). Debian's netgen-lvs 1.5.133 ran
 an LVS with the kit's sky130A_setup.tcl here; the older Debian versions of the others were not run through the flow.
 
-On 2 cores (a clean clone, `taskset -c 0,1`, HOME an empty folder), measured on bae3a5f on a machine whose ngspice
-runs 1.7 times slower than the one of the earlier figures: `make` 1205 s and `.ci/run` 4077 s, of which `make sim`
-is 2747 s (rice_crossings takes one of the two cores for most of it, its three corners one after another). On the
-earlier machine the same `make sim` took 1590 s, `make` 701 s and `.ci/run` 2201 s (2a53768). The steps issue 16
-lengthened or added, here against the earlier machine: test_va_model 242 s (53; it now runs the ENC bench's full
-form at tt), make pex 186 s (38; the extracted ENC and feedback benches), make faults 148 s (106; the extraction
-check), test_environment 14 s and test_gates 8 s (new). CI prints each step's time at its end.
+On 2 cores (a clean clone, `taskset -c 0,1`, HOME an empty folder), measured on ee5f327 on a machine whose ngspice
+runs 1.7 times slower than the one of the earlier figures: `.ci/run` 3500 s, of which `make sim` is 2391 s. make sim
+pools every (bench, corner) pair on the cores (sim/signoff.tcl) and is CPU-bound: on 8 cores its user time was
+4976 s, of which the Rice bench's three corners took 2769 s (880 / 1124 / 765 s at tt / ss_hh / ff_ll). The longest tests: test_trim 223 s, test_op_settled 120 s, test_noise
+94 s, test_layout_blocks 89 s, test_va_model 83 s. On the earlier machine make sim took 1590 s, `make` 701 s and
+`.ci/run` 2201 s (2a53768). CI prints each step's time at its end.
 
 Packages: the brief's gnuplot is Debian's `gnuplot-nox` (pngcairo terminal), tcllib is Debian's `tcllib`,
 CACE is PyPI's `cace`, pinned to 2.13.0. All are served here; none had to be replaced.
