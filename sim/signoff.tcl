@@ -37,12 +37,11 @@ foreach b $benches {
         dict lappend parts $b $part
     }
     dict set left $b $i
-    dict set started $b [clock seconds]
 }
 set slots [runner::nproc]
 set fail {}
 set running {}
-set running_any {}
+set started {}
 set ::env(BEAMTRIM_JOBS) 1
 proc reap {chn b part} {
     global running fail left parts started
@@ -70,10 +69,7 @@ while {[llength $tasks] || [dict size $running]} {
     while {[llength $tasks] && [dict size $running] < $slots} {
         lassign [lindex $tasks 0] b part args
         set tasks [lrange $tasks 1 end]
-        if {[dict get $left $b] == [llength [dict get $parts $b]] && ![dict exists $running_any $b]} {
-            dict set started $b [clock seconds]
-        }
-        dict set running_any $b 1
+        if {![dict exists $started $b]} { dict set started $b [clock seconds] }
         set chn [open "|[list [info nameofexecutable] [file join $runner::root sim run.tcl] {*}$args] 2>@stderr" r]
         fconfigure $chn -blocking 0 -buffering line
         fileevent $chn readable [list reap $chn $b $part]
