@@ -32,8 +32,7 @@ if {[catch {
     } else {
         set s [dict get $o -set]
         if {$s eq ""} { set s [dict get $info set_[dict get $o -mode]] }
-        set corners {}
-        foreach name [split $s +] { lappend corners {*}[runner::corner_set $name] }
+        set corners [runner::corner_set $s]
     }
     # mismatch benches take the *_mm twin of each process corner
     set mm [expr {[dict exists $info mismatch] && [dict get $info mismatch] eq "yes"}]

@@ -108,9 +108,10 @@ proc ::runner::read_tsv {file} {
 }
 
 # the corners of a set: dicts {corner mos rc temp vdd}; corner is the model section (models::corner_name). A field
-# holding a comma list stands for the product of its values.
+# holding a comma list stands for the product of its values. Sets joined by + (ci+skew) give their corners in turn.
 proc ::runner::corner_set {name} {
     variable root
+    if {[string match *+* $name]} { return [concat {*}[lmap s [split $name +] {corner_set $s}]] }
     set out {}
     foreach r [read_tsv [file join $root spec corners.tsv]] {
         if {[dict get $r set] ne $name} continue

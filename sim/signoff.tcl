@@ -25,8 +25,7 @@ foreach b $benches {
         set m ci
     } else {
         set info [runner::bench_info $b]
-        set cs {}
-        foreach name [split [dict get $info set_$mode] +] { lappend cs {*}[runner::corner_set $name] }
+        set cs [runner::corner_set [dict get $info set_$mode]]
         set m $mode
     }
     set i 0

@@ -614,7 +614,7 @@ proc ::trim::main {} {
     if {[dict get $o -corner] ne ""} {
         lappend corners [dict create corner [regsub {_mm$} [dict get $o -corner] {}] temp [dict get $o -temp] vdd [dict get $o -vdd]]
     } else {
-        foreach s [split [dict get $o -set] +] { lappend corners {*}[runner::corner_set $s] }
+        set corners [runner::corner_set [dict get $o -set]]
     }
     set out [dict get $o -out]
     if {$out eq ""} { set out [file join $runner::build results trim_mc.[dict get $o -view].tsv] }
