@@ -23,6 +23,8 @@
 #   edits   list of edits, each a dict with kind and stage (pre|post, default pre):
 #     subst   file F (relative to the copy), re REGEXP, sub SUBSPEC, count N (matches required, default 1)
 #     append  file F, text TEXT (appended as lines)
+#     patch   file F: a unified diff (relative to the copy, e.g. tests/cases/x.patch), applied with patch -p1; it
+#             starts with the planted-test-bug lines (plant_header) and every hunk must apply without offset or fuzz
 #     scale   file F (xschem schematic), inst NAME, prop P, factor X: property P of instance NAME times X
 #     env     var V, value X (set while building the layout and running the checks)
 #     mag_short  file F.mag (relative to the layout dir), layer L: bridge the two closest vertical L segments
@@ -73,6 +75,7 @@ proc ::faults::load_case {file} {
         if {![dict exists $e kind]} { error "[file tail $file]: an edit without kind" }
         switch -- [dict get $e kind] {
             subst { set need {file re sub} }
+            patch { set need {file} }
             append { set need {file text} }
             env { set need {var value} }
             scale { set need {file inst prop factor} }
@@ -141,10 +144,40 @@ proc ::faults::mag_rects {text layer} {
     return $out
 }
 
+# The first lines every planted test bug (fault file or patch) carries: "" when present, else what is missing.
+proc ::faults::plant_header {text} {
+    set l [split $text \n]
+    set want {
+        {^# Deliberate test bug: planted in a copy of the design by \S.*, never in the product\.$}
+        {^# Breaks: \S}
+        {^# Caught by: \S}
+    }
+    foreach re $want ln [lrange $l 0 2] {
+        if {![regexp -- $re $ln]} { return "line [expr {[lsearch -exact $want $re] + 1}] is not /$re/" }
+    }
+    return ""
+}
+
+# a unified diff (its paths one level deep, a/ b/) applied to the copy with patch; every hunk must apply exactly
+proc ::faults::apply_patch {copy pfile} {
+    if {![file exists $pfile]} { error "patch: no file $pfile" }
+    set why [plant_header [readfile $pfile]]
+    if {$why ne ""} { error "patch [file tail $pfile]: not a planted test bug ($why)" }
+    if {[catch {exec patch -p1 --batch --forward --fuzz=0 --no-backup-if-mismatch -d $copy -i $pfile 2>@1} out]} {
+        error "patch [file tail $pfile] did not apply: [string trim $out]"
+    }
+    if {[regexp -nocase {offset|fuzz|FAILED|ignored} $out]} { error "patch [file tail $pfile] did not apply exactly: [string trim $out]" }
+    return "[file tail $pfile]: [llength [regexp -all -inline -line {^patching file} $out]] file(s) patched"
+}
+
 # apply one edit inside the copy; returns a one-line description; error when it did not apply
 proc ::faults::apply_edit {copy laydir e} {
     set kind [dict get $e kind]
     switch -- $kind {
+        patch {
+            # file: the diff, relative to the copy (the copy holds tests/cases)
+            return [apply_patch $copy [file join $copy [dict get $e file]]]
+        }
         env {
             set ::env([dict get $e var]) [dict get $e value]
             return "env [dict get $e var]=[dict get $e value]"
