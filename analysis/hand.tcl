@@ -8,7 +8,7 @@
 #    ss/-40 C/1.71 V, L = 0.15 and 0.5 um;
 # 2. computes the CR-RC^3 ENC (analysis/enc_model.tcl) over peaking time, detector capacitance, width and current;
 # 3. chooses the input device, checks headroom, GBP, gain, current budget, polarity and leakage scheme;
-# 4. confirms or revises every row of ../shared/spec/brief.tsv (build/hand/limits.tsv);
+# 4. confirms or revises every row of ../shared/spec/requirements.tsv (build/hand/limits.tsv);
 # 5. cross-checks the hand ENC against an ngspice .noise of the chosen device with an ideal shaper
 #    (xschem/analysis/tb_enc_crosscheck.sch);
 # 6. writes doc/hand_analysis.md, doc/img/hand_*.png and build/hand/*.tsv.
@@ -789,8 +789,8 @@ proc ::hand::main {} {
 
     tick "cross-check"
     # -- limits -------------------------------------------------------------------------------------------
-    # the customer brief as kept in tests/fixtures (a test holds it equal to ../shared/spec/brief.tsv)
-    set brief [runner::read_tsv [file join $::hand::root tests fixtures brief.tsv]]
+    # the customer brief as kept in tests/fixtures (a test holds it equal to ../shared/spec/requirements.tsv)
+    set brief [runner::read_tsv [file join $::hand::root tests fixtures requirements.tsv]]
     set ebt [dict get $bd $tt $rfw]; set ebs [dict get $bd $ss $rfw]
     set encw [expr {max([dict get $ebt total], [dict get $ebs total])}]
     set o_t [dict get $off $tt]; set o_s [dict get $off $ss]

@@ -4,10 +4,19 @@ source [file join [file dirname [info script]] runner.tcl]
 
 namespace eval ::spec {}
 
-# The brief is copied into tests/fixtures so a clean clone carries it; shared_brief is the customer's original,
-# present on the project's machines, which a test holds the copy equal to.
-proc ::spec::brief_file {} { file join $::runner::root tests fixtures brief.tsv }
-proc ::spec::shared_brief {} { file normalize [file join $::runner::root .. shared spec brief.tsv] }
+# The customer's requirements are copied into tests/fixtures so a clean clone carries them; shared_brief is the
+# customer's original beside the repository, which a test holds the copy equal to (missing or different: a failure).
+proc ::spec::brief_file {} { file join $::runner::root tests fixtures requirements.tsv }
+proc ::spec::shared_brief {} { file normalize [file join $::runner::root .. shared spec requirements.tsv] }
+
+# The copy against the customer's file: "" when both exist and are byte for byte the same, else why not.
+proc ::spec::fixture_problem {copy original} {
+    foreach f [list $copy $original] { if {![file isfile $f]} { return "no file $f" } }
+    set t {}
+    foreach f [list $copy $original] { set fh [open $f rb]; lappend t [read $fh]; close $fh }
+    if {[lindex $t 0] ne [lindex $t 1]} { return "$copy differs from $original" }
+    return ""
+}
 
 # a row's bench, views and corner sets: named, and the sets known (spec/corners.tsv)
 proc ::spec::placed {r} {
@@ -43,6 +52,13 @@ proc ::spec::validate {specfile brieffile {frozenfile ""}} {
             if {[dict get $r $lk] ne [dict get $r $bk] && [string trim [dict get $r limit_reason]] eq ""} {
                 lappend problems "row '$id': $lk differs from the brief without a limit_reason"
             }
+        }
+        # never eased: a customer bound is kept, or made stricter
+        foreach {lk bk side} {limit_min brief_min min limit_max brief_max max} {
+            set l [dict get $r $lk]; set b [dict get $r $bk]
+            if {$b eq ""} continue
+            if {![string is double -strict $l]} { lappend problems "row '$id': $lk is '$l' where the brief bounds it at $b"; continue }
+            if {($side eq "min" && $l < $b) || ($side eq "max" && $l > $b)} { lappend problems "row '$id': $lk $l eases the brief's $b" }
         }
         lappend problems {*}[placed $r]
     }

@@ -150,7 +150,7 @@ test noise-fit {nfet L 0.15 noise fits: gamma between 0.5 and 3, fit error below
 } -result {}
 
 # ---- limits, report, figures ------------------------------------------------------------------------------
-set brief [read_tsv [file join $root tests fixtures brief.tsv]]
+set brief [read_tsv [file join $root tests fixtures requirements.tsv]]
 set lim [read_tsv [file join $out limits.tsv]]
 test limits-complete {every brief row has one decision with a reason} -body {
     set ids [lsort [lmap b $brief { dict get $b id }]]

@@ -1,5 +1,6 @@
-# The spec table carries every brief row with the brief's figures unchanged; limits are frozen after the
-# hand-analysis milestone. Each guard is shown to fail on a planted copy.
+# The spec table carries every row of the customer's requirements with their figures unchanged; limits equal them or
+# are stricter, never eased, and are frozen after the hand-analysis milestone. Each guard is shown to fail on a
+# planted copy.
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -25,28 +26,40 @@ proc planted {name script} {
     return $p
 }
 
-test brief-present {the brief is where the project expects it} -body { file exists $brief } -result 1
+test brief-present {the customer's requirements are where the project expects them} -body { file exists $brief } -result 1
 
-# The fixture is held to the sha256 recorded when it was taken (tests/fixtures/SOURCES.tsv), on every machine; where
-# the customer's file is on disk (the project's machines, not a clean clone elsewhere) it is held to that file too.
+# The fixture is held to the customer's file beside the repository (../shared/spec/requirements.tsv) byte for byte, and
+# to the sha256 recorded when it was taken (tests/fixtures/SOURCES.tsv). The customer's file missing is a failure.
 package require sha256
 proc recorded_sha {name} {
     global root
     foreach r [runner::read_tsv [file join $root tests fixtures SOURCES.tsv]] { if {[dict get $r file] eq $name} { return [dict get $r sha256] } }
     return "none recorded"
 }
-test brief-fixture-current {the fixture copy is the customer's brief: the recorded sha256, and the file itself where it is on disk} -body {
-    set got [sha2::sha256 -hex -filename $brief]
-    set shared [spec::shared_brief]
-    set there [expr {[file exists $shared] ? [sha2::sha256 -hex -filename $shared] : [recorded_sha brief.tsv]}]
-    list [expr {$got eq [recorded_sha brief.tsv]}] [expr {$got eq $there}]
-} -result {1 1}
-test brief-fixture-planted {a fixture changed by one character no longer has the recorded sha256} -body {
-    set fh [open $brief r]; set t [read $fh]; close $fh
-    set p [file join $tmp brief_planted.tsv]
-    set fh [open $p w]; puts -nonewline $fh [string map {"\t50\t70\t" "\t50\t71\t"} $t]; close $fh
-    expr {[sha2::sha256 -hex -filename $p] eq [recorded_sha brief.tsv]}
-} -result 0
+test brief-fixture-current {the fixture copy is the customer's requirements file and has the recorded sha256} -body {
+    list [spec::fixture_problem $brief [spec::shared_brief]] [expr {[sha2::sha256 -hex -filename $brief] eq [recorded_sha requirements.tsv]}]
+} -result {{} 1}
+proc planted_copy {name map} {
+    global brief tmp
+    set fh [open $brief rb]; set t [read $fh]; close $fh
+    set p [file join $tmp $name]
+    set fh [open $p wb]; puts -nonewline $fh [string map $map $t]; close $fh
+    return $p
+}
+test brief-fixture-planted {a fixture changed by one character differs from the customer's file and from the recorded sha256} -body {
+    set p [planted_copy requirements_planted.tsv {"\t50\t70\t" "\t50\t71\t"}]
+    list [string match "*differs from*" [spec::fixture_problem $p [spec::shared_brief]]] [expr {[sha2::sha256 -hex -filename $p] eq [recorded_sha requirements.tsv]}]
+} -result {1 0}
+test brief-shared-missing {the customer's file missing is a failure, never a pass on the recorded hash} -body {
+    spec::fixture_problem $brief [file join $tmp no_such_dir requirements.tsv]
+} -match glob -result "no file */no_such_dir/requirements.tsv"
+test brief-fixture-missing {the fixture missing is a failure} -body {
+    spec::fixture_problem [file join $tmp no_such_fixture.tsv] [spec::shared_brief]
+} -match glob -result "no file */no_such_fixture.tsv"
+test brief-shared-whitespace {a customer file that differs only in a trailing blank is different} -body {
+    set p [planted_copy requirements_blank.tsv {"\n" " \n"}]
+    string match "*differs from*" [spec::fixture_problem $brief $p]
+} -result 1
 
 test spec-sound {every brief row, figures unchanged, limits as frozen} -body {
     spec::validate $specf $brief $frozen
@@ -76,6 +89,22 @@ test planted-project-row {a project row (not in the brief) without a limit_reaso
     set p [planted project {if {[lindex $f 0] eq "leakage_shift"} { lset f 7 ""; lset f 3 1 }; return $f}]
     spec::validate $p $brief
 } -result {{row 'leakage_shift': not a brief row but has brief figures} {row 'leakage_shift': not a brief row and no limit_reason}}
+
+test planted-eased-max {a maximum limit above the customer's, even with a reason, is caught} -body {
+    set p [planted easedmax {if {[lindex $f 0] eq "enc"} { lset f 6 1000.1; lset f 7 "planted" }; return $f}]
+    spec::validate $p $brief
+} -result {{row 'enc': limit_max 1000.1 eases the brief's 1000}}
+
+test planted-eased-min {a minimum limit below the customer's, even with a reason, is caught; one just stricter passes} -body {
+    set a [planted easedmin {if {[lindex $f 0] eq "gain"} { lset f 5 49.99; lset f 7 "planted" }; return $f}]
+    set b [planted strictmin {if {[lindex $f 0] eq "gain"} { lset f 5 50.01; lset f 7 "planted" }; return $f}]
+    list [spec::validate $a $brief] [spec::validate $b $brief]
+} -result {{{row 'gain': limit_min 49.99 eases the brief's 50}} {}}
+
+test planted-dropped-bound {a customer bound with no project limit is caught} -body {
+    set p [planted dropped {if {[lindex $f 0] eq "time_walk"} { lset f 6 ""; lset f 7 "planted" }; return $f}]
+    spec::validate $p $brief
+} -result {{row 'time_walk': limit_max is '' where the brief bounds it at 5}}
 
 test frozen-complete {the frozen limits list every brief row} -body {
     set ids {}
