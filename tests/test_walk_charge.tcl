@@ -5,13 +5,15 @@
 #     walk charges) is measured and within the tolerance.
 #  2. the tolerance itself, on synthetic rows: 0.4 % off passes, 0.6 % off and a missing charge fail.
 #  3. the bench with a wrong step (tinj halved, every charge 2x, as a CAL step taken through 52 fF for the drawn
-#     55 fF was 6 % high) is refused by the runner at tt, naming the charges; about 50 s of one core.
+#     55 fF was 6 % high), planted in a copy of the design (tests/cases/plant_walk_step.patch), is refused by the
+#     copy's runner at tt, naming the charges; about 50 s of one core.
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 set tclsh [info nameofexecutable]
 source [file join $root sim runner.tcl]
 source [file join $root sim derive.tcl]
+source [file join $root tests plant.tcl]
 
 set nominal {1 1.2 1.5 2 3 5 8 11}
 
@@ -51,9 +53,10 @@ test walk-tolerance {0.4 % off passes; 0.6 % off and a missing charge fail the r
         [catch {derive::time_walk [synth 1.0 q3]} m2] [string match "*q3 not measured*" $m2]
 } -result {0 1 1 1 1}
 
-test walk-wrong-step-refused {the bench with every step 2x (tinj halved) is refused at tt, the charges named} -body {
-    set rc [catch {exec $tclsh [file join $root sim run.tcl] -bench time_walk -corner tt -temp 27 -vdd 1.80 \
-                       -param tinj=0.225e-9 -out [file join $root build tests walk_plant.tsv] 2>@1} msg]
+test walk-wrong-step-refused {the bench with every step 2x (tinj halved, in a copy) is refused at tt, the charges named} -body {
+    set copy [plant::copy [file join $root build test_walk_charge copy]]
+    plant::apply $copy tests/cases/plant_walk_step.patch
+    set rc [catch {exec $tclsh [file join $copy sim run.tcl] -bench time_walk -corner tt -temp 27 -vdd 1.80 2>@1} msg]
     list $rc [string match "*injected charge off its nominal*q1.2 measured 2.4 fC*" $msg]
 } -result {1 1}
 
