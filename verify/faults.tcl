@@ -148,7 +148,7 @@ proc ::faults::mag_rects {text layer} {
 proc ::faults::plant_header {text} {
     set l [split $text \n]
     set want {
-        {^# Deliberate test bug: planted in a copy of the design by \S.*, never in the product\.$}
+        {^# Deliberate test bug: planted in a copy of \S.* by \S.*, never in the product\.$}
         {^# Breaks: \S}
         {^# Caught by: \S}
     }
