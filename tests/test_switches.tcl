@@ -117,7 +117,7 @@ proc ::switches::used {sw users} {
                 # the script passing the option to a child of itself (a worker): [list ... -opt ...]
                 if {$f eq $where} {
                     foreach ln [split [string map [list "\\\n" " "] $t] \n] {
-                        if {[regexp {(^|\s|\[)(list|lappend|foreach k)\s} $ln] && [regexp "\[\\s\{\]${q}(\[\\s\}\]|\$)" $ln]} { return 1 }
+                        if {[regexp {(^|[\s[{])(list|lappend|foreach k|exec)\s} $ln] && [regexp "\[\\s\{\]${q}(\[\\s\}\]|\$)" $ln]} { return 1 }
                     }
                     continue
                 }

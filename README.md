@@ -2,7 +2,16 @@
 
 The FBCM23 fast-timing detector channel (CERN, 65 nm) ported to SKY130 (sky130A) at 1.8 V, with its threshold
 trim DACs: transimpedance preamp, booster, switchable RC filter, leading-edge discriminator, two per-channel and
-one global 8-bit current-steering DAC. Signed off over corners and mismatch, in DRC and LVS, and after extraction.
+one global 8-bit current-steering DAC.
+
+**Status: not signed off.** spec/not_met.tsv lists every figure not yet met or not yet measured (row, view, corner,
+last value, limit, customer's figure, reason); CI prints it and no release is made while it holds a line. What CI
+(`make test`) measures as met, at each CI corner (tt/27 C/1.80 V, ss with high R/C at -40 C/1.71 V, ff with low R/C
+at 85 C/1.89 V) in the views named: ENC and supply current (schematic and extracted), time walk, transient-noise
+agreement, Rice peaking and DAC DNL (schematic), gain at tt and ss_hh and peaking error at tt (schematic), and
+DRC and LVS of dac8 and every channel block. Not met at the CI corners: feedback values (both views), leakage
+shift, gain at ff_ll, peaking error at ss_hh and ff_ll; not measured by CI: the trim rows (make trim) and the other
+extracted rows. The list itself is the reference; this paragraph follows it.
 
 ## Two commands on a fresh machine
 
@@ -115,3 +124,25 @@ finish is a defect to fix. Beside each deck it also puts sim/op_checked.ngs, the
 checked operating point every channel bench sources (`source op_checked.ngs`): physical, and settled against a transient op
 twice as long (doc/channel_status.md, item 7; tests/test_op_settled.tcl). `runner::session_open` keeps one ngspice loaded on a
 pipe for the many small analyses of the trim search.
+
+## Options and environment variables
+
+Every switch the flow reads that no make target sets; each has a use of its own (tests/test_switches.tcl holds this
+table to what the scripts read: a switch only tests set fails it, a planted bug is an edit of a copy). Options a
+target passes (`-set`, `-corner`, `-view`, `-cace`, `-results` ...) and variables it sets (`BEAMTRIM_JOBS`,
+`BT_LAYOUT_DIR`, `BEAMTRIM_BENCHES`) are in the targets above.
+
+| switch | use |
+|---|---|
+| `BEAMTRIM_PEX_KIND` | `rc` runs the extracted view on the R+C netlists: reference runs beside the C-only sign-off ones (doc/extraction.md); default `c` |
+| `sim/run.tcl -set -runs -seed -mode -param -out -registry` | one bench by hand: a corner set, Monte Carlo runs and seed, the full form, a bench parameter, another results file, another bench registry (sim/benches_wip.tsv) |
+| `sim/trim.tcl -registry -split -reuse -merge -plots -noplot` | the trim Monte Carlo: another registry, runs split over workers, reuse of the global-code cache, merging worker files, plots |
+| `sim/check.tcl -corners -spec` | make check over the full corner set after make full; against another specification table |
+| `sim/dac_linearity.tcl -bench -noplot` | the DAC linearity figures of one bench, without plots |
+| `sim/datasheet.tcl -doc -jobs` | the datasheet written elsewhere, with another number of parallel decks |
+| `cace/gen.tcl -check` | exit 1 when cace/channel.yaml differs from what the generator would write |
+| `verify/faults.tcl -tsv` | the fault table written elsewhere |
+| `verify/render.tcl -out -width` | the layout picture written elsewhere, at another width |
+| `views/build_va.tcl -force` | recompile the Verilog-A model even when the .osdi is newer than its source |
+| `views/lef.tcl -layout -out -copy` | the LEF of another layout folder, written elsewhere, without copying it to views/channel.lef |
+| `views/va_params.tcl -fit -write` | refit the model's parameters to the transistor figures; write them into views/channel.va |
