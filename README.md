@@ -9,7 +9,8 @@ last value, limit, customer's figure, reason); CI prints it and no release is ma
 (`make test`) measures as met, at each CI corner (tt/27 C/1.80 V, ss with high R/C at -40 C/1.71 V, ff with low R/C
 at 85 C/1.89 V) in the views named: ENC and supply current (schematic and extracted), time walk, transient-noise
 agreement, Rice peaking and DAC DNL (schematic), gain at tt and ss_hh and peaking error at tt (schematic), and
-DRC and LVS of dac8 and every channel block. Not met at the CI corners: feedback values (both views), leakage
+DRC and LVS of dac8 and every channel block; supply current and DAC DNL also at the sf and fs skew corners
+(27 C, 1.80 V). Not met at the CI corners: feedback values (both views), leakage
 shift, gain at ff_ll, peaking error at ss_hh and ff_ll; not measured by CI: the trim rows (make trim) and the other
 extracted rows. The list itself is the reference; this paragraph follows it.
 
