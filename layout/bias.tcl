@@ -10,6 +10,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
 
-proc plan {fs fault} { return [bt::plan_auto $fs [bt::u 40] {}] }
+proc plan {fs} { return [bt::plan_auto $fs [bt::u 40] {}] }
 bt::block_main $root bias plan
 quit -noprompt

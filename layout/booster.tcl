@@ -6,8 +6,7 @@
 # Device list from the xschem netlist; every MOS finger an nf=1 kit device, resistors from the kit's
 # xhigh_po generator; segments per device type and body net (bt::plan_auto), rows of at most 80 um,
 # routed by the generic block builder (layout/lib.tcl, bt::block_build). Outputs in bt::layout_dir:
-# booster.mag, booster.gds, booster.area. Planted fault BT_FAULT=spacing (top booster_spacing): the two
-# load resistors 0.1 um apart instead of 2 um (xhigh_po/poly spacing: both DRC tools must report it).
+# booster.mag, booster.gds, booster.area.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
 
@@ -34,8 +33,7 @@ proc aabb {fs a b} {
     return $out
 }
 
-proc plan {fs fault} {
-    if {$fault eq "spacing"} { set fs [lmap f $fs { if {[dict get $f kind] eq "res"} { dict set f pitch 20 }; set f }] }
+proc plan {fs} {
     set fs [aabb [aabb $fs XMB1 XMB2] XMPB1 XMPB2]
     # resistors last: next to the connectors, so their OUTP/OUTN tracks in the channel above are short
     set fs [concat [lmap f $fs { expr {[dict get $f kind] eq "res" ? [continue] : $f} }] [lmap f $fs { expr {[dict get $f kind] eq "res" ? $f : [continue]} }]]

@@ -2,14 +2,8 @@
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dac8.tcl
 #
-# Environment: BT_FAULT = "" (default) | spacing | ring_top | ring_bottom | ring_left | ring_right | open | size
-# A fault builds top cell dac8_<fault> instead of dac8 (planted faults for tests/test_layout_dac8.tcl):
-#   spacing   gate rail of one array row moved 0.1 um up: met1 spacing to the next tap rail < 0.14 um
-#   ring_*    that side of the guard ring left out
-#   open      drain contact of one MSB-segment unit (MS14[0]) not drawn: its drain floats
-#   size      one unit (MS0[0]) drawn W=1.2 instead of 0.8 (its segment sums to W=13.2, not 12.8)
-# Outputs (build/layout/): TOP.mag, TOP_array.mag, the kit device cells, TOP.gds (written by a second
-# Magic process), TOP.area (width height area in um).
+# Outputs (build/layout/, or bt::layout_dir): dac8.mag, dac8_array.mag, the kit device cells, dac8.gds (written
+# by a second Magic process), dac8.area (width height area in um).
 #
 # The device list is read from the xschem netlist of xschem/dac8.sch, so the layout has exactly the
 # schematic's devices: every array unit its own instance; nf>1 devices drawn as nf parallel nf=1 devices.
@@ -19,8 +13,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
 
-set fault [expr {[info exists ::env(BT_FAULT)] ? $::env(BT_FAULT) : ""}]
-set top [expr {$fault eq "" ? "dac8" : "dac8_$fault"}]
+set top dac8
 set out [bt::layout_dir $root]
 file mkdir $out
 cd $out
@@ -116,10 +109,6 @@ set ax 1000
 set xcol [expr {$ax - 150}]          ;# IBIAS gate collector (met2)
 set ringin_l [expr {$ax - 400}]; set ringin_r [expr {$ax + $CT * $XP - 84 + 200}]
 set RW 100                            ;# guard ring width (0.5 um)
-set sizeunit ""; set openunit ""
-if {$fault eq "size"} { set sizeunit {XMS0[0]} }
-if {$fault eq "open"} { set openunit {XMS14[0]} }
-set geo84 [expr {$fault eq "size" ? [bt::device nfet 1.2 20 $out] : {}}]
 
 # positions: unit (i, j), i = 0..CT-1, j = 0..RT-1; inner position (i-1, j-1)
 proc unit_at {i j} {
@@ -140,7 +129,7 @@ for {set i 0} {$i < $CT} {incr i} {
 }
 # draw the array at base ay (paint in the edit cell; instances collected). Returns channel pins.
 proc draw_array {ay} {
-    global CT RT NC NR XP YP ax ux1 uy1 ux2 uy2 xcol ringin_l ringin_r RW unit coltr fault sizeunit openunit geo84 top
+    global CT RT NC NR XP YP ax ux1 uy1 ux2 uy2 xcol ringin_l ringin_r RW unit coltr
     set uses {}; set pins {}; set topy [dict create]
     set dumn 0
     for {set j 0} {$j < $RT} {incr j} {
@@ -155,17 +144,15 @@ proc draw_array {ay} {
         bt::rect mcon [expr {$ringin_l + 40}] [expr {$yr + 25}] [expr {$ringin_r - 40}] [expr {$yr + 59}]
         set inner [expr {$j > 0 && $j < $RT - 1}]
         if {$inner} {
-            # gate rail IBIAS; moved up 0.1 um in row 17 for the spacing fault
-            set dr [expr {$fault eq "spacing" && $j == 17 ? 20 : 0}]
+            # gate rail IBIAS
             set xe [expr {$ax - $ux1 + ($CT - 2) * $XP + $ux2}]
-            bt::rect metal1 [expr {$xcol - 40}] [expr {$ty + 74 + $dr}] $xe [expr {$ty + 134 + $dr}]
+            bt::rect metal1 [expr {$xcol - 40}] [expr {$ty + 74}] $xe [expr {$ty + 134}]
             bt::via1 $xcol [expr {$ty + 104}]
         }
         for {set i 0} {$i < $CT} {incr i} {
             set tx [expr {$ax - $ux1 + $i * $XP}]
             set f [unit_at $i $j]
             set g $unit
-            if {$f ne "" && [dict get $f name] eq $sizeunit} { set g $geo84 }
             if {$f eq ""} {
                 set id "dummy$dumn"; incr dumn
                 lappend uses [list [dict get $g cell] $id $tx $ty [dict get $g bbox]]
@@ -185,7 +172,7 @@ proc draw_array {ay} {
                 set dx [expr {$tx + ($p + $r) / 2}]; set dy [expr {$ty - 31}]
                 set trx [dict get $coltr $i $net]
                 bt::rect metal1 [expr {$trx - 26}] [expr {$dy - 33}] [expr {$dx + 26}] [expr {$dy + 33}]
-                if {$nm ne $openunit} { bt::crect mcon $dx $dy 34 34 }
+                bt::crect mcon $dx $dy 34 34
                 bt::via1 $trx $dy
                 if {![dict exists $topy $i,$net] || [dict get $topy $i,$net] < $dy} { dict set topy $i,$net $dy }
             }
@@ -206,7 +193,7 @@ proc draw_array {ay} {
     set ytop [expr {$ay + ($RT - 1) * $YP + 261 + 137 + 300}]
     set x1 [expr {$ringin_l - $RW}]; set x2 [expr {$ringin_r + $RW}]
     set y1 $ybot; set y2 [expr {$ytop + $RW}]
-    bt::pring $x1 $y1 $x2 $y2 $RW [expr {[string match ring_* $fault] ? [string range $fault 5 end] : ""}]
+    bt::pring $x1 $y1 $x2 $y2 $RW
     # VSS drop from the ring's bottom side
     set xd [expr {$ringin_l + 100}]
     bt::via1 $xd [expr {$ybot + 50}]

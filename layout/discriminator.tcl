@@ -7,20 +7,13 @@
 # p-tapped segments, PMOS fingers in n-tapped n-well segments (bt::plan_auto), the fingers of each
 # differential pair and of its loads interleaved A B A B, rows of at most 60 um, routed by the
 # generic block builder (layout/lib.tcl, bt::block_build). Outputs in bt::layout_dir: discriminator.mag,
-# .gds, .area. Planted faults (top cell discriminator_<fault>, compared with the discriminator schematic):
-#   BT_FAULT=short  drain of XMI2N drawn to net o4 instead of OUT (LVS: nets/pins do not match)
-#   BT_FAULT=size   finger XM1A_f0 drawn W=6 instead of 5 (XM1A sums to 21 um, not 20: property error)
+# .gds, .area.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
 
 # INP/INN are the filter's AP/AN: spaced tracks and connectors (bt::quiet)
 set bt::quiet {INP INN}
-proc plan {fs fault} {
-    set fs [lmap f $fs {
-        if {$fault eq "short" && [dict get $f name] eq "XMI2N"} { dict set f d o4 }
-        if {$fault eq "size" && [dict get $f name] eq "XM1A_f0"} { dict set f geo [bt::device nfet 6 0.15 [pwd]] }
-        set f
-    }]
+proc plan {fs} {
     # differential pairs and their loads with interleaved fingers (A B A B ...)
     return [bt::plan_auto $fs [bt::u 60] {{XM1A XM1B} {XM1PA XM1PB} {XM1DA XM1DB} {XM2A XM2B} {XM2DA XM2DB} {XM2CA XM2CB}}]
 }

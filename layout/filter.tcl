@@ -14,7 +14,7 @@ source [file join $root layout lib.tcl]
 set bt::quiet {AP AN}
 # The AP capacitors in the bottom row, the AN capacitors in the row above it, the switches and keepers on
 # top: each of AP/AN is then on one short track in one channel, and its connector to the pin is short.
-proc plan {fs fault} {
+proc plan {fs} {
     set rows {}
     set caps {}
     foreach grp {{XC0P XC1P XC2P XC3P} {XC0N XC1N XC2N XC3N}} {

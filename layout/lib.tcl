@@ -244,7 +244,7 @@ proc bt::xschem_netlist {root cell outdir} {
 }
 
 # Layout build directory: build/layout unless BT_LAYOUT_DIR names another, so that independent
-# generators (and planted-fault builds) can run side by side without sharing kit device cells.
+# generators can run side by side without sharing kit device cells.
 proc bt::layout_dir {root} {
     return [expr {[info exists ::env(BT_LAYOUT_DIR)] ? [file normalize $::env(BT_LAYOUT_DIR)] : [file join $root build layout]}]
 }
@@ -259,8 +259,8 @@ proc bt::verify_dir {root cell} {
 # it (sources/drains, bottom resistor terminals), channel U above it (gates, taps, top resistor
 # terminals). Nets in several channels and every cell pin join on met4 connectors at the right edge;
 # pins are met4 rectangles at the bottom edge. Options per row: sub NAME (its instances go into subcell
-# <top>_NAME, use id NAME), ring 1|top|bottom|left|right (closed p+ tap/li/met1 guard ring around the row and its two channels,
-# tied to the row's first tap strip; a side name leaves that side out, a planted fault).
+# <top>_NAME, use id NAME), ring 1 (closed p+ tap/li/met1 guard ring around the row and its two channels,
+# tied to the row's first tap strip).
 
 # SPICE netlist (xschem, top_is_subckt) -> {pins devices}; device: name model pins(list) params(dict)
 proc bt::read_netlist {file cell} {
@@ -411,11 +411,10 @@ proc bt::brow {items x0 y0} {
     return [dict create up $up down $down uses $uses top [expr {$t0 + 84 + 100}] bottom $y0 xend $x t0 $t0 segs $sx]
 }
 
-# closed p+ guard ring (tap, li, met1), outer box x1 y1 x2 y2, width rw; skip: a side left out (planted fault)
-proc bt::pring {x1 y1 x2 y2 {rw 100} {skip ""}} {
+# closed p+ guard ring (tap, li, met1), outer box x1 y1 x2 y2, width rw
+proc bt::pring {x1 y1 x2 y2 {rw 100}} {
     foreach side {bottom top left right} r [list [list $x1 $y1 $x2 [expr {$y1 + $rw}]] [list $x1 [expr {$y2 - $rw}] $x2 $y2] \
                     [list $x1 $y1 [expr {$x1 + $rw}] $y2] [list [expr {$x2 - $rw}] $y1 $x2 $y2]] {
-        if {$side eq $skip} continue
         lassign $r a b c e
         bt::rect psd $a $b $c $e
         bt::rect locali [expr {$a + 17}] [expr {$b + 17}] [expr {$c - 17}] [expr {$e - 17}]
@@ -481,7 +480,8 @@ proc bt::block_build {top cellpins rows out} {
     set k 0
     foreach r $R rw $rows {
         set ring [expr {[dict exists $rw ring] ? [dict get $rw ring] : 0}]
-        if {$ring ne "0"} { incr y [expr {$RG + $RGAP}] }
+        if {$ring ni {0 1}} { error "$top: row option ring is 0 or 1, not '$ring'" }
+        if {$ring} { incr y [expr {$RG + $RGAP}] }
         set yb [expr {$y}]
         incr y [bt::channel_height [dict get $plan D$k]]
         set d $y
@@ -491,8 +491,8 @@ proc bt::block_build {top cellpins rows out} {
         dict set ych D$k [list above $d $d]
         dict set ych U$k [list below $yt $d]
         set y $yu
-        if {$ring ne "0"} {
-            lappend rings [list $k [expr {$yb - $RGAP - $RG}] [expr {$y + $RGAP + $RG}] $ring]
+        if {$ring} {
+            lappend rings [list $k [expr {$yb - $RGAP - $RG}] [expr {$y + $RGAP + $RG}]]
             incr y [expr {$RG + $RGAP}]
         }
         incr y 100
@@ -536,9 +536,9 @@ proc bt::block_build {top cellpins rows out} {
     }
     # guard rings, tied to the row's first tap strip
     foreach rg $rings {
-        lassign $rg k y1 y2 ring
+        lassign $rg k y1 y2
         set xl [expr {$x0 - 300 - $RG}]
-        bt::pring $xl $y1 $xring2 $y2 $RG [expr {$ring eq "1" ? "" : $ring}]
+        bt::pring $xl $y1 $xring2 $y2 $RG
         set r [lindex $R $k]
         set s0 [lindex [dict get $r segs] 0]
         set t0 [dict get $r t0]
@@ -614,8 +614,7 @@ proc bt::finish_top {top out conn cellpins ybase} {
 # Common driver of the block generators: netlist the schematic, build fingers, hand them to a row
 # planner (proc taking the finger list, returning rows), build. Prints "LAYOUT top: W x H um, area A um2, devices N".
 proc bt::block_main {root cell planner} {
-    set fault [expr {[info exists ::env(BT_FAULT)] ? $::env(BT_FAULT) : ""}]
-    set top [expr {$fault eq "" ? $cell : "${cell}_$fault"}]
+    set top $cell
     set out [bt::layout_dir $root]
     file mkdir $out
     cd $out
@@ -625,7 +624,7 @@ proc bt::block_main {root cell planner} {
     lassign [bt::read_netlist $spice $cell] pins devs
     load $bt::scratch
     set fs [bt::fingers $devs $out]
-    set rows [{*}$planner $fs $fault]
+    set rows [{*}$planner $fs]
     set r [bt::block_build $top $pins $rows $out]
     puts "LAYOUT $top: [dict get $r width] x [dict get $r height] um, area [dict get $r area] um2, devices [llength $devs], instances [llength $fs]"
     return $r

@@ -11,18 +11,17 @@
 # the row's tap strip (verify/guard_ring.tcl preamp m1). The other devices: segments per type and body
 # net (bt::plan_auto), rows of at most 120 um. Feedback resistors XRF1/XRF2: kit res_xhigh_po_0p69
 # generator (L=8). Outputs in bt::layout_dir: preamp.mag, preamp_m1.mag, .gds, .area.
-# BT_FAULT=ring builds preamp_ring with the guard ring's top side left out (planted guard-ring fault).
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
 
-proc plan {fs fault} {
+proc plan {fs} {
     set m1 {}; set rest {}
     foreach f $fs { if {[dict get $f dev] eq "XM1"} { lappend m1 $f } else { lappend rest $f } }
     set rows [bt::plan_auto $rest [bt::u 120] {{XRF1 XRF2}}]
     set m1 [bt::items_prep $m1 m1]
     set r1 [bt::pack_rows [list [list p VSS $m1]] [bt::u 400]]
     if {[llength $r1] != 1} { error "XM1 must fit one row" }
-    return [list [dict create items [lindex $r1 0] sub m1 ring [expr {$fault eq "ring" ? "top" : 1}]] {*}$rows]
+    return [list [dict create items [lindex $r1 0] sub m1 ring 1] {*}$rows]
 }
 bt::block_main $root preamp plan
 quit -noprompt

@@ -248,19 +248,7 @@ proc gates::fault_output {c cell input} {
 
 proc gates::fault_verdict {gate input} {
     set c [fault_check $gate]
-    set name [lindex [split $gate /] 0]
-    # the check's cell as faults::cellof names it with the fault's env edits in force ("@": dac8 or dac8_<BT_FAULT>)
-    set d [faults::load_case [file join $gates::root tests cases fault_$name.dict]]
-    set saved [array get ::env]
-    catch {unset ::env(BT_FAULT)}
-    try {
-        foreach e [dict get $d edits] { if {[dict get $e kind] eq "env"} { set ::env([dict get $e var]) [dict get $e value] } }
-        set cell [faults::cellof $c]
-    } finally {
-        array unset ::env
-        array set ::env $saved
-    }
-    lassign [fault_output $c $cell $input] status obs
+    lassign [fault_output $c [faults::cellof $c] $input] status obs
     set v [faults::classify $c $status $obs 0]
     if {$v eq "caught"} { return FAIL }
     if {$status eq "pass"} { return PASS }

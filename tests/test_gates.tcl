@@ -89,7 +89,7 @@ test coverage-fails-on-new-fault-check {a fault check without its cases fails th
     set d [file join $gates::work faultdir]
     file delete -force $d; file mkdir $d
     set fh [open [file join $d fault_extra.dict] w]
-    puts $fh {name extra what w edits {} checks {{kind drc cell @ expect x finding y}}}
+    puts $fh {name extra what w edits {} checks {{kind drc cell dac8 expect x finding y}}}
     close $fh
     coverage [file join $root spec channel_spec.tsv] $d $cases
 } -result {{fault extra/drc: no past case (FAIL)} {fault extra/drc: no inside case (PASS)}}

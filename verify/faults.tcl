@@ -7,7 +7,7 @@
 # For every fault file DIR/fault_<name>.dict (default tests/cases/) and once for the unfaulted design ("clean"):
 #   1. copy the design sources (xschem sim spec layout verify analysis views tests/cases Makefile; never build/)
 #      into WORK/<name>/ (default build/faults/<name>/);
-#   2. apply the fault's "pre" edits (schematic substitutions, BT_FAULT for the layout generator, ...);
+#   2. apply the fault's "pre" edits (schematic substitutions, a diff of a layout generator, ...);
 #   3. if a check needs a layout: build it with layout/dac8.tcl inside the copy (BT_LAYOUT_DIR=copy/build/layout);
 #   4. apply the "post" edits (edits of the generated .mag, schematic edits after the layout was drawn);
 #   5. run each check inside the copy and classify it:
@@ -26,7 +26,6 @@
 #     patch   file F: a unified diff (relative to the copy, e.g. tests/cases/x.patch), applied with patch -p1; it
 #             starts with the planted-test-bug lines (plant_header) and every hunk must apply without offset or fuzz
 #     scale   file F (xschem schematic), inst NAME, prop P, factor X: property P of instance NAME times X
-#     env     var V, value X (set while building the layout and running the checks)
 #     mag_short  file F.mag (relative to the layout dir), layer L: bridge the two closest vertical L segments
 #                that overlap over at least 1 um with a rectangle of L (a short between two routed nets)
 #     mag_open   file F.mag, layer L: delete the longest vertical L segment (an open in a routed net)
@@ -34,16 +33,14 @@
 #           finding in words, for the table):
 #     spec_row   bench B, row ID, corner C temp T vdd V, view (schematic): runs B at that corner in the copy
 #                with sim/run.tcl, then sim/check.tcl on the copy's results; observed "ID C value unit VERDICT"
-#     drc        cell: verify/drc.tcl; observed "klayout N [rules]; magic N [rules]"
-#     lvs        cell, sch (dac8): verify/lvs.tcl; observed = the script's finding
-#     guard_ring cell, region (array): verify/guard_ring.tcl; observed = the script's finding
-#     pex        cell: verify/pex.tcl dac8 (Magic extraction of the DAC, then netgen of the extracted netlist
-#                against the schematic, then the device audit); the layout of cell "@" is extracted as dac8
-#                (pex.tcl extracts the cell named dac8: a fault's top cell dac8_<fault> is saved as dac8.mag);
-#                observed = the script's finding
+#     drc        cell (dac8): verify/drc.tcl; observed "klayout N [rules]; magic N [rules]"
+#     lvs        cell (dac8): verify/lvs.tcl; observed = the script's finding
+#     guard_ring cell (dac8), region (array): verify/guard_ring.tcl; observed = the script's finding
+#     pex        cell (dac8): verify/pex.tcl dac8 (Magic extraction of the DAC, then netgen of the extracted netlist
+#                against the schematic, then the device audit); observed = the script's finding
 #     script     file S, args: any Tcl script in the copy that prints "FAIL: finding" and exits 1, or exits 0
 #                (used by tests/test_faults.tcl on a tiny design)
-#   A layout check's cell "@" means the generator's top cell: dac8, or dac8_<BT_FAULT> when an env edit sets it.
+#   The layout the checks see is the copy's own dac8, built by layout/dac8.tcl after the pre edits.
 # Running a check (run_check) and judging what it printed are apart: the observe_* procs turn a check's output
 # into {status observed} and classify gives the verdict; tests/gates.tcl calls those on synthetic output.
 
@@ -77,7 +74,6 @@ proc ::faults::load_case {file} {
             subst { set need {file re sub} }
             patch { set need {file} }
             append { set need {file text} }
-            env { set need {var value} }
             scale { set need {file inst prop factor} }
             mag_short - mag_open { set need {file layer} }
             default { error "[file tail $file]: unknown edit kind '[dict get $e kind]'" }
@@ -105,13 +101,12 @@ proc ::faults::cases {dir {only {}}} {
     return $out
 }
 
-# the checks the clean copy runs: every distinct check of the faults, without its expectation, cell "@"
+# the checks the clean copy runs: every distinct check of the faults, without its expectation
 proc ::faults::clean_checks {cases} {
     set seen [dict create]
     foreach d $cases {
         foreach c [dict get $d checks] {
             set k [dict remove $c expect finding]
-            if {[dict exists $k cell]} { dict set k cell @ }
             set key [lsort -stride 2 -index 0 $k]
             if {![dict exists $seen $key]} { dict set seen $key $k }
         }
@@ -177,10 +172,6 @@ proc ::faults::apply_edit {copy laydir e} {
         patch {
             # file: the diff, relative to the copy (the copy holds tests/cases)
             return [apply_patch $copy [file join $copy [dict get $e file]]]
-        }
-        env {
-            set ::env([dict get $e var]) [dict get $e value]
-            return "env [dict get $e var]=[dict get $e value]"
         }
         subst - append {
             set f [file join $copy [dict get $e file]]
@@ -274,13 +265,9 @@ proc ::faults::run_in {copy args} {
     return [list $rc [string trim $out]]
 }
 
+# the cell a layout check runs on (the copy builds dac8)
 proc ::faults::cellof {c} {
-    set cell [expr {[dict exists $c cell] ? [dict get $c cell] : "@"}]
-    if {$cell eq "@"} {
-        set f [expr {[info exists ::env(BT_FAULT)] ? $::env(BT_FAULT) : ""}]
-        set cell [expr {$f eq "" ? "dac8" : "dac8_$f"}]
-    }
-    return $cell
+    return [expr {[dict exists $c cell] ? [dict get $c cell] : "dac8"}]
 }
 
 proc ::faults::check_label {c} {
@@ -405,18 +392,9 @@ proc ::faults::run_check {copy c} {
         lvs - guard_ring - pex - script {
             set cell [cellof $c]
             switch -- $kind {
-                lvs { set cmd [list verify/lvs.tcl $cell [expr {[dict exists $c sch] ? [dict get $c sch] : "dac8"}]] }
+                lvs { set cmd [list verify/lvs.tcl $cell] }
                 guard_ring { set cmd [list verify/guard_ring.tcl $cell [expr {[dict exists $c region] ? [dict get $c region] : "array"}]] }
-                pex {
-                    # pex.tcl extracts the cell named dac8 from the copy's build/layout: a fault's top cell is saved
-                    # under that name (its subcells keep theirs)
-                    set lay [file join $copy build layout]
-                    if {$cell ne "dac8"} {
-                        if {![file exists [file join $lay $cell.mag]]} { return [list crash "pex: no layout $cell.mag"] }
-                        file copy -force [file join $lay $cell.mag] [file join $lay dac8.mag]
-                    }
-                    set cmd [list verify/pex.tcl dac8]
-                }
+                pex { set cmd [list verify/pex.tcl $cell] }
                 script { set cmd [list [dict get $c file] {*}[expr {[dict exists $c args] ? [dict get $c args] : {}}]] }
             }
             lassign [run_in $copy $tclsh {*}$cmd] rc out
@@ -436,7 +414,6 @@ proc ::faults::run_unit {src work d clean} {
     set laydir [file join $copy build layout]
     set saved [array get ::env]
     set ::env(BT_LAYOUT_DIR) $laydir
-    catch {unset ::env(BT_FAULT)}
     set rows {}
     set log {}
     try {
@@ -474,7 +451,7 @@ proc ::faults::run_unit {src work d clean} {
 proc ::faults::build_layout {copy laydir} {
     file mkdir $laydir
     set rc [file join [pdk] sky130A libs.tech magic sky130A.magicrc]
-    set top [expr {[info exists ::env(BT_FAULT)] && $::env(BT_FAULT) ne "" ? "dac8_$::env(BT_FAULT)" : "dac8"}]
+    set top dac8
     lassign [run_in $copy magic -dnull -noconsole -rcfile $rc layout/dac8.tcl] r out
     writefile [file join $copy build layout.log] $out
     if {![file exists [file join $laydir $top.gds]] || ![regexp "LAYOUT $top: done" $out]} {

@@ -1,5 +1,4 @@
-# verify/lvs.tcl CELL [SCHCELL]: LVS of the Magic layout build/layout/CELL.mag against the xschem netlist of
-# xschem/SCHCELL.sch (SCHCELL defaults to CELL; planted-fault layouts such as dac8_open use dac8).
+# verify/lvs.tcl CELL: LVS of the Magic layout build/layout/CELL.mag against the xschem netlist of xschem/CELL.sch.
 # Extraction (ext2spice lvs) in a separate Magic process, xschem netlist with top_is_subckt, netgen with the
 # kit's sky130A_setup.tcl and -json. Pass = "Circuits match uniquely." AND no "Property errors were found"
 # AND empty badnets / badelements / properties in the JSON (netgen's exit code and last line lie).
@@ -32,9 +31,8 @@ if {!([info exists argv0] && [file normalize $argv0] eq [file normalize [info sc
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib.tcl]
-lassign $argv cell sch
-if {$cell eq ""} { puts stderr "usage: tclsh verify/lvs.tcl CELL \[SCHCELL\]"; exit 2 }
-if {$sch eq ""} { set sch $cell }
+if {[llength $argv] != 1} { puts stderr "usage: tclsh verify/lvs.tcl CELL"; exit 2 }
+set cell [lindex $argv 0]
 set lay [bt::layout_dir $root]
 set dir [bt::verify_dir $root $cell]
 file mkdir $dir
@@ -52,12 +50,12 @@ set layspice [file join $dir $cell.lay.spice]
 if {![file exists $layspice]} { fail "extraction wrote no netlist (see [file join $dir extract.log])" }
 
 # 2. schematic netlist
-if {[catch {bt::xschem_netlist $root $sch [file join $dir sch]} schspice]} { fail "schematic netlist: $schspice" }
+if {[catch {bt::xschem_netlist $root $cell [file join $dir sch]} schspice]} { fail "schematic netlist: $schspice" }
 
 # 3. netgen
 set log [file join $dir netgen.log]
 file delete $log [file join $dir netgen.json]
-catch {exec netgen -batch lvs "$layspice $cell" "$schspice $sch" [file join $pdk libs.tech netgen sky130A_setup.tcl] \
+catch {exec netgen -batch lvs "$layspice $cell" "$schspice $cell" [file join $pdk libs.tech netgen sky130A_setup.tcl] \
     $log -json > [file join $dir netgen.out] 2>@1}
 if {![file exists $log]} { fail "netgen wrote no report" }
 set fh [open $log]; set txt [read $fh]; close $fh

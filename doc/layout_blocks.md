@@ -9,7 +9,7 @@
     tclsh verify/lvs.tcl CELL        # lvs CELL match
     tclsh verify/guard_ring.tcl preamp m1
     tclsh verify/render.tcl channel  # build/plots/channel_layout.png (KLayout batch, kit sky130A.lyp)
-    tclsh tests/test_layout_blocks.tcl   # all of the above plus four planted faults, about 80 s
+    tclsh tests/test_layout_blocks.tcl   # all of the above plus four planted faults, about 55 s
 
 A single block: `magic ... layout/<block>.tcl` with its own BT_LAYOUT_DIR.
 
@@ -62,10 +62,13 @@ Guard ring: `guard_ring preamp m1 closed` (tap, li, met1). channel.gds holds 4 x
 51.4 um^2) and one capm (89/44, 26.01 um^2). Run times: channel build (all blocks) about 17 s, channel DRC
 about 12 s, LVS about 1 s.
 
-Planted faults (BT_FAULT, generator-drawn, tests/test_layout_blocks.tcl): discriminator short (XMI2N drain
-on o4) -> LVS "Netlists do not match", non-empty badnets; discriminator size (XM1A_f0 W=6) -> property
-errors; booster spacing (resistors 0.1 um apart) -> klayout 3, magic 3; preamp ring (top side left out)
--> "tap top side missing".
+Planted faults (tests/test_layout_blocks.tcl): the generators have no fault switch; each fault is a diff of a
+generator (tests/cases/plant_*.patch) applied to a copy of the design (tests/plant.tcl), in which only the
+faulted block is built and checked: discriminator short (plant_discriminator_short.patch, XMI2N drain on o4)
+-> LVS "Netlists do not match", non-empty badnets; discriminator size (plant_discriminator_size.patch,
+XM1A_f0 W=6) -> property errors; booster spacing (plant_booster_spacing.patch, resistors 0.1 um apart) ->
+klayout 3, magic 3; preamp ring (plant_guard_ring_top.patch, `bt::pring` without its top side) -> "tap top
+side missing".
 
 ## AP/AN parasitics and the extracted ENC (2026-12-16, branch wt-layout)
 

@@ -8,8 +8,16 @@
     tclsh verify/guard_ring.tcl dac8 array
     tclsh tests/test_layout_dac8.tcl     # the above plus four planted faults
 
-Faults are built by the generator with `BT_FAULT=spacing|ring_top|ring_bottom|ring_left|ring_right|open|size`;
-the top cell is then `dac8_<fault>` (LVS against the dac8 schematic: `tclsh verify/lvs.tcl dac8_open dac8`).
+The generator has no fault switch: it always draws the real cell dac8. A planted fault is a unified diff of
+the generator (tests/cases/plant_*.patch, starting with the deliberate-test-bug lines) applied to a copy of the
+design (tests/plant.tcl); dac8 is built and checked inside that copy:
+
+| fault | plant | caught by |
+|---|---|---|
+| spacing | plant_dac8_spacing.patch: row 17's IBIAS gate rail 0.1 um up | verify/drc.tcl: KLayout m1.2 and Magic met1.2 |
+| ring_top | plant_guard_ring_top.patch: `bt::pring` leaves the top side out | verify/guard_ring.tcl dac8 array: top side named |
+| open | plant_dac8_open.patch: no drain contact on MS14[0] | verify/lvs.tcl: device and net counts differ |
+| size | plant_dac8_size.patch: MS0[0] drawn W=1.2 instead of 0.8 | verify/lvs.tcl: property errors |
 
 ## What is drawn
 
@@ -39,14 +47,14 @@ the top cell is then `dac8_<fault>` (LVS against the dac8 schematic: `tclsh veri
 
 | item | value |
 |---|---|
-| cell dac8 | 266.88 x 216.60 um = 57 806 um^2 (the channels take most of it; not yet compacted) |
+| cell dac8 | 269.68 x 216.60 um = 58 413 um^2 (the channels take most of it; not yet compacted) |
 | array incl. dummies | about 210 x 77 um (+ guard ring) |
 | KLayout sky130A_mr.drc feol+beol+offgrid | 0 items |
 | Magic drc(full) (flattened) | 0 |
 | netgen | Circuits match uniquely, no property errors, empty badnets/badelements/properties; 214 devices / 115 nets after parallel merging |
 | guard ring | closed on tap, li and met1 |
 | run times | build 3 s (incl. GDS write in a 2nd Magic process), KLayout DRC 13 s, Magic DRC 2 s, LVS 1 s, guard ring 1.5 s |
-| tests/test_layout_dac8.tcl | 8/8 passed in 55 s |
+| tests/test_layout_dac8.tcl | 8/8 passed in 39 s (4 cores; each fault in its own copy) |
 
 Planted faults: spacing -> klayout 33, magic 26; ring_top -> "tap top side missing"; open (MS14[0] drain
 contact left out) -> device and net count mismatch; size (MS0[0] W=1.2) -> property errors.
