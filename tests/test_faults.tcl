@@ -3,7 +3,7 @@
 # a fault is caught only when its check fails with the expected finding; a fault the check misses, a wrong finding,
 # a crashing check, an edit that does not apply, a check whose bench is missing, and a check that also fails on the
 # clean design each make the suite exit 1. The .mag edits (layout short and open) and the fault-file validation
-# are tested directly.
+# (the deliberate-test-bug header first) are tested directly.
 # No EDA tool runs here; a few seconds in all. The real suite is `make faults`.
 package require tcltest
 namespace import ::tcltest::*
@@ -13,6 +13,11 @@ source [file join $root verify faults.tcl]
 set tiny [file join $root tests cases faults_tiny]
 set work [file join $root build tests faults_tiny]
 file mkdir $work
+# the three lines a fault file starts with (faults::plant_header)
+set header "# Deliberate test bug: planted in a copy of the design by tests/test_faults.tcl, never in the product.
+# Breaks: nothing (a stand-in fault file).
+# Caught by: nothing (the file is only loaded).
+"
 
 # run the suite on the tiny design with the named faults; returns {exit-code {fault/check verdict ...}}
 # (design: the tiny stand-in unless named; observed: also each row's observed finding)
@@ -66,7 +71,7 @@ test missing-bench-is-error {a check whose bench is not in the registry is an ER
 
 test waits-refused {a fault file that still says a check waits for something is refused: no check is held back} -body {
     set f [file join $work fault_w.dict]
-    faults::writefile $f {name w what w edits {} checks {{kind lvs expect a finding b waits {bench x}}}}
+    faults::writefile $f "$header[list name w what w edits {} checks {{kind lvs expect a finding b waits {bench x}}}]"
     list [catch {faults::load_case $f} m] $m
 } -result {1 {fault_w.dict: 'waits' is not supported: every check runs (a missing bench is an ERROR)}}
 
@@ -109,12 +114,49 @@ test scale {scale multiplies one instance's property, matched by exact name (M1,
 
 test case-validation {a fault file with an unknown check kind or a wrong name is refused} -body {
     set f [file join $work fault_x.dict]
-    faults::writefile $f {name x what w edits {} checks {{kind nosuch expect a finding b}}}
+    faults::writefile $f "$header[list name x what w edits {} checks {{kind nosuch expect a finding b}}]"
     set a [catch {faults::load_case $f} m1]
-    faults::writefile $f {name y what w edits {} checks {{kind lvs expect a finding b}}}
+    faults::writefile $f "$header[list name y what w edits {} checks {{kind lvs expect a finding b}}]"
     set b [catch {faults::load_case $f} m2]
     list $a $m1 $b $m2
 } -result {1 {fault_x.dict: unknown check kind 'nosuch'} 1 {fault_x.dict: name 'y' is not 'x'}}
+
+test header-required {a fault file without the deliberate-test-bug lines first is refused, naming the file and the
+    line; with them, the '#' lines are stripped and the dict is read} -body {
+    set f [file join $work fault_h.dict]
+    set body [list name h what w edits {} checks {{kind lvs cell dac8 expect a finding b}}]
+    faults::writefile $f $body
+    set a [catch {faults::load_case $f} m1]
+    faults::writefile $f "[join [lrange [split $header \n] 1 end] \n]$body"
+    set b [catch {faults::load_case $f} m2]
+    faults::writefile $f "$header$body"
+    list $a [string match {fault_h.dict: not a planted test bug (line 1 is not */)} $m1] \
+        $b [string match {fault_h.dict: not a planted test bug (line 1 is not */)} $m2] [dict get [faults::load_case $f] name]
+} -result {1 1 1 1 h}
+
+test header-required-suite {the suite refuses a case folder holding a fault file without its header: exit 2, the
+    file named, nothing run} -body {
+    set d [file join $work nohead]
+    file delete -force $d; file mkdir $d
+    file copy [file join $tiny cases fault_low.dict] $d
+    set t [faults::readfile [file join $tiny cases fault_low.dict]]
+    faults::writefile [file join $d fault_bare.dict] [join [lrange [split $t \n] 3 end] \n]
+    file delete -force [file join $work nohead_run]
+    catch {exec [info nameofexecutable] [file join $root verify faults.tcl] -root [file join $tiny root] -cases $d \
+        -work [file join $work nohead_run] 2>@1} out opts
+    set ec [dict get $opts -errorcode]
+    list [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 0}] [regexp {^faults.tcl: fault_bare.dict: not a planted test bug} [string trim $out]] [file exists [file join $work nohead_run]]
+} -result {2 1 0}
+
+test project-header {every fault file of the project and of the tiny design, and every plant patch, starts with the
+    deliberate-test-bug lines} -body {
+    set bad {}
+    foreach f [concat [glob -directory [file join $root tests cases] fault_*.dict plant_*.patch] [glob -directory [file join $tiny cases] *.dict]] {
+        set why [faults::plant_header [faults::readfile $f]]
+        if {$why ne ""} { lappend bad "[file tail $f]: $why" }
+    }
+    set bad
+} -result {}
 
 test project-cases {every fault file of the project loads, and each named fault of issue 8 has one} -body {
     set names [lmap d [faults::cases [file join $root tests cases]] {dict get $d name}]

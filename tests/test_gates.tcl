@@ -89,6 +89,7 @@ test coverage-fails-on-new-fault-check {a fault check without its cases fails th
     set d [file join $gates::work faultdir]
     file delete -force $d; file mkdir $d
     set fh [open [file join $d fault_extra.dict] w]
+    puts $fh "# Deliberate test bug: planted in a copy of the design by verify/faults.tcl, never in the product.\n# Breaks: nothing (a stand-in).\n# Caught by: its drc check."
     puts $fh {name extra what w edits {} checks {{kind drc cell dac8 expect x finding y}}}
     close $fh
     coverage [file join $root spec channel_spec.tsv] $d $cases

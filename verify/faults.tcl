@@ -17,7 +17,8 @@
 # Prints one table row per fault and check: fault, check, expected finding, observed finding, caught.
 # Exit 1 if a fault edit did not apply, a fault went uncaught, a check crashed, or a clean check failed.
 #
-# Fault files are Tcl dicts (see doc/faults.md):
+# Fault files are Tcl dicts (see doc/faults.md) after three '#' lines, the deliberate-test-bug header every planted
+# bug carries (plant_header: what planted it, what it breaks, what catches it); a file without them is refused.
 #   name    fault name (= file name fault_<name>.dict)
 #   what    one line: the fault
 #   edits   list of edits, each a dict with kind and stage (pre|post, default pre):
@@ -60,7 +61,13 @@ proc ::faults::writefile {f t} { set fh [open $f w]; puts -nonewline $fh $t; clo
 
 # ---------------------------------------------------------------- fault files
 proc ::faults::load_case {file} {
-    set d [readfile $file]
+    set t [readfile $file]
+    set why [plant_header $t]
+    if {$why ne ""} { error "[file tail $file]: not a planted test bug ($why)" }
+    # the leading '#' lines (the header, any comment after it) are not part of the dict
+    set l [split $t \n]
+    while {[llength $l] && [string match #* [lindex $l 0]]} { set l [lrange $l 1 end] }
+    set d [join $l \n]
     if {[catch {dict size $d}]} { error "[file tail $file]: not a Tcl dict" }
     foreach k {name what edits checks} {
         if {![dict exists $d $k]} { error "[file tail $file]: no key '$k'" }
