@@ -6,8 +6,6 @@ SHELL   := /bin/bash
 TCLSH   ?= tclsh
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
-# the physical checks write their spec rows (drc_errors, lvs_match) to build/results
-drc lvs: export BT_RESULTS = 1
 BUILD   := build
 
 .PHONY: all setup channel hand sim full trim trim-full check layout drc lvs pex faults views datasheet test bench-runner clean

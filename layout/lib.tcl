@@ -668,11 +668,11 @@ proc bt::plan_auto {fs maxw {pairs {}} {sub ""}} {
     return $rows
 }
 
-# Sign-off rows of the physical checks (spec rows drc_errors, lvs_match) in the one results format, written
-# only when BT_RESULTS is set (make drc / make lvs), so test builds of faulted cells never reach build/results.
-# One file per check and cell: build/results/<check>_<cell>.layout.tsv, replaced on each run.
+# Sign-off rows of the physical checks (spec rows drc_errors, lvs_match) in the one results format, in the
+# build/results of the design the check belongs to (a planted fault is checked in its own copy, so its figures
+# land in the copy's build/results). One file per check and cell: build/results/<check>_<cell>.layout.tsv,
+# replaced on each run.
 proc bt::layout_result {root check cell rows} {
-    if {![info exists ::env(BT_RESULTS)]} return
     if {[info commands ::runner::write_results] eq ""} { source [file join $root sim runner.tcl] }
     set out {}
     foreach r $rows { lassign $r q v u; lappend out [list $check layout - - - 0 0 $q $v $u] }

@@ -1,7 +1,8 @@
 # Layout flow of the 8-bit DAC cell (issue 6): the generator layout/dac8.tcl builds dac8; verify/drc.tcl
 # (KLayout full deck + Magic drc(full)), verify/lvs.tcl (netgen) and verify/guard_ring.tcl pass on it.
 # Every check is shown able to fail on a planted fault: a diff from tests/cases applied to a copy of the design
-# (tests/plant.tcl) in build/test_layout_dac8/<fault>, dac8 built and checked inside that copy:
+# (tests/plant.tcl) in build/test_layout_dac8/<fault>, dac8 built and checked inside that copy (its figures stay in
+# the copy's build/results):
 #   spacing     met1 rails under minimum spacing  -> both DRC tools report errors   (plant_dac8_spacing.patch)
 #   ring_top    guard ring without its top side   -> guard-ring check fails naming the top side (plant_guard_ring_top.patch)
 #   open        drain of MSB unit MS14[0] cut      -> LVS fails (device/net mismatch) (plant_dac8_open.patch)
@@ -63,11 +64,14 @@ test guard-ring-closed {dac8: the unit array is enclosed by a closed tap/li/met1
     check $root guard_ring.tcl dac8 array
 } -result {0 {guard_ring dac8 array closed}}
 
-test fault-spacing {planted spacing violation: both DRC tools report it, exit 1} -body {
+test fault-spacing {planted spacing violation: both DRC tools report it, exit 1; the count stays in the copy} -body {
     set copy [planted spacing plant_dac8_spacing.patch]
     lassign [check $copy drc.tcl dac8] rc out
-    list $rc [regexp {drc dac8 klayout ([1-9]\d*)} $out] [regexp {drc dac8 magic ([1-9]\d*)} $out]
-} -result {1 1 1}
+    # the design's own rows (drc-clean above) still say 0
+    set fh [open [file join $root build results drc_dac8.layout.tsv]]; set real [read $fh]; close $fh
+    list $rc [regexp {drc dac8 klayout ([1-9]\d*)} $out] [regexp {drc dac8 magic ([1-9]\d*)} $out] \
+        [file exists [file join $copy build results drc_dac8.layout.tsv]] [regexp -all {\tdrc_errors:dac8:\S+\t0\t} $real]
+} -result {1 1 1 1 2}
 
 test fault-ring-side {guard ring without its top side: the check fails and names the top side} -body {
     set copy [planted ring_top plant_guard_ring_top.patch]

@@ -10,7 +10,7 @@
 
 The generator has no fault switch: it always draws the real cell dac8. A planted fault is a unified diff of
 the generator (tests/cases/plant_*.patch, starting with the deliberate-test-bug lines) applied to a copy of the
-design (tests/plant.tcl); dac8 is built and checked inside that copy:
+design (tests/plant.tcl); dac8 is built and checked inside that copy, whose `build/results` get its figures:
 
 | fault | plant | caught by |
 |---|---|---|
