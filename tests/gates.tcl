@@ -10,7 +10,7 @@
 #               the verdict of its line (row, view, corner) is returned.
 #   drc         verify/drc.tcl: GATE count (INPUT the count a tool gave) -> drc::verdict; GATE magic_output
 #               (INPUT a file of Magic's output) -> drc::verdict of drc::magic_count; GATE klayout_report (INPUT
-#               a .lyrdb file) -> drc::verdict of drc::klayout_count.
+#               a .lyrdb file, or any file in its place) -> drc::verdict of drc::klayout_count.
 #   lvs         verify/lvs.tcl: INPUT {log FILE json FILE} (netgen's report and JSON) -> lvs::findings, empty = PASS.
 #   guard_ring  verify/guard_ring.tcl: INPUT a ring description (gates::ring) -> guard_ring::check with the
 #               script's defaults (-clear, -reach), "" = PASS.

@@ -46,7 +46,7 @@ proc coverage {specfile faultdir cases} {
             foreach {case expect} {past FAIL inside PASS at PASS} { lappend need [list spec $id $s $case $expect] }
         }
     }
-    foreach {k g s} {drc count max   drc count value   drc magic_output value   lvs netgen match
+    foreach {k g s} {drc count max   drc count value   drc magic_output value   drc klayout_report value   lvs netgen match
                      guard_ring clearance min   guard_ring reach max   guard_ring closed gap} {
         lappend need [list $k $g $s past FAIL]
         if {$s ni {value}} { lappend need [list $k $g $s inside PASS] }
