@@ -13,7 +13,7 @@
 #               a .lyrdb file, or any file in its place) -> drc::verdict of drc::klayout_count.
 #   lvs         verify/lvs.tcl: INPUT {log FILE json FILE} (netgen's report and JSON) -> lvs::findings, empty = PASS.
 #   guard_ring  verify/guard_ring.tcl: INPUT a ring description (gates::ring) -> guard_ring::check with the
-#               script's defaults (-clear, -reach), "" = PASS.
+#               script's limits (guard_ring::clear, guard_ring::reach), "" = PASS.
 #   fault       verify/faults.tcl: GATE FAULT/KIND names a check of tests/cases/fault_FAULT.dict. INPUT holds the
 #               synthetic output of that check (gates::fault_output); faults::observe_* and faults::classify
 #               judge it: caught (the check failed for the expected finding) -> FAIL; the check passed -> PASS;

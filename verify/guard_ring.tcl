@@ -1,17 +1,17 @@
-# verify/guard_ring.tcl CELL REGION [-clear UM] [-reach UM]
+# verify/guard_ring.tcl CELL REGION
 # Proves that the region REGION of build/layout/CELL.mag (REGION = the use id of a subcell, e.g. "array"
 # in dac8) is enclosed by a complete guard ring: on each of the three layers of a substrate tap ring
-# (p+ tap, li, met1) there is, on every side, a line parallel to that side, at least -clear um (1.0) and at
-# most -reach um (10) outside the region's bounding box, covered without a break along the whole side and
-# reaching the lines of the two adjacent sides (so the four lines close into one loop around the region).
-# Magic (separate process) finds the region's box and writes the flattened cell; the geometry test is here.
-# Prints "guard_ring CELL REGION closed" or "guard_ring CELL REGION FAIL: <layer> <side> missing|gap at ..."
-# and exits 0 / 1.
+# (p+ tap, li, met1) there is, on every side, a line parallel to that side, at least guard_ring::clear um (1.0)
+# and at most guard_ring::reach um (10) outside the region's bounding box, covered without a break along the
+# whole side and reaching the lines of the two adjacent sides (so the four lines close into one loop around the
+# region). Magic (separate process) finds the region's box and writes the flattened cell; the geometry test is here.
+# Prints "guard_ring CELL REGION closed" or "guard_ring CELL REGION FAIL: <layer> <side> missing|gap at ...
+# (region box X1 Y1 X2 Y2 um)" and exits 0 / 1.
 # The geometry test is guard_ring::check (paint dict, region box, clear, reach -> "" or the failure);
 # tests/gates.tcl calls it on synthetic rectangles (source this file: the run below is skipped).
 source [file join [file dirname [info script]] .. layout lib.tcl]
 namespace eval guard_ring {
-    # the defaults of -clear and -reach (um)
+    # the ring's clearance from the region and its reach (um): the lines lie between clear and reach outside the box
     variable clear 1.0
     variable reach 10.0
     # layer groups (Magic's long names in .mag files; contacts carry both their layers)
@@ -55,7 +55,7 @@ proc guard_ring::cover {m a b} {
 }
 # The geometry test. paint: layer -> list of rects {x1 y1 x2 y2} (internal units, 200 a um, as bt::readmag gives);
 # box {x1 y1 x2 y2}: the region (internal units); clear, reach in um. Returns "" (closed) or the failure.
-proc guard_ring::check {paint box clear reach {debug 0}} {
+proc guard_ring::check {paint box clear reach} {
     variable groups
     lassign $box bx1 by1 bx2 by2
     set clear [bt::u $clear]; set reach [bt::u $reach]
@@ -88,7 +88,6 @@ proc guard_ring::check {paint box clear reach {debug 0}} {
                 return "$g $side side has a gap at $ax [bt::um [lindex $bgap 0]]..[bt::um [lindex $bgap 1]] um"
             }
             dict set best $side [list $dir $bc]
-            if {$debug} { puts "$g $side line [bt::um $bc] region [bt::um $bx1] [bt::um $by1] [bt::um $bx2] [bt::um $by2]" }
         }
         # closure: each side's line reaches the lines of its two neighbours
         foreach {side n1 n2} {bottom left right top left right left bottom top right bottom top} {
@@ -106,10 +105,8 @@ proc guard_ring::check {paint box clear reach {debug 0}} {
 if {!([info exists argv0] && [file normalize $argv0] eq [file normalize [info script]])} return
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+if {[llength $argv] != 2} { puts stderr "usage: tclsh verify/guard_ring.tcl CELL REGION"; exit 2 }
 lassign $argv cell region
-if {$cell eq "" || $region eq ""} { puts stderr "usage: tclsh verify/guard_ring.tcl CELL REGION \[-clear UM\] \[-reach UM\]"; exit 2 }
-set clear $guard_ring::clear; set reach $guard_ring::reach
-foreach {k v} [lrange $argv 2 end] { switch -- $k { -clear { set clear $v } -reach { set reach $v } } }
 set lay [bt::layout_dir $root]
 set dir [bt::verify_dir $root $cell]
 file mkdir $dir
@@ -128,7 +125,8 @@ if {![regexp {REGIONBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+) (\S+)} $o -> bx1 by1 bx2
 if {![file exists [file join $dir $flat.mag]]} { fail "Magic wrote no flattened cell" }
 lassign [bt::readmag [file join $dir $flat.mag]] paint
 
-set why [guard_ring::check $paint [list $bx1 $by1 $bx2 $by2] $clear $reach [info exists ::env(BT_DEBUG)]]
-if {$why ne ""} { fail $why }
+set why [guard_ring::check $paint [list $bx1 $by1 $bx2 $by2] $guard_ring::clear $guard_ring::reach]
+# the region's box locates the finding in the layout
+if {$why ne ""} { fail "$why (region box [lmap v [list $bx1 $by1 $bx2 $by2] {bt::um $v}] um)" }
 puts "guard_ring $cell $region closed"
 exit 0
