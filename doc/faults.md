@@ -11,8 +11,12 @@ job, so a check that always fails is caught too.
    to `build/faults/<fault>/` (and `build/faults/clean/` for the unfaulted design).
 2. Apply the fault's `pre` edits; build the DAC layout inside the copy when a layout check needs it
    (`BT_LAYOUT_DIR=<copy>/build/layout`, so `build/layout` is never touched); apply the `post` edits.
+   The product has no switch for a fault: every fault is an edit of the copy's files, and the copy's own
+   layout generator draws it under the real cell name (dac8).
 3. Run each check in the copy. A fault is **caught** when the check fails (exit 1 with a finding, not a crash)
    and its finding matches the fault file's `expect` regexp. On the clean copy every check must **pass**.
+   The checks write their figures (e.g. `drc_errors`, `lvs_match`) into the copy's `build/results`, never into
+   the design's.
 4. Print the table (fault, check, expected finding, observed finding, caught) and write it to
    `build/faults/faults.tsv`; each copy's `faults.log` says what was planted.
 
@@ -27,27 +31,39 @@ synthetic output (tests/cases/gates.tsv, kind `fault`): for each check of each f
 limit (caught) and one just inside (not caught).
 
 Faults are data, one Tcl-dict file per fault: `tests/cases/fault_<name>.dict` (the keys are described at the head
-of `verify/faults.tcl`). Edit kinds: `subst` (regexp substitution in a file of the copy), `scale` (one
-instance's numeric property in a schematic times a factor), `append` (lines added to a file), `env` (e.g.
-`BT_FAULT` for `layout/dac8.tcl`), `mag_short` / `mag_open` (edit the generated `.mag`: bridge the two closest
-routed vertical segments of a layer / delete the longest one). Check kinds: `spec_row` (run the bench at one
-corner with `sim/run.tcl` in the copy, then `sim/check.tcl` on the copy's results, and read the named row at
-that corner), `drc` (`verify/drc.tcl`: KLayout full deck and Magic drc(full), rule names read from their
+of `verify/faults.tcl`). Every fault file, and every diff a fault or a test plants, starts with three lines:
+
+    # Deliberate test bug: planted in a copy of the design by <runner or test>, never in the product.
+    # Breaks: <what it breaks>
+    # Caught by: <the check that must catch it, and its finding>
+
+`faults::load_case` refuses a fault file without them (naming the file and the line), then drops the leading `#`
+lines and reads the dict; `faults::apply_patch` refuses a diff without them.
+
+Edit kinds: `subst` (regexp substitution in a file of the copy), `scale` (one instance's numeric property in a
+schematic times a factor), `append` (lines added to a file), `patch` (a unified diff from `tests/cases/plant_*.patch`
+applied to the copy with `patch -p1`; every hunk must apply exactly, no offset or fuzz), `mag_short` / `mag_open`
+(edit the generated `.mag`: bridge the two closest routed vertical segments of a layer / delete the longest one).
+The layout faults drawn by a generator are diffs of the copy's generator: `plant_dac8_spacing.patch`,
+`plant_dac8_open.patch` (layout/dac8.tcl) and `plant_guard_ring_left.patch` (`bt::pring` in layout/lib.tcl).
+
+Check kinds: `spec_row` (run the bench at one corner with `sim/run.tcl` in the copy, then `sim/check.tcl` on the
+copy's results, and read the named row at that corner), `drc` (`verify/drc.tcl`: KLayout full deck and Magic drc(full), rule names read from their
 reports), `lvs` (`verify/lvs.tcl`, plus netgen's final verdict and unmatched pins), `guard_ring`
 (`verify/guard_ring.tcl`), `pex` (`verify/pex.tcl dac8`: extraction of the DAC, netgen of the extracted netlist
-against the schematic, device audit; pex.tcl extracts the cell named dac8, so a fault's top cell `dac8_<fault>`
-is saved as `dac8.mag` in the copy first), and `script` (any check script; used by the suite's own tests).
+against the schematic, device audit), and `script` (any check script; used by the suite's own tests). A layout
+check's `cell` is dac8, the cell the copy builds.
 
 ## The faults
 
 | fault file | fault | check | expected finding |
 |---|---|---|---|
 | input_width | preamp input device M1 width x 0.25 (schematic) | spec `enc` at tt (enc_noise) | enc FAIL, or the run refused (op not physical) |
-| msb_open | MSB unit MS14[0] drain contact not drawn (`BT_FAULT=open`) | LVS | net count mismatch |
+| msb_open | MSB unit MS14[0] drain contact not drawn (`plant_dac8_open.patch`) | LVS | net count mismatch |
 | | | extraction (`verify/pex.tcl dac8`) | refused: schematic net as14 is two layout nets (open) |
 | rf_short | metal1 bridge (res_generic_m1) from preamp OUT to IN, across RF1+RF2 | spec `gain` at tt (charge_response) | gain FAIL |
-| dac_spacing | one array row's IBIAS rail 0.1 um up (`BT_FAULT=spacing`) | DRC | KLayout m1.2 and Magic met1.2 errors |
-| guard_ring | left side of the array's guard ring left out (`BT_FAULT=ring_left`) | guard ring | left side named |
+| dac_spacing | one array row's IBIAS rail 0.1 um up (`plant_dac8_spacing.patch`) | DRC | KLayout m1.2 and Magic met1.2 errors |
+| guard_ring | left side of the array's guard ring left out (`plant_guard_ring_left.patch`) | guard ring | left side named |
 | dac_sch_size | DAC bias diode MBN W x 2 in the schematic after the layout was drawn | LVS | property errors |
 | layout_short | metal4 bridge between the two closest connectors of `dac8.mag` | LVS | net count mismatch |
 | layout_open | longest metal4 connector segment of `dac8.mag` deleted | LVS | pin matching fails / net count |
@@ -63,20 +79,20 @@ plan (trim_range_sigma of trim_mc, extracted) could never have run. The extracti
 gate every extracted figure goes through. An extracted-view figure would also be slow: dac_linearity at tt in the
 extracted view took 423 s here on one core (2026-12-17, loaded machine), for the clean DAC.
 
-## Measured (2026-12-17, this machine, `taskset -c 0,1 make faults`, load average about 8 on 8 cores: 226 s)
+## Measured (2026-12-17, this machine, `taskset -c 6,7 make faults` on 2 cores, load average 2 to 4 on 8 cores: 68 s)
 
 | fault | observed |
 |---|---|
-| clean | supply_current tt 2.93 mA PASS; LVS match; DRC klayout 0, magic 0; guard ring closed; enc tt 771.8 e- rms PASS; pex dac8 ok; gain tt 53.09 mV/fC PASS |
+| clean | supply_current tt 2.931 mA PASS; LVS match; DRC klayout 0, magic 0; guard ring closed; enc tt 774.4 e- rms PASS; pex dac8 ok; gain tt 53.02 mV/fC PASS |
 | bias_mirror | supply_current tt 11.53 mA FAIL (limit 4) |
 | dac_sch_size | non-empty properties in JSON; property errors (netgen still prints "Circuits match uniquely.") |
 | dac_spacing | klayout 33 [791_m1.4, m1.2, m1.5]; magic 26 [met1.4, met1.2] |
-| guard_ring | tap left side has a gap at y 137.980..139.510 um |
+| guard_ring | tap left side has a gap at y 137.980..139.510 um (region box 5.000 137.980 214.580 214.600 um) |
 | input_width | enc tt: the runner refuses the run, operating point not physical (op_vin:leak2:rf1:code4 = 100.742 V) |
 | layout_open | top level failed pin matching, layout pin IBIAS unmatched |
 | layout_short | nets 118 (layout) vs 119; devices 213 vs 214; top level failed pin matching |
 | msb_open | LVS: nets 120 vs 119, devices 215 vs 214; pex: schematic net as14 is layout nets li_9270_32845# and array/XMS14_0_/a_2000_n111# (open?) |
-| rf_short | gain tt 0.1317 mV/fC FAIL (limit 50..70) |
+| rf_short | gain tt 0.132 mV/fC FAIL (limit 50..70) |
 
 Result: 10 caught, 0 missed; clean checks 7 passed, 0 failed; 0 errors; exit 0. The units run two at a time, the
 clean copy and the faults that run a bench first (the longest), the layout-only faults after them.
@@ -87,7 +103,10 @@ clean copy and the faults that run a bench first (the longest), the layout-only 
 (`tests/cases/faults_tiny/`) and shows that each failure mode is reported: caught; MISSED (check cannot see the
 fault); MISSED (wrong finding); ERROR (check crashed); ERROR (edit did not apply); clean FAIL (a check that always
 fails); ERROR for a check whose bench is missing (on a copy of the real design; nothing is pending), and a fault
-file with `waits` refused. It also tests the `.mag` short/open edits, `scale`, and fault-file validation.
+file with `waits` refused. It also tests the `.mag` short/open edits, `scale`, and fault-file validation: a fault
+file without its three deliberate-test-bug lines is refused by `faults::load_case` and by the suite (exit 2, the
+file named, nothing run), and every fault file of the project and of the tiny design and every
+`tests/cases/plant_*.patch` starts with them.
 
 ## Notes
 

@@ -46,7 +46,7 @@ A single block: `magic ... layout/<block>.tcl` with its own BT_LAYOUT_DIR.
   own symbols resolve, and refuses a netlist with "IS MISSING"; the dac8 netlist is unchanged
   (tests/test_layout_dac8.tcl 8/8 after the change).
 
-## Figures seen (this machine; tests/test_layout_blocks.tcl 19/19 in 62 to 80 s; sizes after the AP/AN work below, 2026-12-16)
+## Figures seen (this machine; tests/test_layout_blocks.tcl 19/19 in 53 s on 2 cores; sizes after the AP/AN work below, 2026-12-16)
 
 | cell | size (um) | area (um^2) | KLayout full deck | Magic drc(full) | LVS (netgen) | devices / nets | nf=1 instances |
 |---|---|---|---|---|---|---|---|

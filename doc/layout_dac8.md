@@ -54,7 +54,7 @@ design (tests/plant.tcl); dac8 is built and checked inside that copy, whose `bui
 | netgen | Circuits match uniquely, no property errors, empty badnets/badelements/properties; 214 devices / 115 nets after parallel merging |
 | guard ring | closed on tap, li and met1 |
 | run times | build 3 s (incl. GDS write in a 2nd Magic process), KLayout DRC 13 s, Magic DRC 2 s, LVS 1 s, guard ring 1.5 s |
-| tests/test_layout_dac8.tcl | 8/8 passed in 39 s (4 cores; each fault in its own copy) |
+| tests/test_layout_dac8.tcl | 8/8 passed in 38 s on 2 cores (each fault in its own copy) |
 
 Planted faults: spacing -> klayout 33, magic 26; ring_top -> "tap top side missing"; open (MS14[0] drain
 contact left out) -> device and net count mismatch; size (MS0[0] W=1.2) -> property errors.
@@ -64,6 +64,10 @@ contact left out) -> device and net count mismatch; size (MS0[0] W=1.2) -> prope
 - Fixed schematic bug: the buffer outputs were named d0..d3 beside the pins D0..D3; SPICE is case-insensitive
   (ngspice and netgen), so each buffer output was shorted to its input pin in every netlist. They are dq0..dq3
   now; the generator still warns if nets differ only in case.
+- verify/drc.tcl counts a KLayout report only when it is a whole report database (`<report-database>` closed,
+  the deck's rule `<categories>`, an `<items>` section), and Magic's count only when Magic read the cell (one
+  `MAGICDRC N` line; Magic checks an empty new cell and prints 0 when it cannot read one). Anything else is no
+  count, a failure (tests/cases/gates.tsv holds a case of each).
 - Magic drc(full) is counted on a flattened copy: each kit device cell checked on its own has no tap (the
   taps are in the parent), so a hierarchical `drc listall count total` counts LU/nwell.4 errors in subcells
   that do not exist in the whole layout.
