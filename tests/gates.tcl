@@ -10,10 +10,10 @@
 #               the verdict of its line (row, view, corner) is returned.
 #   drc         verify/drc.tcl: GATE count (INPUT the count a tool gave) -> drc::verdict; GATE magic_output
 #               (INPUT a file of Magic's output) -> drc::verdict of drc::magic_count; GATE klayout_report (INPUT
-#               a .lyrdb file) -> drc::verdict of drc::klayout_count.
+#               a .lyrdb file, or any file in its place) -> drc::verdict of drc::klayout_count.
 #   lvs         verify/lvs.tcl: INPUT {log FILE json FILE} (netgen's report and JSON) -> lvs::findings, empty = PASS.
 #   guard_ring  verify/guard_ring.tcl: INPUT a ring description (gates::ring) -> guard_ring::check with the
-#               script's defaults (-clear, -reach), "" = PASS.
+#               script's limits (guard_ring::clear, guard_ring::reach), "" = PASS.
 #   fault       verify/faults.tcl: GATE FAULT/KIND names a check of tests/cases/fault_FAULT.dict. INPUT holds the
 #               synthetic output of that check (gates::fault_output); faults::observe_* and faults::classify
 #               judge it: caught (the check failed for the expected finding) -> FAIL; the check passed -> PASS;
@@ -248,19 +248,7 @@ proc gates::fault_output {c cell input} {
 
 proc gates::fault_verdict {gate input} {
     set c [fault_check $gate]
-    set name [lindex [split $gate /] 0]
-    # the check's cell as faults::cellof names it with the fault's env edits in force ("@": dac8 or dac8_<BT_FAULT>)
-    set d [faults::load_case [file join $gates::root tests cases fault_$name.dict]]
-    set saved [array get ::env]
-    catch {unset ::env(BT_FAULT)}
-    try {
-        foreach e [dict get $d edits] { if {[dict get $e kind] eq "env"} { set ::env([dict get $e var]) [dict get $e value] } }
-        set cell [faults::cellof $c]
-    } finally {
-        array unset ::env
-        array set ::env $saved
-    }
-    lassign [fault_output $c $cell $input] status obs
+    lassign [fault_output $c [faults::cellof $c] $input] status obs
     set v [faults::classify $c $status $obs 0]
     if {$v eq "caught"} { return FAIL }
     if {$status eq "pass"} { return PASS }

@@ -46,7 +46,7 @@ proc coverage {specfile faultdir cases} {
             foreach {case expect} {past FAIL inside PASS at PASS} { lappend need [list spec $id $s $case $expect] }
         }
     }
-    foreach {k g s} {drc count max   drc count value   drc magic_output value   lvs netgen match
+    foreach {k g s} {drc count max   drc count value   drc magic_output value   drc klayout_report value   lvs netgen match
                      guard_ring clearance min   guard_ring reach max   guard_ring closed gap} {
         lappend need [list $k $g $s past FAIL]
         if {$s ni {value}} { lappend need [list $k $g $s inside PASS] }
@@ -89,7 +89,8 @@ test coverage-fails-on-new-fault-check {a fault check without its cases fails th
     set d [file join $gates::work faultdir]
     file delete -force $d; file mkdir $d
     set fh [open [file join $d fault_extra.dict] w]
-    puts $fh {name extra what w edits {} checks {{kind drc cell @ expect x finding y}}}
+    puts $fh "# Deliberate test bug: planted in a copy of the design by verify/faults.tcl, never in the product.\n# Breaks: nothing (a stand-in).\n# Caught by: its drc check."
+    puts $fh {name extra what w edits {} checks {{kind drc cell dac8 expect x finding y}}}
     close $fh
     coverage [file join $root spec channel_spec.tsv] $d $cases
 } -result {{fault extra/drc: no past case (FAIL)} {fault extra/drc: no inside case (PASS)}}
