@@ -117,7 +117,7 @@ proc ::switches::used {sw users} {
                 # the script passing the option to a child of itself (a worker): [list ... -opt ...]
                 if {$f eq $where} {
                     foreach ln [split [string map [list "\\\n" " "] $t] \n] {
-                        if {[regexp {(^|[\s[{])(list|lappend|foreach k|exec)\s} $ln] && [regexp "\[\\s\{\]${q}(\[\\s\}\]|\$)" $ln]} { return 1 }
+                        if {[regexp {(^|[\s\[]|\x7b)(list|lappend|foreach k|exec)\s} $ln] && [regexp "\[\\s\{\]${q}(\[\\s\}\]|\$)" $ln]} { return 1 }
                     }
                     continue
                 }
@@ -181,6 +181,8 @@ set copy [plant::copy [file join $tmp copy]]
 file mkdir [file join $copy .ci]
 file copy [file join $root README.md] [file join $copy README.md]
 file copy [file join $root .ci run] [file join $copy .ci run]
+# the fault runner's copy leaves cace/ out; the scan reads it
+file copy [file join $root cace] [file join $copy cace]
 file mkdir [file join $copy tests]
 plant::apply $copy tests/cases/plant_switches.patch
 
