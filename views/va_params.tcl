@@ -122,11 +122,9 @@ proc ::vap::tt_results {benches {view schematic} {params {}} {tag ""}} {
     foreach b $benches {
         set cache [file join $ttdir $b.$view$tag.tsv]
         set main [file join $root build results $b.schematic.tsv]
-        # BEAMTRIM_VIEWS_NO_RESULTS=1: ignore build/results (measures what the tests cost without make sim before them)
-        set use_main [expr {!([info exists ::env(BEAMTRIM_VIEWS_NO_RESULTS)] && $::env(BEAMTRIM_VIEWS_NO_RESULTS))}]
         if {$view eq "schematic"} {
             set need [deps_mtime $b]
-            if {$use_main && [file exists $main] && [file mtime $main] >= $need && [complete $b [tt_rows $main]]} { dict set out $b [tt_rows $main]; continue }
+            if {[file exists $main] && [file mtime $main] >= $need && [complete $b [tt_rows $main]]} { dict set out $b [tt_rows $main]; continue }
             if {[file exists $cache] && [file mtime $cache] >= $need && [complete $b [tt_rows $cache]]} { dict set out $b [tt_rows $cache]; continue }
         }
         set ::env(BEAMTRIM_BENCHES) $reg

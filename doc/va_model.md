@@ -156,6 +156,6 @@ threshold shift per uA within 3 % of kth_ap/kth_an, ENC per code within 3 % of t
 charges), delays falling with charge; and its netlist declares every channel.va parameter at its default.
 
 Run time (2026-12-16, 8 cores shared by three workers, BEAMTRIM_JOBS=2): 59 .. 63 s with the transistor figures
-current (model twins 22 s, own bench 15 s, compile and the rest); 143 s as a fresh clone's CI sees it
-(BEAMTRIM_VIEWS_NO_RESULTS=1, after tests/test_cace.tcl has run charge_response, peaking_codes and supply_op at tt
-into the shared build/views/tt: this test adds time_walk and tb_threshold).
+current (model twins 22 s, own bench 15 s, compile and the rest); 143 s without make sim's figures in build/results
+(after tests/test_cace.tcl has run charge_response, peaking_codes and supply_op at tt into the shared build/views/tt:
+this test adds time_walk and tb_threshold).
