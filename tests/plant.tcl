@@ -5,6 +5,8 @@
 #   source tests/plant.tcl
 #   set copy [plant::copy build/test_x/copy]              ;# fresh copy, its own build/ (models, results, netlists)
 #   plant::apply $copy tests/cases/plant_name.patch       ;# error when it does not apply
+#   plant::exec $copy $tclsh sim/run.tcl ...              ;# the copy's script, run in the copy (also plant::pipe)
+#   set i [plant::interp $copy sim/runner.tcl]            ;# the copy's procs in an interpreter of their own
 # Scripts run in the copy (cd $copy; tclsh sim/run.tcl ...) write only under the copy.
 namespace eval ::plant {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -21,4 +23,27 @@ proc ::plant::copy {dest} {
 proc ::plant::apply {copy pfile} {
     variable root
     return [::faults::apply_patch $copy [file normalize [file join $root $pfile]]]
+}
+
+# A command run with the copy as its working folder (its relative paths are the copy's): plant::exec COPY cmd ...
+# returns what it printed; an error (with that output) when it exits non-zero. plant::pipe COPY cmd ... starts it
+# on a read pipe (output and errors) and returns the channel. The caller's folder is kept.
+proc ::plant::exec {copy args} {
+    set here [pwd]
+    cd $copy
+    try { return [::exec {*}$args 2>@1] } finally { cd $here }
+}
+proc ::plant::pipe {copy args} {
+    set here [pwd]
+    cd $copy
+    try { return [open |[concat $args [list 2>@1]] r] } finally { cd $here }
+}
+
+# The copy's own Tcl scripts loaded in an interpreter of their own (a proc of the copy answers from the copy's
+# sources and writes under the copy's build/): set i [plant::interp COPY sim/runner.tcl]; $i eval {...};
+# interp delete $i.
+proc ::plant::interp {copy args} {
+    set i [::interp create]
+    foreach f $args { $i eval [list source [file join $copy $f]] }
+    return $i
 }
