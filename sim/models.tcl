@@ -15,7 +15,6 @@
 #   models::lib_file C     -> the file of corner C's section (the library written if missing or stale); decks use
 #                             ".lib FILE C"
 #   models::corner_parts C -> {mos M rc RC mm 0|1} for a corner name; models::corner_name M RC ?MM? the reverse
-# BEAMTRIM_RES_RESTORE=off writes the library with the kit's resistor models unchanged (tests show what it changes).
 package require Tcl 8.6
 package provide beamtrim::models 1.0
 
@@ -33,9 +32,6 @@ proc ::models::kit_dir {} {
     return [file join $root $pdk libs.tech combined]
 }
 proc ::models::kit_lib {} { file join [kit_dir] sky130.lib.spice }
-proc ::models::restoring {} {
-    expr {!([info exists ::env(BEAMTRIM_RES_RESTORE)] && [string tolower $::env(BEAMTRIM_RES_RESTORE)] in {off 0 no})}
-}
 proc ::models::readf {f} { set fh [open $f r]; set t [read $fh]; close $fh; return $t }
 
 # --- corner names ------------------------------------------------------------------------------------------------
@@ -119,7 +115,7 @@ proc ::models::section_lines {sections name restored} {
     set out {}
     foreach l $lines {
         if {[regexp -nocase {^\.include\s+"?([^"[:space:]]+)"?} $l -> f]} {
-            if {[file tail $f] eq "models_resistors.spice" && $restored ne ""} {
+            if {[file tail $f] eq "models_resistors.spice"} {
                 set l ".include $restored"
             } else {
                 set l ".include [file join $dir $f]"
@@ -237,26 +233,20 @@ proc ::models::write_atomic {f text} {
 # section alone took 3.6 s (the kit's own 20-section file: 10 s).
 proc ::models::library {} {
     variable here
-    set restored [restoring]
-    set lib [file join [dir] [expr {$restored ? "sky130_beamtrim" : "sky130_kit_resistors"}]]
+    set lib [file join [dir] sky130_beamtrim]
     set stamp [file join $lib .written]
     set res [file join [kit_dir] continuous models_resistors.spice]
     set newest 0
     foreach f [list [kit_lib] $res [file join $here models.tcl]] { set newest [expr {max($newest, [file mtime $f])}] }
     if {[file exists $stamp] && [file mtime $stamp] >= $newest} { return $lib }
     file mkdir $lib
-    set rfile ""
-    set names {}
-    if {$restored} {
-        lassign [restore_resistors [readf $res]] rtext names
-        set rfile [file join $lib models_resistors_restored.spice]
-        write_atomic $rfile "* beam-trim: the kit's $res with behavioural bodies restored (sim/models.tcl): [join $names {, }]\n$rtext"
-    }
+    lassign [restore_resistors [readf $res]] rtext names
+    set rfile [file join $lib models_resistors_restored.spice]
+    write_atomic $rfile "* beam-trim: the kit's $res with behavioural bodies restored (sim/models.tcl): [join $names {, }]\n$rtext"
     set sections [kit_sections]
-    set what [expr {$restored ? [join $names {, }] : {none (BEAMTRIM_RES_RESTORE=off)}}]
     foreach c [corners] {
         set text "* beam-trim model library section $c, written by sim/models.tcl from [kit_lib]\n"
-        append text "* resistor bodies restored: $what\n"
+        append text "* resistor bodies restored: [join $names {, }]\n"
         append text ".lib $c\n[join [section_lines $sections $c $rfile] \n]\n.endl $c\n"
         write_atomic [file join $lib $c.lib.spice] $text
     }

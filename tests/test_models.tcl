@@ -1,13 +1,15 @@
 # The model library (sim/models.tcl) and the corners the benches run at.
 # 1. res_xhigh_po with its temperature law and noise restored: R(T)/R(25 C) of one device at -40, 27, 85 C within 1 %
 #    of the kit's tc1/tc2 formula (read here from the kit's model file, independently of sim/models.tcl), and its noise
-#    within 2 % of 4kT/R; both fail with the restoration switched off (BEAMTRIM_RES_RESTORE=off).
+#    within 2 % of 4kT/R; both fail in a copy of the design whose sim/models.tcl is planted not to restore
+#    (tests/cases/plant_sim_res_unrestored.patch).
 # 2. The corner lines the runner writes into decks (section: MOS and res/cap parts, temperature, supply) are those of
 #    spec/corners.tsv, for every set; a planted wrong deck line or library section fails.
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root sim runner.tcl]
+source [file join $root tests plant.tcl]
 set work [file join $root build tests models]
 file mkdir $work
 runner::spiceinit $work
@@ -31,13 +33,11 @@ proc law {t} {
     expr {1 + $tc1*($t - $t0) + $tc2*($t - $t0)**2}
 }
 
-# one 0.69 x 7.9 um xhigh_po at each temperature: {T R noise-density} from ngspice, library as the runner builds it
-proc measure_resistor {restore} {
+# one 0.69 x 7.9 um xhigh_po at each temperature: {T R noise-density} from ngspice, with the library LIB (a runner's
+# model_lib tt); NAME names the deck
+proc measure_resistor {name lib} {
     global work
-    set ::env(BEAMTRIM_RES_RESTORE) $restore
-    set lib [runner::model_lib tt]
-    unset ::env(BEAMTRIM_RES_RESTORE)
-    set deck [file join $work r_$restore.spice]
+    set deck [file join $work r_$name.spice]
     set fh [open $deck w]
     puts $fh "* one xhigh_po: R(T) from op, thermal noise from .noise
 .lib $lib tt
@@ -85,13 +85,19 @@ test kit-law-read {the kit's law as this test reads it: tc1 near -2.47e-3/K, R(-
     list [format %.3e $tc1] $tc2 $t0 [format %.3f [law -40]] [format %.3f [law 85]]
 } -result {-2.470e-03 2.7e-6 25 1.172 0.862}
 
-set restored [measure_resistor on]
+set restored [measure_resistor restored [runner::model_lib tt]]
 test resistor-restored {restored: R(T)/R(25) within 1 % of the kit's tc1/tc2 law and noise within 2 % of 4kT/R at -40, 27, 85 C} -body {
     judge $restored
 } -result {}
 
-test resistor-unrestored-fails {the kit's models as ngspice reads them: the law fails at -40 and 85 C (27 C is within 1 % of 25 C), the noise everywhere} -body {
-    set bad [judge [measure_resistor off]]
+test resistor-unrestored-fails {a copy planted without the restoration (the kit's models as ngspice reads them): the law fails at -40 and 85 C (27 C is within 1 % of 25 C), the noise everywhere} -body {
+    set copy [plant::copy [file join $work unrestored]]
+    plant::apply $copy tests/cases/plant_sim_res_unrestored.patch
+    set i [plant::interp $copy sim/runner.tcl]
+    set lib [$i eval {runner::model_lib tt}]
+    interp delete $i
+    if {![string match $copy/build/* $lib]} { error "the copy's library is not under the copy: $lib" }
+    set bad [judge [measure_resistor unrestored $lib]]
     list [lmap b [lsearch -all -inline $bad R(*] {scan $b "R(%d"}] [lmap b [lsearch -all -inline $bad noise*] {scan $b "noise at %d"}]
 } -result {{-40 85} {-40 27 85}}
 

@@ -31,7 +31,8 @@ The test is tests/test_models.tcl, on one 0.69 x 7.9 um device:
 | .noise / sqrt(4kTR) at -40 / 27 / 85 C | 1.000 at each | 0.078 (heads only) |
 
 The law is tc1 = -2.47e-3/K and tc2 = 2.7e-6/K2 at 2000 ohm/sq. The test reads it from the kit's file itself.
-With `BEAMTRIM_RES_RESTORE=off` the law fails at -40 and 85 C and the noise fails at every temperature.
+In a copy of the design whose sim/models.tcl is planted to take the kit's resistor models unchanged
+(tests/cases/plant_sim_res_unrestored.patch) the law fails at -40 and 85 C and the noise fails at every temperature.
 
 **Corners that combine MOS and resistor/capacitor.** The kit's tt/ss/ff/sf/fs sections keep res/cap typical, and
 its hh/ll/hl/lh sections keep MOS typical. Section `<mos>_<rc>` (for example `ss_hh`) is the kit's `<mos>` section
