@@ -56,18 +56,14 @@ C {devices/lab_pin.sym} 600 290 0 0 {name=l2106 lab=GND}
 C {devices/capa.sym} 800 260 0 0 {name=CLOAD value=20f m=1}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l2107 lab=dout}
 C {devices/lab_pin.sym} 800 290 0 0 {name=l2108 lab=GND}
-C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 ileak=0 rf25v=0 b0=0 b1=1 b2=0 vcal0=0.9 ithp=0 ithn=0 dv=0 plant_rounds=0
-.csparam plant_rounds=\{plant_rounds\}
+C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 ileak=0 rf25v=0 b0=0 b1=1 b2=0 vcal0=0.9 ithp=0 ithn=0 dv=0
 .option method=gear
 .control
 * the channel benches' own start: a 12 us transient op
 optran 0 0 0 5n 12u 0
-* planted fault (-param plant_rounds=N): the settle criterion given N rounds only
-if plant_rounds gt 0
- set opc_rounds = $&plant_rounds
-end
 source op_checked.ngs
 let vinc = v(in) + 100 * (1 - opok)
+set opoks = $&opok
 echo RESULT op_vin $&vinc V
 echo RESULT chk_len $opc_len s
 * the op the bench's following analyses take: the accepted transient op op_checked leaves in force
@@ -79,7 +75,8 @@ echo RESULT chk_ap $&v(ap) V
 echo RESULT chk_an $&v(an) V
 echo RESULT chk_pout $&v(xch.pout) V
 echo RESULT chk_dout $&v(dout) V
-if plant_rounds eq 0
+* the references only beside an accepted op: the runner refuses a run whose op_vin is out of range whatever else it gives
+if $opoks eq 1
  * the long-settled reference: a 200 us transient op
  optran 0 0 0 5n 200u 0
  op >>& analysis.log
