@@ -1,11 +1,13 @@
-# Noise (issue 4): Rice inversion and ENC derivation in Tcl; the transient-noise bench in its CI short form at tt
-# (fixed seed, 1 us record): same seed -> same waveform, other seed -> another, rms against .noise within the
+# Noise (issue 4): Rice inversion and ENC derivation in Tcl; the transient-noise bench at tt with a fixed seed on a
+# 1 us record (planted in a copy of the design, shorter than the sized one; the record-sizing gate must call it
+# short): same seed -> same waveform, other seed -> another, rms against .noise within the
 # statistical tolerance the bench computes from the record, and a planted 1.5x mis-sizing of the sources caught.
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root sim runner.tcl]
 source [file join $root analysis enc_model.tcl]
+source [file join $root tests plant.tcl]
 if {[info commands ::noise::record_sizing] eq ""} { source [file join $root sim noise.tcl] }
 set tclsh [info nameofexecutable]
 set out [file join $root build tests noise]
@@ -56,14 +58,21 @@ test enc-derive-missing {no ENC at codes 4/5 is an error, not a silent pass} -bo
     ::derive::enc_noise [lrange [case_rows] end end]
 } -returnCodes error -match glob -result {*no ENC at codes 4/5*}
 
-# --- transient noise, CI short form ---------------------------------------------------------------------------
-# each run its own work folder (the runner names it by seed and parameters): trn_tag is an unused .param
-proc trs {name seed {scale 1}} {
-    global tclsh root out
+# --- transient noise, 1 us records ----------------------------------------------------------------------------
+# two copies of the design: the bench's record cut to 1 us (short), and that with its sources mis-sized 1.5x
+set short [plant::copy [file join $out short]]
+plant::apply $short tests/cases/plant_sim_trnoise_short.patch
+set missized [plant::copy [file join $out missized]]
+plant::apply $missized tests/cases/plant_sim_trnoise_short.patch
+plant::apply $missized tests/cases/plant_sim_trnoise_missized.patch
+# the copy's run.tcl, in the copy; each run its own work folder (the runner names it by seed and parameters):
+# trn_tag is an unused .param
+proc trs {name copy seed} {
+    global tclsh out
     set f [file join $out $name.tsv]
     file delete -force $f
-    return [open "|[list $tclsh [file join $root sim run.tcl] -bench trnoise_static \
-        -corner tt -temp 27 -vdd 1.80 -seed $seed -param trec=1e-6,trn_scale=$scale,trn_tag=[scan $name %c] -out $f] 2>@1" r]
+    return [plant::pipe $copy $tclsh sim/run.tcl -bench trnoise_static -corner tt -temp 27 -vdd 1.80 -seed $seed \
+                -param trn_tag=[scan $name %c] -out $f]
 }
 # each run's output kept in <name>.log beside its results, so a failed run says why
 proc wait_all {chs names} {
@@ -84,8 +93,8 @@ proc res {name} {
     return $d
 }
 # two ngspice at a time (machine shared)
-wait_all [list [trs a 5] [trs b 5]] {a b}
-wait_all [list [trs c 6] [trs d 5 1.5]] {c d}
+wait_all [list [trs a $short 5] [trs b $short 5]] {a b}
+wait_all [list [trs c $short 6] [trs d $missized 5]] {c d}
 
 proc samples {d} { lmap k {0 1 2 3 4 5 6 7} { dict get $d trn_sample:$k } }
 
@@ -154,5 +163,11 @@ test noise-sizing-gate {the sizing gate at its limit: records 1 % too short fail
     foreach k {0.98 1.02} { lappend v [lindex [::noise::record_sizing [list [list c rice_nexp:code7 [expr {$nt * $k}]]] $lim] 0 end] }
     set v
 } -result {short ok short ok}
+
+test trnoise-short-record {the planted 1 us record (the seed runs') is called short by the sizing gate: 3 sigma above the limit} -body {
+    set d [res a]
+    set g [lindex [::noise::record_sizing [list [list tt/27/1.80 trn_stat_sigma [dict get $d trn_stat_sigma]]] [spec_limits]] 0]
+    list [expr {[dict get $d trn_record] == 1e-6}] [lindex $g end]
+} -result {1 short}
 
 cleanupTests

@@ -57,11 +57,7 @@ C {devices/lab_pin.sym} 600 290 0 0 {name=l34 lab=GND}
 C {devices/capa.sym} 800 260 0 0 {name=CLOAD value=20f m=1}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l35 lab=dout}
 C {devices/lab_pin.sym} 800 290 0 0 {name=l36 lab=GND}
-C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 ileak=0 rf25v=0 b0=0 b1=0 b2=1 vcal0=0.9 ithp=0 ithn=0 trec=0 trn_scale=1
-* trec: record length; 0 = as long as its statistics need (below); the CI test runs short ones with -param trec=...
-* trn_scale: 1, or a planted mis-sizing
-.csparam trec=\{trec\}
-.csparam trnscale=\{trn_scale\}
+C {devices/code_shown.sym} 0 470 0 0 {name=ctl only_toplevel=false value=".param vdd=1.8 ileak=0 rf25v=0 b0=0 b1=0 b2=1 vcal0=0.9 ithp=0 ithn=0
 * Equivalent noise sources (bench only): a voltage in series with the detector capacitance (BSER, between
 * CDET and VSER) and a current into the input (BPAR). Each is unit-variance Gaussian TRRANDOM held for TS = 0.5e-9 s
 * (one-sided PSD 2 TS; zero up to TS so the RC nodes start from rest), white part plus a 1/f part made of 7 Lorentzians (RC low-passes at 1 MHz..1 GHz, half a
@@ -145,7 +141,6 @@ set qe = 1.602176634e-19
 set kb = 1.380649e-23
 let tkv = __TEMP__ + 273.15
 set tk = $&tkv
-set scale = 1
 alter VKEW dc = 0
 alter VKEF dc = 0
 alter VKIW dc = 0
@@ -170,7 +165,6 @@ alter VS2 dc = $&v2
 source op_checked.ngs
 let vinc = v(in) + 100 * (1 - opok)
 set vins = $&vinc
-set scale = $&trnscale
 noise v(ap,an) VSER dec 20 1k 10G >>& analysis.log
 let vtot = onoise_total
 set vtots = $&vtot
@@ -262,13 +256,13 @@ let vnob = sqrt(mean(df * (sh[1,nn-1] + sh[0,nn-2]) / 2) * (nn - 1))
 let vmob = sqrt(mean(df * (smh[1,nn-1] + smh[0,nn-2]) / 2) * (nn - 1))
 * record-length statistics: var(sigma^2 estimate)/sigma^4 = int S^2 df / (T sigma^4)  (one-sided S), so the rms has
 * relative error 0.5 sqrt(int S^2 df / (T sigma^4)). The record is as long as a third of the 10 % limit needs (3 sigma
-* = limit; doc/hand_analysis.md), in the full form too (its corners are what it adds); -param trec sets it instead.
+* = limit; doc/hand_analysis.md), in the full form too (its corners are what it adds).
 let sh2 = sh^2
 let is2 = mean(df * (sh2[1,nn-1] + sh2[0,nn-2]) / 2) * (nn - 1)
 set is2s = $&is2
 let eps = 0.1 / 3
 let tneed = 0.25 * is2 / (vnob^4 * eps^2)
-let trecv = trec + (trec le 0) * 0.5e-9 * ceil(tneed / 0.5e-9)
+let trecv = 0.5e-9 * ceil(tneed / 0.5e-9)
 set vnobs = $&vnob
 set vmobs = $&vmob
 set fiterrs = $&fiterr
@@ -276,10 +270,10 @@ set pews = $&pew
 set pefs = $&pef
 set piws = $&piw
 set pifs = $&pif
-let kew = sqrt(pew) * $scale
-let kef = sqrt(pef) * $scale
-let kiw = sqrt(piw) * $scale
-let kif = sqrt(pif) * $scale
+let kew = sqrt(pew)
+let kef = sqrt(pef)
+let kiw = sqrt(piw)
+let kif = sqrt(pif)
 alter VKEW dc = $&kew
 alter VKEF dc = $&kef
 alter VKIW dc = $&kiw

@@ -78,8 +78,9 @@ largest 5.8 %.
 **Record sizing (short and full forms).** A record is as long as its figure's statistics need: 3 sigma of its own
 statistical error fits inside the spec limit (the hand analysis' split, doc/hand_analysis.md), and the bench computes
 the length from its own `.noise` before the transient. trnoise_static: T = 0.25 int S^2 df / (sigma^4 eps^2) with
-eps = 10 % / 3; `-param trec=` sets a record instead (the seed tests' 1 us). The full forms size their records the
-same way: what they add is the corners (45), where four times the record would cost about 30 core-hours of Rice.
+eps = 10 % / 3 (the seed tests run 1 us records in a copy of the design whose bench is planted with that length, and
+the sizing gate calls them short). The full forms size their records the same way: what they add is the corners
+(45), where four times the record would cost about 30 core-hours of Rice.
 rice_crossings: each code's counting time is NT / nu0, nu0 the Rice rate of the spectrum the sources inject (the
 fitted mix through the channel, times the sources' own band: samples held 0.5 ns, sinc^2, and the white parts' 2 GHz
 RC, and the 2 MHz high-pass), NT = 401 crossings (1/sqrt(N) = 5 %, 15 % / 3). The count's error is
@@ -149,7 +150,7 @@ Rice (rice_crossings, each code counted for 401 expected crossings, its own seed
 Seed test (tests/test_noise.tcl, tt, 1 us records): seed 5 twice gives identical samples (8 of 8, every digit),
 seed 6 other ones; deviation -13.5 % (seed 5) and -9.5 % (seed 6) against a 3-sigma tolerance of 19.3 % (sigma 6.4 %
 from the record length; 8 other seeds at 1 us spread 7.3 %, mean -4.5 %: a short record's rms is skewed low); sources
-mis-sized 1.5x (planted, -param trn_scale=1.5): +29.6 %, outside 19.3 %: caught. A 1 us record cannot hold the 10 % of
+mis-sized 1.5x (planted in a copy of the bench): +29.6 %, outside 19.3 %: caught. A 1 us record cannot hold the 10 % of
 the spec row at 3 sigma; the spec row is measured by `make sim` on the sized record.
 
 rice_peaking_error, then read as the third-smallest of the four codes: 6.1 / 3.7 / 1.3 % (tt / ss / ff). The counts are 90 to 103 %
