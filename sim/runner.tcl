@@ -201,10 +201,9 @@ proc ::runner::netlist {sch outdir {subckt 0}} {
 
 proc ::runner::pex_cells {} { return {channel dac8} }
 
-# build/pex, or BEAMTRIM_PEX_DIR (tests plant netlists there)
+# build/pex (verify/pex.tcl writes it)
 proc ::runner::pex_dir {} {
     variable build
-    if {[info exists ::env(BEAMTRIM_PEX_DIR)] && $::env(BEAMTRIM_PEX_DIR) ne ""} { return [file normalize $::env(BEAMTRIM_PEX_DIR)] }
     return [file join $build pex]
 }
 

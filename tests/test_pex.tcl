@@ -1,11 +1,13 @@
 # The extracted view (issue 7): the runner takes the channel and dac8 from build/pex and never falls back to the
 # schematic; verify/pex.tcl refuses an extraction whose devices or ports differ from the schematic; make check
-# holds the extracted view apart. Each check is proven by planting the fault it guards.
+# holds the extracted view apart. Each check is proven by planting the fault it guards. The runner's checks take
+# their planted netlists from the build/pex of a copy of the design (tests/plant.tcl), read by the copy's runner.
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 set tclsh [info nameofexecutable]
 source [file join $root sim runner.tcl]
+source [file join $root tests plant.tcl]
 set tmp [file join $root build tests pex]
 file delete -force $tmp
 file mkdir $tmp
@@ -35,44 +37,53 @@ XMR IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 .end
 "]
 set good "* planted\n.subckt channel [join $chports]\nR1 IN VSS 1k\n.ends\n"
-set pexdir [file join $tmp pexdir]
-set ::env(BEAMTRIM_PEX_DIR) $pexdir
+# the copy: its build/pex takes the planted netlists, its layout is the product's channel.mag (same time stamp)
+set copy [plant::copy [file join $tmp copy]]
+set pexdir [file join $copy build pex]
+set mag [file join $root build layout_channel channel.mag]
+file mkdir [file join $copy build layout_channel]
+file copy $mag [file join $copy build layout_channel channel.mag]
+file mtime [file join $copy build layout_channel channel.mag] [file mtime $mag]
+set runner_of_copy [plant::interp $copy sim/runner.tcl]
+# a command of the copy's runner
+proc copied {args} { global runner_of_copy; $runner_of_copy eval $args }
 
 test missing-netlist {no build/pex netlist: the extracted view stops with the reason, no schematic fallback} -body {
     file delete -force $pexdir
-    errof { runner::extracted_netlist $bench }
-} -match glob -result {extracted view: no extracted netlist */channel.c.spice*}
+    errof { copied runner::extracted_netlist $bench }
+} -match glob -result {extracted view: no extracted netlist */build/tests/pex/copy/build/pex/channel.c.spice*}
 
 test replaced {the channel subckt is replaced by the extracted one; the bench and the other subckts stay} -body {
     write [file join $pexdir channel.c.spice] $good
-    set t [slurp [runner::extracted_netlist $bench]]
+    set t [slurp [copied runner::extracted_netlist $bench]]
     list [regexp -line {^\.subckt channel } $t] [regexp -line "^\\.include [file join $pexdir channel.c.spice]\$" $t] \
         [regexp -line {^xch in cal .* channel$} $t] [regexp -line {^\.subckt bias } $t]
 } -result {0 1 1 1}
 
 test port-order {an extracted subckt whose ports are not in the symbol's order is refused} -body {
     write [file join $pexdir channel.c.spice] "* planted\n.subckt channel CAL IN [join [lrange $chports 2 end]]\n.ends\n"
-    errof { runner::extracted_netlist $bench }
+    errof { copied runner::extracted_netlist $bench }
 } -match glob -result {extracted view: port order of *channel.c.spice (CAL IN *) differs from the schematic's (IN CAL *)}
 
 test no-subckt {an extracted file without the subckt is refused} -body {
     write [file join $pexdir channel.c.spice] "* planted\n.subckt other [join $chports]\n.ends\n"
-    errof { runner::extracted_netlist $bench }
+    errof { copied runner::extracted_netlist $bench }
 } -match glob -result {extracted view: * holds no .subckt channel}
 
 test stale {an extraction older than its layout is refused} -body {
     set f [write [file join $pexdir channel.c.spice] $good]
-    file mtime $f [expr {[file mtime [file join $root build layout_channel channel.mag]] - 60}]
-    errof { runner::extracted_netlist $bench }
+    file mtime $f [expr {[file mtime [file join $copy build layout_channel channel.mag]] - 60}]
+    errof { copied runner::extracted_netlist $bench }
 } -match glob -result {extracted view: * is older than its layout channel.mag (make pex)}
 
 test kind {the R+C kind is chosen by BEAMTRIM_PEX_KIND and is refused when absent; a bad kind is refused} -body {
     write [file join $pexdir channel.c.spice] $good
-    set ::env(BEAMTRIM_PEX_KIND) rc
-    set a [errof { runner::extracted_netlist $bench }]
-    set ::env(BEAMTRIM_PEX_KIND) lumped
-    set b [errof { runner::extracted_netlist $bench }]
-    unset ::env(BEAMTRIM_PEX_KIND)
+    # set where it is read: an interpreter sees another's unset of env as a variable it cannot read
+    copied set ::env(BEAMTRIM_PEX_KIND) rc
+    set a [errof { copied runner::extracted_netlist $bench }]
+    copied set ::env(BEAMTRIM_PEX_KIND) lumped
+    set b [errof { copied runner::extracted_netlist $bench }]
+    copied unset ::env(BEAMTRIM_PEX_KIND)
     list [string match "*no extracted netlist*channel.rc.spice*" $a] $b
 } -result {1 {BEAMTRIM_PEX_KIND is 'lumped': c or rc}}
 
@@ -87,18 +98,18 @@ test unknown-view {an unknown view is refused} -body {
 
 test deck {prepare with view extracted: the deck includes the extracted channel; extracted_deck gives its path} -body {
     write [file join $pexdir channel.c.spice] $good
-    set d [runner::extracted_deck charge_response netlist $bench corner ss temp -40 vdd 1.71]
-    list [file tail [file dirname $d]] [regexp -line "^\\.include .*pexdir/channel.c.spice\$" [slurp $d]]
+    set d [copied runner::extracted_deck charge_response netlist $bench corner ss temp -40 vdd 1.71]
+    list [file tail [file dirname $d]] [regexp -line "^\\.include [file join $pexdir channel.c.spice]\$" [slurp $d]]
 } -result {extracted_ss_-40_1.71_s1 1}
 
 # the command line: a missing extraction fails with its reason and leaves no figures (no ngspice run)
 test cli-missing {run.tcl -view extracted without build/pex: exit 1, named reason, no results file} -body {
     file delete -force $pexdir
     set out [file join $tmp cr.extracted.tsv]
-    set rc [catch {exec $tclsh [file join $root sim run.tcl] -bench charge_response -view extracted -corner tt -out $out 2>@1} msg]
-    list $rc [string match "*extracted view: no extracted netlist*channel.c.spice*" $msg] [file exists $out]
+    set rc [catch {plant::exec $copy $tclsh sim/run.tcl -bench charge_response -view extracted -corner tt -out $out} msg]
+    list $rc [string match "*extracted view: no extracted netlist*/copy/build/pex/channel.c.spice*" $msg] [file exists $out]
 } -result {1 1 0}
-unset ::env(BEAMTRIM_PEX_DIR)
+interp delete $runner_of_copy
 
 # --- verify/pex.tcl checks on planted extractions (needs a previous make pex: build/pex/channel/c) -------------
 set raw [file join $root build pex channel c channel.raw.spice]

@@ -87,7 +87,8 @@ the run with a one-line reason and no figures: a missing netlist (`extracted vie
 (make pex, or tclsh verify/pex.tcl)`), one older than its layout, one without the subckt, ports in another order
 than the schematic's, and a bench that holds neither cell. Tests: missing-netlist, cli-missing (the command line
 leaves no results file), stale, no-subckt, port-order, no-cell, kind.
-`BEAMTRIM_PEX_KIND=rc` selects the R+C netlists. `BEAMTRIM_PEX_DIR` points at another folder (the tests use it).
+`BEAMTRIM_PEX_KIND=rc` selects the R+C netlists. The netlists are always those of build/pex; the tests plant theirs
+in the build/pex of a copy of the design and run the copy's runner.
 
 ### For sim/trim.tcl (not edited here)
 

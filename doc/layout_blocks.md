@@ -128,8 +128,8 @@ before, -14.4 after); it is in the netlist the benches use.
 each case).
 
 peaking_codes (`-bench peaking_codes [-view extracted]`, peaking time ns for codes 0..7, then the peak
-for 2 fC in mV). All three rows run on this branch; "before" with the 8c995a6 netlist through
-BEAMTRIM_PEX_DIR (a copy of build/pex/channel.c.spice from 8c995a6, touched so the runner takes it).
+for 2 fC in mV). All three rows run on this branch; "before" with the 8c995a6 netlist (build/pex/channel.c.spice
+as 8c995a6 extracted it, touched so the runner takes it, in place of the current one).
 
 | corner | view | peaking time, codes 0..7 (ns) | peak for 2 fC, codes 0..7 (mV) |
 |---|---|---|---|
@@ -187,7 +187,7 @@ schematic (747 / 760, 804 / 849). So:
 - Halving the AP/AN capacitance raised the amplitude 6 % (tt, Rf 50 k, code 4: 40.4 -> 43.0 mV for the
   same step) and the output noise as much (4.45 -> 4.70 mV): the ENC stays.
 - AP/AN wiring does not set the peaking time. Netlist experiments at tt (enc_noise, extracted, one
-  corner, `BEAMTRIM_PEX_DIR` with an edited copy of channel.c.spice): before-netlist with every C on AP/AN
+  corner, the runner given an edited copy of channel.c.spice): before-netlist with every C on AP/AN
   removed: tp 9.11 ns (9.06 with them), ENC 910 (928). Intermediate layout (blocks as now, cell pins still
   at the right edge, CAL beside AP: 5.2 fF AP-CAL): 933 e-; the same with only the channel-level AP/AN C
   removed: 863; with only the booster's removed: 933; with only the filter's removed: 932; with the C on
