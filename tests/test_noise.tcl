@@ -59,20 +59,22 @@ test enc-derive-missing {no ENC at codes 4/5 is an error, not a silent pass} -bo
 } -returnCodes error -match glob -result {*no ENC at codes 4/5*}
 
 # --- transient noise, 1 us records ----------------------------------------------------------------------------
-# two copies of the design: the bench's record cut to 1 us (short), and that with its sources mis-sized 1.5x
+# copies of the design: the bench's record cut to 1 us (short, and short2 for the same run a second time in a work
+# folder of its own), and that with its sources mis-sized 1.5x
 set short [plant::copy [file join $out short]]
 plant::apply $short tests/cases/plant_sim_trnoise_short.patch
+set short2 [plant::copy [file join $out short2]]
+plant::apply $short2 tests/cases/plant_sim_trnoise_short.patch
 set missized [plant::copy [file join $out missized]]
 plant::apply $missized tests/cases/plant_sim_trnoise_short.patch
 plant::apply $missized tests/cases/plant_sim_trnoise_missized.patch
-# the copy's run.tcl, in the copy; each run its own work folder (the runner names it by seed and parameters):
-# trn_tag is an unused .param
+# the copy's run.tcl, in the copy (the runner names its work folder by bench, corner and seed: two runs at once are
+# in two copies)
 proc trs {name copy seed} {
     global tclsh out
     set f [file join $out $name.tsv]
     file delete -force $f
-    return [plant::pipe $copy $tclsh sim/run.tcl -bench trnoise_static -corner tt -temp 27 -vdd 1.80 -seed $seed \
-                -param trn_tag=[scan $name %c] -out $f]
+    return [plant::pipe $copy $tclsh sim/run.tcl -bench trnoise_static -corner tt -temp 27 -vdd 1.80 -seed $seed -out $f]
 }
 # each run's output kept in <name>.log beside its results, so a failed run says why
 proc wait_all {chs names} {
@@ -93,7 +95,7 @@ proc res {name} {
     return $d
 }
 # two ngspice at a time (machine shared)
-wait_all [list [trs a $short 5] [trs b $short 5]] {a b}
+wait_all [list [trs a $short 5] [trs b $short2 5]] {a b}
 wait_all [list [trs c $short 6] [trs d $missized 5]] {c d}
 
 proc samples {d} { lmap k {0 1 2 3 4 5 6 7} { dict get $d trn_sample:$k } }
