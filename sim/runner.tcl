@@ -6,8 +6,9 @@
 # A bench's .control block reports each figure as   echo RESULT <quantity> <value> <unit> [run]
 # and may use the placeholders __CORNER__ __TEMP__ __VDD__ __SEED__ __RUNS__ __VIEW__, which the runner fills,
 # and __FULL__ (1 under -mode full, else 0: a bench's long form, e.g. a longer noise record).
-# The runner never trusts ngspice's exit code: a run passes only when no error pattern is in the log and
-# every quantity the bench registry promises is present (for every run of a Monte Carlo bench).
+# The runner never trusts ngspice's exit code: a run passes only when no error pattern is in the log, every RESULT
+# line reads as one figure, and every quantity the bench registry promises is present (for every run of a Monte
+# Carlo bench, and per case: quantity:case).
 
 package require Tcl 8.6
 package provide beamtrim::runner 1.0
@@ -323,7 +324,47 @@ proc ::runner::workdir {bench opts} {
 
 # --- parse ---------------------------------------------------------------------------------------------------
 
-# Returns a list of {quantity value unit run}; raises on ngspice errors or missing quantities.
+# One line of ngspice output -> {quantity value unit run}, or "" when it is not a RESULT line. A RESULT line of any
+# other form (a field missing, or more fields: a vector printed where one number was meant) stops the run, as a
+# figure that is not a number does: a figure is never dropped.
+proc ::runner::result_row {where line} {
+    if {![regexp {^RESULT(\s|$)} $line]} { return "" }
+    if {![regexp {^RESULT\s+(\S+)\s+(\S+)\s+(\S+)(?:\s+(\S+))?\s*$} $line -> q v u r]} {
+        fail "unparsable RESULT line in $where: '[string trim $line]' (RESULT quantity value unit ?run?)"
+    }
+    if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+        fail "ngspice gave no number for $q in $where: '$v'"
+    }
+    if {$r eq ""} { set r 0 }
+    if {![string is double -strict $r]} { fail "unparsable RESULT line in $where: run '$r' is not a number: '[string trim $line]'" }
+    return [list $q $v $u $r]
+}
+
+# Every promised figure in every run. A promise "q" is met by q or by any case q:c; a promise "q:c" (a figure
+# promised per case) only by q:c itself or its sub-cases q:c:*. The cases a promised quantity has are the same in
+# every run: a case that one run reports and another lacks is missing from that run (another case of the same
+# quantity does not stand in for it).
+proc ::runner::check_promised {bench rows expect runs} {
+    foreach q $expect {
+        if {$q eq ""} continue
+        set names [dict create]
+        foreach row $rows {
+            set n [lindex $row 0]
+            if {$n eq $q || [string match "$q:*" $n]} { dict set names $n 1 }
+        }
+        for {set r 0} {$r < $runs} {incr r} {
+            set have [dict create]
+            foreach row $rows { if {[lindex $row 3] == $r && [dict exists $names [lindex $row 0]]} { dict set have [lindex $row 0] 1 } }
+            if {![dict size $have]} { fail "measurement '$q' missing from $bench output (run $r)" }
+            foreach n [lsort [dict keys $names]] {
+                if {![dict exists $have $n]} { fail "measurement '$n' missing from $bench output (run $r)" }
+            }
+        }
+    }
+}
+
+# Returns a list of {quantity value unit run}; raises on ngspice errors, a RESULT line it cannot read, or a missing
+# promised figure.
 proc ::runner::parse_log {bench log expect runs} {
     variable error_patterns
     variable convergence_patterns
@@ -339,23 +380,10 @@ proc ::runner::parse_log {bench log expect runs} {
     }
     set rows {}
     foreach line [split $log \n] {
-        if {![regexp {^RESULT\s+(\S+)\s+(\S+)\s+(\S+)(?:\s+(\S+))?\s*$} $line -> q v u r]} continue
-        if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
-            fail "ngspice gave no number for $q in $bench: '$v'"
-        }
-        if {$r eq ""} { set r 0 }
-        lappend rows [list $q $v $u $r]
+        set row [result_row $bench $line]
+        if {$row ne ""} { lappend rows $row }
     }
-    foreach q $expect {
-        if {$q eq ""} continue
-        for {set r 0} {$r < $runs} {incr r} {
-            set found 0
-            foreach row $rows {
-                if {([lindex $row 0] eq $q || [string match "$q:*" [lindex $row 0]]) && [lindex $row 3] == $r} { set found 1; break }
-            }
-            if {!$found} { fail "measurement '$q' missing from $bench output (run $r)" }
-        }
-    }
+    check_promised $bench $rows $expect $runs
     return $rows
 }
 
@@ -525,13 +553,12 @@ proc ::runner::session_close {ch} {
     catch {close $ch}
 }
 
-# RESULT lines from a session's output, as {quantity value unit run}.
+# RESULT lines from a session's output, as {quantity value unit run}; a RESULT line it cannot read stops the caller.
 proc ::runner::session_results {text} {
     set rows {}
     foreach line [split $text \n] {
-        if {[regexp {^RESULT\s+(\S+)\s+(\S+)\s+(\S+)(?:\s+(\S+))?} $line -> q v u r]} {
-            lappend rows [list $q $v $u [expr {$r eq "" ? 0 : $r}]]
-        }
+        set row [result_row session $line]
+        if {$row ne ""} { lappend rows $row }
     }
     return $rows
 }

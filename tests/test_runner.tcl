@@ -8,12 +8,16 @@ set reg [file join $root tests cases benches.tsv]
 set out [file join $root build tests runner]
 file mkdir $out
 
+# the benches of the tests that a failed figure is counted (a garbled RESULT line, a missing case)
+set count_reg [file join $root tests cases count_benches.tsv]
+
 # runs sim/run.tcl; returns {exitcode last-stderr-line results-file-exists}
-proc run {name args} {
-    global tclsh root reg out
+proc run {name args} { run_with $::reg $name {*}$args }
+proc run_with {registry name args} {
+    global tclsh root out
     set res [file join $out $name.tsv]
     file delete -force $res
-    set rc [catch {exec $tclsh [file join $root sim run.tcl] -registry $reg -out $res {*}$args 2>@1} log]
+    set rc [catch {exec $tclsh [file join $root sim run.tcl] -registry $registry -out $res {*}$args 2>@1} log]
     set lines {}
     foreach l [split $log \n] { if {[string match run.tcl:* $l]} { lappend lines $l } }
     return [list [expr {$rc ? 1 : 0}] [join $lines " | "] [file exists $res]]
@@ -75,6 +79,32 @@ test missing-measurement {a promised figure that the bench does not print is nam
     lassign [run m -bench missing_measurement -corner tt -temp 27 -vdd 1.8] rc msg exists
     list $rc [string match "*measurement 'vdiv_gain' missing*" $msg] [one_line $msg] $exists
 } -result {1 1 1 0}
+
+test garbled-result {a RESULT line that is not one figure (its unit lost) stops the runner: one line, exit 1, no figures} -body {
+    lassign [run_with $count_reg g -bench garbled_result -corner tt -temp 27 -vdd 1.8] rc msg exists
+    list $rc [string match "*unparsable RESULT line in garbled_result: 'RESULT vb_half 0.25'*" $msg] [one_line $msg] $exists
+} -result {1 1 1 0}
+
+test missing-case {a figure with two cases (vcase:lo, vcase:hi) whose second run lacks one: the other case does not stand in for it} -body {
+    lassign [run_with $count_reg mc -bench missing_case -corner tt -temp 27 -vdd 1.8] rc msg exists
+    list $rc [string match "*measurement 'vcase:hi' missing from missing_case output (run 1)*" $msg] [one_line $msg] $exists
+} -result {1 1 1 0}
+
+test per-case-promise {a figure promised per case (vcase:lo, vcase:mid) is checked per case: vcase:mid missing fails though vcase:lo and vcase:hi exist; promised vcase:lo, vcase:hi passes} -body {
+    lassign [run_with $count_reg pc -bench per_case -corner tt -temp 27 -vdd 1.8] rc msg exists
+    lassign [run_with $count_reg ac -bench all_cases -corner tt -temp 27 -vdd 1.8] rc2 msg2 exists2
+    list $rc [string match "*measurement 'vcase:mid' missing from per_case output (run 0)*" $msg] [one_line $msg] $exists $rc2 $exists2
+} -result {1 1 1 0 0 1}
+
+test parse-result-lines {each RESULT line is one figure: a field missing, a field more, a run that is not a number stop the parse; a line that only starts with RESULT is no RESULT line} -body {
+    source [file join $root sim runner.tcl]
+    set got {}
+    foreach log {"RESULT vb 0.5" "RESULT vb 0.5 0.6 V 0" "RESULT vb 0.5 V x" "RESULT vb 0.5 V 0\nRESULTS follow"} {
+        lappend got [catch {runner::parse_log b $log vb 1} m]
+    }
+    lappend got [catch {runner::session_results "ngspice 4 -> echo RESULT vb\nRESULT vb"}]
+    set got
+} -result {1 1 1 0 1}
 
 test stale-results-removed {a failed run leaves no earlier figures behind} -body {
     set res [file join $out stale.tsv]
