@@ -1,7 +1,8 @@
 # Threshold trim (bench trim_mc, sim/trim.tcl): figures derived from the session's RESULT rows.
 #   ::derive::trim_mc      per run: thresholds in fC from the raw voltages and the measured gain
 #   ::derive::trim_by_leak a corner's rows split by the leakage in their names (q:leak2)
-#   ::derive::trim_corner  per corner, over the runs: spread before and after trim, trim range / sigma
+#   ::derive::trim_corner  per corner, over the runs: spread before and after trim, trim range / sigma; a run that
+#                          is not trimmed (untrimmable, failed, missing) is a case of the gated rows that fails them
 #   ::derive::trim_table   the per-corner table (markdown), cold slow corner named
 #   ::derive::trim_plots   histograms of the threshold before and after trim per corner (gnuplot pngcairo)
 package require math::statistics
@@ -53,7 +54,8 @@ proc ::derive::trim_by_leak {rows} {
 # the leakage of a tag in uA (":leak2" -> 2), "-" for none
 proc ::derive::trim_leak_ua {tag} { expr {[regexp {^:leak(.+)$} $tag -> ua] ? $ua : "-"} }
 
-# rows: {quantity value unit run} of one corner and one leakage, every run. Returns {quantity value unit} rows:
+# rows: {quantity value unit run} of one corner and one leakage, every run; runs: the run numbers the corner was
+# given (a run with no row at all is missing), or "" for the runs the rows hold. Returns {quantity value unit} rows:
 #   trim_mean, trim_sigma        untrimmed threshold over the runs                         fC
 #   trim_range_lo, trim_range_hi the untrimmed thresholds the trim can bring to target:
 #                                target - min(reach_up) .. target + min(reach_dn)          fC
@@ -64,15 +66,41 @@ proc ::derive::trim_leak_ua {tag} { expr {[regexp {^:leak(.+)$} $tag -> ua] ? $u
 #   trim_untrimmable             runs whose error after trim exceeds one trim LSB, or whose search failed  count
 #   trim_leak_shift_mean, _min   resting-level shift of the draws from 0 uA (at a leakage above 0)          V
 #   trim_step_ms_mean, trim_run_s_mean                                                     ms, s
-proc ::derive::trim_corner {rows} {
+# and, per run that is not trimmed, a case of the gated rows whose value is a word, not a number: make check fails
+# the row on it and names the run (a run is never dropped from a row):
+#   trim_residual_rms:run<R>     untrimmable (error after trim above one trim LSB), failed (its search failed),
+#                                missing (no row of the run)
+#   trim_range_sigma:run<R>      failed, missing (the run's range and threshold are not in the figure)
+proc ::derive::trim_corner {rows {runs ""}} {
     set by {}
-    foreach r $rows { dict lappend by [lindex $r 0] [lindex $r 1] }
+    set failed {}
+    set seen {}
+    foreach r $rows {
+        dict lappend by [lindex $r 0] [lindex $r 1]
+        if {[lindex $r 0] eq "trim_failed"} { lappend failed [lindex $r 3] }
+        lappend seen [lindex $r 3]
+    }
+    set missing [lmap k $runs {expr {$k in $seen ? [continue] : $k}}]
+    set out {}
+    foreach k [lsort -real -unique $failed] {
+        lappend out [list trim_residual_rms:run$k failed -] [list trim_range_sigma:run$k failed -]
+    }
+    foreach k $missing {
+        lappend out [list trim_residual_rms:run$k missing -] [list trim_range_sigma:run$k missing -]
+    }
+    if {![dict exists $by trim_q_untrim] && [llength $out]} {
+        # no run trimmed: the failures are the figures
+        return [concat $out [list [list trim_untrimmable [expr {[llength $failed] + [llength $missing]}] count] [list trim_runs 0 count]]]
+    }
     foreach q {trim_q_untrim trim_q_trim trim_err trim_reach_up trim_reach_dn trim_lsb_fc trim_target} {
         if {![dict exists $by $q]} { error "derive trim_corner: no $q" }
     }
     set qu [dict get $by trim_q_untrim]
     set n [llength $qu]
-    if {$n < 2} { error "derive trim_corner: $n runs" }
+    if {$n < 2} {
+        if {![llength $out]} { error "derive trim_corner: $n runs" }
+        return [concat $out [list [list trim_untrimmable [expr {[llength $failed] + [llength $missing]}] count] [list trim_runs $n count]]]
+    }
     set mean [math::statistics::mean $qu]
     set sigma [math::statistics::stdev $qu]
     set target [lindex [dict get $by trim_target] 0]
@@ -84,13 +112,18 @@ proc ::derive::trim_corner {rows} {
     set rms [expr {sqrt($s2 / $n)}]
     set lsb [math::statistics::mean [dict get $by trim_lsb_fc]]
     set bad 0
-    foreach e [dict get $by trim_err] { if {abs($e) > $lsb} { incr bad } }
-    # runs whose search failed (no settled state, no trip found) count as untrimmable too
-    if {[dict exists $by trim_failed]} { incr bad [llength [dict get $by trim_failed]] }
-    set out [list [list trim_mean $mean fC] [list trim_sigma $sigma fC] [list trim_range_lo $lo fC] \
+    foreach r $rows {
+        if {[lindex $r 0] eq "trim_err" && abs([lindex $r 1]) > $lsb} {
+            incr bad
+            lappend out [list trim_residual_rms:run[lindex $r 3] untrimmable -]
+        }
+    }
+    # runs whose search failed (no settled state, no trip found) or that are missing count as untrimmable too
+    incr bad [expr {[llength $failed] + [llength $missing]}]
+    lappend out [list trim_mean $mean fC] [list trim_sigma $sigma fC] [list trim_range_lo $lo fC] \
                  [list trim_range_hi $hi fC] [list trim_range_sigma $rs sigma] [list trim_residual_rms $rms fC] \
                  [list trim_residual_sigma [math::statistics::stdev [dict get $by trim_q_trim]] fC] \
-                 [list trim_untrimmable $bad count] [list trim_runs $n count] [list trim_lsb_fc_mean $lsb fC]]
+                 [list trim_untrimmable $bad count] [list trim_runs $n count] [list trim_lsb_fc_mean $lsb fC]
     if {[dict exists $by trim_leak_shift]} {
         lappend out [list trim_leak_shift_mean [math::statistics::mean [dict get $by trim_leak_shift]] V] \
             [list trim_leak_shift_min [tcl::mathfunc::min {*}[dict get $by trim_leak_shift]] V]

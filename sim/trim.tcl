@@ -47,7 +47,9 @@
 # `echo RESULT` lines (runner::session_results); per-run figures (fC) from ::derive::trim_mc and per-corner
 # figures (trim_residual_rms, trim_range_sigma, ...) from ::derive::trim_corner (sim/derive_trim.tcl). Every
 # quantity carries its leakage: trim_q_untrim:leak2, trim_residual_rms:leak0, ... (make check holds a row by its
-# worst case over them); trim_leak_shift:leakL (V, per run) is the draw's resting-level shift from 0 uA.
+# worst case over them); trim_leak_shift:leakL (V, per run) is the draw's resting-level shift from 0 uA. A run that
+# is not trimmed (its search failed, its error after trim is above one trim LSB, or it has no row) is a case of the
+# gated rows with a word for its value (trim_residual_rms:run7:leak2 failed): make check fails the row and names it.
 # Also build/trim/trim_table.md (per-corner table) and build/plots/trim_hist_<corner>.png (gnuplot pngcairo).
 
 package require Tcl 8.6
@@ -570,8 +572,8 @@ proc ::trim::worker {} {
             set nsteps 0; set tsteps 0; set ::trim::nadv 0
             cmd [leak_cmds $ua]
             if {[catch {one_run $g [gain_at $G $ua] $target} raw]} {
-                # a run that fails is counted (trim_failed) and reported, never dropped silently; the draw of the next
-                # run is unaffected (the next reset)
+                # a run that fails is kept (trim_failed): it enters the corner's gated rows as a failed run and fails
+                # them (derive::trim_corner); the draw of the next run is unaffected (the next reset)
                 puts stderr "trim $base run $r, $ua uA: FAILED: $raw"
                 lappend rows [list trim_mc [dict get $o -view] ${base}_mm $temp $vdd $r $seed [leak_q trim_failed $ua] 1 count]
                 runner::write_results [dict get $o -out] $rows
@@ -670,7 +672,7 @@ proc ::trim::main {} {
     foreach f $files {
         foreach r [runner::read_tsv $f] { lappend rows [lmap k $runner::columns {dict get $r $k}] }
     }
-    set all [corner_figures $rows]
+    set all [corner_figures $rows [lsearch -all [lrepeat $nrun x] x]]
     runner::write_results $out $all
     set table [file join $runner::build trim trim_table[::trim::vtag].md]
     derive::trim_table $all $table
@@ -685,15 +687,16 @@ proc ::trim::main {} {
 
 # rows (runner's columns, lists) of every run -> the same rows and each corner's figures at each leakage (run "all"):
 # a run's quantities q:leakL are taken per leakage, their figures named q:leakL again (rows with no leakage in
-# their names, from before the leakage condition, make figures with none)
-proc ::trim::corner_figures {rows} {
+# their names, from before the leakage condition, make figures with none). runs: the run numbers every corner and
+# leakage was given; a run with no row there enters the gated rows as missing (derive::trim_corner).
+proc ::trim::corner_figures {rows {runs ""}} {
     set all $rows
     foreach c [lsort -unique [lmap r $rows {join [lrange $r 2 4] /}]] {
         set mine [lmap r $rows {expr {[join [lrange $r 2 4] /] eq $c ? $r : [continue]}}]
         set per [lmap r $mine {expr {[string match all* [lindex $r 5]] ? [continue] : [list [lindex $r 7] [lindex $r 8] [lindex $r 9] [lindex $r 5]]}}]
         set first [lindex $mine 0]
         dict for {tag rr} [derive::trim_by_leak $per] {
-            foreach d [derive::trim_corner $rr] {
+            foreach d [derive::trim_corner $rr $runs] {
                 lassign $d q v u
                 lappend all [list trim_mc [lindex $first 1] {*}[lrange $first 2 4] all [lindex $first 6] $q$tag $v $u]
             }

@@ -4,7 +4,9 @@
 # a reset between two steps of a search (caught by the same-draw guard in a real ngspice session), an op that
 # was ngspice's transient op because a start-up optran was still in force (real session), a residual failing at
 # 2 uA leakage only (the row fails: worst case over the leakages), and the leakage not applied (real session on the
-# trim bench at tt: the 2 uA resting level must lie more than 10 mV above the 0 uA one; about 25 s of one core).
+# trim bench at tt: the 2 uA resting level must lie more than 10 mV above the 0 uA one; about 25 s of one core), and
+# a run that is not trimmed (its search failed, its error above one trim LSB, or no row of it) among trimmed ones:
+# the gated rows FAIL and name it, never drop it.
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -54,6 +56,13 @@ proc check_corner {name rows} {
     foreach l [split $log \n] { if {[regexp {^(trim_\S+)\s+schematic\s+(\S+).*\s(PASS|FAIL)\s} $l -> id c verdict]} { lappend v $id/$c/$verdict } }
     return [lsort $v]
 }
+# the notes make check gave the rows of check_corner NAME at tt: id -> note
+proc check_notes {name} {
+    global out
+    set n {}
+    foreach r [runner::read_tsv [file join $out $name check.tsv]] { if {[dict get $r corner] eq "tt"} { dict set n [dict get $r id] [dict get $r note] } }
+    return $n
+}
 proc stat {rows q} { foreach d [derive::trim_corner $rows] { if {[lindex $d 0] eq $q} { return [lindex $d 1] } } }
 # the rows of a run at leakage ua, as the worker names them (q:leak<ua>)
 proc at_leak {rows ua} { lmap r $rows {lreplace $r 0 0 [trim::leak_q [lindex $r 0] $ua]} }
@@ -78,12 +87,48 @@ test planted-short-range {planted fault: reach 3 fC with sigma 1 fC -> range/sig
     list [expr {[stat $rows trim_range_sigma] < 4}] [lsearch -all -inline [check_corner short $rows] trim_range_sigma/*]
 } -result {1 {trim_range_sigma/ff_ll/FAIL trim_range_sigma/ss_hh/FAIL trim_range_sigma/tt/FAIL}}
 
+test failed-run-fails-rows {planted: 29 trimmed runs and one whose search failed (trim_failed) -> both gated rows FAIL at each corner and name the run; the 29 alone pass} -body {
+    set rows [corner_rows 29 1.0 0.01]
+    set good [check_corner ok29 $rows]
+    lappend rows [list trim_failed 1 count 29]
+    set v [check_corner failed1 $rows]
+    set n [check_notes failed1]
+    list $good $v [string match "*trim_residual_rms:run29 'failed'*" [dict get $n trim_residual_rms]] \
+        [string match "*trim_range_sigma:run29 'failed'*" [dict get $n trim_range_sigma]] [stat $rows trim_untrimmable]
+} -result {{trim_range_sigma/ff_ll/PASS trim_range_sigma/ss_hh/PASS trim_range_sigma/tt/PASS trim_residual_rms/ff_ll/PASS trim_residual_rms/ss_hh/PASS trim_residual_rms/tt/PASS} {trim_range_sigma/ff_ll/FAIL trim_range_sigma/ss_hh/FAIL trim_range_sigma/tt/FAIL trim_residual_rms/ff_ll/FAIL trim_residual_rms/ss_hh/FAIL trim_residual_rms/tt/FAIL} 1 1 1}
+
+test untrimmable-run-fails-row {planted: one of 30 runs ends 0.2 fC off (above one trim LSB, 0.039 fC) while the rms over 30 runs is 0.038 fC, inside 0.05 -> trim_residual_rms FAIL naming the run; a run 0.035 fC off (inside one LSB) passes} -body {
+    set rows [corner_rows 29 1.0 0.01]
+    set near [concat $rows [derive::apply trim_mc [raw_run 29 1.3 1.035]]]
+    set far [concat $rows [derive::apply trim_mc [raw_run 29 1.3 1.2]]]
+    set v [check_corner untrimmable1 $far]
+    set n [check_notes untrimmable1]
+    list [format %.3f [stat $far trim_residual_rms]] [lsearch -all -inline $v trim_residual_rms/*] \
+        [string match "*trim_residual_rms:run29 'untrimmable'*" [dict get $n trim_residual_rms]] \
+        [lsearch -all -inline $v trim_range_sigma/tt/*] [lsearch -all -inline [check_corner inside_lsb $near] trim_residual_rms/*]
+} -result {0.038 {trim_residual_rms/ff_ll/FAIL trim_residual_rms/ss_hh/FAIL trim_residual_rms/tt/FAIL} 1 trim_range_sigma/tt/PASS {trim_residual_rms/ff_ll/PASS trim_residual_rms/ss_hh/PASS trim_residual_rms/tt/PASS}}
+
+test missing-run-listed {a run given to the corner with no row at all enters both gated rows as missing; every run present: nothing listed} -body {
+    set rows [corner_rows 30 1.0 0.01]
+    set runs [lsearch -all [lrepeat 30 x] x]
+    set cut [lmap r $rows {expr {[lindex $r 3] == 12 ? [continue] : $r}}]
+    set word {}
+    foreach set [list $cut $rows] {
+        set w {}
+        foreach r [trim::corner_figures [lmap r $set {list trim_mc schematic tt_mm 27 1.80 [lindex $r 3] 1 {*}[lrange $r 0 2]}] $runs] {
+            if {![string is double -strict [lindex $r 8]]} { lappend w [lindex $r 7]=[lindex $r 8] }
+        }
+        lappend word $w
+    }
+    set word
+} -result {{trim_residual_rms:run12=missing trim_range_sigma:run12=missing} {}}
+
 test leak-worst-case {a corner trimmed at 0 and 2 uA: figures per leakage; planted fault: 0.08 fC residual at 2 uA only -> the row FAILs, the 0 uA figure alone passes} -body {
     set good [corner_rows 30 1.0 0.01]
     set all [concat [at_leak $good 0] [at_leak [corner_rows 30 1.0 0.08] 2]]
     set fig {}
     foreach r [trim::corner_figures [lmap r $all {list trim_mc schematic tt_mm 27 1.80 [lindex $r 3] 1 {*}[lrange $r 0 2]}]] {
-        if {[lindex $r 5] eq "all" && [string match trim_residual_rms* [lindex $r 7]]} { lappend fig [lindex $r 7]=[format %.3f [lindex $r 8]] }
+        if {[lindex $r 5] eq "all" && [regexp {^trim_residual_rms:leak\d+$} [lindex $r 7]]} { lappend fig [lindex $r 7]=[format %.3f [lindex $r 8]] }
     }
     list [lsort $fig] [lsearch -all -inline [check_corner leak2bad $all] trim_residual_rms/*] \
         [lsearch -all -inline [check_corner leak0only [at_leak $good 0]] trim_residual_rms/*]

@@ -67,6 +67,14 @@ git history, doc/trim.md before 2026-12-16 13:50).
   failing on a real session in tests/test_trim.tcl). Vtrip is measured before the search and again at the final
   code by a slow ramp (0.01 mV/ns, +-8 mV about the expected trip, widened if DOUT does not cross) of the bench
   probe current IPRB into AP: resolution 0.2 mV, 0.004 fC.
+- A run that is not trimmed is never dropped from a row. Its error after trim above one trim LSB (untrimmable), a
+  search that failed (`trim_failed`: no settled state, no trip found, a guard tripped), or no row of it at all
+  (missing) each make a case of the gated rows whose value is a word: `trim_residual_rms:run<R>:leak<L>` is
+  `untrimmable`, `failed` or `missing`, and `trim_range_sigma:run<R>:leak<L>` is `failed` or `missing` (its figure
+  lacks that run's range and threshold). make check fails a row on a value that is not a number and names the run
+  in its note ("not a number: trim_residual_rms:run29:leak0 'failed'"). `trim_untrimmable` counts them all. An
+  rms inside 0.05 fC over 30 runs can hide one run 0.2 fC off; tests/test_trim.tcl plants that run, a failed run
+  and a missing one.
 - G is measured once per corner on the nominal channel (fine transient, 0.5 ns steps) from its op, which is checked
   equal to the search transient's settled state.
 - Detector leakage (issue 17, item 5; `-leak`, default `0 2` uA): the bench's ILEAK (DC current out of the input
@@ -128,8 +136,10 @@ corner, load about 18; the first session's figures were 0.0059 fC residual and 5
 and sigmas). ff, sf, fs: the trim helper's runs (2026-12-16 16:55 to 18:25, after e0312aa and bd23d4f, load 22 to
 26), their part files copied into build/trim/parts on main and all five corners merged there (`tclsh sim/trim.tcl
 -merge 1 -reuse 1 -set ci+skew`: build/results/trim_mc.schematic.tsv, build/trim/trim_table.md, histograms
-build/plots/trim_hist_*.png). `make check` (schematic view): trim_residual_rms and trim_range_sigma PASS at all five
-corners, the extracted rows are missing (FAIL). The run came
+build/plots/trim_hist_*.png). `make check` (schematic view) then read trim_residual_rms and trim_range_sigma PASS at
+all five corners, the extracted rows missing (FAIL). At that time a run that was not trimmed stayed out of the rows;
+it now fails them (Method): on these results trim_residual_rms fails at ff (run 11), fs (run 11) and sf (run 10,
+failed), and trim_range_sigma at sf (run 10); tt and ss/-40 C pass both. The run came
 from `tclsh sim/trim.tcl -set skew -runs 30 -jobs 2` and ff workers started by hand (`-worker 1 -first N -runs M`,
 parts 0-14, 15-22, 23-29). Runs that failed in the first pass were run again alone with the fixed script, and their
 failed rows were dropped before `-merge 1 -reuse 1`: ff 0 and 9, fs 17, 22 and 25, all stopped by the source
