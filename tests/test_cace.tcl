@@ -10,6 +10,9 @@
 # (CACE's summary prints 3 decimals; the rest is the difference between the two netlists of the same schematic.)
 # A planted fault (tests/cases/cace_fault_*.dict: a CACE figure scaled) must fail the comparison for its figure.
 # Also: cace/channel.yaml is what cace/gen.tcl writes (format 5.2, limits from spec/channel_spec.tsv).
+# CACE's verdict is its exit code (no --nofail): the CI form exits 0; a failing CACE run is counted, planted
+# (tests/cases/cace_plant_*.dict) in a copy of the CI form that holds current_tt only (about 10 s a run): a limit
+# the channel cannot meet (exit 2) and a bench copy that errors; the same copy unplanted exits 0.
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -91,6 +94,64 @@ if {[catch {
     puts "  CACE (CI form) [format %.0f $t_cace] s, runner figures [format %.0f $t_runner] s (0 when build/results is current)"
     dict for {r e} $rf { dict for {k v} $e { puts [format "  %-15s %-4s CACE %-10s runner %.4f" $r $k [expr {[dict exists $cf $r $k] ? [dict get $cf $r $k] : "-"}] $v] } }
 } msg]} { puts "  CACE run failed: $msg" }
+
+test cace-verdict {CACE ran the CI form without --nofail and exited 0 (every parameter passed)} -body {
+    if {![info exists run]} { return "no CACE run" }
+    cace::verdict $run $ciyaml
+} -result {}
+
+# ---- a failing CACE run is counted (plants in a copy of the CI form) -----------------------------------------
+source [file join $root verify faults.tcl]
+# the CI form with current_tt only, in build/tests/cace/NAME: its own templates (copied), runs and documentation
+proc cace_copy {name} {
+    global root
+    set dir [file join $root build tests cace $name]
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join $root build cace templates] [file join $dir templates]
+    set y [cacegen::readf [file join $root build cace channel_ci.yaml]]
+    set at [string first "\nparameters:\n" $y]
+    if {$at < 0 || ![regexp {\n(  current_tt:\n(?:    [^\n]*\n)+)} $y -> block]} { error "channel_ci.yaml: no parameters or no current_tt" }
+    set head [string range $y 0 [expr {$at + 12}]]
+    set rel "build/tests/cace/$name"
+    foreach {k v} [list root ../../../.. templates $rel/templates runs $rel/runs documentation $rel/doc] {
+        if {![regsub -line "^  $k: .*\$" $head "  $k: $v" head]} { error "channel_ci.yaml: no paths $k" }
+    }
+    cacegen::writef [file join $dir channel_ci.yaml] "$head$block"
+    return $dir
+}
+# the plant's edits applied to the copy (its first lines say it is a deliberate test bug); returns the plant
+proc cace_plant {dir file} {
+    set t [faults::readfile $file]
+    set why [faults::plant_header $t]
+    if {$why ne ""} { error "[file tail $file]: not a planted test bug ($why)" }
+    set p [join [lmap l [split $t \n] {expr {[string match #* $l] ? [continue] : $l}}] \n]
+    foreach e [dict get $p edits] { faults::apply_edit $dir "" $e }
+    return $p
+}
+proc cace_copy_run {dir} {
+    set y [file join $dir channel_ci.yaml]
+    set r [cace::run $y {} 2 [file join $dir cace.log]]
+    list [cace::verdict $r $y] [file tail [file dirname $r]]
+}
+
+test cace-copy-passes {the copy of the CI form (current_tt only, limit 4 mA), unplanted: CACE exits 0, its run in the copy's own runs folder} -body {
+    set t0 [clock milliseconds]
+    set r [cace_copy_run [cace_copy clean]]
+    puts [format "  CACE copy (current_tt): %.0f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    set r
+} -result {{} runs}
+
+foreach f [lsort [glob -directory [file join $root tests cases] cace_plant_*.dict]] {
+    set name [file rootname [file tail $f]]
+    test $name "planted [file tail $f]: CACE's run of the copy is counted as failed" -body {
+        set dir [cace_copy $name]
+        set p [cace_plant $dir $f]
+        lassign [cace_copy_run $dir] v
+        puts "  $name: $v"
+        regexp -- [dict get $p expect] $v
+    } -result 1
+}
 
 test cace-vs-runner {CACE and the runner give the same gain, peaking error and supply current at tt/27/1.80} -body {
     compare $cf $rf

@@ -2,7 +2,7 @@
 
     tclsh cace/gen.tcl          # cace/channel.yaml (format 5.2) + bench copies in build/cace/templates + CI form
     make datasheet              # CACE when build/venv/bin/cace exists (make setup installs it), else the runner
-    tclsh tests/test_cace.tcl   # CACE against the runner at tt (gain, peaking, supply current)
+    tclsh tests/test_cace.tcl   # CACE against the runner at tt (gain, peaking, supply current); failing runs planted
 
 - `channel.yaml` is written by `gen.tcl` from spec/channel_spec.tsv (limits) and spec/corners.tsv (corner sets);
   `test_cace` fails when the committed file is not what gen.tcl writes. CACE takes conditions as a product, our
@@ -17,7 +17,10 @@
 - The threshold Monte Carlo (`threshold_mc_*`, corners `*_mm`, 10 iterations collated): rest level minus trip
   level of v(ap)-v(an) per mismatch draw (`setseed` then `reset`, so a draw depends on its iteration only), mean
   and standard deviation in mV.
-- `cace.tcl` runs CACE (`-s schematic`, `--nofail`) and reads its summary.md back (3 decimals as CACE prints).
+- `cace.tcl` runs CACE (`-s schematic`) without `--nofail` and keeps its exit code in the run folder: CACE's verdict
+  (0 every parameter passed, 1 an error, 2 a parameter out of its limits, 3 unknown, 4 cancelled). `cace::verdict`
+  names a non-zero one with the parameters that did not pass; `make datasheet` and tests/test_cace.tcl count it as a
+  failure. It reads summary.md back (3 decimals as CACE prints).
 
 Measured (2026-12-16, this machine, 8 cores shared by three workers, `-j 2`):
 
