@@ -8,7 +8,7 @@
 # and __FULL__ (1 under -mode full, else 0: a bench's long form, e.g. a longer noise record).
 # The runner never trusts ngspice's exit code: a run passes only when no error pattern is in the log, every RESULT
 # line reads as one figure, and every quantity the bench registry promises is present (for every run of a Monte
-# Carlo bench, and per case: quantity:case).
+# Carlo bench; a figure promised per case, quantity:case or quantity:a|b, for each of its cases).
 
 package require Tcl 8.6
 package provide beamtrim::runner 1.0
@@ -341,24 +341,30 @@ proc ::runner::result_row {where line} {
 }
 
 # Every promised figure in every run. A promise "q" is met by q or by any case q:c; a promise "q:c" (a figure
-# promised per case) only by q:c itself or its sub-cases q:c:*. The cases a promised quantity has are the same in
-# every run: a case that one run reports and another lacks is missing from that run (another case of the same
-# quantity does not stand in for it).
-proc ::runner::check_promised {bench rows expect runs} {
+# promised per case) only by q:c itself or its sub-cases q:c:*, so another case of q does not stand in for it.
+# "q:a|b|c" promises each of the cases q:a, q:b, q:c.
+proc ::runner::promises {expect} {
+    set out {}
     foreach q $expect {
         if {$q eq ""} continue
-        set names [dict create]
-        foreach row $rows {
-            set n [lindex $row 0]
-            if {$n eq $q || [string match "$q:*" $n]} { dict set names $n 1 }
-        }
-        for {set r 0} {$r < $runs} {incr r} {
-            set have [dict create]
-            foreach row $rows { if {[lindex $row 3] == $r && [dict exists $names [lindex $row 0]]} { dict set have [lindex $row 0] 1 } }
-            if {![dict size $have]} { fail "measurement '$q' missing from $bench output (run $r)" }
-            foreach n [lsort [dict keys $names]] {
-                if {![dict exists $have $n]} { fail "measurement '$n' missing from $bench output (run $r)" }
+        if {[regexp {^(.*):([^:]*\|[^:]*)$} $q -> base alts]} {
+            foreach a [split $alts |] {
+                if {$a eq ""} { fail "promise '$q': an empty case" }
+                lappend out $base:$a
             }
+        } else { lappend out $q }
+    }
+    return $out
+}
+
+proc ::runner::check_promised {bench rows expect runs} {
+    foreach q [promises $expect] {
+        for {set r 0} {$r < $runs} {incr r} {
+            set found 0
+            foreach row $rows {
+                if {([lindex $row 0] eq $q || [string match "$q:*" [lindex $row 0]]) && [lindex $row 3] == $r} { set found 1; break }
+            }
+            if {!$found} { fail "measurement '$q' missing from $bench output (run $r)" }
         }
     }
 }

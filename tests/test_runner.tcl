@@ -85,12 +85,12 @@ test garbled-result {a RESULT line that is not one figure (its unit lost) stops 
     list $rc [string match "*unparsable RESULT line in garbled_result: 'RESULT vb_half 0.25'*" $msg] [one_line $msg] $exists
 } -result {1 1 1 0}
 
-test missing-case {a figure with two cases (vcase:lo, vcase:hi) whose second run lacks one: the other case does not stand in for it} -body {
+test missing-case {a figure promised per case (vcase:lo|hi) whose second run lacks one case: the other case does not stand in for it} -body {
     lassign [run_with $count_reg mc -bench missing_case -corner tt -temp 27 -vdd 1.8] rc msg exists
     list $rc [string match "*measurement 'vcase:hi' missing from missing_case output (run 1)*" $msg] [one_line $msg] $exists
 } -result {1 1 1 0}
 
-test per-case-promise {a figure promised per case (vcase:lo, vcase:mid) is checked per case: vcase:mid missing fails though vcase:lo and vcase:hi exist; promised vcase:lo, vcase:hi passes} -body {
+test per-case-promise {a figure promised per case (vcase:lo, vcase:mid) is checked per case: vcase:mid missing fails though vcase:lo and vcase:hi exist; one run of vcase:lo|hi, both printed, passes} -body {
     lassign [run_with $count_reg pc -bench per_case -corner tt -temp 27 -vdd 1.8] rc msg exists
     lassign [run_with $count_reg ac -bench all_cases -corner tt -temp 27 -vdd 1.8] rc2 msg2 exists2
     list $rc [string match "*measurement 'vcase:mid' missing from per_case output (run 0)*" $msg] [one_line $msg] $exists $rc2 $exists2
@@ -105,6 +105,11 @@ test parse-result-lines {each RESULT line is one figure: a field missing, a fiel
     lappend got [catch {runner::session_results "ngspice 4 -> echo RESULT vb\nRESULT vb"}]
     set got
 } -result {1 1 1 0 1}
+
+test promise-cases {q:a|b promises q:a and q:b; q and q:a as they are} -body {
+    source [file join $root sim runner.tcl]
+    list [runner::promises {vb q:a|b rf:x:lo|hi}] [catch {runner::promises {q:a||b}}]
+} -result {{vb q:a q:b rf:x:lo rf:x:hi} 1}
 
 test stale-results-removed {a failed run leaves no earlier figures behind} -body {
     set res [file join $out stale.tsv]

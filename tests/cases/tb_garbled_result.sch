@@ -1,13 +1,10 @@
-# Deliberate test bug: planted in a copy of the design by tests/test_runner.tcl (garbled-result), never in the product.
-# Breaks: one RESULT line of the bench has no unit, so it is not one figure.
-# Caught by: sim/runner.tcl parse_log: "unparsable RESULT line", exit 1, no figures written.
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {Test bench: every promised figure is printed, and one more RESULT line has lost its unit. The runner must stop on it.} 0 -100 0 0 0.3 0.3 {}
+T {Planted fault: every promised figure is printed, and one more RESULT line has lost its unit (not one figure). The runner must stop on it.} 0 -100 0 0 0.3 0.3 {}
 C {devices/vsource.sym} 0 0 0 0 {name=V1 value=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=p1 lab=a}
 C {devices/lab_pin.sym} 0 30 0 0 {name=p2 lab=GND}

@@ -1,13 +1,10 @@
-# Deliberate test bug: planted in a copy of the design by tests/test_runner.tcl (missing-case), never in the product.
-# Breaks: a figure reported per case lacks one case: run 1 prints vcase:lo but not vcase:hi, which run 0 prints.
-# Caught by: sim/runner.tcl check_promised: "measurement 'vcase:hi' missing (run 1)", exit 1, no figures written.
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {Test bench: two runs of a figure with two cases (vcase:lo, vcase:hi); the second run forgets one case.} 0 -100 0 0 0.3 0.3 {}
+T {Planted fault: two runs of a figure with two cases (vcase:lo, vcase:hi); the second run forgets vcase:hi. The runner must name it.} 0 -100 0 0 0.3 0.3 {}
 C {devices/vsource.sym} 0 0 0 0 {name=V1 value=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=p1 lab=a}
 C {devices/lab_pin.sym} 0 30 0 0 {name=p2 lab=GND}
