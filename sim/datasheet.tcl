@@ -5,10 +5,13 @@
 #   -cace full: the full datasheet cace/channel.yaml (every parameter at its spec corners, the mismatch Monte Carlo,
 #         DRC and LVS: long); -cace ci: its short form build/cace/channel_ci.yaml (gain, peaking, supply current at
 #         tt/27/1.80; a run newer than the schematics, e.g. tests/test_cace.tcl's, is reused; make test uses it);
-#         either one without CACE installed is an error. -cace auto (default): full when CACE is installed, else off.
+#         either one without CACE installed is an error. -cace auto (default): full when CACE is installed, else the
+#         runner's figures (off), said on stdout and in the document.
 #   -cace off: the runner runs each datasheet bench whose build/results file is missing.
 # The spec table is sim/check.tcl's (value per corner and view, limit, brief figure, margin); the extracted view
-# shows "not run" where build/results/*.extracted.tsv has no figure. Exit 0 once the document is written.
+# shows "not run" where build/results/*.extracted.tsv has no figure. The document is written whatever failed; exit 1
+# when a bench failed, CACE failed (its exit code: an error, or a parameter out of its limits), a plot maker failed
+# or left no plot, or make check could not run; each is named on stdout and in the document's notes.
 source [file join [file dirname [info script]] runner.tcl]
 source [file join $runner::root cace cace.tcl]
 source [file join $runner::root views lef.tcl]
@@ -19,9 +22,12 @@ namespace eval ::ds {
     variable o [dict create -cace auto -jobs 2 -doc [file join $::runner::root doc datasheet.md]]
     variable benches {charge_response peaking_codes time_walk enc_noise supply_op feedback_resistance dac_linearity linearity scurve_noise}
     variable notes {}
+    variable failures {}
 }
 
 proc ::ds::note {s} { variable notes; lappend notes $s; puts "datasheet: $s" }
+# a failure is noted and makes the run exit 1 once the document is written
+proc ::ds::failure {s} { variable failures; lappend failures $s; note "FAILED: $s" }
 
 proc ::ds::newest_input {} {
     variable root
@@ -45,15 +51,28 @@ proc ::ds::figures {} {
     variable root
     variable build
     variable benches
-    set mode [dict get $o -cace]
-    if {$mode eq "auto"} { set mode [expr {[cace::available] ? "full" : "off"}] }
+    set asked [dict get $o -cace]
+    if {$asked ni {auto ci full off}} { error "-cace is auto, ci, full or off, not '$asked'" }
+    set mode $asked
+    set why ""
+    if {$mode eq "auto"} {
+        set mode [expr {[cace::available] ? "full" : "off"}]
+        set why [expr {$mode eq "full" ? "-cace auto: CACE is installed, its full datasheet" : "-cace auto: CACE is not installed (build/venv/bin/cace), the runner's figures only"}]
+        note $why
+    }
     if {$mode ne "off" && ![cace::available]} { error "-cace $mode: CACE is not installed (build/venv/bin/cace; make setup installs it)" }
-    set ret [dict create mode $mode run "" yaml ""]
+    if {$why eq ""} { set why "-cace $asked" }
+    set ret [dict create mode $mode run "" yaml "" why $why]
     if {$mode eq "off"} {
         foreach b $benches {
             if {[file exists [file join $build results $b.schematic.tsv]]} continue
             note "runner: $b (no results yet)"
-            if {[catch {exec [info nameofexecutable] [file join $root sim run.tcl] -bench $b >@stdout 2>@stderr}]} { note "runner: $b failed" }
+            set rc [catch {exec [info nameofexecutable] [file join $root sim run.tcl] -bench $b 2>@1} out]
+            puts $out
+            if {$rc} {
+                set last [lsearch -inline -all [split $out \n] run.tcl:*]
+                failure "runner: $b: [expr {[llength $last] ? [lindex $last end] : [lindex [split [string trim $out] \n] end]}]"
+            }
         }
         return $ret
     }
@@ -63,7 +82,9 @@ proc ::ds::figures {} {
     if {$mode eq "ci"} {
         # a CI-form run newer than every input (tests/test_cace.tcl made one) is the same figures again
         set cand [cace::latest [newest_input]]
-        if {$cand ne "" && [ci_complete [cace::figures $cand $yaml]]} { set run $cand; note "CACE: reusing [file tail $run] (CI form)" }
+        if {$cand ne "" && [file exists [file join $cand exit_code]] && [ci_complete [cace::figures $cand $yaml]]} {
+            set run $cand; note "CACE: reusing [file tail $run] (CI form)"
+        }
     }
     # a full run newer than every input (and the layout) is reused: build/cace/full_run.txt names its two runs
     set mark [file join $build cace full_run.txt]
@@ -71,7 +92,7 @@ proc ::ds::figures {} {
         set lay [file join $build layout_channel channel.mag]
         set need [expr {max([newest_input], [file exists $lay] ? [file mtime $lay] : 0)}]
         set fh [open $mark r]; lassign [read $fh] r1 r2; close $fh
-        if {[file mtime $mark] >= $need && [file isdirectory $r1] && [file isdirectory $r2]} {
+        if {[file mtime $mark] >= $need && [file exists [file join $r1 exit_code]] && [file exists [file join $r2 exit_code]]} {
             set run $r1; dict set ret prun $r2
             note "CACE: reusing [file tail $r1] and [file tail $r2] (full datasheet, newer than every input)"
         }
@@ -90,6 +111,11 @@ proc ::ds::figures {} {
         }
         note "CACE: [file tail $run] in [expr {[clock seconds] - $t0}] s"
     }
+    # CACE's verdict is its exit code, kept with the run (a reused run's too)
+    foreach r [concat [list $run] [expr {[dict exists $ret prun] ? [list [dict get $ret prun]] : {}}]] {
+        set v [cace::verdict $r $yaml]
+        if {$v ne ""} { failure $v }
+    }
     set rows [cace::rows $run $yaml]
     if {[dict exists $ret prun]} {
         set rows [lmap r $rows {expr {[lindex $r 0] in {cace_drc_magic cace_drc_klayout cace_lvs} ? [continue] : $r}}]
@@ -102,7 +128,29 @@ proc ::ds::figures {} {
 }
 
 # --- plots ------------------------------------------------------------------------------------------------------
-# The flow's own plot makers, each given what it needs; a plot whose data are missing is reported, not drawn.
+# what a failed child printed, in one line: the error message above a Tcl trace, else its last line; a child of
+# the child that failed (gnuplot) is named by the last line it printed
+proc ::ds::why {m} {
+    set lines [lmap l [split [string trim [regsub {\n?child process exited abnormally$} $m {}]] \n] {expr {[string trim $l] eq "" ? [continue] : $l}}]
+    set at [lsearch -regexp $lines {^\s+while executing}]
+    if {$at < 0} { return [string trim [lindex $lines end]] }
+    set msg [string trim [lindex $lines $at-1]]
+    if {$msg eq "child process exited abnormally" && $at > 1} { set msg "[string trim [lindex $lines $at-2]] ($msg)" }
+    return $msg
+}
+
+# One plot maker: a failure, or a plot it should have drawn and did not (missing or older than this run), is a
+# failure of the datasheet.
+proc ::ds::plot_with {what pngs args} {
+    set t0 [clock seconds]
+    if {[catch {exec {*}$args 2>@1} m]} { failure "$what: [why $m]"; return }
+    foreach p $pngs {
+        if {![file exists $p] || [file mtime $p] < $t0} { failure "$what: [file tail $p] not written" }
+    }
+}
+
+# The flow's own plot makers, each given what it needs; a plot whose data are missing is not drawn (the plot list
+# says "not run"), a plot maker that fails is a failure.
 proc ::ds::plots {} {
     variable root
     variable build
@@ -111,20 +159,23 @@ proc ::ds::plots {} {
     file mkdir $plots
     if {[file exists [file join $build results peaking_codes.schematic.tsv]] && [file exists [file join $build results time_walk.schematic.tsv]] &&
         [file exists [file join $build results linearity.schematic.tsv]]} {
-        if {[catch {exec $tcl [file join $root sim plot_channel.tcl] 2>@1} m]} { note "pulse/walk plots: [lindex [split $m \n] end]" }
+        plot_with "pulse/walk plots" [lmap n {channel_pulse_shapes channel_time_walk channel_linearity} {file join $plots $n.png}] \
+            $tcl [file join $root sim plot_channel.tcl]
     }
     if {[file exists [file join $build results enc_noise.schematic.tsv]]} {
-        if {[catch {exec $tcl [file join $root sim noise.tcl] plots 2>@1} m]} { note "noise plots: [lindex [split $m \n] end]" }
+        set want [list [file join $plots enc_vs_peaking.png]]
+        if {[file exists [file join $build results scurve_noise.schematic.tsv]]} { lappend want [file join $plots scurves.png] }
+        plot_with "noise plots" $want $tcl [file join $root sim noise.tcl] plots
     }
     # DNL: sim/dac_linearity.tcl on a copy of the results (it rewrites the files it reads)
     set dd [file join $build datasheet dac]
     file delete -force $dd; file mkdir $dd
-    set have 0
+    set want {}
     foreach b {dac_linearity dac_linearity_mc} {
         set f [file join $build results $b.schematic.tsv]
-        if {[file exists $f]} { file copy $f $dd; set have 1 }
+        if {[file exists $f]} { file copy $f $dd; lappend want [file join $plots $b.png] }
     }
-    if {$have && [catch {exec $tcl [file join $root sim dac_linearity.tcl] -results $dd -plots $plots 2>@1} m]} { note "DNL plot: [lindex [split $m \n] end]" }
+    if {[llength $want]} { plot_with "DNL plot" $want $tcl [file join $root sim dac_linearity.tcl] -results $dd -plots $plots }
     # the layout picture comes with make layout (verify/render.tcl)
 }
 
@@ -136,7 +187,14 @@ proc ::ds::spec_table {} {
     variable build
     set out [file join $build datasheet check.tsv]
     file mkdir [file dirname $out]
-    catch {exec [info nameofexecutable] [file join $root sim check.tcl] -out $out 2>@1}
+    file delete $out
+    # check.tcl exits 1 when a line FAILs (the table shows it); 2, or no table, is a check that could not run
+    set rc [catch {exec [info nameofexecutable] [file join $root sim check.tcl] -out $out 2>@1} m opts]
+    set code [expr {$rc && [lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : $rc}]
+    if {$code ni {0 1} || ![file exists $out]} {
+        failure "make check: exit $code: [lindex [split [string trim $m] \n] end]"
+        return "make check did not run: no table."
+    }
     set lines [runner::read_tsv $out]
     set spec [runner::read_tsv [file join $root spec channel_spec.tsv]]
     set md {}
@@ -203,20 +261,25 @@ proc ::ds::pins {} {
 }
 
 proc ::ds::cace_section {f} {
-    if {[dict get $f run] eq ""} { return "CACE did not run (not installed, or -cace off): the figures above are the runner's." }
+    if {[dict get $f run] eq ""} { return "CACE did not run ([dict get $f why]): the figures above are the runner's." }
     set figs [cace::figures [dict get $f run] [dict get $f yaml]]
     if {[dict exists $f prun]} {
         # the physical checks from the layout run (every other parameter shows there as skipped)
         set pf [cace::figures [dict get $f prun] [dict get $f yaml]]
         foreach p {drc_magic drc_klayout lvs} { if {[dict exists $pf $p]} { dict set figs $p [dict get $pf $p] } }
     }
-    set md [list "CACE 2.13, [file tail [dict get $f yaml]], run [file tail [dict get $f run]] (netlist source schematic)[expr {[dict exists $f prun] ? ", physical checks from run [file tail [dict get $f prun]] (netlist source layout)" : ""}]:" "" \
+    set verdicts [lmap r [concat [list [dict get $f run]] [expr {[dict exists $f prun] ? [list [dict get $f prun]] : {}}]] {
+        set v [cace::verdict $r [dict get $f yaml]]
+        expr {$v eq "" ? "[file tail $r]: exit 0, every parameter passed" : $v}
+    }]
+    set md [list "CACE 2.13 ([dict get $f why]), [file tail [dict get $f yaml]], run [file tail [dict get $f run]] (netlist source schematic)[expr {[dict exists $f prun] ? ", physical checks from run [file tail [dict get $f prun]] (netlist source layout)" : ""}]:" "" \
                 "| parameter | result | min | typ | max | unit | status |" "|---|---|---|---|---|---|---|"]
     dict for {p res} $figs {
         dict for {r e} $res {
             lappend md "| $p | $r | [dict get $e min] | [dict get $e typ] | [dict get $e max] | [dict get $e unit] | [dict get $e status] |"
         }
     }
+    lappend md "" "CACE's verdict (its exit code): [join $verdicts {; }]."
     return [join $md \n]
 }
 
@@ -330,6 +393,8 @@ proc ::ds::main {argv} {
     plots
     write [dict get $o -doc]
     puts "datasheet: [file tail [dict get $o -doc]] written ([dict get $f mode]), [expr {[clock seconds] - $t0}] s"
+    variable failures
+    if {[llength $failures]} { error "[llength $failures] failed: [join $failures {; }]" }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
