@@ -13,6 +13,10 @@
 #    (xschem/analysis/tb_enc_crosscheck.sch);
 # 6. writes doc/hand_analysis.md, doc/img/hand_*.png and build/hand/*.tsv.
 #
+# A device-table or ENC-scan point that cannot be computed is never dropped: it is named with its error on stderr,
+# in build/hand/failed_points.tsv and in the report, and the run exits 1 once the report is written. Device-table
+# densities beyond what the sweep reaches are no point of the table; the report names them.
+#
 # Every figure in the report is computed here or measured by ngspice in this run. Design inputs that are
 # choices or estimates (not results) sit in the one dict ::hand::A below and are printed in the report.
 
@@ -128,6 +132,20 @@ namespace eval ::hand {
         w_disc_pair "discriminator input pair W L (um)" \
         stat_share "share of a statistical limit left to run-length statistics" \
         rf_xcheck "feedback resistor of the cross-check (thermal noise in the parallel term)"]
+}
+
+# a point of the device table or the ENC scan that could not be computed: kept, named with its error
+proc ::hand::point_failed {what err} {
+    variable failed
+    lappend failed [list $what $err]
+    puts stderr "hand: FAILED $what: $err"
+}
+
+# the densities (A/um) the sweep of a device covers: {lowest highest}
+proc ::hand::sweep_reach {corner L type} {
+    variable S
+    set d [lmap p [dict get $S [list $corner $L $type]] {dict get $p idw}]
+    return [list [tcl::mathfunc::min {*}$d] [tcl::mathfunc::max {*}$d]]
 }
 
 proc ::hand::tick {what} { variable t0; puts stderr [format "hand: %-28s %6.1f s" $what [expr {([clock milliseconds]-$t0)/1000.0}]] }
@@ -446,6 +464,8 @@ proc ::hand::stack {corner vdd W L ID} {
 
 proc ::hand::main {} {
     variable S; variable NZ; variable q; variable kB; variable pi; variable n; variable out; variable doc; variable img
+    variable failed {}
+    variable beyond {}
     file mkdir $out $img
     extract
     tick "device data extracted"
@@ -461,7 +481,9 @@ proc ::hand::main {} {
         foreach L [a lengths] {
             foreach type {nfet pfet} {
                 foreach idw {0.1e-6 0.3e-6 1e-6 3e-6 10e-6} {
-                    if {[catch {devices::at $S $corner $L $type $idw} p]} continue
+                    lassign [sweep_reach $corner $L $type] lo hi
+                    if {$idw < $lo || $idw > $hi} { lappend beyond [list $corner $L $type $idw $hi]; continue }
+                    if {[catch {devices::at $S $corner $L $type $idw} p]} { point_failed "device table $corner $type L=$L ID/W=$idw" $p; continue }
                     set nz [devices::noise_at $NZ $corner $L $type $idw]
                     lappend devrows [list $corner $temp $vdd $type $L $idw [dict get $p vgs] [dict get $p gmid] \
                         [dict get $p ft] [dict get $p vstar] [dict get $p gdsw] [dict get $p a0] [dict get $p cggw]]
@@ -535,7 +557,10 @@ proc ::hand::main {} {
             foreach W [a W_list] {
                 foreach ID [a ID_list] {
                     foreach rf [a rf_list] {
-                        if {[catch {enc_point $corner $temp $W $L $ID [a cdet_spec] [a tp_nom] [a ileak] $rf} e]} { continue }
+                        if {[catch {enc_point $corner $temp $W $L $ID [a cdet_spec] [a tp_nom] [a ileak] $rf} e]} {
+                            point_failed "ENC scan $corner L=$L W=$W ID=$ID Rf=$rf" $e
+                            continue
+                        }
                         lappend scan [dict merge $e [dict create corner $corner rf $rf]]
                     }
                 }
@@ -899,11 +924,19 @@ proc ::hand::main {} {
     set md [report $R $devrows $peak $others $i_others $i_in_max $gainb $i_boost $i_filt $scan $cmp $bd $vstp $vscd \
                 $topt $eopt $hs $gbp $off $walk $walk_rng $rice $T_tr $eps_tr $N_rice $T_rice $eps_rice $xc $lim $isum $el]
     set fh [open [file join $doc hand_analysis.md] w]; puts -nonewline $fh $md; close $fh
+    variable failed
+    set fh [open [file join $out failed_points.tsv] w]
+    puts $fh "point\terror"
+    foreach f $failed { puts $fh [join [lmap x $f {string map {\t " " \n " "} $x}] \t] }
+    close $fh
     puts stderr [format "hand: done in %.1f s -> doc/hand_analysis.md, doc/img/hand_*.png, build/hand/*.tsv" $el]
     foreach c $corners {
         set corner [lindex $c 0]
         set x [dict get $xc $corner result]
         puts [format "cross-check %s: hand %.1f e-, .noise %.1f e-, difference %+.1f %%" $corner [dict get $x hand] [dict get $x sim] [dict get $x diff]]
+    }
+    if {[llength $failed]} {
+        return -code error -errorcode HAND_FAILED "[llength $failed] point(s) failed (build/hand/failed_points.tsv, doc/hand_analysis.md): [join [lindex $failed 0] {: }][expr {[llength $failed] > 1 ? " ..." : ""}]"
     }
     return $R
 }
@@ -941,7 +974,11 @@ proc ::hand::report {R devrows peak others i_others i_in_max gainb i_boost i_fil
     set revs {}
     foreach l $lim { if {[lindex $l 1] eq "revise"} { lappend revs [lindex $l 0] } }
     append m "* Limits: [llength $lim] brief rows, [expr {[llength $lim]-[llength $revs]}] confirmed, [llength $revs] revised[expr {[llength $revs] ? " ([join $revs {, }])" : ""}].\n"
-    append m [format "* Supply current: %.3g mA of 4 mA (input branch %.3g mA).\n\n" [expr {$isum*1e3}] [expr {$ID*1e3}]]
+    append m [format "* Supply current: %.3g mA of 4 mA (input branch %.3g mA).\n" [expr {$isum*1e3}] [expr {$ID*1e3}]]
+    set failed $::hand::failed
+    append m "* Points that could not be computed: [expr {[llength $failed] ? "**[llength $failed]**, each below (the run exits 1)" : "none"}].\n"
+    foreach f $failed { append m "  - [lindex $f 0]: [lindex $f 1]\n" }
+    append m "\n"
 
     # devices
     append m "## 1. Device data from ngspice (sky130A combined models)\n\n"
@@ -954,6 +991,14 @@ proc ::hand::report {R devrows peak others i_others i_in_max gainb i_boost i_fil
                           [format %.2f [expr {$ft/1e9}]] [format %.3f $vstar] [fmt [expr {$gdsw*1e6}] 3] [format %.1f $a0] [fmt [expr {$cggw*1e15}] 3]]
     }
     append m [table {corner type "L (um)" "ID/W (uA/um)" "VGS (V)" "gm/ID (1/V)" "fT (GHz)" "V* (V)" "gds/W (uS/um)" "gm/gds" "Cgg/W (fF/um)"} $rows]
+    if {[llength $::hand::beyond]} {
+        append m "\nBeyond the sweep (not in the table):"
+        foreach b $::hand::beyond {
+            lassign $b corner Ld type idw hi
+            append m " $type L=$Ld at $corner: [fmt [expr {$idw*1e6}] 2] uA/um (the sweep reaches [fmt [expr {$hi*1e6}] 3] uA/um);"
+        }
+        append m "\n"
+    }
     append m "\nPeak gm/ID over the sweep from 1 nA/um up (weak inversion):"
     # sorted so the report does not change with the order the parallel runs finished
     foreach k [lsort [dict keys $peak]] { append m " [lindex $k 2] L=[lindex $k 1] [lindex $k 0]: [format %.1f [dict get $peak $k]];" }
@@ -1197,7 +1242,8 @@ proc ::hand::report {R devrows peak others i_others i_in_max gainb i_boost i_fil
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {::hand::main} msg opts]} {
         puts stderr "hand.tcl: $msg"
-        if {[info exists ::env(HAND_DEBUG)]} { puts stderr [dict get $opts -errorinfo] }
+        # a crash shows where it happened; failed points were each printed with their error
+        if {[dict get $opts -errorcode] ne "HAND_FAILED"} { puts stderr [dict get $opts -errorinfo] }
         exit 1
     }
 }
