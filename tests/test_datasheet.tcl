@@ -2,7 +2,7 @@
 # or a plot fails; -cace ci or full without CACE is an error; -cace auto without CACE takes the runner's figures and
 # says so. Each run is in a copy of the design (tests/plant.tcl, with cace/) holding make sim's results
 # (build/results, the tt waveforms of peaking_codes); CACE, where a copy has it, is this tree's build/venv. The
-# failures are planted in the copies (tests/cases/datasheet_plant_*.dict: the copy's bench, plot maker or spec
+# failures are planted in the copies (tests/cases/datasheet_plant_*.patch: the copy's bench, plot maker or spec
 # edited). Needs make sim's results: without them the copies fail, they are not set aside.
 package require tcltest
 namespace import ::tcltest::*
@@ -63,22 +63,23 @@ test ci-full-without-cace {-cace ci and -cace full without CACE are errors: one 
     set got
 } -result {1 1 1 1 1 1}
 
-# planted failures: each in its own copy, the datasheet must exit 1 and name it (and still write the document)
-foreach f [lsort [glob -directory [file join $root tests cases] datasheet_plant_*.dict]] {
-    set name [file rootname [file tail $f]]
-    test $name "planted [file tail $f]: make datasheet exits 1 and names the failure" -body {
-        set t [faults::readfile $f]
-        set why [faults::plant_header $t]
-        if {$why ne ""} { error "[file tail $f]: not a planted test bug ($why)" }
-        set p [join [lmap l [split $t \n] {expr {[string match #* $l] ? [continue] : $l}}] \n]
-        set copy [ds_copy $name [expr {[dict get $p cace] ne "off"}]]
-        foreach e [dict get $p edits] { faults::apply_edit $copy "" $e }
-        foreach r [dict get $p remove] { file delete [file join $copy build results $r] }
+# planted failures (tests/cases/datasheet_plant_NAME.patch), each in its own copy: the -cace mode, the results taken
+# out of the copy so that the datasheet runs their bench, and what it must say; it exits 1 and still writes the document
+set plants {
+    bench {off {feedback_resistance.schematic.tsv} {FAILED: runner: feedback_resistance: run.tcl: xschem netlist error.*no_such_channel}}
+    plot  {off {} {FAILED: noise plots: .*terminal}}
+    cace  {ci {} {FAILED: CACE run \S+: exit 2 \(a parameter failed its limits\): current_tt supply_current Fail}}
+}
+dict for {name how} $plants {
+    lassign $how mode remove expect
+    test datasheet-plant-$name "planted datasheet_plant_$name.patch: make datasheet -cace $mode exits 1 and names the failure" -body {
+        set copy [ds_copy plant_$name [expr {$mode ne "off"}]]
+        plant::apply $copy tests/cases/datasheet_plant_$name.patch
+        foreach r $remove { file delete [file join $copy build results $r] }
         set t0 [clock milliseconds]
-        lassign [ds_run $copy [dict get $p cace]] rc out
+        lassign [ds_run $copy $mode] rc out
         puts [format "  %s: %.0f s: %s" $name [expr {([clock milliseconds] - $t0) / 1000.0}] [lindex [split [string trim $out] \n] end]]
-        list $rc [regexp -- [dict get $p expect] $out] [regexp -line {^datasheet: \d+ failed: } $out] \
-            [regexp -- [dict get $p expect] [doc_of $copy]]
+        list $rc [regexp -- $expect $out] [regexp -line {^datasheet: \d+ failed: } $out] [regexp -- $expect [doc_of $copy]]
     } -result {1 1 1 1}
 }
 

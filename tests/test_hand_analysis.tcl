@@ -8,7 +8,7 @@
 #    must be rejected;
 #  - sanity of the extracted device data, the limit table, the report and the figures;
 #  - no device-table or ENC-scan point failed (build/hand/failed_points.tsv is empty), and a failing point is
-#    counted: planted in a copy (tests/cases/hand_plant_*.dict, a scan width beyond the device sweep), hand.tcl
+#    counted: planted in a copy (tests/cases/hand_plant_scan_width.patch, a width beyond the device sweep), hand.tcl
 #    names each failed point with its error and exits 1 (about 10 s).
 package require tcltest
 namespace import ::tcltest::*
@@ -54,31 +54,24 @@ test hand-runs {analysis/hand.tcl ran without error and left its results} -body 
     expr {$hand_rc == 0 && [llength [lmap r $results { if {[file exists $r]} { set r } else continue }]] == [llength $results]}
 } -result 1
 
-# planted failing points: hand.tcl run in a copy of the design (its own build/ and doc/) with the plant's edits
+# planted failing points: hand.tcl run in a copy of the design (its own build/ and doc/) with the plant applied
 source [file join $root tests plant.tcl]
-foreach f [lsort [glob -directory [file join $root tests cases] hand_plant_*.dict]] {
-    set name [file rootname [file tail $f]]
-    test $name "planted [file tail $f]: the points that cannot be computed are named with their error, and hand.tcl exits 1" -body {
-        set t [faults::readfile $f]
-        set why [faults::plant_header $t]
-        if {$why ne ""} { error "[file tail $f]: not a planted test bug ($why)" }
-        set p [join [lmap l [split $t \n] {expr {[string match #* $l] ? [continue] : $l}}] \n]
-        set copy [plant::copy [file join $root build tests hand $name]]
-        # hand.tcl reads the requirements from tests/fixtures, which the design copy leaves out
-        file copy [file join $root tests fixtures] [file join $copy tests fixtures]
-        foreach e [dict get $p edits] { faults::apply_edit $copy "" $e }
-        set t0 [clock milliseconds]
-        set rc [catch {exec [info nameofexecutable] [file join $copy analysis hand.tcl] 2>@1} log]
-        set pts [read_tsv [file join $copy build hand failed_points.tsv]]
-        set fh [open [file join $copy doc hand_analysis.md]]; set md [read $fh]; close $fh
-        puts [format "  %s: %.0f s, %d failed points, first: %s" $name [expr {([clock milliseconds] - $t0) / 1000.0}] [llength $pts] \
-                  [expr {[llength $pts] ? [join [dict values [lindex $pts 0]] {: }] : "-"}]]
-        # every failed point is a scan point of the planted width, with its error, and none is anything else
-        set other [lmap r $pts {expr {[string match "ENC scan * W=1 *" [dict get $r point]] && [string match "*outside the swept range*" [dict get $r error]] ? [continue] : $r}}]
-        list $rc [regexp -line {^hand\.tcl: \d+ point\(s\) failed} $log] [regexp -all -line {^hand: FAILED ENC scan \S+ L=\S+ W=1 } $log] \
-            [llength $pts] [llength $other] [regexp -all -line {^  - ENC scan \S+ L=\S+ W=1 .*outside the swept range} $md]
-    } -result {1 1 64 64 0 64}
-}
+test hand-plant-scan-width "planted hand_plant_scan_width.patch: the scan points of a 1 um width are named with their error, and hand.tcl exits 1" -body {
+    set copy [plant::copy [file join $root build tests hand scan_width]]
+    # hand.tcl reads the requirements from tests/fixtures, which the design copy leaves out
+    file copy [file join $root tests fixtures] [file join $copy tests fixtures]
+    plant::apply $copy tests/cases/hand_plant_scan_width.patch
+    set t0 [clock milliseconds]
+    set rc [catch {exec [info nameofexecutable] [file join $copy analysis hand.tcl] 2>@1} log]
+    set pts [read_tsv [file join $copy build hand failed_points.tsv]]
+    set fh [open [file join $copy doc hand_analysis.md]]; set md [read $fh]; close $fh
+    puts [format "  scan width: %.0f s, %d failed points, first: %s" [expr {([clock milliseconds] - $t0) / 1000.0}] [llength $pts] \
+              [expr {[llength $pts] ? [join [dict values [lindex $pts 0]] {: }] : "-"}]]
+    # every failed point is a scan point of the planted width, with its error, and none is anything else
+    set other [lmap r $pts {expr {[string match "ENC scan * W=1 *" [dict get $r point]] && [string match "*outside the swept range*" [dict get $r error]] ? [continue] : $r}}]
+    list $rc [regexp -line {^hand\.tcl: \d+ point\(s\) failed} $log] [regexp -all -line {^hand: FAILED ENC scan \S+ L=\S+ W=1 } $log] \
+        [llength $pts] [llength $other] [regexp -all -line {^  - ENC scan \S+ L=\S+ W=1 .*outside the swept range} $md]
+} -result {1 1 64 64 0 64}
 if {$hand_rc} { cleanupTests; return }
 
 test no-failed-points {no device-table or ENC-scan point failed (build/hand/failed_points.tsv holds none)} -body {
