@@ -79,7 +79,8 @@ views:
 	@$(TCLSH) views/build_va.tcl
 	@test -f $(BUILD)/layout_channel/channel.mag || $(MAKE) -s layout
 	@$(TCLSH) views/lef.tcl
-# DATASHEET_CACE: full (CACE's whole datasheet), ci (its short form at tt: make test), off (the runner's figures)
+# DATASHEET_CACE: auto (full when CACE is installed, else the runner's figures, said so), full (CACE's whole datasheet),
+# ci (its short form at tt: make test), off (the runner's figures); exits non-zero when a bench, CACE or a plot fails
 DATASHEET_CACE ?= auto
 datasheet:
 	@$(TCLSH) sim/datasheet.tcl -cace $(DATASHEET_CACE)

@@ -71,11 +71,11 @@ CACE is PyPI's `cace`, pinned to 2.13.0. All are served here; none had to be rep
 | drc | KLayout full deck (feol, beol, offgrid) and Magic drc(full) in separate processes, for dac8 and every channel block, then the guard-ring checks (DAC array, input device) |
 | lvs | netgen against the xschem netlist; pass needs a unique match, no property errors, empty badnets/badelements/properties |
 | views | the Verilog-A channel model compiled with OpenVAF into build/views and loaded in ngspice |
-| faults | planted faults (tests/cases/fault_*.dict), each in its own copy under build/faults and caught by its check for the named reason; the same checks pass on an unfaulted copy (doc/faults.md) |
+| faults | planted faults (tests/cases/fault_*.dict), each an edit of its own copy of the design under build/faults (a schematic substitution or scaling, a unified diff of the copy's sources, or an edit of the copy's generated .mag; never a switch in the product) and caught by its check for the named reason; the same checks pass on an unfaulted copy (doc/faults.md). Each fault and plant file starts with its deliberate-test-bug lines |
 | trim | threshold trim Monte Carlo: 30 mismatch draws at each CI corner, each trimmed at 0 and 2 uA detector leakage (figures `trim_*:leak0`, `:leak2`; make check holds the worse), binary search of the trim code per run in one kept-loaded ngspice per corner part (doc/trim.md); `trim-full` adds sf and fs. Not yet in `make test` (step 8): about 18 min of two cores with one thread a run at one leakage, estimated from 2 runs, so about twice that with both (doc/trim.md, Time) |
 | pex | Magic extraction of the channel and dac8 into build/pex (C-only for sign-off, R+C for reference), then the benches of `PEX_BENCHES` in the extracted view (`-view extracted`; the default list is the one make test runs, the same everywhere; the others' extracted rows are in spec/not_met.tsv as not measured) (doc/extraction.md) |
 | views | also the LEF written by Magic from the layout (views/channel.lef) |
-| datasheet | CACE datasheet (cace/channel.yaml, format 5.2) when CACE is installed, else the runner; writes doc/datasheet.md. `DATASHEET_CACE=full` (CACE's whole datasheet), `ci` (its short form at tt, what make test runs; an error without CACE) or `off` |
+| datasheet | writes doc/datasheet.md. `DATASHEET_CACE=auto` (default): CACE's whole datasheet (cace/channel.yaml, format 5.2) when CACE is installed, else the runner's figures, said on stdout and in the document; `full` (CACE's whole datasheet), `ci` (its short form at tt, what make test runs) and both an error without CACE; `off` (the runner's figures). Exits non-zero when a bench fails, CACE exits non-zero (an error or a figure outside its limit, so the whole datasheet fails while spec/not_met.tsv holds a line), a plot is not written, or make check cannot run; the document is still written |
 | test | make sim and the other sign-off steps (layout drc lvs pex faults views), then the tcltest files in tests/ (they find what they need built; test_va_model and test_cace reuse make sim's figures at tt), the datasheet, and make check held against spec/not_met.tsv; ends with the not-met list, a table of every step's time (and the load average) and `N passed, N failed` |
 | bench-runner | benchmark: time per `op` with a fresh ngspice against one kept loaded on a pipe |
 
@@ -118,8 +118,9 @@ It netlists the xschem bench in batch with the kit's xschemrc, writes the kit's 
 file from `runner::spiceinit`), puts the corner's model section, temperature and supply in front of the netlist,
 runs ngspice (parallel up to `nproc`, with progress), and collects the `echo RESULT quantity value unit [run]` lines of the bench into one results
 format: `bench view corner temp vdd run seed quantity value unit` (build/results/BENCH.VIEW.tsv). Any ngspice
-error line, non-convergence, NaN or a promised figure that is missing stops it with one line and exit 1, and no
-figure is written; ngspice's exit code is not trusted. Nothing is stopped by the clock: work is bounded by counts
+error line, non-convergence, NaN, a RESULT line it cannot read as one figure, or a promised figure that is missing
+from any run (a figure promised per case, `q:a|b` in sim/benches.tsv, for each case) stops it with one line and
+exit 1, and no figure is written; ngspice's exit code is not trusted. Nothing is stopped by the clock: work is bounded by counts
 (ngspice's own iteration limits, transient lengths, search steps, Monte Carlo runs), and a bench that does not
 finish is a defect to fix. Beside each deck it also puts sim/op_checked.ngs, the
 checked operating point every channel bench sources (`source op_checked.ngs`): physical, and settled against a transient op
