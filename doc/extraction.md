@@ -22,7 +22,7 @@ The two kinds run in separate Magic processes (the xhigh_po bug in the toolchain
 (every schematic device: schematic and extracted model, W, L, nf), CELL.KIND.audit.tsv (fingers and summed W per
 model and L against the schematic), build/pex/CELL/ (Magic logs, raw netlists, the netgen run).
 
-**Sign-off uses the C-only netlist (`c`).** Reasons, each seen here:
+**Sign-off uses the C-only netlist (`c`).** Reasons, each measured at 80f239b:
 
 1. The benches run unchanged only on a netlist that keeps the schematic's instance and net names: they probe inside
    the channel (`v(xch.pout)` in sim/op_checked.ngs, `@m.xch.xpre.xm1.msky130_fd_pr__nfet_01v8[...]` in the ENC and
@@ -30,8 +30,8 @@ model and L against the schematic), build/pex/CELL/ (Magic logs, raw netlists, t
    Magic's names (`X0`, `xpre.OUT.t3`) and every bench that probes inside fails in it.
 2. Run time. In the R+C netlist every finger is its own device on its own R-network node (734 devices, 5 225 R in
    the channel against 89 instances in the schematic). Fingers can no longer be merged into their device, because
-   their terminals sit on different nodes. One charge_response case at tt ran 15 min and had not finished its first
-   transient when I stopped it. The C-only netlist runs the same bench at tt in 3 to 4 min (schematic 35 s).
+   their terminals sit on different nodes. One charge_response case at tt ran 15 min without finishing its first
+   transient and was stopped there. The C-only netlist runs the same bench at tt in 3 to 4 min (schematic 35 s).
 3. Magic's `extresist` counts capacitance twice (RTimothyEdwards/magic#550): it moves every coupling capacitance
    of a resistance-extracted net to the substrate and also keeps the coupling capacitor. The raw R+C netlist of the
    channel holds 7.1 pF against 4.9 pF in the C-only one (dac8: 14.0 against 9.3 pF). pex.tcl corrects this
@@ -39,7 +39,7 @@ model and L against the schematic), build/pex/CELL/ (Magic logs, raw netlists, t
    `extresist` gave them). Even after that, the R+C netlist's capacitance is only as good as the C-only one.
 4. What the R+C netlist would add is wire resistance. The routing is met3 tracks and met4 connectors (doc/layout_blocks.md).
    The largest resistances are in the VSS and VDD meshes. The signal nets carry µA, so their IR drops are µV to
-   mV. This is not measured here, because no bench runs in the R+C netlist. It stays open: it needs either a
+   mV. This is not measured, because no bench runs in the R+C netlist. It stays open: it needs either a
    bench that does not probe inside, or names carried into the flat netlist.
 
 R+C stays available for comparison: `BEAMTRIM_PEX_KIND=rc tclsh sim/run.tcl ...` (own work folders,
@@ -62,9 +62,9 @@ R+C stays available for comparison: `BEAMTRIM_PEX_KIND=rc tclsh sim/run.tcl ...`
   property errors (test c-netgen plants a rewired gate).
 - MIM: Magic's sky130A tech counts the MIM capacitor's plates again as wiring capacitance when the cell above routes
   its terminals (met4 over the capm/met3 stack). For XCINJ this adds 49.72 fF between CAL and IN at channel level,
-  which is the MIM itself (26 µm² at about 2 fF/µm²). Without the fix the injected charge doubled
-  (inj_q 2.28 fC against 1.06 fC at tt). That capacitance is dropped, and the kit cell's own 2.7 fF fringe stays.
-  pex.tcl prints the amount. The same amount comes off the flat R+C pair.
+  which is the MIM itself (26 µm² at about 2 fF/µm²). Without the fix the injected charge doubled (inj_q 2.28 fC
+  against 1.06 fC at tt; measured at 80f239b). That capacitance is dropped, and the kit cell's own 2.7 fF fringe
+  stays. pex.tcl prints the amount. The same amount comes off the flat R+C pair.
 
 ### Mismatch stays per instance
 
@@ -90,16 +90,16 @@ leaves no results file), stale, no-subckt, port-order, no-cell, kind.
 `BEAMTRIM_PEX_KIND=rc` selects the R+C netlists. The netlists are always those of build/pex; the tests plant theirs
 in the build/pex of a copy of the design and run the copy's runner.
 
-### For sim/trim.tcl (not edited here)
+### The extracted deck of a bench (runner::extracted_deck)
 
     set deck [runner::extracted_deck trim_mc corner ss_mm temp -40 vdd 1.71 seed 1 runs 30]
 
 `runner::extracted_deck BENCH ?key value ...?` returns the path of the bench's deck in the extracted view, prepared
 exactly as the runner runs it: the same keys as `runner::prepare`, and `view` is forced to extracted. If the whole
-job dict is wanted (dir, deck, expected quantities), `runner::prepare trim_mc view extracted corner ... ` gives it.
-trim.tcl already calls `runner::prepare trim_mc corner ...`, so adding `view extracted` (or passing trim.tcl's
-`-view` through) is all it needs. Checked here: the trim_mc deck at ss_mm/-40/1.71 includes both build/pex/channel.c.spice and
-build/pex/dac8.c.spice, and the instances xch, xg, xta, xtb are unchanged.
+job dict is wanted (dir, deck, expected quantities), `runner::prepare trim_mc view extracted corner ... ` gives it;
+sim/trim.tcl passes its `-view` to `runner::prepare trim_mc` (f72ae07). Checked at 80f239b: the trim_mc deck at
+ss_mm/-40/1.71 includes both build/pex/channel.c.spice and build/pex/dac8.c.spice, and the instances xch, xg, xta,
+xtb are unchanged.
 
 ## make pex and its cost
 
@@ -111,7 +111,7 @@ CI corner set (ci; ci+skew for supply_op and dac_linearity), with BEAMTRIM_JOBS=
 
 The extracted rows of the benches not in the default list are lines of spec/not_met.tsv (not measured by make test).
 
-Measured here (8 shared cores, BEAMTRIM_JOBS=2; build/pexprobe, not committed):
+Measured at 80f239b (8 shared cores, BEAMTRIM_JOBS=2; work folder build/pexprobe, not committed):
 
 | bench (registry CI set) | extracted | schematic | note |
 |---|---|---|---|
@@ -128,30 +128,30 @@ Measured here (8 shared cores, BEAMTRIM_JOBS=2; build/pexprobe, not committed):
 The extracted view costs 1.4x (ENC, an AC analysis) to 5x (the transient benches: the 12 µs transient
 operating point and the transients run on about 550 more capacitors and the wider fingers' junctions).
 
-**CI form**: `CI=true make pex` = extraction + supply_op + enc_noise: **323 s** measured (13:45, with the lead's
-new ENC short form, codes 4/5 at 2 µA; exit 0). Note: my change of the CI list to these two benches went into
-the lead's commit 171ffdc together with its Makefile changes. Left out of CI:
-dac_linearity (15 min, moves less than 7 %), charge_response, time_walk and peaking_codes (5 to 8.5 min each, and
-in the extracted view they measure the unsettled operating point, see Figures, until the benches change),
-feedback_resistance (its only move is the same artefact). enc_noise stays because ENC is the figure the layout
-moves most and, being an AC analysis at a settled op, it measures the layout and not the op.
-Extracted rows not run in CI read FAIL (missing) in `make test`'s check, as the README says for any missing figure.
+**The default list.** Extraction + supply_op + enc_noise, the list of 171ffdc with the ENC bench's short form
+(codes 4/5 at 2 µA), took **323 s** (measured at 80f239b; exit 0); ded9ea9 added feedback_resistance and made the
+list the same in make test and everywhere else. Left out: dac_linearity (15 min, moves less than 7 %),
+charge_response, time_walk and peaking_codes (5 to 8.5 min each; at 80f239b they measured the unsettled operating
+point in the extracted view, see "Before the AP/AN layout work"). enc_noise is in because ENC is the figure the
+layout moves most and, being an AC analysis at a settled op, it measures the layout and not the op. An extracted
+row that was not run reads FAIL (missing) in make check, as the README says for any missing figure; make test holds
+those rows against spec/not_met.tsv.
 
-## Figures now (2026-12-16 evening): after the AP/AN layout work and the charge benches
+## Figures now: after the AP/AN layout work and the charge benches (measured at 7a1727a)
 
-What changed since the tables further down: (1) pex.tcl drops capacitors to nodes that nothing but capacitors
-touch (one of them was -1.99 fF); with that, the benches' 12 µs transient op settles on the extracted channel too:
-feedback_values:rf50k reads 49.82 kOhm at tt (the schematic's figure), and a diagnostic op at 12 µs against 100 µs
-(build/pex netlist, tt) differs by 2.6 mV on AN and 0.2 mV on the preamp output, no longer by 3 kOhm of apparent
-feedback resistance. (2) The AP/AN wiring was cut from 184 / 186 fF to 83 / 80 fF and every cell pin now sits at its
-net's block (doc/layout_blocks.md; IN no longer runs across the channel beside idisc and DOUT). (3) The charge
-benches (charge_response, enc_noise) take the charge as a current pulse out of IN measured from its own current,
-not from VCAL, whose current also charged the CAL net's wiring (doc/channel_status.md item 10).
+What changed since 80f239b (see "Before the AP/AN layout work" below): (1) pex.tcl drops capacitors to nodes that
+nothing but capacitors touch (one of them was -1.99 fF); with that, the benches' 12 µs transient op settles on the
+extracted channel too: feedback_values:rf50k reads 49.82 kOhm at tt (the schematic's figure), and a diagnostic op at
+12 µs against 100 µs (build/pex netlist, tt) differs by 2.6 mV on AN and 0.2 mV on the preamp output, no longer by
+3 kOhm of apparent feedback resistance. (2) The AP/AN wiring was cut from 184 / 186 fF to 83 / 80 fF and every cell
+pin now sits at its net's block (doc/layout_blocks.md; IN no longer runs across the channel beside idisc and DOUT).
+(3) The charge benches (charge_response, enc_noise) take the charge as a current pulse out of IN measured from its
+own current, not from VCAL, whose current also charged the CAL net's wiring (doc/channel_status.md item 10).
 
-Extracted (C-only) against schematic, same runner, this layout and schematic. Extracted: `sim/run.tcl -bench B
--view extracted` on this commit. Schematic: gain and ENC run on this commit; peaking, time walk, supply, saturation
-margin and feedback are the figures of doc/channel_status.md (same preamp, booster, filter and discriminator; those
-benches were not re-run here before the session ended):
+Extracted (C-only) against schematic, same runner, layout and schematic of 7a1727a. Extracted: `sim/run.tcl -bench
+B -view extracted` at 7a1727a. Schematic: gain and ENC run at 7a1727a; peaking, time walk, supply, saturation margin
+and feedback are the figures of doc/channel_status.md (same preamp, booster, filter and discriminator; those benches
+were not run again at 7a1727a):
 
 | row | corner | schematic | extracted | verdict (extracted) |
 |---|---|---|---|---|
@@ -169,104 +169,49 @@ What is left, and why (each measured):
 1. **Peaking time +1.3 to +2 ns at every code, in every corner.** Not AP/AN any more: removing every capacitor on
    AP/AN from the extracted netlist left code 4 at 9.11 ns (9.06 with them, old layout). Removing one block's wiring
    capacitance at a time (new layout, tt, code 4): without the preamp's 8.43 ns, without the filter's or the
-   booster's 9.04 ns, all in 9.26 ns, schematic 7.71 ns. The preamp's internal wiring (IN 110 fF to VSS, the
-   cascode and follower nodes x, y, outc, pb2, ea2 with 180 to 630 fF each, doc/layout_blocks.md) slows the preamp
-   pole pair; the filter's switched-capacitor nodes (c1p..c2n) gained 10 to 28 fF each in the new filter rows.
-   Gain and time walk follow: the longer, lower pulse loses 9 % of its peak and walks 2 ns more. **Margin is gone
-   here; the fix is the preamp layout (layout/preamp.tcl: the 150-finger input row and its one-sided channel
-   routing) or a faster preamp, and then the code table; not done.**
+   booster's 9.04 ns, all in 9.26 ns, schematic 7.71 ns. The preamp's internal wiring (IN 110 fF to VSS, the cascode
+   and follower nodes x, y, outc, pb2, ea2 with 180 to 630 fF each, doc/layout_blocks.md) slows the preamp pole
+   pair; the filter's switched-capacitor nodes (c1p..c2n) gained 10 to 28 fF each in the new filter rows. Gain and
+   time walk follow: the longer, lower pulse loses 9 % of its peak and walks 2 ns more. **Margin is gone in the
+   extracted view; the fix is the preamp layout (layout/preamp.tcl: the 150-finger input row and its one-sided
+   channel routing) or a faster preamp, and then the code table; not done.**
 2. The time-walk bench still steps CAL (doc/channel_status.md item 10): in the extracted view its 1 fC threshold
    comes from the VCAL charge, 9 % above what reaches IN after the layout change (1.151 against 1.060 fC).
 3. The extracted discriminator fired again and again after one pulse on the old layout (tt, 1.2 and 3 fC: DOUT
    rose at 31.6, 53.7 and 76.0 ns; the schematic fires once, 26.2 ns rise, 33.0 ns fall). The old layout had 1.27 fF
    from DOUT to IN (the IN pin's track ran the channel's length beside DOUT): 2.3 fC per DOUT edge. The new layout
    puts IN's pin at the preamp: re-checked on it (tt, 250 ns after the pulse), DOUT rises once and falls once for 1.2 fC
-   (32.8 / 44.0 ns) and for 11 fC (26.9 / 60.6 ns). No bench holds this yet (the time-walk bench reads the first
-   crossing only): a retrigger check belongs in it.
+   (32.8 / 44.0 ns) and for 11 fC (26.9 / 60.6 ns). Open: no bench holds this (the time-walk bench reads the first
+   crossing only); a retrigger check belongs in it.
 
-The tables below are the state before these changes, kept for the record.
+## Before the AP/AN layout work (80f239b)
 
-## Figures: schematic against extracted at the CI corners
+The side-by-side figures measured at 80f239b, on the layout before the AP/AN work, are in git history
+(doc/extraction.md at 80f239b). The extracted figures moved by more than 10 % against the schematic there, for three
+reasons, each handled since:
 
-The layout was rebuilt with `make layout` after the lead's preamp change (pex.tcl's device audit refused the
-older layout: XMEA1 W=4/L=0.15 in the layout against W=32/L=2 nf=4 in the schematic), with 734 fingers in the
-channel. The lead changed preamp.sch again during the runs (the layout rebuilt afterwards has 728), so these
-figures belong to that state and must be re-run on the final schematic. Both views
-ran back to back through the same runner on the same schematic. Largest change of one case measured in both (`make
-check`'s side-by-side; worst case over the row's cases):
-
-| row | corner | schematic | extracted | largest change of one case |
-|---|---|---|---|---|
-| gain (mV/fC) | tt 27 1.80 | 61.41 PASS | -52.5 FAIL | gain:leak0 -189 % |
-| | ss -40 1.71 | 64.45 PASS | 82.13 FAIL | gain:leak0 +34 % |
-| | ff 85 1.89 | 58.72 PASS | -64.14 FAIL | gain:leak0 -209 % |
-| enc (e- rms) | tt | 791.6 PASS | 975.5 PASS | enc:code4:rf25 +24.2 % |
-| | ss | 690.4 PASS | 850.9 PASS | +25.1 % |
-| | ff | 841.7 PASS | 1033 FAIL | +23.2 % |
-| supply_current (mA) | tt / ss / ff | 2.939 / 2.851 / 3.02 | 2.976 / 2.852 / 3.091 | +1.3 / 0.0 / +2.3 % |
-| | sf / fs | 2.876 / 3.004 | 2.876 / 3.000 | 0.0 / -0.1 % |
-| feedback_values (kOhm) | tt | 25.09 PASS | 52.18 FAIL (rf50k) | rf50k +4.7 % |
-| | ss | 49.81 PASS | 49.81 PASS | -0.1 % |
-| | ff | 25.06 PASS | 50.24 FAIL (rf50k) | rf50k +0.9 % |
-| dac_dnl (LSB) | tt / ss / ff / sf / fs | 0.0011 / 0.00243 / 0.0033 / 0.00466 / 0.00235 | 0.00106 / 0.00246 / 0.00325 / 0.0046 / 0.00238 | +6.6 % at most |
-| peaking_error (%) | tt / ss / ff | 10.77 FAIL / 29.93 FAIL / 6.0 PASS | no figure | bench stops: `measure t50 ... out of interval` |
-| time_walk (ns) | tt / ss / ff | 3.91 / 4.53 / 3.67 PASS | no figure | bench stops: `measure tcross ... out of interval` |
-
-The CI form on the current schematic and layout (728 fingers, lead's filter change 54228d3, ENC short form of
-171ffdc; both views run at 13:45 to 13:52):
-
-| row | tt 27 1.80 | ss -40 1.71 | ff 85 1.89 |
-|---|---|---|---|
-| enc schematic / extracted (e- rms) | 770.6 / 957.3 (+24.3 %) | 679.3 / 844.5 (+25.3 %) | 851.2 / 1045 FAIL (+22.7 %) |
-| supply_current schematic / extracted (mA) | 2.930 / 2.931 | 2.835 / 2.835 | 3.050 / 3.051 |
-
-(The schematic peaking_error FAILs at tt and ss are the schematic's own in this run, with the lead's preamp.sch
-change in the working tree.) trim rows: trim_mc is not in sim/benches.tsv yet, so they are PENDING in both views.
-
-### Why figures move by more than 10 %
-
-1. **The benches' operating point does not settle on the extracted channel (gain, feedback_values, peaking, walk).**
-   Every channel bench takes its op from `optran 0 0 0 5n 12u 0`, whose end state ngspice keeps as the op. On the
-   extracted channel, 12 µs is not enough. feedback_values:rf50k at tt reads 53.03 kOhm in the extracted view
-   (rf_string_current 0.866 µA against 1.153). The same deck with the optran stop at 60 µs reads 49.82 kOhm and
-   1.151 µA, the schematic's figures. The extracted netlist with its capacitors removed also gives 49.82 kOhm at 12 µs.
-   So this is the unsettled op, not the layout's DC. The charge-response case shows it the same way: at tt, pulse
-   q0 (20 ns after the transient starts) reads 158.1 mV with the 12 µs op and 49.2 mV with 60 µs, while q1 and q2
-   (100 and 200 ns later) are identical in both (73.1, 98.7 mV). The negative gains at tt and ff, and the
-   failed measures of time_walk and peaking_codes (the discriminator or the 50 % point is never reached inside the
-   window), have this cause. **For the lead (benches, op_checked.ngs are not mine):** the op needs a settledness
-   check, or a longer optran for the extracted view. A 60 µs optran made charge_response 3 to 4 times slower
-   again (tt: 971 s), so a check is better than a longer optran everywhere. I did not find which node is slow.
-2. **charge_response measures the charge as the current of VCAL.** In the extracted view, that current also
-   charges the CAL net's parasitics to VSS, IREF and the preamp (Magic: CAL-VSS 2.8 fF, CAL-x 2.3 fF, CAL-IREF 0.9 fF,
-   ...). With the settled op at tt, inj_q reads 1.34/2.03/2.55 fC for the steps that give 1.06/1.59/2.00 fC in
-   the schematic. The kit MIM plus its 2.7 fF fringe puts only about 5 % more into IN. So the bench's gain
-   (amplitude over measured charge, 40.5 / 44.1 mV/fC for leak0 / leak2 with the 60 µs op) understates the
-   channel. The amplitudes themselves fall 9.5 % (q1 73.1 against 80.8 mV, q2 98.7 against 109.0 mV at tt). The
-   bench should take the charge as the CAL step times the injection capacitance, or measure the current into IN.
-3. **ENC +23 to +25 %, peaking time longer: parasitic capacitance on AP/AN (layout).** The ENC bench is an AC/noise
-   analysis at an op that matches the schematic's (op_state_ea2 +0.3 %, op_state_dab -0.2 % at tt), so this is the
-   layout. At tt code 0 the measured peaking time is 7.69 ns against 5.64 (+36 %), code 4 +16 %, and gain_noise
-   falls 26 to 34 %. The output noise falls less, so ENC = noise/gain rises 22 to 25 %, and at ff it is 1033 e-,
-   over the 1000 e- limit. Magic puts 185 fF of wiring capacitance on AP (booster OUTP, filter AP,
-   discriminator INP and the channel's tracks; AN alike), against the filter's C0 of 8.5 x 4 µm pfet. The filter's
-   c3p/c3n carry 65/77 fF to VSS, and the booster outputs 37/44 fF to VSS. These are the met3 tracks and met4
-   connectors of a top that is not compacted (496 µm wide, AP/AN run across it). **For the lead (layout/*.tcl
-   are not mine):** the margin is gone at ff. Shorter AP/AN (filter and discriminator next to the booster, AP/AN
-   not on the shared channel), or a filter re-centred on the extracted load, is needed. IN carries 254 fF
-   (about 5 % of the 5 pF detector), which is not what moves ENC.
+1. **The benches' operating point did not settle on the extracted channel** (gain, feedback_values, peaking, walk).
+   Every channel bench takes its op from `optran 0 0 0 5n 12u 0`, whose end state ngspice keeps as the op. At tt,
+   feedback_values:rf50k read 53.03 kOhm in the extracted view and 49.82 kOhm (the schematic's figure) with the
+   optran stop at 60 µs; the negative gains at tt and ff and the failed measures of time_walk and peaking_codes
+   had this cause. Since pex.tcl drops the capacitor-only nodes (a96ba97) the 12 µs op settles (Figures now, (1));
+   the extracted trim still drifts during its search (doc/trim.md).
+2. **charge_response took the charge as the current of VCAL**, which also charges the CAL net's wiring: inj_q read
+   1.34 / 2.03 / 2.55 fC at tt for the steps that give 1.06 / 1.59 / 2.00 fC in the schematic. The charge benches
+   take it as a current pulse out of IN, measured from its own current (Figures now, (3)).
+3. **ENC +23 to +25 % and a longer peaking time**, put down at 80f239b to 185 fF of wiring on AP (AN alike). The
+   AP/AN wiring is 83 / 80 fF since the AP/AN work (Figures now, (2)), and AP/AN capacitance is not what raised the
+   extracted ENC: the bench's charge count did (doc/layout_blocks.md, "What moved the ENC").
 
 ## Left open
 
-- The 30-run trim Monte Carlo on the extracted channel: trim.tcl now passes `-view extracted` to
-  `runner::prepare` (lead, 2026-12-16). Tried at tt and ss/-40 C: the nominal channel's global codes were found
-  (G 35.5 / 36.3 mV/fC against 51.4 / 51.8 in the schematic, the AP/AN wiring of item 3), then every mismatch
-  run stopped at its Newton op: singular matrix at xch.pex_xdisc_li_2614_12331, a local-interconnect piece in the
-  discriminator whose only element in channel.c.spice is C137 = -1.99 fF to VSS. A node held only by capacitors
-  has no DC path (the benches' transient op hides it), and a negative capacitance is not physical: capacitor-only
-  nodes, and the sign of what the corrections leave, need handling in pex.tcl before the extracted trim can run.
-  Since then pex.tcl drops capacitors to nodes that no device, port or instance touches (17 in the channel, listed in
-  the netlist's header; tested in test_pex) and the extracted trim runs (doc/trim.md).
+- The 30-run trim Monte Carlo on the extracted channel (trim.tcl passes `-view extracted` to `runner::prepare`,
+  f72ae07): it runs but does not trim (doc/trim.md). A node held only by capacitors has no DC path (the benches'
+  transient op hides it) and stopped every mismatch run at its Newton op (d86260f: C137 = -1.99 fF to VSS, the only
+  element on a discriminator li piece); pex.tcl drops capacitors to nodes that no device, port or instance touches
+  (a96ba97; 17 in the channel, listed in the netlist's header; tested in test_pex). pex.tcl does not check the
+  sign of a capacitance: negative ones stay in the netlist (AP/AN to VSS at channel level, doc/layout_blocks.md).
 - R+C: no bench runs in it (names). Wire resistance is not measured.
-- peaking_error and time_walk in the extracted view: not measured until the op settles (1).
-- The diagnostic runs with a 60 µs optran (build/pexprobe/longop.tcl) are not part of the flow. ss and ff were not finished in time.
+- peaking_error and time_walk in the extracted view: measured at 7a1727a (Figures now), FAIL; not run by make test.
+- The diagnostic runs with a 60 µs optran (build/pexprobe/longop.tcl, not committed) are not part of the flow; only
+  tt finished.

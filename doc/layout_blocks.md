@@ -13,12 +13,12 @@
 
 A single block: `magic ... layout/<block>.tcl` with its own BT_LAYOUT_DIR.
 
-## How the blocks are drawn (layout/lib.tcl additions, existing procs unchanged)
+## How the blocks are drawn (layout/lib.tcl)
 
 - `bt::read_netlist` reads the xschem netlist of the cell (MOS, xhigh_po resistors, MIM cap, subcircuits);
   `bt::fingers` turns every MOS into nf parallel nf=1 kit devices (`magic::gencell sky130::sky130_fd_pr__
   {n,p}fet_01v8`, as dac8) and every resistor into a kit `sky130_fd_pr__res_xhigh_po_0p69` cell (met1
-  terminals). Nothing is drawn by hand; no kit macro is copied.
+  terminals). Every shape comes from a generator; no kit macro is copied.
 - `bt::plan_auto` groups fingers into segments by device type and body net: NMOS segments start with a p+
   tap (VSS), PMOS segments with an n+ tap in their own n-well tied to the body net (so the filter's
   accumulation capacitors get n-wells on c1p..c3n, XC0P/N and XCF theirs on VSS and IN as drawn in the
@@ -30,7 +30,7 @@ A single block: `magic ... layout/<block>.tcl` with its own BT_LAYOUT_DIR.
   `bt::channel_*`), joins nets across channels on met4 connectors at the right edge, and puts every port as
   a labelled met4 pin rectangle (`port make`) at the bottom edge. A row may form a subcell (`sub`) and get a
   closed p+ guard ring (`ring`, `bt::pring`: tap+li+met1, tied to the row's tap strip). GDS is written by a
-  second Magic process (the xhigh_po bug in the facts file).
+  second Magic process (the xhigh_po bug in the shared toolchain facts).
 - preamp: XM1 (1500/0.15, nf 150) is 150 fingers of 10/0.15 in one row, same orientation, each finger with
   its own poly contact and met2 strap to the IN track (gate strapped every finger), in subcell
   `preamp_m1` (use id m1) inside a closed guard ring. Rf = XRF1 + XRF2 (res_xhigh_po_0p69, L=8) drawn.
@@ -38,15 +38,15 @@ A single block: `magic ... layout/<block>.tcl` with its own BT_LAYOUT_DIR.
   (mirrored), XCINJ drawn by the kit's cap_mim_m3_1 generator (W=L=5.1; both terminals on met4), block pins
   taken down by via3+via2 to one met3 channel (17 tracks) under the blocks; each cell pin on a met4
   connector from its net's leftmost block/capacitor pin down to the bottom edge (see "AP/AN" below).
-- `bt::quiet` (lib.tcl, empty by default, so dac8 and bias/preamp are drawn as before): a generator lists
+- `bt::quiet` (lib.tcl, empty by default; dac8, bias and preamp leave it empty): a generator lists
   nets that get the tracks nearest the pins with two empty tracks after each, and the first connector
   columns with an empty column after each. Set in booster (OUTP OUTN), filter (AP AN), discriminator
   (INP INN), channel (IN pout vref AP AN).
-- `bt::xschem_netlist` now appends xschem/ to XSCHEM_LIBRARY_PATH (as sim/runner.tcl does) so the channel's
-  own symbols resolve, and refuses a netlist with "IS MISSING"; the dac8 netlist is unchanged
-  (tests/test_layout_dac8.tcl 8/8 after the change).
+- `bt::xschem_netlist` appends xschem/ to XSCHEM_LIBRARY_PATH (as sim/runner.tcl does) so the channel's
+  own symbols resolve, and refuses a netlist with "IS MISSING"; the dac8 netlist is the same with it
+  (tests/test_layout_dac8.tcl 8/8, measured at 011e9c7).
 
-## Figures seen (this machine; tests/test_layout_blocks.tcl 19/19 in 53 s on 2 cores; sizes after the AP/AN work below, 2026-12-16)
+## Figures (tests/test_layout_blocks.tcl 19/19 in 53 s on 2 cores at e7e86dd; sizes of the AP/AN layout below, measured at 7ff3fa3; the rest at 011e9c7)
 
 | cell | size (um) | area (um^2) | KLayout full deck | Magic drc(full) | LVS (netgen) | devices / nets | nf=1 instances |
 |---|---|---|---|---|---|---|---|
@@ -70,21 +70,22 @@ XM1A_f0 W=6) -> property errors; booster spacing (plant_booster_spacing.patch, r
 klayout 3, magic 3; preamp ring (plant_guard_ring_top.patch, `bt::pring` without its top side) -> "tap top
 side missing".
 
-## AP/AN parasitics and the extracted ENC (2026-12-16, branch wt-layout)
+## AP/AN parasitics and the extracted ENC (layout of dc5abc6 against 8c995a6)
 
-Task: the extracted channel read ENC 1041-1045 e- at ff/85 C/1.89 V, Rf 25 k (limit 1000), blamed on wiring
-capacitance on AP/AN (doc/extraction.md, "Why figures move", item 3). Before = commit 8c995a6; after = this
-branch. Capacitance: `tclsh verify/pex.tcl channel`, build/pex/channel.c.spice, sum of every C line that
-touches the net inside each subckt (the netlist is the same at every corner). ENC, peaking time, gain:
-`tclsh sim/run.tcl -bench enc_noise [-view extracted]` at the three CI corners; "before, extracted" was
-run by the lead on the same commit (/work/main/build/results/enc_noise.extracted.tsv, 16:52; my own
-extraction of 8c995a6 gives the same C values). The schematic column was run on this branch (the schematic
-view does not depend on the layout).
+The extracted channel read ENC 1041-1045 e- at ff/85 C/1.89 V, Rf 25 k (limit 1000), put down to wiring
+capacitance on AP/AN (doc/extraction.md, "Before the AP/AN layout work", item 3). Before = commit 8c995a6;
+after = the layout of dc5abc6 (measured at 7ff3fa3). Capacitance: `tclsh verify/pex.tcl channel`,
+build/pex/channel.c.spice, sum of every C line that touches the net inside each subckt (the netlist is the same
+at every corner). ENC, peaking time, gain: `tclsh sim/run.tcl -bench enc_noise [-view extracted]` at the three
+CI corners; "before, extracted" is a run at 8c995a6 (its build/results/enc_noise.extracted.tsv; a second
+extraction of 8c995a6 gives the same C values). The schematic column was run with the after layout (the
+schematic view does not depend on the layout).
 
 ### What changed in the generators
 
 - lib.tcl: `bt::quiet` (above). A one-pin track gets the met3 minimum area (a cell pin right at its only
-  block pin). Empty `bt::quiet`: plans as before (dac8 DRC/LVS clean, tests/test_layout_dac8.tcl 8/8).
+  block pin). An empty `bt::quiet` leaves the plans as they are without it (dac8 DRC/LVS clean,
+  tests/test_layout_dac8.tcl 8/8, measured at 7ff3fa3).
 - booster: MB1/MB2 fingers (and MPB1/MPB2) in the order A A B B, the second of each pair with source and
   drain swapped, so a drain's li strip faces its twin's drain and not the neighbour's VSS source; the load
   resistors next to the connectors; OUTP/OUTN quiet.
@@ -131,7 +132,7 @@ before, -14.4 after); it is in the netlist the benches use.
 each case).
 
 peaking_codes (`-bench peaking_codes [-view extracted]`, peaking time ns for codes 0..7, then the peak
-for 2 fC in mV). All three rows run on this branch; "before" with the 8c995a6 netlist (build/pex/channel.c.spice
+for 2 fC in mV). All three rows measured at 72693e1; "before" with the 8c995a6 netlist (build/pex/channel.c.spice
 as 8c995a6 extracted it, touched so the runner takes it, in place of the current one).
 
 | corner | view | peaking time, codes 0..7 (ns) | peak for 2 fC, codes 0..7 (mV) |
@@ -153,8 +154,9 @@ took 0.18 ns off code 4 (below). Switch rows beside their capacitor rows (tried:
 caps, N switches) did not lower them (c1p 74.8 fF).
 
 charge_response (`-bench charge_response [-view extracted]`; gain mV/fC leak 0 / leak 2 uA, Rf 50 k and
-25 k; amplitude mV and qinj fC of steps q1 / q2, leak 0, Rf 50 k). Before, extracted: the lead's run on
-8c995a6 (/work/main/build/results, 16:53); schematic: the lead's run (17:09); after: this branch.
+25 k; amplitude mV and qinj fC of steps q1 / q2, leak 0, Rf 50 k). Before, extracted: a run at 8c995a6;
+schematic: a run of 8c995a6 with the current-pulse charge that 04a9949 committed (qinj 1.500 / 2.000 fC); after:
+measured at 9d04ccf.
 
 | corner | view | gain Rf 50 k | gain Rf 25 k | amplitude q1 / q2 | qinj q1 / q2 |
 |---|---|---|---|---|---|
@@ -181,12 +183,12 @@ ENC) was off by that ratio. With CAL's pin at the capacitor, qinj is 1.151 fC; o
 Output noise over output amplitude for the same step is the same before and after (ENC for 1 fC of qinj,
 e-, Rf 50 k code 4 / Rf 25 k code 4): tt 687 / 700 before, 683 / 698 after; ff 726 / 771 before, 727 / 769
 after; ss 615 / 617 before, 616 / 615 after; schematic tt 705 / 717, ff 759 / 801. Times 1.11 fC, the
-extracted channel reads tt 763 / 777 and ff 806 / 856 e- before this work, within about 2 % of the
+extracted channel reads tt 763 / 777 and ff 806 / 856 e- before the AP/AN work, within about 2 % of the
 schematic (747 / 760, 804 / 849). So:
 
 - The layout change takes the bench's ff ENC below 1000 (1041-1045 -> 885-887 at Rf 25 k), but through the
   charge measurement: the channel's real signal-to-noise did not change. Referred to the charge that the
-  step puts into IN, the extracted channel was within about 2 % of the schematic's ENC before this work.
+  step puts into IN, the extracted channel was within about 2 % of the schematic's ENC before the AP/AN work.
 - Halving the AP/AN capacitance raised the amplitude 6 % (tt, Rf 50 k, code 4: 40.4 -> 43.0 mV for the
   same step) and the output noise as much (4.45 -> 4.70 mV): the ENC stays.
 - AP/AN wiring does not set the peaking time. Netlist experiments at tt (enc_noise, extracted, one
@@ -198,21 +200,18 @@ schematic (747 / 760, 804 / 849). So:
 - The extracted peaking time stays 1.5 ns above the schematic's (tt, Rf 50 k, code 4: 9.26 against 7.71).
   The same experiment on the after-netlist, one subckt's capacitors removed at a time: preamp 8.43 ns (Rf
   25 k: 5.91, against 6.56 with them and 5.41 in the schematic), filter 9.04, booster 9.04. The preamp's
-  wiring is the largest part of the slower shaping (layout/preamp.tcl, not in this work).
+  wiring is the largest part of the slower shaping (layout/preamp.tcl, not changed by the AP/AN work).
 
-**For the lead (benches are not mine):** the enc_noise and charge_response gain should take the charge as
-the CAL step times the injection capacitance (or the current into IN), as item 2 of doc/extraction.md
-says; with this layout the difference is small (qinj 1.151 against about 1.11 fC into IN), but any CAL
-wiring moves it. doc/extraction.md item 3 should be revised: AP/AN capacitance is not what raised the
-extracted ENC.
+Since 04a9949 the enc_noise and charge_response benches take the charge as a current pulse out of IN, measured
+from its own current (doc/extraction.md, "Figures now", (3)), so CAL wiring no longer moves their gain; with this
+layout the CAL-step difference was small (qinj 1.151 against about 1.11 fC into IN). doc/extraction.md ("Before
+the AP/AN layout work", item 3) says that AP/AN capacitance is not what raised the extracted ENC.
 
 ## Open points
 
 - Not compacted: every finger is its own nf=1 device (no shared diffusion), rows are one-sided channel
   routed; the channel top is 92 400 um^2, dominated by the preamp and empty space beside short blocks.
 - The extracted peaking time is 1.5 ns over the schematic's (tt, code 4); not from AP/AN (above).
-- views/channel.lef (committed, not mine) still shows the old pin places: tests/test_views_lef.tcl passes 5/6,
-  lef-committed fails until `tclsh views/lef.tcl` rewrites it from this layout.
 - XM1: no dummy fingers at the row ends (the schematic has none; LVS would need them as devices), gate
   contacted at one end of each 10 um finger only.
 - Supplies run on minimum-width met3 tracks and met4 connectors: no IR/EM check yet; no power grid.
