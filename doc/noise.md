@@ -27,12 +27,13 @@ current, in the same setting. Two things the kit and the bench do not give by th
   voltage), which is noiseless in `.noise` and loses its tc1/tc2. The library rewrites it as a linear resistor of its
   zero-bias value (thermal noise, the card's temperature law) plus a noiseless voltage-dependent part
   (tests/test_models.tcl: noise within 2 % of 4kT/R at -40, 27, 85 C). The feedback resistor's body is reported as
-  `rf_body`, the booster loads' bodies are in the booster group and the filter's in `rest`. (Before the library, the
-  benches added 4kT/Rf at the input by hand and the booster and filter bodies were missing.)
+  `rf_body`, the booster loads' bodies are in the booster group and the filter's in `rest`. (Before the library,
+  11d8637, the benches added 4kT/Rf at the input as a bench source and the booster and filter bodies were missing;
+  every figure section below was measured before 11d8637.)
 
 The spec row `enc` is given at codes 4 (7.8 ns) and 5 (8.3 ns), the two codes of spec/peaking_codes.tsv that
-bracket 8 ns (4 is the nearest: 0.2 ns against 0.3 ns; the brief's note said "code 5 or 6", 6 is 8.7 ns), for both
-feedback settings, at 2 uA; check.tcl holds the worst of the four.
+bracket 8 ns (4 is the nearest: 0.2 ns against 0.3 ns; a note with the customer's requirements said "code 5 or 6",
+6 is 8.7 ns), for both feedback settings, at 2 uA; check.tcl holds the worst of the four.
 
 **Equivalent transient sources.** ngspice's `.tran` carries no device noise. The noise is referred to two bench
 sources: a voltage e(t) in series with the detector capacitance (between CDET and the 0 V source VSER, which is
@@ -50,7 +51,7 @@ through a 2 GHz RC (a staircase voltage in series with a capacitor is a current 
 (sum = 1/f within +-0.4 dB in that band). Their magnitudes are DC levels of bench sources that scale behavioural
 sources, set by `alter` from the fit: the same deck and corner that ran `.noise` sizes its own sources.
 
-Tool facts found here (not in ../shared/notes/toolchain-facts.md yet):
+Tool facts of ngspice met by these benches (not yet in the shared toolchain facts):
 * `setseed N` repeats TRRANDOM only if the previous run drew an even number of Gaussians (ngspice draws them in
   pairs and keeps the second): with one source, `tran 1n 20n` (21 draws) alternates between two sequences under
   the same seed, `tran 1n 21n` repeats. The benches have 16 sources (even). Two separate ngspice processes with the
@@ -60,8 +61,9 @@ Tool facts found here (not in ../shared/notes/toolchain-facts.md yet):
 * ngspice's stdout is block-buffered into the runner's pipe and its notes ("Transient op started") go to stderr
   unbuffered: once the output passes the buffer size a note lands inside a RESULT line (seen: `RESULT nsNote: ...`).
   The noise benches write their analyses' chatter to analysis.log (`op >>& analysis.log`) and show a failed analysis
-  as op_vin out of range (op off, transient short of its end, noise sweep short). The runner itself should keep
-  stderr apart (`2>stderr.log`) or run ngspice under `stdbuf -oL`.
+  as op_vin out of range (op off, transient short of its end, noise sweep short). Open: the runner takes ngspice's
+  stderr into the same pipe (`2>&1`); keeping it apart (`2>stderr.log`) or running ngspice under `stdbuf -oL`
+  would keep the notes out of RESULT lines.
 
 **Record-length statistics.** The variance estimate of a record of length T has relative variance
 int_0^inf S^2 df / (T sigma^4) (one-sided S), so the rms has half that relative error; the bench computes it from
@@ -69,11 +71,11 @@ the `.noise` spectrum (`trn_stat_sigma`). The transient and `.noise` are compare
 through the bench's 2 MHz first-order high-pass (v(hpo); the `.noise` spectrum times the same factor), counted
 from 0.5 us (the 1 MHz Lorentzian, tau = 0.16 us, has settled). Below 1 MHz the `.noise` output holds 164-207 e- of
 the ENC (in quadrature; baseline wander of the DC-coupled chain, mostly the leakage-compensation loop's 1/f), which a
-record of a few us holds only in part: comparing the raw record with `.noise` cut at 1 MHz, as the bench did before,
-made the deviation depend on the record (7 seeds at tt, 4 us: mean +2.7 %, spread 4.8 % against the 3.3 % the
-formula gives, one seed at 11.4 %, over the 10 % limit; 12 seeds at 1 us: mean -2.6 %, spread 4.5 % against 6.7 %).
-At the high-passed node 13 seeds at tt (3.72 us) give mean +0.3 %, spread 3.0 % against the formula's 3.33 %,
-largest 5.8 %.
+record of a few us holds only in part: comparing the raw record with `.noise` cut at 1 MHz (as the bench did
+before db85e62) made the deviation depend on the record (7 seeds at tt, 4 us: mean +2.7 %, spread 4.8 % against
+the 3.3 % the formula gives, one seed at 11.4 %, over the 10 % limit; 12 seeds at 1 us: mean -2.6 %, spread 4.5 %
+against 6.7 %). At the high-passed node 13 seeds at tt (3.72 us) give mean +0.3 %, spread 3.0 % against the
+formula's 3.33 %, largest 5.8 %.
 
 **Record sizing (short and full forms).** A record is as long as its figure's statistics need: 3 sigma of its own
 statistical error fits inside the spec limit (the hand analysis' split, doc/hand_analysis.md), and the bench computes
@@ -119,7 +121,7 @@ mean. A threshold scan is made from the peaks (25 thresholds over +-3 sigma, hit
 with 0.5 erfc((t - mu)/(sqrt 2 sigma)) by Gauss-Newton; median against charge gives the gain, width / gain the
 noise in electrons. The discriminator's own noise and hysteresis are not in it (the peak is read at its input).
 
-## Figures at the sized records (schematic, commit db85e62, seed 1, 2026-12-17)
+## Figures at the sized records (schematic, commit db85e62, seed 1)
 
 Transient noise against `.noise` at the high-passed node (code 4, 2 uA, 50 kOhm; trnoise_static, record sized
 for 3 sigma = 10 %):
@@ -147,27 +149,27 @@ Rice (rice_crossings, each code counted for 401 expected crossings, its own seed
 | ff | 4 | 7.00 | 387 | 55.3 | 7.16 | 7.15 | 0.2 % | 5.1 % |
 | ff | 7 | 8.24 | 381 | 46.2 | 8.24 | 8.25 | 0.1 % | 5.1 % |
 
-Seed test (tests/test_noise.tcl, tt, 1 us records): seed 5 twice gives identical samples (8 of 8, every digit),
-seed 6 other ones; deviation -13.5 % (seed 5) and -9.5 % (seed 6) against a 3-sigma tolerance of 19.3 % (sigma 6.4 %
-from the record length; 8 other seeds at 1 us spread 7.3 %, mean -4.5 %: a short record's rms is skewed low); sources
-mis-sized 1.5x (planted in a copy of the bench): +29.6 %, outside 19.3 %: caught. A 1 us record cannot hold the 10 % of
-the spec row at 3 sigma; the spec row is measured by `make sim` on the sized record.
+Seed test (tests/test_noise.tcl, tt, 1 us records; measured at 79b8765): seed 5 twice gives identical samples (8 of
+8, every digit), seed 6 other ones; deviation -13.5 % (seed 5) and -9.5 % (seed 6) against a 3-sigma tolerance of
+19.3 % (sigma 6.4 % from the record length; 8 other seeds at 1 us spread 7.3 %, mean -4.5 %: a short record's rms is
+skewed low); sources mis-sized 1.5x (planted in a copy of the bench): +29.6 %, outside 19.3 %: caught. A 1 us record
+cannot hold the 10 % of the spec row at 3 sigma; the spec row is measured by `make sim` on the sized record.
 
 rice_peaking_error, then read as the third-smallest of the four codes: 6.1 / 3.7 / 1.3 % (tt / ss / ff). The counts are 90 to 103 %
-of the 401 expected (mean 96 %). One core per run, this machine: trnoise_static 63 to 74 s a corner, rice_crossings
-598 to 606 s a corner (three at once on three cores; 254 to 277 s with the former 3 us records).
+of the 401 expected (mean 96 %). One core per run (measured at 79b8765): trnoise_static 63 to 74 s a corner,
+rice_crossings 598 to 606 s a corner (three at once on three cores; 254 to 277 s with the former 3 us records).
 
-## Figures (schematic, channel of commit bbe01ab, run 2026-12-16)
+## Figures (schematic, channel of commit bbe01ab)
 
-The channel changed during this work (bbe01ab: bias gate lines low-passed, wider regulation amplifier, quieter
-leakage-compensation loop). Every figure below is from the changed channel; the earlier channel's numbers are at
-the end of this section, because they show what the bench found.
+The channel changed at bbe01ab (bias gate lines low-passed, wider regulation amplifier, quieter leakage-compensation
+loop). Every figure below is from the changed channel; the earlier channel's numbers are at the end of this section,
+because they show what the bench found.
 
 ENC, 2 uA, 5 pF, e- rms (enc_noise, 1 kHz..10 GHz; the enc row is the worst of codes 4 and 5 and both feedbacks).
-This table was re-run after the filter was re-centred (C0 8.5/4 um, units L 4.2 um; `.ci/run` on a clean clone of
-8f4684b); the rest of this section is from the run before that change unless marked. ENC against code, 2 uA, 50 kOhm,
-codes 0..7, after the change: tt 756 740 740 748 758 769 783 798, ss 661 658 666 678 691 707 723 740, ff 879 845
-829 822 820 821 826 832 e-.
+This table is from `.ci/run` on a clean clone of 8f4684b, after the filter was re-centred (C0 8.5/4 um, units L
+4.2 um); the rest of this section is from the channel of bbe01ab before that change (measured at 5478f06) unless
+marked. ENC against code, 2 uA, 50 kOhm, codes 0..7, after the change: tt 756 740 740 748 758 769 783 798, ss 661
+658 666 678 691 707 723 740, ff 879 845 829 822 820 821 826 832 e-.
 
 | corner | code 4 50k | code 5 50k | code 4 25k | code 5 25k | 0 uA code 4 50k / 25k | gain code 4, 50k / 25k (mV/fC) | part below 1 MHz (e-) | enc row |
 |---|---|---|---|---|---|---|---|---|
@@ -213,7 +215,7 @@ more. The enc_noise bench now reports v(ap)-v(an) and the compensation amplifier
 (op_state_dab, op_state_ea2: 0.42 / 0.19 V tt) so a second state would show.
 
 S-curves (tt, code 4, 2 uA, 50 kOhm, short form: 30 injections per charge of which the first two are skipped,
-seed 1; run 2026-12-16 on the re-centred filter; build/plots/scurves.png):
+seed 1; on the re-centred filter, measured at 38fe3bd; build/plots/scurves.png):
 
 | charge (measured) | noiseless train peak (mV) | median (mV) | width (mV) | width (e-, with the S-curve gain) | baseline window error (mV) |
 |---|---|---|---|---|---|
@@ -234,8 +236,8 @@ the noiseless train's level just before its injection: the sources have zero mea
 discriminator threshold is set against, as on the chip. The S-curve agreement is reported (sc_gain_error,
 sc_enc:q*), not a gated spec row.
 
-**Not reproducible, found on re-reading:** two runs of the same deck and seed (2026-12-16, before and after a
-commit that only removed two unused variables) give identical records for 1.5 and 2 fC but a different 1 fC
-record: its baseline-window error was +10.1 then -12.6 mV, its median 44.3 then 43.5 mV, the gain error -5.2 then
--3.5 %; even its noiseless train peak moved (42.3011 to 42.3024 mV). The first train in the deck does not start
-from the same state each time; not yet traced (the seed tests in tests/test_noise.tcl use the static bench).
+**Not reproducible:** two runs of the same deck and seed (before and after f9286c4, which only removed two unused
+variables) give identical records for 1.5 and 2 fC but a different 1 fC record: its baseline-window error was +10.1
+then -12.6 mV, its median 44.3 then 43.5 mV, the gain error -5.2 then -3.5 %; even its noiseless train peak moved
+(42.3011 to 42.3024 mV). The first train in the deck does not start from the same state each time. Open: not traced
+(the seed tests in tests/test_noise.tcl use the static bench).

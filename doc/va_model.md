@@ -104,20 +104,19 @@ test until the script is run and channel.va committed.
 | enc_e, frac_1f, frac_par | enc_noise enc_vs_code:code0..7 at the measured peaking times (2 uA, Rf 50 kOhm): least squares ENC^2 = a/tp + b + c tp (a term fitted negative is dropped), ENC at 8 ns and the shares of b (1/f) and c (parallel) |
 | tp25_scale, tau_b, cnorm, vin0, rin, t_rst, tau_d, gd, rout, r_iref, rlogic, tp_enc | structural, not measured (no bench reports them) |
 
-Values at the time of writing (the lead's working-tree preamp and filter of 2026-12-16 13:15 / 13:40, tt/27/1.80):
-gain 59.50 mV/fC, gain per code 1.332 .. 0.634 of code 2, Rf 25 k ratio 0.740, peaking 4.973 .. 8.990 ns, cinj
-48.4 fF, kth 4.792 / 4.674 mV/uA, rest level 34.9 mV, trip level -0.09 mV, supply 2.920 mA + IREF, ENC 758.3 e-
-at 8 ns with frac_1f 0 and frac_par 0.710 (the ENC bench's full form: its CI form has codes 4 and 5 only),
-walk_k 9e-15 V s (model walk 3.580 ns against 3.586 ns). channel.va holds the current figures; this paragraph is
-not regenerated.
+Values at 375e324 (tt/27/1.80, regenerated after the charge benches changed to a current pulse out of IN,
+doc/channel_status.md item 10; channel.va holds the current figures, refitted at 0cc30cf, and this paragraph is not
+regenerated): gain 53.09 mV/fC (59.50 at fa15da7, with the charge of the CAL step), gain per code 1.332 .. 0.634 of
+code 2, Rf 25 k ratio 0.741, peaking 4.973 .. 8.990 ns, cinj 54.2 fF (52 fF x the peaking bench's 2 fC peak /
+(2 fC x gain): the CAL steps of the peaking and walk benches put about 1.04 to 1.06 times their nominal charge into
+IN), kth 4.792 / 4.674 mV/uA, rest level 34.9 mV, trip level -0.09 mV, supply 2.920 mA + IREF, ENC 759.4 e- at
+8 ns with frac_1f 0 and frac_par 0.712 (the ENC bench's full form: its CI form has codes 4 and 5 only), t_rst 3 ns,
+walk_k 4.43e-12 V s (model walk 3.590 against 3.586 ns).
 
-**Regenerated 2026-12-16 evening** after the charge benches changed to a current pulse out of IN (doc/channel_status.md
-item 10): gain 53.09 mV/fC (was read 59.50), Rf 25 k ratio 0.741, cinj 54.2 fF (52 fF x the peaking bench's 2 fC
-peak / (2 fC x gain): the CAL steps of the peaking and walk benches put about 1.04 to 1.06 times their nominal
-charge into IN), ENC 759.4 e- at 8 ns, frac_par 0.712. With that injection the comparator could not reach the
-transistor's walk: a scan of walk_k from 1e-15 to 1e-10 V s gave 3.03 to at most 3.33 ns against 3.586 ns, because
-with t_rst = 1 ns a larger walk_k delays the 11 fC pulse as much as the 1.2 fC one. The reset time t_rst is now 3 ns
-(scan: 3.42 / 3.76 ns at walk_k 2e-12 / 8e-12), and walk_k is fitted to 4.43e-12 V s (model 3.590 against 3.586 ns).
+Why t_rst is 3 ns: with the current-pulse gain and t_rst = 1 ns the comparator could not reach the transistor's
+walk: a scan of walk_k from 1e-15 to 1e-10 V s gave 3.03 to at most 3.33 ns against 3.586 ns, because with
+t_rst = 1 ns a larger walk_k delays the 11 fC pulse as much as the 1.2 fC one. With t_rst = 3 ns the scan gives
+3.42 / 3.76 ns at walk_k 2e-12 / 8e-12 (measured at f8605d9).
 
 ## Model against transistor level (tests/test_va_model.tcl)
 
@@ -127,18 +126,19 @@ device (`schematic=channel_va` + `spice_sym_def`, as tb_va_model.sch), a code bl
 `.param vamodel_<p>` per channel.va parameter (so a run overrides any with `-param`), and `source op_checked.ngs`
 replaced by `op` (op_checked probes transistor nodes). The runner runs them as view schematic with the marker
 `-param vamodel_twin=1` (own work folders); sim/derive.tcl reduces both. Tolerances and what was measured
-(2026-12-16, tt/27/1.80):
+(tests/test_va_model.tcl at tt/27/1.80; measured at f8605d9, the peak and peaking-time rows at fa15da7):
 
 | figure | tolerance | transistor | model |
 |---|---|---|---|
-| gain, Rf 50 k / 25 k | 3 % | 53.09 / 39.34 mV/fC (current-pulse bench; 59.50 / 44.04 before) | 53.18 / 39.41 (+0.17 %) |
+| gain, Rf 50 k / 25 k | 3 % | 53.09 / 39.34 mV/fC (current-pulse bench; 59.50 / 44.04 with the CAL-step charge at fa15da7) | 53.18 / 39.41 (+0.17 %) |
 | peak for a nominal 2 fC, codes 0..7 | 3 % | 147.4 .. 70.17 mV | within 0.08 % |
 | peaking time, codes 0..7 | 2 % | 4.973 .. 8.990 ns | +1.04 .. +0.32 % (rin Cdet and the 0.5 ns edge) |
 | time walk 1.2..11 fC | 0.25 ns | 3.586 ns | 3.590 ns (t_rst 3 ns, walk_k 4.43e-12) |
 | threshold per DAC code, Q(k) = (trip - v(ap)-v(an) at k) / gain, AP and AN, k 0..255 | max(0.1 fC, 3 %) | -11.88 .. 10.85 fC | within 0.037 fC |
 
-The gain with 2 uA leakage is not modelled (the model's gain does not depend on the leakage; at the 11:36
-preamp the transistor gave 61.41 against 58.89 mV/fC without leakage); the leakage only enters the model's noise. The table of the last run is build/views/va_compare.tsv (the datasheet shows it).
+The gain with 2 uA leakage is not modelled (the model's gain does not depend on the leakage; on the earlier preamp
+of 26bd6a1 the transistor gave 61.41 against 58.89 mV/fC without leakage); the leakage only enters the model's
+noise. The table of the last run is build/views/va_compare.tsv (the datasheet shows it).
 
 Planted faults (tests/cases/va_fault_*.dict): the model twin with gain x1.06 fails gain, Rf 25 k gain and the peak
 per code while peaking and walk pass; with kth_ap x1.1 and tp3 x1.1 it fails peaking code 3 and the AP threshold at
@@ -155,7 +155,7 @@ threshold shift per uA within 3 % of kth_ap/kth_an, ENC per code within 3 % of t
 1 %, a 1 fC threshold (rest level plus the code-2 gain) not fired by 0.9 fC and fired by 1.2 fC (nominal
 charges), delays falling with charge; and its netlist declares every channel.va parameter at its default.
 
-Run time (2026-12-16, 8 cores shared by three workers, BEAMTRIM_JOBS=2): 59 .. 63 s with the transistor figures
-current (model twins 22 s, own bench 15 s, compile and the rest); 143 s without make sim's figures in build/results
-(after tests/test_cace.tcl has run charge_response, peaking_codes and supply_op at tt into the shared build/views/tt:
-this test adds time_walk and tb_threshold).
+Run time (8 cores shared by three workers, BEAMTRIM_JOBS=2; measured at fa15da7): 59 .. 63 s with the transistor
+figures current (model twins 22 s, own bench 15 s, compile and the rest); 143 s without make sim's figures in
+build/results (after tests/test_cace.tcl has run charge_response, peaking_codes and supply_op at tt into the shared
+build/views/tt: this test adds time_walk and tb_threshold).
