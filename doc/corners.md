@@ -22,7 +22,7 @@ So DC and AC are the kit's expression times the card's temperature law, and the 
 res_iso_pw has its temperature law written into its expression; it gets the same rewrite for its noise. The channel
 does not use it.
 
-The test is tests/test_models.tcl, on one 0.69 x 7.9 um device:
+The test is tests/test_models.tcl, on one 0.69 x 7.9 um device (measured at 6c1a675):
 
 | | restored | kit as ngspice reads it |
 |---|---|---|
@@ -76,9 +76,9 @@ So the slow extreme is ss MOS, res/cap high, -40 C, 1.71 V, and the fast one ff 
 | leakage_shift | ss_hh/-40/1.71 | least loop gain in the leakage compensation |
 | trim rows | ss_hh/-40/1.71 | least headroom; largest leakage shift to absorb |
 
-## Figures at the new CI corners (schematic)
+## Figures at the CI corners (schematic)
 
-`make test` at 6c1a675 (schematic view). Old = the previous CI corners (tt, ss/-40/1.71,
+`make test` at 6c1a675 (schematic view). Old = the CI corners before 6c1a675 (tt, ss/-40/1.71,
 ff/85/1.89, res/cap typical, xhigh_po tc not applied, walk with CAL-step charges, ff op unsettled).
 
 | row | limit | tt old -> new | slow: ss -> ss_hh/-40/1.71 | fast: ff -> ff_ll/85/1.89 |
@@ -96,13 +96,13 @@ ff/85/1.89, res/cap typical, xhigh_po tc not applied, walk with CAL-step charges
 
 sf and fs (27 C, 1.80 V, res/cap typical): supply 2.869 and 2.993 mA (before: 2.869, 2.993).
 
-Bold = fails. The failures are listed in spec/not_met.tsv with their reasons. No limit and no design changed in
-this issue: issue 20 re-designs the channel for these corners.
+Bold = fails. The failures are listed in spec/not_met.tsv with their reasons. No limit and no design changed with
+the corners (6c1a675); issue 20 re-designs the channel for these corners.
 
 - **gain, peaking and feedback.** They follow the xhigh_po resistors. At ss_hh/-40 the resistors are 1.15 x 1.17 =
   1.35 of typical; at ff_ll/85 they are 0.85 x 0.86 = 0.73.
 - **feedback at tt.** The 25 k setting reads 24.97 kOhm at 27 C: 0.5 % under its 25 C value through tc1.
 - **supply at ff.** The old ff figure (3.050 mA) came from an unsettled operating point. Settled, the same corner
-  gives 3.013 mA (sim/op_checked.ngs, tests/test_op_settled.tcl).
-- **walk.** It now injects exact charges (tests/test_walk_charge.tcl). The old figures came from CAL steps of
+  gives 3.013 mA (sim/op_checked.ngs, tests/test_op_settled.tcl; measured at 30164ff).
+- **walk.** The walk bench injects exact charges (tests/test_walk_charge.tcl). The old figures came from CAL steps of
   q/52 fF into the drawn 55.1 fF.

@@ -74,12 +74,12 @@ and enc_noise at tt.
 
 Why the extracted half of msb_open is the extraction itself and not an extracted-view figure: `verify/pex.tcl`
 checks the extracted netlist against the schematic (net by net, then netgen) and writes no netlist when they
-differ, so with the MSB drain open no extracted bench can run at all (no `build/pex/dac8.c.spice`); the earlier
-plan (trim_range_sigma of trim_mc, extracted) could never have run. The extraction refusing the layout is the
-gate every extracted figure goes through. An extracted-view figure would also be slow: dac_linearity at tt in the
-extracted view took 423 s here on one core (2026-12-17, loaded machine), for the clean DAC.
+differ, so with the MSB drain open no extracted bench can run at all (no `build/pex/dac8.c.spice`), trim_mc's
+extracted trim_range_sigma included. The extraction refusing the layout is the gate every extracted figure goes
+through. An extracted-view figure would also be slow: dac_linearity at tt in the extracted view took 423 s on one
+core of a loaded machine for the clean DAC (measured at 447b9aa).
 
-## Measured (2026-12-17, this machine, `taskset -c 6,7 make faults` on 2 cores, load average 2 to 4 on 8 cores: 68 s)
+## Measured (`taskset -c 6,7 make faults` at e7e86dd, 2 cores, load average 2 to 4 on 8 cores: 68 s)
 
 | fault | observed |
 |---|---|
@@ -112,8 +112,8 @@ file named, nothing run), and every fault file of the project and of the tiny de
 
 - A `subst`/`scale` edit must match exactly once (or `count` times): when the design changes under a fault
   file, the suite says ERROR instead of silently planting nothing.
-- `verify/lvs.tcl` now also reads netgen's `Final result: Top level cell failed pin matching` line.
-- ENC fault, measured after the noise changes (enc_noise in sim/benches.tsv, 2026-12-16): the clean row passes at
+- `verify/lvs.tcl` also reads netgen's `Final result: Top level cell failed pin matching` line.
+- ENC fault, with the enc_noise bench of sim/benches.tsv (measured at 5478f06): the clean row passes at
   tt (790.6 e-). With M1 at W/4 the runner refuses the enc_noise run: its operating point leaves the checked
   range (op_vin:leak2:rf1:code4 = 100.7 V, the flag value the bench adds when a node is off its range). The suite
   counts that refusal as the row's FAIL, "no figure can be trusted", and not as a crash. The fault file's

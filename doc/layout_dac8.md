@@ -32,7 +32,7 @@ design (tests/plant.tcl); dac8 is built and checked inside that copy, whose `bui
   (only the 1-unit LSB shares its pair with the spare dummy). One ring of dummy units around it:
   10 x 36 = 360 units, 89 dummies. Unit pitch 21.0 x 2.15 um.
 - Dummies are MDUM[88:0] in xschem/dac8.sch (added for LVS; D=G=S=B=VSS, shorted in li in the layout).
-  `tests/test_dac_linearity.tcl` still passes (17/17).
+  `tests/test_dac_linearity.tcl` passes with them (17/17, measured at caf9ed2).
 - Each array row has a p+ tap strip (tap, li, met1, VSS) under it; the IBIAS gate rail (met1) over the gate
   contacts; drains go by a met1 stub to one met2 vertical per net and column, down to a routing channel.
 - Guard ring: closed p+ tap ring (psd + licon + li + mcon + met1, 0.5 um wide) around the array, >= 1 um
@@ -43,7 +43,7 @@ design (tests/plant.tcl); dac8 is built and checked inside that copy, whose `bui
   channels, and every pin, are joined by met4 connectors on the right edge; pins IBIAS D0..D7 OUT DUMP VDD
   VSS are met4 rectangles on top-cell paint at the bottom edge, labelled and `port make`.
 
-## Figures seen (this machine, 2 cores)
+## Figures (the commands above on 2 cores; measured at caf9ed2, the cell size at b682f99, the test at e7e86dd)
 
 | item | value |
 |---|---|
@@ -61,9 +61,9 @@ contact left out) -> device and net count mismatch; size (MS0[0] W=1.2) -> prope
 
 ## Notes and open points
 
-- Fixed schematic bug: the buffer outputs were named d0..d3 beside the pins D0..D3; SPICE is case-insensitive
-  (ngspice and netgen), so each buffer output was shorted to its input pin in every netlist. They are dq0..dq3
-  now; the generator still warns if nets differ only in case.
+- The buffer outputs are dq0..dq3 (a7a91db): SPICE is case-insensitive (ngspice and netgen), so outputs named
+  d0..d3 beside the pins D0..D3 would short each buffer output to its input pin in every netlist. The generator
+  warns if nets differ only in case.
 - verify/drc.tcl counts a KLayout report only when it is a whole report database (`<report-database>` closed,
   the deck's rule `<categories>`, an `<items>` section), and Magic's count only when Magic read the cell (one
   `MAGICDRC N` line; Magic checks an empty new cell and prints 0 when it cannot read one). Anything else is no
