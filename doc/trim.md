@@ -149,8 +149,9 @@ between, which was then dropped. Global codes 46 (ff), 39 (sf), 37 (fs). Gain wi
 (ff), 51.36 (sf), 51.40 (fs) mV/fC. Runs that started from the 40 us transient (Newton and gmin stepping both
 non-physical): ff 0, 9, 22, 23, 27; fs 17, 22, 25; sf none.
 
-Per corner, range/sigma is 5.0 or more everywhere (>= 4 held) and the residual rms is 0.016 fC or less
-(<= 0.05 held). The untrimmable runs:
+Over the trimmed runs alone, range/sigma is 5.0 or more at every corner and the residual rms 0.016 fC or less; with
+the runs that were not trimmed counted (since c2e5f2e) the rows fail where the paragraph above says. The runs not
+trimmed:
 - ff run 11 and fs run 11 (draw 11): the trip point measured again at the final code (113, 115) was 3.95 mV (ff)
   and 2.17 mV (fs) below the untrimmed one. The residuals are -0.082 and -0.041 fC, above one LSB (0.015 / 0.018 fC).
   sf draw 11 (code 117) moved 0.03 mV, and ff run 17 (code 103, lowest booster output 0.79 V) did not move either.
