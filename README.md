@@ -36,10 +36,10 @@ tests/test_environment.tcl runs setup, the runner, Magic, netgen, KLayout, tclli
 |---|---|---|---|
 | ngspice | 45 | ngspice 44.2 | installs ngspice |
 | xschem | 3.4.7 | xschem 3.4.4 | installs xschem |
-| magic | 8.3.629 | none | fails: install Magic by hand |
+| magic | 8.3.629 | none | fails: Magic is installed from its own sources, outside make setup |
 | netgen (LVS) | 1.5.321 | netgen-lvs 1.5.133 (command netgen-lvs) | installs netgen-lvs, links /usr/local/bin/netgen to it |
 | klayout | 0.30.8 | klayout 0.30.0 | installs klayout |
-| openvaf | OpenVAF-reloaded (prints no version) | none | fails: install OpenVAF by hand |
+| openvaf | OpenVAF-reloaded (prints no version) | none | fails: OpenVAF is installed from its own release, outside make setup |
 | gnuplot | 6.0.2 (gnuplot-nox) | gnuplot-nox 6.0.2 | installs gnuplot-nox |
 | tcllib (json, math::statistics) | 2.0 | tcllib 2.0 | installs tcllib |
 | tclsh | 8.6.16 | tcl 8.6.16 | (.ci/run installs tcl) |
@@ -56,7 +56,7 @@ pools every (bench, corner) pair on the cores (sim/signoff.tcl) and is CPU-bound
 94 s, test_layout_blocks 89 s, test_va_model 83 s. On the earlier machine make sim took 1590 s, `make` 701 s and
 `.ci/run` 2201 s (2a53768). CI prints each step's time at its end.
 
-Packages: the brief's gnuplot is Debian's `gnuplot-nox` (pngcairo terminal), tcllib is Debian's `tcllib`,
+Packages: the gnuplot the flow uses is Debian's `gnuplot-nox` (pngcairo terminal), tcllib is Debian's `tcllib`,
 CACE is PyPI's `cace`, pinned to 2.13.0. All are served here; none had to be replaced.
 
 ## Sign-off steps (stable make targets)
@@ -66,7 +66,7 @@ CACE is PyPI's `cace`, pinned to 2.13.0. All are served here; none had to be rep
 | hand | device data from the kit at tt/27 C and ss/-40 C, ENC budget for CR-RC3, input device choice, limits confirmed or revised once, cross-check against `.noise` |
 | sim | short benches at the CI corners (tt/27/1.80; ss_hh/-40/1.71: ss MOS with res/cap high; ff_ll/85/1.89: ff MOS with res/cap low; sf, fs at 27 C for mismatch and headroom rows) |
 | full | all corners: MOS {tt,ss,ff,sf,fs} x res/cap {tt,hh,ll,hl,lh} x {-40,27,85} x {1.71,1.80,1.89} (225), more Monte Carlo runs |
-| check | every spec row per corner and view: value, project limit, brief figure, margin, PASS/FAIL; missing = FAIL; also build/check.tsv |
+| check | every spec row per corner and view: value, the specification's limit, the customer's figure, margin, PASS/FAIL; missing = FAIL; also build/check.tsv |
 | layout | Magic Tcl generators: dac8 into build/layout; bias, preamp, booster, filter, discriminator and the channel top into build/layout_channel (doc/layout_blocks.md); layout picture build/plots/channel_layout.png |
 | drc | KLayout full deck (feol, beol, offgrid) and Magic drc(full) in separate processes, for dac8 and every channel block, then the guard-ring checks (DAC array, input device) |
 | lvs | netgen against the xschem netlist; pass needs a unique match, no property errors, empty badnets/badelements/properties |
@@ -82,7 +82,7 @@ CACE is PyPI's `cace`, pinned to 2.13.0. All are served here; none had to be rep
 In `make test` every spec row is a test per corner and view, and nothing is set aside: a step that exits non-zero,
 a test file that crashes, a test that did not run, a figure that is not a number, and a spec line with no
 measurement are each a failure. The one exception is **spec/not_met.tsv**: the figures not yet met, one line per
-(row, view, corner) with the last measured value (or `-`), limit, brief figure, where it was measured (make target,
+(row, view, corner) with the last measured value (or `-`), limit, the customer's figure, where it was measured (make target,
 commit) and the engineering reason. CI prints it whole under "not met" and counts it ("not met: N"). A FAIL it lists is
 not a failure; a FAIL it does not list is; a line it lists that make test measures PASS is a failure too ("MET:
 remove it"), so the list holds no met figure. A line leaves the list only when CI measures it passing. No release
@@ -91,7 +91,7 @@ while it holds a line. Lines for corners outside the spec's sets (the full set's
 
 ## Layout of the repository
 
-- spec/channel_spec.tsv: the specification table (every brief row, brief figures, project limits and reasons,
+- spec/channel_spec.tsv: the specification table (every row of the customer's requirements with their figures, the specification's limits and reasons,
   bench, views, corner sets); spec/corners.tsv: the corner sets, as data (MOS, res/cap, temperature, supply).
 - sim/models.tcl: the model library every deck loads (build/models), written from the kit's own files: MOS and
   res/cap corners combined (section ss_hh = ss MOS with the kit's hh res/cap lines), and res_xhigh_po's
@@ -137,7 +137,7 @@ target passes (`-set`, `-corner`, `-view`, `-cace`, `-results` ...) and variable
 | switch | use |
 |---|---|
 | `BEAMTRIM_PEX_KIND` | `rc` runs the extracted view on the R+C netlists: reference runs beside the C-only sign-off ones (doc/extraction.md); default `c` |
-| `sim/run.tcl -set -runs -seed -mode -param -out -registry` | one bench by hand: a corner set, Monte Carlo runs and seed, the full form, a bench parameter, another results file, another bench registry (sim/benches_wip.tsv) |
+| `sim/run.tcl -set -runs -seed -mode -param -out -registry` | one bench from the command line: a corner set, Monte Carlo runs and seed, the full form, a bench parameter, another results file, another bench registry (sim/benches_wip.tsv) |
 | `sim/trim.tcl -registry -split -reuse -merge -plots -noplot` | the trim Monte Carlo: another registry, runs split over workers, reuse of the global-code cache, merging worker files, plots |
 | `sim/check.tcl -corners -spec` | make check over the full corner set after make full; against another specification table |
 | `sim/dac_linearity.tcl -bench -noplot` | the DAC linearity figures of one bench, without plots |
