@@ -12,7 +12,8 @@ agreement, Rice peaking and DAC DNL (schematic), gain at tt and ss_hh and peakin
 DRC and LVS of dac8 and every channel block; supply current and DAC DNL also at the sf and fs skew corners
 (27 C, 1.80 V). Not met at the CI corners: feedback values (both views), leakage
 shift, gain at ff_ll, peaking error at ss_hh and ff_ll; not measured by CI: the trim rows (make trim) and the other
-extracted rows. The list itself is the reference; this paragraph follows it.
+extracted rows (make test at 4360216: 35 PASS, 55 not met). The list itself is the reference; this paragraph
+follows it.
 
 ## Two commands on a fresh machine
 
@@ -49,12 +50,12 @@ tests/test_environment.tcl runs setup, the runner, Magic, netgen, KLayout, tclli
 Versions as the tools print them and `apt-cache policy` gives them (Debian 13.6). Debian's netgen-lvs 1.5.133 ran
 an LVS with the kit's sky130A_setup.tcl here; the older Debian versions of the others were not run through the flow.
 
-On 2 cores (a clean clone, `taskset -c 0,1`, HOME an empty folder), measured on ee5f327 on a machine whose ngspice
-runs 1.7 times slower than the one of the earlier figures: `.ci/run` 3500 s, of which `make sim` is 2391 s. make sim
-pools every (bench, corner) pair on the cores (sim/signoff.tcl) and is CPU-bound: on 8 cores its user time was
-4976 s, of which the Rice bench's three corners took 2769 s (880 / 1124 / 765 s at tt / ss_hh / ff_ll). The longest tests: test_trim 223 s, test_op_settled 120 s, test_noise
-94 s, test_layout_blocks 89 s, test_va_model 83 s. On the earlier machine make sim took 1590 s, `make` 701 s and
-`.ci/run` 2201 s (2a53768). CI prints each step's time at its end.
+On 2 cores (a clean clone, `taskset -c 0,1`, HOME an empty folder), measured on 4360216 while another CI run held two
+other cores of the machine: `.ci/run` 2230 s (490 passed, 0 failed), of which `make sim` is 1474 s (the Rice bench
+971 s of it, scurve_noise 420 s, trnoise_static 232 s). make sim pools every (bench, corner) pair on the cores
+(sim/signoff.tcl) and is CPU-bound. The longest tests: test_trim 133 s, test_op_settled 84 s, test_va_model 64 s,
+test_noise 57 s, test_layout_blocks 52 s; make faults 65 s, make pex 60 s. The host's speed varies: the same work took
+3500 s on ee5f327 and 3133 s on cefe542 on slower days. CI prints each step's time at its end.
 
 Packages: the gnuplot the flow uses is Debian's `gnuplot-nox` (pngcairo terminal), tcllib is Debian's `tcllib`,
 CACE is PyPI's `cace`, pinned to 2.13.0. All are served here; none had to be replaced.
