@@ -57,8 +57,8 @@ proc ::spec::validate {specfile brieffile {frozenfile ""}} {
         foreach {lk bk side} {limit_min brief_min min limit_max brief_max max} {
             set l [dict get $r $lk]; set b [dict get $r $bk]
             if {$b eq ""} continue
-            if {![string is double -strict $l]} { lappend problems "row '$id': $lk is '$l' where the brief bounds it at $b"; continue }
-            if {($side eq "min" && $l < $b) || ($side eq "max" && $l > $b)} { lappend problems "row '$id': $lk $l eases the brief's $b" }
+            if {![string is double -strict $l]} { lappend problems "row '$id': $lk is '$l' where the customer's figure bounds it at $b"; continue }
+            if {($side eq "min" && $l < $b) || ($side eq "max" && $l > $b)} { lappend problems "row '$id': $lk $l eases the customer's figure $b" }
         }
         lappend problems {*}[placed $r]
     }

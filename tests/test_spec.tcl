@@ -93,18 +93,18 @@ test planted-project-row {a project row (not in the brief) without a limit_reaso
 test planted-eased-max {a maximum limit above the customer's, even with a reason, is caught} -body {
     set p [planted easedmax {if {[lindex $f 0] eq "enc"} { lset f 6 1000.1; lset f 7 "planted" }; return $f}]
     spec::validate $p $brief
-} -result {{row 'enc': limit_max 1000.1 eases the brief's 1000}}
+} -result {{row 'enc': limit_max 1000.1 eases the customer's figure 1000}}
 
 test planted-eased-min {a minimum limit below the customer's, even with a reason, is caught; one just stricter passes} -body {
     set a [planted easedmin {if {[lindex $f 0] eq "gain"} { lset f 5 49.99; lset f 7 "planted" }; return $f}]
     set b [planted strictmin {if {[lindex $f 0] eq "gain"} { lset f 5 50.01; lset f 7 "planted" }; return $f}]
     list [spec::validate $a $brief] [spec::validate $b $brief]
-} -result {{{row 'gain': limit_min 49.99 eases the brief's 50}} {}}
+} -result {{{row 'gain': limit_min 49.99 eases the customer's figure 50}} {}}
 
 test planted-dropped-bound {a customer bound with no project limit is caught} -body {
     set p [planted dropped {if {[lindex $f 0] eq "time_walk"} { lset f 6 ""; lset f 7 "planted" }; return $f}]
     spec::validate $p $brief
-} -result {{row 'time_walk': limit_max is '' where the brief bounds it at 5}}
+} -result {{row 'time_walk': limit_max is '' where the customer's figure bounds it at 5}}
 
 test frozen-complete {the frozen limits list every brief row} -body {
     set ids {}

@@ -64,7 +64,7 @@ proc ::faults::load_case {file} {
     set t [readfile $file]
     set why [plant_header $t]
     if {$why ne ""} { error "[file tail $file]: not a planted test bug ($why)" }
-    # the leading '#' lines (the header, any comment after it) are not part of the dict
+    # the '#' lines at the top (the header, any comment after it) are not part of the dict
     set l [split $t \n]
     while {[llength $l] && [string match #* [lindex $l 0]]} { set l [lrange $l 1 end] }
     set d [join $l \n]

@@ -37,7 +37,7 @@ of `verify/faults.tcl`). Every fault file, and every diff a fault or a test plan
     # Breaks: <what it breaks>
     # Caught by: <the check that must catch it, and its finding>
 
-`faults::load_case` refuses a fault file without them (naming the file and the line), then drops the leading `#`
+`faults::load_case` refuses a fault file without them (naming the file and the line), then strips the `#`
 lines and reads the dict; `faults::apply_patch` refuses a diff without them.
 
 Edit kinds: `subst` (regexp substitution in a file of the copy), `scale` (one instance's numeric property in a
