@@ -25,13 +25,14 @@ proc ::plant::apply {copy pfile} {
     return [::faults::apply_patch $copy [file normalize [file join $root $pfile]]]
 }
 
-# A command run with the copy as its working folder (its relative paths are the copy's): plant::exec COPY cmd ...
-# returns what it printed; an error (with that output) when it exits non-zero. plant::pipe COPY cmd ... starts it
-# on a read pipe (output and errors) and returns the channel. The caller's folder is kept.
+# A command run with the copy as its working folder (its relative paths are the copy's; faults::run_in, as the
+# fault runner runs its checks): plant::exec COPY cmd ... returns what it printed; an error (with that output) when
+# it exits non-zero. plant::pipe COPY cmd ... starts it on a read pipe (output and errors) and returns the channel.
+# The caller's folder is kept.
 proc ::plant::exec {copy args} {
-    set here [pwd]
-    cd $copy
-    try { return [::exec {*}$args 2>@1] } finally { cd $here }
+    lassign [::faults::run_in $copy {*}$args] rc out
+    if {$rc} { error $out }
+    return $out
 }
 proc ::plant::pipe {copy args} {
     set here [pwd]

@@ -20,11 +20,10 @@ namespace eval ::switches {
     variable outside {HOME PATH PDK PDK_ROOT OMP_NUM_THREADS CI}
 }
 
-proc ::switches::readfile {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 # the text without its comment lines (Tcl, Python, make, shell: #; ngspice and xschem code: *), so that a name in a
 # comment is neither a read nor a use
 proc ::switches::code {f} {
-    join [lmap ln [split [readfile $f] \n] { expr {[regexp {^\s*[#*]} $ln] ? [continue] : $ln} }] \n
+    join [lmap ln [split [faults::readfile $f] \n] { expr {[regexp {^\s*[#*]} $ln] ? [continue] : $ln} }] \n
 }
 
 # every product file (relative paths), and the files outside tests/ that may use a switch
@@ -80,7 +79,7 @@ proc ::switches::harvest {root} {
 
 # README.md's table of options: list of names as written there ("NAME" or "script -opt")
 proc ::switches::documented {root} {
-    set t [readfile [file join $root README.md]]
+    set t [faults::readfile [file join $root README.md]]
     if {![regexp {## Options and environment variables\n(.*?)(\n## |$)} $t -> sec]} { error "README.md has no section 'Options and environment variables'" }
     set out {}
     # a row names one switch, or a script and several of its options: `sim/trim.tcl -merge -reuse`
@@ -197,7 +196,7 @@ test planted-switches {a copy with a switch of each kind that only a test sets: 
 
 test planted-readme-stale {a README entry that names nothing the product reads is named} -body {
     set fh [open [file join $copy README.md] a]; puts $fh ""; close $fh
-    set t [switches::readfile [file join $copy README.md]]
+    set t [faults::readfile [file join $copy README.md]]
     regsub {(## Options and environment variables\n[^\n]*\n[^\n]*\n[^\n]*\n)} $t "\\1| `BT_NOT_READ` | nothing | planted |\n" t
     set fh [open [file join $copy README.md] w]; puts -nonewline $fh $t; close $fh
     lsearch -inline -all [switches::problems $copy] *BT_NOT_READ*
@@ -218,12 +217,12 @@ proc ::switches::plant_files {root} {
 }
 test plant-headers {every fault and plant file starts with its deliberate-test-bug lines (what it breaks, what catches it)} -body {
     set files [switches::plant_files $root]
-    set bad [lmap f $files { expr {[faults::plant_header [switches::readfile $f]] eq "" ? [continue] : [file tail $f]} }]
+    set bad [lmap f $files { expr {[faults::plant_header [faults::readfile $f]] eq "" ? [continue] : [file tail $f]} }]
     list [expr {[llength $files] >= 20}] $bad
 } -result {1 {}}
 
 test plant-header-planted {a plant whose first line is not the deliberate-test-bug line, or whose catch line is missing, is named} -body {
-    set t [switches::readfile [file join $root tests cases plant_walk_step.patch]]
+    set t [faults::readfile [file join $root tests cases plant_walk_step.patch]]
     set l [split $t \n]
     list [faults::plant_header [join [lrange $l 1 end] \n]] [faults::plant_header [join [lreplace $l 2 2] \n]] \
         [faults::plant_header "# Deliberate test bug: planted in the product by nobody, never in the product.\n[join [lrange $l 1 end] \n]"]
